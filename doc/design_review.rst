@@ -1,0 +1,81 @@
+Design review
+=============
+
+The table lists the faults found in the design of MELT before it was built, each with the case that shows it and the way it is closed. Rows R1 to R9 come from "Design review of the architecture", and rows S1 to S4 from a second review whose cases were worked out from the design and the specification and have not been simulated.
+
+At this release only the package skeleton, the ngspice runner, NLDM characterisation of melt_inv_1, melt_inv_2, melt_inv_4 and melt_inv_8 with grid refinement, the Liberty writer and signoff of those four cells are built. No row below has its test yet, so each names the key under which it stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - The lossless example line (time of flight 15.58 ns) is swept at 20 points a decade from 1 MHz. Above 131 MHz one step turns an eigenvalue phase by more than pi, the branch is lost near 160 MHz and the delay comes out as 0.003 ns, so correct code fails and the branch-zero fault shows nothing.
+     - serious
+     - A line with a delay is swept linearly with a step of at most 1/(8 tau), which is 8 MHz here. Each branch integer is predicted by extending its phase linearly and then chosen around the prediction by equation 18 of "Delay extraction-based passive macromodeling techniques for transmission line type interconnects characterized by tabulated multiport data" (section 3.2). A step that moves a phase by more than pi/2 is refused.
+     - Not built yet. The lossless bench finds 15.58 ns within 0.1 % on the 8 MHz grid, refuses the same data on a 16.5 MHz grid, and fails under the branch-zero fault. Key ``req:review:r1_branch_tracking``.
+   * - R2
+     - The homogeneous line has pairs of equal eigenvalues, and at every multiple of 32.1 MHz all of them meet (H = +-I). With one integer for each eigenvalue, U depends on the arbitrary eigenvectors, and delays from -78 to 141 ns appear on a 4 MHz grid.
+     - serious
+     - Eigenvalues equal within 1e-6 (relative) form a cluster that shares one branch integer.
+     - Not built yet. A unit test on the exact chain matrix of the example line through the frequencies where H = +-I. Key ``req:review:r2_eigenvalue_clusters``.
+   * - R3
+     - On any RC net U = -d [[0, R], [sC, 0]] is linear in s, so its high-frequency slope has a C block and is never zero. Taken as a delay, it gives delay lines with L = 0 and no RC ladder for SPEF. On the 800 um net that slope even has complex eigenvalues.
+     - serious
+     - A delay is taken only from an eigenvalue phase that grows linearly with frequency, with a delay above 1 ps. The sC term stays in U_F through the proportional term of vector fitting.
+     - Not built yet. U_D = 0 on the 25 um and 3200 um nets of met1 and met2, and 15.58 ns on the lossless line. Key ``req:review:r3_rc_zero_delay``.
+   * - R4
+     - The synthesised deck with the computed 323.42 ohm, 1521.60 ohm and 15.577 ns differs from the peer deck, whose values are printed to four or five digits (323.70, 227.07, 0.707), by 1.27e-4 to 1.33e-4 V on a 1 V source. A bound of 1e-4 V fails correct code.
+     - serious
+     - The bound is 5e-4 of the source amplitude, which clears that rounding. Exchanged impedances still move node 9 by 0.127 V. The fixture patch also scales the peer's times from nanoseconds to seconds.
+     - Not built yet. Peer agreement within the bound, and the exchanged-impedance fault fails it. Key ``req:review:r4_peer_bound``.
+   * - R5
+     - If the search stops where the surrogate equals the limit, a surrogate 3 % low (inside its 5 % gate) puts the direct run at max_capacitance 3 % over the limit. The peak of melt_inv_1 grows 0.3 % for 10 % more load, so an upper check at +10 % cannot fail, and a 1 % peak error moves a peak-bound load by 60 %.
+     - serious
+     - A load is accepted only with a margin under the limit, now set by S4. The upper check is made at the load where the surrogate predicts 1.1 times the limit. A saturated figure is reported as such. The earlier rule that a peak limit never sets a load is replaced by S1.
+     - Not built yet. Direct runs at max_capacitance and at the 1.1 point for one cell, and a test in which a saturated figure is reported as such. Key ``req:review:r5_limit_margin``.
+   * - R6
+     - The example average limit (91 uA on a 0.14 um wire) binds near 3.2 mm at 100 MHz. That is four times the longest length first planned and well past the load at which melt_inv_1 reaches a 1.5 ns output transition. A toggle period under 5.5 ns cannot hold a 1.5 ns input slew.
+     - serious
+     - Lengths reach 3200 um for the fit and 2400 um for verification. max_capacitance is clipped at the longest verification length and at the load where the output transition reaches default_max_transition, and the report names the bound that binds. The EM slew grid ends at the slew whose full ramp is T / 4. The NLDM load axis reaches the 1.5 ns load, so it always holds max_capacitance.
+     - Not built yet. A run in which each bound binds for some cell, and a test of the clip and of the slew cut at the toggle rate. Key ``req:review:r6_limit_bounds``.
+   * - R7
+     - melt_nand2_1 on 400 um met1 peaks at 180 uA in the pull-up with B held high, and at 357 uA with both inputs falling together (RMS 41.9 against 59.1 uA). Single-input figures make max_capacitance up to twice too large, and a direct reference with the same stimulus does not notice.
+     - serious
+     - Current figures take the worst over every way of switching the output, both inputs together included, in the surrogate and in the direct reference.
+     - Not built yet. Direct runs of melt_nand2_1 with both inputs switching, and a test that fails on single-input figures. Key ``req:review:r7_nand2_both_inputs``.
+   * - R8
+     - A [1/1] Pade section of 400 um met1 with m = 4 holds -3.75 fF. OpenSTA reads such a SPEF without warning and drops the negative capacitors, so it times another network than the one played back.
+     - serious
+     - SPEF comes from a separate pi ladder of positive elements built from the fitted per-unit-length R and C, with total R and C within 1 % of the extracted net. The Pade cascade serves ngspice playback only.
+     - Not built yet. A test that every SPEF element is positive and that its totals match the extracted net, and the paths bench over that SPEF. Key ``req:review:r8_positive_spef``.
+   * - R9
+     - The Hermitian part of Y of the lossless 4-port is zero up to rounding (eigenvalues near +-1e-17). A bound relative to that part flags every frequency and leaves the lossless fit out.
+     - serious
+     - The bound is -1e-9 times the largest singular value of Y.
+     - Not built yet. Passivity passes on the lossless line and on every RC net, and a slightly active model fails. Key ``req:review:r9_passivity_scale``.
+   * - S1
+     - A peak limit of 7 mA/um allows about 1 mA on a 0.14 um wire. melt_inv_8 on the 25 um net (about 6 fF) peaks near 0.5 mA, and at a few hundred fF its peak saturates near 2 mA, so the limit binds in between. The earlier rule lets the average limit set max_capacitance at about twice the allowed peak, and a bench that checks only the binding figure passes.
+     - serious
+     - The peak limit takes part in the search for the largest load, as RMS and average do. The limits bench checks every given limit at max_capacitance. A peak counts as not growing with load only once it has saturated.
+     - Not built yet. The limits bench checks every given limit at max_capacitance, and a case with this peak limit gives a max_capacitance set by peak. Key ``req:limits:peak_in_search``.
+   * - S2
+     - melt_inv_8 (about 500 ohm) with an RMS limit that binds at 2.4 mm of met1, about 400 fF. The 2.1 kohm wire shields its far capacitance, and the first segment carries about 0.35 mA RMS at 100 MHz. The same 400 fF on a short wire to many receivers is nearly lumped and draws V sqrt(C f / R), about 0.5 mA, some 40 % over the limit at a load that the library allows.
+     - serious
+     - For each total load the shortest wire with the remaining capacitance lumped at its far end is also evaluated, and the lower max_capacitance is taken. The limits bench runs that case too.
+     - Not built yet. The limits bench runs the lumped case at max_capacitance, and its RMS is compared at one point with V sqrt(C f / R). Key ``req:limits:lumped_short_wire``.
+   * - S3
+     - With the average limit binding, max_capacitance sits where (Cg + Cc) V f = limit / 1.05 with the neighbour held low. A neighbour toggling at the same rate in the opposite direction swings the voltage across Cc by 2V, so the first segment carries (Cg + 2 Cc) V f. With Cc a quarter of the load that is 1.25 / 1.05 = 1.19 times the limit, and every row passes because surrogate and direct runs both keep the neighbour quiet.
+     - serious
+     - Limits are computed with the neighbour switching in the opposite direction, and the direct runs at max_capacitance use the same stimulus. This case moves into the first release.
+     - Not built yet. Direct runs at max_capacitance with the neighbour switching opposite, and the first-segment average compared with (Cg + 2 Cc) V f at one point. Key ``req:limits:opposite_neighbour``.
+   * - S4
+     - With an average limit of 0.1 mA/um (14 uA on a 0.14 um wire) the search stops where the surrogate predicts 14 / 1.05 = 13.3 uA. Below 40 uA the gate allows 2 uA of error, so the true current may be 15.3 uA, 9 % over the limit, while the em row passes.
+     - serious
+     - A load is accepted only if the predicted figure is at most the smaller of 0.95 x limit and limit - 2 uA.
+     - Not built yet. A unit test with figures just under and just over the bound at a 14 uA limit, where limit - 2 uA binds, and at a limit where 0.95 x limit binds. Key ``req:limits:absolute_margin``.

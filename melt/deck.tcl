@@ -1,0 +1,46 @@
+namespace eval melt::deck {}
+
+proc melt::deck::template {name} {
+    set path [file join $::melt::root decks $name.sp]
+    if {![file readable $path]} {
+        error "deck template $name: $path cannot be read"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc melt::deck::fill {text fields} {
+    set mapping {}
+    dict for {name value} $fields {
+        lappend mapping "@$name@" $value
+    }
+    set filled [string map $mapping $text]
+    set left [lsort -unique [regexp -all -inline {@[A-Z][A-Z0-9_]*@} $filled]]
+    if {[llength $left] > 0} {
+        error "deck fields not filled: [join $left {, }]"
+    }
+    return $filled
+}
+
+proc melt::deck::number {value} {
+    if {![string is double -strict $value]} {
+        error "deck value is not a number: $value"
+    }
+    return [format %.6e $value]
+}
+
+# one element a line, to stay clear of ngspice's line length
+proc melt::deck::vector {name values} {
+    if {[llength $values] == 0} {
+        error "vector $name is empty"
+    }
+    set lines [list "let $name = vector([llength $values])"]
+    set index 0
+    foreach v $values {
+        lappend lines "let $name\[$index\] = [number $v]"
+        incr index
+    }
+    return [join $lines \n]
+}

@@ -1,0 +1,7 @@
+package ifneeded melt 0.1 [list apply {{dir} {
+    namespace eval ::melt [list variable root [file dirname [file normalize $dir]]]
+    foreach file {table deck ngspice liberty verilog cells report flow} {
+        source [file join $dir $file.tcl]
+    }
+    package provide melt 0.1
+}} $dir]

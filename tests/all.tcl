@@ -1,0 +1,19 @@
+set here [file dirname [file normalize [info script]]]
+set passed 0
+set failed 0
+set skipped 0
+foreach file [lsort [glob -directory $here *.test]] {
+    set name [file tail $file]
+    set code [catch {exec [info nameofexecutable] $file 2>@1} output]
+    puts $output
+    if {![regexp -line {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
+        puts "$name: no test summary, so the whole file counts as one failure"
+        incr failed
+        continue
+    }
+    incr passed $pass
+    incr failed $fail
+    incr skipped $skip
+}
+puts "$passed passed, $failed failed, $skipped skipped"
+exit [expr {$failed > 0}]
