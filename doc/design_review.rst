@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists the faults found in the design of MELT before it was built, each with the case that shows it and the way it is closed. Rows R1 to R9 come from "Design review of the architecture", and rows S1 to S4 from a second review whose cases were worked out from the design and the specification and have not been simulated.
+The table lists the faults found in the design of MELT before it was built, each with the case that shows it and the way it is closed. Rows R1 to R9 come from "Design review of the architecture", and rows S1 to S4 from a second review whose cases were worked out from the design and the specification. S1 and S2 were then checked by one ngspice transient each of melt_inv_8 at tt, 25 C and 1.8 V, with a 100 MHz input of 100 ps slew, and the figures measured there are given in their rows. S3 and S4 are arithmetic on the plan's own rules and need the nets and the surrogate before they can be simulated.
 
 At this release only the package skeleton, the ngspice runner, NLDM characterisation of melt_inv_1, melt_inv_2, melt_inv_4 and melt_inv_8 with grid refinement, the Liberty writer and signoff of those four cells are built. No row below has its test yet, so each names the key under which it stands in signoff/pending.
 
@@ -60,12 +60,12 @@ At this release only the package skeleton, the ngspice runner, NLDM characterisa
      - The bound is -1e-9 times the largest singular value of Y.
      - Not built yet. Passivity passes on the lossless line and on every RC net, and a slightly active model fails. Key ``req:review:r9_passivity_scale``.
    * - S1
-     - A peak limit of 7 mA/um allows about 1 mA on a 0.14 um wire. melt_inv_8 on the 25 um net (about 6 fF) peaks near 0.5 mA, and at a few hundred fF its peak saturates near 2 mA, so the limit binds in between. The earlier rule lets the average limit set max_capacitance at about twice the allowed peak, and a bench that checks only the binding figure passes.
+     - A peak limit of 7 mA/um allows about 1 mA on a 0.14 um wire. melt_inv_8 on the 25 um net (about 6 fF) peaks near 0.5 mA, and at a few hundred fF its peak saturates near 2 mA, so the limit binds in between. The earlier rule lets the average limit set max_capacitance at about twice the allowed peak, and a bench that checks only the binding figure passes. Measured on a lumped load, the peak is 0.39 mA at 6 fF, 1.0 mA at 25 fF, 2.0 mA at 100 fF and 2.3 mA at 1 pF, so a 1 mA peak limit binds near 25 fF.
      - serious
      - The peak limit takes part in the search for the largest load, as RMS and average do. The limits bench checks every given limit at max_capacitance. A peak counts as not growing with load only once it has saturated.
      - Not built yet. The limits bench checks every given limit at max_capacitance, and a case with this peak limit gives a max_capacitance set by peak. Key ``req:limits:peak_in_search``.
    * - S2
-     - melt_inv_8 (about 500 ohm) with an RMS limit that binds at 2.4 mm of met1, about 400 fF. The 2.1 kohm wire shields its far capacitance, and the first segment carries about 0.35 mA RMS at 100 MHz. The same 400 fF on a short wire to many receivers is nearly lumped and draws V sqrt(C f / R), about 0.5 mA, some 40 % over the limit at a load that the library allows.
+     - melt_inv_8 (about 500 ohm) with an RMS limit that binds at 2.4 mm of met1, about 400 fF. The 2.1 kohm wire shields its far capacitance, and the first segment carries about 0.35 mA RMS at 100 MHz. The same 400 fF on a short wire to many receivers is nearly lumped and draws V sqrt(C f / R), about 0.5 mA, some 40 % over the limit at a load that the library allows. Measured, the first section of a 50-section ladder of 2.1 kohm and 400 fF carries 0.33 mA RMS and the lumped 400 fF draws 0.44 mA RMS, 34 % more. The hand formula gives 0.51 mA because the mean drive resistance is nearer 660 ohm than 500 ohm.
      - serious
      - For each total load the shortest wire with the remaining capacitance lumped at its far end is also evaluated, and the lower max_capacitance is taken. The limits bench runs that case too.
      - Not built yet. The limits bench runs the lumped case at max_capacitance, and its RMS is compared at one point with V sqrt(C f / R). Key ``req:limits:lumped_short_wire``.

@@ -31,18 +31,20 @@ proc melt::report::write_cells {path cells missing} {
     lappend lines "# Cell characterisation"
     lappend lines ""
     lappend lines "Made by `melt lib` after `melt char` (both run by `make`) at commit [commit]."
-    lappend lines "Each table starts from 7 x 7 points and gains a point on an axis where bilinear interpolation misses the simulated midpoint by more than 2.5 % or 1 ps, up to 12 points an axis."
-    lappend lines "The worst error is the largest share of that bound left after refinement, over the four tables of the arc and every simulated midpoint."
+    lappend lines "Each table starts from 7 x 7 points and gains a point on an axis where bilinear interpolation misses the simulated geometric midpoint of an interval by more than 2.5 % or 1 ps, up to 12 points an axis."
+    lappend lines "The worst error is the largest share of that bound left after refinement, over the four tables of the arc and the midpoints of every interval of either axis at the points of the other."
+    lappend lines "The centres of the grid cells, off the grid in both axes, are simulated as well and their worst error is given apart. They do not steer the refinement."
     lappend lines ""
-    lappend lines "| cell | arc | slews x loads | top load (fF) | worst error (share of bound) | worst error | ngspice sessions | points |"
-    lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- |"
+    lappend lines "| cell | arc | slews x loads | top load (fF) | worst error (share of bound) | worst error | worst error at centres | ngspice sessions | points |"
+    lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"
     foreach cell $cells {
         foreach arc [dict get $cell arcs] {
-            lappend lines [format "| %s | %s to %s | %d x %d | %.4g | %.2f | %s | %d | %d |" \
+            lappend lines [format "| %s | %s to %s | %d x %d | %.4g | %.2f | %s | %s | %d | %d |" \
                 [dict get $cell name] [dict get $arc pin] [dict get $cell output] \
                 [llength [dict get $arc slews]] [llength [dict get $arc loads]] \
                 [expr {[dict get $arc top] * 1e15}] [dict get $arc worst ratio] \
-                [error_text [dict get $arc worst]] [dict get $arc sessions] [dict get $arc simulated]]
+                [error_text [dict get $arc worst]] [error_text [dict get $arc centre]] \
+                [dict get $arc sessions] [dict get $arc simulated]]
         }
     }
     lappend lines ""

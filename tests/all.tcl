@@ -1,7 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0
-set skipped 0
 foreach file [lsort [glob -directory $here *.test]] {
     set name [file tail $file]
     set code [catch {exec [info nameofexecutable] $file 2>@1} output]
@@ -13,7 +12,12 @@ foreach file [lsort [glob -directory $here *.test]] {
     }
     incr passed $pass
     incr failed $fail
-    incr skipped $skip
+
+    # no test of this project is meant to be left out, so a skipped one counts as failed
+    if {$skip > 0} {
+        puts "$name: $skip tests were skipped and count as failed"
+        incr failed $skip
+    }
 }
-puts "$passed passed, $failed failed, $skipped skipped"
+puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

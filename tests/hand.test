@@ -49,6 +49,14 @@ test max-capacitance-second-run {at max_capacitance and the smallest slew the sl
     expr {abs($slower - 1.5e-9) < 0.015e-9 ? "agrees" : "transition $slower"}
 } -result agrees
 
+# the input charge over a whole edge hardly depends on slew and load once the output has settled
+test capacitance-second-run {pin capacitance agrees with the charge of a second run at another slew and load} -body {
+    regexp {cell \("melt_inv_1"\).*?rise_capacitance : ([0-9.eE+-]+);\s*fall_capacitance : ([0-9.eE+-]+);} $library -> rise fall
+    set second_rise [expr {-[dict get $hand charge_rise] / 1.8 * 1e12}]
+    set second_fall [expr {[dict get $hand charge_fall] / 1.8 * 1e12}]
+    list [expr {abs($rise / $second_rise - 1) < 0.03}] [expr {abs($fall / $second_fall - 1) < 0.03}]
+} -result {1 1}
+
 test verilog-delays {each Verilog path delay is the middle entry of its own table} -body {
     set results {}
     foreach name {melt_inv_1 melt_inv_2 melt_inv_4 melt_inv_8} {

@@ -1,4 +1,4 @@
-* hand check of melt_inv_1: saturation currents and the transition at the top load
+* hand check of melt_inv_1: saturation currents, the transition at the top load and the input charge
 .lib @MODELS@ tt
 .include @NETLIST@
 .option temp=25
@@ -36,7 +36,9 @@ meas tran fall TRIG v(load) VAL=1.44 FALL=1 TARG v(load) VAL=0.36 FALL=1
 meas tran rise TRIG v(load) VAL=0.36 RISE=1 TARG v(load) VAL=1.44 RISE=1
 meas tran delay_fall TRIG v(ramp) VAL=0.9 RISE=1 TARG v(load) VAL=0.9 FALL=1
 meas tran delay_rise TRIG v(ramp) VAL=0.9 FALL=1 TARG v(load) VAL=0.9 RISE=1
-echo "MELTPOINT 0 fall $&fall rise $&rise delay_fall $&delay_fall delay_rise $&delay_rise"
+meas tran charge_rise INTEG i(vramp) FROM=0 TO=9n
+meas tran charge_fall INTEG i(vramp) FROM=9n TO=20n
+echo "MELTPOINT 0 fall $&fall rise $&rise delay_fall $&delay_fall delay_rise $&delay_rise charge_rise $&charge_rise charge_fall $&charge_fall"
 echo "MELTEND"
 quit
 .endc
