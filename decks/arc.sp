@@ -2,11 +2,11 @@
 .lib @MODELS@ @CORNER@
 .include @NETLIST@
 .option temp=@TEMP@
-.param slew=1e-10 hold=1e-9 start=@START@ ramp={slew/@RAMP_SHARE@}
+.param slew=1e-10 hold=1e-9 start=@START@ ramp={slew/@RISE_SHARE@} fall_ramp={slew/@FALL_SHARE@}
 
 VDD vdd 0 @VDD@
 VSS vss 0 0
-VIN in 0 PWL(0 0 {start} 0 {start+ramp} @VDD@ {start+ramp+hold} @VDD@ {start+2*ramp+hold} 0)
+VIN in 0 PWL(0 0 {start} 0 {start+ramp} @VDD@ {start+ramp+hold} @VDD@ {start+ramp+hold+fall_ramp} 0)
 @SIDES@
 X1 @CONNECT@ @CELL@
 CLOAD out 0 1e-15

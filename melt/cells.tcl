@@ -177,9 +177,10 @@ proc melt::cells::levels {header} {
 
     # the input ramp is straight, and its share between the slew thresholds
     # takes the derate into account
-    set share [expr {([dict get $header slew_upper_threshold_pct_rise] - [dict get $header slew_lower_threshold_pct_rise]) / 100.0
-                     / [dict get $header slew_derate_from_library]}]
-    dict set levels ramp_share $share
+    foreach edge {rise fall} {
+        dict set levels share_$edge [expr {([dict get $header slew_upper_threshold_pct_$edge]
+            - [dict get $header slew_lower_threshold_pct_$edge]) / 100.0 / [dict get $header slew_derate_from_library]}]
+    }
     dict set levels derate [dict get $header slew_derate_from_library]
     dict set levels max_transition [expr {[dict get $header default_max_transition] * [dict get $header time_scale]}]
     return $levels
@@ -224,14 +225,15 @@ proc melt::cells::job_deck {cell arc levels points fast slow} {
     foreach name $names { set $name {} }
     foreach point $points {
         lassign $point slew load
-        set ramp [expr {$slew / [dict get $levels ramp_share]}]
-        set hold [expr {$ramp + 1e-9 + 8.0 * $slow * $load}]
-        set edge [expr {max($fast * $load, $ramp / 10.0, 3e-12)}]
+        set ramp [expr {$slew / [dict get $levels share_rise]}]
+        set fall_ramp [expr {$slew / [dict get $levels share_fall]}]
+        set hold [expr {max($ramp, $fall_ramp) + 1e-9 + 8.0 * $slow * $load}]
+        set edge [expr {max($fast * $load, min($ramp, $fall_ramp) / 10.0, 3e-12)}]
         lappend slews $slew
         lappend holds $hold
         lappend loads $load
         lappend middles [expr {$start + $ramp + $hold}]
-        lappend stops [expr {$start + 2 * ($ramp + $hold)}]
+        lappend stops [expr {$start + $ramp + $hold + $fall_ramp + $hold}]
         lappend steps [expr {$edge / 40.0}]
     }
     set vectors {}
@@ -251,7 +253,7 @@ proc melt::cells::job_deck {cell arc levels points fast slow} {
         MODELS [melt::ngspice::models] CORNER tt \
         NETLIST [netlist_path [dict get $cell name]] \
         TEMP [dict get $levels temp] VDD $vdd START $start \
-        RAMP_SHARE [dict get $levels ramp_share] \
+        RISE_SHARE [dict get $levels share_rise] FALL_SHARE [dict get $levels share_fall] \
         SIDES [sides $arc $vdd] \
         CONNECT [connect $cell $arc] CELL [dict get $cell name] \
         VECTORS [join $vectors \n] POINTS [llength $points] \

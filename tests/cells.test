@@ -144,6 +144,68 @@ test lib-left-out-listed {a listed cell that misses is left out of the library} 
     set ::melt::build [file join $project build]
 } -result {1 0}
 
+test lib-just-past {a cell just past the bound is left out and one at the bound is kept} -body {
+    case_root edge {melt_at melt_past} "melt:liberty:melt_past/tt/present  misses\n"
+    small_cell melt_at 1.0
+    small_cell melt_past 1.0001
+    melt::flow::lib
+    set channel [open [file join $::melt::build lib melt_tt_025C_1v80.lib]]
+    set text [read $channel]
+    close $channel
+    list [regexp {cell \("melt_at"\)} $text] [regexp {melt_past} $text]
+} -cleanup {
+    set ::melt::root $project
+    set ::melt::build [file join $project build]
+} -result {1 0}
+
+# simulated figures on a bilinear surface, with one midpoint moved
+proc surface_known {slews loads moved shift} {
+    set known {}
+    set all_slews [concat $slews [melt::table::midpoints $slews]]
+    set all_loads [concat $loads [melt::table::midpoints $loads]]
+    foreach s $all_slews {
+        foreach c $all_loads {
+            set value [expr {100e-12 + 0.5 * $s + 1e3 * $c + 1e12 * $s * $c}]
+            foreach table [melt::cells::table_names] {
+                dict set known [list $s $c] $table $value
+            }
+            if {[list $s $c] eq $moved} {
+                dict set known [list $s $c] cell_fall [expr {$value + $shift}]
+            }
+        }
+    }
+    return $known
+}
+
+test interval-errors-slew {a moved slew midpoint flags its own slew interval, in either place} -body {
+    set slews {1e-11 1e-10 1e-9}
+    set loads {1e-15 1e-14 1e-13}
+    set mids [melt::table::midpoints $slews]
+    set first [melt::cells::interval_errors $slews $loads [surface_known $slews $loads [list [lindex $mids 0] 1e-14] 5e-12]]
+    set second [melt::cells::interval_errors $slews $loads [surface_known $slews $loads [list [lindex $mids 1] 1e-14] 5e-12]]
+    list [melt::table::worst [lindex $first 0]] [melt::table::worst [lindex $second 0]] \
+         [expr {[tcl::mathfunc::max {*}[lindex $first 1]] < 1e-6}] [dict get [lindex $first 2] table]
+} -result {0 1 1 cell_fall}
+
+test interval-errors-load {a moved load midpoint flags its own load interval, in either place} -body {
+    set slews {1e-11 1e-10 1e-9}
+    set loads {1e-15 1e-14 1e-13}
+    set mids [melt::table::midpoints $loads]
+    set first [melt::cells::interval_errors $slews $loads [surface_known $slews $loads [list 1e-10 [lindex $mids 1]] 5e-12]]
+    set second [melt::cells::interval_errors $slews $loads [surface_known $slews $loads [list 1e-10 [lindex $mids 0]] 5e-12]]
+    list [melt::table::worst [lindex $first 1]] [melt::table::worst [lindex $second 1]] \
+         [expr {[tcl::mathfunc::max {*}[lindex $first 0]] < 1e-6}]
+} -result {1 0 1}
+
+test interval-errors-centre {a moved centre is reported apart and steers nothing} -body {
+    set slews {1e-11 1e-10 1e-9}
+    set loads {1e-15 1e-14 1e-13}
+    set centre [list [lindex [melt::table::midpoints $slews] 0] [lindex [melt::table::midpoints $loads] 0]]
+    set errors [melt::cells::interval_errors $slews $loads [surface_known $slews $loads $centre 5e-12]]
+    list [expr {[tcl::mathfunc::max {*}[lindex $errors 0] {*}[lindex $errors 1]] < 1e-6}] \
+         [expr {[dict get [lindex $errors 3] ratio] > 1.0}]
+} -result {1 1}
+
 test lib-garbled {a garbled characterisation file fails and writes no library} -body {
     case_root garbled {melt_good} ""
     file mkdir [file join $::melt::build char]

@@ -23,8 +23,9 @@ test header-levels {levels in volts, ramp share with the derate} -body {
     set levels [melt::cells::levels [melt::liberty::read_header [file join $cases header.lib]]]
     list [format %.3f [dict get $levels in_rise]] [format %.3f [dict get $levels out_fall]] \
          [format %.3f [dict get $levels low_rise]] [format %.3f [dict get $levels high_fall]] \
-         [format %.3f [dict get $levels ramp_share]] [format %.3g [dict get $levels max_transition]]
-} -result {0.935 0.680 0.510 1.530 0.800 1.2e-09}
+         [format %.3f [dict get $levels share_rise]] [format %.3f [dict get $levels share_fall]] \
+         [format %.3g [dict get $levels max_transition]]
+} -result {0.935 0.680 0.510 1.530 0.800 1.600 1.2e-09}
 
 test header-conditions {the operating conditions group is read} -body {
     set h [melt::liberty::read_header [file join $cases header.lib]]
@@ -63,5 +64,31 @@ test header-kit {the kit header of sky130A reads} -body {
     set h [melt::liberty::read_header [melt::liberty::kit_header_path sky130A]]
     list [dict get $h delay_model] [dict get $h nom_voltage] [dict get $h slew_lower_threshold_pct_rise]
 } -result {table_lookup 1.8000000000 20.000000000}
+
+test header-written-matches-kit {the header of the library just built matches the kit's} -body {
+    set kit [melt::liberty::read_header [melt::liberty::kit_header_path sky130A]]
+    set written [melt::liberty::read_header [file join $::melt::build lib melt_tt_025C_1v80.lib]]
+    set differ {}
+    foreach name [concat $melt::liberty::numbers $melt::liberty::words] {
+        if {[dict get $kit $name] != [dict get $written $name]} {
+            lappend differ $name
+        }
+    }
+    foreach name {time_scale voltage_scale capacitance_scale} {
+        if {[dict get $kit $name] != [dict get $written $name]} {
+            lappend differ $name
+        }
+    }
+    set conditions [dict get $kit default_operating_conditions]
+    if {[dict get $kit operating_conditions $conditions] ne [dict get $written operating_conditions $conditions]} {
+        lappend differ operating_conditions
+    }
+    foreach supply $melt::liberty::supplies {
+        if {[dict get $kit voltage_map $supply] != [dict get $written voltage_map $supply]} {
+            lappend differ voltage_map_$supply
+        }
+    }
+    set differ
+} -result {}
 
 finish

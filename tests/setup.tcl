@@ -4,6 +4,8 @@ set tests [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $tests] melt]
 package require melt
 set cases [file join $tests cases]
+file mkdir [file join [file dirname $tests] build tests]
+::tcltest::configure -tmpdir [file join [file dirname $tests] build tests]
 
 set temporaries {}
 
