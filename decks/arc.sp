@@ -1,6 +1,6 @@
 @TITLE@
 .lib @MODELS@ @CORNER@
-.include @NETLIST@
+@NETLIST@
 .option temp=@TEMP@
 .param slew=1e-10 hold=1e-9 start=@START@ ramp={slew/@RISE_SHARE@} fall_ramp={slew/@FALL_SHARE@}
 

@@ -41,6 +41,15 @@ proc melt::cells::netlist_path {name} {
     return [file join $::melt::root cells $name.spice]
 }
 
+# the netlist goes into the deck as text, so that a changed netlist changes
+# the deck and a finished job of the old netlist is not taken again
+proc melt::cells::netlist_text {name} {
+    set channel [open [netlist_path $name]]
+    set text [string trim [read $channel]]
+    close $channel
+    return $text
+}
+
 # pins from the subcircuit line; only the two core devices, no multiplier
 proc melt::cells::read_netlist {name} {
     variable devices
@@ -251,7 +260,7 @@ proc melt::cells::job_deck {cell arc levels points fast slow} {
     set fields [dict create \
         TITLE "* [dict get $cell name] arc from [dict get $arc pin]" \
         MODELS [melt::ngspice::models] CORNER tt \
-        NETLIST [netlist_path [dict get $cell name]] \
+        NETLIST [netlist_text [dict get $cell name]] \
         TEMP [dict get $levels temp] VDD $vdd START $start \
         RISE_SHARE [dict get $levels share_rise] FALL_SHARE [dict get $levels share_fall] \
         SIDES [sides $arc $vdd] \

@@ -12,6 +12,10 @@ foreach file [lsort [glob -directory $here *.test]] {
     }
     incr passed $pass
     incr failed $fail
+    if {$code != 0} {
+        puts "$name: exited with an error, which counts as one failure"
+        incr failed
+    }
 
     # no test of this project is meant to be left out, so a skipped one counts as failed
     if {$skip > 0} {

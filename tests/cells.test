@@ -92,6 +92,33 @@ test verilog-expression {the Liberty function in Verilog} -body {
     melt::verilog::expression {!(A&B)|C}
 } -result {~(A&B)|C}
 
+test deck-follows-netlist {a changed netlist changes the deck, so an old job is not taken again} -body {
+    set root [case_root stale {melt_inv_1} ""]
+    file copy [file join $project cells melt_inv_1.spice] [file join $root cells melt_inv_1.spice]
+    set levels [melt::cells::levels [melt::flow::header]]
+    set cell [melt::cells::describe melt_inv_1]
+    set arc [lindex [dict get $cell arcs] 0]
+    set before [melt::cells::job_deck $cell $arc $levels {{1e-11 1e-15}} 1e3 1e3]
+    file mkdir [melt::ngspice::folder old]
+    foreach {file text} [list deck.sp $before ngspice.log "MELTEND\n"] {
+        set channel [open [file join [melt::ngspice::folder old] $file] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    set path [file join $root cells melt_inv_1.spice]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map {w=0.65 w=0.75} $text]
+    close $channel
+    set after [melt::cells::job_deck $cell $arc $levels {{1e-11 1e-15}} 1e3 1e3]
+    list [melt::ngspice::done old $before] [melt::ngspice::done old $after] [string match *w=0.75* $after]
+} -cleanup {
+    set ::melt::root $project
+    set ::melt::build [file join $project build]
+} -result {1 0 1}
+
 test step-stops-on-missing {a measurement that is missing stops the step and writes no table} -body {
     case_root broken {melt_broken} ""
     set code [catch {melt::flow::char melt_broken} message]

@@ -63,7 +63,9 @@ test verilog-delays {each Verilog path delay is the middle entry of its own tabl
         set channel [open [file join [file dirname $tests] cells $name.v]]
         set verilog [read $channel]
         close $channel
-        regexp {\(A -=> Y\) = \(([0-9.]+), ([0-9.]+)\);} $verilog -> rise fall
+        if {![regexp {\(A -=> Y\) = \(([0-9.]+), ([0-9.]+)\);} $verilog -> rise fall]} {
+            error "$name.v has no path delay from A to Y"
+        }
         set arc [lindex [dict get [melt::flow::load_cell $name] arcs] 0]
         set row [expr {[llength [dict get $arc slews]] / 2}]
         set column [expr {[llength [dict get $arc loads]] / 2}]
