@@ -1,6 +1,6 @@
 # Cell characterisation
 
-Made by `melt lib` after `melt char` (both run by `make`) at commit 7ab81cf.
+Made by `melt lib` after `melt char` (both run by `make`) at commit cd381ca.
 Each table starts from 7 x 7 points and gains a point on an axis where bilinear interpolation misses the simulated geometric midpoint of an interval by more than 2.5 % or 1 ps, up to 12 points an axis.
 The worst error is the largest share of that bound left after refinement, over the four tables of the arc and the midpoints of every interval of either axis at the points of the other.
 The centres of the grid cells, off the grid in both axes, are simulated as well and their worst error is given apart. They do not steer the refinement.
