@@ -1,6 +1,6 @@
 MELT = bin/melt
 
-.PHONY: all char lib test check
+.PHONY: all char lib kit test signoff report check
 
 all: char lib
 
@@ -10,8 +10,17 @@ char:
 lib: char
 	$(MELT) lib
 
-test: all
+kit:
+	$(MELT) kit
+
+test: all kit
 	tclsh tests/all.tcl
 
-check: test
+signoff: all kit
 	signoff run signoff/melt.toml
+	signoff run signoff/kit.toml
+
+report: signoff
+	$(MELT) report
+
+check: test signoff report

@@ -1,4 +1,4 @@
-// melt_inv_1: written by `melt lib` (make); each path delay is the cell_rise and cell_fall entry at the middle grid point of its Liberty tables
+// melt_inv_1: written by `melt lib` (make); each path delay is the entry at the middle grid point of its Liberty table
 `timescale 1ns / 1ps
 
 module melt_inv_1 (Y, A);

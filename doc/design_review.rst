@@ -3,7 +3,7 @@ Design review
 
 The table lists the faults found in the design of MELT before it was built, each with the case that shows it and the way it is closed. Rows R1 to R9 come from "Design review of the architecture", and rows S1 to S4 from a second review whose cases were worked out from the design and the specification. S1 and S2 were then checked by one ngspice transient each of melt_inv_8 at tt, 25 C and 1.8 V, with a 100 MHz input of 100 ps slew, and the figures measured there are given in their rows. Their decks are tests/cases/review_s1.sp and tests/cases/review_s2.sp, whose @MODELS@ and @NETLIST@ fields take the kit's combined models and cells/melt_inv_8.spice. S3 and S4 are arithmetic on the limit rules and need the nets and the surrogate before they can be simulated.
 
-At this release only the package skeleton, the ngspice runner, NLDM characterisation of melt_inv_1, melt_inv_2, melt_inv_4 and melt_inv_8 with grid refinement, the Liberty writer and signoff of those four cells are built. No row below has its test yet, so each names the key under which it stands in signoff/pending.
+At this release the package skeleton, the ngspice runner, NLDM characterisation of the six cells with grid refinement, the three-state arcs, the list of ways of switching each output, the validation library of kit cells, the Liberty and Verilog writers and the sign-off of both libraries are built. No row below has its whole test yet, so each names the key under which it stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +48,7 @@ At this release only the package skeleton, the ngspice runner, NLDM characterisa
      - melt_nand2_1 on 400 um met1 peaks at 180 uA in the pull-up with B held high, and at 357 uA with both inputs falling together (RMS 41.9 against 59.1 uA). Single-input figures make max_capacitance up to twice too large, and a direct reference with the same stimulus does not notice.
      - serious
      - Current figures take the worst over every way of switching the output, both inputs together included, in the surrogate and in the direct reference.
-     - Not built yet. Direct runs of melt_nand2_1 with both inputs switching, and a test that fails on single-input figures. Key ``req:review:r7_nand2_both_inputs``.
+     - In part. Every cell records every way of switching its output, and melt_nand2_1 lists both inputs rising and both falling together. The test ``ways-single-input-fails`` (tests/cells.test) refuses a list of single-input ways. Direct runs with both inputs switching and a test on the current figures come with the surrogate. Key ``req:review:r7_nand2_both_inputs``.
    * - R8
      - A [1/1] Pade section of 400 um met1 with m = 4 holds -3.75 fF. OpenSTA reads such a SPEF without warning and drops the negative capacitors, so it times another network than the one played back.
      - serious

@@ -31,10 +31,15 @@ proc melt::deck::number {value} {
     return [format %.6e $value]
 }
 
-# one element a line, to stay clear of ngspice's line length
+# one element a line, to stay clear of ngspice's line length; a vector of
+# one element is a scalar to ngspice and cannot be indexed, so it is padded
+# with a copy of its element and the loop count stays at one
 proc melt::deck::vector {name values} {
     if {[llength $values] == 0} {
         error "vector $name is empty"
+    }
+    if {[llength $values] == 1} {
+        lappend values [lindex $values 0]
     }
     set lines [list "let $name = vector([llength $values])"]
     set index 0

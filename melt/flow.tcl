@@ -1,6 +1,5 @@
 namespace eval melt {
     variable build [file join $root build]
-    variable library melt_tt_025C_1v80
     variable corner tt
 }
 namespace eval melt::flow {}
@@ -16,8 +15,16 @@ proc melt::flow::header {} {
     return [melt::liberty::read_header [melt::liberty::kit_header_path [melt::kit]]]
 }
 
-proc melt::flow::cell_names {} {
-    return [dict keys [melt::cells::config]]
+proc melt::flow::cell_names {{library melt}} {
+    return [dict keys [melt::cells::config $library]]
+}
+
+proc melt::flow::library_name {library} {
+    return [dict get [melt::cells::library_of $library] name]
+}
+
+proc melt::flow::library_path {library} {
+    return [file join $::melt::build lib [library_name $library].lib]
 }
 
 proc melt::flow::char_path {name} {
@@ -64,36 +71,87 @@ proc melt::flow::load_cell {name} {
 }
 
 # a cell whose tables still miss between points stays out and must be listed
-proc melt::flow::lib {} {
+# under the name of its sign-off configuration (melt or kit)
+proc melt::flow::lib {{library melt}} {
     set header [header]
     set kept {}
     set missing {}
-    set characterised {}
-    foreach name [cell_names] {
+    foreach name [cell_names $library] {
         set cell [load_cell $name]
-        lappend characterised $cell
-        set misses {}
-        foreach arc [dict get $cell arcs] {
-            if {[dict get $arc worst ratio] > 1.0} {
-                lappend misses [melt::report::miss $arc]
-            }
-        }
-        if {[llength $misses] > 0} {
-            dict set missing "melt:liberty:$name/$::melt::corner/present" [join $misses {; }]
+        lassign [misses $library $cell] cell_missing arcs
+        set missing [dict merge $missing $cell_missing]
+        if {[llength $arcs] == 0} {
             continue
         }
+        dict set cell arcs $arcs
+        melt::cells::check_ways $cell [dict get $cell ways]
         dict set cell max_capacitance [expr {[max_load $cell] / [dict get $header capacitance_scale]}]
-        set cell [scale_cell $cell $header]
-        lappend kept $cell
-        melt::verilog::write [file join $::melt::build verilog $name.v] [melt::verilog::text $cell]
+        lappend kept [scale_cell $cell $header]
     }
 
-    set comment "$::melt::library: written by `melt lib` (make) from MELT's own ngspice runs; thresholds, units and conditions follow the header of the kit's sky130_fd_sc_hd tt_025C_1v80 library"
-    set path [file join $::melt::build lib $::melt::library.lib]
-    melt::liberty::write $path [melt::liberty::text $header $::melt::library $kept $comment]
-    melt::report::write_cells [file join $::melt::build reports cells.md] $characterised $missing
+    set name [library_name $library]
+    if {$library eq "kit"} {
+        set comment "$name: written by `melt kit` (make check) from MELT's own ngspice runs of the kit's sky130_fd_sc_hd netlists; a validation library for the comparison with the kit's tables, never shipped"
+    } else {
+        set comment "$name: written by `melt lib` (make) from MELT's own ngspice runs"
+    }
+    append comment "; thresholds, units and conditions follow the header of the kit's sky130_fd_sc_hd tt_025C_1v80 library"
     check_missing $missing
+    set path [library_path $library]
+    melt::liberty::write $path [melt::liberty::text $header $name $kept $comment]
     puts "wrote $path ([llength $kept] cells)"
+    if {$library eq "melt"} {
+        foreach cell $kept {
+            melt::verilog::write [file join $::melt::build verilog [dict get $cell name].v] [melt::verilog::text $cell]
+        }
+    }
+}
+
+# arcs that miss the bound between points, keyed as they stand in
+# signoff/pending, and the arcs that are kept; a disable arc that misses is
+# left out alone, any other arc takes its cell out with it, because an input
+# without its arc would go untimed
+proc melt::flow::misses {library cell} {
+    set name [dict get $cell name]
+    set missing {}
+    set kept {}
+    set whole {}
+    foreach arc [dict get $cell arcs] {
+        if {[dict get $arc worst ratio] <= 1.0} {
+            lappend kept $arc
+        } elseif {[dict exists $arc type] && [dict get $arc type] eq "three_state_disable"} {
+            dict set missing "arc:$library:$name/[melt::cells::arc_id $arc]/$::melt::corner" [melt::report::miss $arc]
+        } else {
+            lappend whole [melt::report::miss $arc]
+        }
+    }
+    if {[llength $whole] > 0} {
+        return [list [dict create "$library:liberty:$name/$::melt::corner/present" [join $whole {; }]] {}]
+    }
+    return [list $missing $kept]
+}
+
+# the validation library: the kit's cells through the same characteriser
+proc melt::flow::kit {} {
+    char [cell_names kit]
+    lib kit
+}
+
+proc melt::flow::report {} {
+    set cells {}
+    set missing {}
+    foreach library {melt kit} {
+        foreach name [cell_names $library] {
+            set cell [load_cell $name]
+            dict set cell library $library
+            lappend cells $cell
+            set missing [dict merge $missing [lindex [misses $library $cell] 0]]
+        }
+    }
+    set reference [file join $::melt::build signoff kit models reference.$::melt::corner.csv]
+    set path [file join $::melt::build reports cells.md]
+    melt::report::write_cells $path $cells $missing [melt::report::read_reference $reference]
+    puts "wrote $path"
 }
 
 proc melt::flow::max_load {cell} {
@@ -110,7 +168,7 @@ proc melt::flow::scale_cell {cell header} {
     set load [dict get $header capacitance_scale]
     set arcs {}
     foreach arc [dict get $cell arcs] {
-        foreach table [melt::cells::table_names] {
+        foreach table [melt::cells::table_names $arc] {
             set rows {}
             foreach row [dict get $arc $table] {
                 set scaled {}
@@ -129,11 +187,24 @@ proc melt::flow::scale_cell {cell header} {
     }
     dict set cell arcs $arcs
 
-    # pin capacitance from the arc of that pin
+    # pin capacitance from the arcs that measure it, the released output's apart
     dict set cell capacitance {}
     foreach arc $arcs {
+        if {![dict exists $arc capacitance]} {
+            continue
+        }
         foreach edge {rise fall} {
             dict set cell capacitance [dict get $arc pin] $edge [expr {[dict get $arc capacitance $edge] / $load}]
+        }
+    }
+    if {[dict exists $cell output_capacitance]} {
+        foreach edge {rise fall} {
+            dict set cell output_capacitance $edge [expr {[dict get $cell output_capacitance $edge] / $load}]
+        }
+    }
+    foreach pin [dict get $cell inputs] {
+        if {![dict exists $cell capacitance $pin]} {
+            error "cell [dict get $cell name]: no arc measures the capacitance of $pin"
         }
     }
     return $cell
@@ -184,7 +255,14 @@ proc melt::main {argv} {
     set rest [lrange $argv 1 end]
     switch -- $command {
         char { melt::flow::char $rest }
-        lib { melt::flow::lib }
+        lib {
+            if {[llength $rest] > 1} {
+                error "usage: melt lib \[melt | kit\]"
+            }
+            melt::flow::lib {*}$rest
+        }
+        kit { melt::flow::kit }
+        report { melt::flow::report }
         jobs {
             if {[llength $rest] < 1} {
                 error "usage: melt jobs STEP \[CELL...\]"
@@ -196,7 +274,7 @@ proc melt::main {argv} {
             melt::flow::lib
         }
         default {
-            error "usage: melt \[all | char CELL... | lib | jobs STEP\]"
+            error "usage: melt \[all | char CELL... | lib | kit | report | jobs STEP\]"
         }
     }
 }

@@ -295,6 +295,14 @@ proc melt::liberty::cell_text {cell} {
     lappend lines "        pin (\"$output\") \{"
     lappend lines "            direction : \"output\";"
     lappend lines "            function : \"[dict get $cell function]\";"
+    if {[dict exists $cell three_state] && [dict get $cell three_state] ne ""} {
+        set rise [dict get $cell output_capacitance rise]
+        set fall [dict get $cell output_capacitance fall]
+        lappend lines "            three_state : \"[dict get $cell three_state]\";"
+        lappend lines "            capacitance : [format %.6g [expr {($rise + $fall) / 2.0}]];"
+        lappend lines "            rise_capacitance : [format %.6g $rise];"
+        lappend lines "            fall_capacitance : [format %.6g $fall];"
+    }
     lappend lines "            max_capacitance : [format %.6g [dict get $cell max_capacitance]];"
     lappend lines "            related_ground_pin : \"VGND\";"
     lappend lines "            related_power_pin : \"VPWR\";"
@@ -305,9 +313,11 @@ proc melt::liberty::cell_text {cell} {
         lappend lines "            timing () \{"
         lappend lines "                related_pin : \"[dict get $arc pin]\";"
         lappend lines "                timing_sense : \"[dict get $arc sense]\";"
-        lappend lines "                timing_type : \"combinational\";"
+        lappend lines "                timing_type : \"[dict get $arc type]\";"
         foreach table {cell_fall cell_rise fall_transition rise_transition} {
-            lappend lines [table 16 $table $template $slews $loads [dict get $arc $table]]
+            if {[dict exists $arc $table]} {
+                lappend lines [table 16 $table $template $slews $loads [dict get $arc $table]]
+            }
         }
         lappend lines "            \}"
     }

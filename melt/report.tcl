@@ -13,7 +13,8 @@ proc melt::report::error_text {worst} {
 }
 
 proc melt::report::miss {arc} {
-    return "arc from [dict get $arc pin]: worst between-point error [error_text [dict get $arc worst]]"
+    set type [expr {[dict exists $arc type] && [dict get $arc type] ne "combinational" ? " ([dict get $arc type])" : ""}]
+    return "arc from [dict get $arc pin]$type: worst between-point error [error_text [dict get $arc worst]]"
 }
 
 proc melt::report::commit {} {
@@ -26,32 +27,109 @@ proc melt::report::commit {} {
     return $hash
 }
 
-proc melt::report::write_cells {path cells missing} {
+proc melt::report::arc_label {cell arc} {
+    set type [expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}]
+    set label "[dict get $arc pin] to [dict get $cell output]"
+    if {$type ne "combinational"} {
+        append label " ($type)"
+    }
+    return $label
+}
+
+proc melt::report::arc_rows {cells} {
     set lines {}
-    lappend lines "# Cell characterisation"
-    lappend lines ""
-    lappend lines "Made by `melt lib` after `melt char` (both run by `make`) at commit [commit]."
-    lappend lines "Each table starts from 7 x 7 points and gains a point on an axis where bilinear interpolation misses the simulated geometric midpoint of an interval by more than 2.5 % or 1 ps, up to 12 points an axis."
-    lappend lines "The worst error is the largest share of that bound left after refinement, over the four tables of the arc and the midpoints of every interval of either axis at the points of the other."
-    lappend lines "The centres of the grid cells, off the grid in both axes, are simulated as well and their worst error is given apart. They do not steer the refinement."
-    lappend lines ""
     lappend lines "| cell | arc | slews x loads | top load (fF) | worst error (share of bound) | worst error | worst error at centres | ngspice sessions | points |"
     lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"
     foreach cell $cells {
         foreach arc [dict get $cell arcs] {
-            lappend lines [format "| %s | %s to %s | %d x %d | %.4g | %.2f | %s | %s | %d | %d |" \
-                [dict get $cell name] [dict get $arc pin] [dict get $cell output] \
+            lappend lines [format "| %s | %s | %d x %d | %.4g | %.2f | %s | %s | %d | %d |" \
+                [dict get $cell name] [arc_label $cell $arc] \
                 [llength [dict get $arc slews]] [llength [dict get $arc loads]] \
                 [expr {[dict get $arc top] * 1e15}] [dict get $arc worst ratio] \
                 [error_text [dict get $arc worst]] [error_text [dict get $arc centre]] \
                 [dict get $arc sessions] [dict get $arc simulated]]
         }
     }
+    return $lines
+}
+
+proc melt::report::write_cells {path cells missing reference} {
+    set own {}
+    set kit {}
+    foreach cell $cells {
+        if {[dict exists $cell library] && [dict get $cell library] eq "kit"} {
+            lappend kit $cell
+        } else {
+            lappend own $cell
+        }
+    }
+    set lines {}
+    lappend lines "# Cell characterisation"
+    lappend lines ""
+    lappend lines "Made by `melt report` at commit [commit], after `melt char`, `melt lib`, `melt kit` and the sign-off run of signoff/kit.toml (all run by `make check`)."
+    lappend lines "Each table starts from 7 x 7 points and gains a point on an axis where bilinear interpolation misses the simulated geometric midpoint of an interval by more than 2.5 % or 1 ps, up to 16 points an axis."
+    lappend lines "The worst error is the largest share of that bound left after refinement, over the tables of the arc and the midpoints of every interval of either axis at the points of the other."
+    lappend lines "The centres of the grid cells, off the grid in both axes, are simulated as well and their worst error is given apart. They do not steer the refinement."
+    lappend lines ""
+    lappend lines "## MELT cells"
+    lappend lines ""
+    lappend lines {*}[arc_rows $own]
+    lappend lines ""
+    lappend lines "The three_state_disable delay runs from the enable pin's threshold until the current out of the output falls below 10 % of its peak, into 1 kohm to the opposite rail. It has no transition tables, and its load axis is the least top load of the cell's other arcs."
+    lappend lines ""
+
+    set released {}
+    foreach cell [concat $own $kit] {
+        if {[dict exists $cell output_capacitance]} {
+            lappend released [format "| %s | %s | %.4g | %.4g | %.4g |" [dict get $cell name] [dict get $cell output] \
+                [expr {[dict get $cell output_capacitance rise] * 1e15}] \
+                [expr {[dict get $cell output_capacitance fall] * 1e15}] \
+                [expr {[dict get $cell output_capacitance slew] * 1e9}]]
+        }
+    }
+    if {[llength $released] > 0} {
+        lappend lines "## Released outputs"
+        lappend lines ""
+        lappend lines "The capacitance of a three-state output is its charge over swing with the driver off, under a straight ramp of the given slew."
+        lappend lines ""
+        lappend lines "| cell | pin | rise capacitance (fF) | fall capacitance (fF) | slew (ns) |"
+        lappend lines "| --- | --- | --- | --- | --- |"
+        lappend lines {*}$released
+        lappend lines ""
+    }
+
+    lappend lines "## Ways of switching the output"
+    lappend lines ""
+    lappend lines "Current figures of a cell are taken as the worst over these ways. Inputs that switch together switch at the same time and slew, and an enabled output starts at the other rail."
+    lappend lines ""
+    lappend lines "| cell | ways | with inputs switching together |"
+    lappend lines "| --- | --- | --- |"
+    foreach cell $own {
+        set together {}
+        foreach way [dict get $cell ways] {
+            if {[llength [dict get $way switching]] > 2} {
+                lappend together [melt::cells::way_text $way]
+            }
+        }
+        if {[llength $together] == 0} {
+            set together {none}
+        }
+        lappend lines [format "| %s | %d | %s |" [dict get $cell name] [llength [dict get $cell ways]] [join $together {; }]]
+    }
+    lappend lines ""
+
+    lappend lines "## Validation library"
+    lappend lines ""
+    lappend lines "The kit's own sky130_fd_sc_hd netlists of six kinds of cell, characterised by the same code into melt_kit_tt_025C_1v80, which is never shipped. The sign-off compares its delay and slew tables with the kit's shipped tables and holds the median error of all entries to at most 25 %, because these netlists carry no parasitics."
+    lappend lines ""
+    lappend lines {*}[arc_rows $kit]
+    lappend lines ""
+    lappend lines {*}[reference_lines $reference]
     lappend lines ""
     if {[dict size $missing] == 0} {
-        lappend lines "Every table met the bound, so every cell is in the library."
+        lappend lines "Every table met the bound, so every cell is in its library."
     } else {
-        lappend lines "Left out of the library:"
+        lappend lines "Left out of the libraries:"
         lappend lines ""
         dict for {key reason} $missing {
             lappend lines "- $key: $reason"
@@ -61,4 +139,156 @@ proc melt::report::write_cells {path cells missing} {
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
+}
+
+# the sign-off's comparison of the validation library with the kit's
+# tables, one entry a line: relative error of each delay and slew
+proc melt::report::read_reference {path} {
+    if {![file readable $path]} {
+        error "kit comparison $path cannot be read; run signoff on signoff/kit.toml first"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set columns {cell arc timing_type table index own_ps kit_ps}
+    if {[split [lindex $lines 0] ,] ne $columns} {
+        error "$path: the first line is not '[join $columns ,]'"
+    }
+    set entries {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $columns]} {
+            error "$path: garbled line '$line'"
+        }
+        set entry {}
+        foreach column $columns field $fields {
+            dict set entry $column $field
+        }
+        foreach column {own_ps kit_ps} {
+            if {![string is double -strict [dict get $entry $column]]} {
+                error "$path: $column is not a number in '$line'"
+            }
+        }
+        if {[dict get $entry kit_ps] == 0} {
+            error "$path: a kit entry of zero has no relative error in '$line'"
+        }
+        set kind [expr {[string match cell_* [dict get $entry table]] ? "delay" : "slew"}]
+        if {$kind eq "slew" && ![string match *_transition [dict get $entry table]]} {
+            error "$path: table [dict get $entry table] is neither a delay nor a slew"
+        }
+        dict set entry kind $kind
+        dict set entry error [expr {abs(double([dict get $entry own_ps]) - [dict get $entry kit_ps]) / abs(double([dict get $entry kit_ps]))}]
+        lappend entries $entry
+    }
+    if {[llength $entries] == 0} {
+        error "$path: no entries"
+    }
+    return $entries
+}
+
+proc melt::report::median {values} {
+    if {[llength $values] == 0} {
+        error "no values for a median"
+    }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set half [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $half]
+    }
+    return [expr {([lindex $sorted $half-1] + [lindex $sorted $half]) / 2.0}]
+}
+
+# the first of the largest, so that equal errors keep the order of the file
+proc melt::report::worst_entry {entries {measure relative}} {
+    set worst {}
+    set largest 0.0
+    foreach entry $entries {
+        if {$measure eq "relative"} {
+            set value [dict get $entry error]
+        } else {
+            set value [expr {abs([dict get $entry own_ps] - [dict get $entry kit_ps])}]
+        }
+        if {$worst eq "" || $value > $largest} {
+            set worst $entry
+            set largest $value
+        }
+    }
+    return $worst
+}
+
+proc melt::report::entry_text {entry} {
+    return [format "%s of %s (%s) at index %s, %.2f ps against the kit's %.2f ps" \
+        [dict get $entry table] [dict get $entry cell] [dict get $entry arc] [dict get $entry index] \
+        [dict get $entry own_ps] [dict get $entry kit_ps]]
+}
+
+# counts of errors in bins of a given width, the last bin open above
+proc melt::report::histogram {values width bins} {
+    if {$width <= 0 || $bins < 1} {
+        error "a histogram needs a positive width and one bin or more"
+    }
+    set counts [lrepeat $bins 0]
+    foreach value $values {
+        if {![string is double -strict $value] || $value < 0} {
+            error "histogram value is not a non-negative number: $value"
+        }
+        set bin [expr {min(int(floor($value / $width)), $bins - 1)}]
+        lset counts $bin [expr {[lindex $counts $bin] + 1}]
+    }
+    return $counts
+}
+
+proc melt::report::histogram_lines {counts width unit} {
+    set most [tcl::mathfunc::max {*}$counts]
+    set lines {}
+    set index 0
+    foreach count $counts {
+        set low [expr {$index * $width}]
+        if {$index == [llength $counts] - 1} {
+            set label [format "%3g %s and over " $low $unit]
+        } else {
+            set label [format "%3g to %3g %s" $low [expr {$low + $width}] $unit]
+        }
+        set bar [string repeat # [expr {$most > 0 ? int(round(50.0 * $count / $most)) : 0}]]
+        lappend lines [format "%-16s %5d %s" $label $count $bar]
+        incr index
+    }
+    return $lines
+}
+
+proc melt::report::reference_lines {entries} {
+    set lines {}
+    set all {}
+    set by_kind {delay {} slew {}}
+    foreach entry $entries {
+        lappend all [dict get $entry error]
+        dict lappend by_kind [dict get $entry kind] [dict get $entry error]
+    }
+    set worst [worst_entry $entries relative]
+    lappend lines "| entries | median error | delays | median error | slews | median error |"
+    lappend lines "| --- | --- | --- | --- | --- | --- |"
+    set row [format "| %d | %.2f %% |" [llength $all] [expr {100.0 * [median $all]}]]
+    foreach kind {delay slew} {
+        set values [dict get $by_kind $kind]
+        if {[llength $values] == 0} {
+            error "the kit comparison holds no $kind"
+        }
+        append row [format " %d | %.2f %% |" [llength $values] [expr {100.0 * [median $values]}]]
+    }
+    lappend lines $row
+    lappend lines ""
+    set furthest [worst_entry $entries absolute]
+    lappend lines [format "The largest relative error is %.1f %%, in %s. The largest difference is %.1f ps, in %s." \
+        [expr {100.0 * [dict get $worst error]}] [entry_text $worst] \
+        [expr {abs([dict get $furthest own_ps] - [dict get $furthest kit_ps])}] [entry_text $furthest]]
+    lappend lines "The entries and the kit's values are read from models/reference.tt.csv of the sign-off run, and each error is the difference over the kit's value."
+    lappend lines ""
+    lappend lines "Errors of every delay and slew entry:"
+    lappend lines ""
+    lappend lines "```"
+    set percents [lmap value $all { expr {100.0 * $value} }]
+    lappend lines {*}[histogram_lines [histogram $percents 2.5 12] 2.5 %]
+    lappend lines "```"
+    return $lines
 }

@@ -57,24 +57,66 @@ test capacitance-second-run {pin capacitance agrees with the charge of a second 
     list [expr {abs($rise / $second_rise - 1) < 0.03}] [expr {abs($fall / $second_fall - 1) < 0.03}]
 } -result {1 1}
 
+# the middle entry of one table of an arc, in ns
+proc middle_entry {arc table} {
+    set row [expr {[llength [dict get $arc slews]] / 2}]
+    set column [expr {[llength [dict get $arc loads]] / 2}]
+    return [expr {[lindex [dict get $arc $table] $row $column] * 1e9}]
+}
+
+proc close_to {verilog table} {
+    expr {abs($verilog - $table) <= max(0.01 * abs($table), 0.0005)}
+}
+
 test verilog-delays {each Verilog path delay is the middle entry of its own table} -body {
     set results {}
-    foreach name {melt_inv_1 melt_inv_2 melt_inv_4 melt_inv_8} {
+    foreach name {melt_inv_1 melt_inv_2 melt_inv_4 melt_inv_8 melt_buf_1 melt_nand2_1 melt_ebufn_1} {
         set channel [open [file join [file dirname $tests] cells $name.v]]
         set verilog [read $channel]
         close $channel
-        if {![regexp {\(A -=> Y\) = \(([0-9.]+), ([0-9.]+)\);} $verilog -> rise fall]} {
-            error "$name.v has no path delay from A to Y"
+        set cell [melt::flow::load_cell $name]
+        foreach arc [dict get $cell arcs] {
+            set pin [dict get $arc pin]
+            set output [dict get $cell output]
+            if {[dict get $arc type] ne "combinational"} {
+                continue
+            }
+            if {![regexp "\\($pin \[+-\]=> $output\\) = \\((\[0-9.\]+), (\[0-9.\]+)\\);" $verilog -> rise fall]} {
+                error "$name.v has no path delay from $pin to $output"
+            }
+            lappend results [expr {[close_to $rise [middle_entry $arc cell_rise]]
+                                   && [close_to $fall [middle_entry $arc cell_fall]]}]
         }
-        set arc [lindex [dict get [melt::flow::load_cell $name] arcs] 0]
-        set row [expr {[llength [dict get $arc slews]] / 2}]
-        set column [expr {[llength [dict get $arc loads]] / 2}]
-        set table_rise [expr {[lindex [dict get $arc cell_rise] $row $column] * 1e9}]
-        set table_fall [expr {[lindex [dict get $arc cell_fall] $row $column] * 1e9}]
-        lappend results [expr {abs($rise - $table_rise) <= max(0.01 * $table_rise, 0.0005)
-                               && abs($fall - $table_fall) <= max(0.01 * $table_fall, 0.0005)}]
     }
     set results
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
+
+# the six delays where the library holds the disable arc, the enable delays alone where it was left out
+test verilog-three-state {the three-state path delay comes from the enable and disable tables that the library holds} -body {
+    set channel [open [file join [file dirname $tests] cells melt_ebufn_1.v]]
+    set verilog [read $channel]
+    close $channel
+    foreach arc [dict get [melt::flow::load_cell melt_ebufn_1] arcs] {
+        dict set arcs [dict get $arc type] $arc
+    }
+    set enable [dict get $arcs three_state_enable]
+    set disable [dict get $arcs three_state_disable]
+    regexp {cell \("melt_ebufn_1"\).*?\n    \}} $library cell_text
+    set results [regexp {assign Z = \(TE_B\) \? 1'bz : \(A\);} $verilog]
+    if {[string match *three_state_disable* $cell_text]} {
+        if {![regexp {\(TE_B => Z\) = \(([0-9.]+), ([0-9.]+), ([0-9.]+), ([0-9.]+), ([0-9.]+), ([0-9.]+)\);} $verilog \
+                -> t01 t10 t0z tz1 t1z tz0]} {
+            error "melt_ebufn_1.v has no six-delay path from TE_B"
+        }
+        lappend results [close_to $t0z [middle_entry $disable cell_rise]] [close_to $t1z [middle_entry $disable cell_fall]] \
+            [expr {$t01 == $tz1 && $t10 == $tz0}]
+    } else {
+        if {![regexp {\(TE_B => Z\) = \(([0-9.]+), ([0-9.]+)\);} $verilog -> tz1 tz0]} {
+            error "melt_ebufn_1.v has no two-delay path from TE_B"
+        }
+        lappend results [expr {[dict get $disable worst ratio] > 1.0}] 1 1
+    }
+    lappend results [close_to $tz1 [middle_entry $enable cell_rise]] [close_to $tz0 [middle_entry $enable cell_fall]]
+} -result {1 1 1 1 1 1}
 
 finish

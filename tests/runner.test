@@ -21,6 +21,10 @@ test vector-lines {a vector is written one element a line} -body {
     melt::deck::vector loads {1e-15 2e-15}
 } -result "let loads = vector(2)\nlet loads\[0\] = 1.000000e-15\nlet loads\[1\] = 2.000000e-15"
 
+test vector-single {a single value is padded, because ngspice cannot index a vector of one} -body {
+    melt::deck::vector slews {1e-11}
+} -result "let slews = vector(2)\nlet slews\[0\] = 1.000000e-11\nlet slews\[1\] = 1.000000e-11"
+
 test vector-garbled {a value that is no number fails} -body {
     melt::deck::vector loads {1e-15 two}
 } -returnCodes error -result {deck value is not a number: two}

@@ -1,0 +1,30 @@
+* melt_ebufn_1 released by a rising TE_B
+.lib @MODELS@ tt
+.include @NETLIST@
+.option temp=25
+
+VDD vdd 0 @VDD@
+VA a 0 @VDD@
+VTE te_b 0 PWL(0 0 @START@ 0 @RISEN@ @VDD@)
+X1 a te_b 0 0 vdd vdd z melt_ebufn_1
+VSENSE z out 0
+CLOAD out 0 @LOAD@
+RPULL out pull 1k
+VPULL pull 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+echo "MELTBEGIN 0"
+tran @STEP@ @STOP@ 0 @STEP@
+wrdata fall.txt v(te_b) i(vsense)
+alter va dc = 0
+alter vpull dc = @VDD@
+tran @STEP@ @STOP@ 0 @STEP@
+wrdata rise.txt v(te_b) i(vsense)
+echo "MELTEND"
+quit
+.endc
+.end
