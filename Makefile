@@ -23,4 +23,10 @@ signoff: all kit
 report: signoff
 	$(MELT) report
 
-check: test signoff report
+# the two libraries share the cores, so that the rounds of one fill the gaps of the other
+check:
+	$(MAKE) -j2 lib kit
+	tclsh tests/all.tcl
+	signoff run signoff/melt.toml
+	signoff run signoff/kit.toml
+	$(MELT) report

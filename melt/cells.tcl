@@ -863,6 +863,12 @@ proc melt::cells::characterise {names header} {
                 foreach factor [lindex $rounds $round] {
                     lappend loads [expr {[dict get $tops $key] * $factor}]
                 }
+
+                # the first round's top gives the slope, so that later rounds
+                # settle and step as the grid will, not for the weakest cell
+                set slope [expr {$target / [dict get $tops $key]}]
+                dict set item fast $slope
+                dict set item slow $slope
             }
             foreach c $loads { lappend points [list $slew_low $c] }
             dict set search $key [dict replace $item points $points]
