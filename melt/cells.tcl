@@ -80,6 +80,11 @@ proc melt::cells::entry {name} {
     return [dict get $config $name]
 }
 
+# own or kit
+proc melt::cells::source_of {name} {
+    return [dict get [library_of [dict get [entry $name] library]] source]
+}
+
 proc melt::cells::kit_netlist_path {} {
     global env
     if {![info exists env(PDK_ROOT)]} {
@@ -90,7 +95,7 @@ proc melt::cells::kit_netlist_path {} {
 }
 
 proc melt::cells::netlist_path {name} {
-    if {[dict get [library_of [dict get [entry $name] library]] source] eq "kit"} {
+    if {[source_of $name] eq "kit"} {
         return [kit_netlist_path]
     }
     return [file join $::melt::root cells $name.spice]
@@ -105,7 +110,7 @@ proc melt::cells::subcircuit {name} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-    set own [expr {[dict get [library_of [dict get [entry $name] library]] source] eq "own"}]
+    set own [expr {[source_of $name] eq "own"}]
     set lines {}
     set inside 0
     foreach line [split $text \n] {
@@ -137,7 +142,7 @@ proc melt::cells::subcircuit {name} {
 # the deck and a finished job of the old netlist is not taken again
 proc melt::cells::netlist_text {name} {
     set path [netlist_path $name]
-    if {[dict get [library_of [dict get [entry $name] library]] source] eq "own"} {
+    if {[source_of $name] eq "own"} {
         set channel [open $path]
         set text [string trim [read $channel]]
         close $channel
