@@ -67,7 +67,7 @@ proc melt::report::write_cells {path cells missing reference} {
     lappend lines "# Cell characterisation"
     lappend lines ""
     lappend lines "Made by `melt report` at commit [commit], after `melt char`, `melt lib`, `melt kit` and the sign-off run of signoff/kit.toml (all run by `make check`)."
-    lappend lines "Each table starts from 7 x 7 points and gains a point on an axis where bilinear interpolation misses the simulated geometric midpoint of an interval by more than 2.5 % or 1 ps, up to 16 points an axis."
+    lappend lines "Each table starts from 7 x 7 points. Every interval of an axis where bilinear interpolation misses its simulated geometric midpoint by more than 2.5 % or 1 ps gains that midpoint, the worst first, up to 16 points an axis."
     lappend lines "The worst error is the largest share of that bound left after refinement, over the tables of the arc and the midpoints of every interval of either axis at the points of the other."
     lappend lines "The centres of the grid cells, off the grid in both axes, are simulated as well and their worst error is given apart. They do not steer the refinement."
     lappend lines ""

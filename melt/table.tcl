@@ -104,16 +104,21 @@ proc melt::table::worst {errors} {
     return $best
 }
 
-# axis after one refinement step: the worst interval gains its midpoint
-# while its error is over the bound and the axis is below the cap
+# axis after one refinement step: every interval whose error is over the
+# bound gains its midpoint, the worst first, while the axis is below the cap;
+# a whole round of them at once keeps the ngspice sessions few, because each
+# session spends seconds loading the device models
 proc melt::table::refine {axis errors cap} {
     if {[llength $errors] != [llength $axis] - 1} {
         error "[llength $errors] interval errors for an axis of [llength $axis] points"
     }
-    set i [worst $errors]
-    if {[lindex $errors $i] <= 1.0 || [llength $axis] >= $cap} {
-        return $axis
+    worst $errors
+    set refined $axis
+    foreach i [lsort -real -decreasing -indices $errors] {
+        if {[lindex $errors $i] <= 1.0 || [llength $refined] >= $cap} {
+            break
+        }
+        lappend refined [midpoint [lindex $axis $i] [lindex $axis $i+1]]
     }
-    set mid [midpoint [lindex $axis $i] [lindex $axis $i+1]]
-    return [lsort -real [linsert $axis end $mid]]
+    return [lsort -real $refined]
 }

@@ -61,13 +61,26 @@ test error-ratio-absolute {1 ps is the bound below 40 ps} -body {
          [expr {[melt::table::error_ratio 10.99e-12 10e-12 0.025 1e-12] > 1.0}]
 } -result {1 0}
 
-test refine-worst-first {the interval with the largest error gains the point} -body {
-    melt::table::refine {1.0 4.0 16.0 64.0} {1.2 3.0 2.0} 12
+test refine-all-over {every interval over the bound gains its midpoint} -body {
+    melt::table::refine {1.0 4.0 16.0 64.0} {1.2 3.0 0.5} 12
+} -result {1.0 2.0 4.0 8.0 16.0 64.0}
+
+test refine-worst-first {at the cap the interval with the largest error gains the point} -body {
+    melt::table::refine {1.0 4.0 16.0 64.0} {1.2 3.0 2.0} 5
 } -result {1.0 4.0 8.0 16.0 64.0}
 
 test refine-worst-other-order {unequal errors in the other order} -body {
-    melt::table::refine {1.0 4.0 16.0 64.0} {3.0 1.2 2.0} 12
+    melt::table::refine {1.0 4.0 16.0 64.0} {3.0 1.2 2.0} 5
 } -result {1.0 2.0 4.0 16.0 64.0}
+
+test refine-worst-two {one point short of the cap the two worst gain points} -body {
+    list [melt::table::refine {1.0 4.0 16.0 64.0} {3.0 1.2 2.0} 6] \
+         [melt::table::refine {1.0 4.0 16.0 64.0} {2.0 1.2 3.0} 6]
+} -result {{1.0 2.0 4.0 16.0 32.0 64.0} {1.0 2.0 4.0 16.0 32.0 64.0}}
+
+test refine-equal {equal errors at the cap pick the lower interval} -body {
+    melt::table::refine {1.0 4.0 16.0} {2.0 2.0} 4
+} -result {1.0 2.0 4.0 16.0}
 
 test refine-just-past {an error just past the bound refines} -body {
     melt::table::refine {1.0 4.0} {1.0001} 12
@@ -91,6 +104,10 @@ test refine-below-cap {an axis at eleven points gains its twelfth} -body {
 test refine-garbled {a missing interval error fails} -body {
     melt::table::refine {1.0 4.0 16.0} {2.0} 12
 } -returnCodes error -result {1 interval errors for an axis of 3 points}
+
+test refine-not-a-number {a garbled interval error fails} -body {
+    melt::table::refine {1.0 4.0 16.0} {2.0 x} 12
+} -returnCodes error -match glob -result {error value is not a number*}
 
 test worst-not-a-number {a garbled error value fails} -body {
     melt::table::worst {1.0 nan?}

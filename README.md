@@ -43,7 +43,7 @@ The input is a straight ramp whose time between the slew thresholds is the slew.
 | --- | --- |
 | slew axis | 7 geometric points from 10 ps to 1.5 ns |
 | load axis | 7 geometric points from 0.5 fF to the load at which the slower output transition at 10 ps reaches default_max_transition |
-| refinement | the geometric midpoint of every interval of each axis is simulated at the points of the other axis; the interval with the largest error gains its midpoint while that error exceeds 2.5 % or 1 ps, up to 16 points an axis |
+| refinement | the geometric midpoint of every interval of each axis is simulated at the points of the other axis; every interval whose error exceeds 2.5 % or 1 ps gains its midpoint, the worst first, up to 16 points an axis |
 | left out | a cell whose tables still miss is left out of the library, and `melt lib` stops unless signoff/pending lists it |
 | arcs | one per input, at the side state that lets it switch the output; a cell in which an input does so at more than one side state is refused |
 | three-state arcs | `three_state_enable` from the enable pin with the output starting at the other rail, and `three_state_disable` until the current out of the output falls below 10 % of its peak into 1 kohm to the opposite rail |
