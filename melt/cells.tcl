@@ -33,6 +33,10 @@ namespace eval melt::cells {
     # the output current must have fallen within this time after the release
     # ramp, or the measurement is missing and the step stops
     variable release_window 300e-12
+
+    # the release step has this floor, because a finer one at fast slews
+    # costs minutes of ngspice time
+    variable release_step 0.3e-12
 }
 
 proc melt::cells::library_of {library} {
@@ -545,12 +549,12 @@ proc melt::cells::enable_deck {cell arc levels points fast slow} {
 # released from high into a pull to the low rail, then from low into a pull
 # to the high rail, each from its own operating point; the time step follows
 # the enable pin and not the load, because the release is as fast as the
-# driver's gates whatever the load holds, and a tenth of the edge is enough
-# for a crossing of the output current
+# driver's gates whatever the load holds
 proc melt::cells::disable_deck {cell arc levels points fast slow} {
     variable pull_resistance
     variable release_share
     variable release_window
+    variable release_step
     set vdd [dict get $levels vdd]
     set start 50e-12
     lassign [release_edges $arc] enabling releasing
@@ -562,7 +566,7 @@ proc melt::cells::disable_deck {cell arc levels points fast slow} {
         set release_ramp [dict get $times $releasing]
         lappend release_ramps $release_ramp
         lappend loads $load
-        lappend steps [expr {4.0 * [dict get $times step]}]
+        lappend steps [expr {max([dict get $times step], $release_step)}]
         lappend stops [expr {$start + $release_ramp + $release_window}]
     }
     set vectors {}

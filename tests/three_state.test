@@ -371,31 +371,43 @@ dict for {index point} $admittance {
 }
 set off [expr {[mean_capacitance $biases $capacitances] / [dict get $header capacitance_scale]}]
 
-# release at mid-table slew and load
-set row [expr {[llength [dict get $arc slews]] / 2}]
-set column [expr {[llength [dict get $arc loads]] / 2}]
-set slew [lindex [dict get $arc slews] $row]
-set load [lindex [dict get $arc loads] $column]
-set ramp [expr {$slew * [dict get $header slew_derate_from_library] * 100.0
+# release at one grid point, each edge in its own transient
+set ramp_share [expr {[dict get $header slew_derate_from_library] * 100.0
     / ([dict get $header slew_upper_threshold_pct_rise] - [dict get $header slew_lower_threshold_pct_rise])}]
 set threshold [expr {$vdd * [dict get $header input_threshold_pct_rise] / 100.0}]
 set start 50e-12
-set deck [melt::deck::fill [case_text ebufn_disable.sp] [dict create MODELS [melt::ngspice::models] \
-    NETLIST [melt::cells::netlist_path melt_ebufn_1] VDD $vdd LOAD $load START $start \
-    RISEN [expr {$start + $ramp}] STOP [expr {$start + $ramp + 1e-9}] STEP 0.25e-12]]
-melt::ngspice::run [dict create test_ebufn_disable $deck]
-melt::ngspice::read_log test_ebufn_disable
-set second {}
-foreach edge {fall rise} {
-    set samples [read_samples [file join [melt::ngspice::folder test_ebufn_disable] $edge.txt]]
-    dict set second $edge [disable_delay $samples $threshold $start]
+
+proc second_disable {name row column} {
+    global arc ramp_share threshold start vdd
+    set slew [lindex [dict get $arc slews] $row]
+    set load [lindex [dict get $arc loads] $column]
+    set ramp [expr {$slew * $ramp_share}]
+    set deck [melt::deck::fill [case_text ebufn_disable.sp] [dict create MODELS [melt::ngspice::models] \
+        NETLIST [melt::cells::netlist_path melt_ebufn_1] VDD $vdd LOAD $load START $start \
+        RISEN [expr {$start + $ramp}] STOP [expr {$start + $ramp + 1e-9}] STEP 0.25e-12]]
+    melt::ngspice::run [dict create $name $deck]
+    melt::ngspice::read_log $name
+    set second [dict create slew $slew load $load]
+    foreach edge {fall rise} {
+        set samples [read_samples [file join [melt::ngspice::folder $name] $edge.txt]]
+        dict set second $edge [disable_delay $samples $threshold $start]
+        dict set second table_$edge [lindex [dict get $arc cell_$edge] $row $column]
+    }
+    puts "disable at slew $slew, load $load: cell_rise table [dict get $second table_rise],\
+        second [dict get $second rise]; cell_fall table [dict get $second table_fall], second [dict get $second fall]"
+    return $second
 }
-set table_rise [lindex [dict get $arc cell_rise] $row $column]
-set table_fall [lindex [dict get $arc cell_fall] $row $column]
+
+# mid-table, and the slowest slew at the middle load
+set middle_row [expr {[llength [dict get $arc slews]] / 2}]
+set middle_column [expr {[llength [dict get $arc loads]] / 2}]
+set middle [second_disable test_ebufn_disable $middle_row $middle_column]
+set slowest [second_disable test_ebufn_disable_slowest [expr {[llength [dict get $arc slews]] - 1}] $middle_column]
+set second $middle
+set table_rise [dict get $middle table_rise]
+set table_fall [dict get $middle table_fall]
 catch {library_off_capacitance $library melt_ebufn_1 Z} figures
 puts "off capacitance: AC [format %.5g $off], characterised [dict get $cell output_capacitance], library $figures"
-puts "disable at slew $slew, load $load: cell_rise table $table_rise, second [dict get $second rise];\
-    cell_fall table $table_fall, second [dict get $second fall]"
 
 # weigh the real part over the whole swing, since the pin is lossy only near 1.1 V
 # where N1 of the driver turns off
@@ -432,6 +444,46 @@ test disable-fall {cell_fall of the disable arc agrees with the second run withi
 test disable-rise {cell_rise of the disable arc agrees with the second run within 2 % or 1 ps} -body {
     close_enough [dict get $second rise] $table_rise 0.02 1e-12
 } -result 1
+
+test disable-slowest {both edges at the slowest slew agree with the second run within 2 % or 1 ps} -body {
+    lmap edge {rise fall} {
+        close_enough [dict get $slowest $edge] [dict get $slowest table_$edge] 0.02 1e-12
+    }
+} -result {1 1}
+
+# a point on the shoulder of the output current, where a 0.7 ps step once moved cell_fall by 2.2 ps
+test disable-shoulder {on the shoulder the characteriser's deck agrees with the second run within 2 % or 1 ps} -body {
+    set point {4.2010657171802386e-11 4.9834615386591393e-14}
+    set cell_description [melt::cells::describe melt_ebufn_1]
+    set disable {}
+    foreach candidate [dict get $cell_description arcs] {
+        if {[dict get $candidate type] eq "three_state_disable"} {
+            set disable $candidate
+        }
+    }
+
+    # the release step follows the enable pin alone, so the slopes of the load do not matter here
+    set work [dict create [list melt_ebufn_1 shoulder] [dict create cell $cell_description arc $disable \
+        points [list $point] fast 1e4 slow 1e4]]
+    set deck [dict get [melt::cells::simulate $work [melt::cells::levels $header] shoulder] \
+        [list melt_ebufn_1 shoulder] $point]
+    set slew [lindex $point 0]
+    set load [lindex $point 1]
+    set ramp [expr {$slew * $ramp_share}]
+    set text [melt::deck::fill [case_text ebufn_disable.sp] [dict create MODELS [melt::ngspice::models] \
+        NETLIST [melt::cells::netlist_path melt_ebufn_1] VDD $vdd LOAD $load START $start \
+        RISEN [expr {$start + $ramp}] STOP [expr {$start + $ramp + 1e-9}] STEP 0.25e-12]]
+    melt::ngspice::run [dict create test_ebufn_disable_shoulder $text]
+    melt::ngspice::read_log test_ebufn_disable_shoulder
+    set results {}
+    foreach edge {fall rise} {
+        set samples [read_samples [file join [melt::ngspice::folder test_ebufn_disable_shoulder] $edge.txt]]
+        set delay [disable_delay $samples $threshold $start]
+        puts "shoulder $edge: deck [dict get $deck cell_$edge], second $delay"
+        lappend results [close_enough $delay [dict get $deck cell_$edge] 0.02 1e-12]
+    }
+    set results
+} -result {1 1}
 
 test disable-edges-differ {the two edges differ by more than the tolerance, so an exchange is caught} -body {
     list [close_enough [dict get $second rise] [dict get $second fall] 0.02 1e-12] \
