@@ -119,7 +119,7 @@ proc melt::flow::misses {library cell} {
     foreach arc [dict get $cell arcs] {
         if {[dict get $arc worst ratio] <= 1.0} {
             lappend kept $arc
-        } elseif {[dict exists $arc type] && [dict get $arc type] eq "three_state_disable"} {
+        } elseif {[dict get $arc type] eq "three_state_disable"} {
             dict set missing "arc:$library:$name/[melt::cells::arc_id $arc]/$::melt::corner" [melt::report::miss $arc]
         } else {
             lappend whole [melt::report::miss $arc]

@@ -295,7 +295,7 @@ proc melt::liberty::cell_text {cell} {
     lappend lines "        pin (\"$output\") \{"
     lappend lines "            direction : \"output\";"
     lappend lines "            function : \"[dict get $cell function]\";"
-    if {[dict exists $cell three_state] && [dict get $cell three_state] ne ""} {
+    if {[dict get $cell three_state] ne ""} {
         set rise [dict get $cell output_capacitance rise]
         set fall [dict get $cell output_capacitance fall]
         lappend lines "            three_state : \"[dict get $cell three_state]\";"

@@ -13,7 +13,7 @@ proc melt::report::error_text {worst} {
 }
 
 proc melt::report::miss {arc} {
-    set type [expr {[dict exists $arc type] && [dict get $arc type] ne "combinational" ? " ([dict get $arc type])" : ""}]
+    set type [expr {[dict get $arc type] ne "combinational" ? " ([dict get $arc type])" : ""}]
     return "arc from [dict get $arc pin]$type: worst between-point error [error_text [dict get $arc worst]]"
 }
 
@@ -28,7 +28,7 @@ proc melt::report::commit {} {
 }
 
 proc melt::report::arc_label {cell arc} {
-    set type [expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}]
+    set type [dict get $arc type]
     set label "[dict get $arc pin] to [dict get $cell output]"
     if {$type ne "combinational"} {
         append label " ($type)"

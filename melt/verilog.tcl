@@ -19,7 +19,7 @@ proc melt::verilog::text {cell} {
     set name [dict get $cell name]
     set output [dict get $cell output]
     set inputs [dict get $cell inputs]
-    set three_state [expr {[dict exists $cell three_state] ? [dict get $cell three_state] : ""}]
+    set three_state [dict get $cell three_state]
     set lines {}
     lappend lines "// $name: written by `melt lib` (make); each path delay is the entry at the middle grid point of its Liberty table"
     lappend lines "`timescale 1ns / 1ps"
@@ -39,7 +39,7 @@ proc melt::verilog::text {cell} {
     lappend lines "    specify"
     set released {}
     foreach arc [dict get $cell arcs] {
-        set type [expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}]
+        set type [dict get $arc type]
         set pin [dict get $arc pin]
         if {$type eq "combinational"} {
             set rise [format %.4f [middle $arc cell_rise]]
