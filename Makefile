@@ -1,8 +1,8 @@
 MELT = bin/melt
 
-.PHONY: all char lib kit test signoff report check
+.PHONY: all char lib kit nets direct test signoff report check
 
-all: char lib
+all: char lib nets direct
 
 char:
 	$(MELT) char
@@ -12,6 +12,12 @@ lib: char
 
 kit:
 	$(MELT) kit
+
+nets:
+	$(MELT) nets
+
+direct: lib nets
+	$(MELT) direct
 
 test: all kit
 	tclsh tests/all.tcl
@@ -25,7 +31,8 @@ report: signoff
 
 # the two libraries share the cores, so that the rounds of one fill the gaps of the other
 check:
-	$(MAKE) -j2 lib kit
+	$(MAKE) -j2 lib kit nets
+	$(MELT) direct
 	tclsh tests/all.tcl
 	signoff run signoff/melt.toml
 	signoff run signoff/kit.toml

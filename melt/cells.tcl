@@ -54,18 +54,8 @@ proc melt::cells::config {{library {}}} {
     set cells {}
     foreach name $names {
         set path [file join $::melt::root config [dict get [library_of $name] config]]
-        set channel [open $path]
-        set lines [split [string trim [read $channel]] \n]
-        close $channel
-        if {[lindex $lines 0] ne "cell,function,output,three_state"} {
-            error "$path: the first line must be 'cell,function,output,three_state'"
-        }
-        foreach line [lrange $lines 1 end] {
-            set fields [split $line ,]
-            if {[llength $fields] != 4} {
-                error "$path: garbled line '$line'"
-            }
-            lassign $fields cell function output three_state
+        foreach row [melt::read_csv $path {cell function output three_state} "cell list"] {
+            dict with row {}
             if {[dict exists $cells $cell]} {
                 error "$path: cell $cell is listed twice"
             }
@@ -364,6 +354,16 @@ proc melt::cells::levels {header} {
 }
 
 proc melt::cells::connect {cell arc {output out}} {
+    set inputs {}
+    foreach pin [dict get $cell inputs] {
+        dict set inputs $pin [expr {$pin eq [dict get $arc pin] ? "in" : [string tolower side_$pin]}]
+    }
+    return [pin_nodes $cell $output $inputs]
+}
+
+# the nodes of a cell instance in the order of its pins: supplies, the
+# output node and a node for each input
+proc melt::cells::pin_nodes {cell output inputs} {
     set nodes {}
     foreach pin [dict get $cell pins] {
         switch -- $pin {
@@ -372,10 +372,10 @@ proc melt::cells::connect {cell arc {output out}} {
             default {
                 if {$pin eq [dict get $cell output]} {
                     lappend nodes $output
-                } elseif {$pin eq [dict get $arc pin]} {
-                    lappend nodes in
+                } elseif {[dict exists $inputs $pin]} {
+                    lappend nodes [dict get $inputs $pin]
                 } else {
-                    lappend nodes [string tolower side_$pin]
+                    error "cell [dict get $cell name]: pin $pin is not connected"
                 }
             }
         }

@@ -1,14 +1,7 @@
 namespace eval melt::deck {}
 
 proc melt::deck::template {name} {
-    set path [file join $::melt::root decks $name.sp]
-    if {![file readable $path]} {
-        error "deck template $name: $path cannot be read"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [melt::read_text [file join $::melt::root decks $name.sp] "deck template $name:"]
 }
 
 proc melt::deck::fill {text fields} {

@@ -152,6 +152,35 @@ proc melt::flow::report {} {
     set path [file join $::melt::build reports cells.md]
     melt::report::write_cells $path $cells $missing [melt::report::read_reference $reference]
     puts "wrote $path"
+    set path [file join $::melt::build reports nets.md]
+    melt::report::write_nets $path [melt::nets::config] [melt::nets::read_summary] \
+        [melt::direct::read_rows] [hand_average]
+    puts "wrote $path"
+}
+
+# the average current of the first segment of melt_inv_1 on met1_300 against C V f
+proc melt::flow::hand_average {} {
+    set cell melt_inv_1
+    set net met1_300
+    set levels [melt::cells::levels [header]]
+    set found {}
+    foreach row [melt::direct::read_rows] {
+        if {[dict get $row cell] eq $cell && [dict get $row net] eq $net && [dict get $row segment] == 1} {
+            lappend found $row
+        }
+    }
+    if {[llength $found] != 1} {
+        error "the direct reference holds [llength $found] first segments of $cell on $net, not one"
+    }
+    set row [lindex $found 0]
+    set receiver [melt::direct::receiver_capacitance]
+    set capacitance [melt::direct::charged_capacitance \
+        [melt::nets::read_netlist [melt::nets::netlist_path $net]] $receiver]
+    set vdd [dict get $levels vdd]
+    return [dict create cell $cell net $net slew_ns [dict get $row slew_ns] \
+        toggle_mhz [dict get $row toggle_mhz] simulated [dict get $row average_ua] \
+        capacitance $capacitance receiver $receiver vdd $vdd \
+        estimate [expr {$capacitance * $vdd * [dict get $row toggle_mhz] * 1e6 * 1e6}]]
 }
 
 proc melt::flow::max_load {cell} {
@@ -231,7 +260,7 @@ proc melt::flow::check_missing {missing} {
         }
     }
     if {[llength $absent] > 0} {
-        error "cells left out of the library are not in signoff/pending:\n[join $absent \n]"
+        error "left out, but not in signoff/pending:\n[join $absent \n]"
     }
 }
 
@@ -262,6 +291,25 @@ proc melt::main {argv} {
             melt::flow::lib {*}$rest
         }
         kit { melt::flow::kit }
+        extract { melt::nets::extract_views $rest }
+        nets {
+            if {[llength $rest] > 0} {
+                error "usage: melt nets"
+            }
+            melt::nets::run
+        }
+        direct {
+            if {[llength $rest] > 0} {
+                error "usage: melt direct"
+            }
+            melt::direct::run
+        }
+        bench {
+            if {$rest ne "nets"} {
+                error "usage: melt bench nets"
+            }
+            melt::nets::bench
+        }
         report { melt::flow::report }
         jobs {
             if {[llength $rest] < 1} {
@@ -274,7 +322,7 @@ proc melt::main {argv} {
             melt::flow::lib
         }
         default {
-            error "usage: melt \[all | char CELL... | lib | kit | report | jobs STEP\]"
+            error "usage: melt \[all | char CELL... | lib | kit | extract NET... | nets | direct | bench nets | report | jobs STEP\]"
         }
     }
 }

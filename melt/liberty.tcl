@@ -328,10 +328,5 @@ proc melt::liberty::cell_text {cell} {
 
 # a temporary file renamed at the end, so an interrupted run leaves no half library
 proc melt::liberty::write {path text} {
-    file mkdir [file dirname $path]
-    set temporary "$path.partial"
-    set channel [open $temporary w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
+    melt::write_text $path $text
 }

@@ -292,3 +292,63 @@ proc melt::report::reference_lines {entries} {
     lappend lines "```"
     return $lines
 }
+
+# the nets, their resistance check and the direct reference
+proc melt::report::write_nets {path nets summary rows hand} {
+    set lines {}
+    lappend lines "# Nets and the direct reference"
+    lappend lines ""
+    lappend lines "Made by `melt report` at commit [commit], after `melt nets` and `melt direct` (both run by `make check`)."
+    lappend lines "Each net is a victim wire with a parallel neighbour, drawn and extracted in Magic. Resistances come from extresist, capacitances from extract, spread over the taps by the length each tap stands for. Capacitances are those of the victim, to ground and to the neighbour."
+    lappend lines ""
+    lappend lines "| net | layer | length (um) | use | segments | R (ohm) | ground C (fF) | coupling C (fF) | worst resistance deviation (%) | in segment | kept |"
+    lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    set checks {}
+    foreach row $summary {
+        set net [dict get $nets [dict get $row net]]
+        lappend lines [format "| %s | %s | %s | %s | %d | %.2f | %.2f | %.2f | %.3f | %s | %s |" \
+            [dict get $row net] [dict get $net layer] [dict get $net length] [dict get $net use] \
+            [dict get $row segments] [dict get $row resistance_ohm] [dict get $row ground_ff] \
+            [dict get $row coupling_ff] [dict get $row deviation_pct] [dict get $row worst_segment] \
+            [dict get $row kept]]
+        lappend checks [dict create name [dict get $row net] relative [expr {[dict get $row deviation_pct] / 100.0}]]
+    }
+    set worst [melt::nets::worst $checks]
+    lappend lines ""
+    lappend lines [format "The worst deviation of a segment resistance from sheet resistance times length over width is %.3f %%, on %s, against the bound of 2 %%. It comes from the last tap, which sits one grid step inside the end of the wire." \
+        [expr {[dict get $worst relative] * 100}] [dict get $worst name]]
+    lappend lines ""
+
+    lappend lines "## Direct reference"
+    lappend lines ""
+    lappend lines "The cell drives the victim's near end, a melt_inv_1 holds the neighbour's near end low, and both far ends are loaded by the pin capacitance of melt_inv_1. The input is one cycle, the first edge at 0.1 ns and the reverse edge half a period later, in every way of switching the output (an enable is released again). The figures of each victim segment are ngspice's own meas over the period. The table gives the first segment, the worst over the ways of switching."
+    lappend lines ""
+    lappend lines "| cell | net | slew (ns) | toggle rate (MHz) | ways | peak (uA) | peak way | RMS (uA) | RMS way | average (uA) | average way |"
+    lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    set groups {}
+    foreach row $rows {
+        if {[dict get $row segment] == 1} {
+            dict lappend groups [list [dict get $row cell] [dict get $row net] [dict get $row slew_ns] \
+                [dict get $row toggle_mhz]] $row
+        }
+    }
+    dict for {key group} $groups {
+        set cells {}
+        foreach figure {peak_ua rms_ua average_ua} {
+            set row [melt::direct::worst_row $group $figure]
+            lappend cells [format %.2f [dict get $row $figure]] [dict get $row vector]
+        }
+        lappend lines [format "| %s | %s | %s | %s | %d | %s | %s | %s | %s | %s | %s |" {*}$key [llength $group] {*}$cells]
+    }
+    lappend lines ""
+    lappend lines "### Hand check"
+    lappend lines ""
+    dict with hand {}
+    lappend lines [format "%s on %s at %s ns and %s MHz: the average current of the first segment is %.3f uA. The estimate C V f is %.2f fF x %.2f V x %s MHz = %.3f uA, where C is every victim capacitance past the near end, to ground and to the neighbour, and the receiver's pin capacitance (%.3f fF). The ratio is %.4f. It lies above 1 because the input edges push charge through the gate-drain capacitance of the cell into the net and back, which adds to the charge in each direction." \
+        $cell $net $slew_ns $toggle_mhz $simulated [expr {$capacitance * 1e15}] $vdd $toggle_mhz $estimate \
+        [expr {$receiver * 1e15}] [expr {$simulated / $estimate}]]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}

@@ -74,9 +74,5 @@ proc melt::verilog::text {cell} {
 }
 
 proc melt::verilog::write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path.partial w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $path.partial $path
+    melt::write_text $path $text
 }

@@ -62,6 +62,11 @@ test runner-not-number {a value that is no number fails} -body {
     melt::ngspice::parse demo "MELTBEGIN 0\nMELTPOINT 0 rise rise\nMELTEND\n" demo.log
 } -returnCodes error -match glob -result {job demo, point 0: measurement rise is missing or not a number*}
 
+test runner-nan {a value of nan or inf, which Tcl takes for a number, fails} -body {
+    list [catch {melt::ngspice::parse demo "MELTBEGIN 0\nMELTPOINT 0 rise nan\nMELTEND\n" demo.log}] \
+        [catch {melt::ngspice::parse demo "MELTBEGIN 0\nMELTPOINT 0 rise -inf\nMELTEND\n" demo.log}]
+} -result {1 1}
+
 test runner-absent-point {a point with no result fails} -body {
     set dir [file join $::melt::build run demo_absent]
     file mkdir $dir

@@ -1,0 +1,41 @@
+namespace eval melt {}
+
+proc melt::read_text {path {what file}} {
+    if {![file readable $path]} {
+        error "$what $path cannot be read"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# written beside and renamed, so that a stopped run leaves no half file
+proc melt::write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path.partial w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.partial $path
+}
+
+# rows of a plain CSV file (no quoting) as dicts by column
+proc melt::read_csv {path columns {what file}} {
+    set lines [split [string trim [read_text $path $what]] \n]
+    if {[lindex $lines 0] ne [join $columns ,]} {
+        error "$path: the first line must be '[join $columns ,]'"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split [string trim $line] ,]
+        if {[llength $fields] != [llength $columns]} {
+            error "$path: garbled line '$line'"
+        }
+        set row {}
+        foreach column $columns value $fields {
+            dict set row $column $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}

@@ -2,7 +2,7 @@
 
 MELT characterises small sky130 cells for wire reliability. For each cell it will predict the current in every segment of the nets that the cell drives, and the largest load the cell may drive within the current-density limits of each metal layer, from a few ngspice runs instead of one transistor-level transient for every slew, length and net. The result is a Liberty file with NLDM timing, max_capacitance and max_transition, read by OpenSTA and Yosys.
 
-This release characterises the cells of cells/ (the inverters melt_inv_1, melt_inv_2, melt_inv_4 and melt_inv_8, the buffer melt_buf_1, the NAND2 melt_nand2_1 and the three-state buffer melt_ebufn_1) and writes their Liberty library and Verilog models. melt_buf_1 is there for logic mapping, because ABC refuses a library of fewer than three kinds of cell and does not count a three-state cell. The nets, the fit, the surrogate, the current-density limits and the lossless check are not built yet. Each of them stands in signoff/pending, the list of figures not met yet, which CI prints.
+This release characterises the cells of cells/ (the inverters melt_inv_1, melt_inv_2, melt_inv_4 and melt_inv_8, the buffer melt_buf_1, the NAND2 melt_nand2_1 and the three-state buffer melt_ebufn_1) and writes their Liberty library and Verilog models. melt_buf_1 is there for logic mapping, because ABC refuses a library of fewer than three kinds of cell and does not count a three-state cell. It draws and extracts the nets of nets/nets.csv in Magic and runs the direct transistor-level reference of the segment currents on them. The fit, the surrogate, the current-density limits and the lossless check are not built yet. Each of them stands in signoff/pending, the list of figures not met yet, which CI prints.
 
 ## Use
 
@@ -10,10 +10,10 @@ On a machine of this kind (Debian 13 with ngspice, OpenSTA, Yosys, Magic, signof
 
 | command | result |
 | --- | --- |
-| `make` | characterises the cells of config/cells.csv and leaves build/lib/melt_tt_025C_1v80.lib |
-| `make check` | the above and the validation library, then the unit tests (tests/all.tcl), `signoff run` on signoff/melt.toml and signoff/kit.toml, and build/reports/cells.md |
+| `make` | characterises the cells of config/cells.csv, leaves build/lib/melt_tt_025C_1v80.lib, extracts the nets of nets/nets.csv into build/nets/ and runs the direct reference of config/direct.csv into build/direct/direct.csv |
+| `make check` | the above and the validation library, then the unit tests (tests/all.tcl), `signoff run` on signoff/melt.toml and signoff/kit.toml, and build/reports/cells.md and build/reports/nets.md |
 
-`.ci/run` installs the Debian packages that the project uses (tcl, tcl-dev, tcllib, libeigen3-dev, g++, make, rsync), checks that tclsh, ngspice, sta, yosys, magic and signoff are on PATH, and runs `make check`.
+`.ci/run` installs the Debian packages that the project uses (tcl, tcl-dev, tcllib, libeigen3-dev, g++, make, rsync), checks that tclsh, ngspice, sta, yosys, magic and signoff are on PATH, and runs `make check`. Every net of nets/nets.csv is drawn and extracted in CI.
 
 The command line is `bin/melt`:
 
@@ -22,7 +22,11 @@ The command line is `bin/melt`:
 | `melt char CELL...` | characterises the cells (all of config/cells.csv when none is named) into build/char/ |
 | `melt lib` | writes build/lib/melt_tt_025C_1v80.lib and build/verilog/CELL.v |
 | `melt kit` | characterises the kit cells of config/kit_cells.csv and writes the validation library build/lib/melt_kit_tt_025C_1v80.lib |
-| `melt report` | writes build/reports/cells.md from the characterisation and the sign-off run of signoff/kit.toml |
+| `melt nets` | draws and extracts every net of nets/nets.csv in Magic, writes its netlist, SPEF and Verilog into build/nets/NET/, and checks its resistances |
+| `melt extract NET...` | draws and extracts the nets named and writes their views, with no check |
+| `melt direct` | runs the direct reference of config/direct.csv |
+| `melt bench nets` | prints the worst resistance deviation of each net, as the sign-off's nets bench reads it |
+| `melt report` | writes build/reports/cells.md from the characterisation and the sign-off run of signoff/kit.toml, and build/reports/nets.md from the nets and the direct reference |
 | `melt jobs cells [CELL...]` | prints the ngspice commands of the next round of the cells step, one a line, for GNU parallel or a Slurm array on machines that share build/; `melt char` then reads their logs |
 
 `MELT_JOBS` sets how many ngspice sessions run at once (default: the number of cores). Each session runs one thread in its own folder, build/run/JOB/.
@@ -59,3 +63,35 @@ reports/cells.md gives the grid sizes, the worst error between points and the ng
 ## Mapping
 
 sta/ holds a small design and a Yosys script that maps it with the MELT library (`read_liberty -lib`, `abc -liberty`). tests/yosys.test runs it, and fails on any warning, on a mapped cell that is not a MELT cell, and on a mapped netlist that differs from the design.
+
+## Nets
+
+Each net of nets/nets.csv is a victim wire with a parallel neighbour of the same width, both at the minimum width and spacing of their layer (0.14 um on met1 and met2). The lengths 25, 100, 400, 1600 and 3200 um are for the fit, and 70, 300, 1200 and 2400 um (use `verify` in nets/nets.csv) are for verification only, so the fit will not read them. Taps are placed every 5 um, or every length / 50 where that is longer.
+
+nets/draw.tcl runs in Magic (`magic -dnull -noconsole` with the kit's sky130A.magicrc), one process a net in build/nets/NET/. It paints both wires, puts a port label at each near end and a plain label at each tap, and runs `extract all` and `extresist`. Magic crashes in extresist when one net carries two port labels, so each net has one. extresist also drops a label on the far edge of a wire, so the last tap sits one grid step (5 nm) inside the end, which shows as a resistance deviation of up to 0.1 % in the last segment.
+
+| view | contents |
+| --- | --- |
+| NET.spice | subcircuit `NET v0 vN n0 nN` with one resistor a segment (model named by the layer, drawn `l` and `w`), ground capacitance at every tap and coupling capacitance between facing taps |
+| NET.spef | the full net, unreduced: *D_NET victim and neighbour, each driven by a melt_inv_1 and loaded by one |
+| NET.v | the small design that the SPEF belongs to, for OpenSTA |
+
+Resistances come from the .res.ext file and capacitances from the .ext file. The total ground and coupling capacitance of each wire is spread over its taps by the length that each tap stands for. The nets bench of signoff/melt.toml prints, for every net, the worst deviation of a segment resistance from sheet resistance times length over width, with the sheet resistance read from the extraction style of the kit's Magic technology file, and a `[[spec]]` row a net bounds it at 2 %. A net over the bound is left out of every later step and must stand in signoff/pending as `melt:spec:resistance_deviation_NET`. The fault tests/faults/segment_width_halved.patch halves the drawn width of one segment of met1_400 and must fail that net's row.
+
+## Direct reference
+
+The direct reference is the transistor-level run that every later accuracy gate on segment currents compares with. decks/direct.sp puts the cell's netlist on the full extracted net. The cell drives the victim's near end, a melt_inv_1 with its input high holds the neighbour's near end low, and both far ends are loaded by a capacitor equal to the pin capacitance of melt_inv_1's input (the mean of rise and fall from its characterisation). The input is one cycle over the period T of the toggle rate: the first edge at 0.1 ns and the reverse edge T/2 later, each a straight ramp of the given slew between the slew thresholds.
+
+Every way of switching the output is run, each in its own copy of the bench in one ngspice session a cell and net. A drive way is paired with its way back and starts with its inputs rising. An enable way is released again at T/2, and its output is held at the rail that it leaves until 50 ps before the enabling edge. melt_nand2_1 thus has three cycles, one with A and B rising together. The time step is the shorter input ramp / 160, at most 5 ps.
+
+The figures of each victim segment come from ngspice's own `meas` over the period: MAX and MIN for the peak, RMS, and INTEG of each current direction (from `let` vectors) for the average.
+
+| figure | definition |
+| --- | --- |
+| peak | the larger magnitude of MAX and MIN |
+| RMS | RMS over the period |
+| average | the larger of the two charges over the period, divided by T |
+
+A point stops the step, and nothing is written, when the full input ramp exceeds T/4, when the victim's far end is not within 1 % of its rail before each edge (a released net must instead be at rest, far end within 1 % of the near end), or when a measurement is missing or not a number. config/direct.csv lists the points, all on verification nets at 0.1 ns and 100 MHz: every cell on met1_300 and met2_70, the inverters of drive 2 and more on met2_1200 and melt_inv_8 on met1_2400. The cells of drive 1 do not settle within 5 ns on met2_1200 (about 186 fF), so they have no point there. build/direct/direct.csv holds one row per cell, net, slew, way and segment.
+
+reports/nets.md gives each net's segment count, total resistance and capacitance and worst resistance deviation, the first-segment figures of each direct run, and a hand check of the average current against C V f.
