@@ -1,8 +1,10 @@
 MELT = bin/melt
 
-.PHONY: all char lib kit nets direct test signoff report check
+.PHONY: all char lib kit nets direct sweep test signoff report check
 
-all: char lib nets direct
+all: char lib nets direct sweep
+
+include meltcore/Makefile.inc
 
 char:
 	$(MELT) char
@@ -19,10 +21,13 @@ nets:
 direct: lib nets
 	$(MELT) direct
 
-test: all kit
+sweep: nets
+	$(MELT) sweep
+
+test: all kit meltcore
 	tclsh tests/all.tcl
 
-signoff: all kit
+signoff: all kit meltcore
 	signoff run signoff/melt.toml
 	signoff run signoff/kit.toml
 
@@ -31,8 +36,9 @@ report: signoff
 
 # the two libraries share the cores, so that the rounds of one fill the gaps of the other
 check:
-	$(MAKE) -j2 lib kit nets
+	$(MAKE) -j2 lib kit nets meltcore
 	$(MELT) direct
+	$(MELT) sweep
 	tclsh tests/all.tcl
 	signoff run signoff/melt.toml
 	signoff run signoff/kit.toml

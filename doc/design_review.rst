@@ -3,7 +3,7 @@ Design review
 
 The table lists the faults found in the design of MELT before it was built, each with the case that shows it and the way it is closed. Rows R1 to R9 come from "Design review of the architecture", and rows S1 to S4 from a second review whose cases were worked out from the design and the specification. S1 and S2 were then checked by one ngspice transient each of melt_inv_8 at tt, 25 C and 1.8 V, with a 100 MHz input of 100 ps slew, and the figures measured there are given in their rows. Their decks are tests/cases/review_s1.sp and tests/cases/review_s2.sp, whose @MODELS@ and @NETLIST@ fields take the kit's combined models and cells/melt_inv_8.spice. S3 and S4 are arithmetic on the limit rules and need the nets and the surrogate before they can be simulated.
 
-At this release the package skeleton, the ngspice runner, NLDM characterisation of the six cells with grid refinement, the three-state arcs, the list of ways of switching each output, the validation library of kit cells, the Liberty and Verilog writers and the sign-off of both libraries are built. No row below has its whole test yet, so each names the key under which it stands in signoff/pending.
+At this release the package skeleton, the ngspice runner, NLDM characterisation of the six cells with grid refinement, the three-state arcs, the list of ways of switching each output, the validation library of kit cells, the Liberty and Verilog writers, the sign-off of both libraries, the met1 and met2 nets drawn and extracted in Magic with their resistance check, the direct reference of segment currents, the AC sweeps of the nets, and the chain form, branch-tracked logarithm and delay of the C++ extension meltcore are built. R1, R2 and R3 are closed and name their tests. Every other row names the key under which it stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -18,17 +18,17 @@ At this release the package skeleton, the ngspice runner, NLDM characterisation 
      - The lossless example line (time of flight 15.58 ns) is swept at 20 points a decade from 1 MHz. Above 131 MHz one step turns an eigenvalue phase by more than pi, the branch is lost near 160 MHz and the delay comes out as 0.003 ns, so correct code fails and the branch-zero fault shows nothing.
      - serious
      - A line with a delay is swept linearly with a step of at most 1/(8 tau), which is 8 MHz here. Each branch integer is predicted by extending its phase linearly and then chosen around the prediction by equation 18 of "Delay extraction-based passive macromodeling techniques for transmission line type interconnects characterized by tabulated multiport data" (section 3.2). A step that moves a phase by more than pi/2 is refused.
-     - Not built yet. The lossless bench finds 15.58 ns within 0.1 % on the 8 MHz grid, refuses the same data on a 16.5 MHz grid, and fails under the branch-zero fault. Key ``req:review:r1_branch_tracking``.
+     - Built. The peer is swept from 4 MHz to 1 GHz in 4 MHz steps, and the lossless bench finds 15.5800 ns against the ``time_of_flight`` row (15.58 ns within 0.1 %) of signoff/melt.toml. The same peer on a 16.5 MHz grid is refused (``built-coarse-grid``, tests/fit.test; ``logm-coarse``, tests/meltcore.test). Grid steps just under and just over 1/(4 tau) and phase steps just under and just over pi/2 are tested (``logm-step-under``, ``logm-step-over``, ``logm-step-limit``). The fault tests/faults/branch_integers_zero.patch, which returns the principal logarithms, fails the ``time_of_flight`` row.
    * - R2
      - The homogeneous line has pairs of equal eigenvalues, and at every multiple of 32.1 MHz all of them meet (H = +-I). With one integer for each eigenvalue, U depends on the arbitrary eigenvectors, and delays from -78 to 141 ns appear on a 4 MHz grid.
      - serious
-     - Eigenvalues equal within 1e-6 (relative) form a cluster that shares one branch integer.
-     - Not built yet. A unit test on the exact chain matrix of the example line through the frequencies where H = +-I. Key ``req:review:r2_eigenvalue_clusters``.
+     - Eigenvalues equal within 1e-6 (relative) form a cluster that shares one branch integer. Where a group of equal eigenvalues comes from tracks that predict different integers, as at H = +-I, it is split into one cluster for each integer, spanned by the eigenvectors of the previous point projected onto the group's invariant subspace. With one integer for the whole group U turns scalar at H = +-I, one mode's phase jumps by 2 pi, and the pi/2 rule refuses the sweep.
+     - Built. ``logm-lossless-identity`` (tests/meltcore.test) runs the exact chain matrix of the example line on a 4 MHz grid with every multiple of 1/(2 tau) added, where H = +-I, and U agrees with the exact U within 1e-6 at every point. ``logm-cluster-inside``, ``logm-cluster-outside`` and ``logm-cluster-at-cut`` test the 1e-6 rule and a cluster across the branch cut.
    * - R3
      - On any RC net U = -d [[0, R], [sC, 0]] is linear in s, so its high-frequency slope has a C block and is never zero. Taken as a delay, it gives delay lines with L = 0 and no RC ladder for SPEF. On the 800 um net that slope even has complex eigenvalues.
      - serious
      - A delay is taken only from an eigenvalue phase that grows linearly with frequency, with a delay above 1 ps. The sC term stays in U_F through the proportional term of vector fitting.
-     - Not built yet. U_D = 0 on the 25 um and 3200 um nets of met1 and met2, and 15.58 ns on the lossless line. Key ``req:review:r3_rc_zero_delay``.
+     - Built. ``built-rc-no-delay`` (tests/fit.test) finds U_D = 0 on the 25 um and 3200 um nets of met1 and met2, and ``built-lossless`` 15.58 ns within 0.1 % on the peer. ``delay-root`` and ``delay-spread`` test the rule on a phase that grows as the square root of frequency and on slopes that spread 4.9 % and 5.1 % over the top decade.
    * - R4
      - The synthesised deck with the computed 323.42 ohm, 1521.60 ohm and 15.577 ns differs from the peer deck, whose values are printed to four or five digits (323.70, 227.07, 0.707), by 1.27e-4 to 1.33e-4 V on a 1 V source. A bound of 1e-4 V fails correct code.
      - serious
@@ -48,7 +48,7 @@ At this release the package skeleton, the ngspice runner, NLDM characterisation 
      - melt_nand2_1 on 400 um met1 peaks at 180 uA in the pull-up with B held high, and at 357 uA with both inputs falling together (RMS 41.9 against 59.1 uA). Single-input figures make max_capacitance up to twice too large, and a direct reference with the same stimulus does not notice.
      - serious
      - Current figures take the worst over every way of switching the output, both inputs together included, in the surrogate and in the direct reference.
-     - In part. Every cell records every way of switching its output, and melt_nand2_1 lists both inputs rising and both falling together. The test ``ways-single-input-fails`` (tests/cells.test) refuses a list of single-input ways. Direct runs with both inputs switching and a test on the current figures come with the surrogate. Key ``req:review:r7_nand2_both_inputs``.
+     - In part. Every cell records every way of switching its output, and melt_nand2_1 lists both inputs rising and both falling together. The test ``ways-single-input-fails`` (tests/cells.test) refuses a list of single-input ways. The direct reference (``melt direct``, tests/direct.test) runs every way, and its first segment of met1_300 at 0.1 ns carries a peak of 323 uA with A and B rising together against 167 and 170 uA with one input alone (reports/nets.md). The surrogate's figures and a test that fails on single-input figures come with the surrogate. Key ``req:review:r7_nand2_both_inputs``.
    * - R8
      - A [1/1] Pade section of 400 um met1 with m = 4 holds -3.75 fF. OpenSTA reads such a SPEF without warning and drops the negative capacitors, so it times another network than the one played back.
      - serious

@@ -156,6 +156,9 @@ proc melt::flow::report {} {
     melt::report::write_nets $path [melt::nets::config] [melt::nets::read_summary] \
         [melt::direct::read_rows] [hand_average]
     puts "wrote $path"
+    set path [file join $::melt::build reports fit.md]
+    melt::report::write_fit $path [melt::fit::layer_analyses] [melt::fit::peer_analysis]
+    puts "wrote $path"
 }
 
 # the average current of the first segment of melt_inv_1 on met1_300 against C V f
@@ -304,11 +307,19 @@ proc melt::main {argv} {
             }
             melt::direct::run
         }
-        bench {
-            if {$rest ne "nets"} {
-                error "usage: melt bench nets"
+        sweep {
+            melt::sweep::run $rest
+            if {[llength $rest] == 0} {
+                melt::sweep::run_peer
             }
-            melt::nets::bench
+        }
+        bench {
+            switch -- $rest {
+                nets { melt::nets::bench }
+                fit { melt::fit::fit_bench }
+                lossless { melt::fit::lossless_bench }
+                default { error "usage: melt bench nets | fit | lossless" }
+            }
         }
         report { melt::flow::report }
         jobs {
@@ -322,7 +333,7 @@ proc melt::main {argv} {
             melt::flow::lib
         }
         default {
-            error "usage: melt \[all | char CELL... | lib | kit | extract NET... | nets | direct | bench nets | report | jobs STEP\]"
+            error "usage: melt \[all | char CELL... | lib | kit | extract NET... | nets | direct | sweep NET... | bench nets|fit|lossless | report | jobs STEP\]"
         }
     }
 }

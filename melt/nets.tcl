@@ -102,28 +102,25 @@ proc melt::nets::verilog_path {name} {
     return [file join [folder $name] $name.v]
 }
 
-proc melt::nets::magic_rc {} {
+# a file of the kit's Magic set-up, such as sky130A.magicrc or sky130A.tech
+proc melt::nets::magic_file {suffix what} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    set path [file join $env(PDK_ROOT) [melt::kit] libs.tech magic [melt::kit].magicrc]
+    set path [file join $env(PDK_ROOT) [melt::kit] libs.tech magic [melt::kit].$suffix]
     if {![file readable $path]} {
-        error "kit [melt::kit]: Magic start-up file $path cannot be read"
+        error "kit [melt::kit]: Magic $what $path cannot be read"
     }
     return $path
 }
 
+proc melt::nets::magic_rc {} {
+    return [magic_file magicrc "start-up file"]
+}
+
 proc melt::nets::tech_path {} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set path [file join $env(PDK_ROOT) [melt::kit] libs.tech magic [melt::kit].tech]
-    if {![file readable $path]} {
-        error "kit [melt::kit]: Magic technology file $path cannot be read"
-    }
-    return $path
+    return [magic_file tech "technology file"]
 }
 
 # Magic runs in the net's folder on a script that sets the net's variables

@@ -352,3 +352,67 @@ proc melt::report::write_nets {path nets summary rows hand} {
     puts $channel [join $lines \n]
     close $channel
 }
+
+# the tabulated data, the delay and the per-unit-length model
+proc melt::report::write_fit {path layers peer} {
+    set lines {}
+    lappend lines "# Tabulated data and the delay"
+    lappend lines ""
+    lappend lines "Made by `melt report` at commit [commit], from the Touchstone files of `melt sweep` (run by `make check`). Each net is swept from 1 MHz to 200 GHz at 40 points a decade, the modal-decomposition peer from 4 MHz to 1 GHz in steps of 4 MHz."
+    lappend lines ""
+    lappend lines "## Time of flight"
+    lappend lines ""
+    lappend lines [format "The continued eigenvalue phases of the peer's chain matrix give a time of flight of %.4f ns, against 15.58 ns for the line of \"A Configuration-Oriented SPICE Model for Multiconductor Transmission Lines with Homogeneous Dielectrics\" (section V)." \
+        [expr {[dict get $peer tau] * 1e9}]]
+    lappend lines ""
+    lappend lines "## Per-unit-length model"
+    lappend lines ""
+    lappend lines "U(s) / d at the lowest frequency gives the per-unit-length resistance and capacitance of each net (U = -d \[\[0, R\], \[sC, 0\]\]). The hand figures are sheet resistance over width (0.125 ohm per square over 0.14 um) and the extracted capacitance of the victim over its length."
+    lappend lines ""
+    lappend lines "| net | R (ohm/um) | sheet / width (ohm/um) | ground C (aF/um) | extracted (aF/um) | coupling C (aF/um) | extracted (aF/um) | trusted to (GHz) | sections short to (GHz) | delay |"
+    lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    dict for {layer results} $layers {
+        foreach result $results {
+            set name [dict get $result name]
+            set model [melt::fit::per_unit_length $result]
+            set totals [melt::nets::totals [melt::nets::read_netlist [melt::nets::netlist_path $name]]]
+            set length [dict get $result length]
+            set analysis [dict get $result analysis]
+            set cut [dict get $analysis cut]
+            lappend lines [format "| %s | %.4f | %.4f | %.2f | %.2f | %.2f | %.2f | %s | %.3g | %s |" $name \
+                [expr {[dict get $model resistance] * 1e-6}] [expr {0.125 / 0.14}] \
+                [expr {[dict get $model ground] * 1e12}] [expr {[dict get $totals ground] / $length * 1e12}] \
+                [expr {[dict get $model coupling] * 1e12}] [expr {[dict get $totals coupling] / $length * 1e12}] \
+                [expr {$cut eq "" ? "200 (whole sweep)" : [format %.3g [expr {[lindex [dict get $analysis frequencies] end] * 1e-9}]]}] \
+                [expr {[dict get $result top] * 1e-9}] \
+                [expr {[dict get $analysis tau] == 0 ? "none" : [format "%.4g ns" [expr {[dict get $analysis tau] * 1e9}]]}]]
+        }
+    }
+    lappend lines ""
+    lappend lines "A net is trusted up to the last frequency where the eigenvalues of its chain matrix span less than 1e10, because past that the smallest are lost in the rounding of Y. Its sections stand for the line up to the frequency where |gamma| times the section length reaches 0.25, with gamma the largest eigenvalue of U / d. Lengths are compared below the lower of the two limits of each pair."
+    lappend lines ""
+    lappend lines "| layer | worst disagreement of U / d | between | at (GHz) |"
+    lappend lines "| --- | --- | --- | --- |"
+    dict for {layer results} $layers {
+        set worst [melt::fit::length_agreement $results]
+        lappend lines [format "| %s | %.3f %% | %s | %.3g |" $layer [expr {[dict get $worst share] * 100}] \
+            [join [dict get $worst pair] " and "] [expr {[dict get $worst frequency] * 1e-9}]]
+    }
+    lappend lines ""
+    lappend lines "## Branch integers"
+    lappend lines ""
+    foreach result [dict get $layers met1] {
+        if {[dict get $result name] eq "met1_3200"} {
+            set analysis [dict get $result analysis]
+            set clusters [lindex [dict get $analysis clusters] end]
+            lappend lines [format "At the top of the trusted band of met1_3200 (%.3g GHz) the branch integers of its four eigenvalues are %s, in %d clusters (%s)." \
+                [expr {[lindex [dict get $analysis frequencies] end] * 1e-9}] \
+                [join [lindex [dict get $analysis integers] end] ", "] [llength $clusters] \
+                [join [lmap cluster $clusters {join $cluster +}] ", "]]
+        }
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}

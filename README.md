@@ -2,7 +2,7 @@
 
 MELT characterises small sky130 cells for wire reliability. For each cell it will predict the current in every segment of the nets that the cell drives, and the largest load the cell may drive within the current-density limits of each metal layer, from a few ngspice runs instead of one transistor-level transient for every slew, length and net. The result is a Liberty file with NLDM timing, max_capacitance and max_transition, read by OpenSTA and Yosys.
 
-This release characterises the cells of cells/ (the inverters melt_inv_1, melt_inv_2, melt_inv_4 and melt_inv_8, the buffer melt_buf_1, the NAND2 melt_nand2_1 and the three-state buffer melt_ebufn_1) and writes their Liberty library and Verilog models. melt_buf_1 is there for logic mapping, because ABC refuses a library of fewer than three kinds of cell and does not count a three-state cell. It draws and extracts the nets of nets/nets.csv in Magic and runs the direct transistor-level reference of the segment currents on them. The fit, the surrogate, the current-density limits and the lossless check are not built yet. Each of them stands in signoff/pending, the list of figures not met yet, which CI prints.
+This release characterises the cells of cells/ (the inverters melt_inv_1, melt_inv_2, melt_inv_4 and melt_inv_8, the buffer melt_buf_1, the NAND2 melt_nand2_1 and the three-state buffer melt_ebufn_1) and writes their Liberty library and Verilog models. melt_buf_1 is there for logic mapping, because ABC refuses a library of fewer than three kinds of cell and does not count a three-state cell. It draws and extracts the nets of nets/nets.csv in Magic and runs the direct transistor-level reference of the segment currents on them. It sweeps the Y data of every net and finds its branch-tracked matrix logarithm and delay in the C++ extension meltcore. Vector fitting, the macromodel, the surrogate, the current-density limits and the two-wire synthesis of the lossless check are not built yet. Each of them stands in signoff/pending, the list of figures not met yet, which CI prints.
 
 ## Use
 
@@ -11,9 +11,9 @@ On a machine of this kind (Debian 13 with ngspice, OpenSTA, Yosys, Magic, signof
 | command | result |
 | --- | --- |
 | `make` | characterises the cells of config/cells.csv, leaves build/lib/melt_tt_025C_1v80.lib, extracts the nets of nets/nets.csv into build/nets/ and runs the direct reference of config/direct.csv into build/direct/direct.csv |
-| `make check` | the above and the validation library, then the unit tests (tests/all.tcl), `signoff run` on signoff/melt.toml and signoff/kit.toml, and build/reports/cells.md and build/reports/nets.md |
+| `make check` | the above and the validation library, then the unit tests (tests/all.tcl), `signoff run` on signoff/melt.toml and signoff/kit.toml, and build/reports/cells.md, nets.md and fit.md |
 
-`.ci/run` installs the Debian packages that the project uses (tcl, tcl-dev, tcllib, libeigen3-dev, g++, make, rsync), checks that tclsh, ngspice, sta, yosys, magic and signoff are on PATH, and runs `make check`. Every net of nets/nets.csv is drawn and extracted in CI.
+`.ci/run` installs the Debian packages that the project uses (tcl, tcl-dev, tcllib, libeigen3-dev, g++, make, rsync, patch), checks that tclsh, ngspice, sta, yosys, magic and signoff are on PATH, and runs `make check`. Every net of nets/nets.csv is drawn and extracted in CI.
 
 The command line is `bin/melt`:
 
@@ -25,7 +25,10 @@ The command line is `bin/melt`:
 | `melt nets` | draws and extracts every net of nets/nets.csv in Magic, writes its netlist, SPEF and Verilog into build/nets/NET/, and checks its resistances |
 | `melt extract NET...` | draws and extracts the nets named and writes their views, with no check |
 | `melt direct` | runs the direct reference of config/direct.csv |
+| `melt sweep [NET...]` | sweeps the 4-port Y data of every kept net (or those named) and, with no net named, of the lossless peer, into Touchstone files |
 | `melt bench nets` | prints the worst resistance deviation of each net, as the sign-off's nets bench reads it |
+| `melt bench fit` | prints the worst disagreement of U(s) / d between the lengths of each layer |
+| `melt bench lossless` | prints the time of flight that the tabulated data of the lossless peer give |
 | `melt report` | writes build/reports/cells.md from the characterisation and the sign-off run of signoff/kit.toml, and build/reports/nets.md from the nets and the direct reference |
 | `melt jobs cells [CELL...]` | prints the ngspice commands of the next round of the cells step, one a line, for GNU parallel or a Slurm array on machines that share build/; `melt char` then reads their logs |
 
@@ -95,3 +98,23 @@ The figures of each victim segment come from ngspice's own `meas` over the perio
 A point stops the step, and nothing is written, when the full input ramp exceeds T/4, when the victim's far end is not within 1 % of its rail before each edge (a released net must instead be at rest, far end within 1 % of the near end), or when a measurement is missing or not a number. config/direct.csv lists the points, all on verification nets at 0.1 ns and 100 MHz: every cell on met1_300 and met2_70, the inverters of drive 2 and more on met2_1200 and melt_inv_8 on met1_2400. The cells of drive 1 do not settle within 5 ns on met2_1200 (about 186 fF), so they have no point there. build/direct/direct.csv holds one row per cell, net, slew, way and segment.
 
 reports/nets.md gives each net's segment count, total resistance and capacitance and worst resistance deviation, the first-segment figures of each direct run, and a hand check of the average current against C V f.
+
+## Tabulated data and delay
+
+meltcore (meltcore/meltcore.cpp, built by `make meltcore` into build/meltcore.so with -O2) is a Tcl extension on the Tcl stubs and Eigen. It holds the numerics, and data cross as Tcl lists, a complex number as {re im}.
+
+| command | result |
+| --- | --- |
+| `meltcore::chain Y` | the chain matrix H of a 2n-port, with [V(d); I(d)] = H [V(0); I(0)], I(0) into the near end and I(d) out of the far end; ports are the near ends, then the far ends |
+| `meltcore::admittance H` | Y back from H |
+| `meltcore::logm FREQUENCIES HS` | U = log H over an ascending sweep, with the continued logarithm of each eigenvalue, its branch integer and the clusters at each frequency |
+
+`melt sweep` runs one ngspice session a net (decks/sweep.sp). The four port sources (victim and neighbour, near then far end) are driven in turn with `alter`, one column of Y a run, from 1 MHz to 200 GHz at 40 points a decade, and written as build/nets/NET/NET.y4p (`# HZ Y RI R 1`).
+
+The logarithm follows "Delay extraction-based passive macromodeling techniques for transmission line type interconnects characterized by tabulated multiport data" (sections 3.1 and 3.2). Eigenvalues equal within 1e-6 form a cluster with one branch integer. The integers start at zero at the lowest frequency, each is predicted by extending its phase linearly, and equation 18 chooses among the prediction and one either side. A step that turns a phase by more than pi/2 is refused with the frequency named. A sweep is trusted up to the last frequency where the eigenvalues of H span less than 1e10, because past that the smallest are lost in the rounding of Y. This cuts the nets of 1200 um and longer below 200 GHz.
+
+A time of flight is taken only where the phase of every eigenvalue over angular frequency is constant within 5 % over the top decade of the trusted band and above 1 ps. Every RC net comes out with none. U(s) / d of the lengths of one layer must agree within 1 % of the largest entry (the fit bench and its `[[spec]]` rows per layer). Two lengths are compared up to the lower of their trusted bands and of the frequencies where |gamma| times their section length reaches 0.25. Past that a ladder of 50 sections no longer stands for the line, and the disagreement grows as about (gamma D)^2 / 10.
+
+The lossless check uses the modal-decomposition deck of "A Configuration-Oriented SPICE Model for Multiconductor Transmission Lines with Homogeneous Dielectrics" (section V, Table III). tests/fixtures/copy_peer.sh copied it from the reference's scan into tests/fixtures/modal_peer.cir, and tests/fixtures/modal_peer.patch mends it, each hunk with its reason: run-together node numbers, the letters I and l read for the digit 1, the run-together PULSE values (read as the seven values 0 1 0 12.5 12.5 7.5 1000) and times in nanoseconds, scaled to seconds. Its four ports (nodes 2, 17, 9 and 10) are swept from 4 MHz to 1 GHz in steps of 4 MHz, under 1/(8 tau), and the lossless bench prints the time of flight that the fit finds, bound to 15.58 ns within 0.1 %. The fault tests/faults/branch_integers_zero.patch makes meltcore return principal logarithms and must fail that row.
+
+reports/fit.md gives the time of flight, the per-unit-length R and C of each net against sheet resistance over width and the extracted capacitance per length, the trusted band of each net, the worst disagreement of each layer and the branch integers at the top of the band of met1_3200.
