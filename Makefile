@@ -1,8 +1,8 @@
 MELT = bin/melt
 
-.PHONY: all char lib kit nets direct sweep test signoff report check
+.PHONY: all char lib kit nets direct sweep reduce test signoff report check
 
-all: char lib nets direct sweep
+all: char lib nets direct sweep reduce
 
 include meltcore/Makefile.inc
 
@@ -24,6 +24,9 @@ direct: lib nets
 sweep: nets
 	$(MELT) sweep
 
+reduce: sweep meltcore lib
+	$(MELT) reduce
+
 test: all kit meltcore
 	tclsh tests/all.tcl
 
@@ -39,6 +42,7 @@ check:
 	$(MAKE) -j2 lib kit nets meltcore
 	$(MELT) direct
 	$(MELT) sweep
+	$(MELT) reduce
 	tclsh tests/all.tcl
 	signoff run signoff/melt.toml
 	signoff run signoff/kit.toml

@@ -3,7 +3,7 @@ Design review
 
 The table lists the faults found in the design of MELT before it was built, each with the case that shows it and the way it is closed. Rows R1 to R9 come from "Design review of the architecture", and rows S1 to S4 from a second review whose cases were worked out from the design and the specification. S1 and S2 were then checked by one ngspice transient each of melt_inv_8 at tt, 25 C and 1.8 V, with a 100 MHz input of 100 ps slew, and the figures measured there are given in their rows. Their decks are tests/cases/review_s1.sp and tests/cases/review_s2.sp, whose @MODELS@ and @NETLIST@ fields take the kit's combined models and cells/melt_inv_8.spice. S3 and S4 are arithmetic on the limit rules and need the nets and the surrogate before they can be simulated.
 
-At this release the package skeleton, the ngspice runner, NLDM characterisation of the six cells with grid refinement, the three-state arcs, the list of ways of switching each output, the validation library of kit cells, the Liberty and Verilog writers, the sign-off of both libraries, the met1 and met2 nets drawn and extracted in Magic with their resistance check, the direct reference of segment currents, the AC sweeps of the nets, and the chain form, branch-tracked logarithm and delay of the C++ extension meltcore are built. R1, R2 and R3 are closed and name their tests. Every other row names the key under which it stands in signoff/pending.
+At this release the package skeleton, the ngspice runner, NLDM characterisation of the six cells with grid refinement, the three-state arcs, the list of ways of switching each output, the validation library of kit cells, the Liberty and Verilog writers, the sign-off of both libraries, the met1 and met2 nets drawn and extracted in Magic with their resistance check, the direct reference of segment currents, the AC sweeps of the nets, the chain form, branch-tracked logarithm and delay of the C++ extension meltcore, and the reduced RC net of each net as SPEF are built. R1, R2 and R3 are closed and name their tests. Every other row names the key under which it stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -53,12 +53,12 @@ At this release the package skeleton, the ngspice runner, NLDM characterisation 
      - A [1/1] Pade section of 400 um met1 with m = 4 holds -3.75 fF. OpenSTA reads such a SPEF without warning and drops the negative capacitors, so it times another network than the one played back.
      - serious
      - SPEF comes from a separate pi ladder of positive elements built from the fitted per-unit-length R and C, with total R and C within 1 % of the extracted net. The Pade cascade serves ngspice playback only.
-     - Not built yet. A test that every SPEF element is positive and that its totals match the extracted net, and the paths bench over that SPEF. Key ``req:review:r8_positive_spef``.
+     - In part. ``melt reduce`` writes the pi ladder of every net as build/nets/NET/NET_reduced.spef, and tests/reduce.test reads each back and holds every element positive and its totals within 1 % of the extracted net. A SPEF with a negative capacitor (tests/cases/reduce_negative.spef) fails that check, and OpenSTA reads every reduced SPEF with no warning. The paths bench over that SPEF comes later. Key ``req:review:r8_positive_spef``.
    * - R9
      - The Hermitian part of Y of the lossless 4-port is zero up to rounding (eigenvalues near +-1e-17). A bound relative to that part flags every frequency and leaves the lossless fit out.
      - serious
      - The bound is -1e-9 times the largest singular value of Y.
-     - Not built yet. Passivity passes on the lossless line and on every RC net, and a slightly active model fails. Key ``req:review:r9_passivity_scale``.
+     - In part. ``meltcore::passivity`` takes the bound as -1e-9 times the largest singular value of Y, the exact lossless line passes it and a slightly active model fails (tests/vectfit.test). Every fitted RC net and the fitted peer fail it so far (reports/fit.md), so the row stays open. Key ``req:review:r9_passivity_scale``.
    * - S1
      - A peak limit of 7 mA/um allows about 1 mA on a 0.14 um wire. melt_inv_8 on the 25 um net (about 6 fF) peaks near 0.5 mA, and at a few hundred fF its peak saturates near 2 mA, so the limit binds in between. The earlier rule lets the average limit set max_capacitance at about twice the allowed peak, and a bench that checks only the binding figure passes. Measured on a lumped load, the peak is 0.39 mA at 6 fF, 1.0 mA at 25 fF, 2.0 mA at 100 fF and 2.3 mA at 1 pF, so a 1 mA peak limit binds near 25 fF.
      - serious

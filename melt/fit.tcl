@@ -298,3 +298,184 @@ proc melt::fit::per_unit_length {result} {
     return [dict create frequency $frequency resistance $resistance \
         ground [expr {$self + $mutual}] coupling [expr {-$mutual}]]
 }
+
+namespace eval melt::fit {
+    # the remainder fit: the lowest order within the bound, relocations counted
+    variable most_poles 12
+    variable fit_bound 0.005
+    variable relocations 20
+
+    # passivity: the least eigenvalue of the Hermitian part of Y over the
+    # largest singular value of Y may not lie below minus this
+    variable passive_bound 1e-9
+
+    # the check sweep: this many times the data's greatest density, from a
+    # tenth of the lowest to ten times the highest data frequency
+    variable check_density 10
+    variable check_width 10
+}
+
+proc melt::fit::vectfit {frequencies matrices order {references {}}} {
+    variable relocations
+    core
+    if {[llength $references] == 0} {
+        return [meltcore::vectfit $frequencies $matrices $order $relocations]
+    }
+    return [meltcore::vectfit $frequencies $matrices $order $relocations $references]
+}
+
+# U_D: the slope of U between the last two frequencies, real part only,
+# because e^(s U_D) has to be realised by delay lines
+proc melt::fit::delay_part {analysis} {
+    set frequencies [dict get $analysis frequencies]
+    set matrices [dict get $analysis U]
+    set size [llength [lindex $matrices 0]]
+    if {[dict get $analysis tau] == 0} {
+        return [lrepeat $size [lrepeat $size {0.0 0.0}]]
+    }
+    if {[llength $frequencies] < 2} {
+        error "a delay slope needs two frequencies, not [llength $frequencies]"
+    }
+    set step [expr {2.0 * acos(-1) * ([lindex $frequencies end] - [lindex $frequencies end-1])}]
+    set slope {}
+    foreach last [lindex $matrices end] before [lindex $matrices end-1] {
+        lappend slope [lmap a $last b $before {
+            list [expr {([lindex $a 1] - [lindex $b 1]) / $step}] 0.0
+        }]
+    }
+    return $slope
+}
+
+proc melt::fit::complex_matrix {matrix} {
+    if {[catch {llength $matrix} rows] || $rows == 0} {
+        return 0
+    }
+    foreach row $matrix {
+        if {[catch {llength $row} columns] || $columns != $rows} {
+            return 0
+        }
+        foreach value $row {
+            if {[catch {llength $value} parts] || $parts != 2
+                || ![string is double -strict [lindex $value 0]] || ![string is double -strict [lindex $value 1]]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# U(s) - s U_D at each frequency
+proc melt::fit::remainder {frequencies matrices delay} {
+    set result {}
+    foreach frequency $frequencies matrix $matrices {
+        set omega [expr {2.0 * acos(-1) * $frequency}]
+        set rows {}
+        foreach row $matrix delay_row $delay {
+            lappend rows [lmap value $row slope $delay_row {
+                list [expr {[lindex $value 0] + $omega * [lindex $slope 1]}] \
+                    [expr {[lindex $value 1] - $omega * [lindex $slope 0]}]
+            }]
+        }
+        lappend result $rows
+    }
+    return $result
+}
+
+# vector fit of U_F = U - s U_D over the trusted band; the error at each
+# frequency is taken over the largest entry of U there, not of U_F, because
+# U_F of a lossless line is rounding noise
+proc melt::fit::fit_remainder {analysis {name "the data"}} {
+    variable most_poles
+    variable fit_bound
+    variable relocations
+    foreach key {frequencies U tau} {
+        if {![dict exists $analysis $key]} {
+            error "$name: the analysis has no $key"
+        }
+    }
+    set frequencies [dict get $analysis frequencies]
+    set matrices [dict get $analysis U]
+    if {[llength $frequencies] != [llength $matrices]} {
+        error "$name: [llength $frequencies] frequencies for [llength $matrices] matrices of U"
+    }
+    if {![string is double -strict [dict get $analysis tau]]} {
+        error "$name: the delay '[dict get $analysis tau]' is not a number"
+    }
+    foreach frequency $frequencies matrix $matrices {
+        if {![complex_matrix $matrix]} {
+            error "$name: U at $frequency Hz is not a matrix of complex numbers {re im}"
+        }
+    }
+    set delay [delay_part $analysis]
+    set fitted [remainder $frequencies $matrices $delay]
+    set references [lmap matrix $matrices { largest $matrix }]
+
+    set tried {}
+    set best {}
+    set unconverged {}
+    for {set order 0} {$order <= $most_poles} {incr order} {
+        if {[catch {vectfit $frequencies $fitted $order $references} fit]} {
+            error "$name: $fit"
+        }
+        set worst [tcl::mathfunc::max {*}[dict get $fit errors]]
+        set converged [dict get $fit converged]
+        lappend tried [dict create order $order error $worst converged $converged \
+            iterations [dict get $fit iterations]]
+        if {!$converged} {
+            lappend unconverged $order
+            continue
+        }
+        if {$worst < $fit_bound} {
+            return [dict merge $fit [dict create order $order error $worst U_D $delay tried $tried]]
+        }
+        if {$best eq "" || $worst < [dict get $best error]} {
+            set best [dict create order $order error $worst]
+        }
+    }
+    if {$best eq ""} {
+        set message [format "%s: no fit of 0 to %d poles converged" $name $most_poles]
+    } else {
+        set message [format "%s: no fit of 0 to %d poles is within %.2f %% of U; the best converged fit reached %.3g %% at %d poles" \
+            $name $most_poles [expr {$fit_bound * 100}] [expr {[dict get $best error] * 100}] [dict get $best order]]
+    }
+    if {[llength $unconverged] > 0} {
+        append message ", and the fits of [join $unconverged {, }] poles did not converge within $relocations relocations"
+    }
+    error $message
+}
+
+# the check sweep, geometric, with ten times the greatest density of the data
+proc melt::fit::check_frequencies {frequencies} {
+    variable check_density
+    variable check_width
+    if {[llength $frequencies] < 2} {
+        error "a passivity sweep needs at least two data frequencies, not [llength $frequencies]"
+    }
+    set densest 0.0
+    foreach low [lrange $frequencies 0 end-1] high [lrange $frequencies 1 end] {
+        if {!($low > 0 && $high > $low)} {
+            error "data frequencies are not positive and ascending: $high Hz follows $low Hz"
+        }
+        set densest [expr {max($densest, 1.0 / log10(double($high) / $low))}]
+    }
+    set start [expr {double([lindex $frequencies 0]) / $check_width}]
+    set stop [expr {[lindex $frequencies end] * $check_width}]
+    set steps [expr {int(ceil(log10($stop / $start) * $densest * $check_density))}]
+    set sweep {}
+    for {set k 0} {$k <= $steps} {incr k} {
+        lappend sweep [expr {$start * ($stop / $start) ** (double($k) / $steps)}]
+    }
+    return $sweep
+}
+
+# passivity of the cascade of m sections over the check sweep
+proc melt::fit::passivity {model m frequencies} {
+    variable passive_bound
+    core
+    set sweep [check_frequencies $frequencies]
+    set result [meltcore::passivity $model $m $sweep]
+    set margin [dict get $result margin]
+    return [dict create margin $margin frequency [dict get $result frequency] \
+        passive [expr {$margin >= -$passive_bound}] points [llength $sweep] \
+        low [lindex $sweep 0] high [lindex $sweep end]]
+}

@@ -307,6 +307,12 @@ proc melt::main {argv} {
             }
             melt::direct::run
         }
+        reduce {
+            if {[llength $rest] > 0} {
+                error "usage: melt reduce"
+            }
+            melt::reduce::run
+        }
         sweep {
             melt::sweep::run $rest
             if {[llength $rest] == 0} {
@@ -333,7 +339,7 @@ proc melt::main {argv} {
             melt::flow::lib
         }
         default {
-            error "usage: melt \[all | char CELL... | lib | kit | extract NET... | nets | direct | sweep NET... | bench nets|fit|lossless | report | jobs STEP\]"
+            error "usage: melt \[all | char CELL... | lib | kit | extract NET... | nets | direct | sweep NET... | reduce | bench nets|fit|lossless | report | jobs STEP\]"
         }
     }
 }

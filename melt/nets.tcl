@@ -675,11 +675,11 @@ proc melt::nets::totals {netlist} {
 
 # SPEF of the full net: tap 0 is the driver's pin, the last tap the
 # receiver's, and each coupling capacitance stands in both nets
-proc melt::nets::spef_text {netlist} {
+proc melt::nets::spef_text {netlist {program "melt nets"}} {
     set name [dict get $netlist name]
     set last [expr {[dict get $netlist taps] - 1}]
     set lines [list {*SPEF "IEEE 1481-1998"} "*DESIGN \"$name\"" {*DATE "not recorded"} \
-        {*VENDOR "MELT"} {*PROGRAM "melt nets"} {*VERSION "0.1"} \
+        {*VENDOR "MELT"} "*PROGRAM \"$program\"" {*VERSION "0.1"} \
         {*DESIGN_FLOW "NETLIST_TYPE_VERILOG"} {*DIVIDER /} {*DELIMITER :} {*BUS_DELIMITER [ ]} \
         {*T_UNIT 1 NS} {*C_UNIT 1 FF} {*R_UNIT 1 OHM} {*L_UNIT 1 HENRY} ""]
     set wires {v {net victim driver drive:Y receiver load:A other n}

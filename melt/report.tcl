@@ -369,8 +369,8 @@ proc melt::report::write_fit {path layers peer} {
     lappend lines ""
     lappend lines "U(s) / d at the lowest frequency gives the per-unit-length resistance and capacitance of each net (U = -d \[\[0, R\], \[sC, 0\]\]). The hand figures are sheet resistance over width (0.125 ohm per square over 0.14 um) and the extracted capacitance of the victim over its length."
     lappend lines ""
-    lappend lines "| net | R (ohm/um) | sheet / width (ohm/um) | ground C (aF/um) | extracted (aF/um) | coupling C (aF/um) | extracted (aF/um) | trusted to (GHz) | sections short to (GHz) | delay |"
-    lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    lappend lines "| net | R (ohm/um) | sheet / width (ohm/um) | ground C (aF/um) | extracted (aF/um) | coupling C (aF/um) | extracted (aF/um) | trusted to (GHz) | sections short to (GHz) | delay | SPEF sections |"
+    lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
     dict for {layer results} $layers {
         foreach result $results {
             set name [dict get $result name]
@@ -379,15 +379,19 @@ proc melt::report::write_fit {path layers peer} {
             set length [dict get $result length]
             set analysis [dict get $result analysis]
             set cut [dict get $analysis cut]
-            lappend lines [format "| %s | %.4f | %.4f | %.2f | %.2f | %.2f | %.2f | %s | %.3g | %s |" $name \
+            set spef [melt::reduce::read_spef [melt::reduce::spef_path $name]]
+            lappend lines [format "| %s | %.4f | %.4f | %.2f | %.2f | %.2f | %.2f | %s | %.3g | %s | %d |" $name \
                 [expr {[dict get $model resistance] * 1e-6}] [expr {0.125 / 0.14}] \
                 [expr {[dict get $model ground] * 1e12}] [expr {[dict get $totals ground] / $length * 1e12}] \
                 [expr {[dict get $model coupling] * 1e12}] [expr {[dict get $totals coupling] / $length * 1e12}] \
                 [expr {$cut eq "" ? "200 (whole sweep)" : [format %.3g [expr {[lindex [dict get $analysis frequencies] end] * 1e-9}]]}] \
                 [expr {[dict get $result top] * 1e-9}] \
-                [expr {[dict get $analysis tau] == 0 ? "none" : [format "%.4g ns" [expr {[dict get $analysis tau] * 1e9}]]}]]
+                [expr {[dict get $analysis tau] == 0 ? "none" : [format "%.4g ns" [expr {[dict get $analysis tau] * 1e9}]]}] \
+                [llength [dict get $spef victim resistors]]]
         }
     }
+    lappend lines ""
+    lappend lines "The reduced net of each SPEF (build/nets/NET/NET_reduced.spef, by `melt reduce`) is a pi ladder of positive elements from these per-unit-length figures, with the least section count whose far-end Elmore delay and second moment agree with those of the line within 1 %, the victim driven at its near end, the neighbour's near end grounded and each far end loaded by the pin capacitance of melt_inv_1."
     lappend lines ""
     lappend lines "A net is trusted up to the last frequency where the eigenvalues of its chain matrix span less than 1e10, because past that the smallest are lost in the rounding of Y. Its sections stand for the line up to the frequency where |gamma| times the section length reaches 0.25, with gamma the largest eigenvalue of U / d. Lengths are compared below the lower of the two limits of each pair."
     lappend lines ""
@@ -397,6 +401,29 @@ proc melt::report::write_fit {path layers peer} {
         set worst [melt::fit::length_agreement $results]
         lappend lines [format "| %s | %.3f %% | %s | %.3g |" $layer [expr {[dict get $worst share] * 100}] \
             [join [dict get $worst pair] " and "] [expr {[dict get $worst frequency] * 1e-9}]]
+    }
+    lappend lines ""
+    lappend lines "## Vector fit and passivity"
+    lappend lines ""
+    lappend lines "U_F(s) = U(s) - s U_D is fitted with common poles over its trusted band, at the lowest order of 0 to 12 poles whose worst error is under 0.5 % of the largest entry of U. The realised model of one section (m = 1) is checked for passivity from a tenth of the lowest to ten times the highest trusted frequency: the least eigenvalue of the Hermitian part of Y over the largest singular value of Y must not lie below -1e-9. Every net fails it, so no macromodel is realised yet."
+    lappend lines ""
+    lappend lines "| net | poles | worst error (% of U) | passivity margin, m = 1 | at (GHz) |"
+    lappend lines "| --- | --- | --- | --- | --- |"
+    set fitted [dict create]
+    dict for {layer results} $layers {
+        foreach result $results {
+            dict set fitted [dict get $result name] [dict get $result analysis]
+        }
+    }
+    dict set fitted "lossless peer" $peer
+    dict for {name analysis} $fitted {
+        if {[catch {melt::fit::fit_remainder $analysis $name} model]} {
+            lappend lines "| $name | no fit | $model | | |"
+            continue
+        }
+        set check [melt::fit::passivity $model 1 [dict get $analysis frequencies]]
+        lappend lines [format "| %s | %d | %.3g | %.3g | %.4g |" $name [dict get $model order] \
+            [expr {[dict get $model error] * 100}] [dict get $check margin] [expr {[dict get $check frequency] * 1e-9}]]
     }
     lappend lines ""
     lappend lines "## Branch integers"

@@ -586,6 +586,551 @@ Tcl_Obj *sweep_object(const Sweep &sweep)
     return result;
 }
 
+// vector fitting
+
+using Real = Eigen::MatrixXd;
+using RealVector = Eigen::VectorXd;
+
+// converged when no pole moves by more than this share of its magnitude
+const double pole_tolerance = 1e-6;
+const double start_damping = 0.01;
+
+// a constant of sigma outside these is fixed at the nearer one and the
+// relocation solved again without relaxation, because the zeros of sigma
+// divide by it
+const double sigma_low = 1e-18;
+const double sigma_high = 1e18;
+
+// a matrix of any shape, every row of one length
+Matrix any_matrix(Tcl_Obj *object, const std::string &what)
+{
+    std::vector<Tcl_Obj *> rows = elements(object, what);
+    if (rows.empty()) {
+        fail(what + " is empty");
+    }
+    std::size_t width = 0;
+    Matrix result;
+    for (std::size_t row = 0; row < rows.size(); row++) {
+        std::vector<Tcl_Obj *> entries = elements(rows[row], what + " row " + std::to_string(row + 1));
+        if (row == 0) {
+            width = entries.size();
+            if (width == 0) {
+                fail(what + " row 1 is empty");
+            }
+            result.resize(rows.size(), width);
+        } else if (entries.size() != width) {
+            fail(what + " row " + std::to_string(row + 1) + " has " + std::to_string(entries.size())
+                 + " entries after rows of " + std::to_string(width));
+        }
+        for (std::size_t column = 0; column < width; column++) {
+            result(row, column) = complex_number(entries[column], what + " row " + std::to_string(row + 1)
+                                                 + " column " + std::to_string(column + 1));
+        }
+    }
+    return result;
+}
+
+int count_of(Tcl_Obj *object, const std::string &what, int least)
+{
+    int value;
+    if (Tcl_GetIntFromObj(nullptr, object, &value) != TCL_OK) {
+        fail(what + " is not an integer: " + shown(object));
+    }
+    if (value < least) {
+        fail(what + " is " + std::to_string(value) + ", less than " + std::to_string(least));
+    }
+    return value;
+}
+
+std::vector<double> frequency_list(Tcl_Obj *object)
+{
+    std::vector<Tcl_Obj *> items = elements(object, "the frequency list");
+    if (items.empty()) {
+        fail("the frequency list is empty");
+    }
+    std::vector<double> result;
+    for (std::size_t index = 0; index < items.size(); index++) {
+        double frequency = real_number(items[index], "frequency " + std::to_string(index + 1));
+        if (!(frequency > 0)) {
+            fail("frequency " + std::to_string(index + 1) + " is " + number(frequency) + " Hz, not above zero");
+        }
+        if (index > 0 && !(frequency > result.back())) {
+            fail("frequencies are not ascending: " + number(frequency) + " Hz follows " + number(result.back()) + " Hz");
+        }
+        result.push_back(frequency);
+    }
+    return result;
+}
+
+// a pole set holds each real pole once and each complex pair once, by its
+// member of positive imaginary part; a pair takes two real unknowns
+int unknowns(const std::vector<Complex> &poles)
+{
+    int count = 0;
+    for (Complex pole : poles) {
+        count += pole.imag() > 0 ? 2 : 1;
+    }
+    return count;
+}
+
+// partial fractions at s, with a pair as 1/(s-a) + 1/(s-a*) and j/(s-a) - j/(s-a*)
+Eigen::RowVectorXcd fractions(Complex s, const std::vector<Complex> &poles)
+{
+    Eigen::RowVectorXcd row(unknowns(poles));
+    int column = 0;
+    for (Complex pole : poles) {
+        if (pole.imag() > 0) {
+            Complex first = 1.0 / (s - pole), second = 1.0 / (s - std::conj(pole));
+            row(column++) = first + second;
+            row(column++) = Complex(0.0, 1.0) * (first - second);
+        } else {
+            row(column++) = 1.0 / (s - pole);
+        }
+    }
+    return row;
+}
+
+// real rows of a complex system: real parts, then imaginary parts
+Real stacked(const Matrix &rows)
+{
+    Real result(2 * rows.rows(), rows.cols());
+    result.topRows(rows.rows()) = rows.real();
+    result.bottomRows(rows.rows()) = rows.imag();
+    return result;
+}
+
+// least squares with columns scaled to unit length
+Real solved(Real system, const Real &right)
+{
+    RealVector scale(system.cols());
+    for (Eigen::Index column = 0; column < system.cols(); column++) {
+        double length = system.col(column).norm();
+        scale(column) = length > 0 ? 1.0 / length : 1.0;
+        system.col(column) *= scale(column);
+    }
+    Real result = system.colPivHouseholderQr().solve(right);
+    return scale.asDiagonal() * result;
+}
+
+// complex pairs with damping 1 % spread log over the band, and one real pole
+// at the geometric middle of the band for an odd count
+std::vector<Complex> starting_poles(int order, double low, double high)
+{
+    std::vector<Complex> poles;
+    int pairs = order / 2;
+    if (order % 2 == 1) {
+        poles.push_back(Complex(-std::sqrt(low * high), 0.0));
+    }
+    for (int k = 0; k < pairs; k++) {
+        double share = pairs > 1 ? double(k) / (pairs - 1) : 0.5;
+        double beta = low * std::pow(high / low, share);
+        poles.push_back(Complex(-start_damping * beta, beta));
+    }
+    return poles;
+}
+
+// every pole, pairs expanded
+std::vector<Complex> expanded(const std::vector<Complex> &poles)
+{
+    std::vector<Complex> result;
+    for (Complex pole : poles) {
+        result.push_back(pole);
+        if (pole.imag() > 0) {
+            result.push_back(std::conj(pole));
+        }
+    }
+    return result;
+}
+
+// largest distance from a pole of one set to the nearest of the other, over its magnitude
+double pole_change(const std::vector<Complex> &before, const std::vector<Complex> &after)
+{
+    std::vector<Complex> first = expanded(before), second = expanded(after);
+    double worst = 0.0;
+    for (int pass = 0; pass < 2; pass++) {
+        for (Complex pole : first) {
+            double nearest = std::numeric_limits<double>::infinity();
+            for (Complex other : second) {
+                nearest = std::min(nearest, std::abs(pole - other));
+            }
+            worst = std::max(worst, nearest / std::abs(pole));
+        }
+        std::swap(first, second);
+    }
+    return worst;
+}
+
+struct Samples {
+    std::vector<Complex> s;
+    std::vector<Matrix> values;
+    std::vector<double> weights;
+};
+
+// one relocation of relaxed vector fitting: sigma(s) = sum c_n phi_n + d is
+// fitted with every entry (sigma F = sum r_n phi_n + d_f + s e_f), the entries'
+// own unknowns are eliminated by QR, and the new poles are the zeros of sigma
+std::vector<Complex> relocated(const Samples &samples, const std::vector<Complex> &poles)
+{
+    int count = samples.s.size();
+    int order = unknowns(poles);
+    int own = order + 2;
+    Eigen::Index rows = samples.values[0].rows(), columns = samples.values[0].cols();
+    int entries = rows * columns;
+
+    Matrix basis(count, order);
+    for (int k = 0; k < count; k++) {
+        basis.row(k) = fractions(samples.s[k], poles);
+    }
+
+    double scale = 0.0;
+    for (int k = 0; k < count; k++) {
+        scale += std::pow(samples.weights[k] * samples.values[k].norm(), 2);
+    }
+    scale = std::sqrt(scale) / count;
+
+    auto reduced = [&](bool relaxed, double fixed) {
+        int shared = relaxed ? order + 1 : order;
+        Real system(entries * shared + (relaxed ? 1 : 0), shared);
+        Real right = Real::Zero(system.rows(), 1);
+        int entry = 0;
+        for (Eigen::Index row = 0; row < rows; row++) {
+            for (Eigen::Index column = 0; column < columns; column++) {
+                Matrix equations(count, own + shared + 1);
+                for (int k = 0; k < count; k++) {
+                    double weight = samples.weights[k];
+                    Complex value = samples.values[k](row, column);
+                    equations.block(k, 0, 1, order) = weight * basis.row(k);
+                    equations(k, order) = weight;
+                    equations(k, order + 1) = weight * samples.s[k];
+                    equations.block(k, own, 1, order) = -weight * value * basis.row(k);
+                    if (relaxed) {
+                        equations(k, own + order) = -weight * value;
+                        equations(k, own + shared) = 0.0;
+                    } else {
+                        equations(k, own + shared) = weight * value * fixed;
+                    }
+                }
+                Real triangle = Eigen::HouseholderQR<Real>(stacked(equations)).matrixQR()
+                                    .triangularView<Eigen::Upper>();
+                system.block(entry * shared, 0, shared, shared) = triangle.block(own, own, shared, shared);
+                right.block(entry * shared, 0, shared, 1) = triangle.block(own, own + shared, shared, 1);
+                entry++;
+            }
+        }
+        if (relaxed) {
+            Eigen::Index last = system.rows() - 1;
+            for (int k = 0; k < count; k++) {
+                system.block(last, 0, 1, order) += scale * basis.row(k).real();
+            }
+            system(last, order) = scale * count;
+            right(last, 0) = scale * count;
+        }
+        return RealVector(solved(system, right).col(0));
+    };
+
+    RealVector solution = reduced(true, 0.0);
+    RealVector weights = solution.head(order);
+    double constant = solution(order);
+    if (!(std::abs(constant) >= sigma_low && std::abs(constant) <= sigma_high)) {
+        constant = std::abs(constant) > sigma_high ? std::copysign(sigma_high, constant)
+                 : constant == 0.0 ? sigma_low : std::copysign(sigma_low, constant);
+        weights = reduced(false, constant);
+    }
+
+    // zeros of sigma from its real state-space form
+    Real state = Real::Zero(order, order);
+    RealVector input = RealVector::Zero(order);
+    int index = 0;
+    for (Complex pole : poles) {
+        if (pole.imag() > 0) {
+            state(index, index) = pole.real();
+            state(index, index + 1) = pole.imag();
+            state(index + 1, index) = -pole.imag();
+            state(index + 1, index + 1) = pole.real();
+            input(index) = 2.0;
+            index += 2;
+        } else {
+            state(index, index) = pole.real();
+            input(index) = 1.0;
+            index += 1;
+        }
+    }
+    Real zeros = state - input * weights.transpose() / constant;
+    if (!zeros.allFinite()) {
+        fail("the relocation gave poles that are not finite");
+    }
+    Eigen::EigenSolver<Real> solver(zeros, false);
+    if (solver.info() != Eigen::Success) {
+        fail("the eigenvalues of the relocation did not converge");
+    }
+
+    // unstable poles are flipped into the left half plane
+    std::vector<Complex> result;
+    for (Eigen::Index k = 0; k < solver.eigenvalues().size(); k++) {
+        Complex pole = solver.eigenvalues()(k);
+        if (pole.imag() < 0) {
+            continue;
+        }
+        result.push_back(Complex(-std::abs(pole.real()), pole.imag()));
+    }
+    std::sort(result.begin(), result.end(), [](Complex a, Complex b) {
+        return a.imag() != b.imag() ? a.imag() < b.imag() : a.real() > b.real();
+    });
+    return result;
+}
+
+struct Fit {
+    std::vector<Complex> poles;
+    std::vector<Matrix> residues;
+    Real constant;
+    Real proportional;
+    std::vector<double> errors;
+    int iterations = 0;
+    bool converged = true;
+};
+
+// residues, constant and proportional term of every entry for fixed poles
+void identify(const Samples &samples, const std::vector<Complex> &poles, Fit &fit)
+{
+    int count = samples.s.size();
+    int order = unknowns(poles);
+    Eigen::Index rows = samples.values[0].rows(), columns = samples.values[0].cols();
+    Matrix equations(count, order + 2);
+    Matrix right(count, rows * columns);
+    for (int k = 0; k < count; k++) {
+        double weight = samples.weights[k];
+        equations.block(k, 0, 1, order) = weight * fractions(samples.s[k], poles);
+        equations(k, order) = weight;
+        equations(k, order + 1) = weight * samples.s[k];
+        for (Eigen::Index row = 0; row < rows; row++) {
+            for (Eigen::Index column = 0; column < columns; column++) {
+                right(k, row * columns + column) = weight * samples.values[k](row, column);
+            }
+        }
+    }
+    Real solution = solved(stacked(equations), stacked(right));
+
+    auto entries = [&](int unknown) {
+        Real result(rows, columns);
+        for (Eigen::Index row = 0; row < rows; row++) {
+            for (Eigen::Index column = 0; column < columns; column++) {
+                result(row, column) = solution(unknown, row * columns + column);
+            }
+        }
+        return result;
+    };
+    fit.poles.clear();
+    fit.residues.clear();
+    int unknown = 0;
+    for (Complex pole : poles) {
+        if (pole.imag() > 0) {
+            Matrix residue = entries(unknown).cast<Complex>() + Complex(0.0, 1.0) * entries(unknown + 1).cast<Complex>();
+            fit.poles.push_back(pole);
+            fit.residues.push_back(residue);
+            fit.poles.push_back(std::conj(pole));
+            fit.residues.push_back(residue.conjugate());
+            unknown += 2;
+        } else {
+            fit.poles.push_back(pole);
+            fit.residues.push_back(entries(unknown).cast<Complex>());
+            unknown += 1;
+        }
+    }
+    fit.constant = entries(order);
+    fit.proportional = entries(order + 1);
+}
+
+Matrix rational(const std::vector<Complex> &poles, const std::vector<Matrix> &residues,
+                const Matrix &constant, const Matrix &proportional, Complex s)
+{
+    Matrix result = constant + s * proportional;
+    for (std::size_t k = 0; k < poles.size(); k++) {
+        result += residues[k] / (s - poles[k]);
+    }
+    return result;
+}
+
+// s is taken over the top angular frequency inside the fit, to keep the
+// columns of s and 1/(s-a) within a few decades of each other
+Fit vector_fit(const std::vector<double> &frequencies, const std::vector<Matrix> &values,
+               const std::vector<double> &references, int order, int relocations)
+{
+    double top = 2 * pi * frequencies.back();
+    Samples samples;
+    samples.values = values;
+    for (std::size_t k = 0; k < frequencies.size(); k++) {
+        samples.s.push_back(Complex(0.0, 2 * pi * frequencies[k] / top));
+        samples.weights.push_back(1.0 / references[k]);
+    }
+
+    Fit fit;
+    std::vector<Complex> poles = starting_poles(order, frequencies.front() / frequencies.back(), 1.0);
+    if (order > 0) {
+        fit.converged = false;
+        for (int iteration = 1; iteration <= relocations; iteration++) {
+            std::vector<Complex> next = relocated(samples, poles);
+            double change = pole_change(poles, next);
+            poles = next;
+            fit.iterations = iteration;
+            if (change < pole_tolerance) {
+                fit.converged = true;
+                break;
+            }
+        }
+    }
+    identify(samples, poles, fit);
+
+    for (std::size_t k = 0; k < frequencies.size(); k++) {
+        Matrix model = rational(fit.poles, fit.residues, fit.constant.cast<Complex>(),
+                                fit.proportional.cast<Complex>(), samples.s[k]);
+        fit.errors.push_back((model - values[k]).cwiseAbs().maxCoeff() / references[k]);
+    }
+    for (std::size_t k = 0; k < fit.poles.size(); k++) {
+        fit.poles[k] *= top;
+        fit.residues[k] *= top;
+    }
+    fit.proportional /= top;
+    return fit;
+}
+
+// passivity of the realised cascade
+
+struct Model {
+    std::vector<Complex> poles;
+    std::vector<Matrix> residues;
+    Matrix constant;
+    Matrix proportional;
+    Matrix delay;
+};
+
+Tcl_Obj *model_entry(Tcl_Obj *model, const char *key)
+{
+    Tcl_Obj *value = nullptr;
+    Tcl_Obj *name = Tcl_NewStringObj(key, -1);
+    Tcl_IncrRefCount(name);
+    int code = Tcl_DictObjGet(nullptr, model, name, &value);
+    Tcl_DecrRefCount(name);
+    if (code != TCL_OK) {
+        fail("the model is not a dictionary: " + shown(model));
+    }
+    if (value == nullptr) {
+        fail(std::string("the model has no ") + key);
+    }
+    return value;
+}
+
+Model read_model(Tcl_Obj *object)
+{
+    Model model;
+    model.constant = port_matrix(model_entry(object, "D"), "D");
+    Eigen::Index size = model.constant.rows();
+    auto sized = [&](Tcl_Obj *item, const std::string &what) {
+        Matrix matrix = square_matrix(item, what);
+        if (matrix.rows() != size) {
+            fail(what + " has size " + std::to_string(matrix.rows()) + " for a D of size " + std::to_string(size));
+        }
+        return matrix;
+    };
+    model.proportional = sized(model_entry(object, "E"), "E");
+    model.delay = sized(model_entry(object, "U_D"), "U_D");
+    std::vector<Tcl_Obj *> poles = elements(model_entry(object, "poles"), "the pole list");
+    std::vector<Tcl_Obj *> residues = elements(model_entry(object, "residues"), "the residue list");
+    if (poles.size() != residues.size()) {
+        fail(std::to_string(poles.size()) + " poles for " + std::to_string(residues.size()) + " residues");
+    }
+    for (std::size_t k = 0; k < poles.size(); k++) {
+        Complex pole = complex_number(poles[k], "pole " + std::to_string(k + 1));
+        if (!(pole.real() < 0)) {
+            fail("pole " + std::to_string(k + 1) + " (" + number(pole.real()) + ", " + number(pole.imag())
+                 + ") is not in the left half plane");
+        }
+        model.poles.push_back(pole);
+        model.residues.push_back(sized(residues[k], "residue " + std::to_string(k + 1)));
+    }
+    return model;
+}
+
+// e^(x U_D) for any x, from one eigen decomposition of U_D balanced as in
+// decompose; an eigenvector matrix singular to working precision is refused
+struct Exponential {
+    Eigen::Index size;
+    bool zero;
+    Vector values;
+    Matrix vectors;
+    Matrix inverse;
+
+    explicit Exponential(const Matrix &u) : size(u.rows()), zero(u.isZero(0.0))
+    {
+        if (zero) {
+            return;
+        }
+        Eigen::Index n = size / 2;
+        double upper = u.topRightCorner(n, n).norm();
+        double lower = u.bottomLeftCorner(n, n).norm();
+        double scale = upper > 0 && lower > 0 ? std::sqrt(upper / lower) : 1.0;
+        Matrix balanced = u;
+        balanced.topRightCorner(n, n) /= scale;
+        balanced.bottomLeftCorner(n, n) *= scale;
+        Eigen::ComplexEigenSolver<Matrix> solver(balanced, true);
+        if (solver.info() != Eigen::Success) {
+            fail("the eigen decomposition of U_D did not converge");
+        }
+        values = solver.eigenvalues();
+        vectors = solver.eigenvectors();
+        inverse = factor(vectors, "the eigenvector matrix of U_D").inverse();
+        vectors.bottomRows(n) /= scale;
+        inverse.rightCols(n) *= scale;
+    }
+
+    Matrix at(Complex x) const
+    {
+        if (zero) {
+            return Matrix::Identity(size, size);
+        }
+        return vectors * (values * x).array().exp().matrix().asDiagonal() * inverse;
+    }
+};
+
+// m sections of e^(s U_D / 2m) (I - U_F / 2m)^-1 (I + U_F / 2m) e^(s U_D / 2m),
+// the modified Lie product of equation 21 in "Delay extraction-based passive
+// macromodeling techniques for transmission line type interconnects
+// characterized by tabulated multiport data" (section 3.2) with [1/1] Pade
+// sections; the margin is the least eigenvalue of the Hermitian part of Y
+// over the largest singular value of Y
+double margin_at(const Model &model, const Exponential &delay, int sections, double frequency)
+{
+    Eigen::Index size = model.constant.rows();
+    Complex s(0.0, 2 * pi * frequency);
+    Matrix identity = Matrix::Identity(size, size);
+    Matrix w = rational(model.poles, model.residues, model.constant, model.proportional, s) / double(sections);
+    Matrix pade = factor(identity - w / 2.0, "I - U_F / 2m at " + number(frequency) + " Hz").solve(identity + w / 2.0);
+    Matrix half = delay.at(s / (2.0 * sections));
+    Matrix section = half * pade * half;
+    Matrix h = section;
+    for (int k = 1; k < sections; k++) {
+        h = h * section;
+    }
+    Matrix y;
+    try {
+        y = admittance(h);
+    } catch (const Failure &failure) {
+        fail("at " + number(frequency) + " Hz: " + failure.message);
+    }
+    if (!y.allFinite()) {
+        fail("the model's Y at " + number(frequency) + " Hz is not finite");
+    }
+    Matrix hermitian = (y + y.adjoint()) / 2.0;
+    Eigen::SelfAdjointEigenSolver<Matrix> solver(hermitian, Eigen::EigenvaluesOnly);
+    if (solver.info() != Eigen::Success) {
+        fail("the eigenvalues of the Hermitian part of Y at " + number(frequency) + " Hz did not converge");
+    }
+    double largest = Eigen::JacobiSVD<Matrix>(y).singularValues()(0);
+    if (!(largest > 0)) {
+        fail("the model's Y at " + number(frequency) + " Hz is zero");
+    }
+    return solver.eigenvalues()(0) / largest;
+}
+
 // commands
 
 template <typename Body>
@@ -668,6 +1213,120 @@ int logm_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]
     });
 }
 
+Tcl_Obj *pair(const char *key, Tcl_Obj *value, Tcl_Obj *list)
+{
+    Tcl_ListObjAppendElement(nullptr, list, Tcl_NewStringObj(key, -1));
+    Tcl_ListObjAppendElement(nullptr, list, value);
+    return list;
+}
+
+int vectfit_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 5 && objc != 6) {
+        Tcl_WrongNumArgs(interp, 1, objv, "frequencies matrices order relocations ?references?");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::vectfit", [&] {
+        std::vector<double> frequencies = frequency_list(objv[1]);
+        std::vector<Tcl_Obj *> matrix_list = elements(objv[2], "the matrix list");
+        if (frequencies.size() != matrix_list.size()) {
+            fail(std::to_string(frequencies.size()) + " frequencies for " + std::to_string(matrix_list.size())
+                 + " matrices");
+        }
+        int order = count_of(objv[3], "the order", 0);
+        int relocations = count_of(objv[4], "the relocation count", 0);
+        if (frequencies.size() < std::size_t(order) + 2) {
+            fail(std::to_string(frequencies.size()) + " frequencies are too few for order " + std::to_string(order)
+                 + ", which needs " + std::to_string(order + 2));
+        }
+        std::vector<Matrix> values;
+        for (std::size_t index = 0; index < matrix_list.size(); index++) {
+            std::string what = "F at " + number(frequencies[index]) + " Hz";
+            values.push_back(any_matrix(matrix_list[index], what));
+            if (values[index].rows() != values[0].rows() || values[index].cols() != values[0].cols()) {
+                fail(what + " is " + std::to_string(values[index].rows()) + " x " + std::to_string(values[index].cols())
+                     + " after matrices of " + std::to_string(values[0].rows()) + " x "
+                     + std::to_string(values[0].cols()));
+            }
+        }
+
+        // the error at each frequency is relative to the largest entry of F
+        // there unless reference magnitudes are given
+        std::vector<double> references;
+        if (objc == 6) {
+            std::vector<Tcl_Obj *> items = elements(objv[5], "the reference list");
+            if (items.size() != frequencies.size()) {
+                fail(std::to_string(frequencies.size()) + " frequencies for " + std::to_string(items.size())
+                     + " references");
+            }
+            for (std::size_t index = 0; index < items.size(); index++) {
+                references.push_back(real_number(items[index], "reference " + std::to_string(index + 1)));
+            }
+        } else {
+            for (const Matrix &value : values) {
+                references.push_back(value.cwiseAbs().maxCoeff());
+            }
+        }
+        for (std::size_t index = 0; index < references.size(); index++) {
+            if (!(references[index] > 0)) {
+                fail("the reference magnitude at " + number(frequencies[index]) + " Hz is "
+                     + number(references[index]) + ", not above zero");
+            }
+        }
+
+        Fit fit = vector_fit(frequencies, values, references, order, relocations);
+        Tcl_Obj *poles = Tcl_NewListObj(0, nullptr);
+        Tcl_Obj *residues = Tcl_NewListObj(0, nullptr);
+        for (std::size_t k = 0; k < fit.poles.size(); k++) {
+            Tcl_ListObjAppendElement(nullptr, poles, complex_object(fit.poles[k]));
+            Tcl_ListObjAppendElement(nullptr, residues, matrix_object(fit.residues[k], "residue " + std::to_string(k + 1)));
+        }
+        Tcl_Obj *errors = Tcl_NewListObj(0, nullptr);
+        for (double error : fit.errors) {
+            Tcl_ListObjAppendElement(nullptr, errors, Tcl_NewDoubleObj(error));
+        }
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        pair("poles", poles, result);
+        pair("residues", residues, result);
+        pair("D", matrix_object(fit.constant.cast<Complex>(), "D"), result);
+        pair("E", matrix_object(fit.proportional.cast<Complex>(), "E"), result);
+        pair("errors", errors, result);
+        pair("iterations", Tcl_NewIntObj(fit.iterations), result);
+        pair("converged", Tcl_NewBooleanObj(fit.converged), result);
+        return result;
+    });
+}
+
+int passivity_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 4) {
+        Tcl_WrongNumArgs(interp, 1, objv, "model sections frequencies");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::passivity", [&] {
+        Model model = read_model(objv[1]);
+        int sections = count_of(objv[2], "the section count", 1);
+        std::vector<double> frequencies = frequency_list(objv[3]);
+        Exponential delay(model.delay);
+        Tcl_Obj *margins = Tcl_NewListObj(0, nullptr);
+        double worst = std::numeric_limits<double>::infinity();
+        double where = 0.0;
+        for (double frequency : frequencies) {
+            double margin = margin_at(model, delay, sections, frequency);
+            Tcl_ListObjAppendElement(nullptr, margins, Tcl_NewDoubleObj(margin));
+            if (margin < worst) {
+                worst = margin;
+                where = frequency;
+            }
+        }
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        pair("margin", Tcl_NewDoubleObj(worst), result);
+        pair("frequency", Tcl_NewDoubleObj(where), result);
+        pair("margins", margins, result);
+        return result;
+    });
+}
+
 }
 
 extern "C" int Meltcore_Init(Tcl_Interp *interp)
@@ -682,5 +1341,7 @@ extern "C" int Meltcore_Init(Tcl_Interp *interp)
     Tcl_CreateObjCommand(interp, "::meltcore::chain", chain_command, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::meltcore::admittance", admittance_command, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::meltcore::logm", logm_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::vectfit", vectfit_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::passivity", passivity_command, nullptr, nullptr);
     return Tcl_PkgProvide(interp, "meltcore", "0.1");
 }

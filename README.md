@@ -2,7 +2,7 @@
 
 MELT characterises small sky130 cells for wire reliability. For each cell it will predict the current in every segment of the nets that the cell drives, and the largest load the cell may drive within the current-density limits of each metal layer, from a few ngspice runs instead of one transistor-level transient for every slew, length and net. The result is a Liberty file with NLDM timing, max_capacitance and max_transition, read by OpenSTA and Yosys.
 
-This release characterises the cells of cells/ (the inverters melt_inv_1, melt_inv_2, melt_inv_4 and melt_inv_8, the buffer melt_buf_1, the NAND2 melt_nand2_1 and the three-state buffer melt_ebufn_1) and writes their Liberty library and Verilog models. melt_buf_1 is there for logic mapping, because ABC refuses a library of fewer than three kinds of cell and does not count a three-state cell. It draws and extracts the nets of nets/nets.csv in Magic and runs the direct transistor-level reference of the segment currents on them. It sweeps the Y data of every net and finds its branch-tracked matrix logarithm and delay in the C++ extension meltcore. Vector fitting, the macromodel, the surrogate, the current-density limits and the two-wire synthesis of the lossless check are not built yet. Each of them stands in signoff/pending, the list of figures not met yet, which CI prints.
+This release characterises the cells of cells/ (the inverters melt_inv_1, melt_inv_2, melt_inv_4 and melt_inv_8, the buffer melt_buf_1, the NAND2 melt_nand2_1 and the three-state buffer melt_ebufn_1) and writes their Liberty library and Verilog models. melt_buf_1 is there for logic mapping, because ABC refuses a library of fewer than three kinds of cell and does not count a three-state cell. It draws and extracts the nets of nets/nets.csv in Magic and runs the direct transistor-level reference of the segment currents on them. It sweeps the Y data of every net and finds its branch-tracked matrix logarithm and delay in the C++ extension meltcore. It writes each net reduced to a short RC ladder as SPEF. Vector fitting, the macromodel, the surrogate, the current-density limits and the two-wire synthesis of the lossless check are not built yet. Each of them stands in signoff/pending, the list of figures not met yet, which CI prints.
 
 ## Use
 
@@ -26,6 +26,7 @@ The command line is `bin/melt`:
 | `melt extract NET...` | draws and extracts the nets named and writes their views, with no check |
 | `melt direct` | runs the direct reference of config/direct.csv |
 | `melt sweep [NET...]` | sweeps the 4-port Y data of every kept net (or those named) and, with no net named, of the lossless peer, into Touchstone files |
+| `melt reduce` | writes the reduced RC net of every kept net as build/nets/NET/NET_reduced.spef |
 | `melt bench nets` | prints the worst resistance deviation of each net, as the sign-off's nets bench reads it |
 | `melt bench fit` | prints the worst disagreement of U(s) / d between the lengths of each layer |
 | `melt bench lossless` | prints the time of flight that the tabulated data of the lossless peer give |
@@ -118,3 +119,11 @@ A time of flight is taken only where the phase of every eigenvalue over angular 
 The lossless check uses the modal-decomposition deck of "A Configuration-Oriented SPICE Model for Multiconductor Transmission Lines with Homogeneous Dielectrics" (section V, Table III). tests/fixtures/copy_peer.sh copied it from the reference's scan into tests/fixtures/modal_peer.cir, and tests/fixtures/modal_peer.patch mends it, each hunk with its reason: run-together node numbers, the letters I and l read for the digit 1, the run-together PULSE values (read as the seven values 0 1 0 12.5 12.5 7.5 1000) and times in nanoseconds, scaled to seconds. Its four ports (nodes 2, 17, 9 and 10) are swept from 4 MHz to 1 GHz in steps of 4 MHz, under 1/(8 tau), and the lossless bench prints the time of flight that the fit finds, bound to 15.58 ns within 0.1 %. The fault tests/faults/branch_integers_zero.patch makes meltcore return principal logarithms and must fail that row.
 
 reports/fit.md gives the time of flight, the per-unit-length R and C of each net against sheet resistance over width and the extracted capacitance per length, the trusted band of each net, the worst disagreement of each layer and the branch integers at the top of the band of met1_3200.
+
+## Reduced nets
+
+`melt reduce` writes each kept net as a pi ladder of positive elements for OpenSTA (build/nets/NET/NET_reduced.spef, with the design of NET.v). Its per-unit-length resistance, ground and coupling capacitance are those of U(s) / d at the lowest frequency, and the neighbour's must equal the victim's within 0.1 %. The section count is the least (at most 64) whose far-end Elmore delay and second moment of the victim agree within 1 % with those of the line, taken as the extrapolated limit of ladders of 512 and 1024 sections. The victim is driven at its near end by an ideal source, the neighbour's near end is grounded and each far end is loaded by the pin capacitance of melt_inv_1. A pi ladder gives the line's Elmore delay at any count, so the second moment sets it, at 4 or 5 sections. The totals of R and C must equal those of the extracted net within 1 %, and every element is read back from the written SPEF and must be positive.
+
+## Vector fit and passivity
+
+`meltcore::vectfit` fits a matrix function with common poles by relaxed pole relocation (real poles and complex pairs, a constant and a proportional term), at most 20 relocations, and reports a fit whose poles still move as not converged. `melt::fit::fit_remainder` fits U_F(s) = U(s) - s U_D over the trusted band at the lowest order of 0 to 12 poles under 0.5 % of the largest entry of U. `meltcore::passivity` builds the chain matrix of m sections, each e^(s U_D / 2m) around the [1/1] Pade approximant of e^(U_F / m), converts it to Y and returns the least eigenvalue of the Hermitian part of Y over the largest singular value of Y, from a tenth of the lowest to ten times the highest trusted frequency at ten times the density of the data. The bound is -1e-9. These are built and tested, but no net passes yet (reports/fit.md and signoff/pending), so the macromodel is not realised.
