@@ -21,10 +21,6 @@ namespace eval melt::direct {
     variable saves_per_line 8
 }
 
-# tcl takes nan and inf for numbers, and ngspice may print them
-proc melt::direct::finite {value} {
-    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
-}
 
 proc melt::direct::config_path {} {
     return [file join $::melt::root config direct.csv]
@@ -48,7 +44,7 @@ proc melt::direct::config {{path {}}} {
         }
         foreach field {slew_ns toggle_mhz} {
             set value [set $field]
-            if {![finite $value] || $value <= 0} {
+            if {![melt::finite $value] || $value <= 0} {
                 error "$path: $cell on $net has $field '$value', which is not a positive number"
             }
         }
@@ -186,7 +182,7 @@ proc melt::direct::receiver_capacitance {} {
             set rise [dict get $arc capacitance rise]
             set fall [dict get $arc capacitance fall]
             foreach value [list $rise $fall] {
-                if {![finite $value] || $value <= 0} {
+                if {![melt::finite $value] || $value <= 0} {
                     error "cell $holder: pin capacitance '$value' of $receiver_pin is not a positive number"
                 }
             }
@@ -436,7 +432,7 @@ proc melt::direct::rows {session} {
         set result [dict get $results $point_index]
         set where "job $job, point $point_index ([point_text $point])"
         foreach name $names {
-            if {![finite [dict get $result $name]]} {
+            if {![melt::finite [dict get $result $name]]} {
                 error "$where: measurement $name is '[dict get $result $name]' (log $log)"
             }
         }
@@ -559,7 +555,7 @@ proc melt::direct::read_rows {{path {}}} {
     set rows [melt::read_csv $path $output_columns "direct reference results"]
     foreach row $rows {
         dict for {column value} $row {
-            if {$column ni {cell net vector} && ![finite $value]} {
+            if {$column ni {cell net vector} && ![melt::finite $value]} {
                 error "$path: $column is '$value' in the row of [dict get $row cell] on [dict get $row net],\
                     [dict get $row vector], segment [dict get $row segment]"
             }

@@ -19,6 +19,11 @@ proc melt::write_text {path text} {
     file rename -force $path.partial $path
 }
 
+# a finite number; Tcl takes nan and inf for numbers, and ngspice may print them
+proc melt::finite {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
 # rows of a plain CSV file (no quoting) as dicts by column
 proc melt::read_csv {path columns {what file}} {
     set lines [split [string trim [read_text $path $what]] \n]

@@ -211,6 +211,9 @@ proc melt::fit::section_top {analysis length section} {
 proc melt::fit::length_agreement {nets} {
     set worst [dict create share 0.0]
     set count [llength $nets]
+    if {$count < 2} {
+        error "U(s) / d is compared between lengths, and [join [lmap net $nets {dict get $net name}] {, }] is not two"
+    }
     for {set a 0} {$a < $count} {incr a} {
         for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
             set first [lindex $nets $a]

@@ -168,8 +168,7 @@ proc melt::ngspice::parse {job text log} {
                 error "job $job, point $index: garbled result line '$line' (log $log)"
             }
             foreach {name value} $pairs {
-                # Tcl takes nan and inf for numbers, and ngspice may print them
-                if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                if {![melt::finite $value]} {
                     error "job $job, point $index: measurement $name is missing or not a number ('$value') (log $log)"
                 }
                 dict set results $index $name $value

@@ -70,7 +70,7 @@ proc melt::sweep::read_columns {dir} {
                 error "$path: garbled line '$line'"
             }
             foreach word $words {
-                if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
+                if {![melt::finite $word]} {
                     error "$path: '$word' is not a number in line '$line'"
                 }
             }
@@ -152,7 +152,7 @@ proc melt::sweep::read_touchstone {path} {
             error "$path, line $number: data before the option line"
         }
         foreach word [regexp -all -inline {\S+} $line] {
-            if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
+            if {![melt::finite $word]} {
                 error "$path, line $number: '$word' is not a number"
             }
             lappend numbers $word

@@ -116,6 +116,10 @@ test length-worst-pair {the worst pair is found in either order of the nets} -bo
         [lsort [dict get $other pair]] [format %.4f [dict get $other share]]
 } -result {{b c} 0.0130 {b c} 0.0130}
 
+test length-one-net {a layer of one length has nothing to compare and fails} -body {
+    melt::fit::length_agreement [list [made_up a 1e-4 1.0]]
+} -returnCodes error -match glob -result {*is not two}
+
 test length-grids {nets on different grids fail} -body {
     set other [made_up b 2e-4 1.0]
     dict set other analysis frequencies {1e6 1.5e6}
