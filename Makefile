@@ -1,8 +1,8 @@
 MELT = bin/melt
 
-.PHONY: all char lib kit nets direct sweep reduce test signoff report check
+.PHONY: all char lib kit nets direct sweep reduce macro test signoff report check
 
-all: char lib nets direct sweep reduce
+all: char lib nets direct sweep reduce macro
 
 include meltcore/Makefile.inc
 
@@ -27,6 +27,9 @@ sweep: nets
 reduce: sweep meltcore lib
 	$(MELT) reduce
 
+macro: sweep meltcore
+	$(MELT) macro
+
 test: all kit meltcore
 	tclsh tests/all.tcl
 
@@ -43,6 +46,7 @@ check:
 	$(MELT) direct
 	$(MELT) sweep
 	$(MELT) reduce
+	$(MELT) macro
 	tclsh tests/all.tcl
 	signoff run signoff/melt.toml
 	signoff run signoff/kit.toml

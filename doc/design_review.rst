@@ -3,7 +3,7 @@ Design review
 
 The table lists the faults found in the design of MELT before it was built, each with the case that shows it and the way it is closed. Rows R1 to R9 come from "Design review of the architecture", and rows S1 to S4 from a second review whose cases were worked out from the design and the specification. S1 and S2 were then checked by one ngspice transient each of melt_inv_8 at tt, 25 C and 1.8 V, with a 100 MHz input of 100 ps slew, and the figures measured there are given in their rows. Their decks are tests/cases/review_s1.sp and tests/cases/review_s2.sp, whose @MODELS@ and @NETLIST@ fields take the kit's combined models and cells/melt_inv_8.spice. S3 and S4 are arithmetic on the limit rules and need the nets and the surrogate before they can be simulated.
 
-At this release the package skeleton, the ngspice runner, NLDM characterisation of the six cells with grid refinement, the three-state arcs, the list of ways of switching each output, the validation library of kit cells, the Liberty and Verilog writers, the sign-off of both libraries, the met1 and met2 nets drawn and extracted in Magic with their resistance check, the direct reference of segment currents, the AC sweeps of the nets, the chain form, branch-tracked logarithm and delay of the C++ extension meltcore, and the reduced RC net of each net as SPEF are built. R1, R2 and R3 are closed and name their tests. Every other row names the key under which it stands in signoff/pending.
+At this release the package skeleton, the ngspice runner, NLDM characterisation of the six cells with grid refinement, the three-state arcs, the list of ways of switching each output, the validation library of kit cells, the Liberty and Verilog writers, the sign-off of both libraries, the met1 and met2 nets drawn and extracted in Magic with their resistance check, the direct reference of segment currents, the AC sweeps of the nets, the chain form, branch-tracked logarithm and delay of the C++ extension meltcore, the vector fit of each net with its passivity check, its macromodel for ngspice and the playback against the full extracted net, and the reduced RC net of each net as SPEF are built. R1, R2, R3 and R9 are closed and name their tests. Every other row names the key under which it stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -53,12 +53,12 @@ At this release the package skeleton, the ngspice runner, NLDM characterisation 
      - A [1/1] Pade section of 400 um met1 with m = 4 holds -3.75 fF. OpenSTA reads such a SPEF without warning and drops the negative capacitors, so it times another network than the one played back.
      - serious
      - SPEF comes from a separate pi ladder of positive elements built from the fitted per-unit-length R and C, with total R and C within 1 % of the extracted net. The Pade cascade serves ngspice playback only.
-     - In part. ``melt reduce`` writes the pi ladder of every net as build/nets/NET/NET_reduced.spef, and tests/reduce.test reads each back and holds every element positive and its totals within 1 % of the extracted net. A SPEF with a negative capacitor (tests/cases/reduce_negative.spef) fails that check, and OpenSTA reads every reduced SPEF with no warning. The paths bench over that SPEF comes later. Key ``req:review:r8_positive_spef``.
+     - In part. ``melt reduce`` writes the pi ladder of every net as build/nets/NET/NET_reduced.spef from the per-unit-length R, ground C and coupling C of the net's vector fit (``wire-figures`` and ``fitted-poles``, tests/reduce.test), and tests/reduce.test reads each back and holds every element positive and its totals within 1 % of the extracted net. A SPEF with a negative capacitor (tests/cases/reduce_negative.spef) fails that check, and OpenSTA reads every reduced SPEF with no warning. The Pade cascade, with its negative capacitors across each section, is written apart as build/nets/NET/NET_macro.spice for ngspice playback only (``macro-rc``, tests/macro.test). The paths bench over the reduced SPEF comes later. Key ``req:review:r8_positive_spef``.
    * - R9
      - The Hermitian part of Y of the lossless 4-port is zero up to rounding (eigenvalues near +-1e-17). A bound relative to that part flags every frequency and leaves the lossless fit out.
      - serious
-     - The bound is -1e-9 times the largest singular value of Y.
-     - In part. ``meltcore::passivity`` takes the bound as -1e-9 times the largest singular value of Y, the exact lossless line passes it and a slightly active model fails (tests/vectfit.test). Every fitted RC net and the fitted peer fail it so far (reports/fit.md), so the row stays open. Key ``req:review:r9_passivity_scale``.
+     - The bound is -1e-9 times the largest singular value of Y. Each off-diagonal block of the fit is made positive real (section 4 of "Delay extraction-based passive macromodeling techniques for transmission line type interconnects characterized by tabulated multiport data") and must be so within the same bound, which the check on the imaginary axis does not ensure. An RC net is fitted up to the frequency where |gamma| times its section length reaches 0.2, because above it the shunt block of the extracted ladder has a real part that no passive line has.
+     - Built. ``meltcore::passivity`` takes the bound as -1e-9 times the largest singular value of Y. The exact lossless line passes it (``passivity-lossless``, tests/vectfit.test), a model with one residue's sign flipped fails it (``passivity-rc``), and margins just under and just over -1e-9 fail and pass (``passivity-margin-edge``). The check alone passes a series block with a negative proportional term, whose Y has a pole in the right half plane and which ran away in playback, so each block as -U must also be positive real within the same bound (``passivity-negative-inductance``, ``passivity-block-edge``, ``passivity-block-order``). The fit makes each block positive real before the check. Every net passes, and so does the lossless macromodel (the ``passivity_NET`` rows and ``macro_passivity_peer`` of signoff/melt.toml, reports/fit.md).
    * - S1
      - A peak limit of 7 mA/um allows about 1 mA on a 0.14 um wire. melt_inv_8 on the 25 um net (about 6 fF) peaks near 0.5 mA, and at a few hundred fF its peak saturates near 2 mA, so the limit binds in between. The earlier rule lets the average limit set max_capacitance at about twice the allowed peak, and a bench that checks only the binding figure passes. Measured on a lumped load, the peak is 0.39 mA at 6 fF, 1.0 mA at 25 fF, 2.0 mA at 100 fF and 2.3 mA at 1 pF, so a 1 mA peak limit binds near 25 fF.
      - serious

@@ -258,11 +258,7 @@ proc melt::direct::bench {index cell cycle net holder vdd receiver} {
             [dict get $cycle to $pin] $vdd]
     }
     lappend lines "XCELL$index [melt::cells::pin_nodes $cell near$index $inputs] [dict get $cell name]"
-    set held {}
-    foreach pin [dict get $holder inputs] {
-        dict set held $pin vdd
-    }
-    lappend lines "XHOLD$index [melt::cells::pin_nodes $holder side$index $held] [dict get $holder name]"
+    lappend lines [holder_line $holder $index]
     lappend lines "CFAR$index far$index 0 [melt::deck::number $receiver]"
     lappend lines "CSIDE$index sidefar$index 0 [melt::deck::number $receiver]"
     lappend lines {*}$sources
@@ -596,4 +592,13 @@ proc melt::direct::worst_row {rows figure} {
         }
     }
     return $worst
+}
+
+# the neighbour's holder, every input high so that its output is held low
+proc melt::direct::holder_line {holder suffix} {
+    set held {}
+    foreach pin [dict get $holder inputs] {
+        dict set held $pin vdd
+    }
+    return "XHOLD$suffix [melt::cells::pin_nodes $holder side$suffix $held] [dict get $holder name]"
 }

@@ -44,3 +44,23 @@ proc melt::read_csv {path columns {what file}} {
     }
     return $rows
 }
+
+# rows of dicts as plain CSV; a field holding a comma or a line break is refused
+proc melt::write_csv {path columns rows} {
+    set lines [list [join $columns ,]]
+    foreach row $rows {
+        set fields {}
+        foreach column $columns {
+            if {![dict exists $row $column]} {
+                error "$path: a row has no $column"
+            }
+            set value [dict get $row $column]
+            if {[string first , $value] >= 0 || [string first \n $value] >= 0} {
+                error "$path: the $column '$value' holds a comma or a line break"
+            }
+            lappend fields $value
+        }
+        lappend lines [join $fields ,]
+    }
+    write_text $path [join $lines \n]\n
+}

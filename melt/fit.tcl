@@ -64,6 +64,12 @@ namespace eval melt::fit {
     # U(s) / d of the lengths of one layer must agree within this share of the
     # largest entry
     variable length_bound 0.01
+
+    # the lumped sections of an extraction depart from the line by about
+    # |gamma D|^2 / 10, and their shunt block turns to a real part that no
+    # passive line has; the remainder is fitted where that is 0.4 %, under
+    # the fit bound
+    variable fit_section 0.2
 }
 
 proc melt::fit::cabs {value} {
@@ -191,11 +197,14 @@ proc melt::fit::gamma {analysis length} {
 }
 
 # highest frequency where every section of a net is short against the line
-proc melt::fit::section_top {analysis length section} {
+proc melt::fit::section_top {analysis length section {most {}}} {
     variable most_section
+    if {$most eq ""} {
+        set most $most_section
+    }
     set top {}
     foreach frequency [dict get $analysis frequencies] value [gamma $analysis $length] {
-        if {$value * $section > $most_section} {
+        if {$value * $section > $most} {
             break
         }
         set top $frequency
@@ -256,7 +265,8 @@ proc melt::fit::net_analysis {name} {
     set taps [melt::nets::taps [dict get $net length]]
     set section [expr {([lindex $taps 1] - [lindex $taps 0]) * 1e-6}]
     return [dict create name $name layer [dict get $net layer] length $length section $section \
-        analysis $analysis top [section_top $analysis $length $section]]
+        analysis $analysis top [section_top $analysis $length $section] \
+        fit_top [section_top $analysis $length $section $melt::fit::fit_section]]
 }
 
 # every kept net, by layer
@@ -273,18 +283,53 @@ proc melt::fit::peer_analysis {} {
     return [analyse [melt::sweep::read_touchstone [melt::sweep::peer_touchstone_path]]]
 }
 
-# the fit bench: one figure a layer
+# the fit bench: one figure a layer, and the passivity margin and playback
+# error of each net's macromodel from the summary of `melt macro`; a net
+# whose macromodel failed prints no figures, so its rows fail
 proc melt::fit::fit_bench {} {
     dict for {layer analyses} [layer_analyses] {
         set worst [length_agreement $analyses]
         puts [format "per_unit_length_disagreement_pct_%s = %.4f" $layer [expr {[dict get $worst share] * 100}]]
     }
+    set rows {}
+    foreach row [melt::macro::read_summary] {
+        dict set rows [dict get $row net] $row
+    }
+    foreach name [melt::nets::kept] {
+        if {![dict exists $rows $name]} {
+            puts stderr "net $name has no row in [melt::macro::summary_path]"
+            continue
+        }
+        set row [dict get $rows $name]
+        if {[dict get $row status] ne "ok"} {
+            puts stderr "net $name: [dict get $row status]"
+            continue
+        }
+        foreach column {margin block_margin playback_ratio} {
+            if {![melt::finite [dict get $row $column]]} {
+                error "net $name: the $column '[dict get $row $column]' in [melt::macro::summary_path] is not a number"
+            }
+        }
+        puts [format "passivity_margin_%s = %.4g" $name [expr {min([dict get $row margin], [dict get $row block_margin])}]]
+        puts [format "playback_error_%s = %.4f" $name [dict get $row playback_ratio]]
+    }
 }
 
 # the lossless bench
+# the lossless bench: the time of flight from the tabulated data, and the
+# macromodel of `melt macro` against the peer deck
 proc melt::fit::lossless_bench {} {
     set analysis [peer_analysis]
     puts [format "time_of_flight_ns = %.5f" [expr {[dict get $analysis tau] * 1e9}]]
+    set row [melt::macro::read_peer_summary]
+    foreach column {time_of_flight_s difference_share margin block_margin} {
+        if {![melt::finite [dict get $row $column]]} {
+            error "[melt::macro::peer_summary_path]: the $column '[dict get $row $column]' is not a number"
+        }
+    }
+    puts [format "macro_time_of_flight_ns = %.5f" [expr {[dict get $row time_of_flight_s] * 1e9}]]
+    puts [format "macro_peer_difference_pct = %.5f" [expr {[dict get $row difference_share] * 100}]]
+    puts [format "macro_passivity_margin = %.4g" [expr {min([dict get $row margin], [dict get $row block_margin])}]]
 }
 
 # per-unit-length R and the capacitance matrix of a net at its lowest
@@ -302,11 +347,41 @@ proc melt::fit::per_unit_length {result} {
         ground [expr {$self + $mutual}] coupling [expr {-$mutual}]]
 }
 
+# per-unit-length R and the capacitance matrix from a fitted remainder: the
+# series block at s = 0 and the slope of the shunt block there, each the
+# negative of U over the length
+proc melt::fit::fitted_per_unit_length {fit length} {
+    set resistance [real_block [melt::fit::block [dict get $fit D] 12]]
+    set capacitance [real_block [melt::fit::block [dict get $fit E] 21]]
+    foreach pole [dict get $fit poles] residue [dict get $fit residues] {
+        lassign $pole re im
+        if {$im != 0.0} {
+            error "the fit holds a complex pole ($re, $im)"
+        }
+        # r / (s - p) is -r / p at s = 0 and has slope -r / p^2 there
+        set upper [real_block [melt::fit::block $residue 12]]
+        set lower [real_block [melt::fit::block $residue 21]]
+        set resistance [lmap row $resistance more $upper { lmap a $row b $more { expr {$a - $b / $re} } }]
+        set capacitance [lmap row $capacitance more $lower { lmap a $row b $more { expr {$a - $b / ($re * $re)} } }]
+    }
+    set resistance [lmap row $resistance { lmap value $row { expr {-$value / $length} } }]
+    set capacitance [lmap row $capacitance { lmap value $row { expr {-$value / $length} } }]
+    return [dict create resistance $resistance capacitance $capacitance]
+}
+
+proc melt::fit::real_block {matrix} {
+    lmap row $matrix { lmap value $row { lindex $value 0 } }
+}
+
 namespace eval melt::fit {
     # the remainder fit: the lowest order within the bound, relocations counted
     variable most_poles 12
     variable fit_bound 0.005
     variable relocations 20
+
+    # a term of a block fit below this share of the block over the band is
+    # rounding noise and is dropped
+    variable negligible 1e-9
 
     # passivity: the least eigenvalue of the Hermitian part of Y over the
     # largest singular value of Y may not lie below minus this
@@ -327,8 +402,53 @@ proc melt::fit::vectfit {frequencies matrices order {references {}}} {
     return [meltcore::vectfit $frequencies $matrices $order $relocations $references]
 }
 
+# one block of a 2n x 2n matrix; block 12 is the upper right
+proc melt::fit::block {matrix which} {
+    set n [expr {[llength $matrix] / 2}]
+    lassign [split $which ""] row column
+    set first_row [expr {($row - 1) * $n}]
+    set first_column [expr {($column - 1) * $n}]
+    set result {}
+    foreach line [lrange $matrix $first_row [expr {$first_row + $n - 1}]] {
+        lappend result [lrange $line $first_column [expr {$first_column + $n - 1}]]
+    }
+    return $result
+}
+
+# a 2n x 2n matrix from its two off-diagonal blocks
+proc melt::fit::placed {upper lower} {
+    set n [llength $upper]
+    set zero [lrepeat $n {0.0 0.0}]
+    set result {}
+    foreach line $upper {
+        lappend result [concat $zero $line]
+    }
+    foreach line $lower {
+        lappend result [concat $line $zero]
+    }
+    return $result
+}
+
+# (X + X^T) / 2
+proc melt::fit::symmetric {matrix} {
+    set size [llength $matrix]
+    set result {}
+    for {set row 0} {$row < $size} {incr row} {
+        set line {}
+        for {set column 0} {$column < $size} {incr column} {
+            set a [lindex $matrix $row $column]
+            set b [lindex $matrix $column $row]
+            lappend line [list [expr {([lindex $a 0] + [lindex $b 0]) / 2.0}] \
+                [expr {([lindex $a 1] + [lindex $b 1]) / 2.0}]]
+        }
+        lappend result $line
+    }
+    return $result
+}
+
 # U_D: the slope of U between the last two frequencies, real part only,
-# because e^(s U_D) has to be realised by delay lines
+# because e^(s U_D) has to be realised by delay lines; only its off-diagonal
+# blocks are kept and each is made symmetric, as a reciprocal line has them
 proc melt::fit::delay_part {analysis} {
     set frequencies [dict get $analysis frequencies]
     set matrices [dict get $analysis U]
@@ -346,7 +466,7 @@ proc melt::fit::delay_part {analysis} {
             list [expr {([lindex $a 1] - [lindex $b 1]) / $step}] 0.0
         }]
     }
-    return $slope
+    return [placed [symmetric [block $slope 12]] [symmetric [block $slope 21]]]
 }
 
 proc melt::fit::complex_matrix {matrix} {
@@ -384,40 +504,45 @@ proc melt::fit::remainder {frequencies matrices delay} {
     return $result
 }
 
-# vector fit of U_F = U - s U_D over the trusted band; the error at each
-# frequency is taken over the largest entry of U there, not of U_F, because
-# U_F of a lossless line is rounding noise
-proc melt::fit::fit_remainder {analysis {name "the data"}} {
+# D + s E + sum R_k / (s - p_k) at one frequency
+proc melt::fit::rational_at {model frequency} {
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set size [llength [dict get $model D]]
+    set result {}
+    for {set row 0} {$row < $size} {incr row} {
+        set line {}
+        for {set column 0} {$column < $size} {incr column} {
+            lassign [lindex [dict get $model D] $row $column] re im
+            lassign [lindex [dict get $model E] $row $column] e_re e_im
+            set re [expr {$re - $omega * $e_im}]
+            set im [expr {$im + $omega * $e_re}]
+            foreach pole [dict get $model poles] residue [dict get $model residues] {
+                lassign $pole p_re p_im
+                lassign [lindex $residue $row $column] r_re r_im
+                set a [expr {-$p_re}]
+                set b [expr {$omega - $p_im}]
+                set m [expr {$a * $a + $b * $b}]
+                set re [expr {$re + ($r_re * $a + $r_im * $b) / $m}]
+                set im [expr {$im + ($r_im * $a - $r_re * $b) / $m}]
+            }
+            lappend line [list $re $im]
+        }
+        lappend result $line
+    }
+    return $result
+}
+
+# the lowest order of one block within the bound, each frequency's error taken
+# over the largest entry of that block of U
+proc melt::fit::fit_block {frequencies values references name} {
     variable most_poles
     variable fit_bound
     variable relocations
-    foreach key {frequencies U tau} {
-        if {![dict exists $analysis $key]} {
-            error "$name: the analysis has no $key"
-        }
-    }
-    set frequencies [dict get $analysis frequencies]
-    set matrices [dict get $analysis U]
-    if {[llength $frequencies] != [llength $matrices]} {
-        error "$name: [llength $frequencies] frequencies for [llength $matrices] matrices of U"
-    }
-    if {![string is double -strict [dict get $analysis tau]]} {
-        error "$name: the delay '[dict get $analysis tau]' is not a number"
-    }
-    foreach frequency $frequencies matrix $matrices {
-        if {![complex_matrix $matrix]} {
-            error "$name: U at $frequency Hz is not a matrix of complex numbers {re im}"
-        }
-    }
-    set delay [delay_part $analysis]
-    set fitted [remainder $frequencies $matrices $delay]
-    set references [lmap matrix $matrices { largest $matrix }]
-
     set tried {}
     set best {}
     set unconverged {}
     for {set order 0} {$order <= $most_poles} {incr order} {
-        if {[catch {vectfit $frequencies $fitted $order $references} fit]} {
+        if {[catch {vectfit $frequencies $values $order $references} fit]} {
             error "$name: $fit"
         }
         set worst [tcl::mathfunc::max {*}[dict get $fit errors]]
@@ -429,7 +554,7 @@ proc melt::fit::fit_remainder {analysis {name "the data"}} {
             continue
         }
         if {$worst < $fit_bound} {
-            return [dict merge $fit [dict create order $order error $worst U_D $delay tried $tried]]
+            return [dict merge $fit [dict create order $order error $worst tried $tried]]
         }
         if {$best eq "" || $worst < [dict get $best error]} {
             set best [dict create order $order error $worst]
@@ -445,6 +570,183 @@ proc melt::fit::fit_remainder {analysis {name "the data"}} {
         append message ", and the fits of [join $unconverged {, }] poles did not converge within $relocations relocations"
     }
     error $message
+}
+
+# the block as -U, a series impedance or a shunt admittance, made positive
+# real: D, E and the residue of each real pole positive semidefinite, with
+# the negative eigenvalues of each set to zero, which is the passivity
+# correction of section 4 of the reference below; a complex pair, whose
+# condition is not so simple, is refused.  The share that each correction
+# took, over the matrix's largest eigenvalue, is kept.
+proc melt::fit::positive_real {fit name} {
+    core
+    set corrections {}
+    set negated [list apply {{matrix} {
+        lmap row $matrix { lmap value $row { list [expr {-[lindex $value 0]}] [expr {-[lindex $value 1]}] } }
+    }}]
+    set clip [list apply {{negated matrix what} {
+        set result [meltcore::clipped [{*}$negated $matrix]]
+        set share [expr {[dict get $result largest] > 0 ? max(0.0, -[dict get $result least]) / [dict get $result largest] : 0.0}]
+        list [{*}$negated [dict get $result matrix]] [list $what $share]
+    }}]
+    foreach key {D E} {
+        lassign [{*}$clip $negated [dict get $fit $key] $key] matrix correction
+        dict set fit $key $matrix
+        lappend corrections {*}$correction
+    }
+    set residues {}
+    foreach pole [dict get $fit poles] residue [dict get $fit residues] {
+        if {[lindex $pole 1] != 0.0} {
+            error "$name: the pole ($pole) is complex, and only real poles are made positive real"
+        }
+        lassign [{*}$clip $negated $residue "residue at [lindex $pole 0]"] matrix correction
+        lappend residues $matrix
+        lappend corrections {*}$correction
+    }
+    dict set fit residues $residues
+    dict set fit corrections $corrections
+    return $fit
+}
+
+# terms whose largest share of the block's reference over the band is below
+# the rounding of the data are set to zero; the remainder of a lossless line
+# is such noise, and realised it gives elements of 1e-14 ohm and 1e-23 F that
+# stall the transient
+proc melt::fit::negligible_dropped {fit frequencies references} {
+    variable negligible
+    set omegas [lmap frequency $frequencies { expr {2.0 * acos(-1) * $frequency} }]
+    set low [tcl::mathfunc::min {*}$references]
+    set share [list apply {{matrix weight} { expr {[melt::fit::largest $matrix] * $weight} }}]
+    set dropped {}
+    set most_slope 0.0
+    foreach omega $omegas reference $references {
+        set most_slope [expr {max($most_slope, $omega / $reference)}]
+    }
+    if {[{*}$share [dict get $fit D] [expr {1.0 / $low}]] < $negligible} {
+        dict set fit D [zero_like [dict get $fit D]]
+        lappend dropped D
+    }
+    if {[{*}$share [dict get $fit E] $most_slope] < $negligible} {
+        dict set fit E [zero_like [dict get $fit E]]
+        lappend dropped E
+    }
+    set poles {}
+    set residues {}
+    foreach pole [dict get $fit poles] residue [dict get $fit residues] {
+        set most 0.0
+        foreach omega $omegas reference $references {
+            set most [expr {max($most, 1.0 / hypot([lindex $pole 0], $omega - [lindex $pole 1]) / $reference)}]
+        }
+        if {[{*}$share $residue $most] < $negligible} {
+            lappend dropped "pole ($pole)"
+            continue
+        }
+        lappend poles $pole
+        lappend residues $residue
+    }
+    dict set fit poles $poles
+    dict set fit residues $residues
+    dict set fit dropped $dropped
+    return $fit
+}
+
+proc melt::fit::zero_like {matrix} {
+    lmap row $matrix { lmap value $row { list 0.0 0.0 } }
+}
+
+# vector fit of U_F = U - s U_D over the trusted band in the form of equation
+# 20 of "Delay extraction-based passive macromodeling techniques for
+# transmission line type interconnects characterized by tabulated multiport
+# data": the series block 12 and the shunt block 21 apart, each with its own
+# common poles, and the diagonal blocks zero.  U is taken at each frequency in
+# the units of its own line impedance (the similarity diag(I, z I), which
+# keeps the eigenvalues and makes both blocks equally large), so the error is
+# each block's worst entry over its largest entry of U, and the diagonal
+# blocks over the geometric mean of the two.  Residues, D and E are made
+# symmetric, as the line is reciprocal.
+proc melt::fit::fit_remainder {analysis {name "the data"} {top {}}} {
+    variable fit_bound
+    foreach key {frequencies U tau} {
+        if {![dict exists $analysis $key]} {
+            error "$name: the analysis has no $key"
+        }
+    }
+    set frequencies [dict get $analysis frequencies]
+    set matrices [dict get $analysis U]
+    if {[llength $frequencies] != [llength $matrices]} {
+        error "$name: [llength $frequencies] frequencies for [llength $matrices] matrices of U"
+    }
+    if {![string is double -strict [dict get $analysis tau]]} {
+        error "$name: the delay '[dict get $analysis tau]' is not a number"
+    }
+    foreach frequency $frequencies matrix $matrices {
+        if {![complex_matrix $matrix] || [llength $matrix] % 2 != 0} {
+            error "$name: U at $frequency Hz is not a matrix of complex numbers {re im} of even size"
+        }
+    }
+    set delay [delay_part $analysis]
+    if {$top ne ""} {
+        set kept [llength [lmap frequency $frequencies { expr {$frequency <= $top ? 1 : [continue]} }]]
+        if {$kept < 2} {
+            error "$name: the band up to $top Hz holds $kept frequencies"
+        }
+        set frequencies [lrange $frequencies 0 [expr {$kept - 1}]]
+        set matrices [lrange $matrices 0 [expr {$kept - 1}]]
+    }
+    set fitted [remainder $frequencies $matrices $delay]
+
+    set blocks {}
+    foreach which {12 21} {
+        set references [lmap matrix $matrices { largest [block $matrix $which] }]
+        foreach frequency $frequencies reference $references {
+            if {!($reference > 0)} {
+                error "$name: block $which of U is zero at $frequency Hz"
+            }
+        }
+        dict set blocks references$which $references
+    }
+    foreach which {12 21} part {series shunt} {
+        set references [dict get $blocks references$which]
+        set fit [fit_block $frequencies [lmap matrix $fitted { block $matrix $which }] $references "$name ($part block)"]
+        dict set fit D [symmetric [dict get $fit D]]
+        dict set fit E [symmetric [dict get $fit E]]
+        dict set fit residues [lmap residue [dict get $fit residues] { symmetric $residue }]
+        set fit [positive_real $fit "$name ($part block)"]
+        dict set blocks $which [negligible_dropped $fit $frequencies $references]
+    }
+
+    # the assembled model and its error after the symmetric parts are taken
+    set upper [dict get $blocks 12]
+    set lower [dict get $blocks 21]
+    set size [llength [lindex $matrices 0]]
+    set zero [lrepeat [expr {$size / 2}] [lrepeat [expr {$size / 2}] {0.0 0.0}]]
+    set poles [concat [dict get $upper poles] [dict get $lower poles]]
+    set residues [concat \
+        [lmap residue [dict get $upper residues] { placed $residue $zero }] \
+        [lmap residue [dict get $lower residues] { placed $zero $residue }]]
+    set model [dict create poles $poles residues $residues \
+        D [placed [dict get $upper D] [dict get $lower D]] E [placed [dict get $upper E] [dict get $lower E]]]
+
+    set errors {}
+    foreach frequency $frequencies matrix $fitted upper_reference [dict get $blocks references12] \
+        lower_reference [dict get $blocks references21] {
+        set value [rational_at $model $frequency]
+        set shares [list \
+            [expr {[difference [block $value 12] [block $matrix 12]] / $upper_reference}] \
+            [expr {[difference [block $value 21] [block $matrix 21]] / $lower_reference}] \
+            [expr {max([largest [block $matrix 11]], [largest [block $matrix 22]]) / sqrt($upper_reference * $lower_reference)}]]
+        lappend errors [tcl::mathfunc::max {*}$shares]
+    }
+    set worst [tcl::mathfunc::max {*}$errors]
+    if {!($worst < $fit_bound)} {
+        error [format "%s: the positive-real fit misses U by %.3g %%, more than %.2f %%" \
+            $name [expr {$worst * 100}] [expr {$fit_bound * 100}]]
+    }
+    return [dict merge $model [dict create U_D $delay errors $errors error $worst top [lindex $frequencies end] \
+        corrections [list [dict get $upper corrections] [dict get $lower corrections]] \
+        order [llength $poles] orders [list [dict get $upper order] [dict get $lower order]] \
+        tried [list [dict get $upper tried] [dict get $lower tried]] \
+        iterations [list [dict get $upper iterations] [dict get $lower iterations]]]]
 }
 
 # the check sweep, geometric, with ten times the greatest density of the data
@@ -472,13 +774,62 @@ proc melt::fit::check_frequencies {frequencies} {
 }
 
 # passivity of the cascade of m sections over the check sweep
+# and the blocks: a check on the imaginary axis alone passes a series block
+# with a negative proportional term, whose Y has a pole in the right half
+# plane, so each block as -U must be positive real as well: D, E and the
+# residue of each real pole positive semidefinite
 proc melt::fit::passivity {model m frequencies} {
     variable passive_bound
     core
     set sweep [check_frequencies $frequencies]
     set result [meltcore::passivity $model $m $sweep]
     set margin [dict get $result margin]
+    set blocks [block_margin $model]
     return [dict create margin $margin frequency [dict get $result frequency] \
-        passive [expr {$margin >= -$passive_bound}] points [llength $sweep] \
-        low [lindex $sweep 0] high [lindex $sweep end]]
+        block_margin [dict get $blocks margin] block_item [dict get $blocks item] \
+        passive [expr {[within $margin] && [within [dict get $blocks margin]]}] \
+        points [llength $sweep] low [lindex $sweep 0] high [lindex $sweep end]]
+}
+
+proc melt::fit::within {margin} {
+    variable passive_bound
+    expr {$margin >= -$passive_bound}
+}
+
+# the least eigenvalue over the largest of each matrix of both blocks as -U
+proc melt::fit::block_margin {model} {
+    core
+    set worst [dict create margin 0.0 item none]
+    set items {}
+    foreach key {D E} {
+        foreach which {12 21} {
+            lappend items [list "$key of block $which" [block [dict get $model $key] $which]]
+        }
+    }
+    foreach pole [dict get $model poles] residue [dict get $model residues] {
+        if {[lindex $pole 1] != 0.0} {
+            return [dict create margin -Inf item "the complex pole ($pole)"]
+        }
+        if {!([lindex $pole 0] < 0)} {
+            return [dict create margin -Inf item "the pole ($pole) outside the left half plane"]
+        }
+        foreach which {12 21} {
+            lappend items [list "the residue at [lindex $pole 0] in block $which" [block $residue $which]]
+        }
+    }
+    foreach item $items {
+        lassign $item name matrix
+        set negated [lmap row $matrix { lmap value $row { list [expr {-[lindex $value 0]}] [expr {-[lindex $value 1]}] } }]
+        if {[catch {meltcore::clipped [symmetric $negated]} result]} {
+            error "$name: $result"
+        }
+        if {[dict get $result largest] == 0.0} {
+            continue
+        }
+        set share [expr {[dict get $result least] / [dict get $result largest]}]
+        if {$share < [dict get $worst margin]} {
+            set worst [dict create margin $share item $name]
+        }
+    }
+    return $worst
 }

@@ -313,6 +313,12 @@ proc melt::main {argv} {
             }
             melt::reduce::run
         }
+        macro {
+            melt::macro::run $rest
+            if {[llength $rest] == 0} {
+                melt::macro::run_peer
+            }
+        }
         sweep {
             melt::sweep::run $rest
             if {[llength $rest] == 0} {
@@ -339,7 +345,7 @@ proc melt::main {argv} {
             melt::flow::lib
         }
         default {
-            error "usage: melt \[all | char CELL... | lib | kit | extract NET... | nets | direct | sweep NET... | reduce | bench nets|fit|lossless | report | jobs STEP\]"
+            error "usage: melt \[all | char CELL... | lib | kit | extract NET... | nets | direct | sweep NET... | reduce | macro NET... | bench nets|fit|lossless | report | jobs STEP\]"
         }
     }
 }

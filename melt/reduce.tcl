@@ -17,23 +17,14 @@ proc melt::reduce::spef_path {name} {
     return [file join [melt::nets::folder $name] ${name}_reduced.spef]
 }
 
-# U of the first frequency with the two wires swapped, so that
-# melt::fit::per_unit_length gives the neighbour's figures
-proc melt::reduce::mirrored {result} {
-    set analysis [dict get $result analysis]
-    set u [lindex [dict get $analysis U] 0]
-    set order {1 0 3 2}
-    set swapped {}
-    foreach row $order {
-        set values {}
-        foreach column $order {
-            lappend values [lindex $u $row $column]
-        }
-        lappend swapped $values
-    }
-    dict set result analysis [dict create U [list $swapped] \
-        frequencies [lrange [dict get $analysis frequencies] 0 0]]
-    return $result
+# the per-unit-length figures of one wire (0 the victim, 1 the neighbour)
+# from the fitted R and capacitance matrix
+proc melt::reduce::wire_figures {fitted wire} {
+    set other [expr {1 - $wire}]
+    set self [lindex [dict get $fitted capacitance] $wire $wire]
+    set mutual [lindex [dict get $fitted capacitance] $wire $other]
+    return [dict create resistance [lindex [dict get $fitted resistance] $wire $wire] \
+        ground [expr {$self + $mutual}] coupling [expr {-$mutual}]]
 }
 
 # victim and neighbour must agree, figure by figure
@@ -51,10 +42,15 @@ proc melt::reduce::symmetric {name victim neighbour} {
     return $victim
 }
 
+# the line from the vector fit of the net's remainder
 proc melt::reduce::line_model {name} {
     set result [melt::fit::net_analysis $name]
-    return [symmetric $name [melt::fit::per_unit_length $result] \
-        [melt::fit::per_unit_length [mirrored $result]]]
+    set fit [melt::fit::fit_remainder [dict get $result analysis] $name [dict get $result fit_top]]
+    set fitted [melt::fit::fitted_per_unit_length $fit [dict get $result length]]
+    if {[llength [dict get $fitted resistance]] != 2} {
+        error "net $name: the fit is of [llength [dict get $fitted resistance]] wires, not victim and neighbour"
+    }
+    return [symmetric $name [wire_figures $fitted 0] [wire_figures $fitted 1]]
 }
 
 # pi ladder of equal sections over the net, in the form of read_netlist

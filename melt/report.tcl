@@ -391,7 +391,7 @@ proc melt::report::write_fit {path layers peer} {
         }
     }
     lappend lines ""
-    lappend lines "The reduced net of each SPEF (build/nets/NET/NET_reduced.spef, by `melt reduce`) is a pi ladder of positive elements from these per-unit-length figures, with the least section count whose far-end Elmore delay and second moment agree with those of the line within 1 %, the victim driven at its near end, the neighbour's near end grounded and each far end loaded by the pin capacitance of melt_inv_1."
+    lappend lines "The reduced net of each SPEF (build/nets/NET/NET_reduced.spef, by `melt reduce`) is a pi ladder of positive elements from the per-unit-length figures of the net's vector fit (below), with the least section count whose far-end Elmore delay and second moment agree with those of the line within 1 %, the victim driven at its near end, the neighbour's near end grounded and each far end loaded by the pin capacitance of melt_inv_1."
     lappend lines ""
     lappend lines "A net is trusted up to the last frequency where the eigenvalues of its chain matrix span less than 1e10, because past that the smallest are lost in the rounding of Y. Its sections stand for the line up to the frequency where |gamma| times the section length reaches 0.25, with gamma the largest eigenvalue of U / d. Lengths are compared below the lower of the two limits of each pair."
     lappend lines ""
@@ -403,29 +403,93 @@ proc melt::report::write_fit {path layers peer} {
             [join [dict get $worst pair] " and "] [expr {[dict get $worst frequency] * 1e-9}]]
     }
     lappend lines ""
-    lappend lines "## Vector fit and passivity"
+    lappend lines "## Vector fit, passivity and playback"
     lappend lines ""
-    lappend lines "U_F(s) = U(s) - s U_D is fitted with common poles over its trusted band, at the lowest order of 0 to 12 poles whose worst error is under 0.5 % of the largest entry of U. The realised model of one section (m = 1) is checked for passivity from a tenth of the lowest to ten times the highest trusted frequency: the least eigenvalue of the Hermitian part of Y over the largest singular value of Y must not lie below -1e-9. Every net fails it, so no macromodel is realised yet."
+    lappend lines "U_F(s) = U(s) - s U_D is fitted in the form of equation 20 of \"Delay extraction-based passive macromodeling techniques for transmission line type interconnects characterized by tabulated multiport data\": the series block and the shunt block apart, each with its own common poles, a constant and a proportional term, and the diagonal blocks zero. Each block takes the lowest order of 0 to 12 poles whose worst error is under 0.5 % of that block's largest entry of U (U in the units of its own line impedance), and is then made positive real (section 4 of the same paper). The fit runs up to the frequency where |gamma| times the extraction's section length reaches 0.2, where the lumped sections depart from the line by about 0.4 %. Above it the shunt block of the extracted ladder turns to a real part of the sign that no passive line has; the column 'trusted band' gives the error of the same fit over the whole trusted band."
     lappend lines ""
-    lappend lines "| net | poles | worst error (% of U) | passivity margin, m = 1 | at (GHz) |"
-    lappend lines "| --- | --- | --- | --- | --- |"
-    set fitted [dict create]
+    lappend lines "Each macromodel is m cascaded \[1/1\] Pade sections (equation 21 of that paper), written by `melt macro` as build/nets/NET/NET_macro.spice. m is the least count whose cascade passes the passivity check (the least eigenvalue of the Hermitian part of Y over the largest singular value of Y not below -1e-9, from a tenth of the lowest to ten times the highest trusted frequency at ten times the data's density) and whose playback is within the bound: melt_inv_4 at 100 ps input slew drives the macromodel and the full extracted net in turn, the neighbour held low by melt_inv_1 and both far ends loaded by melt_inv_1, and the far-end delay and slew of both edges must agree within max(5 %, 2 ps). The playback column gives the worst of the four as a share of that allowance. Every written subcircuit's Y, from an ngspice AC sweep, is compared with the model's at 1 MHz to 10 GHz."
+    lappend lines ""
+    lappend lines "| net | fitted to (GHz) | poles (series, shunt) | worst error (% of U) | trusted band (%) | m | passivity margin | playback | worst figure | full net (ps) | macromodel (ps) | AC check | SPEF sections |"
+    lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    set summary {}
+    if {[catch {melt::macro::read_summary} rows]} {
+        lappend lines "| all | $rows | | | | | | | | | | | |"
+        set rows {}
+    }
+    foreach row $rows {
+        dict set summary [dict get $row net] $row
+    }
     dict for {layer results} $layers {
         foreach result $results {
-            dict set fitted [dict get $result name] [dict get $result analysis]
+            set name [dict get $result name]
+            set analysis [dict get $result analysis]
+            if {![dict exists $summary $name]} {
+                lappend lines "| $name | no row in the summary of melt macro | | | | | | | | | | | |"
+                continue
+            }
+            set row [dict get $summary $name]
+            set whole ""
+            if {![catch {melt::fit::fit_remainder $analysis $name [dict get $result fit_top]} model]} {
+                set worst 0.0
+                foreach frequency [dict get $analysis frequencies] matrix [dict get $analysis U] {
+                    set value [melt::fit::rational_at $model $frequency]
+                    foreach which {12 21} {
+                        set share [expr {[melt::fit::difference [melt::fit::block $value $which] [melt::fit::block $matrix $which]] \
+                            / [melt::fit::largest [melt::fit::block $matrix $which]]}]
+                        set worst [expr {max($worst, $share)}]
+                    }
+                }
+                set whole [format %.3g [expr {$worst * 100}]]
+            }
+            set spef [melt::reduce::read_spef [melt::reduce::spef_path $name]]
+            if {[dict get $row status] ne "ok"} {
+                lappend lines [format "| %s | %.3g | %s | %s | %s | %s | %s | left out: %s | | | | | %d |" $name \
+                    [expr {[dict get $result fit_top] * 1e-9}] \
+                    [dict get $row series_poles],[dict get $row shunt_poles] [dict get $row fit_error_pct] $whole \
+                    [dict get $row sections] [dict get $row margin] [dict get $row status] \
+                    [llength [dict get $spef victim resistors]]]
+                continue
+            }
+            lappend lines [format "| %s | %.3g | %d, %d | %.3g | %s | %d | %.2g | %.3f | %s %s | %.2f | %.2f | %.2g | %d |" $name \
+                [expr {[dict get $result fit_top] * 1e-9}] [dict get $row series_poles] [dict get $row shunt_poles] \
+                [dict get $row fit_error_pct] $whole [dict get $row sections] [dict get $row margin] \
+                [dict get $row playback_ratio] [dict get $row playback_edge] [dict get $row playback_figure] \
+                [expr {[dict get $row full_s] * 1e12}] [expr {[dict get $row model_s] * 1e12}] \
+                [dict get $row realisation_share] [llength [dict get $spef victim resistors]]]
         }
-    }
-    dict set fitted "lossless peer" $peer
-    dict for {name analysis} $fitted {
-        if {[catch {melt::fit::fit_remainder $analysis $name} model]} {
-            lappend lines "| $name | no fit | $model | | |"
-            continue
-        }
-        set check [melt::fit::passivity $model 1 [dict get $analysis frequencies]]
-        lappend lines [format "| %s | %d | %.3g | %.3g | %.4g |" $name [dict get $model order] \
-            [expr {[dict get $model error] * 100}] [dict get $check margin] [expr {[dict get $check frequency] * 1e-9}]]
     }
     lappend lines ""
+    lappend lines "## Lossless macromodel"
+    lappend lines ""
+    if {[catch {melt::macro::read_peer_summary} peer_row] || [catch {melt::macro::read_conventional_summary} conventional]} {
+        lappend lines "The summaries of `melt macro` for the lossless peer cannot be read: [expr {[info exists conventional] ? $conventional : $peer_row}]"
+    } else {
+        lappend lines [format "The same fit of the peer gives %s poles in the series block and %s in the shunt block, and a worst error of %s %% of U: its remainder is rounding noise once s U_D is taken out, and the terms under 1e-9 of each block are dropped. With m = %s the macromodel (build/lossless/modal_peer_macro.spice) holds %d T elements, and their delays add up to a time of flight of %.4f ns. Driven by the peer deck's source into its 50 ohm terminations, its node voltages differ from the peer's by at most %.2g of the source step, at v(%s) at %.4g ns, against a bound of 5e-4 (review row R4). The passivity margin is %s, and %s for the blocks." \
+            [dict get $peer_row series_poles] [dict get $peer_row shunt_poles] [dict get $peer_row fit_error_pct] \
+            [dict get $peer_row sections] [expr {4 * [dict get $peer_row sections]}] [expr {[dict get $peer_row time_of_flight_s] * 1e9}] \
+            [dict get $peer_row difference_share] [dict get $peer_row node] [expr {[dict get $peer_row time_s] * 1e9}] \
+            [dict get $peer_row margin] [dict get $peer_row block_margin]]
+        lappend lines ""
+        lappend lines "For the comparison of Tables 1 and 2 of \"Delay extraction-based passive macromodeling techniques for transmission line type interconnects characterized by tabulated multiport data\", the peer's Y is fitted directly, with no delay taken out, at 10, 20, 40, 60, 80, 100 and 120 poles until one order is within 0.5 % of the largest entry of Y, with at most 20 relocations. Both transients run 200 ns at a fixed 0.05 ns step on the KLU solver, and the CPU time is ngspice's own total analysis time of one run, which varies by some tens of percent from run to run at these sizes."
+        lappend lines ""
+        lappend lines "| model | poles | worst fit error (%) | converged | CPU time (s) | worst node difference (share of source) |"
+        lappend lines "| --- | --- | --- | --- | --- | --- |"
+        lappend lines [format "| modal-decomposition peer deck | | | | %s | 0 |" [dict get $peer_row peer_cpu_s]]
+        lappend lines [format "| delay-extracted macromodel, m = %s | %d | %s | yes (order 0) | %s | %s |" \
+            [dict get $peer_row sections] [expr {[dict get $peer_row series_poles] + [dict get $peer_row shunt_poles]}] \
+            [dict get $peer_row fit_error_pct] [dict get $peer_row model_cpu_s] [dict get $peer_row difference_share]]
+        lappend lines [format "| conventional fit of Y | %s | %s | %s | %s | %s |" \
+            [dict get $conventional order] [dict get $conventional error_pct] \
+            [expr {[dict get $conventional converged] ? "yes" : "no, after [dict get $conventional iterations] relocations"}] \
+            [dict get $conventional cpu_s] [dict get $conventional difference_share]]
+        lappend lines ""
+        set tried [lmap item [dict get $conventional tried] {
+            lassign [split $item :] order error converged iterations
+            format "%s poles %s %%" $order $error
+        }]
+        lappend lines "The orders tried for the conventional fit reached: [join $tried {, }]. The line has 31 resonances below 1 GHz, so fewer than about 63 poles cannot follow it. The conventional fit is not made passive, and it is played back only over the 200 ns of the peer deck."
+        lappend lines ""
+    }
     lappend lines "## Branch integers"
     lappend lines ""
     foreach result [dict get $layers met1] {

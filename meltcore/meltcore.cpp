@@ -593,6 +593,10 @@ using RealVector = Eigen::VectorXd;
 
 // converged when no pole moves by more than this share of its magnitude
 const double pole_tolerance = 1e-6;
+
+// poles beyond this many times the top of the band are left out of the
+// change between relocations; the best fit so far is kept
+const double pole_reach = 10.0;
 const double start_damping = 0.01;
 
 // a constant of sigma outside these is fixed at the nearer one and the
@@ -743,12 +747,17 @@ std::vector<Complex> expanded(const std::vector<Complex> &poles)
 }
 
 // largest distance from a pole of one set to the nearest of the other, over its magnitude
-double pole_change(const std::vector<Complex> &before, const std::vector<Complex> &after)
+// only poles within reach of the band count: one far outside it acts as a
+// constant or a slope there and may wander with no effect on the fit
+double pole_change(const std::vector<Complex> &before, const std::vector<Complex> &after, double reach)
 {
     std::vector<Complex> first = expanded(before), second = expanded(after);
     double worst = 0.0;
     for (int pass = 0; pass < 2; pass++) {
         for (Complex pole : first) {
+            if (std::abs(pole) > reach) {
+                continue;
+            }
             double nearest = std::numeric_limits<double>::infinity();
             for (Complex other : second) {
                 nearest = std::min(nearest, std::abs(pole - other));
@@ -790,7 +799,7 @@ std::vector<Complex> relocated(const Samples &samples, const std::vector<Complex
 
     auto reduced = [&](bool relaxed, double fixed) {
         int shared = relaxed ? order + 1 : order;
-        Real system(entries * shared + (relaxed ? 1 : 0), shared);
+        Real system = Real::Zero(entries * shared + (relaxed ? 1 : 0), shared);
         Real right = Real::Zero(system.rows(), 1);
         int entry = 0;
         for (Eigen::Index row = 0; row < rows; row++) {
@@ -963,27 +972,36 @@ Fit vector_fit(const std::vector<double> &frequencies, const std::vector<Matrix>
         samples.weights.push_back(1.0 / references[k]);
     }
 
-    Fit fit;
-    std::vector<Complex> poles = starting_poles(order, frequencies.front() / frequencies.back(), 1.0);
-    if (order > 0) {
-        fit.converged = false;
-        for (int iteration = 1; iteration <= relocations; iteration++) {
-            std::vector<Complex> next = relocated(samples, poles);
-            double change = pole_change(poles, next);
-            poles = next;
-            fit.iterations = iteration;
-            if (change < pole_tolerance) {
-                fit.converged = true;
-                break;
-            }
+    auto identified = [&](const std::vector<Complex> &poles) {
+        Fit result;
+        identify(samples, poles, result);
+        for (std::size_t k = 0; k < frequencies.size(); k++) {
+            Matrix model = rational(result.poles, result.residues, result.constant.cast<Complex>(),
+                                    result.proportional.cast<Complex>(), samples.s[k]);
+            result.errors.push_back((model - values[k]).cwiseAbs().maxCoeff() / references[k]);
         }
-    }
-    identify(samples, poles, fit);
+        return result;
+    };
+    auto worst = [](const Fit &result) { return *std::max_element(result.errors.begin(), result.errors.end()); };
 
-    for (std::size_t k = 0; k < frequencies.size(); k++) {
-        Matrix model = rational(fit.poles, fit.residues, fit.constant.cast<Complex>(),
-                                fit.proportional.cast<Complex>(), samples.s[k]);
-        fit.errors.push_back((model - values[k]).cwiseAbs().maxCoeff() / references[k]);
+    std::vector<Complex> poles = starting_poles(order, frequencies.front() / frequencies.back(), 1.0);
+    Fit fit = identified(poles);
+    if (order > 0) {
+        bool settled = false;
+        int iteration = 0;
+        while (!settled && iteration < relocations) {
+            iteration++;
+            std::vector<Complex> next = relocated(samples, poles);
+            double change = pole_change(poles, next, pole_reach);
+            poles = next;
+            Fit candidate = identified(poles);
+            if (worst(candidate) < worst(fit)) {
+                fit = candidate;
+            }
+            settled = change < pole_tolerance;
+        }
+        fit.iterations = iteration;
+        fit.converged = settled;
     }
     for (std::size_t k = 0; k < fit.poles.size(); k++) {
         fit.poles[k] *= top;
@@ -1095,9 +1113,8 @@ struct Exponential {
 // the modified Lie product of equation 21 in "Delay extraction-based passive
 // macromodeling techniques for transmission line type interconnects
 // characterized by tabulated multiport data" (section 3.2) with [1/1] Pade
-// sections; the margin is the least eigenvalue of the Hermitian part of Y
-// over the largest singular value of Y
-double margin_at(const Model &model, const Exponential &delay, int sections, double frequency)
+// sections, as the Y of the whole cascade
+Matrix cascade_y(const Model &model, const Exponential &delay, int sections, double frequency)
 {
     Eigen::Index size = model.constant.rows();
     Complex s(0.0, 2 * pi * frequency);
@@ -1119,6 +1136,13 @@ double margin_at(const Model &model, const Exponential &delay, int sections, dou
     if (!y.allFinite()) {
         fail("the model's Y at " + number(frequency) + " Hz is not finite");
     }
+    return y;
+}
+
+// the least eigenvalue of the Hermitian part of Y over the largest singular value of Y
+double margin_at(const Model &model, const Exponential &delay, int sections, double frequency)
+{
+    Matrix y = cascade_y(model, delay, sections, frequency);
     Matrix hermitian = (y + y.adjoint()) / 2.0;
     Eigen::SelfAdjointEigenSolver<Matrix> solver(hermitian, Eigen::EigenvaluesOnly);
     if (solver.info() != Eigen::Success) {
@@ -1129,6 +1153,61 @@ double margin_at(const Model &model, const Exponential &delay, int sections, dou
         fail("the model's Y at " + number(frequency) + " Hz is zero");
     }
     return solver.eigenvalues()(0) / largest;
+}
+
+// modes of a lossless section with total inductance L and capacitance C, both
+// symmetric positive definite: V = T_V V_m and I = T_I I_m with T_I = T_V^-T,
+// from the symmetric problem C^1/2 L C^1/2 = S diag(tau^2) S^T, so that
+// repeated delays (a homogeneous dielectric) still give modes that decouple;
+// each column of T_V is scaled to unit length
+struct Modes {
+    RealVector delays;
+    RealVector impedances;
+    Real voltage;
+    Real current;
+};
+
+Real real_part(const Matrix &matrix, const std::string &what)
+{
+    if (!matrix.imag().isZero(0.0)) {
+        fail(what + " is not real");
+    }
+    return matrix.real();
+}
+
+Modes modes(const Real &inductance, const Real &capacitance)
+{
+    Eigen::Index n = inductance.rows();
+    for (const auto &[matrix, what] : {std::pair<const Real &, std::string>(inductance, "L"),
+                                       std::pair<const Real &, std::string>(capacitance, "C")}) {
+        if (!(matrix - matrix.transpose()).isZero(1e-9 * matrix.norm())) {
+            fail(what + " is not symmetric");
+        }
+        Eigen::SelfAdjointEigenSolver<Real> check(matrix, Eigen::EigenvaluesOnly);
+        if (!(check.eigenvalues()(0) > 0)) {
+            fail(what + " is not positive definite (least eigenvalue " + number(check.eigenvalues()(0)) + ")");
+        }
+    }
+    Eigen::SelfAdjointEigenSolver<Real> root((capacitance + capacitance.transpose()) / 2.0);
+    Real half = root.operatorSqrt();
+    Real halfInverse = root.operatorInverseSqrt();
+    Real symmetric = half * (inductance + inductance.transpose()) / 2.0 * half;
+    Eigen::SelfAdjointEigenSolver<Real> solver((symmetric + symmetric.transpose()) / 2.0);
+    if (solver.info() != Eigen::Success) {
+        fail("the modal eigenvalues did not converge");
+    }
+    Modes result;
+    result.voltage = halfInverse * solver.eigenvectors();
+    result.delays = solver.eigenvalues().cwiseSqrt();
+    RealVector lengths = result.voltage.colwise().norm();
+    result.voltage = result.voltage * lengths.cwiseInverse().asDiagonal();
+    result.current = result.voltage.transpose().inverse();
+    Real modal = result.voltage.inverse() * inductance * result.current;
+    result.impedances.resize(n);
+    for (Eigen::Index k = 0; k < n; k++) {
+        result.impedances(k) = modal(k, k) / result.delays(k);
+    }
+    return result;
 }
 
 // commands
@@ -1297,6 +1376,99 @@ int vectfit_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const obj
     });
 }
 
+// the nearest positive semidefinite matrix to a real symmetric one: its
+// negative eigenvalues set to zero
+int clipped_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 2) {
+        Tcl_WrongNumArgs(interp, 1, objv, "matrix");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::clipped", [&] {
+        Real matrix = real_part(square_matrix(objv[1], "the matrix"), "the matrix");
+        if (!(matrix - matrix.transpose()).isZero(0.0)) {
+            fail("the matrix is not symmetric");
+        }
+        Eigen::SelfAdjointEigenSolver<Real> solver(matrix);
+        if (solver.info() != Eigen::Success) {
+            fail("the eigenvalues did not converge");
+        }
+        RealVector values = solver.eigenvalues();
+        double least = values(0);
+        double largest = values.cwiseAbs().maxCoeff();
+        Real result = matrix;
+        if (least < 0) {
+            result = solver.eigenvectors() * values.cwiseMax(0.0).asDiagonal() * solver.eigenvectors().transpose();
+            result = (result + result.transpose()) / 2.0;
+        }
+        Tcl_Obj *out = Tcl_NewListObj(0, nullptr);
+        pair("matrix", matrix_object(result.cast<Complex>(), "the clipped matrix"), out);
+        pair("least", Tcl_NewDoubleObj(least), out);
+        pair("largest", Tcl_NewDoubleObj(largest), out);
+        return out;
+    });
+}
+
+int realised_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 4) {
+        Tcl_WrongNumArgs(interp, 1, objv, "model sections frequencies");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::realised", [&] {
+        Model model = read_model(objv[1]);
+        int sections = count_of(objv[2], "the section count", 1);
+        std::vector<double> frequencies = frequency_list(objv[3]);
+        Exponential delay(model.delay);
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        for (double frequency : frequencies) {
+            Tcl_ListObjAppendElement(nullptr, result,
+                                     matrix_object(cascade_y(model, delay, sections, frequency), "Y"));
+        }
+        return result;
+    });
+}
+
+int modes_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 3) {
+        Tcl_WrongNumArgs(interp, 1, objv, "L C");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::modes", [&] {
+        Real inductance = real_part(square_matrix(objv[1], "L"), "L");
+        Real capacitance = real_part(square_matrix(objv[2], "C"), "C");
+        if (inductance.rows() != capacitance.rows()) {
+            fail("L has size " + std::to_string(inductance.rows()) + " and C " + std::to_string(capacitance.rows()));
+        }
+        Modes found = modes(inductance, capacitance);
+        auto list = [](const RealVector &values) {
+            Tcl_Obj *items = Tcl_NewListObj(0, nullptr);
+            for (Eigen::Index k = 0; k < values.size(); k++) {
+                Tcl_ListObjAppendElement(nullptr, items, Tcl_NewDoubleObj(values(k)));
+            }
+            return items;
+        };
+        auto rows = [](const Real &matrix) {
+            Tcl_Obj *items = Tcl_NewListObj(0, nullptr);
+            for (Eigen::Index row = 0; row < matrix.rows(); row++) {
+                Tcl_Obj *entries = Tcl_NewListObj(0, nullptr);
+                for (Eigen::Index column = 0; column < matrix.cols(); column++) {
+                    Tcl_ListObjAppendElement(nullptr, entries, Tcl_NewDoubleObj(matrix(row, column)));
+                }
+                Tcl_ListObjAppendElement(nullptr, items, entries);
+            }
+            return items;
+        };
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        pair("delays", list(found.delays), result);
+        pair("impedances", list(found.impedances), result);
+        pair("voltage", rows(found.voltage), result);
+        pair("current", rows(found.current), result);
+        return result;
+    });
+}
+
 int passivity_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
     if (objc != 4) {
@@ -1343,5 +1515,8 @@ extern "C" int Meltcore_Init(Tcl_Interp *interp)
     Tcl_CreateObjCommand(interp, "::meltcore::logm", logm_command, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::meltcore::vectfit", vectfit_command, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::meltcore::passivity", passivity_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::realised", realised_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::modes", modes_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::clipped", clipped_command, nullptr, nullptr);
     return Tcl_PkgProvide(interp, "meltcore", "0.1");
 }

@@ -234,7 +234,7 @@ test core-loads {the library loads once into ::meltcore} -body {
     melt::fit::core
     melt::fit::core
     lsort [info commands ::meltcore::*]
-} -result {::meltcore::admittance ::meltcore::chain ::meltcore::logm ::meltcore::passivity ::meltcore::vectfit}
+} -result {::meltcore::admittance ::meltcore::chain ::meltcore::clipped ::meltcore::logm ::meltcore::modes ::meltcore::passivity ::meltcore::realised ::meltcore::vectfit}
 
 # chain form
 

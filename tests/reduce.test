@@ -323,20 +323,41 @@ test symmetric-edge {a neighbour 0.11 % off fails above and below, 0.09 % passes
     set results
 } -result {1 1 1 1 0 0 1 1 1 1 0 0 1 1 1 1 0 0}
 
-test mirrored {the neighbour's figures come from its own row and column of U} -body {
-    # U = -d [[0, R], [sC, 0]] with d = 1 m at 1 / (2 pi) Hz, so s = j
-    set u [list \
-        {{0 0} {0 0} {-2 0} {0 0}} \
-        {{0 0} {0 0} {0 0} {-3 0}} \
-        {{0 -5} {0 1} {0 0} {0 0}} \
-        {{0 1} {0 -7} {0 0} {0 0}}]
-    set result [dict create length 1.0 analysis [dict create U [list $u] frequencies [list [expr {1.0 / (2 * acos(-1))}]]]]
-    set victim [melt::fit::per_unit_length $result]
-    set neighbour [melt::fit::per_unit_length [melt::reduce::mirrored $result]]
+proc real_rows {rows} { lmap row $rows { lmap value $row { list $value 0.0 } } }
+
+test wire-figures {victim and neighbour figures come from their own rows of the fitted R and C} -body {
+    # U_F = -d [[0, R], [s C, 0]] with d = 2 m
+    set fit [dict create poles {} residues {} \
+        D [real_rows {{0 0 -4 0} {0 0 0 -6} {0 0 0 0} {0 0 0 0}}] \
+        E [real_rows {{0 0 0 0} {0 0 0 0} {-10 2 0 0} {2 -14 0 0}}]]
+    set fitted [melt::fit::fitted_per_unit_length $fit 2.0]
+    set victim [melt::reduce::wire_figures $fitted 0]
+    set neighbour [melt::reduce::wire_figures $fitted 1]
     lmap figure {resistance ground coupling} {
         list [format %.6g [dict get $victim $figure]] [format %.6g [dict get $neighbour $figure]]
     }
 } -result {{2 3} {4 6} {1 1}}
+
+test fitted-poles {real poles add -r / p to R and -r / p^2 to C} -body {
+    set zero {{0 0 0 0} {0 0 0 0} {0 0 0 0} {0 0 0 0}}
+    set fit [dict create poles {{-2.0 0.0} {-4.0 0.0}} \
+        residues [list [real_rows {{0 0 -4 0} {0 0 0 -4} {0 0 0 0} {0 0 0 0}}] \
+            [real_rows {{0 0 0 0} {0 0 0 0} {-32 0 0 0} {0 -32 0 0}}]] \
+        D [real_rows {{0 0 -1 0} {0 0 0 -1} {0 0 0 0} {0 0 0 0}}] \
+        E [real_rows {{0 0 0 0} {0 0 0 0} {-5 1 0 0} {1 -7 0 0}}]]
+    set fitted [melt::fit::fitted_per_unit_length $fit 1.0]
+    lmap key {resistance capacitance} {
+        lmap row [dict get $fitted $key] { lmap value $row { format %.6g [expr {$value + 0.0}] } }
+    }
+} -result {{{3 0} {0 3}} {{3 -1} {-1 5}}}
+
+test fitted-complex {a complex pole is refused} -body {
+    set fit [dict create poles {{-2.0 1.0}} \
+        residues [list [real_rows {{0 0 -4 0} {0 0 0 -4} {0 0 0 0} {0 0 0 0}}]] \
+        D [real_rows {{0 0 -1 0} {0 0 0 -1} {0 0 0 0} {0 0 0 0}}] \
+        E [real_rows {{0 0 0 0} {0 0 0 0} {-5 1 0 0} {1 -7 0 0}}]]
+    melt::fit::fitted_per_unit_length $fit 1.0
+} -returnCodes error -result {the fit holds a complex pole (-2.0, 1.0)}
 
 # the built reduced nets
 

@@ -267,18 +267,69 @@ proc made_up {frequencies values {tau 0.0}} {
     dict create frequencies $frequencies U $values tau $tau
 }
 
-test order-lowest {a function of exactly four poles is fitted at four} -body {
-    set fit [melt::fit::fit_remainder [made_up $grid $known_values] known]
-    list [dict get $fit order] [expr {[dict get $fit error] < 1e-9}] [llength [dict get $fit tried]] \
-        [lmap item [lrange [dict get $fit tried] 0 3] { expr {[dict get $item error] > 0.005} }]
-} -result {4 1 5 {1 1 1 1}}
+# a two-conductor U = [[0, upper], [lower, 0]] from two lists of 2 x 2 blocks
+proc line_values {uppers lowers} {
+    set zero {{{0.0 0.0} {0.0 0.0}} {{0.0 0.0} {0.0 0.0}}}
+    lmap upper $uppers lower $lowers {
+        set rows {}
+        foreach line $upper { lappend rows [concat [lindex $zero 0] $line] }
+        foreach line $lower { lappend rows [concat $line [lindex $zero 0]] }
+        set rows
+    }
+}
 
-# [[1, b], [b, 1]] with b = e r / (s + a): order 0 misses by about e times a constant
+# a positive real series impedance of four real poles, given as U12 = -Z
+set real_known [dict create \
+    poles [list {-3e7 0.0} {-2e8 0.0} {-5e9 0.0} {-6e10 0.0}] \
+    residues [list [real_matrix {{3e8 1e8} {1e8 2e8}}] [real_matrix {{1e9 2e8} {2e8 3e9}}] \
+        [real_matrix {{4e10 -1e10} {-1e10 2e10}}] [real_matrix {{5e11 1e11} {1e11 3e11}}]] \
+    D [real_matrix {{2 -0.5} {-0.5 1}}] \
+    E [real_matrix {{1e-10 2e-11} {2e-11 3e-10}}]]
+set real_known_values [lmap f $grid {
+    lmap row [rational $real_known $f] { lmap value $row { list [expr {-[lindex $value 0]}] [expr {-[lindex $value 1]}] } }
+}]
+
+# a shunt block G + s C of order 0, 1e-12 of the series block's size
+proc shunt_values {frequencies} {
+    lmap f $frequencies {
+        set w [expr {2 * acos(-1) * $f}]
+        list [list [list -1e-15 [expr {-$w * 3e-22}]] [list 0.0 [expr {$w * 1e-22}]]] \
+            [list [list 0.0 [expr {$w * 1e-22}]] [list -1e-15 [expr {-$w * 3e-22}]]]
+    }
+}
+
+test order-lowest {a series block of exactly four poles is fitted at four, the shunt block at none} -body {
+    set fit [melt::fit::fit_remainder [made_up $grid [line_values $real_known_values [shunt_values $grid]]] known]
+    list [dict get $fit orders] [dict get $fit order] [expr {[dict get $fit error] < 1e-9}] \
+        [lmap tried [dict get $fit tried] { llength $tried }] \
+        [lmap item [lrange [lindex [dict get $fit tried] 0] 0 3] { expr {[dict get $item error] > 0.005} }]
+} -result {{4 0} 4 1 {5 1} {1 1 1 1}}
+
+test order-complex {a block that takes a complex pair is refused, since only real poles are made positive real} -body {
+    melt::fit::fit_remainder [made_up $grid [line_values $known_values [shunt_values $grid]]] known
+} -returnCodes error -match glob -result {known (series block): the pole (* *) is complex, and only real poles are made positive real}
+
+test order-shunt-scale {a shunt block 1e-12 the size of the series block is fitted to its own scale} -body {
+    # a series R-L branch of 0.7 % of the shunt block at its corner needs a pole there
+    set a [expr {2 * acos(-1) * 2e9}]
+    set r [expr {0.01 * 3e-22 * $a * $a}]
+    set lowers [lmap value [shunt_values $grid] f $grid {
+        set term [cdiv [list [expr {-$r}] 0.0] [list $a [expr {2 * acos(-1) * $f}]]]
+        list [list [cadd [lindex $value 0 0] $term] [lindex $value 0 1]] [list [lindex $value 1 0] [cadd [lindex $value 1 1] $term]]
+    }]
+    set uppers [lmap f $grid { list {{-10.0 0.0} {0.0 0.0}} {{0.0 0.0} {-10.0 0.0}} }]
+    set fit [melt::fit::fit_remainder [made_up $grid [line_values $uppers $lowers]] scaled]
+    list [dict get $fit orders] [expr {[dict get $fit error] < 1e-6}]
+} -result {{0 1} 1}
+
+# U12 = -(1 + b) I with b = e a / (s + a): order 0 misses by about e times a
+# constant, and the pole's residue is positive
 proc bump {frequencies share} {
     set result {}
     foreach f $frequencies {
         set b [cdiv [list [expr {$share * 2e9}] 0.0] [list 2e9 [expr {2 * acos(-1) * $f}]]]
-        lappend result [list [list {1.0 0.0} $b] [list $b {1.0 0.0}]]
+        set value [list [expr {-1.0 - [lindex $b 0]}] [expr {-[lindex $b 1]}]]
+        lappend result [list [list $value {0.0 0.0}] [list {0.0 0.0} $value]]
     }
     return $result
 }
@@ -286,11 +337,79 @@ proc bump {frequencies share} {
 test order-bound-edge {order 0 just under the bound is taken and just over it is not} -body {
     set probe [meltcore::vectfit $grid [bump $grid 0.01] 0 20]
     set share [expr {0.01 * 0.005 / [tcl::mathfunc::max {*}[dict get $probe errors]]}]
-    set under [melt::fit::fit_remainder [made_up $grid [bump $grid [expr {$share * 0.99}]]] under]
-    set over [melt::fit::fit_remainder [made_up $grid [bump $grid [expr {$share * 1.01}]]] over]
-    list [dict get $under order] [format %.4f [expr {[dict get $under error] * 100}]] \
-        [dict get $over order] [expr {[lindex [dict get $over tried] 0 3] > 0.005}]
-} -result {0 0.4950 1 1}
+    set shunt [shunt_values $grid]
+    set under [melt::fit::fit_remainder [made_up $grid [line_values [bump $grid [expr {$share * 0.99}]] $shunt]] under]
+    set over [melt::fit::fit_remainder [made_up $grid [line_values [bump $grid [expr {$share * 1.01}]] $shunt]] over]
+    list [dict get $under orders] [format %.4f [expr {[dict get $under error] * 100}]] \
+        [dict get $over orders] [expr {[dict get [lindex [dict get $over tried] 0 0] error] > 0.005}]
+} -result {{0 0} 0.4950 {1 0} 1}
+
+test order-diagonal {a diagonal block of U, which the model holds at zero, counts in the error} -body {
+    # U11 at 1 % of the geometric mean of the two blocks' largest entries
+    set values [line_values [lmap f $grid { list {{-10.0 0.0} {0.0 0.0}} {{0.0 0.0} {-10.0 0.0}} }] [shunt_values $grid]]
+    set values [lmap value $values f $grid {
+        set w [expr {2 * acos(-1) * $f}]
+        set mean [expr {sqrt(10.0 * hypot(1e-15, $w * 3e-22))}]
+        lset value 0 0 [list [expr {0.01 * $mean}] 0.0]
+        set value
+    }]
+    melt::fit::fit_remainder [made_up $grid $values] diagonal
+} -returnCodes error -result {diagonal: the positive-real fit misses U by 1 %, more than 0.50 %}
+
+test order-symmetric {the residues, D and E of each block come out symmetric} -body {
+    set fit [melt::fit::fit_remainder [made_up $grid [line_values $real_known_values [shunt_values $grid]]] known]
+    set worst 0.0
+    set count 0
+    foreach matrix [concat [dict get $fit residues] [list [dict get $fit D] [dict get $fit E]]] {
+        foreach which {12 21} {
+            set part [melt::fit::block $matrix $which]
+            set worst [expr {max($worst, [cabs [csub [lindex $part 0 1] [lindex $part 1 0]]])}]
+            incr count
+        }
+    }
+    list $count $worst
+} -result {12 0.0}
+
+test order-band {a fit up to a given frequency leaves out the data above it} -body {
+    # the series block turns by 2 % from point to point above 1 GHz
+    set zig 0
+    set uppers [lmap f $grid {
+        set value [expr {$f > 1e9 ? ([incr zig] % 2 ? -10.2 : -9.8) : -10.0}]
+        list [list [list $value 0.0] {0.0 0.0}] [list {0.0 0.0} [list $value 0.0]]
+    }]
+    set data [made_up $grid [line_values $uppers [shunt_values $grid]]]
+    set fit [melt::fit::fit_remainder $data banded 1e9]
+    list [dict get $fit orders] [expr {[dict get $fit top] <= 1e9}] [catch {melt::fit::fit_remainder $data banded}]
+} -result {{0 0} 1 1}
+
+test order-band-short {a band that holds fewer than two frequencies fails} -body {
+    melt::fit::fit_remainder [made_up $grid [line_values $real_known_values [shunt_values $grid]]] short 1.01e6
+} -returnCodes error -result {short: the band up to 1.01e6 Hz holds 1 frequencies}
+
+test negligible-edge {a term just under 1e-9 of the block is dropped and one just over is kept} -body {
+    # references of 1 and frequencies up to 1 / (2 pi) Hz, so that s E and D weigh alike
+    set frequencies [list 0.01 [expr {1.0 / (2 * acos(-1))}]]
+    set found {}
+    foreach value {0.99e-9 1.01e-9} {
+        set fit [dict create poles {} residues {} \
+            D [list [list [list $value 0.0]]] E [list [list [list $value 0.0]]]]
+        set kept [melt::fit::negligible_dropped $fit $frequencies {1.0 1.0}]
+        lappend found [dict get $kept dropped]
+    }
+    set found
+} -result {{D E} {}}
+
+test negligible-pole {a pole's term is weighed at its nearest frequency of the band} -body {
+    # r / |j w - p| at w = 1 with p = -1 + j: r = 0.99e-9 and 1.01e-9
+    set frequencies [list 0.01 [expr {1.0 / (2 * acos(-1))}]]
+    set found {}
+    foreach value {0.99e-9 1.01e-9} {
+        set fit [dict create poles {{-1.0 1.0}} residues [list [list [list [list $value 0.0]]]] \
+            D {{{1.0 0.0}}} E {{{0.0 0.0}}}]
+        lappend found [llength [dict get [melt::fit::negligible_dropped $fit $frequencies {1.0 1.0}] poles]]
+    }
+    set found
+} -result {0 1}
 
 # every entry alternates by 2 % from one frequency to the next
 proc zigzag {frequencies} {
@@ -302,27 +421,41 @@ proc zigzag {frequencies} {
     return $result
 }
 
-test order-unreachable {data that no order up to 12 fits within 0.5 % fail, naming the net and the best error} -body {
-    melt::fit::fit_remainder [made_up $grid [zigzag $grid]] zigzag_net
-} -returnCodes error -match regexp -result {^zigzag_net: no fit of 0 to 12 poles is within 0.50 % of U; the best converged fit reached [0-9.]+ % at [0-9]+ poles}
+test order-unreachable {data that no order up to 12 fits within 0.5 % fail, naming the net, the block and the best error} -body {
+    melt::fit::fit_remainder [made_up $grid [line_values [zigzag $grid] [shunt_values $grid]]] zigzag_net
+} -returnCodes error -match regexp -result {^zigzag_net \(series block\): no fit of 0 to 12 poles is within 0.50 % of U; the best converged fit reached [0-9.]+ % at [0-9]+ poles}
 
 test order-unconverged {fits that do not converge within their count are not taken, and are named} -body {
     set saved $melt::fit::relocations
     set melt::fit::relocations 1
-    set code [catch {melt::fit::fit_remainder [made_up $grid $known_values] known} message]
+    set code [catch {melt::fit::fit_remainder [made_up $grid [line_values $real_known_values [shunt_values $grid]]] known} message]
     set melt::fit::relocations $saved
     list $code $message
-} -match glob -result {1 {known: no fit of 0 to 12 poles is within 0.50 % of U; the best converged fit reached * % at 0 poles, and the fits of 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12 poles did not converge within 1 relocations}}
+} -match glob -result {1 {known (series block): no fit of 0 to 12 poles is within 0.50 % of U; the best converged fit reached * % at 0 poles, and the fits of 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12 poles did not converge within 1 relocations}}
 
 test order-delay-part {the remainder of the lossless line is zero once s U_D is taken out} -body {
     set fit [melt::fit::fit_remainder [made_up $lossless_grid [lmap f $lossless_grid { lossless_u $f }] 15.58e-9] lossless]
-    list [dict get $fit order] [expr {[dict get $fit error] < 1e-12}] \
+    list [dict get $fit orders] [expr {[dict get $fit error] < 1e-12}] \
         [expr {[matrix_error [dict get $fit U_D] [lossless_delay]] < 1e-12}]
-} -result {0 1 1}
+} -result {{0 0} 1 1}
+
+test order-delay-structure {U_D keeps only its off-diagonal blocks, each made symmetric} -body {
+    # the slope of the lossless line with a skewed upper block and a diagonal entry
+    set values [lmap f $lossless_grid {
+        set u [lossless_u $f]
+        set w [expr {2 * acos(-1) * $f}]
+        lset u 0 3 [cadd [lindex $u 0 3] [list 0.0 [expr {$w * 1e-8}]]]
+        lset u 1 1 [list 0.0 [expr {$w * 1e-9}]]
+        set u
+    }]
+    set delay [melt::fit::delay_part [made_up $lossless_grid $values 15.58e-9]]
+    list [lindex $delay 1 1] [format %.6g [expr {[lindex $delay 0 3 0] - [lindex $delay 1 2 0]}]] \
+        [format %.6g [expr {[lindex $delay 0 3 0] - [lindex [lossless_delay] 0 3 0]}]]
+} -result {{0.0 0.0} 0 5e-09}
 
 test order-rc-no-delay {U_D is zero when tau is zero} -body {
-    set fit [melt::fit::fit_remainder [made_up $grid $known_values] known]
-    expr {[dict get $fit U_D] eq [zeros 2]}
+    set fit [melt::fit::fit_remainder [made_up $grid [line_values $real_known_values [shunt_values $grid]]] known]
+    expr {[dict get $fit U_D] eq [zeros 4]}
 } -result 1
 
 test order-missing-key {an analysis without U fails} -body {
@@ -338,10 +471,15 @@ test order-garbled-tau {a delay that is no number fails} -body {
 } -returnCodes error -result {broken: the delay '1.5ns' is not a number}
 
 test order-garbled-matrix {a garbled U names the net and the frequency} -body {
-    set values $known_values
+    set values [line_values $known_values [shunt_values $grid]]
     lset values 0 0 1 {0.5 x}
     melt::fit::fit_remainder [made_up $grid $values] broken
-} -returnCodes error -result {broken: U at 1000000.0 Hz is not a matrix of complex numbers {re im}}
+} -returnCodes error -result {broken: U at 1000000.0 Hz is not a matrix of complex numbers {re im} of even size}
+
+test order-zero-block {a block of U that is zero fails, naming the frequency} -body {
+    set values [line_values $known_values [lmap f $grid { list {{0.0 0.0} {0.0 0.0}} {{0.0 0.0} {0.0 0.0}} }]]
+    melt::fit::fit_remainder [made_up $grid $values] broken
+} -returnCodes error -result {broken: block 21 of U is zero at 1000000.0 Hz}
 
 # the check sweep
 
@@ -398,9 +536,53 @@ test passivity-margin-edge {a margin just under -1e-9 fails and just over passes
     set unit [expr {-1e-6 * 1e-9 / abs($probe)}]
     set under [melt::fit::passivity [rc_line 1e10 -1e9 [expr {1.01 * $unit}]] 1 {1e6 1e7 1e8 1e9}]
     set over [melt::fit::passivity [rc_line 1e10 -1e9 [expr {0.99 * $unit}]] 1 {1e6 1e7 1e8 1e9}]
-    list [format %.3g [dict get $under margin]] [dict get $under passive] \
-        [format %.3g [dict get $over margin]] [dict get $over passive]
+    list [format %.3g [dict get $under margin]] [melt::fit::within [dict get $under margin]] \
+        [format %.3g [dict get $over margin]] [melt::fit::within [dict get $over margin]]
 } -result {-1.01e-09 0 -9.9e-10 1}
+
+# a two-wire RC line whose shunt conductance has eigenvalues 1 and g
+proc conductance_line {g} {
+    set a [expr {(1.0 + $g) / 2.0}]
+    set b [expr {(1.0 - $g) / 2.0}]
+    set zero {{0.0 0.0} {0.0 0.0} {0.0 0.0} {0.0 0.0}}
+    dict create poles {} residues {} U_D [zeros 4] \
+        D [list {{0.0 0.0} {0.0 0.0} {-10.0 0.0} {0.0 0.0}} {{0.0 0.0} {0.0 0.0} {0.0 0.0} {-10.0 0.0}} \
+            [list [list [expr {-$a}] 0.0] [list [expr {-$b}] 0.0] {0.0 0.0} {0.0 0.0}] \
+            [list [list [expr {-$b}] 0.0] [list [expr {-$a}] 0.0] {0.0 0.0} {0.0 0.0}]] \
+        E [list $zero $zero {{-1e-12 0.0} {0.0 0.0} {0.0 0.0} {0.0 0.0}} {{0.0 0.0} {-1e-12 0.0} {0.0 0.0} {0.0 0.0}}]
+}
+
+test passivity-block-edge {a block whose least eigenvalue is just under -1e-9 of its largest fails, just over passes} -body {
+    set under [melt::fit::passivity [conductance_line -1.01e-9] 1 {1e6 1e7 1e8 1e9}]
+    set over [melt::fit::passivity [conductance_line -0.99e-9] 1 {1e6 1e7 1e8 1e9}]
+    list [format %.3g [dict get $under block_margin]] [dict get $under block_item] [dict get $under passive] \
+        [format %.3g [dict get $over block_margin]] [dict get $over passive]
+} -result {-1.01e-09 {D of block 21} 0 -9.9e-10 1}
+
+test passivity-block-order {the worst of unequal block margins is found in either block} -body {
+    # the series block with a negative proportional term, and the shunt block's conductance
+    set model [conductance_line -1e-3]
+    set series [dict get $model E]
+    lset series 0 2 {1e-14 0.0}
+    lset series 1 3 {-1e-12 0.0}
+    dict set model E $series
+    set first [dict get [melt::fit::passivity $model 1 {1e6 1e7}] block_item]
+    set model [conductance_line -1e-1]
+    dict set model E $series
+    set second [dict get [melt::fit::passivity $model 1 {1e6 1e7}] block_item]
+    list $first $second
+} -result {{E of block 12} {D of block 21}}
+
+test passivity-negative-inductance {a series block with a negative proportional term passes on the axis but fails as a block} -body {
+    # Z = 10 - s 1e-12 has its zero, a pole of Y, at s = +1e13
+    set model [conductance_line 1.0]
+    set series [dict get $model E]
+    lset series 0 2 {1e-12 0.0}
+    lset series 1 3 {1e-12 0.0}
+    dict set model E $series
+    set result [melt::fit::passivity $model 1 {1e6 1e7 1e8 1e9}]
+    list [melt::fit::within [dict get $result margin]] [format %.3g [dict get $result block_margin]] [dict get $result passive]
+} -result {1 -1 0}
 
 test passivity-descending {a check sweep out of order fails} -body {
     meltcore::passivity [rc_line 1.01e10 -1e9] 1 {1e6 1e9 1e7}
@@ -455,8 +637,9 @@ test passivity-not-dictionary {a model that is no dictionary fails} -body {
 
 foreach name {met1_25 met1_3200} {
     test built-fit-$name "$name is fitted within 0.5 % at 12 poles or fewer and passes with m = 1" -body {
-        set fit [melt::fit::fit_remainder [dict get [melt::fit::net_analysis $name] analysis] $name]
-        set frequencies [dict get [melt::fit::net_analysis $name] analysis frequencies]
+        set result [melt::fit::net_analysis $name]
+        set fit [melt::fit::fit_remainder [dict get $result analysis] $name [dict get $result fit_top]]
+        set frequencies [dict get $result analysis frequencies]
         set check [melt::fit::passivity $fit 1 $frequencies]
         puts [format "%s: order %d, worst error %.3g %%, margin %.3g at %.4g Hz" $name [dict get $fit order] \
             [expr {[dict get $fit error] * 100}] [dict get $check margin] [dict get $check frequency]]

@@ -1,0 +1,20 @@
+@TITLE@
+@DRIVE@
+
+@CIRCUIT@
+
+.options interp @SOLVER@
+.tran @STEP@ @STOP@ 0 @STEP@
+
+.control
+set num_threads=1
+set numdgt=16
+set wr_singlescale
+set wr_vecnames
+run
+wrdata nodes.txt @VECTORS@
+rusage all
+echo "MELTEND"
+quit
+.endc
+.end

@@ -2,7 +2,7 @@
 
 MELT characterises small sky130 cells for wire reliability. For each cell it will predict the current in every segment of the nets that the cell drives, and the largest load the cell may drive within the current-density limits of each metal layer, from a few ngspice runs instead of one transistor-level transient for every slew, length and net. The result is a Liberty file with NLDM timing, max_capacitance and max_transition, read by OpenSTA and Yosys.
 
-This release characterises the cells of cells/ (the inverters melt_inv_1, melt_inv_2, melt_inv_4 and melt_inv_8, the buffer melt_buf_1, the NAND2 melt_nand2_1 and the three-state buffer melt_ebufn_1) and writes their Liberty library and Verilog models. melt_buf_1 is there for logic mapping, because ABC refuses a library of fewer than three kinds of cell and does not count a three-state cell. It draws and extracts the nets of nets/nets.csv in Magic and runs the direct transistor-level reference of the segment currents on them. It sweeps the Y data of every net and finds its branch-tracked matrix logarithm and delay in the C++ extension meltcore. It writes each net reduced to a short RC ladder as SPEF. Vector fitting, the macromodel, the surrogate, the current-density limits and the two-wire synthesis of the lossless check are not built yet. Each of them stands in signoff/pending, the list of figures not met yet, which CI prints.
+This release characterises the cells of cells/ (the inverters melt_inv_1, melt_inv_2, melt_inv_4 and melt_inv_8, the buffer melt_buf_1, the NAND2 melt_nand2_1 and the three-state buffer melt_ebufn_1) and writes their Liberty library and Verilog models. melt_buf_1 is there for logic mapping, because ABC refuses a library of fewer than three kinds of cell and does not count a three-state cell. It draws and extracts the nets of nets/nets.csv in Magic and runs the direct transistor-level reference of the segment currents on them. It sweeps the Y data of every net and finds its branch-tracked matrix logarithm and delay in the C++ extension meltcore. It fits each net's remainder by vector fitting, realises it as a passive macromodel of cascaded sections for ngspice and plays it back against the full extracted net, and writes each net reduced to a short RC ladder as SPEF. The surrogate, the current-density limits and the two-wire synthesis of the lossless check are not built yet. Each of them stands in signoff/pending, the list of figures not met yet, which CI prints.
 
 ## Use
 
@@ -10,7 +10,7 @@ On a machine of this kind (Debian 13 with ngspice, OpenSTA, Yosys, Magic, signof
 
 | command | result |
 | --- | --- |
-| `make` | characterises the cells of config/cells.csv, leaves build/lib/melt_tt_025C_1v80.lib, extracts the nets of nets/nets.csv into build/nets/ and runs the direct reference of config/direct.csv into build/direct/direct.csv |
+| `make` | characterises the cells of config/cells.csv, leaves build/lib/melt_tt_025C_1v80.lib, extracts the nets of nets/nets.csv into build/nets/, runs the direct reference of config/direct.csv into build/direct/direct.csv, sweeps, reduces and fits every net and writes its macromodel |
 | `make check` | the above and the validation library, then the unit tests (tests/all.tcl), `signoff run` on signoff/melt.toml and signoff/kit.toml, and build/reports/cells.md, nets.md and fit.md |
 
 `.ci/run` installs the Debian packages that the project uses (tcl, tcl-dev, tcllib, libeigen3-dev, g++, make, rsync, patch), checks that tclsh, ngspice, sta, yosys, magic and signoff are on PATH, and runs `make check`. Every net of nets/nets.csv is drawn and extracted in CI.
@@ -27,9 +27,10 @@ The command line is `bin/melt`:
 | `melt direct` | runs the direct reference of config/direct.csv |
 | `melt sweep [NET...]` | sweeps the 4-port Y data of every kept net (or those named) and, with no net named, of the lossless peer, into Touchstone files |
 | `melt reduce` | writes the reduced RC net of every kept net as build/nets/NET/NET_reduced.spef |
+| `melt macro [NET...]` | fits every kept net (or those named), writes its macromodel as build/nets/NET/NET_macro.spice after the passivity check and the playback, and with no net named does the same for the lossless peer and its conventional fit |
 | `melt bench nets` | prints the worst resistance deviation of each net, as the sign-off's nets bench reads it |
-| `melt bench fit` | prints the worst disagreement of U(s) / d between the lengths of each layer |
-| `melt bench lossless` | prints the time of flight that the tabulated data of the lossless peer give |
+| `melt bench fit` | prints the worst disagreement of U(s) / d between the lengths of each layer, and the passivity margin and playback error of each net's macromodel |
+| `melt bench lossless` | prints the time of flight that the tabulated data of the lossless peer give, and the time of flight, peer difference and passivity margin of its macromodel |
 | `melt report` | writes build/reports/cells.md from the characterisation and the sign-off run of signoff/kit.toml, and build/reports/nets.md from the nets and the direct reference |
 | `melt jobs cells [CELL...]` | prints the ngspice commands of the next round of the cells step, one a line, for GNU parallel or a Slurm array on machines that share build/; `melt char` then reads their logs |
 
@@ -118,12 +119,25 @@ A time of flight is taken only where the phase of every eigenvalue over angular 
 
 The lossless check uses the modal-decomposition deck of "A Configuration-Oriented SPICE Model for Multiconductor Transmission Lines with Homogeneous Dielectrics" (section V, Table III). tests/fixtures/copy_peer.sh copied it from the reference's scan into tests/fixtures/modal_peer.cir, and tests/fixtures/modal_peer.patch mends it, each hunk with its reason: run-together node numbers, the letters I and l read for the digit 1, the run-together PULSE values (read as the seven values 0 1 0 12.5 12.5 7.5 1000) and times in nanoseconds, scaled to seconds. Its four ports (nodes 2, 17, 9 and 10) are swept from 4 MHz to 1 GHz in steps of 4 MHz, under 1/(8 tau), and the lossless bench prints the time of flight that the fit finds, bound to 15.58 ns within 0.1 %. The fault tests/faults/branch_integers_zero.patch makes meltcore return principal logarithms and must fail that row.
 
-reports/fit.md gives the time of flight, the per-unit-length R and C of each net against sheet resistance over width and the extracted capacitance per length, the trusted band of each net, the worst disagreement of each layer and the branch integers at the top of the band of met1_3200.
+reports/fit.md gives the time of flight, the per-unit-length R and C of each net against sheet resistance over width and the extracted capacitance per length, the trusted band of each net, the worst disagreement of each layer, each net's fit, section count, passivity margin, playback error and SPEF section count, the lossless macromodel against the peer with its CPU time beside the conventional fit, and the branch integers at the top of the band of met1_3200.
 
 ## Reduced nets
 
-`melt reduce` writes each kept net as a pi ladder of positive elements for OpenSTA (build/nets/NET/NET_reduced.spef, with the design of NET.v). Its per-unit-length resistance, ground and coupling capacitance are those of U(s) / d at the lowest frequency, and the neighbour's must equal the victim's within 0.1 %. The section count is the least (at most 64) whose far-end Elmore delay and second moment of the victim agree within 1 % with those of the line, taken as the extrapolated limit of ladders of 512 and 1024 sections. The victim is driven at its near end by an ideal source, the neighbour's near end is grounded and each far end is loaded by the pin capacitance of melt_inv_1. A pi ladder gives the line's Elmore delay at any count, so the second moment sets it, at 4 or 5 sections. The totals of R and C must equal those of the extracted net within 1 %, and every element is read back from the written SPEF and must be positive.
+`melt reduce` writes each kept net as a pi ladder of positive elements for OpenSTA (build/nets/NET/NET_reduced.spef, with the design of NET.v). Its per-unit-length resistance, ground and coupling capacitance come from the vector fit of the net (the series block at s = 0 and the slope of the shunt block there, over the length), and the neighbour's must equal the victim's within 0.1 %. The section count is the least (at most 64) whose far-end Elmore delay and second moment of the victim agree within 1 % with those of the line, taken as the extrapolated limit of ladders of 512 and 1024 sections. The victim is driven at its near end by an ideal source, the neighbour's near end is grounded and each far end is loaded by the pin capacitance of melt_inv_1. A pi ladder gives the line's Elmore delay at any count, so the second moment sets it, at 4 or 5 sections. The totals of R and C must equal those of the extracted net within 1 %, and every element is read back from the written SPEF and must be positive.
 
-## Vector fit and passivity
+## Vector fit, passivity and the macromodel
 
-`meltcore::vectfit` fits a matrix function with common poles by relaxed pole relocation (real poles and complex pairs, a constant and a proportional term), at most 20 relocations, and reports a fit whose poles still move as not converged. `melt::fit::fit_remainder` fits U_F(s) = U(s) - s U_D over the trusted band at the lowest order of 0 to 12 poles under 0.5 % of the largest entry of U. `meltcore::passivity` builds the chain matrix of m sections, each e^(s U_D / 2m) around the [1/1] Pade approximant of e^(U_F / m), converts it to Y and returns the least eigenvalue of the Hermitian part of Y over the largest singular value of Y, from a tenth of the lowest to ten times the highest trusted frequency at ten times the density of the data. The bound is -1e-9. These are built and tested, but no net passes yet (reports/fit.md and signoff/pending), so the macromodel is not realised.
+`meltcore::vectfit` fits a matrix function with common poles by relaxed pole relocation (real poles and complex pairs, a constant and a proportional term). Relocation stops when no pole within ten times the top of the band moves by more than 1e-6 of its magnitude, at most 20 times, and the best fit seen is kept. A fit that has not stopped within the count is reported as not converged and is not taken.
+
+`melt::fit::fit_remainder` fits U_F(s) = U(s) - s U_D in the form of equation 20 of "Delay extraction-based passive macromodeling techniques for transmission line type interconnects characterized by tabulated multiport data". The series block (upper right) and the shunt block (lower left) are fitted apart, each with its own common poles, and the diagonal blocks of the model are zero. Each block takes the lowest order of 0 to 12 poles whose worst error, over that block's largest entry of U at each frequency, is under 0.5 %. This is the error relative to the largest entry of U once U is taken in the units of its own line impedance (the similarity diag(I, z I), which keeps the eigenvalues), so that the shunt block, some 1e12 times smaller in siemens than the series block in ohms, counts as much. The diagonal blocks of U count in the error over the geometric mean of the two. U_D keeps only its off-diagonal blocks, each made symmetric.
+
+Each block is then made positive real as -U (section 4 of the same paper). Residues, D and E are made symmetric, and the negative eigenvalues of D, E and each real pole's residue are set to zero. A block that needs a complex pair is refused, because this correction does not cover one. The error is taken again after the correction. The fit of an RC net runs up to the frequency where |gamma| times the extraction's section length reaches 0.2 (within the trusted band). Above it the extracted ladder departs from the line by more than about 0.4 %, and its shunt block has a real part of the sign that no passive line has. The nearest positive-real fit of the whole trusted band of met1_3200 then misses by 0.58 %. Every net comes out at order 0 in both blocks.
+
+`melt::fit::passivity` checks the cascade of m sections, each e^(s U_D / 2m) around the [1/1] Pade approximant of e^(U_F / m), from a tenth of the lowest to ten times the highest trusted frequency at ten times the density of the data. The least eigenvalue of the Hermitian part of Y over the largest singular value of Y may not lie below -1e-9, and neither may the least eigenvalue of each block matrix over its largest. The second part is needed because a check on the imaginary axis alone passes a series block with a negative proportional term (a negative inductance), whose Y has a pole in the right half plane. Such a model ran away in playback before the correction was added.
+
+`melt macro [NET...]` writes each kept net's macromodel as build/nets/NET/NET_macro.spice, a subcircuit with the ports of NET.spice (v0, vN, n0, nN) for ngspice only. Each section realises the nodal admittance of the Pade approximant: the series block between the ends of each wire (resistors, CCVS for mutual terms, and auxiliary state nodes for proportional terms and poles), and the shunt block as Y/2 to ground at each end with -Y/4 across the section, so each wire carries a negative capacitance across its series resistance. A delay part e^(s U_D / 2m) is realised by the modes of the lossless section (`meltcore::modes`), one T element a mode between controlled sources. Every written subcircuit is swept in ngspice AC from 1 MHz to 10 GHz and its Y must equal the model's within 1e-6 of the largest entry.
+
+m is the least count from 1 up to 16 whose cascade passes the passivity check and whose playback is within the bound. The playback (melt/playback.tcl, decks/playback.sp) drives the macromodel and the full extracted net in turn with melt_inv_4 at an input slew of 100 ps, both edges in one transient with 20 ns to settle after each, the neighbour's near end held low by melt_inv_1 and both far ends loaded by melt_inv_1's input. Far-end delay and slew must agree within 5 % or 2 ps, whichever is larger. build/nets/macro.csv holds each net's orders, error, m, margins and playback error, and the fit bench prints the margin and the playback error of every net, each bound by a `[[spec]]` row.
+
+On the lossless peer the same fit gives order 0 and a delay part alone. `melt macro` with no net named also writes build/lossless/modal_peer_macro.spice and plays it back against the mended peer deck (melt/lossless.tcl, decks/peer.sp), with the peer's source and terminations and the same fixed time step. Its node voltages must agree within 5e-4 of the source step (review row R4), and its T elements must give the time of flight within 0.1 % of 15.58 ns. For the comparison of Tables 1 and 2 of the paper, the peer's Y is also fitted directly, without delay extraction, at 10 to 120 poles until one order is within 0.5 %, realised with VCCS and state nodes and played back the same way. Both transients run on the KLU solver, because Sparse 1.3 factors the rational model almost dense and would make the comparison one of solvers.
+
