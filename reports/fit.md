@@ -1,6 +1,6 @@
 # Tabulated data and the delay
 
-Made by `melt report` at commit f89464d, from the Touchstone files of `melt sweep` (run by `make check`). Each net is swept from 1 MHz to 200 GHz at 40 points a decade, the modal-decomposition peer from 4 MHz to 1 GHz in steps of 4 MHz.
+Made by `melt report` at commit b512dc3, from the Touchstone files of `melt sweep` (run by `make check`). Each net is swept from 1 MHz to 200 GHz at 40 points a decade, the modal-decomposition peer from 4 MHz to 1 GHz in steps of 4 MHz.
 
 ## Time of flight
 
@@ -31,7 +31,7 @@ U(s) / d at the lowest frequency gives the per-unit-length resistance and capaci
 | met2_2400 | 0.8929 | 0.8929 | 41.39 | 41.39 | 113.64 | 113.64 | 29.9 | 17.8 | none | 5 |
 | met2_3200 | 0.8929 | 0.8929 | 41.39 | 41.39 | 113.64 | 113.64 | 16.8 | 10 | none | 5 |
 
-The reduced net of each SPEF (build/nets/NET/NET_reduced.spef, by `melt reduce`) is a pi ladder of positive elements from these per-unit-length figures, with the least section count whose far-end Elmore delay and second moment agree with those of the line within 1 %, the victim driven at its near end, the neighbour's near end grounded and each far end loaded by the pin capacitance of melt_inv_1.
+The reduced net of each SPEF (build/nets/NET/NET_reduced.spef, by `melt reduce`) is a pi ladder of positive elements from the per-unit-length figures of the net's vector fit (below), with the least section count whose far-end Elmore delay and second moment agree with those of the line within 1 %, the victim driven at its near end, the neighbour's near end grounded and each far end loaded by the pin capacitance of melt_inv_1.
 
 A net is trusted up to the last frequency where the eigenvalues of its chain matrix span less than 1e10, because past that the smallest are lost in the rounding of Y. Its sections stand for the line up to the frequency where |gamma| times the section length reaches 0.25, with gamma the largest eigenvalue of U / d. Lengths are compared below the lower of the two limits of each pair.
 
@@ -40,31 +40,46 @@ A net is trusted up to the last frequency where the eigenvalues of its chain mat
 | met1 | 0.593 % | met1_25 and met1_1600 | 39.9 |
 | met2 | 0.592 % | met2_25 and met2_3200 | 10 |
 
-## Vector fit and passivity
+## Vector fit, passivity and playback
 
-U_F(s) = U(s) - s U_D is fitted with common poles over its trusted band, at the lowest order of 0 to 12 poles whose worst error is under 0.5 % of the largest entry of U. The realised model of one section (m = 1) is checked for passivity from a tenth of the lowest to ten times the highest trusted frequency: the least eigenvalue of the Hermitian part of Y over the largest singular value of Y must not lie below -1e-9. Every net fails it, so no macromodel is realised yet.
+U_F(s) = U(s) - s U_D is fitted in the form of equation 20 of "Delay extraction-based passive macromodeling techniques for transmission line type interconnects characterized by tabulated multiport data": the series block and the shunt block apart, each with its own common poles, a constant and a proportional term, and the diagonal blocks zero. Each block takes the lowest order of 0 to 12 poles whose worst error is under 0.5 % of that block's largest entry of U (U in the units of its own line impedance), and is then made positive real (section 4 of the same paper). The fit runs up to the frequency where |gamma| times the extraction's section length reaches 0.2, where the lumped sections depart from the line by about 0.4 %. Above it the shunt block of the extracted ladder turns to a real part of the sign that no passive line has; the column 'trusted band' gives the error of the same fit over the whole trusted band.
 
-| net | poles | worst error (% of U) | passivity margin, m = 1 | at (GHz) |
-| --- | --- | --- | --- | --- |
-| met1_25 | 0 | 9.9e-05 | -1.32e-06 | 2000 |
-| met1_70 | 0 | 0.00018 | -1.05e-05 | 535.1 |
-| met1_100 | 0 | 0.00033 | -2.16e-05 | 262.1 |
-| met1_300 | 0 | 0.00147 | -0.000281 | 28.89 |
-| met1_400 | 0 | 0.00208 | -0.000874 | 16.15 |
-| met1_1200 | 0 | 0.0192 | -0.0257 | 1.791 |
-| met1_1600 | 0 | 0.0188 | -0.027 | 1.013 |
-| met1_2400 | 0 | 0.0186 | -0.0294 | 0.4498 |
-| met1_3200 | 0 | 0.0183 | -0.0311 | 0.2544 |
-| met2_25 | 0 | 9.63e-05 | -1.29e-06 | 2000 |
-| met2_70 | 0 | 0.000175 | -1.02e-05 | 538.2 |
-| met2_100 | 0 | 0.000321 | -2.11e-05 | 265.1 |
-| met2_300 | 0 | 0.00143 | -0.000275 | 29.23 |
-| met2_400 | 0 | 0.00202 | -0.000855 | 16.34 |
-| met2_1200 | 0 | 0.0187 | -0.0252 | 1.812 |
-| met2_1600 | 0 | 0.0183 | -0.0264 | 1.025 |
-| met2_2400 | 0 | 0.0181 | -0.0287 | 0.455 |
-| met2_3200 | 0 | 0.0179 | -0.0304 | 0.2573 |
-| lossless peer | 0 | 4.29e-10 | -2.86e-06 | 0.5135 |
+Each macromodel is m cascaded [1/1] Pade sections (equation 21 of that paper), written by `melt macro` as build/nets/NET/NET_macro.spice. m is the least count whose cascade passes the passivity check (the least eigenvalue of the Hermitian part of Y over the largest singular value of Y not below -1e-9, from a tenth of the lowest to ten times the highest trusted frequency at ten times the data's density) and whose playback is within the bound: melt_inv_4 at 100 ps input slew drives the macromodel and the full extracted net in turn, the neighbour held low by melt_inv_1 and both far ends loaded by melt_inv_1, and the far-end delay and slew of both edges must agree within max(5 %, 2 ps). The playback column gives the worst of the four as a share of that allowance. Every written subcircuit's Y, from an ngspice AC sweep, is compared with the model's at 1 MHz to 10 GHz.
+
+| net | fitted to (GHz) | poles (series, shunt) | worst error (% of U) | trusted band (%) | m | passivity margin | playback | worst figure | full net (ps) | macromodel (ps) | AC check | SPEF sections |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| met1_25 | 200 | 0, 0 | 0.0746 | 0.0746 | 1 | -2e-16 | 0.002 | fall delay | 30.02 | 30.03 | 1.1e-12 | 4 |
+| met1_70 | 200 | 0, 0 | 0.0751 | 0.0752 | 1 | -4.6e-16 | 0.020 | fall delay | 40.63 | 40.67 | 6.9e-13 | 5 |
+| met1_100 | 200 | 0, 0 | 0.0755 | 0.0755 | 1 | -6e-16 | 0.038 | fall delay | 45.94 | 46.02 | 5.2e-13 | 5 |
+| met1_300 | 200 | 0, 0 | 0.109 | 0.109 | 1 | -6.8e-15 | 0.216 | fall delay | 70.63 | 71.39 | 6.2e-13 | 5 |
+| met1_400 | 200 | 0, 0 | 0.192 | 0.192 | 1 | -9e-15 | 0.333 | fall delay | 80.36 | 81.69 | 1.5e-12 | 5 |
+| met1_1200 | 44.8 | 0, 0 | 0.384 | 1.02 | 2 | 2.2e-11 | 0.462 | fall slew | 221.69 | 216.58 | 1e-12 | 5 |
+| met1_1600 | 25.2 | 0, 0 | 0.383 | 1.02 | 2 | 6.8e-11 | 0.618 | fall slew | 348.80 | 338.02 | 8.4e-13 | 5 |
+| met1_2400 | 11.2 | 0, 0 | 0.385 | 1.02 | 2 | 3.5e-10 | 0.805 | fall delay | 343.08 | 356.88 | 1.4e-12 | 5 |
+| met1_3200 | 6.32 | 0, 0 | 0.385 | 1.02 | 3 | 1.3e-09 | 0.528 | fall delay | 511.72 | 525.23 | 1.9e-12 | 5 |
+| met2_25 | 200 | 0, 0 | 0.0728 | 0.0728 | 1 | -5.5e-16 | 0.002 | fall delay | 29.78 | 29.78 | 3.9e-13 | 4 |
+| met2_70 | 200 | 0, 0 | 0.0733 | 0.0733 | 1 | -5e-16 | 0.020 | fall delay | 40.05 | 40.09 | 5.2e-13 | 5 |
+| met2_100 | 200 | 0, 0 | 0.0737 | 0.0737 | 1 | -4.4e-16 | 0.038 | fall delay | 45.16 | 45.25 | 4.5e-13 | 5 |
+| met2_300 | 200 | 0, 0 | 0.106 | 0.106 | 1 | -5.7e-15 | 0.214 | fall delay | 68.75 | 69.48 | 1e-12 | 5 |
+| met2_400 | 200 | 0, 0 | 0.187 | 0.187 | 1 | -1.1e-14 | 0.329 | fall delay | 77.99 | 79.27 | 7e-13 | 5 |
+| met2_1200 | 44.8 | 0, 0 | 0.374 | 0.996 | 2 | 1.7e-11 | 0.428 | fall slew | 215.84 | 211.22 | 8.5e-13 | 5 |
+| met2_1600 | 25.2 | 0, 0 | 0.374 | 0.995 | 2 | 5.5e-11 | 0.559 | fall slew | 343.05 | 333.45 | 1.5e-12 | 5 |
+| met2_2400 | 11.2 | 0, 0 | 0.376 | 0.999 | 2 | 2.8e-10 | 0.906 | fall delay | 320.20 | 334.70 | 2e-12 | 5 |
+| met2_3200 | 6.32 | 0, 0 | 0.376 | 0.999 | 3 | 1e-09 | 0.594 | fall delay | 475.57 | 489.70 | 1.8e-12 | 5 |
+
+## Lossless macromodel
+
+The same fit of the peer gives 0 poles in the series block and 0 in the shunt block, and a worst error of 5.255e-10 % of U: its remainder is rounding noise once s U_D is taken out, and the terms under 1e-9 of each block are dropped. With m = 1 the macromodel (build/lossless/modal_peer_macro.spice) holds 4 T elements, and their delays add up to a time of flight of 15.5800 ns. Driven by the peer deck's source into its 50 ohm terminations, its node voltages differ from the peer's by at most 7.6e-05 of the source step, at v(9) at 15.55 ns, against a bound of 5e-4 (review row R4). The passivity margin is -2.892e-10, and 0 for the blocks.
+
+For the comparison of Tables 1 and 2 of "Delay extraction-based passive macromodeling techniques for transmission line type interconnects characterized by tabulated multiport data", the peer's Y is fitted directly, with no delay taken out, at 10, 20, 40, 60, 80, 100 and 120 poles until one order is within 0.5 % of the largest entry of Y, with at most 20 relocations. Both transients run 200 ns at a fixed 0.05 ns step on the KLU solver, and the CPU time is ngspice's own total analysis time of one run, which varies by some tens of percent from run to run at these sizes.
+
+| model | poles | worst fit error (%) | converged | CPU time (s) | worst node difference (share of source) |
+| --- | --- | --- | --- | --- | --- |
+| modal-decomposition peer deck | | | | 0.0892344 | 0 |
+| delay-extracted macromodel, m = 1 | 0 | 5.255e-10 | yes (order 0) | 0.139527 | 7.553e-05 |
+| conventional fit of Y | 80 | 7.51e-08 | no, after 20 relocations | 1.09184 | 0.0009791 |
+
+The orders tried for the conventional fit reached: 10 poles 122 %, 20 poles 121 %, 40 poles 128 %, 60 poles 100 %, 80 poles 7.51e-08 %. The line has 31 resonances below 1 GHz, so fewer than about 63 poles cannot follow it. The conventional fit is not made passive, and it is played back only over the 200 ns of the peer deck.
 
 ## Branch integers
 
