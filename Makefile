@@ -1,8 +1,8 @@
 MELT = bin/melt
 
-.PHONY: all char lib kit nets direct sweep reduce macro test signoff report check
+.PHONY: all char lib kit nets direct sweep reduce macro drivers em test signoff report check
 
-all: char lib nets direct sweep reduce macro
+all: char lib nets direct sweep reduce macro drivers em
 
 include meltcore/Makefile.inc
 
@@ -30,6 +30,13 @@ reduce: sweep meltcore lib
 macro: sweep meltcore
 	$(MELT) macro
 
+drivers: lib
+	$(MELT) drivers
+
+em: drivers sweep meltcore
+	$(MELT) em direct
+	$(MELT) em
+
 test: all kit meltcore
 	tclsh tests/all.tcl
 
@@ -47,6 +54,9 @@ check:
 	$(MELT) sweep
 	$(MELT) reduce
 	$(MELT) macro
+	$(MELT) drivers
+	$(MELT) em direct
+	$(MELT) em
 	tclsh tests/all.tcl
 	signoff run signoff/melt.toml
 	signoff run signoff/kit.toml

@@ -2,7 +2,7 @@
 .lib @MODELS@ tt
 @NETLIST@
 .option temp=@TEMP@
-.param slew=1e-10 half=5e-9 start=@START@ rise_ramp={slew/@RISE_SHARE@} fall_ramp={slew/@FALL_SHARE@}
+.param slew=1e-10 half=5e-9 start=@START@ rise_ramp={slew/@RISE_SHARE@} fall_ramp={slew/@FALL_SHARE@}@PARAMS@
 
 VDD vdd 0 @VDD@
 VSS vss 0 0
@@ -27,7 +27,7 @@ while k < @POINTS@
   let middle_now = middles[k]
   let to_now = ends[k]
   alterparam slew = $&slew_now
-  alterparam half = $&half_now
+  alterparam half = $&half_now@ALTERS@
   reset
 @SAVES@
   tran $&step_now $&stop_now 0 $&step_now
@@ -37,7 +37,7 @@ while k < @POINTS@
   destroy all
   let k = k + 1
 end
-echo "MELTEND"
+@USAGE@echo "MELTEND"
 quit
 .endc
 .end

@@ -3,7 +3,7 @@ Design review
 
 The table lists the faults found in the design of MELT before it was built, each with the case that shows it and the way it is closed. Rows R1 to R9 come from "Design review of the architecture", and rows S1 to S4 from a second review whose cases were worked out from the design and the specification. S1 and S2 were then checked by one ngspice transient each of melt_inv_8 at tt, 25 C and 1.8 V, with a 100 MHz input of 100 ps slew, and the figures measured there are given in their rows. Their decks are tests/cases/review_s1.sp and tests/cases/review_s2.sp, whose @MODELS@ and @NETLIST@ fields take the kit's combined models and cells/melt_inv_8.spice. S3 and S4 are arithmetic on the limit rules and need the nets and the surrogate before they can be simulated.
 
-At this release the package skeleton, the ngspice runner, NLDM characterisation of the six cells with grid refinement, the three-state arcs, the list of ways of switching each output, the validation library of kit cells, the Liberty and Verilog writers, the sign-off of both libraries, the met1 and met2 nets drawn and extracted in Magic with their resistance check, the direct reference of segment currents, the AC sweeps of the nets, the chain form, branch-tracked logarithm and delay of the C++ extension meltcore, the vector fit of each net with its passivity check, its macromodel for ngspice and the playback against the full extracted net, and the reduced RC net of each net as SPEF are built. R1, R2, R3 and R9 are closed and name their tests. Every other row names the key under which it stands in signoff/pending.
+At this release the package skeleton, the ngspice runner, NLDM characterisation of the six cells with grid refinement, the three-state arcs, the list of ways of switching each output, the validation library of kit cells, the Liberty and Verilog writers, the sign-off of both libraries, the met1 and met2 nets drawn and extracted in Magic with their resistance check, the direct reference of segment currents, the AC sweeps of the nets, the chain form, branch-tracked logarithm and delay of the C++ extension meltcore, the vector fit of each net with its passivity check, its macromodel for ngspice and the playback against the full extracted net, the reduced RC net of each net as SPEF, the driver models of the cells, the surrogate of the segment currents with its EM tables and the em bench against direct transistor runs are built. R1, R2, R3 and R9 are closed and name their tests. Every other row names the key under which it stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +48,7 @@ At this release the package skeleton, the ngspice runner, NLDM characterisation 
      - melt_nand2_1 on 400 um met1 peaks at 180 uA in the pull-up with B held high, and at 357 uA with both inputs falling together (RMS 41.9 against 59.1 uA). Single-input figures make max_capacitance up to twice too large, and a direct reference with the same stimulus does not notice.
      - serious
      - Current figures take the worst over every way of switching the output, both inputs together included, in the surrogate and in the direct reference.
-     - In part. Every cell records every way of switching its output, and melt_nand2_1 lists both inputs rising and both falling together. The test ``ways-single-input-fails`` (tests/cells.test) refuses a list of single-input ways. The direct reference (``melt direct``, tests/direct.test) runs every way, and its first segment of met1_300 at 0.1 ns carries a peak of 323 uA with A and B rising together against 167 and 170 uA with one input alone (reports/nets.md). The surrogate's figures and a test that fails on single-input figures come with the surrogate. Key ``req:review:r7_nand2_both_inputs``.
+     - In part. Every cell records every way of switching its output, and melt_nand2_1 lists both inputs rising and both falling together. The test ``ways-single-input-fails`` (tests/cells.test) refuses a list of single-input ways. The direct reference (``melt direct``, tests/direct.test) runs every way, and its first segment of met1_300 at 0.1 ns carries a peak of 323 uA with A and B rising together against 167 and 170 uA with one input alone (reports/nets.md). The surrogate has a driver model for every way and takes each figure of the EM tables as the worst over them; ``worst-of-ways`` (tests/surrogate.test) finds melt_nand2_1's peak from both inputs together, more than 1.5 times that of either input alone. melt_nand2_1 itself is left out of the EM tables because its single-input peak misses (reports/em.md). Key ``req:review:r7_nand2_both_inputs``.
    * - R8
      - A [1/1] Pade section of 400 um met1 with m = 4 holds -3.75 fF. OpenSTA reads such a SPEF without warning and drops the negative capacitors, so it times another network than the one played back.
      - serious
@@ -68,12 +68,12 @@ At this release the package skeleton, the ngspice runner, NLDM characterisation 
      - melt_inv_8 (about 500 ohm) with an RMS limit that binds at 2.4 mm of met1, about 400 fF. The 2.1 kohm wire shields its far capacitance, and the first segment carries about 0.35 mA RMS at 100 MHz. The same 400 fF on a short wire to many receivers is nearly lumped and draws V sqrt(C f / R), about 0.5 mA, some 40 % over the limit at a load that the library allows. Measured, the first section of a 50-section ladder of 2.1 kohm and 400 fF carries 0.33 mA RMS and the lumped 400 fF draws 0.44 mA RMS, 34 % more. The hand formula gives 0.51 mA because the mean drive resistance is nearer 660 ohm than 500 ohm.
      - serious
      - For each total load the shortest wire with the remaining capacitance lumped at its far end is also evaluated, and the lower max_capacitance is taken. The limits bench runs that case too.
-     - Not built yet. The limits bench runs the lumped case at max_capacitance, and its RMS is compared at one point with V sqrt(C f / R). Key ``req:limits:lumped_short_wire``.
+     - In part. The surrogate's EM tables take the lumped case, the 25 um net of each layer with the rest of the load as one capacitor at its far end, and the em bench compares it with direct transistor runs at 20 and 150 fF, with the neighbour quiet and opposite (reports/em.md). The search for the largest load and the limits bench come with the limits. Key ``req:limits:lumped_short_wire``.
    * - S3
      - With the average limit binding, max_capacitance sits where (Cg + Cc) V f = limit / 1.05 with the neighbour held low. A neighbour toggling at the same rate in the opposite direction swings the voltage across Cc by 2V, so the first segment carries (Cg + 2 Cc) V f. With Cc a quarter of the load that is 1.25 / 1.05 = 1.19 times the limit, and every row passes because surrogate and direct runs both keep the neighbour quiet.
      - serious
      - Limits are computed with the neighbour switching in the opposite direction, and the direct runs at max_capacitance use the same stimulus. This case moves into the first release.
-     - Not built yet. Direct runs at max_capacitance with the neighbour switching opposite, and the first-segment average compared with (Cg + 2 Cc) V f at one point. Key ``req:limits:opposite_neighbour``.
+     - In part. The surrogate and the em bench's direct runs take the neighbour switching opposite at the same slew (reports/em.md). The first segment's average on met1_400 with the neighbour opposite is compared with (Cg + 2 Cc + Cpin) V f by a direct run (``opposite-average``, tests/direct.test, ratio 1.0009) and by the surrogate (``opposite-average``, tests/surrogate.test); with the neighbour quiet both fall to about 0.6 of it. The limits and their direct runs come with the limits. Key ``req:limits:opposite_neighbour``.
    * - S4
      - With an average limit of 0.1 mA/um (14 uA on a 0.14 um wire) the search stops where the surrogate predicts 14 / 1.05 = 13.3 uA. Below 40 uA the gate allows 2 uA of error, so the true current may be 15.3 uA, 9 % over the limit, while the em row passes.
      - serious

@@ -159,6 +159,9 @@ proc melt::flow::report {} {
     set path [file join $::melt::build reports fit.md]
     melt::report::write_fit $path [melt::fit::layer_analyses] [melt::fit::peer_analysis]
     puts "wrote $path"
+    set path [file join $::melt::build reports em.md]
+    melt::report::write_em $path
+    puts "wrote $path"
 }
 
 # the average current of the first segment of melt_inv_1 on met1_300 against C V f
@@ -307,6 +310,13 @@ proc melt::main {argv} {
             }
             melt::direct::run
         }
+        em {
+            switch -- $rest {
+                direct { melt::direct::em_run }
+                "" { melt::em::run }
+                default { error "usage: melt em \[direct\]" }
+            }
+        }
         reduce {
             if {[llength $rest] > 0} {
                 error "usage: melt reduce"
@@ -330,10 +340,12 @@ proc melt::main {argv} {
                 nets { melt::nets::bench }
                 fit { melt::fit::fit_bench }
                 lossless { melt::fit::lossless_bench }
-                default { error "usage: melt bench nets | fit | lossless" }
+                em { melt::em::bench }
+                default { error "usage: melt bench nets | fit | lossless | em" }
             }
         }
         report { melt::flow::report }
+        drivers { melt::driver::run $rest }
         jobs {
             if {[llength $rest] < 1} {
                 error "usage: melt jobs STEP \[CELL...\]"
@@ -345,7 +357,7 @@ proc melt::main {argv} {
             melt::flow::lib
         }
         default {
-            error "usage: melt \[all | char CELL... | lib | kit | extract NET... | nets | direct | sweep NET... | reduce | macro NET... | bench nets|fit|lossless | report | jobs STEP\]"
+            error "usage: melt \[all | char CELL... | lib | kit | extract NET... | nets | direct | drivers CELL... | em direct | sweep NET... | reduce | macro NET... | bench nets|fit|lossless|em | report | jobs STEP\]"
         }
     }
 }

@@ -507,3 +507,98 @@ proc melt::report::write_fit {path layers peer} {
     puts $channel [join $lines \n]
     close $channel
 }
+
+# the surrogate against the direct runs, and its speed
+proc melt::report::write_em {path} {
+    set folder [melt::em::folder]
+    set compare [melt::read_csv [file join $folder compare.csv] $melt::em::compare_columns "em comparison"]
+    set summary [melt::read_csv [file join $folder summary.csv] $melt::em::summary_columns "em summary"]
+    set speed [lindex [melt::read_csv [file join $folder speed.csv] \
+        {direct_s direct_transients surrogate_s surrogate_transients ratio} "em speed"] 0]
+    set left [melt::em::left_out]
+
+    set lines {}
+    lappend lines "# Segment currents: surrogate against direct transistor runs"
+    lappend lines ""
+    lappend lines "Made by `melt report` at commit [commit], from build/em/ as `melt drivers`, `melt em direct` and `melt em` left it (run by `make check`)."
+    lappend lines ""
+    lappend lines "Each cell drives its net through a driver model fitted from a few transistor runs: the DC output current over gate and output voltage, an output and a Miller capacitance and a delay from two transients at 2 fF and 100 fF, and for a two-stage cell the internal gate node's waveform at the seven slews of the characterisation grid. The net is the per-unit-length R and C of the layer's longest fit net, with each far end loaded by melt_inv_1's pin, as the near-end admittance of victim and neighbour and the current of every victim segment, fitted with common poles from 1 MHz to 1 THz within 0.1 %. The neighbour is held low by melt_inv_1's model or switches the other way at the same slew. meltcore integrates both drivers into the near ends by BDF2 at 1500 steps a half cycle and takes peak, RMS and average over one cycle at 100 MHz."
+    lappend lines ""
+    lappend lines "The direct runs (config/em_points.csv) use lengths and slews that the fit never sees: 70, 300 and 1200 um and 0.07 and 0.35 ns against fit lengths of 25 to 3200 um and table slews of 10 ps to 1.5 ns, and the lumped case on the 25 um nets at 20, 50 and 150 fF. Their figures come from ngspice's own `meas`. The error of each figure is |surrogate - direct| over max(5 % of direct, 2 uA); the em rows of signoff/melt.toml bound the worst over every kept cell at 1."
+    lappend lines ""
+    lappend lines "## Worst error of each cell"
+    lappend lines ""
+    lappend lines "| cell | figure | worst | case | surrogate (uA) | direct (uA) | tables |"
+    lappend lines "| --- | --- | --- | --- | --- | --- | --- |"
+    foreach row $summary {
+        set case "[dict get $row vector] on [dict get $row net] at [dict get $row slew_ns] ns, [dict get $row neighbour]"
+        if {[dict get $row load_ff] ne ""} {
+            append case ", [dict get $row load_ff] fF lumped"
+        }
+        append case ", segment [dict get $row segment]"
+        lappend lines [format "| %s | %s | %.3f | %s | %.4g | %.4g | %s |" [dict get $row cell] [dict get $row figure] \
+            [dict get $row ratio] $case [dict get $row surrogate_ua] [dict get $row direct_ua] \
+            [expr {[dict get $row cell] in $left ? "left out" : "written"}]]
+    }
+    lappend lines ""
+    lappend lines "Cells left out of the tables stand in signoff/pending with their measured error."
+    lappend lines ""
+
+    lappend lines "## Worst error by layer and stimulus"
+    lappend lines ""
+    set groups {}
+    foreach row $compare {
+        set layer [lindex [melt::em::net_shape [dict get $row net]] 0]
+        set stimulus [expr {[dict get $row load_ff] eq "" ? [dict get $row neighbour] : "lumped, [dict get $row neighbour]"}]
+        set key [list [dict get $row cell] $layer $stimulus [dict get $row figure]]
+        if {![dict exists $groups $key] || [dict get $row ratio] > [dict get $groups $key]} {
+            dict set groups $key [dict get $row ratio]
+        }
+    }
+    lappend lines "| cell | layer | stimulus | peak | RMS | average |"
+    lappend lines "| --- | --- | --- | --- | --- | --- |"
+    set seen {}
+    foreach key [lsort [dict keys $groups]] {
+        lassign $key cell layer stimulus
+        if {[list $cell $layer $stimulus] in $seen} {
+            continue
+        }
+        lappend seen [list $cell $layer $stimulus]
+        lappend lines [format "| %s | %s | %s | %.3f | %.3f | %.3f |" $cell $layer $stimulus \
+            [dict get $groups [list $cell $layer $stimulus peak]] [dict get $groups [list $cell $layer $stimulus rms]] \
+            [dict get $groups [list $cell $layer $stimulus average]]]
+    }
+    lappend lines ""
+
+    lappend lines "## Histograms"
+    lappend lines ""
+    lappend lines "Every comparison of every segment, as a share of its allowance, in bins of 0.1."
+    foreach figure {peak rms average} {
+        set values [lmap row $compare { expr {[dict get $row figure] eq $figure ? [dict get $row ratio] : [continue]} }]
+        lappend lines ""
+        lappend lines "$figure ([llength $values] comparisons):"
+        lappend lines ""
+        lappend lines "```"
+        lappend lines {*}[histogram_lines [histogram $values 0.1 12] 0.1 ""]
+        lappend lines "```"
+    }
+    lappend lines ""
+
+    lappend lines "## Speed"
+    lappend lines ""
+    if {[dict get $speed surrogate_transients] == 0} {
+        lappend lines "No EM table was written in this run, so the surrogate was not timed."
+        file mkdir [file dirname $path]
+        melt::write_text $path [join $lines \n]\n
+        return
+    }
+    set direct [expr {[dict get $speed direct_s] / [dict get $speed direct_transients]}]
+    set surrogate [expr {[dict get $speed surrogate_s] / [dict get $speed surrogate_transients]}]
+    lappend lines [format "In one run of `make check`, the direct sessions of the em bench took %.1f s of ngspice's own elapsed time for %d transients of one cycle (%.3g s each, the loading of the kit's models included), and the surrogate took %.1f s for the %d transients of the written tables (%.3g s each), both in one thread. The surrogate is %.0f times faster; the goal is 1000 times." \
+        [dict get $speed direct_s] [dict get $speed direct_transients] $direct \
+        [dict get $speed surrogate_s] [dict get $speed surrogate_transients] $surrogate [dict get $speed ratio]]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}

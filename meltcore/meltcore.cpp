@@ -1210,6 +1210,408 @@ Modes modes(const Real &inductance, const Real &capacitance)
     return result;
 }
 
+// a uniform two-wire RC line with far-end load admittances, from its
+// per-unit-length R (series) and C (Maxwell) matrices: waves of the modes of
+// Z Y with every exponential decaying, V(x) = P (e^(-G x) a + e^(G (x - L)) b)
+// and I(x) = Q (e^(-G x) a - e^(G (x - L)) b), Q = Z^-1 P G; the far end gives
+// b = K a and the near end a from V(0).  Rows: Y_in (n rows), then the
+// current of the first wire at each position over V(0), then the voltage of
+// the first wire's far end over V(0)
+Matrix line_response(const Real &resistance, const Real &capacitance, const RealVector &loads, double length,
+                     const std::vector<double> &positions, double frequency)
+{
+    Eigen::Index n = resistance.rows();
+    Complex s(0.0, 2 * pi * frequency);
+    Matrix z = resistance.cast<Complex>();
+    Matrix y = s * capacitance.cast<Complex>();
+    Matrix load = (s * loads.cast<Complex>()).asDiagonal();
+    Eigen::ComplexEigenSolver<Matrix> solver(z * y, true);
+    if (solver.info() != Eigen::Success) {
+        fail("the modes of Z Y at " + number(frequency) + " Hz did not converge");
+    }
+    Vector gamma = solver.eigenvalues().cwiseSqrt();
+    for (Eigen::Index k = 0; k < n; k++) {
+        if (gamma(k).real() < 0) {
+            gamma(k) = -gamma(k);
+        }
+    }
+    Matrix p = solver.eigenvectors();
+    Matrix q = factor(z, "Z").solve(p * gamma.asDiagonal());
+    auto decay = [&](double x) { return Vector((-gamma * x).array().exp()).asDiagonal().toDenseMatrix(); };
+    Matrix far = decay(length);
+    Matrix k = factor(q + load * p, "the far-end match at " + number(frequency) + " Hz").solve((q - load * p) * far);
+    Matrix identity = Matrix::Identity(n, n);
+    Eigen::PartialPivLU<Matrix> near = factor(p * (identity + far * k), "the near-end wave at " + number(frequency) + " Hz");
+    Matrix result(n + positions.size() + 1, n);
+    result.topRows(n) = q * (identity - far * k) * near.solve(identity);
+    for (std::size_t index = 0; index < positions.size(); index++) {
+        double x = positions[index];
+        Matrix current = q * (decay(x) - decay(length - x) * k) * near.solve(identity);
+        result.row(n + index) = current.row(0);
+    }
+    Matrix voltage = p * (far + k) * near.solve(identity);
+    result.row(n + positions.size()) = voltage.row(0);
+    return result;
+}
+
+// the surrogate transient
+
+// a current-source driver: I(v_g, v_out) on a grid, held linear past its
+// edges, with output and Miller capacitance and the gate voltage at each
+// time point
+struct Driver {
+    bool held = false;
+    double initial = 0.0;
+    std::vector<double> gates;
+    std::vector<double> outputs;
+    Real table;
+    double output_capacitance = 0.0;
+    double miller = 0.0;
+    std::vector<double> wave;
+};
+
+// the cell of a sorted grid that holds x, the first or last past the ends
+std::size_t cell_of(const std::vector<double> &grid, double x)
+{
+    std::size_t index = std::upper_bound(grid.begin(), grid.end(), x) - grid.begin();
+    if (index == 0) {
+        return 0;
+    }
+    return std::min(index - 1, grid.size() - 2);
+}
+
+// bilinear value and slope in v_out
+std::pair<double, double> driver_current(const Driver &driver, double gate, double output)
+{
+    std::size_t i = cell_of(driver.gates, gate);
+    std::size_t j = cell_of(driver.outputs, output);
+    double g0 = driver.gates[i], g1 = driver.gates[i + 1];
+    double o0 = driver.outputs[j], o1 = driver.outputs[j + 1];
+    double u = (gate - g0) / (g1 - g0);
+    double w = (output - o0) / (o1 - o0);
+    double a = driver.table(i, j), b = driver.table(i, j + 1);
+    double c = driver.table(i + 1, j), d = driver.table(i + 1, j + 1);
+    double value = (1 - u) * ((1 - w) * a + w * b) + u * ((1 - w) * c + w * d);
+    double slope = ((1 - u) * (b - a) + u * (d - c)) / (o1 - o0);
+    return {value, slope};
+}
+
+// peak, RMS and the charge carried each way of a current that is linear
+// between its time points, over [from, to]
+struct Waveform {
+    double peak = 0.0;
+    double rms = 0.0;
+    double forward = 0.0;
+    double backward = 0.0;
+};
+
+Waveform waveform_figures(const std::vector<double> &times, const std::vector<double> &current, double from, double to)
+{
+    if (times.size() != current.size() || times.size() < 2) {
+        fail(std::to_string(times.size()) + " time points for " + std::to_string(current.size()) + " currents");
+    }
+    if (!(to > from) || from < times.front() || to > times.back()) {
+        fail("the window " + number(from) + " to " + number(to) + " s does not lie within the time points");
+    }
+    Waveform result;
+    double square = 0.0;
+    for (std::size_t n = 1; n < times.size(); n++) {
+        double h = times[n] - times[n - 1];
+        if (!(h > 0)) {
+            fail("the time points are not ascending at " + number(times[n]) + " s");
+        }
+        double start = std::max(times[n - 1], from), stop = std::min(times[n], to);
+        if (!(stop > start)) {
+            continue;
+        }
+        double slope = (current[n] - current[n - 1]) / h;
+        double a = current[n - 1] + slope * (start - times[n - 1]);
+        double b = current[n - 1] + slope * (stop - times[n - 1]);
+        double span = stop - start;
+        square += span * (a * a + a * b + b * b) / 3.0;
+        result.peak = std::max(result.peak, std::max(std::abs(a), std::abs(b)));
+        if (a >= 0 && b >= 0) {
+            result.forward += span * (a + b) / 2.0;
+        } else if (a <= 0 && b <= 0) {
+            result.backward -= span * (a + b) / 2.0;
+        } else {
+            double cross = span * a / (a - b);
+            double first = cross * a / 2.0, second = (span - cross) * b / 2.0;
+            if (a > 0) {
+                result.forward += first;
+                result.backward -= second;
+            } else {
+                result.backward -= first;
+                result.forward += second;
+            }
+        }
+    }
+    result.rms = std::sqrt(square / (to - from));
+    return result;
+}
+
+struct Network {
+    std::vector<Complex> poles;
+    std::vector<Matrix> residues;
+    Real constant;
+    Real proportional;
+};
+
+// a sampled value, linear between time points
+double value_at(const std::vector<double> &times, const std::vector<double> &values, double t)
+{
+    std::size_t index = std::upper_bound(times.begin(), times.end(), t) - times.begin();
+    if (index == 0) {
+        return values.front();
+    }
+    if (index >= times.size()) {
+        return values.back();
+    }
+    double share = (t - times[index - 1]) / (times[index] - times[index - 1]);
+    return values[index - 1] + share * (values[index] - values[index - 1]);
+}
+
+struct Figures {
+    std::vector<Waveform> rows;
+    std::vector<double> middle;
+    std::vector<double> end;
+    std::vector<double> far;
+    double low = 0.0, high = 0.0;
+    int newton_most = 0;
+    std::vector<RealVector> voltages;
+};
+
+// both drivers into the near ends of the fitted network, then each row's
+// current, with its figures over [from, to]
+Figures surrogate(const Network &network, const Network &observer, const std::vector<Driver> &drivers,
+                  const std::vector<double> &times, double from, double to, bool keep)
+{
+    const int nodes = 2;
+    Eigen::Index rows = network.constant.rows();
+    std::size_t poles = network.poles.size();
+    std::size_t steps = times.size();
+
+    auto rational_at_zero = [&]() {
+        Matrix value = network.constant.cast<Complex>();
+        for (std::size_t j = 0; j < poles; j++) {
+            value -= network.residues[j] / network.poles[j];
+        }
+        return Real(value.real());
+    };
+
+    // operating point: the drivers' DC current into the network's DC admittance
+    Real y_dc = rational_at_zero();
+    Eigen::Vector2d v;
+    for (int k = 0; k < nodes; k++) {
+        v(k) = drivers[k].wave[0] > 0.5 * (drivers[k].gates.front() + drivers[k].gates.back())
+                   ? drivers[k].outputs.front() : drivers[k].outputs.back();
+    }
+    // a released output starts where it was held, at the rail it leaves
+    for (int k = 0; k < nodes; k++) {
+        if (drivers[k].held) {
+            v(k) = drivers[k].initial;
+        }
+    }
+    for (int iteration = 0; iteration < 100; iteration++) {
+        Eigen::Vector2d residual;
+        Eigen::Matrix2d jacobian = -y_dc.topRows(nodes);
+        for (int k = 0; k < nodes; k++) {
+            auto [current, slope] = driver_current(drivers[k], drivers[k].wave[0], v(k));
+            residual(k) = current - (y_dc.topRows(nodes).row(k) * v)(0);
+            jacobian(k, k) += slope;
+            if (drivers[k].held) {
+                residual(k) = 0.0;
+                jacobian.row(k).setZero();
+                jacobian(k, k) = 1.0;
+            }
+        }
+        Eigen::Vector2d change = jacobian.fullPivLu().solve(-residual);
+        v += change;
+        if (change.cwiseAbs().maxCoeff() < 1e-12) {
+            break;
+        }
+        if (iteration == 99) {
+            fail("the operating point did not converge");
+        }
+    }
+
+    using State = Eigen::Vector2cd;
+    std::vector<State> states(poles);
+    for (std::size_t j = 0; j < poles; j++) {
+        states[j] = -v.cast<Complex>() / network.poles[j];
+    }
+
+    // the observer's rows follow the near-end voltages on poles of their own
+    std::size_t watched = observer.poles.size();
+    Eigen::Index observed = observer.constant.rows();
+    std::vector<State> watch(watched);
+    for (std::size_t j = 0; j < watched; j++) {
+        watch[j] = -v.cast<Complex>() / observer.poles[j];
+    }
+    std::vector<std::vector<double>> seen(observed, std::vector<double>(steps));
+    Vector watched_sum(observed);
+    RealVector observed_value(observed);
+    auto observe = [&](std::size_t n, const Eigen::Vector2d &voltage, const Eigen::Vector2d &derivative) {
+        Vector &sum = watched_sum;
+        sum.setZero();
+        for (std::size_t j = 0; j < watched; j++) {
+            sum.noalias() += observer.residues[j] * watch[j];
+        }
+        RealVector &value = observed_value;
+        value.noalias() = sum.real();
+        value.noalias() += observer.constant * voltage;
+        value.noalias() += observer.proportional * derivative;
+        for (Eigen::Index m = 0; m < observed; m++) {
+            seen[m][n] = value(m);
+        }
+    };
+    Eigen::Vector2d slope_v = Eigen::Vector2d::Zero();
+
+    Vector row_sum(rows);
+    RealVector row_value(rows);
+    auto row_currents = [&](const Eigen::Vector2d &voltage, const Eigen::Vector2d &derivative) -> const RealVector & {
+        Vector &sum = row_sum;
+        sum.setZero();
+        for (std::size_t j = 0; j < poles; j++) {
+            sum.noalias() += network.residues[j] * states[j];
+        }
+        row_value.noalias() = sum.real();
+        row_value.noalias() += network.constant * voltage;
+        row_value.noalias() += network.proportional * derivative;
+        return row_value;
+    };
+
+    Figures figures;
+    figures.low = v.minCoeff();
+    figures.high = v.maxCoeff();
+    std::vector<std::vector<double>> currents(rows, std::vector<double>(steps));
+    auto record = [&](std::size_t n, const RealVector &current) {
+        for (Eigen::Index m = 0; m < rows; m++) {
+            currents[m][n] = current(m);
+        }
+    };
+    record(0, row_currents(v, slope_v));
+    observe(0, v, slope_v);
+    if (keep) {
+        figures.voltages.push_back(v);
+    }
+
+    // variable-step BDF2, backward Euler on the first step: a0 y(n+1) +
+    // a1 y(n) + a2 y(n-1) = h y'(n+1); unlike the trapezoidal rule it does not
+    // ring where a slope jumps, which would split charge into both directions
+    Eigen::Vector2d v_before = v;
+    std::vector<State> states_before = states;
+    std::vector<State> watch_before = watch;
+    std::vector<Matrix> near_residues(poles);
+    for (std::size_t j = 0; j < poles; j++) {
+        near_residues[j] = network.residues[j].topRows(nodes);
+    }
+    Matrix near_constant = network.constant.topRows(nodes).cast<Complex>();
+    Matrix near_proportional = network.proportional.topRows(nodes).cast<Complex>();
+    std::vector<Complex> gains(poles);
+    std::vector<State> rests(poles);
+    std::vector<double> gate_before(nodes);
+    for (int k = 0; k < nodes; k++) {
+        gate_before[k] = drivers[k].wave[0];
+    }
+    double h_before = 0.0;
+    for (std::size_t n = 1; n < steps; n++) {
+        double h = times[n] - times[n - 1];
+        if (!(h > 0)) {
+            fail("the time points are not ascending at " + number(times[n]) + " s");
+        }
+        double a0 = 1.0, a1 = -1.0, a2 = 0.0;
+        if (h_before > 0) {
+            double ratio = h / h_before;
+            a0 = (1.0 + 2.0 * ratio) / (1.0 + ratio);
+            a1 = -(1.0 + ratio);
+            a2 = ratio * ratio / (1.0 + ratio);
+        }
+        auto advanced = [&](Complex p, const State &now, const State &before, Complex &gain) {
+            gain = h / (a0 - h * p);
+            return State(-(a1 * now + a2 * before) / (a0 - h * p));
+        };
+
+        Eigen::Matrix2cd conductance = near_constant + (a0 / h) * near_proportional;
+        Eigen::Vector2cd known = near_proportional * ((a1 * v + a2 * v_before) / h).cast<Complex>();
+        for (std::size_t j = 0; j < poles; j++) {
+            rests[j] = advanced(network.poles[j], states[j], states_before[j], gains[j]);
+            conductance.noalias() += near_residues[j] * gains[j];
+            known.noalias() += near_residues[j] * rests[j];
+        }
+        Eigen::Matrix2d g = conductance.real();
+        Eigen::Vector2d c = known.real();
+
+        Eigen::Vector2d gate_slope;
+        for (int k = 0; k < nodes; k++) {
+            gate_slope(k) = (a0 * drivers[k].wave[n] + a1 * drivers[k].wave[n - 1] + a2 * gate_before[k]) / h;
+        }
+        Eigen::Vector2d next = v;
+        int iteration = 0;
+        for (;; iteration++) {
+            Eigen::Vector2d residual;
+            Eigen::Matrix2d jacobian = -g;
+            for (int k = 0; k < nodes; k++) {
+                const Driver &driver = drivers[k];
+                auto [current, slope] = driver_current(driver, driver.wave[n], next(k));
+                double rate = (a0 * next(k) + a1 * v(k) + a2 * v_before(k)) / h;
+                current += driver.miller * (gate_slope(k) - rate) - driver.output_capacitance * rate;
+                residual(k) = current - (g.row(k) * next)(0) - c(k);
+                jacobian(k, k) += slope - (driver.miller + driver.output_capacitance) * (a0 / h);
+            }
+            double determinant = jacobian.determinant();
+            if (!(std::abs(determinant) > 0)) {
+                fail("the near-end Jacobian is singular at " + number(times[n]) + " s");
+            }
+            Eigen::Vector2d change = jacobian.inverse() * (-residual);
+            next += change;
+            if (change.cwiseAbs().maxCoeff() < 1e-9) {
+                break;
+            }
+            if (iteration >= 50) {
+                fail("the near-end voltages did not converge at " + number(times[n]) + " s");
+            }
+        }
+        figures.newton_most = std::max(figures.newton_most, iteration + 1);
+
+        states_before = states;
+        for (std::size_t j = 0; j < poles; j++) {
+            states[j] = rests[j] + gains[j] * next.cast<Complex>();
+        }
+        for (std::size_t j = 0; j < watched; j++) {
+            Complex gain;
+            State rest = advanced(observer.poles[j], watch[j], watch_before[j], gain);
+            watch_before[j] = watch[j];
+            watch[j] = rest + gain * next.cast<Complex>();
+        }
+        slope_v = (a0 * next + a1 * v + a2 * v_before) / h;
+        for (int k = 0; k < nodes; k++) {
+            gate_before[k] = drivers[k].wave[n - 1];
+        }
+        v_before = v;
+        v = next;
+        h_before = h;
+        figures.low = std::min(figures.low, v.minCoeff());
+        figures.high = std::max(figures.high, v.maxCoeff());
+        if (keep) {
+            figures.voltages.push_back(v);
+        }
+
+        record(n, row_currents(v, slope_v));
+        observe(n, v, slope_v);
+    }
+    for (Eigen::Index m = 0; m < rows; m++) {
+        figures.rows.push_back(waveform_figures(times, currents[m], from, to));
+        figures.middle.push_back(value_at(times, currents[m], (from + to) / 2.0));
+        figures.end.push_back(value_at(times, currents[m], to));
+    }
+    for (Eigen::Index m = 0; m < observed; m++) {
+        figures.far.push_back(value_at(times, seen[m], (from + to) / 2.0));
+        figures.far.push_back(value_at(times, seen[m], to));
+    }
+    return figures;
+}
+
 // commands
 
 template <typename Body>
@@ -1469,6 +1871,315 @@ int modes_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[
     });
 }
 
+Real real_matrix_of(Tcl_Obj *object, const std::string &what)
+{
+    std::vector<Tcl_Obj *> rows = elements(object, what);
+    if (rows.empty()) {
+        fail(what + " is empty");
+    }
+    Real result(rows.size(), rows.size());
+    for (std::size_t row = 0; row < rows.size(); row++) {
+        std::vector<Tcl_Obj *> entries = elements(rows[row], what + " row " + std::to_string(row + 1));
+        if (entries.size() != rows.size()) {
+            fail(what + " is not square");
+        }
+        for (std::size_t column = 0; column < rows.size(); column++) {
+            result(row, column) = real_number(entries[column], what + " row " + std::to_string(row + 1)
+                                              + " column " + std::to_string(column + 1));
+        }
+    }
+    return result;
+}
+
+std::vector<double> real_list(Tcl_Obj *object, const std::string &what)
+{
+    std::vector<double> result;
+    for (Tcl_Obj *item : elements(object, what)) {
+        result.push_back(real_number(item, what + " entry " + std::to_string(result.size() + 1)));
+    }
+    return result;
+}
+
+int line_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 7) {
+        Tcl_WrongNumArgs(interp, 1, objv, "R C loads length positions frequencies");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::line", [&] {
+        Real resistance = real_matrix_of(objv[1], "R");
+        Real capacitance = real_matrix_of(objv[2], "C");
+        std::vector<double> load_list = real_list(objv[3], "the load list");
+        double length = real_number(objv[4], "the length");
+        std::vector<double> positions = real_list(objv[5], "the position list");
+        std::vector<double> frequencies = frequency_list(objv[6]);
+        Eigen::Index n = resistance.rows();
+        if (capacitance.rows() != n || Eigen::Index(load_list.size()) != n) {
+            fail("R, C and the loads are of sizes " + std::to_string(n) + ", " + std::to_string(capacitance.rows())
+                 + " and " + std::to_string(load_list.size()));
+        }
+        if (!(length > 0)) {
+            fail("the length " + number(length) + " m is not positive");
+        }
+        for (double x : positions) {
+            if (!(x >= 0 && x <= length)) {
+                fail("position " + number(x) + " m lies off the line of " + number(length) + " m");
+            }
+        }
+        for (double load : load_list) {
+            if (!(load >= 0)) {
+                fail("a load of " + number(load) + " F is negative");
+            }
+        }
+        RealVector loads = Eigen::Map<RealVector>(load_list.data(), n);
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        for (double frequency : frequencies) {
+            Tcl_ListObjAppendElement(nullptr, result, matrix_object(
+                line_response(resistance, capacitance, loads, length, positions, frequency), "the line response"));
+        }
+        return result;
+    });
+}
+
+Tcl_Obj *dict_entry(Tcl_Obj *dictionary, const char *key, const std::string &what)
+{
+    Tcl_Obj *value = nullptr;
+    Tcl_Obj *name = Tcl_NewStringObj(key, -1);
+    Tcl_IncrRefCount(name);
+    int code = Tcl_DictObjGet(nullptr, dictionary, name, &value);
+    Tcl_DecrRefCount(name);
+    if (code != TCL_OK) {
+        fail(what + " is not a dictionary");
+    }
+    if (value == nullptr) {
+        fail(what + " has no " + key);
+    }
+    return value;
+}
+
+Driver read_driver(Tcl_Obj *object, const std::string &what, std::size_t steps)
+{
+    Driver driver;
+    driver.gates = real_list(dict_entry(object, "gates", what), what + " gate grid");
+    driver.outputs = real_list(dict_entry(object, "outputs", what), what + " output grid");
+    for (const std::vector<double> *grid : {&driver.gates, &driver.outputs}) {
+        if (grid->size() < 2) {
+            fail(what + ": a grid holds fewer than two points");
+        }
+        for (std::size_t k = 1; k < grid->size(); k++) {
+            if (!((*grid)[k] > (*grid)[k - 1])) {
+                fail(what + ": a grid is not ascending");
+            }
+        }
+    }
+    std::vector<Tcl_Obj *> rows = elements(dict_entry(object, "table", what), what + " table");
+    if (rows.size() != driver.gates.size()) {
+        fail(what + ": the table has " + std::to_string(rows.size()) + " rows for a gate grid of "
+             + std::to_string(driver.gates.size()));
+    }
+    driver.table.resize(rows.size(), driver.outputs.size());
+    for (std::size_t row = 0; row < rows.size(); row++) {
+        std::vector<double> values = real_list(rows[row], what + " table row " + std::to_string(row + 1));
+        if (values.size() != driver.outputs.size()) {
+            fail(what + ": table row " + std::to_string(row + 1) + " has " + std::to_string(values.size())
+                 + " entries for an output grid of " + std::to_string(driver.outputs.size()));
+        }
+        for (std::size_t column = 0; column < values.size(); column++) {
+            driver.table(row, column) = values[column];
+        }
+    }
+    driver.output_capacitance = real_number(dict_entry(object, "c_out", what), what + " c_out");
+    driver.miller = real_number(dict_entry(object, "c_miller", what), what + " c_miller");
+    if (driver.miller < 0 || driver.output_capacitance + driver.miller <= 0) {
+        fail(what + ": C_m is negative or C_out + C_m is not positive");
+    }
+    Tcl_Obj *initial = nullptr;
+    Tcl_Obj *key = Tcl_NewStringObj("initial", -1);
+    Tcl_IncrRefCount(key);
+    Tcl_DictObjGet(nullptr, object, key, &initial);
+    Tcl_DecrRefCount(key);
+    if (initial != nullptr) {
+        driver.held = true;
+        driver.initial = real_number(initial, what + " initial voltage");
+    }
+    driver.wave = real_list(dict_entry(object, "wave", what), what + " gate wave");
+    if (driver.wave.size() != steps) {
+        fail(what + ": " + std::to_string(driver.wave.size()) + " gate voltages for " + std::to_string(steps)
+             + " time points");
+    }
+    return driver;
+}
+
+Network read_network(Tcl_Obj *model, const std::string &what, Eigen::Index least)
+{
+    Network network;
+    Matrix constant = any_matrix(dict_entry(model, "D", what), what + " D");
+    Matrix proportional = any_matrix(dict_entry(model, "E", what), what + " E");
+    if (constant.cols() != 2 || constant.rows() < least || proportional.rows() != constant.rows()
+        || proportional.cols() != 2) {
+        fail(what + ": D and E must be of the same size, two columns and at least " + std::to_string(least) + " rows");
+    }
+    network.constant = constant.real();
+    network.proportional = proportional.real();
+    std::vector<Tcl_Obj *> poles = elements(dict_entry(model, "poles", what), what + " pole list");
+    std::vector<Tcl_Obj *> residues = elements(dict_entry(model, "residues", what), what + " residue list");
+    if (poles.size() != residues.size()) {
+        fail(what + ": " + std::to_string(poles.size()) + " poles for " + std::to_string(residues.size()) + " residues");
+    }
+    for (std::size_t k = 0; k < poles.size(); k++) {
+        Complex pole = complex_number(poles[k], what + " pole " + std::to_string(k + 1));
+        if (!(pole.real() < 0)) {
+            fail(what + ": pole " + std::to_string(k + 1) + " is not in the left half plane");
+        }
+        Matrix residue = any_matrix(residues[k], what + " residue " + std::to_string(k + 1));
+        if (residue.rows() != constant.rows() || residue.cols() != 2) {
+            fail(what + ": residue " + std::to_string(k + 1) + " is not of the size of D");
+        }
+        network.poles.push_back(pole);
+        network.residues.push_back(residue);
+    }
+    return network;
+}
+
+int surrogate_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 6 && objc != 7) {
+        Tcl_WrongNumArgs(interp, 1, objv, "network drivers times from to ?keep?");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::surrogate", [&] {
+        Network network = read_network(objv[1], "the network", 2);
+        Network observer;
+        Tcl_Obj *far = nullptr;
+        Tcl_Obj *key = Tcl_NewStringObj("far", -1);
+        Tcl_IncrRefCount(key);
+        Tcl_DictObjGet(nullptr, objv[1], key, &far);
+        Tcl_DecrRefCount(key);
+        if (far != nullptr) {
+            observer = read_network(far, "the far-end observer", 1);
+        } else {
+            observer.constant = Real::Zero(0, 2);
+            observer.proportional = Real::Zero(0, 2);
+        }
+        std::vector<double> times = real_list(objv[3], "the time list");
+        if (times.size() < 2) {
+            fail("fewer than two time points");
+        }
+        std::vector<Tcl_Obj *> driver_list = elements(objv[2], "the driver list");
+        if (driver_list.size() != 2) {
+            fail(std::to_string(driver_list.size()) + " drivers, not two (victim and neighbour)");
+        }
+        std::vector<Driver> drivers = {read_driver(driver_list[0], "the victim's driver", times.size()),
+                                       read_driver(driver_list[1], "the neighbour's driver", times.size())};
+        double from = real_number(objv[4], "the window start");
+        double to = real_number(objv[5], "the window end");
+        if (!(from >= times.front() && to <= times.back() && to > from)) {
+            fail("the window " + number(from) + " to " + number(to) + " s does not lie within the time points");
+        }
+        bool keep = false;
+        if (objc == 7) {
+            int flag;
+            if (Tcl_GetBooleanFromObj(nullptr, objv[6], &flag) != TCL_OK) {
+                fail("keep is not a boolean");
+            }
+            keep = flag;
+        }
+        Figures figures = surrogate(network, observer, drivers, times, from, to, keep);
+        auto list = [](const RealVector &values) {
+            Tcl_Obj *items = Tcl_NewListObj(0, nullptr);
+            for (Eigen::Index k = 0; k < values.size(); k++) {
+                Tcl_ListObjAppendElement(nullptr, items, Tcl_NewDoubleObj(values(k)));
+            }
+            return items;
+        };
+        double period = to - from;
+        RealVector peak(figures.rows.size()), rms(figures.rows.size()), average(figures.rows.size());
+        RealVector forward(figures.rows.size()), backward(figures.rows.size());
+        for (std::size_t m = 0; m < figures.rows.size(); m++) {
+            peak(m) = figures.rows[m].peak;
+            rms(m) = figures.rows[m].rms;
+            forward(m) = figures.rows[m].forward;
+            backward(m) = figures.rows[m].backward;
+            average(m) = std::max(forward(m), backward(m)) / period;
+        }
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        pair("peak", list(peak), result);
+        pair("rms", list(rms), result);
+        pair("average", list(average), result);
+        pair("forward", list(forward), result);
+        pair("backward", list(backward), result);
+        RealVector middle = Eigen::Map<RealVector>(figures.middle.data(), figures.middle.size());
+        RealVector end = Eigen::Map<RealVector>(figures.end.data(), figures.end.size());
+        pair("middle", list(middle), result);
+        pair("end", list(end), result);
+        RealVector far_values = Eigen::Map<RealVector>(figures.far.data(), figures.far.size());
+        pair("far", list(far_values), result);
+        pair("low", Tcl_NewDoubleObj(figures.low), result);
+        pair("high", Tcl_NewDoubleObj(figures.high), result);
+        pair("newton", Tcl_NewIntObj(figures.newton_most), result);
+        if (keep) {
+            Tcl_Obj *voltages = Tcl_NewListObj(0, nullptr);
+            for (const RealVector &value : figures.voltages) {
+                Tcl_ListObjAppendElement(nullptr, voltages, list(value));
+            }
+            pair("voltages", voltages, result);
+        }
+        return result;
+    });
+}
+
+int figures_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 5) {
+        Tcl_WrongNumArgs(interp, 1, objv, "times currents from to");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::figures", [&] {
+        std::vector<double> times = real_list(objv[1], "the time list");
+        std::vector<double> current = real_list(objv[2], "the current list");
+        double from = real_number(objv[3], "the window start");
+        double to = real_number(objv[4], "the window end");
+        Waveform found = waveform_figures(times, current, from, to);
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        pair("peak", Tcl_NewDoubleObj(found.peak), result);
+        pair("rms", Tcl_NewDoubleObj(found.rms), result);
+        pair("average", Tcl_NewDoubleObj(std::max(found.forward, found.backward) / (to - from)), result);
+        pair("forward", Tcl_NewDoubleObj(found.forward), result);
+        pair("backward", Tcl_NewDoubleObj(found.backward), result);
+        return result;
+    });
+}
+
+int current_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 4) {
+        Tcl_WrongNumArgs(interp, 1, objv, "driver gate output");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::current", [&] {
+        Tcl_Obj *object = Tcl_DuplicateObj(objv[1]);
+        Tcl_IncrRefCount(object);
+        Tcl_Obj *key = Tcl_NewStringObj("wave", -1);
+        Tcl_Obj *wave = Tcl_NewListObj(0, nullptr);
+        Tcl_ListObjAppendElement(nullptr, wave, Tcl_NewDoubleObj(0.0));
+        Tcl_DictObjPut(nullptr, object, key, wave);
+        Driver driver;
+        try {
+            driver = read_driver(object, "the driver", 1);
+        } catch (...) {
+            Tcl_DecrRefCount(object);
+            throw;
+        }
+        Tcl_DecrRefCount(object);
+        auto [value, slope] = driver_current(driver, real_number(objv[2], "the gate voltage"),
+                                             real_number(objv[3], "the output voltage"));
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        pair("current", Tcl_NewDoubleObj(value), result);
+        pair("slope", Tcl_NewDoubleObj(slope), result);
+        return result;
+    });
+}
+
 int passivity_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
     if (objc != 4) {
@@ -1518,5 +2229,9 @@ extern "C" int Meltcore_Init(Tcl_Interp *interp)
     Tcl_CreateObjCommand(interp, "::meltcore::realised", realised_command, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::meltcore::modes", modes_command, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::meltcore::clipped", clipped_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::line", line_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::surrogate", surrogate_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::figures", figures_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::current", current_command, nullptr, nullptr);
     return Tcl_PkgProvide(interp, "meltcore", "0.1");
 }

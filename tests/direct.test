@@ -12,6 +12,27 @@ proc point {slew_ns toggle_mhz} {
         slew [expr {$slew_ns * 1e-9}] toggle [expr {$toggle_mhz * 1e6}]
 }
 
+proc em_point {cell slew_ns neighbour {load_ff {}}} {
+    dict merge [point $slew_ns 100] [dict create cell $cell neighbour $neighbour load_ff $load_ff]
+}
+
+# levels of the holder's input source of bench index at opposite=0 or 1
+proc holder_levels {deck index opposite} {
+    if {![regexp -line "^VHOLDIN${index}_A holdin${index}_a 0 PWL\\((.*)\\)\$" $deck -> pwl]} {
+        return none
+    }
+    set levels {}
+    foreach {time value} $pwl {
+        lappend levels [format %g [expr [string map [list opposite $opposite] $value]]]
+    }
+    return $levels
+}
+
+proc em_deck {cell points {far {}}} {
+    set net [melt::direct::read_net net_small [file join $::cases net_small.spice]]
+    dict get [melt::direct::session $cell $net $points $::levels 2e-15 {} $far] deck
+}
+
 # a finished job of melt_inv_1 on one segment, with its log written here
 proc fake_session {job log} {
     set dir [file join $::melt::build run $job]
@@ -104,6 +125,56 @@ test config-empty {a list without points fails} -body {
     melt::direct::config [file join $cases direct_empty.csv]
 } -returnCodes error -match glob -result {*direct_empty.csv: no points}
 
+# the em bench's list
+test em-config-small {an em list is read with its neighbours and loads} -body {
+    lmap point [melt::direct::em_config [file join $cases em_small.csv]] {
+        list [dict get $point cell] [dict get $point net] [format %.6g [dict get $point slew]] \
+            [dict get $point neighbour] [dict get $point load_ff]
+    }
+} -result {{melt_inv_1 met1_300 7e-11 quiet {}} {melt_inv_1 met1_300 7e-11 opposite {}} {melt_nand2_1 met2_25 3.5e-10 opposite 150} {melt_nand2_1 met2_25 3.5e-10 opposite 20}}
+
+test em-config-column {an em list without its load_ff column fails} -body {
+    melt::direct::em_config [file join $cases em_column.csv]
+} -returnCodes error -match glob -result {*em_column.csv: the first line must be 'cell,net,slew_ns,toggle_mhz,neighbour,load_ff'}
+
+test em-config-neighbour {an unknown neighbour stimulus fails} -body {
+    melt::direct::em_config [file join $cases em_neighbour.csv]
+} -returnCodes error -match glob -result {*em_neighbour.csv: melt_inv_1 on met1_300 has neighbour 'aggressor', not quiet or opposite}
+
+test em-config-distributed-load {a load on a net other than the shortest of its layer fails} -body {
+    melt::direct::em_config [file join $cases em_distributed_load.csv]
+} -returnCodes error -match glob -result {*em_distributed_load.csv: melt_inv_1 on met1_300 has a load of 20 fF, but only the shortest net of met1 (met1_25) takes a lumped load}
+
+test em-config-negative {a negative load fails} -body {
+    melt::direct::em_config [file join $cases em_negative.csv]
+} -returnCodes error -match glob -result {*em_negative.csv: melt_inv_1 on met1_25 has load_ff '-20', which is not a positive number}
+
+test em-config-net {a net that the net list does not hold fails} -body {
+    melt::direct::em_config [file join $cases em_net.csv]
+} -returnCodes error -match glob -result {*em_net.csv: net net_small is not listed in *nets.csv}
+
+test em-config-twice {an em point listed twice fails, however its numbers are written} -body {
+    melt::direct::em_config [file join $cases em_twice.csv]
+} -returnCodes error -match glob -result {*em_twice.csv: melt_inv_1 on met1_25 at 0.070 ns and 100 MHz with 20.0 fF in all, neighbour quiet is listed twice}
+
+test em-config-shipped {the shipped em list holds each neighbour, both lumped layers and held-out lengths alone} -body {
+    set nets [melt::nets::config]
+    set problems {}
+    set seen {}
+    foreach point [melt::direct::em_config] {
+        set net [dict get $nets [dict get $point net]]
+        if {[dict get $point load_ff] eq ""} {
+            if {[dict get $net use] ne "verify"} {
+                lappend problems "[dict get $point net] is a net of the fit"
+            }
+        } else {
+            dict set seen lumped [dict get $net layer] 1
+        }
+        dict set seen neighbour [dict get $point neighbour] 1
+    }
+    list [join $problems {; }] [lsort [dict keys [dict get $seen neighbour]]] [lsort [dict keys [dict get $seen lumped]]]
+} -result {{} {opposite quiet} {met1 met2}}
+
 # the full ramp of 1.5 ns slew is 2.5 ns, a quarter of 100 MHz
 test ramp-past {a slew whose full ramp just exceeds a quarter of the period is refused} -body {
     melt::direct::timing $levels [point 1.5001 100]
@@ -167,6 +238,55 @@ test deck-nand {a session of melt_nand2_1 holds a testbench for each cycle and s
         [regexp -line {^\.lib \S+ tt$} $deck] [regexp -line {^set num_threads=1$} $deck]
 } -result {3 3 9 1 1}
 
+# the neighbour's stimulus; the holder inverts, so its input follows the
+# victim's output and the neighbour goes the other way
+test opposite-buffer {a victim rise gives a rising holder input, so a neighbour fall, and back} -body {
+    set deck [em_deck melt_buf_1 [list [em_point melt_buf_1 0.1 opposite]]]
+    list [holder_levels $deck 0 1] [holder_levels $deck 0 0] \
+        [regexp -line {^XHOLD0 holdin0_a vss vss vdd vdd side0 melt_inv_1$} $deck]
+} -result {{0 0 1.8 1.8 0} {1.8 1.8 1.8 1.8 1.8} 1}
+
+test opposite-inverter {a victim fall gives a falling holder input, so a neighbour rise, and back} -body {
+    set deck [em_deck melt_inv_1 [list [em_point melt_inv_1 0.1 opposite]]]
+    list [holder_levels $deck 0 1] [holder_levels $deck 0 0]
+} -result {{1.8 1.8 0 0 1.8} {1.8 1.8 1.8 1.8 1.8}}
+
+test opposite-enable {the enable cycles of melt_ebufn_1 keep the neighbour quiet} -body {
+    set deck [em_deck melt_ebufn_1 [list [em_point melt_ebufn_1 0.1 opposite]]]
+    list [holder_levels $deck 0 1] [lmap index {1 2 3 4} { holder_levels $deck $index 1 }] \
+        [regexp -all -line {^XHOLD[1-4] vdd vss vss vdd vdd side[1-4] melt_inv_1$} $deck] \
+        [regexp -all -line {^  meas tran side_half_[0-9]+ } $deck]
+} -result {{0 0 1.8 1.8 0} {none none none none} 4 1}
+
+test opposite-points {each point of a session sets its own stimulus} -body {
+    set deck [em_deck melt_inv_1 [list [em_point melt_inv_1 0.1 quiet] [em_point melt_inv_1 0.2 opposite]]]
+    list [regexp -line {^let opposites\[0\] = 0\.000000e\+00$} $deck] \
+        [regexp -line {^let opposites\[1\] = 1\.000000e\+00$} $deck] \
+        [regexp -line {^  alterparam opposite = \$&opposite_now$} $deck] \
+        [regexp -line {^\.param .* opposite=0$} $deck]
+} -result {1 1 1 1}
+
+test quiet-deck {a session of quiet points writes the deck of the direct reference} -body {
+    set plain [em_deck melt_nand2_1 [list [point 0.1 100] [point 0.2 100]]]
+    set quiet [em_deck melt_nand2_1 [list [em_point melt_nand2_1 0.1 quiet] [em_point melt_nand2_1 0.2 quiet]]]
+    list [string equal $plain $quiet] [regexp {opposite|holdin|CLOAD} $quiet]
+} -result {1 0}
+
+test lumped-deck {a lumped load stands at the victim's far end of every bench} -body {
+    set deck [em_deck melt_nand2_1 [list [em_point melt_nand2_1 0.1 quiet 20]] 1e-14]
+    regexp -all -line {^CLOAD[0-9]+ far[0-9]+ 0 1\.000000e-14$} $deck
+} -result 3
+
+# net_small holds 0.83388 fF to ground and 2.03076 fF to its neighbour
+test lumped-under {a total load just under the victim wire's own fails} -body {
+    melt::direct::far_load [melt::direct::read_net net_small [file join $cases net_small.spice]] 2.864
+} -returnCodes error -result {net net_small: a total load of 2.864 fF is below the victim wire's own 2.865 fF}
+
+test lumped-over {a total load just over the victim wire's own leaves the rest at the far end} -body {
+    set far [melt::direct::far_load [melt::direct::read_net net_small [file join $cases net_small.spice]] 2.865]
+    format %.3g [expr {$far * 1e15}]
+} -result 0.00036
+
 # a finished session, read from its log
 set ::melt::build [temporary direct]
 
@@ -210,20 +330,39 @@ test write-atomic {the table is written whole, with no partial file left} -body 
 melt_inv_1,net_small,0.1,100,A rise,1,300,50,9,80,90
 }}
 
+proc fake_opposite {job side_half side_end} {
+    set session [fake_session $job [string map [list MELTEND "MELTPOINT 0 0_side_half $side_half 0_side_end $side_end\nMELTEND"] \
+        [fake_log 1.02e-8 1e-6 1.8 $::figures]]]
+    dict set session switching 1
+    dict set session points [list [dict merge [lindex [dict get $session points] 0] \
+        [dict create neighbour opposite load_ff {}]]]
+}
+
+test rows-opposite {an opposite neighbour just within 1 % of its rails passes, and its rows say so} -body {
+    set row [lindex [melt::direct::rows [fake_opposite opposite_inside 1.7821 0.0179]] 0]
+    list [dict get $row neighbour] [dict get $row load_ff] [format %.6g [dict get $row average_ua]]
+} -result {opposite {} 9}
+
+test rows-opposite-half {an opposite neighbour just past 1 % below its high rail at T/2 fails} -body {
+    melt::direct::rows [fake_opposite opposite_half 1.7819 0.0179]
+} -returnCodes error -result {job opposite_half, point 0 (melt_inv_1 on net_small at 0.1 ns and 100 MHz, neighbour opposite), A rise, at t0 + T/2: the neighbour far end is at 1.782 V, not within 1 % of the 1.8 V rail}
+
+test rows-opposite-end {an opposite neighbour just past 1 % above its low rail at T fails} -body {
+    melt::direct::rows [fake_opposite opposite_end 1.7821 0.0181]
+} -returnCodes error -result {job opposite_end, point 0 (melt_inv_1 on net_small at 0.1 ns and 100 MHz, neighbour opposite), A rise, at t0 + T: the neighbour far end is at 0.0181 V, not within 1 % of the 0.0 V rail}
+
+test rows-opposite-missing {an opposite neighbour whose far end was not measured fails} -body {
+    set session [fake_session opposite_missing [fake_log 1.02e-8 1e-6 1.8 $figures]]
+    dict set session switching 1
+    melt::direct::rows $session
+} -returnCodes error -match glob -result {job opposite_missing, point 0: measurement 0_side_half is missing *}
+
 set ::melt::build $built
 
 test run-unextracted {a net that has not been extracted stops the step before any run} -body {
     melt::direct::run [file join $cases direct_small.csv]
 } -returnCodes error -match glob -result {net net_small has not been extracted (*net_small.spice is missing)}
 
-# The charge through the first victim segment over one edge is C V, where
-# C holds every capacitance past tap 0 and the receiver, once the neighbour
-# has returned to ground. The settling check lets it fall short by 1 %. Each
-# input edge also pushes charge through the driver's gate-drain capacitance
-# into the net and back, which adds to the charge of one direction. The
-# driver's pin capacitance counts that capacitance twice (Miller), so the two
-# edges add at most the pin capacitance times V. The driver is melt_inv_1,
-# whose pin is also the receiver.
 # results as the report reads them
 test read-rows {the rows of a results file come back with their figures} -body {
     lmap row [melt::direct::read_rows [file join $cases direct_rows.csv]] { dict get $row peak_ua }
@@ -237,6 +376,16 @@ test read-rows-missing {a missing results file fails} -body {
     melt::direct::read_rows [file join $cases direct_absent.csv]
 } -returnCodes error -match glob -result {*cannot be read}
 
+test em-read-rows {the rows of the em results come back with their stimulus and load} -body {
+    lmap row [melt::direct::em_read_rows [file join $cases em_rows.csv]] {
+        list [dict get $row neighbour] [dict get $row load_ff] [dict get $row peak_ua]
+    }
+} -result {{opposite {} 301.2} {quiet 20 150.3}}
+
+test em-read-rows-neighbour {an em results row with an unknown neighbour fails} -body {
+    melt::direct::em_read_rows [file join $cases em_rows_neighbour.csv]
+} -returnCodes error -match glob -result {*em_rows_neighbour.csv: the row of melt_inv_1 on met1_300, A rise, segment 1 has neighbour 'aggressor' and load_ff ''}
+
 test worst-row {the worst way is picked in both orders, each figure on its own} -body {
     set rows [melt::direct::read_rows [file join $cases direct_rows.csv]]
     set reversed [lreverse $rows]
@@ -246,6 +395,14 @@ test worst-row {the worst way is picked in both orders, each figure on its own} 
         [dict get [melt::direct::worst_row $reversed rms_ua] vector]
 } -result {{A+B rise} {A+B rise} {B rise with A=1} {B rise with A=1}}
 
+# The charge through the first victim segment over one edge is C V, where
+# C holds every capacitance past tap 0 and the receiver, once the neighbour
+# has returned to ground. The settling check lets it fall short by 1 %. Each
+# input edge also pushes charge through the driver's gate-drain capacitance
+# into the net and back, which adds to the charge of one direction. The
+# driver's pin capacitance counts that capacitance twice (Miller), so the two
+# edges add at most the pin capacitance times V. The driver is melt_inv_1,
+# whose pin is also the receiver.
 test hand-average {the average current of the first segment of melt_inv_1 on met1_300 is C V f} -body {
     set path [melt::nets::netlist_path met1_300]
     set netlist [melt::nets::read_netlist $path]
@@ -275,6 +432,47 @@ test hand-average {the average current of the first segment of melt_inv_1 on met
     set low [expr {1.0 - $melt::direct::settle}]
     set high [expr {1.0 + $pin / $capacitance}]
     expr {[dict get $row segment] == 1 && $ratio >= $low && $ratio <= $high ? "agrees" : "ratio $ratio, bounds $low to $high"}
+} -result agrees
+
+# With the neighbour swinging the other way, the charge through the first
+# victim segment over one edge is (Cg + 2 Cc) V plus the receiver's pin,
+# short of the share of tap 0, which lies before the segment. The settling
+# checks let it fall short by 1 % more. The input edges of the driver and of
+# the holder push charge through their gate-drain capacitances, at most their
+# pin capacitances times V. A quiet neighbour comes to about 0.6 of this.
+test opposite-average {the average current of the first segment of melt_inv_4 on met1_400, neighbour opposite, is (Cg + 2 Cc) V f} -body {
+    set name met1_400
+    set net [melt::direct::extracted_net $name]
+    set netlist [melt::nets::read_netlist [melt::nets::netlist_path $name]]
+    set pin [melt::direct::receiver_capacitance]
+    set driver 0.0
+    foreach arc [dict get [melt::flow::load_cell melt_inv_4] arcs] {
+        if {[dict exists $arc capacitance]} {
+            set driver [expr {max($driver, [dict get $arc capacitance rise], [dict get $arc capacitance fall])}]
+        }
+    }
+    set point [dict create cell melt_inv_4 net $name slew_ns 0.1 toggle_mhz 100 slew 1e-10 toggle 1e8 \
+        neighbour opposite load_ff {}]
+    set session [melt::direct::session melt_inv_4 $net [list $point] $levels $pin opposite_average]
+    set ::melt::build [temporary opposite]
+    melt::ngspice::run [dict create opposite_average [dict get $session deck]]
+    set row [lindex [melt::direct::rows $session] 0]
+
+    set totals [dict get $net totals]
+    set capacitance [expr {[dict get $totals ground] + 2.0 * [dict get $totals coupling] + $pin}]
+    set tap [dict get $netlist ground v0]
+    foreach pair [dict get $netlist coupling] {
+        if {[lindex $pair 0] eq "v0"} {
+            set tap [expr {$tap + 2.0 * [lindex $pair 2]}]
+        }
+    }
+    set hand [expr {$capacitance * [dict get $levels vdd] * 100e6 * 1e6}]
+    set ratio [expr {[dict get $row average_ua] / $hand}]
+    set low [expr {1.0 - $melt::direct::settle - $tap / $capacitance}]
+    set high [expr {1.0 + ($driver + $pin) / $capacitance}]
+    expr {[dict get $row segment] == 1 && $ratio >= $low && $ratio <= $high ? "agrees" : "ratio $ratio, bounds $low to $high"}
+} -cleanup {
+    set ::melt::build $built
 } -result agrees
 
 finish

@@ -1,0 +1,1257 @@
+namespace eval melt::driver {
+    # gates chosen by cell and cycle where the output stage does not switch
+    # straight from the switching pins; a listed cell lists every cycle, and
+    # the cycles of any other cell take their switching pins, tied together
+    variable stages {
+        melt_buf_1 {
+            {A rise} {gate inner}
+        }
+        melt_ebufn_1 {
+            {A rise with TE_B=0} {gate data}
+            {TE_B fall with A=0} {gate enable note {The pull-down path is XN1 and XN0. XN1 is on from data because A stays low, and XN0 switches from the internal node enable, which follows TE_B through its own inverter, so enable is the gate.}}
+            {A rise+TE_B fall} {gate data partner TE_B note {The pull-up path is XP0 and XP1, and both switch. XP0 follows TE_B, and XP1 follows data, which is A through its inverter. The path conducts once the later gate has switched, which is data at every recorded slew (partner_lead), so data is the gate and TE_B is held at its final low level.}}
+            {A+TE_B fall} {gate data partner enable note {The pull-down path is XN1 and XN0, and both switch. XN1 follows data and XN0 follows enable, each driven by an inverter of the same size. Data loads two gates and enable one, so data switches later at every recorded slew (partner_lead). Data is the gate, and TE_B is held at its final low level, which keeps enable high.}}
+            {TE_B fall with A=1} {gate TE_B note {The pull-up path is XP0 and XP1. XP1 is on from data because A stays high, and XP0 switches from TE_B itself, so the pin TE_B is the gate.}}
+        }
+    }
+
+    # DC grid of gate and output, past each rail by the margin, because
+    # internal gates at fast slews and outputs kicked by a switching
+    # neighbour pass the rails
+    variable grid_step 0.05
+    variable margin 0.9
+
+    # the current is given this far past the ends of the grid, and no farther
+    variable reach 1e-3
+
+    # capacitance fit
+    variable fit_slew 100e-12
+    variable fit_loads {2e-15 100e-15}
+    variable fit_step 0.5e-12
+
+    # a fit from fewer samples than this is refused
+    variable fit_least 200
+
+    # the delay of the output current behind the gate is searched from 0 to
+    # this many samples of the fit step
+    variable most_shift 40
+    variable shift_stride 2
+    variable search_stride 8
+
+    # gate waves, at the geometric middle of the fit loads
+    variable wave_points 401
+    variable wave_tail 200e-12
+    variable wave_step_share 50.0
+    variable wave_step_most 5e-12
+
+    # first input edge, and what each half holds past the ramp and its tail
+    variable start 100e-12
+    variable settle_fixed 1e-9
+    variable settle_per_farad 6e4
+
+    # the output and the gate must lie this share of the supply from a rail at rest
+    variable settle 0.01
+
+    # slews match a recorded slew within this share
+    variable slew_match 1e-9
+
+    variable port melt_gate
+    variable saves_per_line 8
+}
+
+proc melt::driver::path {name} {
+    return [file join $::melt::build drivers $name.dict]
+}
+
+# the gate of each cycle, what is tied to it and what is held
+proc melt::driver::plans {cell} {
+    variable stages
+    set name [dict get $cell name]
+    set inputs [dict get $cell inputs]
+    set cycles [melt::direct::cycles $cell]
+    set names [lmap cycle $cycles { dict get $cycle name }]
+    set chosen {}
+    if {[dict exists $stages $name]} {
+        set chosen [dict get $stages $name]
+        foreach listed [dict keys $chosen] {
+            if {$listed ni $names} {
+                error "cell $name: the gate is chosen for '$listed', which is no cycle of the cell"
+            }
+        }
+        foreach cycle_name $names {
+            if {![dict exists $chosen $cycle_name]} {
+                error "cell $name: no gate is chosen for cycle '$cycle_name'"
+            }
+        }
+    }
+    set plans {}
+    foreach cycle $cycles {
+        set cycle_name [dict get $cycle name]
+        set switching {}
+        foreach pin $inputs {
+            if {[dict get $cycle from $pin] != [dict get $cycle to $pin]} {
+                lappend switching $pin
+            }
+        }
+        set input [lindex $switching 0]
+        set choice [expr {[dict exists $chosen $cycle_name] ? [dict get $chosen $cycle_name] : {}}]
+        if {[dict exists $choice gate]} {
+            set gate [dict get $choice gate]
+            set tied [expr {$gate in $inputs ? [list $gate] : {}}]
+        } else {
+            set gate $input
+            set tied $switching
+        }
+        foreach pin $tied {
+            if {[dict get $cycle to $pin] != [dict get $cycle to $gate]} {
+                error "cell $name, cycle '$cycle_name': pins $gate and $pin switch apart and cannot be tied"
+            }
+        }
+        set held {}
+        foreach pin $inputs {
+            if {$pin ni $tied} {
+                dict set held $pin [dict get $cycle to $pin]
+            }
+        }
+        set plan [dict merge $cycle [dict create gate $gate \
+            gate_kind [expr {$gate in $inputs ? "pin" : "node"}] tied $tied held $held input $input \
+            edge [expr {[dict get $cycle to $input] ? "rise" : "fall"}]]]
+        foreach key {partner note} {
+            if {[dict exists $choice $key]} {
+                dict set plan $key [dict get $choice $key]
+            }
+        }
+        if {[dict exists $plan partner] && [dict get $plan gate_kind] ne "node"} {
+            error "cell $name, cycle '$cycle_name': a partner gate is compared only with an internal gate node"
+        }
+        lappend plans $plan
+    }
+    return $plans
+}
+
+# input edges that drive the output: both for a drive cycle, the enabling
+# edge alone for an enable cycle
+proc melt::driver::driving_edges {plan} {
+    set edge [dict get $plan edge]
+    if {[dict get $plan kind] eq "enable"} {
+        return [list $edge]
+    }
+    return [list $edge [expr {$edge eq "rise" ? "fall" : "rise"}]]
+}
+
+proc melt::driver::cut_name {cell node} {
+    return ${cell}_cut_$node
+}
+
+# a copy of the cell whose devices take their gate from a new last port
+# where they took it from node, so that the stage that drives node is left
+# driving nothing
+proc melt::driver::cut_netlist {name node} {
+    variable port
+    set lines {}
+    set gates 0
+    set drains 0
+    foreach line [melt::cells::subcircuit $name] {
+        if {[regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $line -> rest]} {
+            set pins [regexp -all -inline {\S+} $rest]
+            if {[lsearch -exact -nocase $pins $node] >= 0} {
+                error "cell $name: $node is a pin, not an internal node"
+            }
+            lappend lines ".subckt [cut_name $name $node] $rest $port"
+            continue
+        }
+        if {[regexp -nocase {^x} $line]} {
+            set words [regexp -all -inline {\S+} $line]
+            if {[lsearch -exact -nocase $words $port] >= 0} {
+                error "cell $name: the net $port is taken already"
+            }
+            if {[string equal -nocase [lindex $words 2] $node]} {
+                lset words 2 $port
+                incr gates
+            }
+            if {[string equal -nocase [lindex $words 1] $node] || [string equal -nocase [lindex $words 3] $node]} {
+                incr drains
+            }
+            lappend lines [join $words]
+            continue
+        }
+        lappend lines $line
+    }
+    if {$gates == 0} {
+        error "cell $name: node $node is the gate of no device"
+    }
+    if {$drains == 0} {
+        error "cell $name: no device drives node $node"
+    }
+    return [join $lines \n]
+}
+
+proc melt::driver::grid {vdd} {
+    variable grid_step
+    variable margin
+    set count [expr {round($vdd / $grid_step)}]
+    set extra [expr {round($margin / $grid_step)}]
+    if {$count < 2 || abs($count * $grid_step - $vdd) > 1e-9 || abs($extra * $grid_step - $margin) > 1e-9} {
+        error "the supply of $vdd V or the margin of $margin V is not a whole number of $grid_step V steps"
+    }
+    set grid {}
+    for {set index -$extra} {$index <= $count + $extra} {incr index} {
+        lappend grid [format %.6g [expr {$index * $grid_step}]]
+    }
+    return $grid
+}
+
+proc melt::driver::dc_bench {index cell plan} {
+    set inputs {}
+    foreach pin [dict get $cell inputs] {
+        if {$pin in [dict get $plan tied]} {
+            dict set inputs $pin gate
+        } else {
+            dict set inputs $pin [expr {[dict get $plan held $pin] ? "vdd" : "vss"}]
+        }
+    }
+    set nodes [melt::cells::pin_nodes $cell out$index $inputs]
+    set lines [list "* [dict get $plan name]"]
+    if {[dict get $plan gate_kind] eq "node"} {
+        lappend lines "XCELL$index $nodes gate [cut_name [dict get $cell name] [dict get $plan gate]]"
+    } else {
+        lappend lines "XCELL$index $nodes [dict get $cell name]"
+    }
+    lappend lines "VSENSE$index out$index out 0"
+    return [join $lines \n]
+}
+
+# one nested sweep for every cycle of a cell; the output pin of each copy
+# reaches the forced output through its own sense source, so that the
+# current out of the pin reads as positive
+proc melt::driver::dc_session {cell plans levels} {
+    variable grid_step
+    set name [dict get $cell name]
+    set netlists [list [melt::cells::netlist_text $name]]
+    set cut {}
+    set benches {}
+    set currents {}
+    set index 0
+    foreach plan $plans {
+        if {[dict get $plan gate_kind] eq "node" && [dict get $plan gate] ni $cut} {
+            lappend cut [dict get $plan gate]
+            lappend netlists [cut_netlist $name [dict get $plan gate]]
+        }
+        lappend benches [dc_bench $index $cell $plan]
+        lappend currents i(vsense$index)
+        incr index
+    }
+    set fields [dict create \
+        TITLE "* driver model of $name: output current against gate and output voltage" \
+        MODELS [melt::ngspice::models] CORNER $::melt::corner \
+        NETLIST [join $netlists \n] \
+        TEMP [dict get $levels temp] VDD [dict get $levels vdd] \
+        BENCHES [join $benches \n\n] STEP $grid_step CURRENTS [join $currents] \
+        LOW [lindex [grid [dict get $levels vdd]] 0] HIGH [lindex [grid [dict get $levels vdd]] end]]
+    return [dict create job driver_${name}_dc deck [melt::deck::fill [melt::deck::template driver_dc] $fields] \
+        cell $name plans $plans vdd [expr {double([dict get $levels vdd])}]]
+}
+
+proc melt::driver::net_vector {index plan net} {
+    if {[dict exists $plan from $net]} {
+        return v([string tolower in${index}_$net])
+    }
+    return v(xcell$index.[string tolower $net])
+}
+
+# the vectors of a cycle that a transient writes
+proc melt::driver::vectors {index plan} {
+    set vectors [dict create gate [net_vector $index $plan [dict get $plan gate]] \
+        output v(out$index) input [net_vector $index $plan [dict get $plan input]]]
+    if {[dict exists $plan partner]} {
+        dict set vectors partner [net_vector $index $plan [dict get $plan partner]]
+    }
+    return $vectors
+}
+
+proc melt::driver::tran_bench {index cell plan vdd} {
+    set lines [list "* [dict get $plan name]"]
+    set inputs {}
+    set sources {}
+    dict for {pin level} [dict get $plan from] {
+        set node [string tolower in${index}_$pin]
+        dict set inputs $pin $node
+        lappend sources [melt::direct::input_source V[string toupper $pin]$index $node $level \
+            [dict get $plan to $pin] $vdd]
+    }
+    lappend lines "XCELL$index [melt::cells::pin_nodes $cell out$index $inputs] [dict get $cell name]"
+    lappend lines "CLOAD$index out$index 0 {load}"
+    lappend lines {*}$sources {*}[melt::direct::hold_line $index out$index $plan]
+    return [join $lines \n]
+}
+
+# each half holds the input ramp, a tail, and the settling of the output at the load
+proc melt::driver::timing {levels slew load step} {
+    variable start
+    variable wave_tail
+    variable settle_fixed
+    variable settle_per_farad
+    set rise [expr {$slew / [dict get $levels share_rise]}]
+    set fall [expr {$slew / [dict get $levels share_fall]}]
+    set ramp [expr {max($rise, $fall)}]
+    set tail [expr {max($ramp, $wave_tail)}]
+    set half [expr {$ramp + $tail + $settle_fixed + $settle_per_farad * $load}]
+    return [dict create slew $slew load $load step $step rise $rise fall $fall tail $tail \
+        half $half stop [expr {$start + 2.0 * $half}]]
+}
+
+proc melt::driver::chunks {command words} {
+    variable saves_per_line
+    set lines {}
+    for {set first 0} {$first < [llength $words]} {incr first $saves_per_line} {
+        lappend lines "$command [join [lrange $words $first [expr {$first + $saves_per_line - 1}]]]"
+    }
+    return $lines
+}
+
+# one transient a point, every cycle of the cell side by side, each point
+# written on an even time step to pointK.txt
+proc melt::driver::tran_session {cell plans levels points job title} {
+    set name [dict get $cell name]
+    set vdd [dict get $levels vdd]
+    set benches {}
+    set written {}
+    set index 0
+    foreach plan $plans {
+        lappend benches [tran_bench $index $cell $plan $vdd]
+        dict for {role vector} [vectors $index $plan] {
+            if {$vector ni $written} {
+                lappend written $vector
+            }
+        }
+        incr index
+    }
+    set lines {}
+    set index 0
+    foreach point $points {
+        lappend lines "echo \"MELTBEGIN $index\""
+        foreach key {slew half load} {
+            lappend lines "alterparam $key = [melt::deck::number [dict get $point $key]]"
+        }
+        lappend lines reset
+        lappend lines {*}[chunks save $written]
+        set step [melt::deck::number [dict get $point step]]
+        lappend lines "tran $step [melt::deck::number [dict get $point stop]] 0 $step"
+        lappend lines "let simulated = time\[length(time) - 1\]"
+        lappend lines "echo \"MELTPOINT $index simulated \$&simulated\""
+        lappend lines "linearize [join $written]"
+        lappend lines "wrdata point$index.txt [join $written]"
+        lappend lines "destroy all"
+        incr index
+    }
+    set fields [dict create \
+        TITLE "* driver model of $name: $title" \
+        MODELS [melt::ngspice::models] CORNER $::melt::corner \
+        NETLIST [melt::cells::netlist_text $name] \
+        TEMP [dict get $levels temp] VDD $vdd START [melt::deck::number $melt::driver::start] \
+        RISE_SHARE [dict get $levels share_rise] FALL_SHARE [dict get $levels share_fall] \
+        BENCHES [join $benches \n\n] POINTS [join $lines \n]]
+    return [dict create job $job deck [melt::deck::fill [melt::deck::template driver_tran] $fields] \
+        cell $name plans $plans points $points vdd [expr {double($vdd)}]]
+}
+
+proc melt::driver::fit_session {cell plans levels} {
+    variable fit_slew
+    variable fit_loads
+    variable fit_step
+    set points [lmap load $fit_loads { timing $levels $fit_slew $load $fit_step }]
+    return [tran_session $cell $plans $levels $points driver_[dict get $cell name]_fit \
+        "transients at a light and a heavy load for the output and Miller capacitance"]
+}
+
+proc melt::driver::wave_slews {} {
+    return [melt::table::geometric $melt::cells::slew_low $melt::cells::slew_high $melt::cells::start_points]
+}
+
+proc melt::driver::wave_load {} {
+    variable fit_loads
+    return [melt::table::midpoint [lindex $fit_loads 0] [lindex $fit_loads end]]
+}
+
+proc melt::driver::wave_session {cell plans levels} {
+    variable wave_step_share
+    variable wave_step_most
+    set points {}
+    foreach slew [wave_slews] {
+        set ramp [expr {min($slew / [dict get $levels share_rise], $slew / [dict get $levels share_fall])}]
+        lappend points [timing $levels $slew [wave_load] [expr {min($ramp / $wave_step_share, $wave_step_most)}]]
+    }
+    return [tran_session $cell $plans $levels $points driver_[dict get $cell name]_waves \
+        "gate node waveforms at the input slews of the characterisation grid and a mid load"]
+}
+
+# columns of a file that wrdata wrote with one scale and vector names,
+# keyed by name, the scale as scale
+proc melt::driver::read_columns {path names} {
+    set lines [split [string trim [melt::read_text $path "ngspice data"]] \n]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set indices [dict create scale 0]
+    foreach name $names {
+        set index [lsearch -exact $header $name]
+        if {$index < 1} {
+            error "$path: no column $name"
+        }
+        dict set indices $name $index
+    }
+    set columns {}
+    dict for {name index} $indices {
+        dict set columns $name {}
+    }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $header]} {
+            error "$path: line $number has [llength $words] fields, not [llength $header]"
+        }
+        dict for {name index} $indices {
+            set value [lindex $words $index]
+            if {![melt::finite $value]} {
+                error "$path: line $number has '$value' for $name"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    if {$number < 3} {
+        error "$path: no data"
+    }
+    return $columns
+}
+
+# the current of every cycle, rows by gate voltage and columns by output voltage
+proc melt::driver::dc_tables {session} {
+    set job [dict get $session job]
+    set vdd [dict get $session vdd]
+    set plans [dict get $session plans]
+    set grid [grid $vdd]
+    set count [llength $grid]
+    set result [dict get [melt::ngspice::results $job 1 points] 0]
+    set log [file join [melt::ngspice::folder $job] ngspice.log]
+    if {[dict get $result points] != $count * $count} {
+        error "job $job: the sweep has [dict get $result points] points, not $count by $count (log $log)"
+    }
+    set currents {}
+    for {set index 0} {$index < [llength $plans]} {incr index} {
+        lappend currents i(vsense$index)
+    }
+    set path [file join [melt::ngspice::folder $job] current.txt]
+    set columns [read_columns $path [concat v(gate) v(out) $currents]]
+    if {[llength [dict get $columns v(out)]] != $count * $count} {
+        error "$path: [llength [dict get $columns v(out)]] rows, not $count by $count"
+    }
+    set row 0
+    foreach gate [dict get $columns v(gate)] output [dict get $columns v(out)] {
+        set expected_gate [lindex $grid [expr {$row / $count}]]
+        set expected_output [lindex $grid [expr {$row % $count}]]
+        if {abs($gate - $expected_gate) > 1e-6 || abs($output - $expected_output) > 1e-6} {
+            error "$path: row [expr {$row + 1}] is at gate $gate V and output $output V,\
+                not at $expected_gate V and $expected_output V"
+        }
+        incr row
+    }
+    set tables {}
+    foreach current $currents {
+        set values [dict get $columns $current]
+        set rows {}
+        for {set row 0} {$row < $count} {incr row} {
+            lappend rows [lrange $values [expr {$row * $count}] [expr {$row * $count + $count - 1}]]
+        }
+        lappend tables $rows
+    }
+    return [list $grid $tables]
+}
+
+# the interval of an increasing axis that holds x, the end intervals taking
+# what lies on their end points
+proc melt::driver::interval {axis x} {
+    set low 0
+    set high [expr {[llength $axis] - 2}]
+    while {$low < $high} {
+        set middle [expr {($low + $high + 1) / 2}]
+        if {[lindex $axis $middle] <= $x} {
+            set low $middle
+        } else {
+            set high [expr {$middle - 1}]
+        }
+    }
+    return $low
+}
+
+# bilinear in the table of a cycle, which must hold the point to within the reach
+proc melt::driver::evaluate {cycle vg vout} {
+    variable reach
+    set gates [dict get $cycle vg]
+    set outputs [dict get $cycle vout]
+    foreach {what value axis} [list gate $vg $gates output $vout $outputs] {
+        if {![melt::finite $value]} {
+            error "cycle '[dict get $cycle name]': the $what voltage '$value' is not a number"
+        }
+        if {$value < [lindex $axis 0] - $reach || $value > [lindex $axis end] + $reach} {
+            error "cycle '[dict get $cycle name]': the $what voltage [format %.6g $value] V lies outside\
+                [lindex $axis 0] .. [lindex $axis end] V by more than [format %g [expr {$reach * 1e3}]] mV"
+        }
+    }
+    set x [expr {min(max($vg, [lindex $gates 0]), [lindex $gates end])}]
+    set y [expr {min(max($vout, [lindex $outputs 0]), [lindex $outputs end])}]
+    set i [interval $gates $x]
+    set j [interval $outputs $y]
+    set u [expr {($x - [lindex $gates $i]) / double([lindex $gates $i+1] - [lindex $gates $i])}]
+    set v [expr {($y - [lindex $outputs $j]) / double([lindex $outputs $j+1] - [lindex $outputs $j])}]
+    set table [dict get $cycle current]
+    return [expr {(1 - $u) * (1 - $v) * [lindex $table $i $j] + (1 - $u) * $v * [lindex $table $i $j+1]
+                  + $u * (1 - $v) * [lindex $table $i+1 $j] + $u * $v * [lindex $table $i+1 $j+1]}]
+}
+
+# the value of the largest magnitude in a table, the first of equals
+proc melt::driver::peak {table} {
+    set peak {}
+    foreach row $table {
+        foreach value $row {
+            if {$peak eq "" || abs($value) > abs($peak)} {
+                set peak $value
+            }
+        }
+    }
+    if {$peak eq ""} {
+        error "an empty table has no peak"
+    }
+    return $peak
+}
+
+# time of the first crossing of level on an edge at or after index first
+proc melt::driver::crossing {times volts level edge {first 1}} {
+    if {$edge ni {rise fall}} {
+        error "edge '$edge' is neither rise nor fall"
+    }
+    for {set index [expr {max($first, 1)}]} {$index < [llength $volts]} {incr index} {
+        set a [lindex $volts $index-1]
+        set b [lindex $volts $index]
+        if {($edge eq "rise" && $a < $level && $b >= $level) || ($edge eq "fall" && $a > $level && $b <= $level)} {
+            set t0 [lindex $times $index-1]
+            return [expr {$t0 + ($level - $a) / ($b - $a) * ([lindex $times $index] - $t0)}]
+        }
+    }
+    error "no $edge through [format %.6g $level] V"
+}
+
+# the gate of a cycle must switch after its partner, or the held partner is wrong
+proc melt::driver::lead {gate partner} {
+    set lead [expr {$gate - $partner}]
+    if {$lead <= 0} {
+        error "the gate crosses half the supply at [format %.6g $gate] s, no later than its partner\
+            at [format %.6g $partner] s"
+    }
+    return $lead
+}
+
+# even time step of a run, checked
+proc melt::driver::step_of {times path} {
+    set count [llength $times]
+    if {$count < 3} {
+        error "$path: too few time points"
+    }
+    set first [lindex $times 0]
+    set step [expr {([lindex $times end] - $first) / ($count - 1)}]
+    foreach index [list 1 [expr {$count / 2}] [expr {$count - 1}]] {
+        if {abs([lindex $times $index] - $first - $index * $step) > 1e-3 * $step} {
+            error "$path: the time step is not even"
+        }
+    }
+    return $step
+}
+
+proc melt::driver::rail {edge vdd} {
+    return [expr {$edge eq "rise" ? $vdd : 0.0}]
+}
+
+proc melt::driver::check_rest {what value level vdd} {
+    variable settle
+    if {abs($value - $level) > $settle * $vdd} {
+        error "$what is at [format %.4g $value] V, not within [format %g [expr {$settle * 100}]] % of the $level V rail"
+    }
+}
+
+# the runs of one transient session, one a point: time step and the
+# columns of every cycle by role
+proc melt::driver::read_runs {session} {
+    set job [dict get $session job]
+    set points [dict get $session points]
+    set results [melt::ngspice::results $job [llength $points] simulated]
+    set log [file join [melt::ngspice::folder $job] ngspice.log]
+    set runs {}
+    set index 0
+    foreach point $points {
+        # the echo keeps six digits, so a step short of the stop is taken as the end
+        if {[dict get $results $index simulated] < [dict get $point stop] - [dict get $point step]} {
+            error "job $job, point $index: the run ends at [dict get $results $index simulated] s,\
+                before [dict get $point stop] s (log $log)"
+        }
+        set path [file join [melt::ngspice::folder $job] point$index.txt]
+        set names {}
+        set cycle_index 0
+        foreach plan [dict get $session plans] {
+            dict for {role vector} [vectors $cycle_index $plan] {
+                lappend names $vector
+            }
+            incr cycle_index
+        }
+        set columns [read_columns $path [lsort -unique $names]]
+        set times [dict get $columns scale]
+        set step [step_of $times $path]
+        set cycles {}
+        set cycle_index 0
+        foreach plan [dict get $session plans] {
+            set found {}
+            dict for {role vector} [vectors $cycle_index $plan] {
+                dict set found $role [dict get $columns $vector]
+            }
+            lappend cycles $found
+            incr cycle_index
+        }
+        lappend runs [dict merge $point [dict create times $times step $step cycles $cycles path $path]]
+        incr index
+    }
+    return $runs
+}
+
+# least squares of C_L dv_out/dt - I = C_m d(v_g - v_out)/dt - C_out dv_out/dt
+# over the driving halves of every run; samples whose voltages lie past the
+# reach of the table are left out and counted
+# the output current lags the gate by the internal charge of the cell, so the
+# gate is taken earlier by the shift of least residual, searched on every
+# eighth sample, and the capacitances are fitted at that shift
+proc melt::driver::fit {cycle plan runs vdd} {
+    variable start
+    variable most_shift
+    variable shift_stride
+    variable search_stride
+    set where "cycle '[dict get $plan name]'"
+    set pieces {}
+    foreach run $runs {
+        set step [dict get $run step]
+        set load [dict get $run load]
+        set half [dict get $run half]
+        set columns [lindex [dict get $run cycles] [dict get $plan index]]
+        set gate [dict get $columns gate]
+        set output [dict get $columns output]
+        set last [expr {[llength $output] - 1}]
+        set windows {}
+        set offset $start
+        set half_index 0
+        foreach edge [driving_edges $plan] {
+            set from [expr {int(round($offset / $step))}]
+            set to [expr {min(int(round(($offset + $half) / $step)) - 1, $last)}]
+            set level [rail [expr {$half_index == 0 ? [dict get $plan first] : [dict get $plan second]}] $vdd]
+            check_rest "$where at [format %.3g $load] F, the output at the end of its [lindex {first second} $half_index] half" \
+                [lindex $output $to] $level $vdd
+            lappend windows $from $to
+            set offset [expr {$offset + $half}]
+            incr half_index
+        }
+        lappend pieces [list $gate $output $windows $step $load]
+    }
+    set best {}
+    for {set shift 0} {$shift <= $most_shift} {incr shift $shift_stride} {
+        set trial [fit_at $cycle $pieces $shift $vdd $search_stride]
+        if {$best eq "" || [dict get $trial residual] < [dict get $best residual]} {
+            set best $trial
+        }
+    }
+    set chosen [dict get $best shift]
+    set result [fit_at $cycle $pieces $chosen $vdd 1]
+    set step [lindex $pieces 0 3]
+    return [dict merge [dict remove $result shift residual] [dict create delay [expr {$chosen * $step}]]]
+}
+
+# the least-squares C_m and C_out with the gate taken `shift` samples earlier
+proc melt::driver::fit_at {cycle pieces shift vdd stride} {
+    variable reach
+    variable fit_least
+    set where "cycle '[dict get $cycle name]', a delay of $shift samples"
+    set samples {}
+    set excluded 0
+    foreach piece $pieces {
+        lassign $piece gate output windows step load
+        foreach {from to} $windows {
+            for {set index [expr {$from + 1 + $shift}]} {$index < $to} {incr index $stride} {
+                set late [expr {$index - $shift}]
+                set vg [lindex $gate $late]
+                set vout [lindex $output $index]
+                if {$vg < -$reach || $vg > $vdd + $reach || $vout < -$reach || $vout > $vdd + $reach} {
+                    incr excluded
+                    continue
+                }
+                set doutput [expr {([lindex $output $index+1] - [lindex $output $index-1]) / (2.0 * $step)}]
+                set dgate [expr {([lindex $gate $late+1] - [lindex $gate $late-1]) / (2.0 * $step)}]
+                set charge [expr {$load * $doutput}]
+                lappend samples [expr {$charge - [evaluate $cycle $vg $vout]}] \
+                    [expr {$dgate - $doutput}] [expr {-$doutput}] $charge
+            }
+        }
+    }
+    set count [expr {[llength $samples] / 4}]
+    if {$count < $fit_least} {
+        error "$where: [format %d $count] samples for the capacitance fit, fewer than $fit_least"
+    }
+    lassign {0.0 0.0 0.0 0.0 0.0} s11 s12 s22 b1 b2
+    foreach {y x1 x2 charge} $samples {
+        set s11 [expr {$s11 + $x1 * $x1}]
+        set s12 [expr {$s12 + $x1 * $x2}]
+        set s22 [expr {$s22 + $x2 * $x2}]
+        set b1 [expr {$b1 + $x1 * $y}]
+        set b2 [expr {$b2 + $x2 * $y}]
+    }
+    set determinant [expr {$s11 * $s22 - $s12 * $s12}]
+    if {$determinant <= 1e-9 * $s11 * $s22} {
+        error "$where: the capacitance fit is singular, because the gate and the output move alike"
+    }
+    set miller [expr {($b1 * $s22 - $b2 * $s12) / $determinant}]
+    set output_capacitance [expr {($s11 * $b2 - $s12 * $b1) / $determinant}]
+    set error 0.0
+    set scale 0.0
+    foreach {y x1 x2 charge} $samples {
+        set error [expr {$error + ($y - $miller * $x1 - $output_capacitance * $x2) ** 2}]
+        set scale [expr {$scale + $charge * $charge}]
+    }
+    set residual [expr {sqrt($error / $scale)}]
+    return [dict create c_out $output_capacitance c_miller $miller fit_residual $residual \
+        fit_points $count fit_excluded $excluded shift $shift residual $residual]
+}
+
+# gate waves of a node cycle, one for each slew and driving edge, from the
+# start of the input ramp to the end of its tail or the settling of the
+# output, whichever is later; times run from the threshold crossing of the
+# cycle's first switching input
+proc melt::driver::waves {plan runs levels} {
+    variable start
+    variable wave_points
+    set vdd [dict get $levels vdd]
+    set where "cycle '[dict get $plan name]'"
+    set waves {}
+    set leads {}
+    foreach run $runs {
+        set times [dict get $run times]
+        set step [dict get $run step]
+        set columns [lindex [dict get $run cycles] [dict get $plan index]]
+        set gate [dict get $columns gate]
+        set input [dict get $columns input]
+        set slew [dict get $run slew]
+        set offset $start
+        set half_index 0
+        foreach edge [driving_edges $plan] {
+            set ramp_start $offset
+            set first [expr {int(round($ramp_start / $step))}]
+            set ramp [dict get $run $edge]
+            set half_end [expr {min(int(round(($ramp_start + [dict get $run half]) / $step)), [llength $times]) - 1}]
+            set output_rail [rail [expr {$half_index == 0 ? [dict get $plan first] : [dict get $plan second]}] $vdd]
+            if {[catch {settled_time $times [dict get $columns output] $first $half_end $output_rail $vdd} settled]} {
+                error "$where at slew [format %.3g $slew] s, input $edge: $settled"
+            }
+            set end [expr {max($ramp_start + $ramp + [dict get $run tail], $settled)}]
+            set threshold [dict get $levels in_$edge]
+            set crossed [crossing $times $input $threshold $edge $first]
+            set sampled {}
+            set volts {}
+            for {set index 0} {$index < $wave_points} {incr index} {
+                set t [expr {$ramp_start + ($end - $ramp_start) * $index / ($wave_points - 1.0)}]
+                lappend sampled [format %.6e [expr {$t - $crossed}]]
+                lappend volts [format %.6f [sample $times $gate $step $t]]
+            }
+            set before [lindex $volts 0]
+            set after [lindex $volts end]
+            set initial [expr {abs($before) < abs($before - $vdd) ? 0.0 : $vdd}]
+            check_rest "$where at slew [format %.3g $slew] s, input $edge, the gate before the edge" $before $initial $vdd
+            check_rest "$where at slew [format %.3g $slew] s, input $edge, the gate after the edge" $after \
+                [expr {$vdd - $initial}] $vdd
+            if {$half_index == 0 && [dict exists $plan partner]} {
+                set gate_edge [expr {$initial == 0.0 ? "rise" : "fall"}]
+                set middle [expr {$vdd / 2.0}]
+                set gate_time [crossing $times $gate $middle $gate_edge $first]
+                set partner_time [crossing $times [dict get $columns partner] $middle $gate_edge $first]
+                if {[catch {lead $gate_time $partner_time} lead]} {
+                    error "$where at slew [format %.3g $slew] s: $lead, so [dict get $plan partner]\
+                        is the later gate"
+                }
+                lappend leads [format %.6g $slew] [format %.6e $lead]
+            }
+            lappend waves [dict create slew [format %.6g $slew] edge $edge times $sampled volts $volts]
+            set offset [expr {$offset + [dict get $run half]}]
+            incr half_index
+        }
+    }
+    return [list $waves $leads]
+}
+
+# the time from which a wave stays near its final rail up to index last;
+# the output pulls the gate node through the gate-drain overlap of the
+# output stage, so the gate is at rest only when the output is
+proc melt::driver::settled_time {times values first last level vdd} {
+    variable settle
+    for {set index $last} {$index > $first} {incr index -1} {
+        if {abs([lindex $values $index] - $level) > $settle * $vdd} {
+            if {$index == $last} {
+                error "the output is [format %.4g [lindex $values $index]] V at the end of the half,\
+                    not within [format %g [expr {$settle * 100}]] % of the $level V rail"
+            }
+            return [lindex $times $index+1]
+        }
+    }
+    return [lindex $times $first]
+}
+
+# linear between the samples of an even time step
+proc melt::driver::sample {times values step t} {
+    set position [expr {($t - [lindex $times 0]) / $step}]
+    set index [expr {min(max(int(floor($position)), 0), [llength $values] - 2)}]
+    set share [expr {$position - $index}]
+    return [expr {(1 - $share) * [lindex $values $index] + $share * [lindex $values $index+1]}]
+}
+
+# the model of every cycle of a cell from its finished sessions, refused
+# where a capacitance is not positive
+proc melt::driver::model {cell plans sessions levels} {
+    set cycles [cycles_of $cell $plans $sessions $levels]
+    check_cycles [dict get $cell name] $cycles
+    return $cycles
+}
+
+proc melt::driver::check_cycles {name cycles} {
+    set refused {}
+    foreach cycle $cycles {
+        set refusal [refusal $cycle]
+        if {$refusal ne ""} {
+            lappend refused "cycle '[dict get $cycle name]': $refusal, with C_out [format %.4g [dict get $cycle c_out]] F,\
+                C_m [format %.4g [dict get $cycle c_miller]] F, residual [dict get $cycle fit_residual]\
+                and a peak current of [format %.4g [peak [dict get $cycle current]]] A"
+        }
+    }
+    if {[llength $refused] > 0} {
+        error "cell $name: the model is refused, because [llength $refused] of [llength $cycles] cycles\
+            fit capacitances that the model refuses:\n    [join $refused "\n    "]"
+    }
+}
+
+proc melt::driver::cycles_of {cell plans sessions levels} {
+    set name [dict get $cell name]
+    set vdd [expr {double([dict get $levels vdd])}]
+    lassign [dc_tables [dict get $sessions dc]] grid tables
+    set fit_runs [read_runs [dict get $sessions fit]]
+    set wave_runs {}
+    if {[dict exists $sessions waves]} {
+        set wave_runs [read_runs [dict get $sessions waves]]
+    }
+    set cycles {}
+    set index 0
+    foreach plan $plans {
+        dict set plan index $index
+        set table {}
+        foreach row [lindex $tables $index] {
+            lappend table [lmap value $row { format %.6e $value }]
+        }
+        set cycle [dict create name [dict get $plan name] kind [dict get $plan kind] \
+            first [dict get $plan first] second [dict get $plan second] \
+            gate [dict get $plan gate] gate_kind [dict get $plan gate_kind] \
+            tied [dict get $plan tied] held [dict get $plan held] \
+            vg $grid vout $grid current $table]
+        if {[catch {fit $cycle $plan $fit_runs $vdd} found]} {
+            error "cell $name, $found"
+        }
+        dict for {key value} $found {
+            dict set cycle $key [expr {[string match fit_* $key] ? $value : [format %.6e $value]}]
+        }
+        dict set cycle fit_residual [format %.4g [dict get $found fit_residual]]
+        if {[dict get $plan gate_kind] eq "node"} {
+            if {[catch {waves $plan $wave_runs $levels} found]} {
+                error "cell $name, $found"
+            }
+            lassign $found waves leads
+            dict set cycle waves $waves
+            if {[dict exists $plan partner]} {
+                dict set cycle partner [dict get $plan partner]
+                dict set cycle partner_lead $leads
+            }
+        }
+        if {[dict exists $plan note]} {
+            dict set cycle note [dict get $plan note]
+        }
+        lappend cycles $cycle
+        incr index
+    }
+    return $cycles
+}
+
+# why a fit is refused, or nothing
+# C_out alone may come out negative, because the drain charge follows the
+# gate more than the drain and one Miller term takes up both; the output
+# node's own capacitance is C_out + C_m
+proc melt::driver::refusal {fit} {
+    set reasons {}
+    if {[dict get $fit c_miller] <= 0} {
+        lappend reasons "C_m is not positive"
+    }
+    if {[dict get $fit c_out] + [dict get $fit c_miller] <= 0} {
+        lappend reasons "C_out + C_m is not positive"
+    }
+    return [join $reasons " and "]
+}
+
+proc melt::driver::version {job} {
+    set log [melt::read_text [file join [melt::ngspice::folder $job] ngspice.log] "ngspice log of $job"]
+    if {![regexp -line {^(ngspice-\S+) done} $log -> version]} {
+        error "job $job: the log does not name the ngspice version"
+    }
+    return $version
+}
+
+proc melt::driver::sessions_of {cell plans levels} {
+    set sessions [dict create dc [dc_session $cell $plans $levels] fit [fit_session $cell $plans $levels]]
+    foreach plan $plans {
+        if {[dict get $plan gate_kind] eq "node"} {
+            dict set sessions waves [wave_session $cell $plans $levels]
+            break
+        }
+    }
+    return $sessions
+}
+
+# the file as a Tcl dict, one key a line and one cycle key a line
+proc melt::driver::text {model} {
+    set lines {}
+    foreach key {cell vdd generator conventions} {
+        lappend lines [list $key [dict get $model $key]]
+    }
+    lappend lines "cycles \{"
+    foreach cycle [dict get $model cycles] {
+        lappend lines "    \{"
+        dict for {key value} $cycle {
+            switch -- $key {
+                current {
+                    lappend lines "        current \{"
+                    foreach row $value {
+                        lappend lines "            [list $row]"
+                    }
+                    lappend lines "        \}"
+                }
+                waves {
+                    lappend lines "        waves \{"
+                    foreach wave $value {
+                        lappend lines "            [list $wave]"
+                    }
+                    lappend lines "        \}"
+                }
+                default {
+                    lappend lines "        [list $key $value]"
+                }
+            }
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+proc melt::driver::conventions {} {
+    variable reach
+    set margin "[format %g [expr {$reach * 1e3}]] mV"
+    return [join [list \
+        "Current is in amperes out of the output pin into the net, so a sourcing output is positive." \
+        "Its rows follow vg and its columns follow vout, and it is bilinear between the grid points." \
+        "The capacitances are in farads and the delay in seconds, and they fit C_L dv_out/dt = I(v_g(t - delay), v_out) + C_m d(v_g - v_out)/dt - C_out dv_out/dt, with v_g also taken at t - delay." \
+        "The fit residual is the root of the summed squared fit error over the summed squared C_L dv_out/dt." \
+        "The fit takes fit_points samples and leaves out fit_excluded samples, at which a voltage lies more than $margin past the rails." \
+        "A gate of kind node is an internal node, forced in the sweep through a copy of the cell whose output stage takes its gate from a new port." \
+        "A wave edge is the edge of the first switching input of the cycle, and its times are in seconds from that input's threshold crossing." \
+        "Partner_lead gives for each recorded slew the time by which the partner gate crosses half the supply ahead of the gate." \
+    ] " "]
+}
+
+# models of the cells, one file a cell; a cell whose model fails is named,
+# its old file removed, and the step fails after the others are written
+proc melt::driver::run {names} {
+    set all [melt::flow::cell_names melt]
+    if {[llength $names] == 0} {
+        set names $all
+    }
+    foreach name $names {
+        if {$name ni $all} {
+            error "cell $name is not listed in config/cells.csv"
+        }
+    }
+    set levels [melt::cells::levels [melt::flow::header]]
+    set started [clock milliseconds]
+    set work {}
+    set jobs {}
+    foreach name $names {
+        set cell [melt::cells::describe $name]
+        set plans [plans $cell]
+        set sessions [sessions_of $cell $plans $levels]
+        dict for {role session} $sessions {
+            dict set jobs [dict get $session job] [dict get $session deck]
+        }
+        dict set work $name [dict create cell $cell plans $plans sessions $sessions]
+    }
+    melt::ngspice::run $jobs
+
+    set failures {}
+    foreach name $names {
+        dict with work $name {}
+        set path [path $name]
+        if {[catch {cycles_of $cell $plans $sessions $levels} cycles]} {
+            lappend failures $cycles
+            file delete -force $path
+            continue
+        }
+        foreach cycle $cycles {
+            puts [format "%s, %s: C_out %.3f fF, C_m %.3f fF, residual %.3g, peak %.1f uA%s" $name \
+                [dict get $cycle name] [expr {[dict get $cycle c_out] * 1e15}] \
+                [expr {[dict get $cycle c_miller] * 1e15}] [dict get $cycle fit_residual] \
+                [expr {[peak [dict get $cycle current]] * 1e6}] \
+                [expr {[refusal $cycle] eq "" ? "" : ", refused"}]]
+        }
+        if {[catch {check_cycles $name $cycles} message]} {
+            lappend failures $message
+            file delete -force $path
+            continue
+        }
+        set session_jobs [lmap session [dict values $sessions] { dict get $session job }]
+        set generator "melt drivers, from MELT's own ngspice runs ([version [dict get $sessions dc job]])\
+            of cells/$name.spice with the [melt::kit] models at $::melt::corner,\
+            [format %g [dict get $levels temp]] C and [format %g [dict get $levels vdd]] V, jobs [join $session_jobs {, }]"
+        set model [dict create cell $name vdd [format %g [dict get $levels vdd]] generator $generator \
+            conventions [conventions] cycles $cycles]
+        melt::write_text $path [text $model]
+        read_model $path
+        puts "wrote $path"
+    }
+    puts [format "drivers: %d cells in %.1f s" [llength $names] [expr {([clock milliseconds] - $started) / 1000.0}]]
+    if {[llength $failures] > 0} {
+        error "[llength $failures] of [llength $names] driver models failed:\n[join $failures \n]"
+    }
+}
+
+proc melt::driver::check_axis {where name axis vdd} {
+    variable reach
+    if {[llength $axis] < 2} {
+        error "$where: $name has fewer than two points"
+    }
+    foreach value $axis {
+        if {![melt::finite $value]} {
+            error "$where: $name holds '$value'"
+        }
+    }
+    foreach a [lrange $axis 0 end-1] b [lrange $axis 1 end] {
+        if {$b <= $a} {
+            error "$where: $name does not increase"
+        }
+    }
+    variable margin
+    if {abs([lindex $axis 0] + $margin) > $reach || abs([lindex $axis end] - $vdd - $margin) > $reach} {
+        error "$where: $name runs from [lindex $axis 0] to [lindex $axis end] V, not from [expr {-$margin}] to\
+            [expr {$vdd + $margin}] V"
+    }
+}
+
+# a driver file as written, every part checked
+proc melt::driver::read_model {path} {
+    set text [melt::read_text $path "driver file"]
+    if {[catch {dict size $text}]} {
+        error "$path: garbled driver file, not a Tcl dict"
+    }
+    foreach key {cell vdd generator cycles} {
+        if {![dict exists $text $key]} {
+            error "$path: garbled driver file, no $key"
+        }
+    }
+    set vdd [dict get $text vdd]
+    if {![melt::finite $vdd] || $vdd <= 0} {
+        error "$path: the supply '$vdd' is not a positive number"
+    }
+    if {[llength [dict get $text cycles]] == 0} {
+        error "$path: no cycles"
+    }
+    foreach cycle [dict get $text cycles] {
+        if {[catch {dict size $cycle}] || ![dict exists $cycle name]} {
+            error "$path: garbled driver file, a cycle is not a dict with a name"
+        }
+        set where "$path, cycle '[dict get $cycle name]'"
+        foreach key {kind first second gate gate_kind held vg vout current c_out c_miller delay fit_residual} {
+            if {![dict exists $cycle $key]} {
+                error "$where: no $key"
+            }
+        }
+        check_axis $where vg [dict get $cycle vg] $vdd
+        check_axis $where vout [dict get $cycle vout] $vdd
+        set table [dict get $cycle current]
+        if {[llength $table] != [llength [dict get $cycle vg]]} {
+            error "$where: current has [llength $table] rows for [llength [dict get $cycle vg]] gate voltages"
+        }
+        foreach row $table {
+            if {[llength $row] != [llength [dict get $cycle vout]]} {
+                error "$where: a row of current has [llength $row] values for [llength [dict get $cycle vout]] output voltages"
+            }
+            foreach value $row {
+                if {![melt::finite $value]} {
+                    error "$where: current holds '$value'"
+                }
+            }
+        }
+        foreach key {c_out c_miller} {
+            if {![melt::finite [dict get $cycle $key]]} {
+                error "$where: $key '[dict get $cycle $key]' is not a number"
+            }
+        }
+        set refused [refusal $cycle]
+        if {$refused ne ""} {
+            error "$where: $refused"
+        }
+        if {![melt::finite [dict get $cycle delay]] || [dict get $cycle delay] < 0} {
+            error "$where: delay '[dict get $cycle delay]' is not a number of seconds at least zero"
+        }
+        switch -- [dict get $cycle gate_kind] {
+            pin {}
+            node {
+                if {![dict exists $cycle waves] || [llength [dict get $cycle waves]] == 0} {
+                    error "$where: a gate node without waves"
+                }
+                foreach wave [dict get $cycle waves] {
+                    check_wave $where $wave
+                }
+            }
+            default {
+                error "$where: gate_kind '[dict get $cycle gate_kind]' is neither pin nor node"
+            }
+        }
+    }
+    return $text
+}
+
+proc melt::driver::check_wave {where wave} {
+    if {[catch {dict size $wave}]} {
+        error "$where: a wave is not a dict"
+    }
+    foreach key {slew edge times volts} {
+        if {![dict exists $wave $key]} {
+            error "$where: a wave has no $key"
+        }
+    }
+    set slew [dict get $wave slew]
+    if {![melt::finite $slew] || $slew <= 0} {
+        error "$where: a wave has the slew '$slew'"
+    }
+    if {[dict get $wave edge] ni {rise fall}} {
+        error "$where: a wave has the edge '[dict get $wave edge]'"
+    }
+    set times [dict get $wave times]
+    set volts [dict get $wave volts]
+    if {[llength $times] < 2 || [llength $times] != [llength $volts]} {
+        error "$where: the wave at slew $slew has [llength $times] times and [llength $volts] volts"
+    }
+    foreach t $times v $volts {
+        if {![melt::finite $t] || ![melt::finite $v]} {
+            error "$where: the wave at slew $slew holds '$t' and '$v'"
+        }
+    }
+    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
+        if {$b <= $a} {
+            error "$where: the times of the wave at slew $slew do not increase"
+        }
+    }
+}
+
+proc melt::driver::load_model {name} {
+    set path [path $name]
+    if {![file exists $path]} {
+        error "cell $name has no driver model ($path is missing); run melt drivers $name"
+    }
+    set model [read_model $path]
+    if {[dict get $model cell] ne $name} {
+        error "$path: the model is of [dict get $model cell], not of $name"
+    }
+    return $model
+}
+
+proc melt::driver::cycle {model name} {
+    set names {}
+    foreach cycle [dict get $model cycles] {
+        if {[dict get $cycle name] eq $name} {
+            return $cycle
+        }
+        lappend names '[dict get $cycle name]'
+    }
+    error "the driver model of [dict get $model cell] has no cycle '$name', only [join $names {, }]"
+}
+
+proc melt::driver::current {model cycle vg vout} {
+    return [evaluate [melt::driver::cycle $model $cycle] $vg $vout]
+}
+
+# a wave between its samples, the first and last value held outside them,
+# where the wave is at rest
+proc melt::driver::wave_at {times volts t} {
+    if {$t <= [lindex $times 0]} {
+        return [lindex $volts 0]
+    }
+    if {$t >= [lindex $times end]} {
+        return [lindex $volts end]
+    }
+    set i [interval $times $t]
+    set t0 [lindex $times $i]
+    set share [expr {($t - $t0) / double([lindex $times $i+1] - $t0)}]
+    return [expr {(1 - $share) * [lindex $volts $i] + $share * [lindex $volts $i+1]}]
+}
+
+# the gate voltage at each time, linear in log slew between the two nearest
+# recorded slews; a slew outside the recorded ones is refused
+proc melt::driver::gate_wave {model cycle edge slew times} {
+    variable slew_match
+    set found [melt::driver::cycle $model $cycle]
+    if {[dict get $found gate_kind] ne "node"} {
+        error "cycle '$cycle' of [dict get $model cell] is driven from the pin [dict get $found gate], which has no gate wave"
+    }
+    if {![melt::finite $slew] || $slew <= 0} {
+        error "the slew '$slew' is not a positive number"
+    }
+    set waves {}
+    foreach wave [dict get $found waves] {
+        if {[dict get $wave edge] eq $edge} {
+            lappend waves [list [dict get $wave slew] $wave]
+        }
+    }
+    if {[llength $waves] == 0} {
+        error "cycle '$cycle' of [dict get $model cell] has no $edge wave"
+    }
+    set waves [lsort -real -index 0 $waves]
+    set slews [lmap pair $waves { lindex $pair 0 }]
+    set low [lindex $slews 0]
+    set high [lindex $slews end]
+    if {$slew < $low * (1 - $slew_match) || $slew > $high * (1 + $slew_match)} {
+        error "the slew [format %.4g $slew] s lies outside the recorded slews [format %.4g $low] .. [format %.4g $high] s\
+            of cycle '$cycle'"
+    }
+    if {[llength $slews] == 1} {
+        set i 0
+        set share 0.0
+        set next 0
+    } else {
+        set clamped [expr {min(max($slew, $low), $high)}]
+        set i [interval $slews $clamped]
+        set next [expr {$i + 1}]
+        set share [expr {log($clamped / [lindex $slews $i]) / log([lindex $slews $next] / [lindex $slews $i])}]
+    }
+    set a [lindex $waves $i 1]
+    set b [lindex $waves $next 1]
+    set volts {}
+    foreach t $times {
+        if {![string is double -strict $t]} {
+            error "the time '$t' is not a number"
+        }
+        lappend volts [expr {(1 - $share) * [wave_at [dict get $a times] [dict get $a volts] $t]
+                             + $share * [wave_at [dict get $b times] [dict get $b volts] $t]}]
+    }
+    return $volts
+}

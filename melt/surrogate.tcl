@@ -1,0 +1,422 @@
+namespace eval melt::surrogate {
+    # the transfer functions of a net are fitted from 1 MHz to 1 THz at ten
+    # points a decade, at the lowest order of the list within the bound
+    variable band {1e6 1e12}
+    variable points_per_decade 10
+    variable orders {4 6 8 10 12 14 16 20 24 28 32}
+    variable fit_bound 1e-3
+    variable relocations 20
+
+    # every half cycle takes this many time steps, the first a share of the
+    # shorter input ramp, growing geometrically to the end of the half
+    variable steps_per_half 1500
+    variable first_step_share 40.0
+    variable lead_steps 40
+
+    variable networks {}
+    variable layer_models {}
+    variable remembered {}
+}
+
+# what one run reads again and again, read once: the header's levels, the
+# receiver's pin capacitance, driver models and the cycles of a cell
+proc melt::surrogate::remembered {kind key script} {
+    variable remembered
+    if {![dict exists $remembered $kind $key]} {
+        dict set remembered $kind $key [apply [list {key} $script] $key]
+    }
+    return [dict get $remembered $kind $key]
+}
+
+# per-unit-length R and C of a layer, from the vector fit of its longest
+# net for the fit
+proc melt::surrogate::layer_model {layer} {
+    variable layer_models
+    if {[dict exists $layer_models $layer]} {
+        return [dict get $layer_models $layer]
+    }
+    set longest {}
+    dict for {name net} [melt::nets::config] {
+        if {[dict get $net layer] ne $layer || [dict get $net use] ne "fit" || $name ni [melt::nets::kept]} {
+            continue
+        }
+        if {$longest eq "" || [dict get $net length] > [dict get $longest length]} {
+            set longest [dict merge $net [dict create name $name]]
+        }
+    }
+    if {$longest eq ""} {
+        error "layer $layer has no kept net for the fit"
+    }
+    set name [dict get $longest name]
+    set result [melt::fit::net_analysis $name]
+    set fit [melt::fit::fit_remainder [dict get $result analysis] $name [dict get $result fit_top]]
+    set model [melt::fit::fitted_per_unit_length $fit [dict get $result length]]
+    dict set model net $name
+    dict set layer_models $layer $model
+    return $model
+}
+
+# the middle of each segment that the extraction would draw on a length
+proc melt::surrogate::positions {length_um} {
+    set taps [melt::nets::taps $length_um]
+    set result {}
+    foreach a [lrange $taps 0 end-1] b [lrange $taps 1 end] {
+        lappend result [expr {($a + $b) / 2.0 * 1e-6}]
+    }
+    return $result
+}
+
+proc melt::surrogate::frequencies {} {
+    variable band
+    variable points_per_decade
+    lassign $band low high
+    set count [expr {int(round(log10($high / $low) * $points_per_decade))}]
+    set result {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend result [expr {$low * ($high / $low) ** (double($k) / $count)}]
+    }
+    return $result
+}
+
+# Y_in of the near ends and the current of each victim segment over the
+# near-end voltages, fitted with common poles; loads are the far-end
+# capacitances of victim and neighbour
+proc melt::surrogate::network {layer length_um loads} {
+    variable networks
+    set key [list $layer $length_um $loads]
+    if {[dict exists $networks $key]} {
+        return [dict get $networks $key]
+    }
+    melt::fit::core
+    set model [layer_model $layer]
+    set length [expr {$length_um * 1e-6}]
+    set frequencies [frequencies]
+    set response [meltcore::line [dict get $model resistance] [dict get $model capacitance] $loads \
+        $length [positions $length_um] $frequencies]
+    set currents [lmap matrix $response { lrange $matrix 0 end-1 }]
+    set far [lmap matrix $response { lrange $matrix end end }]
+    set result [fitted $currents "$layer, $length_um um: the near-end admittance and segment currents"]
+
+    # the far-end voltage only decides whether a point settles, and past the
+    # line's corner it falls by tens of decades, so its error is taken over
+    # a floor of a thousandth of its value at the lowest frequency
+    set floor [expr {1e-3 * [melt::fit::largest [lindex $far 0]]}]
+    dict set result far [fitted $far "$layer, $length_um um: the far-end voltage" $floor]
+    dict set networks $key $result
+    return $result
+}
+
+# the lowest order of the list within the bound, every frequency's error
+# over the largest entry there
+proc melt::surrogate::fitted {matrices what {floor 0.0}} {
+    variable orders
+    variable fit_bound
+    variable relocations
+    set frequencies [frequencies]
+    set references [lmap matrix $matrices { expr {max([melt::fit::largest $matrix], $floor)} }]
+    set tried {}
+    foreach order $orders {
+        set fit [meltcore::vectfit $frequencies $matrices $order $relocations $references]
+        set worst [tcl::mathfunc::max {*}[dict get $fit errors]]
+        lappend tried [list $order $worst [dict get $fit converged]]
+        if {[dict get $fit converged] && $worst < $fit_bound} {
+            return [dict merge $fit [dict create order $order error $worst tried $tried]]
+        }
+    }
+    error [format "%s: no fit within %g of the largest entry (tried %s)" $what $fit_bound \
+        [join [lmap item $tried { format "%d: %.3g%s" [lindex $item 0] [lindex $item 1] [expr {[lindex $item 2] ? "" : " unconverged"}] }] ", "]]
+}
+
+# time points from 0 past one cycle: a lead-in before the first edge, then a
+# fixed count for each half cycle, graded from a share of the shorter ramp
+proc melt::surrogate::time_grid {timing} {
+    variable steps_per_half
+    variable first_step_share
+    variable lead_steps
+    set start $melt::direct::start
+    set half [dict get $timing half]
+    set first [expr {min([dict get $timing rise], [dict get $timing fall]) / $first_step_share}]
+    set times {}
+    for {set k 0} {$k < $lead_steps} {incr k} {
+        lappend times [expr {$start * $k / double($lead_steps)}]
+    }
+    # a slow ramp whose first step would not fill the half takes even steps
+    set even [expr {$first * $steps_per_half >= $half}]
+    if {!$even} {
+        set rate [grading $half $first $steps_per_half]
+    }
+    foreach edge [list $start [expr {$start + $half}]] {
+        for {set k 0} {$k < $steps_per_half} {incr k} {
+            if {$even} {
+                lappend times [expr {$edge + $half * $k / double($steps_per_half)}]
+            } else {
+                lappend times [expr {$edge + $half * (exp($rate * $k / $steps_per_half) - 1.0) / (exp($rate) - 1.0)}]
+            }
+        }
+    }
+    lappend times [expr {$start + 2.0 * $half}] [expr {$start + 2.0 * $half + $first}]
+    return $times
+}
+
+# the rate a of t = span (e^(a k / n) - 1) / (e^a - 1) whose first step is
+# the given one, by bisection
+proc melt::surrogate::grading {span first count} {
+    if {$first * $count >= $span} {
+        error "a first step of $first s over $count steps overruns $span s"
+    }
+    set low 1e-9
+    set high 100.0
+    for {set k 0} {$k < 200} {incr k} {
+        set rate [expr {($low + $high) / 2.0}]
+        set step [expr {$span * (exp($rate / $count) - 1.0) / (exp($rate) - 1.0)}]
+        if {$step > $first} {
+            set low $rate
+        } else {
+            set high $rate
+        }
+    }
+    return $rate
+}
+
+# the straight input ramps of melt::direct::input_source at the time points
+proc melt::surrogate::ramp {times timing from to vdd} {
+    set start $melt::direct::start
+    set half [dict get $timing half]
+    set low [expr {$from ? $vdd : 0.0}]
+    set high [expr {$to ? $vdd : 0.0}]
+    if {$from == $to} {
+        return [lrepeat [llength $times] $low]
+    }
+    set first [dict get $timing [expr {$to ? "rise" : "fall"}]]
+    set second [dict get $timing [expr {$to ? "fall" : "rise"}]]
+    lmap t $times {
+        if {$t <= $start} {
+            set low
+        } elseif {$t <= $start + $first} {
+            expr {$low + ($high - $low) * ($t - $start) / $first}
+        } elseif {$t <= $start + $half} {
+            set high
+        } elseif {$t <= $start + $half + $second} {
+            expr {$high + ($low - $high) * ($t - $start - $half) / $second}
+        } else {
+            set low
+        }
+    }
+}
+
+# the driver of one cycle as meltcore::surrogate takes it
+proc melt::surrogate::driver_input {cycle wave} {
+    dict create gates [dict get $cycle vg] outputs [dict get $cycle vout] table [dict get $cycle current] \
+        c_out [dict get $cycle c_out] c_miller [dict get $cycle c_miller] wave $wave
+}
+
+# the time at which a straight ramp that starts at `from` crosses a level
+proc melt::surrogate::crossing {from ramp share} {
+    expr {$from + $ramp * $share}
+}
+
+# the gate voltage of a cycle at the time points: the input ramps of the
+# direct reference for a gate at a pin, the recorded waves of the internal
+# gate node otherwise, each edge from its input's threshold crossing
+proc melt::surrogate::gate_wave {model cycle direct times timing levels slew} {
+    set vdd [dict get $levels vdd]
+    set gate [dict get $cycle gate]
+
+    # the output current follows the gate by the model's delay
+    set delay [dict get $cycle delay]
+    set times [lmap t $times { expr {$t - $delay} }]
+    if {[dict get $cycle gate_kind] eq "pin"} {
+        return [ramp $times $timing [dict get $direct from $gate] [dict get $direct to $gate] $vdd]
+    }
+    set start $melt::direct::start
+    set half [dict get $timing half]
+
+    # the first input edge is that of any switching pin, rising or falling
+    set pin {}
+    dict for {name level} [dict get $direct from] {
+        if {$level != [dict get $direct to $name]} {
+            set pin $name
+            break
+        }
+    }
+    if {$pin eq ""} {
+        error "cycle '[dict get $cycle name]': no input switches"
+    }
+    set first [expr {[dict get $direct to $pin] ? "rise" : "fall"}]
+    set second [expr {$first eq "rise" ? "fall" : "rise"}]
+    set one [crossing $start [dict get $timing $first] [expr {[dict get $levels in_$first] / $vdd}]]
+    set two [crossing [expr {$start + $half}] [dict get $timing $second] [expr {1.0 - [dict get $levels in_$second] / $vdd}]]
+    set before {}
+    set during {}
+    set after {}
+    foreach t $times {
+        if {$t < $start + $half} {
+            lappend during [expr {$t - $one}]
+        } else {
+            lappend after [expr {$t - $two}]
+        }
+    }
+    set result [warped_wave $cycle $first $slew $during]
+
+    # an enable cycle's second edge releases the output, which then carries
+    # no current, so its gate is left where the first edge took it
+    if {[dict get $cycle kind] eq "enable"} {
+        return [concat $result [lrepeat [llength $after] [lindex $result end]]]
+    }
+    concat $result [warped_wave $cycle $second $slew $after]
+}
+
+# the time of a wave's first crossing of a share of its swing
+proc melt::surrogate::wave_crossing {wave share} {
+    set times [dict get $wave times]
+    set volts [dict get $wave volts]
+    set from [lindex $volts 0]
+    set level [expr {$from + $share * ([lindex $volts end] - $from)}]
+    set rising [expr {[lindex $volts end] > $from}]
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $volts 0 end-1] v1 [lrange $volts 1 end] {
+        if {($rising && $v0 < $level && $v1 >= $level) || (!$rising && $v0 > $level && $v1 <= $level)} {
+            return [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+        }
+    }
+    error "the gate wave at [dict get $wave slew] s never crosses [format %.3g $level] V"
+}
+
+# the gate wave of an edge at a slew between two recorded ones: each wave is
+# taken on its own time scale, from its middle crossing in units of its
+# 20 to 80 % time, and the two are blended in log slew, as are the middle
+# crossing and the 20 to 80 % time; blending the voltages at equal times
+# instead gives an edge in two steps where the recorded edges lie far apart
+proc melt::surrogate::warped_wave {cycle edge slew times} {
+    set waves {}
+    foreach wave [dict get $cycle waves] {
+        if {[dict get $wave edge] eq $edge} {
+            lappend waves $wave
+        }
+    }
+    if {[llength $waves] == 0} {
+        error "cycle '[dict get $cycle name]' has no $edge gate wave"
+    }
+    set waves [lsort -real -command {apply {{a b} {
+        expr {[dict get $a slew] < [dict get $b slew] ? -1 : [dict get $a slew] > [dict get $b slew]}
+    }}} $waves]
+    set low [dict get [lindex $waves 0] slew]
+    set high [dict get [lindex $waves end] slew]
+    if {$slew < $low * (1 - 1e-9) || $slew > $high * (1 + 1e-9)} {
+        error [format "cycle '%s': the slew %.4g s lies outside the recorded %.4g to %.4g s" \
+            [dict get $cycle name] $slew $low $high]
+    }
+    set index 0
+    while {$index < [llength $waves] - 2 && $slew > [dict get [lindex $waves $index+1] slew]} {
+        incr index
+    }
+    set a [lindex $waves $index]
+    set b [lindex $waves [expr {min($index + 1, [llength $waves] - 1)}]]
+    set share [expr {[dict get $a slew] == [dict get $b slew] ? 0.0
+        : min(1.0, max(0.0, log($slew / [dict get $a slew]) / log([dict get $b slew] / [dict get $a slew])))}]
+    set shapes {}
+    foreach wave [list $a $b] {
+        set middle [wave_crossing $wave 0.5]
+        set span [expr {[wave_crossing $wave 0.8] - [wave_crossing $wave 0.2]}]
+        lappend shapes [list $middle $span]
+    }
+    lassign [lindex $shapes 0] middle_a span_a
+    lassign [lindex $shapes 1] middle_b span_b
+    set middle [expr {(1 - $share) * $middle_a + $share * $middle_b}]
+    set span [expr {(1 - $share) * $span_a + $share * $span_b}]
+    lmap t $times {
+        set unit [expr {($t - $middle) / $span}]
+        expr {(1 - $share) * [melt::driver::wave_at [dict get $a times] [dict get $a volts] [expr {$middle_a + $span_a * $unit}]]
+            + $share * [melt::driver::wave_at [dict get $b times] [dict get $b volts] [expr {$middle_b + $span_b * $unit}]]}
+    }
+}
+
+# the surrogate's figures of every victim segment for each cycle of a cell at
+# one point; the neighbour is quiet (its input held high) or switches opposite
+# to the victim on a drive cycle; a load in fF makes the point lumped on the
+# short net
+proc melt::surrogate::point {cell layer length_um slew toggle neighbour {load_ff {}}} {
+    melt::fit::core
+    if {$neighbour ni {quiet opposite}} {
+        error "neighbour '$neighbour' is neither quiet nor opposite"
+    }
+    set levels [remembered levels {} {melt::cells::levels [melt::flow::header]}]
+    set vdd [dict get $levels vdd]
+    set timing [melt::direct::timing $levels [dict create cell $cell net $layer slew $slew toggle $toggle \
+        slew_ns [format %.6g [expr {$slew * 1e9}]] toggle_mhz [format %.6g [expr {$toggle * 1e-6}]]]]
+    set times [time_grid $timing]
+    set start $melt::direct::start
+    set to [expr {$start + [dict get $timing period]}]
+
+    set receiver [remembered receiver {} {melt::direct::receiver_capacitance}]
+    set loads [list $receiver $receiver]
+    if {$load_ff ne ""} {
+        set model [layer_model $layer]
+        set capacitance [dict get $model capacitance]
+        # the victim wire's own ground and coupling capacitance is the first
+        # diagonal entry of the Maxwell matrix
+        set wire [expr {[lindex $capacitance 0 0] * $length_um * 1e-6}]
+        set far [expr {$load_ff * 1e-15 - $wire}]
+        if {$far < 0} {
+            error "a lumped load of $load_ff fF is below the wire's own [format %.4g [expr {$wire * 1e15}]] fF"
+        }
+        set loads [list [expr {$receiver + $far}] $receiver]
+    }
+    set network [network $layer $length_um $loads]
+
+    set model [remembered model $cell {melt::driver::load_model $key}]
+    set holder [remembered model $melt::direct::holder {melt::driver::load_model $key}]
+    set holder_cycle [lindex [dict get $holder cycles] 0]
+    set directs [remembered cycles $cell {
+        set found {}
+        foreach direct [melt::direct::cycles [melt::cells::describe $key]] {
+            dict set found [dict get $direct name] $direct
+        }
+        set found
+    }]
+    set results {}
+    foreach cycle [dict get $model cycles] {
+        set name [dict get $cycle name]
+        if {![dict exists $directs $name]} {
+            error "cell $cell: the driver model's cycle '$name' is not a cycle of the cell"
+        }
+        set direct [dict get $directs $name]
+        set victim [driver_input $cycle [gate_wave $model $cycle $direct $times $timing $levels $slew]]
+        if {[dict get $cycle kind] eq "enable"} {
+            dict set victim initial [expr {[dict get $direct first] eq "rise" ? 0.0 : $vdd}]
+        }
+
+        # the direct reference keeps the neighbour quiet on an enable cycle
+        if {$neighbour eq "quiet" || [dict get $cycle kind] eq "enable"} {
+            set wave [lrepeat [llength $times] $vdd]
+        } else {
+            set rising [expr {[dict get $direct first] eq "rise"}]
+            set wave [ramp $times $timing [expr {!$rising}] $rising $vdd]
+        }
+        set side [driver_input $holder_cycle $wave]
+        set found [meltcore::surrogate $network [list $victim $side] $times $start $to]
+        check_settled $cell $name $layer $length_um $slew $neighbour $found $levels \
+            [dict get $direct first] [dict get $direct second]
+        set segment 0
+        foreach peak [lrange [dict get $found peak] 2 end] rms [lrange [dict get $found rms] 2 end] \
+            average [lrange [dict get $found average] 2 end] {
+            incr segment
+            lappend results [dict create vector $name segment $segment peak_ua [expr {$peak * 1e6}] \
+                rms_ua [expr {$rms * 1e6}] average_ua [expr {$average * 1e6}]]
+        }
+    }
+    return $results
+}
+
+# the victim's far end, the last row, must lie within the settling share of
+# the supply from its rail at the middle and at the end of the cycle, as the
+# direct reference asks of its far end
+proc melt::surrogate::check_settled {cell name layer length_um slew neighbour found levels first second} {
+    set vdd [dict get $levels vdd]
+    set rails [lmap edge [list $first $second] { expr {$edge eq "rise" ? $vdd : 0.0} }]
+    foreach key {middle end} value [dict get $found far] rail $rails {
+        if {abs($value - $rail) > $melt::direct::settle * $vdd} {
+            return -code error -errorcode {MELT UNSETTLED} [format "%s, '%s' on %s %s um at %.4g ns, neighbour %s: the far end is at %.4g V at the %s of the cycle, not within %g %% of the %.4g V rail" \
+                $cell $name $layer $length_um [expr {$slew * 1e9}] $neighbour $value $key [expr {$melt::direct::settle * 100}] $rail]
+        }
+    }
+}

@@ -2,7 +2,7 @@
 
 MELT characterises small sky130 cells for wire reliability. For each cell it will predict the current in every segment of the nets that the cell drives, and the largest load the cell may drive within the current-density limits of each metal layer, from a few ngspice runs instead of one transistor-level transient for every slew, length and net. The result is a Liberty file with NLDM timing, max_capacitance and max_transition, read by OpenSTA and Yosys.
 
-This release characterises the cells of cells/ (the inverters melt_inv_1, melt_inv_2, melt_inv_4 and melt_inv_8, the buffer melt_buf_1, the NAND2 melt_nand2_1 and the three-state buffer melt_ebufn_1) and writes their Liberty library and Verilog models. melt_buf_1 is there for logic mapping, because ABC refuses a library of fewer than three kinds of cell and does not count a three-state cell. It draws and extracts the nets of nets/nets.csv in Magic and runs the direct transistor-level reference of the segment currents on them. It sweeps the Y data of every net and finds its branch-tracked matrix logarithm and delay in the C++ extension meltcore. It fits each net's remainder by vector fitting, realises it as a passive macromodel of cascaded sections for ngspice and plays it back against the full extracted net, and writes each net reduced to a short RC ladder as SPEF. The surrogate, the current-density limits and the two-wire synthesis of the lossless check are not built yet. Each of them stands in signoff/pending, the list of figures not met yet, which CI prints.
+This release characterises the cells of cells/ (the inverters melt_inv_1, melt_inv_2, melt_inv_4 and melt_inv_8, the buffer melt_buf_1, the NAND2 melt_nand2_1 and the three-state buffer melt_ebufn_1) and writes their Liberty library and Verilog models. melt_buf_1 is there for logic mapping, because ABC refuses a library of fewer than three kinds of cell and does not count a three-state cell. It draws and extracts the nets of nets/nets.csv in Magic and runs the direct transistor-level reference of the segment currents on them. It sweeps the Y data of every net and finds its branch-tracked matrix logarithm and delay in the C++ extension meltcore. It fits each net's remainder by vector fitting, realises it as a passive macromodel of cascaded sections for ngspice and plays it back against the full extracted net, and writes each net reduced to a short RC ladder as SPEF. It fits a current-source driver model of each cell from a few transistor runs and predicts the peak, RMS and average current of every segment over grids of slew and length with a surrogate, held to direct transistor runs at lengths and slews that the fit never sees. The current-density limits and the two-wire synthesis of the lossless check are not built yet. Each of them stands in signoff/pending, the list of figures not met yet, which CI prints.
 
 ## Use
 
@@ -10,7 +10,7 @@ On a machine of this kind (Debian 13 with ngspice, OpenSTA, Yosys, Magic, signof
 
 | command | result |
 | --- | --- |
-| `make` | characterises the cells of config/cells.csv, leaves build/lib/melt_tt_025C_1v80.lib, extracts the nets of nets/nets.csv into build/nets/, runs the direct reference of config/direct.csv into build/direct/direct.csv, sweeps, reduces and fits every net and writes its macromodel |
+| `make` | characterises the cells of config/cells.csv, leaves build/lib/melt_tt_025C_1v80.lib, extracts the nets of nets/nets.csv into build/nets/, runs the direct reference of config/direct.csv into build/direct/direct.csv, sweeps, reduces and fits every net and writes its macromodel, fits the driver models, runs the em bench's direct points and writes the EM tables |
 | `make check` | the above and the validation library, then the unit tests (tests/all.tcl), `signoff run` on signoff/melt.toml and signoff/kit.toml, and build/reports/cells.md, nets.md and fit.md |
 
 `.ci/run` installs the Debian packages that the project uses (tcl, tcl-dev, tcllib, libeigen3-dev, g++, make, rsync, patch), checks that tclsh, ngspice, sta, yosys, magic and signoff are on PATH, and runs `make check`. Every net of nets/nets.csv is drawn and extracted in CI.
@@ -28,8 +28,12 @@ The command line is `bin/melt`:
 | `melt sweep [NET...]` | sweeps the 4-port Y data of every kept net (or those named) and, with no net named, of the lossless peer, into Touchstone files |
 | `melt reduce` | writes the reduced RC net of every kept net as build/nets/NET/NET_reduced.spef |
 | `melt macro [NET...]` | fits every kept net (or those named), writes its macromodel as build/nets/NET/NET_macro.spice after the passivity check and the playback, and with no net named does the same for the lossless peer and its conventional fit |
+| `melt drivers [CELL...]` | fits the driver model of every cell (or those named) into build/drivers/CELL.dict |
+| `melt em direct` | runs the direct transistor points of config/em_points.csv into build/em/direct.csv |
+| `melt em` | compares the surrogate with those points (build/em/compare.csv, summary.csv) and writes the EM table build/em/CELL.csv of every cell that meets its allowance |
 | `melt bench nets` | prints the worst resistance deviation of each net, as the sign-off's nets bench reads it |
 | `melt bench fit` | prints the worst disagreement of U(s) / d between the lengths of each layer, and the passivity margin and playback error of each net's macromodel |
+| `melt bench em` | prints the surrogate's worst peak, RMS and average error over every cell kept in the tables |
 | `melt bench lossless` | prints the time of flight that the tabulated data of the lossless peer give, and the time of flight, peer difference and passivity margin of its macromodel |
 | `melt report` | writes build/reports/cells.md from the characterisation and the sign-off run of signoff/kit.toml, and build/reports/nets.md from the nets and the direct reference |
 | `melt jobs cells [CELL...]` | prints the ngspice commands of the next round of the cells step, one a line, for GNU parallel or a Slurm array on machines that share build/; `melt char` then reads their logs |
@@ -141,3 +145,14 @@ m is the least count from 1 up to 16 whose cascade passes the passivity check an
 
 On the lossless peer the same fit gives order 0 and a delay part alone. `melt macro` with no net named also writes build/lossless/modal_peer_macro.spice and plays it back against the mended peer deck (melt/lossless.tcl, decks/peer.sp), with the peer's source and terminations and the same fixed time step. Its node voltages must agree within 5e-4 of the source step (review row R4), and its T elements must give the time of flight within 0.1 % of 15.58 ns. For the comparison of Tables 1 and 2 of the paper, the peer's Y is also fitted directly, without delay extraction, at 10 to 120 poles until one order is within 0.5 %, realised with VCCS and state nodes and played back the same way. Both transients run on the KLU solver, because Sparse 1.3 factors the rational model almost dense and would make the comparison one of solvers.
 
+## Driver models
+
+`melt drivers` fits one model for each way of switching a cell's output (melt::direct::cycles), both inputs of melt_nand2_1 together included, from three ngspice sessions a cell. The output current I(v_g, v_out) comes from one nested DC sweep, with v_g and v_out from 0.9 V below ground to 0.9 V above the supply in 0.05 V steps, because a neighbour switching the other way pushes a quiet driver's output some 0.6 V past its rail. v_g is the switching input for a single-stage cell and the gate of the output stage for melt_buf_1 and melt_ebufn_1, forced through a copy of the netlist with that gate cut free. The output capacitance C_out, the Miller capacitance C_m and a delay of the output current behind the gate are fitted by least squares to two transients at 2 fF and 100 fF and 100 ps, from C_L dv_out/dt = I(v_g(t - delay), v_out) + C_m d(v_g - v_out)/dt - C_out dv_out/dt. C_out alone comes out negative on the inverters (-0.2 fF on melt_inv_1 with C_m 0.70 fF), because the drain charge follows the gate more than the drain; a model is refused when C_m or C_out + C_m is not positive. For a two-stage cell the gate's waveform is recorded at the seven slews of the characterisation grid and interpolated in log slew on each wave's own time scale (its middle crossing and 20 to 80 % time). With three recorded slews, as first planned, melt_buf_1's peak missed its allowance by 1.79 times at 0.35 ns.
+
+## Surrogate and EM tables
+
+The net of a layer is the per-unit-length R and capacitance matrix of the vector fit of its longest fit net. For a length, the near-end admittance of victim and neighbour and the current of each victim segment (at the middle of each segment that the extraction would draw) over the near-end voltages come from the waves of the coupled line with each far end loaded by melt_inv_1's pin, and are fitted with common poles from 1 MHz to 1 THz within 0.1 % of the largest entry (`meltcore::line`, `meltcore::vectfit`). `meltcore::surrogate` integrates both driver models into the near ends by variable-step BDF2 at 1500 steps a half cycle, graded from a fortieth of the input ramp, and gives each segment's peak, RMS and average over one cycle (the larger charge of either direction over the period). The trapezoidal rule was tried first and rings where a slope jumps, which split charge into both directions and moved the average of melt_inv_1 on 25 um by up to 26 % between neighbouring slews. The neighbour is held low by melt_inv_1's model (quiet) or switches the other way at the same slew (opposite). A point whose victim far end does not settle within 1 % of the supply by the middle and end of the cycle has no figures.
+
+`melt em` writes build/em/CELL.csv over the seven slews of the characterisation grid whose full ramp fits in a quarter of the 100 MHz period, the fit lengths of each layer, and the lumped case: the 25 um net with the rest of a total load at its far end, for seven loads from 10 fF to the cell's top load. Each figure is the worst over every way of switching and both neighbour stimuli, with the case that gave it.
+
+The em bench compares the surrogate with the direct transistor runs of config/em_points.csv (`melt em direct`), at the verification lengths 70, 300 and 1200 um and the slews 0.07 and 0.35 ns, which lie between the grid's, with the neighbour quiet and opposite, and on the lumped case at 20, 50 and 150 fF. Drive-1 cells on 1200 um and longer do not settle at 100 MHz and have no points there. The error of each figure is |surrogate - direct| over max(5 % of direct, 2 uA), and the bench's three `[[spec]]` rows bound the worst over every cell that the tables keep at 1. A cell that misses is left out of the tables and stands in signoff/pending as em:melt:CELL with its measured error; the bench fails for a cell that misses without such a row. The fault tests/faults/rms_as_mean.patch computes RMS as the mean of |i| and must fail the RMS row. reports/em.md gives the worst error of each cell, layer and stimulus, histograms of the errors and the speed of the surrogate against the direct runs.
