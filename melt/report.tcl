@@ -524,7 +524,7 @@ proc melt::report::write_em {path} {
     lappend lines ""
     lappend lines "Each cell drives its net through a driver model fitted from a few transistor runs: the DC output current over gate and output voltage, an output and a Miller capacitance and a delay from two transients at 2 fF and 100 fF, and for a two-stage cell the internal gate node's waveform at the seven slews of the characterisation grid. The net is the per-unit-length R and C of the layer's longest fit net, with each far end loaded by melt_inv_1's pin, as the near-end admittance of victim and neighbour and the current of every victim segment, fitted with common poles from 1 MHz to 1 THz within 0.1 %. The neighbour is held low by melt_inv_1's model or switches the other way at the same slew. meltcore integrates both drivers into the near ends by BDF2 at 1500 steps a half cycle and takes peak, RMS and average over one cycle at 100 MHz."
     lappend lines ""
-    lappend lines "The direct runs (config/em_points.csv) use lengths and slews that the fit never sees: 70, 300 and 1200 um and 0.07 and 0.35 ns against fit lengths of 25 to 3200 um and table slews of 10 ps to 1.5 ns, and the lumped case on the 25 um nets at 20, 50 and 150 fF. Their figures come from ngspice's own `meas`. The error of each figure is |surrogate - direct| over max(5 % of direct, 2 uA); the em rows of signoff/melt.toml bound the worst over every kept cell at 1."
+    lappend lines "The direct runs (config/em_points.csv) use lengths and slews that the fit never sees: 70, 300 and 1200 um and 0.07 and 0.35 ns against fit lengths of 25 to 3200 um and table slews of 10 ps to 1.5 ns, and the lumped case on the 25 um nets at 20, 50 and 150 fF. Their figures come from ngspice's own `meas`. The error of each figure is |surrogate - direct| over max(5 % of direct, 2 uA); the em rows of signoff/melt.toml bound the worst over every kept cell at 1. The same points were used while the surrogate was built: the driver table's range past the rails, the gate waves at seven slews and the BDF2 rule each came from a miss here, so these points check the surrogate but are not untouched by its design."
     lappend lines ""
     lappend lines "## Worst error of each cell"
     lappend lines ""
@@ -571,6 +571,12 @@ proc melt::report::write_em {path} {
     lappend lines ""
 
     lappend lines "## Histograms"
+    lappend lines ""
+    if {[auto_execok gnuplot] eq ""} {
+        lappend lines "gnuplot is not on PATH here, so the histograms are text alone."
+    } else {
+        lappend lines "gnuplot is on PATH, but the histograms are drawn as text alone."
+    }
     lappend lines ""
     lappend lines "Every comparison of every segment, as a share of its allowance, in bins of 0.1."
     foreach figure {peak rms average} {
