@@ -1,6 +1,6 @@
 # Tabulated data and the delay
 
-Made by `melt report` at commit b512dc3, from the Touchstone files of `melt sweep` (run by `make check`). Each net is swept from 1 MHz to 200 GHz at 40 points a decade, the modal-decomposition peer from 4 MHz to 1 GHz in steps of 4 MHz.
+Made by `melt report` at commit 32bfa33, from the Touchstone files of `melt sweep` (run by `make check`). Each net is swept from 1 MHz to 200 GHz at 40 points a decade, the modal-decomposition peer from 4 MHz to 1 GHz in steps of 4 MHz.
 
 ## Time of flight
 
@@ -75,9 +75,9 @@ For the comparison of Tables 1 and 2 of "Delay extraction-based passive macromod
 
 | model | poles | worst fit error (%) | converged | CPU time (s) | worst node difference (share of source) |
 | --- | --- | --- | --- | --- | --- |
-| modal-decomposition peer deck | | | | 0.0892344 | 0 |
-| delay-extracted macromodel, m = 1 | 0 | 5.255e-10 | yes (order 0) | 0.139527 | 7.553e-05 |
-| conventional fit of Y | 80 | 7.51e-08 | no, after 20 relocations | 1.09184 | 0.0009791 |
+| modal-decomposition peer deck | | | | 0.0578775 | 0 |
+| delay-extracted macromodel, m = 1 | 0 | 5.255e-10 | yes (order 0) | 0.159388 | 7.553e-05 |
+| conventional fit of Y | 80 | 7.51e-08 | no, after 20 relocations | 1.13349 | 0.0009791 |
 
 The orders tried for the conventional fit reached: 10 poles 122 %, 20 poles 121 %, 40 poles 128 %, 60 poles 100 %, 80 poles 7.51e-08 %. The line has 31 resonances below 1 GHz, so fewer than about 63 poles cannot follow it. The conventional fit is not made passive, and it is played back only over the 200 ns of the peer deck.
 

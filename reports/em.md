@@ -1,0 +1,145 @@
+# Segment currents: surrogate against direct transistor runs
+
+Made by `melt report` at commit 32bfa33, from build/em/ as `melt drivers`, `melt em direct` and `melt em` left it (run by `make check`).
+
+Each cell drives its net through a driver model fitted from a few transistor runs: the DC output current over gate and output voltage, an output and a Miller capacitance and a delay from two transients at 2 fF and 100 fF, and for a two-stage cell the internal gate node's waveform at the seven slews of the characterisation grid. The net is the per-unit-length R and C of the layer's longest fit net, with each far end loaded by melt_inv_1's pin, as the near-end admittance of victim and neighbour and the current of every victim segment, fitted with common poles from 1 MHz to 1 THz within 0.1 %. The neighbour is held low by melt_inv_1's model or switches the other way at the same slew. meltcore integrates both drivers into the near ends by BDF2 at 1500 steps a half cycle and takes peak, RMS and average over one cycle at 100 MHz.
+
+The direct runs (config/em_points.csv) use lengths and slews that the fit never sees: 70, 300 and 1200 um and 0.07 and 0.35 ns against fit lengths of 25 to 3200 um and table slews of 10 ps to 1.5 ns, and the lumped case on the 25 um nets at 20, 50 and 150 fF. Their figures come from ngspice's own `meas`. The error of each figure is |surrogate - direct| over max(5 % of direct, 2 uA); the em rows of signoff/melt.toml bound the worst over every kept cell at 1. The same points were used while the surrogate was built: the driver table's range past the rails, the gate waves at seven slews and the BDF2 rule each came from a miss here, so these points check the surrogate but are not untouched by its design.
+
+## Worst error of each cell
+
+| cell | figure | worst | case | surrogate (uA) | direct (uA) | tables |
+| --- | --- | --- | --- | --- | --- | --- |
+| melt_buf_1 | average | 0.025 | A rise on met1_25 at 0.07 ns, opposite, 150 fF lumped, segment 4 | 27.34 | 27.39 | written |
+| melt_buf_1 | peak | 0.465 | A rise on met1_300 at 0.07 ns, quiet, segment 45 | 42.16 | 43.16 | written |
+| melt_buf_1 | rms | 0.119 | A rise on met1_300 at 0.07 ns, quiet, segment 1 | 52.88 | 53.19 | written |
+| melt_ebufn_1 | average | 0.085 | A rise+TE_B fall on met1_300 at 0.07 ns, quiet, segment 1 | 8.966 | 9.137 | left out |
+| melt_ebufn_1 | peak | 2.443 | A rise+TE_B fall on met2_70 at 0.35 ns, quiet, segment 7 | 46.24 | 41.21 | left out |
+| melt_ebufn_1 | rms | 0.234 | A rise+TE_B fall on met2_70 at 0.35 ns, quiet, segment 1 | 11.04 | 10.58 | left out |
+| melt_inv_1 | average | 0.008 | A rise on met2_300 at 0.07 ns, opposite, segment 1 | 14.83 | 14.85 | written |
+| melt_inv_1 | peak | 0.303 | A rise on met2_25 at 0.07 ns, quiet, 150 fF lumped, segment 1 | 296.9 | 292.5 | written |
+| melt_inv_1 | rms | 0.052 | A rise on met2_70 at 0.07 ns, quiet, segment 1 | 25.04 | 25.14 | written |
+| melt_inv_2 | average | 0.011 | A rise on met1_300 at 0.07 ns, opposite, segment 1 | 15.05 | 15.07 | written |
+| melt_inv_2 | peak | 0.314 | A rise on met1_25 at 0.07 ns, opposite, 150 fF lumped, segment 1 | 583.2 | 574.2 | written |
+| melt_inv_2 | rms | 0.044 | A rise on met2_70 at 0.35 ns, quiet, segment 1 | 21.61 | 21.7 | written |
+| melt_inv_4 | average | 0.014 | A rise on met2_25 at 0.07 ns, opposite, 150 fF lumped, segment 1 | 28.11 | 28.14 | written |
+| melt_inv_4 | peak | 0.508 | A rise on met2_70 at 0.07 ns, opposite, segment 14 | 123.2 | 126.4 | written |
+| melt_inv_4 | rms | 0.130 | A rise on met2_70 at 0.07 ns, quiet, segment 1 | 36.5 | 36.76 | written |
+| melt_inv_8 | average | 0.024 | A rise on met2_25 at 0.07 ns, opposite, 150 fF lumped, segment 1 | 28.33 | 28.38 | written |
+| melt_inv_8 | peak | 0.433 | A rise on met2_70 at 0.35 ns, opposite, segment 14 | 57.28 | 58.55 | written |
+| melt_inv_8 | rms | 0.108 | A rise on met1_300 at 0.07 ns, quiet, segment 32 | 41.03 | 41.25 | written |
+| melt_nand2_1 | average | 0.027 | A+B rise on met2_25 at 0.07 ns, opposite, 150 fF lumped, segment 1 | 27.96 | 28.01 | left out |
+| melt_nand2_1 | peak | 1.019 | B rise with A=1 on met2_70 at 0.07 ns, opposite, segment 12 | 45.73 | 43.51 | left out |
+| melt_nand2_1 | rms | 0.097 | B rise with A=1 on met1_70 at 0.35 ns, quiet, segment 1 | 18.02 | 18.22 | left out |
+
+Cells left out of the tables stand in signoff/pending with their measured error.
+
+## Worst error by layer and stimulus
+
+| cell | layer | stimulus | peak | RMS | average |
+| --- | --- | --- | --- | --- | --- |
+| melt_buf_1 | met1 | opposite | 0.464 | 0.066 | 0.017 |
+| melt_buf_1 | met1 | quiet | 0.465 | 0.119 | 0.020 |
+| melt_buf_1 | met1 | lumped, opposite | 0.396 | 0.048 | 0.025 |
+| melt_buf_1 | met2 | opposite | 0.095 | 0.051 | 0.003 |
+| melt_buf_1 | met2 | quiet | 0.200 | 0.104 | 0.010 |
+| melt_ebufn_1 | met1 | opposite | 0.881 | 0.132 | 0.085 |
+| melt_ebufn_1 | met1 | quiet | 0.402 | 0.182 | 0.085 |
+| melt_ebufn_1 | met1 | lumped, opposite | 0.316 | 0.219 | 0.084 |
+| melt_ebufn_1 | met2 | opposite | 2.443 | 0.234 | 0.081 |
+| melt_ebufn_1 | met2 | quiet | 2.443 | 0.234 | 0.081 |
+| melt_inv_1 | met1 | opposite | 0.280 | 0.052 | 0.008 |
+| melt_inv_1 | met1 | quiet | 0.269 | 0.052 | 0.007 |
+| melt_inv_1 | met1 | lumped, opposite | 0.245 | 0.034 | 0.007 |
+| melt_inv_1 | met1 | lumped, quiet | 0.303 | 0.038 | 0.007 |
+| melt_inv_1 | met2 | opposite | 0.279 | 0.052 | 0.008 |
+| melt_inv_1 | met2 | quiet | 0.267 | 0.052 | 0.007 |
+| melt_inv_1 | met2 | lumped, opposite | 0.245 | 0.034 | 0.007 |
+| melt_inv_1 | met2 | lumped, quiet | 0.303 | 0.038 | 0.007 |
+| melt_inv_2 | met1 | opposite | 0.245 | 0.028 | 0.011 |
+| melt_inv_2 | met1 | quiet | 0.244 | 0.040 | 0.009 |
+| melt_inv_2 | met1 | lumped, opposite | 0.314 | 0.010 | 0.009 |
+| melt_inv_2 | met2 | opposite | 0.193 | 0.031 | 0.004 |
+| melt_inv_2 | met2 | quiet | 0.189 | 0.044 | 0.003 |
+| melt_inv_4 | met1 | opposite | 0.450 | 0.123 | 0.014 |
+| melt_inv_4 | met1 | quiet | 0.507 | 0.130 | 0.014 |
+| melt_inv_4 | met1 | lumped, opposite | 0.393 | 0.066 | 0.014 |
+| melt_inv_4 | met1 | lumped, quiet | 0.308 | 0.065 | 0.014 |
+| melt_inv_4 | met2 | opposite | 0.508 | 0.122 | 0.014 |
+| melt_inv_4 | met2 | quiet | 0.494 | 0.130 | 0.014 |
+| melt_inv_4 | met2 | lumped, opposite | 0.393 | 0.066 | 0.014 |
+| melt_inv_4 | met2 | lumped, quiet | 0.306 | 0.065 | 0.014 |
+| melt_inv_8 | met1 | opposite | 0.396 | 0.103 | 0.017 |
+| melt_inv_8 | met1 | quiet | 0.373 | 0.108 | 0.014 |
+| melt_inv_8 | met2 | opposite | 0.433 | 0.102 | 0.004 |
+| melt_inv_8 | met2 | quiet | 0.054 | 0.039 | 0.010 |
+| melt_inv_8 | met2 | lumped, opposite | 0.255 | 0.022 | 0.024 |
+| melt_nand2_1 | met1 | opposite | 0.980 | 0.073 | 0.024 |
+| melt_nand2_1 | met1 | quiet | 0.510 | 0.097 | 0.024 |
+| melt_nand2_1 | met1 | lumped, opposite | 0.803 | 0.068 | 0.027 |
+| melt_nand2_1 | met1 | lumped, quiet | 0.463 | 0.080 | 0.026 |
+| melt_nand2_1 | met2 | opposite | 1.019 | 0.072 | 0.024 |
+| melt_nand2_1 | met2 | quiet | 0.501 | 0.097 | 0.023 |
+| melt_nand2_1 | met2 | lumped, opposite | 0.805 | 0.068 | 0.027 |
+| melt_nand2_1 | met2 | lumped, quiet | 0.464 | 0.080 | 0.026 |
+
+## Histograms
+
+gnuplot is not on PATH here, so the histograms are text alone.
+
+Every comparison of every segment, as a share of its allowance, in bins of 0.1.
+
+peak (4260 comparisons):
+
+```
+  0 to 0.1        2394 ##################################################
+0.1 to 0.2         654 ##############
+0.2 to 0.3         552 ############
+0.3 to 0.4         384 ########
+0.4 to 0.5         215 ####
+0.5 to 0.6          15 
+0.6 to 0.7           6 
+0.7 to 0.8           5 
+0.8 to 0.9           5 
+0.9 to   1           1 
+  1 to 1.1           1 
+1.1  and over       28 #
+```
+
+rms (4260 comparisons):
+
+```
+  0 to 0.1        4066 ##################################################
+0.1 to 0.2         186 ##
+0.2 to 0.3           8 
+0.3 to 0.4           0 
+0.4 to 0.5           0 
+0.5 to 0.6           0 
+0.6 to 0.7           0 
+0.7 to 0.8           0 
+0.8 to 0.9           0 
+0.9 to   1           0 
+  1 to 1.1           0 
+1.1  and over        0 
+```
+
+average (4260 comparisons):
+
+```
+  0 to 0.1        4260 ##################################################
+0.1 to 0.2           0 
+0.2 to 0.3           0 
+0.3 to 0.4           0 
+0.4 to 0.5           0 
+0.5 to 0.6           0 
+0.6 to 0.7           0 
+0.7 to 0.8           0 
+0.8 to 0.9           0 
+0.9 to   1           0 
+  1 to 1.1           0 
+1.1  and over        0 
+```
+
+## Speed
+
+In one run of `make check`, the direct sessions of the em bench took 580.4 s of ngspice's own elapsed time for 204 transients of one cycle (2.84 s each, the loading of the kit's models included), and the surrogate took 47.1 s for the 1418 transients of the written tables (0.0332 s each), both in one thread. The surrogate is 86 times faster; the goal is 1000 times.
