@@ -123,7 +123,9 @@ proc melt::em::run {} {
     set rows [summary $results]
     melt::write_csv [file join [folder] summary.csv] $summary_columns $rows
     set missing {}
+    set compared {}
     foreach row $rows {
+        dict set compared [dict get $row cell] 1
         puts [format "em %s %s: worst %.3f of the allowance (%s on %s at %s ns, %s, segment %s: %.4g uA against %.4g uA)" \
             [dict get $row cell] [dict get $row figure] [dict get $row ratio] [dict get $row vector] \
             [dict get $row net] [dict get $row slew_ns] [dict get $row neighbour] [dict get $row segment] \
@@ -138,6 +140,14 @@ proc melt::em::run {} {
     set speed {}
     foreach cell [dict keys [melt::cells::config melt]] {
         set path [table_path $cell]
+        if {![dict exists $compared $cell]} {
+            file delete $path
+            puts "em: $cell has no direct points, so it has no table"
+            if {$cell ni $listed} {
+                lappend unlisted $cell
+            }
+            continue
+        }
         if {[dict exists $missing $cell]} {
             file delete $path
             puts "em: $cell is left out of the tables"
@@ -195,23 +205,40 @@ proc melt::em::write_speed {speed} {
 }
 
 # the em bench: the worst of each figure over every cell that the tables keep
-proc melt::em::bench {{summary {}} {pending {}}} {
+# and every cell of the library that pending does not list must be in it,
+# because a cell with no direct points would otherwise pass unchecked
+proc melt::em::bench {{summary {}} {pending {}} {cells {}}} {
     variable summary_columns
     if {$summary eq ""} {
         set summary [file join [folder] summary.csv]
     }
+    if {[llength $cells] == 0} {
+        set cells [dict keys [melt::cells::config melt]]
+    }
     set listed [left_out $pending]
     set worst {}
+    set found {}
     foreach row [melt::read_csv $summary $summary_columns "em summary"] {
         if {[dict get $row cell] in $listed} {
             continue
         }
+        dict set found [dict get $row cell] [dict get $row figure] 1
         if {![melt::finite [dict get $row ratio]]} {
             error "em summary: the ratio '[dict get $row ratio]' of [dict get $row cell] is not a number"
         }
         set figure [dict get $row figure]
         if {![dict exists $worst $figure] || [dict get $row ratio] > [dict get $worst $figure]} {
             dict set worst $figure [dict get $row ratio]
+        }
+    }
+    foreach cell $cells {
+        if {$cell in $listed} {
+            continue
+        }
+        foreach figure {peak rms average} {
+            if {![dict exists $found $cell $figure]} {
+                error "em summary: $cell, which signoff/pending does not list, has no $figure comparison"
+            }
         }
     }
     foreach figure {peak rms average} {

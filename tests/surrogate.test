@@ -336,7 +336,20 @@ proc exec_bench {summary pending} {
     rename ::puts ::real_puts
     proc ::puts {args} { upvar #0 bench_lines lines; lappend lines [lindex $args end] }
     set ::bench_lines {}
-    set code [catch {melt::em::bench $summary $pending} message]
+    set code [catch {melt::em::bench $summary $pending [lsort -unique [lmap line [lrange [split [string trim [melt::read_text $summary]] \n] 1 end] { lindex [split $line ,] 0 }]]} message]
+    rename ::puts {}
+    rename ::real_puts ::puts
+    if {$code} {
+        error $message
+    }
+    join $::bench_lines " "
+}
+
+proc exec_bench_cells {summary pending cells} {
+    rename ::puts ::real_puts
+    proc ::puts {args} { upvar #0 bench_lines lines; lappend lines [lindex $args end] }
+    set ::bench_lines {}
+    set code [catch {melt::em::bench $summary $pending $cells} message]
     rename ::puts {}
     rename ::real_puts ::puts
     if {$code} {
@@ -380,14 +393,22 @@ test bench-left-out {a cell that signoff/pending lists as left out does not coun
     list [exec_bench $summary $listed] [exec_bench $summary $unlisted]
 } -result {{em_peak_error = 0.3000 em_rms_error = 0.1000 em_average_error = 0.0500} {em_peak_error = 1.0200 em_rms_error = 0.1000 em_average_error = 0.0500}}
 
-test bench-missing-figure {a summary without a figure for any kept cell fails} -body {
+test bench-missing-figure {a summary without a figure of a kept cell fails} -body {
     set summary [summary_file missing [list {melt_inv_1 peak 0.3} {melt_inv_1 rms 0.1}]]
-    melt::em::bench $summary [pending_file missing {{req:other  something}}]
-} -returnCodes error -result {em summary: no cell gives a average figure}
+    melt::em::bench $summary [pending_file missing {{req:other  something}}] melt_inv_1
+} -returnCodes error -result {em summary: melt_inv_1, which signoff/pending does not list, has no average comparison}
+
+test bench-missing-cell {a cell of the library absent from the summary and not listed fails; listed, it does not count} -body {
+    set summary [summary_file absent [full_rows melt_inv_1 0.3]]
+    set none [pending_file absent {{req:other  something}}]
+    set listed [pending_file absent_listed {{em:melt:melt_inv_8  left out for a test}}]
+    list [catch {melt::em::bench $summary $none {melt_inv_1 melt_inv_8}} message] $message \
+        [exec_bench_cells $summary $listed {melt_inv_1 melt_inv_8}]
+} -result {1 {em summary: melt_inv_8, which signoff/pending does not list, has no peak comparison} {em_peak_error = 0.3000 em_rms_error = 0.1000 em_average_error = 0.0500}}
 
 test bench-garbled {a ratio that is no number fails} -body {
     set summary [summary_file garbled [list {melt_inv_1 peak x} {melt_inv_1 rms 0.1} {melt_inv_1 average 0.1}]]
-    melt::em::bench $summary [pending_file garbled {{req:other  something}}]
+    melt::em::bench $summary [pending_file garbled {{req:other  something}}] melt_inv_1
 } -returnCodes error -result {em summary: the ratio 'x' of melt_inv_1 is not a number}
 
 # the written tables

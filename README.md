@@ -155,4 +155,4 @@ The net of a layer is the per-unit-length R and capacitance matrix of the vector
 
 `melt em` writes build/em/CELL.csv over the seven slews of the characterisation grid whose full ramp fits in a quarter of the 100 MHz period, the fit lengths of each layer, and the lumped case: the 25 um net with the rest of a total load at its far end, for seven loads from 10 fF to the cell's top load. Each figure is the worst over every way of switching and both neighbour stimuli, with the case that gave it.
 
-The em bench compares the surrogate with the direct transistor runs of config/em_points.csv (`melt em direct`), at the verification lengths 70, 300 and 1200 um and the slews 0.07 and 0.35 ns, which lie between the grid's, with the neighbour quiet and opposite, and on the lumped case at 20, 50 and 150 fF. Drive-1 cells on 1200 um and longer do not settle at 100 MHz and have no points there. The fits never see these points, but the design did: the driver table's range past the rails, the gate waves at seven slews and the BDF2 rule each came from a miss on them. The error of each figure is |surrogate - direct| over max(5 % of direct, 2 uA), and the bench's three `[[spec]]` rows bound the worst over every cell that the tables keep at 1. A cell that misses is left out of the tables and stands in signoff/pending as em:melt:CELL with its measured error; the bench fails for a cell that misses without such a row. The fault tests/faults/rms_as_mean.patch computes RMS as the mean of |i| and must fail the RMS row. reports/em.md gives the worst error of each cell, layer and stimulus, histograms of the errors and the speed of the surrogate against the direct runs.
+The em bench compares the surrogate with the direct transistor runs of config/em_points.csv (`melt em direct`), at the verification lengths 70, 300 and 1200 um and the slews 0.07 and 0.35 ns, which lie between the grid's, with the neighbour quiet and opposite, and on the lumped case at 20, 50 and 150 fF. Drive-1 cells on 1200 um and longer do not settle at 100 MHz and have no points there. The fits never see these points, but the design did: the driver table's range past the rails, the gate waves at seven slews and the BDF2 rule each came from a miss on them. The error of each figure is |surrogate - direct| over max(5 % of direct, 2 uA), and the bench's three `[[spec]]` rows bound the worst over every cell that the tables keep at 1. A cell that misses is left out of the tables and stands in signoff/pending as em:melt:CELL with its measured error; the bench fails for a cell that misses, or has no direct points, without such a row. The fault tests/faults/rms_as_mean.patch computes RMS as the mean of |i| and must fail the RMS row. reports/em.md gives the worst error of each cell, layer and stimulus, histograms of the errors and the speed of the surrogate against the direct runs.
