@@ -16,7 +16,7 @@ VHOLD hold 0 PWL(0 1 {start/2} 1 {start/2+1e-12} 0)
 .control
 set num_threads=1
 @VECTORS@
-let k = 0
+@LOADED@let k = 0
 while k < @POINTS@
   echo "MELTBEGIN $&k"
   let slew_now = slews[k]

@@ -7,6 +7,7 @@ namespace eval melt::direct {
     variable em_columns {cell net slew_ns toggle_mhz neighbour load_ff}
     variable em_output_columns {cell net slew_ns toggle_mhz neighbour load_ff vector segment peak_ua
         rms_ua average_ua charge_positive_fc charge_negative_fc}
+    variable em_time_columns {job cell net points cycles loaded_s elapsed_s}
     variable neighbours {quiet opposite}
 
     # the neighbour holder, whose input pin also loads both far ends
@@ -539,6 +540,7 @@ proc melt::direct::session {cell_name net points levels receiver {job {}} {far {
         TEMP [dict get $levels temp] VDD $vdd START [melt::deck::number $start] \
         RISE_SHARE [dict get $levels share_rise] FALL_SHARE [dict get $levels share_fall] \
         PARAMS $params ALTERS $alters USAGE [expr {$usage ? "rusage all\n" : ""}] \
+        LOADED [expr {$usage ? "rusage elapsed\n" : ""}] \
         BENCHES [join $benches \n\n] \
         VECTORS [join $vectors \n] POINTS [llength $timed] \
         SAVES [save_lines $cycles $segments $switching] \
@@ -752,14 +754,29 @@ proc melt::direct::simulate {points prefix {usage 0}} {
     return [list $rows [llength $sessions] $sessions]
 }
 
-# the elapsed time that ngspice reports for a session run with its usage
+# the elapsed times that ngspice reports for a session run with its usage:
+# once the deck and its models are loaded, and at the end
 proc melt::direct::elapsed {job} {
     set log [file join [melt::ngspice::folder $job] ngspice.log]
-    set text [melt::read_text $log "ngspice log"]
-    if {![regexp -line {^Total elapsed time \(seconds\) = (\S+)\s*$} $text -> value] || ![melt::finite $value]} {
-        error "$log: no total elapsed time"
+    return [elapsed_in [melt::read_text $log "ngspice log"] $log]
+}
+
+proc melt::direct::elapsed_in {text log} {
+    set found [regexp -all -inline -line {^Total elapsed time \(seconds\) = (\S+)\s*$} $text]
+    if {[llength $found] != 4} {
+        error "$log: [expr {[llength $found] / 2}] total elapsed times, not two (loaded and at the end)"
     }
-    return $value
+    set values [list [lindex $found 1] [lindex $found 3]]
+    foreach value $values {
+        if {![melt::finite $value]} {
+            error "$log: the elapsed time '$value' is not a number"
+        }
+    }
+    lassign $values loaded total
+    if {!($loaded >= 0 && $total >= $loaded)} {
+        error "$log: the elapsed time at loading ($loaded s) is not within the total ($total s)"
+    }
+    return [dict create loaded $loaded total $total]
 }
 
 proc melt::direct::run {{path {}}} {
@@ -773,6 +790,7 @@ proc melt::direct::run {{path {}}} {
 # named when the point asks for opposite
 proc melt::direct::em_run {{path {}}} {
     variable em_output_columns
+    variable em_time_columns
     set points [em_config $path]
     foreach point $points {
         if {[dict get $point neighbour] ne "opposite"} {
@@ -793,11 +811,12 @@ proc melt::direct::em_run {{path {}}} {
     set times {}
     foreach session $sessions {
         set job [dict get $session job]
+        set elapsed [elapsed $job]
         lappend times [dict create job $job cell [dict get $session cell] net [dict get $session net] \
             points [llength [dict get $session points]] cycles [llength [dict get $session cycles]] \
-            elapsed_s [elapsed $job]]
+            loaded_s [dict get $elapsed loaded] elapsed_s [dict get $elapsed total]]
     }
-    melt::write_csv [em_time_path] {job cell net points cycles elapsed_s} $times
+    melt::write_csv [em_time_path] $em_time_columns $times
 }
 
 proc melt::direct::em_time_path {} {

@@ -6,6 +6,11 @@ namespace eval melt::em {
     variable figures {peak rms average}
 
     variable compare_columns {cell net slew_ns toggle_mhz neighbour load_ff vector segment figure direct_ua surrogate_ua ratio}
+    variable speed_columns {direct_transients direct_s direct_loading_s surrogate_transients surrogate_s
+        line_fits line_fit_s table_transients table_s ratio_loading_included ratio_loading_excluded}
+
+    # surrogate time at the points of the direct runs, from the last compare
+    variable compare_time {}
     variable summary_columns {cell figure ratio net slew_ns neighbour load_ff vector segment direct_ua surrogate_ua}
 }
 
@@ -48,6 +53,8 @@ proc melt::em::net_shape {net} {
 # the surrogate at every point of the direct runs, figure by figure
 proc melt::em::compare {{path {}}} {
     variable figures
+    variable compare_time
+    set compare_time [dict create seconds 0.0 transients 0 fit_seconds 0.0 fits 0]
     set rows [melt::direct::em_read_rows $path]
     set groups {}
     foreach row $rows {
@@ -60,8 +67,17 @@ proc melt::em::compare {{path {}}} {
         lassign $key cell net slew_ns toggle_mhz neighbour load_ff
         lassign [net_shape $net] layer length
         set predicted {}
-        foreach item [melt::surrogate::point $cell $layer $length [expr {$slew_ns * 1e-9}] [expr {$toggle_mhz * 1e6}] \
-            $neighbour $load_ff] {
+        set fitted [dict get $melt::surrogate::line_fits seconds]
+        set misses [dict get $melt::surrogate::line_fits misses]
+        set started [clock microseconds]
+        set items [melt::surrogate::point $cell $layer $length [expr {$slew_ns * 1e-9}] [expr {$toggle_mhz * 1e6}] \
+            $neighbour $load_ff]
+        dict set compare_time seconds [expr {[dict get $compare_time seconds] + ([clock microseconds] - $started) * 1e-6}]
+        dict incr compare_time transients [llength [lsort -unique [lmap item $items { dict get $item vector }]]]
+        dict set compare_time fit_seconds [expr {[dict get $compare_time fit_seconds]
+            + [dict get $melt::surrogate::line_fits seconds] - $fitted}]
+        dict incr compare_time fits [expr {[dict get $melt::surrogate::line_fits misses] - $misses}]
+        foreach item $items {
             dict set predicted [list [dict get $item vector] [dict get $item segment]] $item
         }
         foreach row $group {
@@ -137,7 +153,7 @@ proc melt::em::run {} {
 
     set listed [left_out]
     set unlisted {}
-    set speed {}
+    set table_time [dict create seconds 0.0 transients 0]
     foreach cell [dict keys [melt::cells::config melt]] {
         set path [table_path $cell]
         if {![dict exists $compared $cell]} {
@@ -160,48 +176,57 @@ proc melt::em::run {} {
         set table [table $cell]
         set seconds [expr {([clock microseconds] - $started) * 1e-6}]
         melt::write_csv $path $table_columns [dict get $table rows]
-        dict set speed $cell [dict create seconds $seconds points [dict get $table simulations]]
+        dict set table_time seconds [expr {[dict get $table_time seconds] + $seconds}]
+        dict incr table_time transients [dict get $table simulations]
         puts [format "wrote %s (%d rows, %d surrogate transients in %.1f s)" $path [llength [dict get $table rows]] \
             [dict get $table simulations] $seconds]
     }
-    write_speed $speed
+    write_speed $table_time
     if {[llength $unlisted] > 0} {
         puts "em: signoff/pending does not list [join $unlisted {, }], so the em rows will fail"
     }
 }
 
-# surrogate and direct time per transient of one cycle at one point
-proc melt::em::write_speed {speed} {
+# direct and surrogate time per transient of one cycle at the points of the
+# direct runs; the surrogate's line fits are counted apart, because each is
+# made once a net and kept in build/lines
+proc melt::em::write_speed {table_time} {
+    variable compare_time
+    variable speed_columns
     set direct_seconds 0.0
+    set loading 0.0
     set direct_count 0
-    foreach row [melt::read_csv [melt::direct::em_time_path] {job cell net points cycles elapsed_s} "direct run times"] {
+    foreach row [melt::read_csv [melt::direct::em_time_path] $melt::direct::em_time_columns "direct run times"] {
+        foreach column {loaded_s elapsed_s points cycles} {
+            if {![melt::finite [dict get $row $column]] || [dict get $row $column] < 0} {
+                error "direct run times: $column '[dict get $row $column]' of [dict get $row job] is not a number of at least zero"
+            }
+        }
         set direct_seconds [expr {$direct_seconds + [dict get $row elapsed_s]}]
+        set loading [expr {$loading + [dict get $row loaded_s]}]
         incr direct_count [expr {[dict get $row points] * [dict get $row cycles]}]
-    }
-    set surrogate_seconds 0.0
-    set surrogate_count 0
-    dict for {cell item} $speed {
-        set surrogate_seconds [expr {$surrogate_seconds + [dict get $item seconds]}]
-        incr surrogate_count [dict get $item points]
     }
     if {$direct_count == 0} {
         error "no direct transients to time"
     }
-    if {$surrogate_count == 0} {
-        melt::write_csv [file join [folder] speed.csv] {direct_s direct_transients surrogate_s surrogate_transients ratio} \
-            [list [dict create direct_s [format %.6g $direct_seconds] direct_transients $direct_count \
-                surrogate_s 0 surrogate_transients 0 ratio ""]]
-        puts "em speed: no table was written, so the surrogate is not timed"
-        return
+    if {[dict size $compare_time] == 0 || [dict get $compare_time transients] == 0} {
+        error "the surrogate was not timed at the points of the direct runs"
     }
+    set surrogate_seconds [expr {[dict get $compare_time seconds] - [dict get $compare_time fit_seconds]}]
+    set surrogate_count [dict get $compare_time transients]
     set direct [expr {$direct_seconds / $direct_count}]
+    set direct_run [expr {($direct_seconds - $loading) / $direct_count}]
     set surrogate [expr {$surrogate_seconds / $surrogate_count}]
-    melt::write_csv [file join [folder] speed.csv] {direct_s direct_transients surrogate_s surrogate_transients ratio} \
-        [list [dict create direct_s [format %.6g $direct_seconds] direct_transients $direct_count \
-            surrogate_s [format %.6g $surrogate_seconds] surrogate_transients $surrogate_count \
-            ratio [format %.4g [expr {$direct / $surrogate}]]]]
-    puts [format "em speed: %.3g s a direct transient against %.3g s a surrogate one, %.0f times faster" \
-        $direct $surrogate [expr {$direct / $surrogate}]]
+    set row [dict create direct_transients $direct_count direct_s [format %.6g $direct_seconds] \
+        direct_loading_s [format %.6g $loading] surrogate_transients $surrogate_count \
+        surrogate_s [format %.6g $surrogate_seconds] line_fits [dict get $compare_time fits] \
+        line_fit_s [format %.6g [dict get $compare_time fit_seconds]] \
+        table_transients [dict get $table_time transients] table_s [format %.6g [dict get $table_time seconds]] \
+        ratio_loading_included [format %.4g [expr {$direct / $surrogate}]] \
+        ratio_loading_excluded [format %.4g [expr {$direct_run / $surrogate}]]]
+    melt::write_csv [file join [folder] speed.csv] $speed_columns [list $row]
+    puts [format "em speed: %.3g s a direct transient (%.3g s without the loading) against %.3g s a surrogate one, %.0f (%.0f) times faster" \
+        $direct $direct_run $surrogate [expr {$direct / $surrogate}] [expr {$direct_run / $surrogate}]]
 }
 
 # the em bench: the worst of each figure over every cell that the tables keep

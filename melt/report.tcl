@@ -513,8 +513,480 @@ proc melt::report::write_em {path} {
     set folder [melt::em::folder]
     set compare [melt::read_csv [file join $folder compare.csv] $melt::em::compare_columns "em comparison"]
     set summary [melt::read_csv [file join $folder summary.csv] $melt::em::summary_columns "em summary"]
-    set speed [lindex [melt::read_csv [file join $folder speed.csv] \
-        {direct_s direct_transients surrogate_s surrogate_transients ratio} "em speed"] 0]
+    set speed [lindex [melt::read_csv [file join $folder speed.csv] $melt::em::speed_columns "em speed"] 0]
+    set left [melt::em::left_out]
+
+    set lines {}
+    lappend lines "# Segment currents: surrogate against direct transistor runs"
+    lappend lines ""
+    lappend lines "Made by `melt report` at commit [commit], from build/em/ as `melt drivers`, `melt em direct` and `melt em` left it (run by `make check`)."
+    lappend lines ""
+    lappend lines "Each cell drives its net through a driver model fitted from a few transistor runs: the DC output current over gate and output voltage, an output and a Miller capacitance and a delay from two transients at 2 fF and 100 fF, and for a two-stage cell the internal gate node's waveform at the seven slews of the characterisation grid. The net is the per-unit-length R and C of the layer's longest fit net, with each far end loaded by melt_inv_1's pin, as the near-end admittance of victim and neighbour and the current of every victim segment, fitted with common poles from 1 MHz to 1 THz within 0.1 %. The neighbour is held low by melt_inv_1's model or switches the other way at the same slew. meltcore integrates both drivers into the near ends by BDF2 at 1500 steps a half cycle and takes peak, RMS and average over one cycle at 100 MHz."
+    lappend lines ""
+    lappend lines "The direct runs (config/em_points.csv) use lengths and slews that the fit never sees: 70, 300 and 1200 um and 0.07 and 0.35 ns against fit lengths of 25 to 3200 um and table slews of 10 ps to 1.5 ns, and the lumped case on the 25 um nets at 20, 50 and 150 fF. Their figures come from ngspice's own `meas`. The error of each figure is |surrogate - direct| over max(5 % of direct, 2 uA); the em rows of signoff/melt.toml bound the worst over every kept cell at 1. The same points were used while the surrogate was built: the driver table's range past the rails, the gate waves at seven slews and the BDF2 rule each came from a miss here, so these points check the surrogate but are not untouched by its design."
+    lappend lines ""
+    lappend lines "## Worst error of each cell"
+    lappend lines ""
+    lappend lines "| cell | figure | worst | case | surrogate (uA) | direct (uA) | tables |"
+    lappend lines "| --- | --- | --- | --- | --- | --- | --- |"
+    foreach row $summary {
+        set case "[dict get $row vector] on [dict get $row net] at [dict get $row slew_ns] ns, [dict get $row neighbour]"
+        if {[dict get $row load_ff] ne ""} {
+            append case ", [dict get $row load_ff] fF lumped"
+        }
+        append case ", segment [dict get $row segment]"
+        lappend lines [format "| %s | %s | %.3f | %s | %.4g | %.4g | %s |" [dict get $row cell] [dict get $row figure] \
+            [dict get $row ratio] $case [dict get $row surrogate_ua] [dict get $row direct_ua] \
+            [expr {[dict get $row cell] in $left ? "left out" : "written"}]]
+    }
+    lappend lines ""
+    lappend lines "Cells left out of the tables stand in signoff/pending with their measured error."
+    lappend lines ""
+
+    lappend lines "## Worst error by layer and stimulus"
+    lappend lines ""
+    set groups {}
+    foreach row $compare {
+        set layer [lindex [melt::em::net_shape [dict get $row net]] 0]
+        set stimulus [expr {[dict get $row load_ff] eq "" ? [dict get $row neighbour] : "lumped, [dict get $row neighbour]"}]
+        set key [list [dict get $row cell] $layer $stimulus [dict get $row figure]]
+        if {![dict exists $groups $key] || [dict get $row ratio] > [dict get $groups $key]} {
+            dict set groups $key [dict get $row ratio]
+        }
+    }
+    lappend lines "| cell | layer | stimulus | peak | RMS | average |"
+    lappend lines "| --- | --- | --- | --- | --- | --- |"
+    set seen {}
+    foreach key [lsort [dict keys $groups]] {
+        lassign $key cell layer stimulus
+        if {[list $cell $layer $stimulus] in $seen} {
+            continue
+        }
+        lappend seen [list $cell $layer $stimulus]
+        lappend lines [format "| %s | %s | %s | %.3f | %.3f | %.3f |" $cell $layer $stimulus \
+            [dict get $groups [list $cell $layer $stimulus peak]] [dict get $groups [list $cell $layer $stimulus rms]] \
+            [dict get $groups [list $cell $layer $stimulus average]]]
+    }
+    lappend lines ""
+
+    lappend lines "## Histograms"
+    lappend lines ""
+    if {[auto_execok gnuplot] eq ""} {
+        lappend lines "gnuplot is not on PATH here, so the histograms are text alone."
+    } else {
+        lappend lines "gnuplot is on PATH, but the histograms are drawn as text alone."
+    }
+    lappend lines ""
+    lappend lines "Every comparison of every segment, as a share of its allowance, in bins of 0.1."
+    foreach figure {peak rms average} {
+        set values [lmap row $compare { expr {[dict get $row figure] eq $figure ? [dict get $row ratio] : [continue]} }]
+        lappend lines ""
+        lappend lines "$figure ([llength $values] comparisons):"
+        lappend lines ""
+        lappend lines "```"
+        lappend lines {*}[histogram_lines [histogram $values 0.1 12] 0.1 ""]
+        lappend lines "```"
+    }
+    lappend lines ""
+
+    lappend lines "## Speed"
+    lappend lines ""
+    set direct [expr {[dict get $speed direct_s] / [dict get $speed direct_transients]}]
+    set direct_run [expr {([dict get $speed direct_s] - [dict get $speed direct_loading_s]) / [dict get $speed direct_transients]}]
+    set surrogate [expr {[dict get $speed surrogate_s] / [dict get $speed surrogate_transients]}]
+    lappend lines "Both sides are timed at the points of config/em_points.csv, with the same driver models and the same device models (build/models/$::melt::corner.spice), each in one thread, in one run of `make check`."
+    lappend lines ""
+    lappend lines "| side | transients | time (s) | a transient (s) |"
+    lappend lines "| --- | --- | --- | --- |"
+    lappend lines [format "| ngspice, elapsed with the loading of the deck and models | %d | %.2f | %.3g |" \
+        [dict get $speed direct_transients] [dict get $speed direct_s] $direct]
+    lappend lines [format "| ngspice, elapsed without the loading | %d | %.2f | %.3g |" \
+        [dict get $speed direct_transients] [expr {[dict get $speed direct_s] - [dict get $speed direct_loading_s]}] $direct_run]
+    lappend lines [format "| surrogate, line fits apart | %d | %.2f | %.3g |" \
+        [dict get $speed surrogate_transients] [dict get $speed surrogate_s] $surrogate]
+    lappend lines ""
+    lappend lines [format "The surrogate is %.0f times faster than ngspice with its loading and %.0f times without it; the goal is 1000 times. The %d line fits of these points took %.2f s more; each is made once a net and kept in build/lines. The written tables took %.1f s for %d surrogate transients." \
+        [dict get $speed ratio_loading_included] [dict get $speed ratio_loading_excluded] [dict get $speed line_fits] \
+        [dict get $speed line_fit_s] [dict get $speed table_s] [dict get $speed table_transients]]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# the sign-off's comparison of the validation library with the kit's
+# tables, one entry a line: relative error of each delay and slew
+proc melt::report::read_reference {path} {
+    if {![file readable $path]} {
+        error "kit comparison $path cannot be read; run signoff on signoff/kit.toml first"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set columns {cell arc timing_type table index own_ps kit_ps}
+    if {[split [lindex $lines 0] ,] ne $columns} {
+        error "$path: the first line is not '[join $columns ,]'"
+    }
+    set entries {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $columns]} {
+            error "$path: garbled line '$line'"
+        }
+        set entry {}
+        foreach column $columns field $fields {
+            dict set entry $column $field
+        }
+        foreach column {own_ps kit_ps} {
+            if {![string is double -strict [dict get $entry $column]]} {
+                error "$path: $column is not a number in '$line'"
+            }
+        }
+        if {[dict get $entry kit_ps] == 0} {
+            error "$path: a kit entry of zero has no relative error in '$line'"
+        }
+        set kind [expr {[string match cell_* [dict get $entry table]] ? "delay" : "slew"}]
+        if {$kind eq "slew" && ![string match *_transition [dict get $entry table]]} {
+            error "$path: table [dict get $entry table] is neither a delay nor a slew"
+        }
+        dict set entry kind $kind
+        dict set entry error [expr {abs(double([dict get $entry own_ps]) - [dict get $entry kit_ps]) / abs(double([dict get $entry kit_ps]))}]
+        lappend entries $entry
+    }
+    if {[llength $entries] == 0} {
+        error "$path: no entries"
+    }
+    return $entries
+}
+
+proc melt::report::median {values} {
+    if {[llength $values] == 0} {
+        error "no values for a median"
+    }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set half [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $half]
+    }
+    return [expr {([lindex $sorted $half-1] + [lindex $sorted $half]) / 2.0}]
+}
+
+# the first of the largest, so that equal errors keep the order of the file
+proc melt::report::worst_entry {entries {measure relative}} {
+    set worst {}
+    set largest 0.0
+    foreach entry $entries {
+        if {$measure eq "relative"} {
+            set value [dict get $entry error]
+        } else {
+            set value [expr {abs([dict get $entry own_ps] - [dict get $entry kit_ps])}]
+        }
+        if {$worst eq "" || $value > $largest} {
+            set worst $entry
+            set largest $value
+        }
+    }
+    return $worst
+}
+
+proc melt::report::entry_text {entry} {
+    return [format "%s of %s (%s) at index %s, %.2f ps against the kit's %.2f ps" \
+        [dict get $entry table] [dict get $entry cell] [dict get $entry arc] [dict get $entry index] \
+        [dict get $entry own_ps] [dict get $entry kit_ps]]
+}
+
+# counts of errors in bins of a given width, the last bin open above
+proc melt::report::histogram {values width bins} {
+    if {$width <= 0 || $bins < 1} {
+        error "a histogram needs a positive width and one bin or more"
+    }
+    set counts [lrepeat $bins 0]
+    foreach value $values {
+        if {![string is double -strict $value] || $value < 0} {
+            error "histogram value is not a non-negative number: $value"
+        }
+        set bin [expr {min(int(floor($value / $width)), $bins - 1)}]
+        lset counts $bin [expr {[lindex $counts $bin] + 1}]
+    }
+    return $counts
+}
+
+proc melt::report::histogram_lines {counts width unit} {
+    set most [tcl::mathfunc::max {*}$counts]
+    set lines {}
+    set index 0
+    foreach count $counts {
+        set low [expr {$index * $width}]
+        if {$index == [llength $counts] - 1} {
+            set label [format "%3g %s and over " $low $unit]
+        } else {
+            set label [format "%3g to %3g %s" $low [expr {$low + $width}] $unit]
+        }
+        set bar [string repeat # [expr {$most > 0 ? int(round(50.0 * $count / $most)) : 0}]]
+        lappend lines [format "%-16s %5d %s" $label $count $bar]
+        incr index
+    }
+    return $lines
+}
+
+proc melt::report::reference_lines {entries} {
+    set lines {}
+    set all {}
+    set by_kind {delay {} slew {}}
+    foreach entry $entries {
+        lappend all [dict get $entry error]
+        dict lappend by_kind [dict get $entry kind] [dict get $entry error]
+    }
+    set worst [worst_entry $entries relative]
+    lappend lines "| entries | median error | delays | median error | slews | median error |"
+    lappend lines "| --- | --- | --- | --- | --- | --- |"
+    set row [format "| %d | %.2f %% |" [llength $all] [expr {100.0 * [median $all]}]]
+    foreach kind {delay slew} {
+        set values [dict get $by_kind $kind]
+        if {[llength $values] == 0} {
+            error "the kit comparison holds no $kind"
+        }
+        append row [format " %d | %.2f %% |" [llength $values] [expr {100.0 * [median $values]}]]
+    }
+    lappend lines $row
+    lappend lines ""
+    set furthest [worst_entry $entries absolute]
+    lappend lines [format "The largest relative error is %.1f %%, in %s. The largest difference is %.1f ps, in %s." \
+        [expr {100.0 * [dict get $worst error]}] [entry_text $worst] \
+        [expr {abs([dict get $furthest own_ps] - [dict get $furthest kit_ps])}] [entry_text $furthest]]
+    lappend lines "The entries and the kit's values are read from models/reference.tt.csv of the sign-off run, and each error is the difference over the kit's value."
+    lappend lines ""
+    lappend lines "Errors of every delay and slew entry:"
+    lappend lines ""
+    lappend lines "```"
+    set percents [lmap value $all { expr {100.0 * $value} }]
+    lappend lines {*}[histogram_lines [histogram $percents 2.5 12] 2.5 %]
+    lappend lines "```"
+    return $lines
+}
+
+# the nets, their resistance check and the direct reference
+proc melt::report::write_nets {path nets summary rows hand} {
+    set lines {}
+    lappend lines "# Nets and the direct reference"
+    lappend lines ""
+    lappend lines "Made by `melt report` at commit [commit], after `melt nets` and `melt direct` (both run by `make check`)."
+    lappend lines "Each net is a victim wire with a parallel neighbour, drawn and extracted in Magic. Resistances come from extresist, capacitances from extract, spread over the taps by the length each tap stands for. Capacitances are those of the victim, to ground and to the neighbour."
+    lappend lines ""
+    lappend lines "| net | layer | length (um) | use | segments | R (ohm) | ground C (fF) | coupling C (fF) | worst resistance deviation (%) | in segment | kept |"
+    lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    set checks {}
+    foreach row $summary {
+        set net [dict get $nets [dict get $row net]]
+        lappend lines [format "| %s | %s | %s | %s | %d | %.2f | %.2f | %.2f | %.3f | %s | %s |" \
+            [dict get $row net] [dict get $net layer] [dict get $net length] [dict get $net use] \
+            [dict get $row segments] [dict get $row resistance_ohm] [dict get $row ground_ff] \
+            [dict get $row coupling_ff] [dict get $row deviation_pct] [dict get $row worst_segment] \
+            [dict get $row kept]]
+        lappend checks [dict create name [dict get $row net] relative [expr {[dict get $row deviation_pct] / 100.0}]]
+    }
+    set worst [melt::nets::worst $checks]
+    lappend lines ""
+    lappend lines [format "The worst deviation of a segment resistance from sheet resistance times length over width is %.3f %%, on %s, against the bound of 2 %%. It comes from the last tap, which sits one grid step inside the end of the wire." \
+        [expr {[dict get $worst relative] * 100}] [dict get $worst name]]
+    lappend lines ""
+
+    lappend lines "## Direct reference"
+    lappend lines ""
+    lappend lines "The cell drives the victim's near end, a melt_inv_1 holds the neighbour's near end low, and both far ends are loaded by the pin capacitance of melt_inv_1. The input is one cycle, the first edge at 0.1 ns and the reverse edge half a period later, in every way of switching the output (an enable is released again). The figures of each victim segment are ngspice's own meas over the period. The table gives the first segment, the worst over the ways of switching."
+    lappend lines ""
+    lappend lines "| cell | net | slew (ns) | toggle rate (MHz) | ways | peak (uA) | peak way | RMS (uA) | RMS way | average (uA) | average way |"
+    lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    set groups {}
+    foreach row $rows {
+        if {[dict get $row segment] == 1} {
+            dict lappend groups [list [dict get $row cell] [dict get $row net] [dict get $row slew_ns] \
+                [dict get $row toggle_mhz]] $row
+        }
+    }
+    dict for {key group} $groups {
+        set cells {}
+        foreach figure {peak_ua rms_ua average_ua} {
+            set row [melt::direct::worst_row $group $figure]
+            lappend cells [format %.2f [dict get $row $figure]] [dict get $row vector]
+        }
+        lappend lines [format "| %s | %s | %s | %s | %d | %s | %s | %s | %s | %s | %s |" {*}$key [llength $group] {*}$cells]
+    }
+    lappend lines ""
+    lappend lines "### Hand check"
+    lappend lines ""
+    dict with hand {}
+    lappend lines [format "%s on %s at %s ns and %s MHz: the average current of the first segment is %.3f uA. The estimate C V f is %.2f fF x %.2f V x %s MHz = %.3f uA, where C is every victim capacitance past the near end, to ground and to the neighbour, and the receiver's pin capacitance (%.3f fF). The ratio is %.4f. It lies above 1 because the input edges push charge through the gate-drain capacitance of the cell into the net and back, which adds to the charge in each direction." \
+        $cell $net $slew_ns $toggle_mhz $simulated [expr {$capacitance * 1e15}] $vdd $toggle_mhz $estimate \
+        [expr {$receiver * 1e15}] [expr {$simulated / $estimate}]]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# the tabulated data, the delay and the per-unit-length model
+proc melt::report::write_fit {path layers peer} {
+    set lines {}
+    lappend lines "# Tabulated data and the delay"
+    lappend lines ""
+    lappend lines "Made by `melt report` at commit [commit], from the Touchstone files of `melt sweep` (run by `make check`). Each net is swept from 1 MHz to 200 GHz at 40 points a decade, the modal-decomposition peer from 4 MHz to 1 GHz in steps of 4 MHz."
+    lappend lines ""
+    lappend lines "## Time of flight"
+    lappend lines ""
+    lappend lines [format "The continued eigenvalue phases of the peer's chain matrix give a time of flight of %.4f ns, against 15.58 ns for the line of \"A Configuration-Oriented SPICE Model for Multiconductor Transmission Lines with Homogeneous Dielectrics\" (section V)." \
+        [expr {[dict get $peer tau] * 1e9}]]
+    lappend lines ""
+    lappend lines "## Per-unit-length model"
+    lappend lines ""
+    lappend lines "U(s) / d at the lowest frequency gives the per-unit-length resistance and capacitance of each net (U = -d \[\[0, R\], \[sC, 0\]\]). The hand figures are sheet resistance over width (0.125 ohm per square over 0.14 um) and the extracted capacitance of the victim over its length."
+    lappend lines ""
+    lappend lines "| net | R (ohm/um) | sheet / width (ohm/um) | ground C (aF/um) | extracted (aF/um) | coupling C (aF/um) | extracted (aF/um) | trusted to (GHz) | sections short to (GHz) | delay | SPEF sections |"
+    lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    dict for {layer results} $layers {
+        foreach result $results {
+            set name [dict get $result name]
+            set model [melt::fit::per_unit_length $result]
+            set totals [melt::nets::totals [melt::nets::read_netlist [melt::nets::netlist_path $name]]]
+            set length [dict get $result length]
+            set analysis [dict get $result analysis]
+            set cut [dict get $analysis cut]
+            set spef [melt::reduce::read_spef [melt::reduce::spef_path $name]]
+            lappend lines [format "| %s | %.4f | %.4f | %.2f | %.2f | %.2f | %.2f | %s | %.3g | %s | %d |" $name \
+                [expr {[dict get $model resistance] * 1e-6}] [expr {0.125 / 0.14}] \
+                [expr {[dict get $model ground] * 1e12}] [expr {[dict get $totals ground] / $length * 1e12}] \
+                [expr {[dict get $model coupling] * 1e12}] [expr {[dict get $totals coupling] / $length * 1e12}] \
+                [expr {$cut eq "" ? "200 (whole sweep)" : [format %.3g [expr {[lindex [dict get $analysis frequencies] end] * 1e-9}]]}] \
+                [expr {[dict get $result top] * 1e-9}] \
+                [expr {[dict get $analysis tau] == 0 ? "none" : [format "%.4g ns" [expr {[dict get $analysis tau] * 1e9}]]}] \
+                [llength [dict get $spef victim resistors]]]
+        }
+    }
+    lappend lines ""
+    lappend lines "The reduced net of each SPEF (build/nets/NET/NET_reduced.spef, by `melt reduce`) is a pi ladder of positive elements from the per-unit-length figures of the net's vector fit (below), with the least section count whose far-end Elmore delay and second moment agree with those of the line within 1 %, the victim driven at its near end, the neighbour's near end grounded and each far end loaded by the pin capacitance of melt_inv_1."
+    lappend lines ""
+    lappend lines "A net is trusted up to the last frequency where the eigenvalues of its chain matrix span less than 1e10, because past that the smallest are lost in the rounding of Y. Its sections stand for the line up to the frequency where |gamma| times the section length reaches 0.25, with gamma the largest eigenvalue of U / d. Lengths are compared below the lower of the two limits of each pair."
+    lappend lines ""
+    lappend lines "| layer | worst disagreement of U / d | between | at (GHz) |"
+    lappend lines "| --- | --- | --- | --- |"
+    dict for {layer results} $layers {
+        set worst [melt::fit::length_agreement $results]
+        lappend lines [format "| %s | %.3f %% | %s | %.3g |" $layer [expr {[dict get $worst share] * 100}] \
+            [join [dict get $worst pair] " and "] [expr {[dict get $worst frequency] * 1e-9}]]
+    }
+    lappend lines ""
+    lappend lines "## Vector fit, passivity and playback"
+    lappend lines ""
+    lappend lines "U_F(s) = U(s) - s U_D is fitted in the form of equation 20 of \"Delay extraction-based passive macromodeling techniques for transmission line type interconnects characterized by tabulated multiport data\": the series block and the shunt block apart, each with its own common poles, a constant and a proportional term, and the diagonal blocks zero. Each block takes the lowest order of 0 to 12 poles whose worst error is under 0.5 % of that block's largest entry of U (U in the units of its own line impedance), and is then made positive real (section 4 of the same paper). The fit runs up to the frequency where |gamma| times the extraction's section length reaches 0.2, where the lumped sections depart from the line by about 0.4 %. Above it the shunt block of the extracted ladder turns to a real part of the sign that no passive line has; the column 'trusted band' gives the error of the same fit over the whole trusted band."
+    lappend lines ""
+    lappend lines "Each macromodel is m cascaded \[1/1\] Pade sections (equation 21 of that paper), written by `melt macro` as build/nets/NET/NET_macro.spice. m is the least count whose cascade passes the passivity check (the least eigenvalue of the Hermitian part of Y over the largest singular value of Y not below -1e-9, from a tenth of the lowest to ten times the highest trusted frequency at ten times the data's density) and whose playback is within the bound: melt_inv_4 at 100 ps input slew drives the macromodel and the full extracted net in turn, the neighbour held low by melt_inv_1 and both far ends loaded by melt_inv_1, and the far-end delay and slew of both edges must agree within max(5 %, 2 ps). The playback column gives the worst of the four as a share of that allowance. Every written subcircuit's Y, from an ngspice AC sweep, is compared with the model's at 1 MHz to 10 GHz."
+    lappend lines ""
+    lappend lines "| net | fitted to (GHz) | poles (series, shunt) | worst error (% of U) | trusted band (%) | m | passivity margin | playback | worst figure | full net (ps) | macromodel (ps) | AC check | SPEF sections |"
+    lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    set summary {}
+    if {[catch {melt::macro::read_summary} rows]} {
+        lappend lines "| all | $rows | | | | | | | | | | | |"
+        set rows {}
+    }
+    foreach row $rows {
+        dict set summary [dict get $row net] $row
+    }
+    dict for {layer results} $layers {
+        foreach result $results {
+            set name [dict get $result name]
+            set analysis [dict get $result analysis]
+            if {![dict exists $summary $name]} {
+                lappend lines "| $name | no row in the summary of melt macro | | | | | | | | | | | |"
+                continue
+            }
+            set row [dict get $summary $name]
+            set whole ""
+            if {![catch {melt::fit::fit_remainder $analysis $name [dict get $result fit_top]} model]} {
+                set worst 0.0
+                foreach frequency [dict get $analysis frequencies] matrix [dict get $analysis U] {
+                    set value [melt::fit::rational_at $model $frequency]
+                    foreach which {12 21} {
+                        set share [expr {[melt::fit::difference [melt::fit::block $value $which] [melt::fit::block $matrix $which]] \
+                            / [melt::fit::largest [melt::fit::block $matrix $which]]}]
+                        set worst [expr {max($worst, $share)}]
+                    }
+                }
+                set whole [format %.3g [expr {$worst * 100}]]
+            }
+            set spef [melt::reduce::read_spef [melt::reduce::spef_path $name]]
+            if {[dict get $row status] ne "ok"} {
+                lappend lines [format "| %s | %.3g | %s | %s | %s | %s | %s | left out: %s | | | | | %d |" $name \
+                    [expr {[dict get $result fit_top] * 1e-9}] \
+                    [dict get $row series_poles],[dict get $row shunt_poles] [dict get $row fit_error_pct] $whole \
+                    [dict get $row sections] [dict get $row margin] [dict get $row status] \
+                    [llength [dict get $spef victim resistors]]]
+                continue
+            }
+            lappend lines [format "| %s | %.3g | %d, %d | %.3g | %s | %d | %.2g | %.3f | %s %s | %.2f | %.2f | %.2g | %d |" $name \
+                [expr {[dict get $result fit_top] * 1e-9}] [dict get $row series_poles] [dict get $row shunt_poles] \
+                [dict get $row fit_error_pct] $whole [dict get $row sections] [dict get $row margin] \
+                [dict get $row playback_ratio] [dict get $row playback_edge] [dict get $row playback_figure] \
+                [expr {[dict get $row full_s] * 1e12}] [expr {[dict get $row model_s] * 1e12}] \
+                [dict get $row realisation_share] [llength [dict get $spef victim resistors]]]
+        }
+    }
+    lappend lines ""
+    lappend lines "## Lossless macromodel"
+    lappend lines ""
+    if {[catch {melt::macro::read_peer_summary} peer_row] || [catch {melt::macro::read_conventional_summary} conventional]} {
+        lappend lines "The summaries of `melt macro` for the lossless peer cannot be read: [expr {[info exists conventional] ? $conventional : $peer_row}]"
+    } else {
+        lappend lines [format "The same fit of the peer gives %s poles in the series block and %s in the shunt block, and a worst error of %s %% of U: its remainder is rounding noise once s U_D is taken out, and the terms under 1e-9 of each block are dropped. With m = %s the macromodel (build/lossless/modal_peer_macro.spice) holds %d T elements, and their delays add up to a time of flight of %.4f ns. Driven by the peer deck's source into its 50 ohm terminations, its node voltages differ from the peer's by at most %.2g of the source step, at v(%s) at %.4g ns, against a bound of 5e-4 (review row R4). The passivity margin is %s, and %s for the blocks." \
+            [dict get $peer_row series_poles] [dict get $peer_row shunt_poles] [dict get $peer_row fit_error_pct] \
+            [dict get $peer_row sections] [expr {4 * [dict get $peer_row sections]}] [expr {[dict get $peer_row time_of_flight_s] * 1e9}] \
+            [dict get $peer_row difference_share] [dict get $peer_row node] [expr {[dict get $peer_row time_s] * 1e9}] \
+            [dict get $peer_row margin] [dict get $peer_row block_margin]]
+        lappend lines ""
+        lappend lines "For the comparison of Tables 1 and 2 of \"Delay extraction-based passive macromodeling techniques for transmission line type interconnects characterized by tabulated multiport data\", the peer's Y is fitted directly, with no delay taken out, at 10, 20, 40, 60, 80, 100 and 120 poles until one order is within 0.5 % of the largest entry of Y, with at most 20 relocations. Both transients run 200 ns at a fixed 0.05 ns step on the KLU solver, and the CPU time is ngspice's own total analysis time of one run, which varies by some tens of percent from run to run at these sizes."
+        lappend lines ""
+        lappend lines "| model | poles | worst fit error (%) | converged | CPU time (s) | worst node difference (share of source) |"
+        lappend lines "| --- | --- | --- | --- | --- | --- |"
+        lappend lines [format "| modal-decomposition peer deck | | | | %s | 0 |" [dict get $peer_row peer_cpu_s]]
+        lappend lines [format "| delay-extracted macromodel, m = %s | %d | %s | yes (order 0) | %s | %s |" \
+            [dict get $peer_row sections] [expr {[dict get $peer_row series_poles] + [dict get $peer_row shunt_poles]}] \
+            [dict get $peer_row fit_error_pct] [dict get $peer_row model_cpu_s] [dict get $peer_row difference_share]]
+        lappend lines [format "| conventional fit of Y | %s | %s | %s | %s | %s |" \
+            [dict get $conventional order] [dict get $conventional error_pct] \
+            [expr {[dict get $conventional converged] ? "yes" : "no, after [dict get $conventional iterations] relocations"}] \
+            [dict get $conventional cpu_s] [dict get $conventional difference_share]]
+        lappend lines ""
+        set tried [lmap item [dict get $conventional tried] {
+            lassign [split $item :] order error converged iterations
+            format "%s poles %s %%" $order $error
+        }]
+        lappend lines "The orders tried for the conventional fit reached: [join $tried {, }]. The line has 31 resonances below 1 GHz, so fewer than about 63 poles cannot follow it. The conventional fit is not made passive, and it is played back only over the 200 ns of the peer deck."
+        lappend lines ""
+    }
+    lappend lines "## Branch integers"
+    lappend lines ""
+    foreach result [dict get $layers met1] {
+        if {[dict get $result name] eq "met1_3200"} {
+            set analysis [dict get $result analysis]
+            set clusters [lindex [dict get $analysis clusters] end]
+            lappend lines [format "At the top of the trusted band of met1_3200 (%.3g GHz) the branch integers of its four eigenvalues are %s, in %d clusters (%s)." \
+                [expr {[lindex [dict get $analysis frequencies] end] * 1e-9}] \
+                [join [lindex [dict get $analysis integers] end] ", "] [llength $clusters] \
+                [join [lmap cluster $clusters {join $cluster +}] ", "]]
+        }
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# the surrogate against the direct runs, and its speed
+proc melt::report::write_em {path} {
+    set folder [melt::em::folder]
+    set compare [melt::read_csv [file join $folder compare.csv] $melt::em::compare_columns "em comparison"]
+    set summary [melt::read_csv [file join $folder summary.csv] $melt::em::summary_columns "em summary"]
+    set speed [lindex [melt::read_csv [file join $folder speed.csv] $melt::em::speed_columns "em speed"] 0]
     set left [melt::em::left_out]
 
     set lines {}

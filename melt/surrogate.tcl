@@ -13,9 +13,19 @@ namespace eval melt::surrogate {
     variable first_step_share 40.0
     variable lead_steps 40
 
+    # the far-end voltage is fitted over a floor of this share of its
+    # value at the lowest frequency
+    variable far_floor 1e-3
+
     variable networks {}
     variable layer_models {}
     variable remembered {}
+    variable grids {}
+    variable waves {}
+    variable line_fits {hits 0 misses 0 seconds 0.0}
+
+    # line fits are kept on disk in build/lines/ unless this names a folder
+    variable line_cache {}
 }
 
 # what one run reads again and again, read once: the header's levels, the
@@ -52,6 +62,8 @@ proc melt::surrogate::layer_model {layer} {
     set fit [melt::fit::fit_remainder [dict get $result analysis] $name [dict get $result fit_top]]
     set model [melt::fit::fitted_per_unit_length $fit [dict get $result length]]
     dict set model net $name
+    dict set model width [dict get $longest width]
+    dict set model spacing [dict get $longest spacing]
     dict set layer_models $layer $model
     return $model
 }
@@ -88,21 +100,102 @@ proc melt::surrogate::network {layer length_um loads} {
         return [dict get $networks $key]
     }
     melt::fit::core
-    set model [layer_model $layer]
+    set result [cached_line [line_inputs $layer [layer_model $layer] $length_um $loads]]
+    dict set networks $key $result
+    return $result
+}
+
+# everything that a line fit reads, in a fixed order
+proc melt::surrogate::line_inputs {layer model length_um loads} {
+    variable band
+    variable points_per_decade
+    variable orders
+    variable fit_bound
+    variable relocations
+    variable far_floor
+    foreach key {resistance capacitance width spacing} {
+        if {![dict exists $model $key]} {
+            error "the line model has no $key"
+        }
+    }
+    dict create layer $layer resistance [dict get $model resistance] capacitance [dict get $model capacitance] \
+        width [dict get $model width] spacing [dict get $model spacing] length_um $length_um \
+        positions [positions $length_um] loads $loads band $band points_per_decade $points_per_decade \
+        orders $orders fit_bound $fit_bound relocations $relocations far_floor $far_floor \
+        meltcore [meltcore::version]
+}
+
+proc melt::surrogate::line_folder {} {
+    variable line_cache
+    if {$line_cache ne ""} {
+        return $line_cache
+    }
+    return [file join $::melt::build lines]
+}
+
+# a line fit from build/lines/ when one of the same inputs is there, and
+# fitted and written there otherwise; the file is named by the digest of the
+# inputs and holds them, so a changed input can never be served an old fit
+proc melt::surrogate::cached_line {inputs {fitter melt::surrogate::fit_line}} {
+    variable line_fits
+    package require sha256
+    set text [list {*}$inputs]
+    set digest [sha2::sha256 -hex $text]
+    set path [file join [line_folder] $digest.fit]
+    if {[file exists $path]} {
+        dict incr line_fits hits
+        return [read_line $path $digest $text]
+    }
+    dict incr line_fits misses
+    set started [clock microseconds]
+    set result [{*}$fitter $inputs]
+    dict set line_fits seconds [expr {[dict get $line_fits seconds] + ([clock microseconds] - $started) * 1e-6}]
+    file mkdir [line_folder]
+    set channel [open $path.partial w]
+    puts $channel "melt line fit $digest"
+    puts $channel $text
+    puts $channel $result
+    puts $channel "end $digest"
+    close $channel
+    file rename -force $path.partial $path
+    return $result
+}
+
+proc melt::surrogate::read_line {path digest text} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    if {[llength $lines] != 4 || [lindex $lines 0] ne "melt line fit $digest" || [lindex $lines 3] ne "end $digest"} {
+        error "line-fit cache $path is cut short or garbled; delete it to fit the line again"
+    }
+    if {[lindex $lines 1] ne $text} {
+        error "line-fit cache $path holds other inputs than those of its digest"
+    }
+    set result [lindex $lines 2]
+    if {[catch {dict size $result}] || ![dict exists $result poles] || ![dict exists $result far]} {
+        error "line-fit cache $path holds no line fit"
+    }
+    return $result
+}
+
+proc melt::surrogate::fit_line {inputs} {
+    set length_um [dict get $inputs length_um]
     set length [expr {$length_um * 1e-6}]
-    set frequencies [frequencies]
-    set response [meltcore::line [dict get $model resistance] [dict get $model capacitance] $loads \
-        $length [positions $length_um] $frequencies]
+    set layer [dict get $inputs layer]
+    set response [meltcore::line [dict get $inputs resistance] [dict get $inputs capacitance] \
+        [dict get $inputs loads] $length [dict get $inputs positions] [frequencies]]
     set currents [lmap matrix $response { lrange $matrix 0 end-1 }]
     set far [lmap matrix $response { lrange $matrix end end }]
     set result [fitted $currents "$layer, $length_um um: the near-end admittance and segment currents"]
 
     # the far-end voltage only decides whether a point settles, and past the
     # line's corner it falls by tens of decades, so its error is taken over
-    # a floor of a thousandth of its value at the lowest frequency
-    set floor [expr {1e-3 * [melt::fit::largest [lindex $far 0]]}]
+    # a floor of a share of its value at the lowest frequency
+    set floor [expr {[dict get $inputs far_floor] * [melt::fit::largest [lindex $far 0]]}]
     dict set result far [fitted $far "$layer, $length_um um: the far-end voltage" $floor]
-    dict set networks $key $result
     return $result
 }
 
@@ -127,9 +220,28 @@ proc melt::surrogate::fitted {matrices what {floor 0.0}} {
         [join [lmap item $tried { format "%d: %.3g%s" [lindex $item 0] [lindex $item 1] [expr {[lindex $item 2] ? "" : " unconverged"}] }] ", "]]
 }
 
+# the time points of a cycle, made once a run for each key
+proc melt::surrogate::time_grid {timing} {
+    variable grids
+    set key [grid_key $timing]
+    if {![dict exists $grids $key]} {
+        dict set grids $key [make_time_grid $timing]
+    }
+    return [dict get $grids $key]
+}
+
+# the ramps, the half period and the step counts that set the time points
+proc melt::surrogate::grid_key {timing} {
+    variable steps_per_half
+    variable first_step_share
+    variable lead_steps
+    list [dict get $timing rise] [dict get $timing fall] [dict get $timing half] $melt::direct::start \
+        $steps_per_half $first_step_share $lead_steps
+}
+
 # time points from 0 past one cycle: a lead-in before the first edge, then a
 # fixed count for each half cycle, graded from a share of the shorter ramp
-proc melt::surrogate::time_grid {timing} {
+proc melt::surrogate::make_time_grid {timing} {
     variable steps_per_half
     variable first_step_share
     variable lead_steps
@@ -380,17 +492,21 @@ proc melt::surrogate::point {cell layer length_um slew toggle neighbour {load_ff
             error "cell $cell: the driver model's cycle '$name' is not a cycle of the cell"
         }
         set direct [dict get $directs $name]
-        set victim [driver_input $cycle [gate_wave $model $cycle $direct $times $timing $levels $slew]]
+        set victim [driver_input $cycle [wave gate [list $cell $name $slew [grid_key $timing]] {
+            gate_wave $model $cycle $direct $times $timing $levels $slew
+        }]]
         if {[dict get $cycle kind] eq "enable"} {
             dict set victim initial [expr {[dict get $direct first] eq "rise" ? 0.0 : $vdd}]
         }
 
         # the direct reference keeps the neighbour quiet on an enable cycle
         if {$neighbour eq "quiet" || [dict get $cycle kind] eq "enable"} {
-            set wave [lrepeat [llength $times] $vdd]
+            set wave [wave held [list $vdd [grid_key $timing]] { lrepeat [llength $times] $vdd }]
         } else {
             set rising [expr {[dict get $direct first] eq "rise"}]
-            set wave [ramp $times $timing [expr {!$rising}] $rising $vdd]
+            set wave [wave ramp [list $rising $vdd [grid_key $timing]] {
+                ramp $times $timing [expr {!$rising}] $rising $vdd
+            }]
         }
         set side [driver_input $holder_cycle $wave]
         set found [meltcore::surrogate $network [list $victim $side] $times $start $to]
@@ -405,6 +521,16 @@ proc melt::surrogate::point {cell layer length_um slew toggle neighbour {load_ff
         }
     }
     return $results
+}
+
+# a wave at the time points, made once a run for each key; the gate waves of
+# a cell are the same at every length and load of a slew
+proc melt::surrogate::wave {kind key script} {
+    variable waves
+    if {![dict exists $waves $kind $key]} {
+        dict set waves $kind $key [uplevel 1 $script]
+    }
+    return [dict get $waves $kind $key]
 }
 
 # the victim's far end, the last row, must lie within the settling share of

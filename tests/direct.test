@@ -403,6 +403,27 @@ test worst-row {the worst way is picked in both orders, each figure on its own} 
 # driver's pin capacitance counts that capacitance twice (Miller), so the two
 # edges add at most the pin capacitance times V. The driver is melt_inv_1,
 # whose pin is also the receiver.
+# the elapsed times of a session run with its usage
+
+proc usage_log {values} {
+    join [lmap value $values { format "Total elapsed time (seconds) = %s " $value }] "\nMELTPOINT 0 simulated 1e-8\n"
+}
+
+test elapsed-two {the time at loading and at the end are read in their order} -body {
+    melt::direct::elapsed_in [usage_log {0.25 3.5}] test.log
+} -result {loaded 0.25 total 3.5}
+
+test elapsed-count {one or three elapsed times fail} -body {
+    list [catch {melt::direct::elapsed_in [usage_log {0.25}] one.log} one] $one \
+        [catch {melt::direct::elapsed_in [usage_log {0.25 1 2}] three.log} three] $three
+} -result {1 {one.log: 1 total elapsed times, not two (loaded and at the end)} 1 {three.log: 3 total elapsed times, not two (loaded and at the end)}}
+
+test elapsed-garbled {a time that is no number, or a loading past the end, fails} -body {
+    list [catch {melt::direct::elapsed_in [usage_log {nan 3.5}] nan.log} one] $one \
+        [catch {melt::direct::elapsed_in [usage_log {3.6 3.5}] late.log} two] $two \
+        [catch {melt::direct::elapsed_in [usage_log {3.5 3.5}] equal.log} three] $three
+} -result {1 {nan.log: the elapsed time 'nan' is not a number} 1 {late.log: the elapsed time at loading (3.6 s) is not within the total (3.5 s)} 0 {loaded 3.5 total 3.5}}
+
 test hand-average {the average current of the first segment of melt_inv_1 on met1_300 is C V f} -body {
     set path [melt::nets::netlist_path met1_300]
     set netlist [melt::nets::read_netlist $path]

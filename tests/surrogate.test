@@ -223,6 +223,111 @@ test grid-count {each half takes its fixed count, from a first step of the ramp'
         [expr {[lsearch -exact $times [expr {$start + 5e-9}]] >= 0}]
 } -result {3042 3042 2.5e-12 2.5e-12 1 1}
 
+test grid-period {a changed period or ramp makes a new grid, the same timing takes the one made} -body {
+    set melt::surrogate::grids {}
+    set timing [dict create rise 0.1e-9 fall 0.12e-9 half 5e-9 period 10e-9]
+    set first [melt::surrogate::time_grid $timing]
+    set again [melt::surrogate::time_grid $timing]
+    set one [dict size $melt::surrogate::grids]
+    set slower [melt::surrogate::time_grid [dict replace $timing half 20e-9 period 40e-9]]
+    set ramp [melt::surrogate::time_grid [dict replace $timing rise 0.2e-9]]
+    list $one [dict size $melt::surrogate::grids] [expr {$first eq $again}] [expr {[lindex $slower end] > [lindex $first end]}] \
+        [expr {$ramp ne $first}]
+} -result {1 3 1 1 1}
+
+# the line-fit cache
+
+proc line_model {} {
+    dict create resistance {{8.9e5 0} {0 8.9e5}} capacitance {{1.1e-10 -4.4e-11} {-4.4e-11 1.1e-10}} \
+        width 0.14 spacing 0.14
+}
+
+# a stand-in for the fit that counts its calls and echoes its length
+proc counted_fit {inputs} {
+    incr ::fits
+    dict create poles {} length_um [dict get $inputs length_um] far {poles {}}
+}
+
+proc line_folder {name} {
+    set melt::surrogate::line_cache [temporary $name]
+}
+
+test cache-hit {the same inputs are fitted once and read back the same} -body {
+    line_folder hit
+    set ::fits 0
+    set inputs [melt::surrogate::line_inputs met1 [line_model] 300 {1e-15 1e-15}]
+    set first [melt::surrogate::cached_line $inputs counted_fit]
+    set second [melt::surrogate::cached_line $inputs counted_fit]
+    list $::fits [expr {$first eq $second}] [llength [glob -directory $melt::surrogate::line_cache *.fit]]
+} -result {1 1 1}
+
+test cache-miss {a change of any one input of the digest is a miss} -body {
+    line_folder miss
+    set ::fits 0
+    set model [line_model]
+    set loads {1e-15 1e-15}
+    melt::surrogate::cached_line [melt::surrogate::line_inputs met1 $model 300 $loads] counted_fit
+    set changed [list \
+        [list met1 [dict replace $model resistance {{8.9e5 0} {0 9.0e5}}] 300 $loads] \
+        [list met1 [dict replace $model capacitance {{1.1e-10 -4.5e-11} {-4.5e-11 1.1e-10}}] 300 $loads] \
+        [list met1 [dict replace $model width 0.28] 300 $loads] \
+        [list met1 [dict replace $model spacing 0.28] 300 $loads] \
+        [list met1 $model 301 $loads] \
+        [list met1 $model 300 {1e-15 2e-15}] \
+        [list met1 $model 300 {2e-15 1e-15}]]
+    set counts {}
+    foreach item $changed {
+        melt::surrogate::cached_line [melt::surrogate::line_inputs {*}$item] counted_fit
+        lappend counts $::fits
+    }
+    set counts
+} -result {2 3 4 5 6 7 8}
+
+test cache-cut-short {a cache file cut short fails with its path} -body {
+    line_folder short
+    set ::fits 0
+    set inputs [melt::surrogate::line_inputs met1 [line_model] 300 {1e-15 1e-15}]
+    melt::surrogate::cached_line $inputs counted_fit
+    set path [lindex [glob -directory $melt::surrogate::line_cache *.fit] 0]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string range $text 0 [expr {[string length $text] / 2}]]
+    close $channel
+    list [catch {melt::surrogate::cached_line $inputs counted_fit} message] \
+        [expr {$message eq "line-fit cache $path is cut short or garbled; delete it to fit the line again"}] $::fits
+} -result {1 1 1}
+
+test cache-other-inputs {a cache file that holds other inputs than its name's fails} -body {
+    line_folder other
+    set ::fits 0
+    set inputs [melt::surrogate::line_inputs met1 [line_model] 300 {1e-15 1e-15}]
+    melt::surrogate::cached_line $inputs counted_fit
+    set path [lindex [glob -directory $melt::surrogate::line_cache *.fit] 0]
+    set channel [open $path]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    lset lines 1 [string map {300 301} [lindex $lines 1]]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    list [catch {melt::surrogate::cached_line $inputs counted_fit} message] \
+        [expr {$message eq "line-fit cache $path holds other inputs than those of its digest"}]
+} -result {1 1}
+
+test cache-no-width {a line model without its width fails} -body {
+    melt::surrogate::line_inputs met1 [dict remove [line_model] width] 300 {0 0}
+} -returnCodes error -result {the line model has no width}
+
+test cache-real-fit {a fitted line written and read back gives the same network} -body {
+    line_folder real
+    set inputs [melt::surrogate::line_inputs met1 [line_model] 25 {1e-15 1e-15}]
+    set fitted [melt::surrogate::cached_line $inputs]
+    set read [melt::surrogate::cached_line $inputs]
+    list [expr {$fitted eq $read}] [dict exists $read far] [expr {[llength [dict get $read poles]] > 0}]
+} -result {1 1 1}
+
 # the gate wave between recorded slews
 
 # a straight edge from 0 to 1.8 V over 2 s centred on 3 s at each slew s
