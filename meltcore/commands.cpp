@@ -1,0 +1,876 @@
+#include "meltcore.h"
+
+#include <tcl.h>
+
+#include <algorithm>
+#include <cmath>
+#include <exception>
+#include <limits>
+
+namespace meltcore {
+
+namespace {
+
+std::string shown(Tcl_Obj *object)
+{
+    std::string text = Tcl_GetString(object);
+    if (text.size() > 40) {
+        text = text.substr(0, 40) + "...";
+    }
+    return "'" + text + "'";
+}
+
+// conversion between Tcl lists and Eigen
+
+std::vector<Tcl_Obj *> elements(Tcl_Obj *list, const std::string &what)
+{
+    int count;
+    Tcl_Obj **items;
+    if (Tcl_ListObjGetElements(nullptr, list, &count, &items) != TCL_OK) {
+        fail(what + " is not a list: " + shown(list));
+    }
+    return std::vector<Tcl_Obj *>(items, items + count);
+}
+
+double real_number(Tcl_Obj *object, const std::string &what)
+{
+    double value;
+    if (Tcl_GetDoubleFromObj(nullptr, object, &value) != TCL_OK) {
+        fail(what + " is not a number: " + shown(object));
+    }
+    if (!std::isfinite(value)) {
+        fail(what + " is not finite: " + shown(object));
+    }
+    return value;
+}
+
+Complex complex_number(Tcl_Obj *object, const std::string &what)
+{
+    std::vector<Tcl_Obj *> parts = elements(object, what);
+    if (parts.size() != 2) {
+        fail(what + " is not a complex number {re im}: " + shown(object));
+    }
+    return Complex(real_number(parts[0], what + " (real part)"),
+                   real_number(parts[1], what + " (imaginary part)"));
+}
+
+Matrix square_matrix(Tcl_Obj *object, const std::string &what)
+{
+    std::vector<Tcl_Obj *> rows = elements(object, what);
+    std::size_t size = rows.size();
+    if (size == 0) {
+        fail(what + " is empty");
+    }
+    Matrix result(size, size);
+    for (std::size_t row = 0; row < size; row++) {
+        std::vector<Tcl_Obj *> entries = elements(rows[row], what + " row " + std::to_string(row + 1));
+        if (entries.size() != size) {
+            fail(what + " is not square: row " + std::to_string(row + 1) + " has "
+                 + std::to_string(entries.size()) + " entries for " + std::to_string(size) + " rows");
+        }
+        for (std::size_t column = 0; column < size; column++) {
+            result(row, column) = complex_number(entries[column], what + " row " + std::to_string(row + 1)
+                                                 + " column " + std::to_string(column + 1));
+        }
+    }
+    return result;
+}
+
+Matrix port_matrix(Tcl_Obj *object, const std::string &what)
+{
+    Matrix result = square_matrix(object, what);
+    if (result.rows() % 2 != 0) {
+        fail(what + " has odd size " + std::to_string(result.rows())
+             + ", but ports come as near and far ends of n conductors (2n)");
+    }
+    return result;
+}
+
+Tcl_Obj *complex_object(Complex value)
+{
+    Tcl_Obj *parts[2] = {Tcl_NewDoubleObj(value.real()), Tcl_NewDoubleObj(value.imag())};
+    return Tcl_NewListObj(2, parts);
+}
+
+Tcl_Obj *matrix_object(const Matrix &matrix, const std::string &what)
+{
+    if (!matrix.allFinite()) {
+        fail(what + " has entries that are not finite");
+    }
+    Tcl_Obj *rows = Tcl_NewListObj(0, nullptr);
+    for (Eigen::Index row = 0; row < matrix.rows(); row++) {
+        Tcl_Obj *entries = Tcl_NewListObj(0, nullptr);
+        for (Eigen::Index column = 0; column < matrix.cols(); column++) {
+            Tcl_ListObjAppendElement(nullptr, entries, complex_object(matrix(row, column)));
+        }
+        Tcl_ListObjAppendElement(nullptr, rows, entries);
+    }
+    return rows;
+}
+
+Tcl_Obj *pair(const char *key, Tcl_Obj *value, Tcl_Obj *list)
+{
+    Tcl_ListObjAppendElement(nullptr, list, Tcl_NewStringObj(key, -1));
+    Tcl_ListObjAppendElement(nullptr, list, value);
+    return list;
+}
+
+Tcl_Obj *sweep_object(const Sweep &sweep)
+{
+    Tcl_Obj *u = Tcl_NewListObj(0, nullptr);
+    Tcl_Obj *phases = Tcl_NewListObj(0, nullptr);
+    Tcl_Obj *integers = Tcl_NewListObj(0, nullptr);
+    Tcl_Obj *clusters = Tcl_NewListObj(0, nullptr);
+    for (std::size_t index = 0; index < sweep.points.size(); index++) {
+        const Point &point = sweep.points[index];
+        Tcl_ListObjAppendElement(nullptr, u, matrix_object(point.u, "U at " + number(sweep.frequencies[index]) + " Hz"));
+        Tcl_Obj *logs = Tcl_NewListObj(0, nullptr);
+        Tcl_Obj *branch = Tcl_NewListObj(0, nullptr);
+        for (Eigen::Index k = 0; k < point.logs.size(); k++) {
+            Complex log = point.logs(k);
+            Tcl_ListObjAppendElement(nullptr, logs, complex_object(log));
+            Tcl_ListObjAppendElement(nullptr, branch,
+                                     Tcl_NewLongObj(std::lround((log.imag() - wrapped(log.imag())) / (2 * pi))));
+        }
+        Tcl_ListObjAppendElement(nullptr, phases, logs);
+        Tcl_ListObjAppendElement(nullptr, integers, branch);
+        Tcl_Obj *groups = Tcl_NewListObj(0, nullptr);
+        for (const std::vector<int> &cluster : sweep.clusters[index]) {
+            Tcl_Obj *entries = Tcl_NewListObj(0, nullptr);
+            for (int k : cluster) {
+                Tcl_ListObjAppendElement(nullptr, entries, Tcl_NewIntObj(k));
+            }
+            Tcl_ListObjAppendElement(nullptr, groups, entries);
+        }
+        Tcl_ListObjAppendElement(nullptr, clusters, groups);
+    }
+    Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+    Tcl_ListObjAppendElement(nullptr, result, Tcl_NewStringObj("U", -1));
+    Tcl_ListObjAppendElement(nullptr, result, u);
+    Tcl_ListObjAppendElement(nullptr, result, Tcl_NewStringObj("phases", -1));
+    Tcl_ListObjAppendElement(nullptr, result, phases);
+    Tcl_ListObjAppendElement(nullptr, result, Tcl_NewStringObj("integers", -1));
+    Tcl_ListObjAppendElement(nullptr, result, integers);
+    Tcl_ListObjAppendElement(nullptr, result, Tcl_NewStringObj("clusters", -1));
+    Tcl_ListObjAppendElement(nullptr, result, clusters);
+    return result;
+}
+
+// a matrix of any shape, every row of one length
+Matrix any_matrix(Tcl_Obj *object, const std::string &what)
+{
+    std::vector<Tcl_Obj *> rows = elements(object, what);
+    if (rows.empty()) {
+        fail(what + " is empty");
+    }
+    std::size_t width = 0;
+    Matrix result;
+    for (std::size_t row = 0; row < rows.size(); row++) {
+        std::vector<Tcl_Obj *> entries = elements(rows[row], what + " row " + std::to_string(row + 1));
+        if (row == 0) {
+            width = entries.size();
+            if (width == 0) {
+                fail(what + " row 1 is empty");
+            }
+            result.resize(rows.size(), width);
+        } else if (entries.size() != width) {
+            fail(what + " row " + std::to_string(row + 1) + " has " + std::to_string(entries.size())
+                 + " entries after rows of " + std::to_string(width));
+        }
+        for (std::size_t column = 0; column < width; column++) {
+            result(row, column) = complex_number(entries[column], what + " row " + std::to_string(row + 1)
+                                                 + " column " + std::to_string(column + 1));
+        }
+    }
+    return result;
+}
+
+int count_of(Tcl_Obj *object, const std::string &what, int least)
+{
+    int value;
+    if (Tcl_GetIntFromObj(nullptr, object, &value) != TCL_OK) {
+        fail(what + " is not an integer: " + shown(object));
+    }
+    if (value < least) {
+        fail(what + " is " + std::to_string(value) + ", less than " + std::to_string(least));
+    }
+    return value;
+}
+
+std::vector<double> frequency_list(Tcl_Obj *object)
+{
+    std::vector<Tcl_Obj *> items = elements(object, "the frequency list");
+    if (items.empty()) {
+        fail("the frequency list is empty");
+    }
+    std::vector<double> result;
+    for (std::size_t index = 0; index < items.size(); index++) {
+        double frequency = real_number(items[index], "frequency " + std::to_string(index + 1));
+        if (!(frequency > 0)) {
+            fail("frequency " + std::to_string(index + 1) + " is " + number(frequency) + " Hz, not above zero");
+        }
+        if (index > 0 && !(frequency > result.back())) {
+            fail("frequencies are not ascending: " + number(frequency) + " Hz follows " + number(result.back()) + " Hz");
+        }
+        result.push_back(frequency);
+    }
+    return result;
+}
+
+Tcl_Obj *model_entry(Tcl_Obj *model, const char *key)
+{
+    Tcl_Obj *value = nullptr;
+    Tcl_Obj *name = Tcl_NewStringObj(key, -1);
+    Tcl_IncrRefCount(name);
+    int code = Tcl_DictObjGet(nullptr, model, name, &value);
+    Tcl_DecrRefCount(name);
+    if (code != TCL_OK) {
+        fail("the model is not a dictionary: " + shown(model));
+    }
+    if (value == nullptr) {
+        fail(std::string("the model has no ") + key);
+    }
+    return value;
+}
+
+Model read_model(Tcl_Obj *object)
+{
+    Model model;
+    model.constant = port_matrix(model_entry(object, "D"), "D");
+    Eigen::Index size = model.constant.rows();
+    auto sized = [&](Tcl_Obj *item, const std::string &what) {
+        Matrix matrix = square_matrix(item, what);
+        if (matrix.rows() != size) {
+            fail(what + " has size " + std::to_string(matrix.rows()) + " for a D of size " + std::to_string(size));
+        }
+        return matrix;
+    };
+    model.proportional = sized(model_entry(object, "E"), "E");
+    model.delay = sized(model_entry(object, "U_D"), "U_D");
+    std::vector<Tcl_Obj *> poles = elements(model_entry(object, "poles"), "the pole list");
+    std::vector<Tcl_Obj *> residues = elements(model_entry(object, "residues"), "the residue list");
+    if (poles.size() != residues.size()) {
+        fail(std::to_string(poles.size()) + " poles for " + std::to_string(residues.size()) + " residues");
+    }
+    for (std::size_t k = 0; k < poles.size(); k++) {
+        Complex pole = complex_number(poles[k], "pole " + std::to_string(k + 1));
+        if (!(pole.real() < 0)) {
+            fail("pole " + std::to_string(k + 1) + " (" + number(pole.real()) + ", " + number(pole.imag())
+                 + ") is not in the left half plane");
+        }
+        model.poles.push_back(pole);
+        model.residues.push_back(sized(residues[k], "residue " + std::to_string(k + 1)));
+    }
+    return model;
+}
+
+Real real_part(const Matrix &matrix, const std::string &what)
+{
+    if (!matrix.imag().isZero(0.0)) {
+        fail(what + " is not real");
+    }
+    return matrix.real();
+}
+
+Real real_matrix_of(Tcl_Obj *object, const std::string &what)
+{
+    std::vector<Tcl_Obj *> rows = elements(object, what);
+    if (rows.empty()) {
+        fail(what + " is empty");
+    }
+    Real result(rows.size(), rows.size());
+    for (std::size_t row = 0; row < rows.size(); row++) {
+        std::vector<Tcl_Obj *> entries = elements(rows[row], what + " row " + std::to_string(row + 1));
+        if (entries.size() != rows.size()) {
+            fail(what + " is not square");
+        }
+        for (std::size_t column = 0; column < rows.size(); column++) {
+            result(row, column) = real_number(entries[column], what + " row " + std::to_string(row + 1)
+                                              + " column " + std::to_string(column + 1));
+        }
+    }
+    return result;
+}
+
+std::vector<double> real_list(Tcl_Obj *object, const std::string &what)
+{
+    std::vector<double> result;
+    for (Tcl_Obj *item : elements(object, what)) {
+        result.push_back(real_number(item, what + " entry " + std::to_string(result.size() + 1)));
+    }
+    return result;
+}
+
+Tcl_Obj *dict_entry(Tcl_Obj *dictionary, const char *key, const std::string &what)
+{
+    Tcl_Obj *value = nullptr;
+    Tcl_Obj *name = Tcl_NewStringObj(key, -1);
+    Tcl_IncrRefCount(name);
+    int code = Tcl_DictObjGet(nullptr, dictionary, name, &value);
+    Tcl_DecrRefCount(name);
+    if (code != TCL_OK) {
+        fail(what + " is not a dictionary");
+    }
+    if (value == nullptr) {
+        fail(what + " has no " + key);
+    }
+    return value;
+}
+
+Driver read_driver(Tcl_Obj *object, const std::string &what, std::size_t steps)
+{
+    Driver driver;
+    driver.gates = real_list(dict_entry(object, "gates", what), what + " gate grid");
+    driver.outputs = real_list(dict_entry(object, "outputs", what), what + " output grid");
+    for (const std::vector<double> *grid : {&driver.gates, &driver.outputs}) {
+        if (grid->size() < 2) {
+            fail(what + ": a grid holds fewer than two points");
+        }
+        for (std::size_t k = 1; k < grid->size(); k++) {
+            if (!((*grid)[k] > (*grid)[k - 1])) {
+                fail(what + ": a grid is not ascending");
+            }
+        }
+    }
+    std::vector<Tcl_Obj *> rows = elements(dict_entry(object, "table", what), what + " table");
+    if (rows.size() != driver.gates.size()) {
+        fail(what + ": the table has " + std::to_string(rows.size()) + " rows for a gate grid of "
+             + std::to_string(driver.gates.size()));
+    }
+    driver.table.resize(rows.size(), driver.outputs.size());
+    for (std::size_t row = 0; row < rows.size(); row++) {
+        std::vector<double> values = real_list(rows[row], what + " table row " + std::to_string(row + 1));
+        if (values.size() != driver.outputs.size()) {
+            fail(what + ": table row " + std::to_string(row + 1) + " has " + std::to_string(values.size())
+                 + " entries for an output grid of " + std::to_string(driver.outputs.size()));
+        }
+        for (std::size_t column = 0; column < values.size(); column++) {
+            driver.table(row, column) = values[column];
+        }
+    }
+    driver.output_capacitance = real_number(dict_entry(object, "c_out", what), what + " c_out");
+    driver.miller = real_number(dict_entry(object, "c_miller", what), what + " c_miller");
+    if (driver.miller < 0 || driver.output_capacitance + driver.miller <= 0) {
+        fail(what + ": C_m is negative or C_out + C_m is not positive");
+    }
+    Tcl_Obj *initial = nullptr;
+    Tcl_Obj *key = Tcl_NewStringObj("initial", -1);
+    Tcl_IncrRefCount(key);
+    Tcl_DictObjGet(nullptr, object, key, &initial);
+    Tcl_DecrRefCount(key);
+    if (initial != nullptr) {
+        driver.held = true;
+        driver.initial = real_number(initial, what + " initial voltage");
+    }
+    driver.wave = real_list(dict_entry(object, "wave", what), what + " gate wave");
+    if (driver.wave.size() != steps) {
+        fail(what + ": " + std::to_string(driver.wave.size()) + " gate voltages for " + std::to_string(steps)
+             + " time points");
+    }
+    return driver;
+}
+
+Network read_network(Tcl_Obj *model, const std::string &what, Eigen::Index least)
+{
+    Network network;
+    Matrix constant = any_matrix(dict_entry(model, "D", what), what + " D");
+    Matrix proportional = any_matrix(dict_entry(model, "E", what), what + " E");
+    if (constant.cols() != 2 || constant.rows() < least || proportional.rows() != constant.rows()
+        || proportional.cols() != 2) {
+        fail(what + ": D and E must be of the same size, two columns and at least " + std::to_string(least) + " rows");
+    }
+    network.constant = constant.real();
+    network.proportional = proportional.real();
+    std::vector<Tcl_Obj *> poles = elements(dict_entry(model, "poles", what), what + " pole list");
+    std::vector<Tcl_Obj *> residues = elements(dict_entry(model, "residues", what), what + " residue list");
+    if (poles.size() != residues.size()) {
+        fail(what + ": " + std::to_string(poles.size()) + " poles for " + std::to_string(residues.size()) + " residues");
+    }
+    for (std::size_t k = 0; k < poles.size(); k++) {
+        Complex pole = complex_number(poles[k], what + " pole " + std::to_string(k + 1));
+        if (!(pole.real() < 0)) {
+            fail(what + ": pole " + std::to_string(k + 1) + " is not in the left half plane");
+        }
+        Matrix residue = any_matrix(residues[k], what + " residue " + std::to_string(k + 1));
+        if (residue.rows() != constant.rows() || residue.cols() != 2) {
+            fail(what + ": residue " + std::to_string(k + 1) + " is not of the size of D");
+        }
+        network.poles.push_back(pole);
+        network.residues.push_back(residue);
+    }
+    return network;
+}
+
+// commands
+
+template <typename Body>
+int guarded(Tcl_Interp *interp, const char *name, Body body)
+{
+    try {
+        Tcl_SetObjResult(interp, body());
+        return TCL_OK;
+    } catch (const Failure &failure) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("%s: %s", name, failure.message.c_str()));
+    } catch (const std::exception &exception) {
+        Tcl_SetObjResult(interp, Tcl_ObjPrintf("%s: %s", name, exception.what()));
+    }
+    Tcl_SetErrorCode(interp, "MELTCORE", nullptr);
+    return TCL_ERROR;
+}
+
+int chain_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 2) {
+        Tcl_WrongNumArgs(interp, 1, objv, "Y");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::chain", [&] {
+        return matrix_object(chain(port_matrix(objv[1], "Y")), "H");
+    });
+}
+
+int admittance_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 2) {
+        Tcl_WrongNumArgs(interp, 1, objv, "H");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::admittance", [&] {
+        return matrix_object(admittance(port_matrix(objv[1], "H")), "Y");
+    });
+}
+
+int logm_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 3) {
+        Tcl_WrongNumArgs(interp, 1, objv, "frequencies matrices");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::logm", [&] {
+        std::vector<Tcl_Obj *> frequency_list = elements(objv[1], "the frequency list");
+        std::vector<Tcl_Obj *> matrix_list = elements(objv[2], "the matrix list");
+        if (frequency_list.empty()) {
+            fail("the frequency list is empty");
+        }
+        if (frequency_list.size() != matrix_list.size()) {
+            fail(std::to_string(frequency_list.size()) + " frequencies for "
+                 + std::to_string(matrix_list.size()) + " matrices");
+        }
+        Sweep sweep;
+        for (std::size_t index = 0; index < frequency_list.size(); index++) {
+            double frequency = real_number(frequency_list[index], "frequency " + std::to_string(index + 1));
+            if (index > 0 && !(frequency > sweep.frequencies.back())) {
+                fail("frequencies are not ascending: " + number(frequency) + " Hz follows "
+                     + number(sweep.frequencies.back()) + " Hz");
+            }
+            sweep.frequencies.push_back(frequency);
+        }
+        std::size_t size = 0;
+        for (std::size_t index = 0; index < matrix_list.size(); index++) {
+            Matrix h = port_matrix(matrix_list[index], "H at " + number(sweep.frequencies[index]) + " Hz");
+            if (index == 0) {
+                size = h.rows();
+                first_point(sweep, h);
+            } else {
+                if (std::size_t(h.rows()) != size) {
+                    fail("H at " + number(sweep.frequencies[index]) + " Hz has size " + std::to_string(h.rows())
+                         + " after matrices of size " + std::to_string(size));
+                }
+                next_point(sweep, index, h);
+            }
+        }
+        return sweep_object(sweep);
+    });
+}
+
+int vectfit_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 5 && objc != 6) {
+        Tcl_WrongNumArgs(interp, 1, objv, "frequencies matrices order relocations ?references?");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::vectfit", [&] {
+        std::vector<double> frequencies = frequency_list(objv[1]);
+        std::vector<Tcl_Obj *> matrix_list = elements(objv[2], "the matrix list");
+        if (frequencies.size() != matrix_list.size()) {
+            fail(std::to_string(frequencies.size()) + " frequencies for " + std::to_string(matrix_list.size())
+                 + " matrices");
+        }
+        int order = count_of(objv[3], "the order", 0);
+        int relocations = count_of(objv[4], "the relocation count", 0);
+        if (frequencies.size() < std::size_t(order) + 2) {
+            fail(std::to_string(frequencies.size()) + " frequencies are too few for order " + std::to_string(order)
+                 + ", which needs " + std::to_string(order + 2));
+        }
+        std::vector<Matrix> values;
+        for (std::size_t index = 0; index < matrix_list.size(); index++) {
+            std::string what = "F at " + number(frequencies[index]) + " Hz";
+            values.push_back(any_matrix(matrix_list[index], what));
+            if (values[index].rows() != values[0].rows() || values[index].cols() != values[0].cols()) {
+                fail(what + " is " + std::to_string(values[index].rows()) + " x " + std::to_string(values[index].cols())
+                     + " after matrices of " + std::to_string(values[0].rows()) + " x "
+                     + std::to_string(values[0].cols()));
+            }
+        }
+
+        // the error at each frequency is relative to the largest entry of F
+        // there unless reference magnitudes are given
+        std::vector<double> references;
+        if (objc == 6) {
+            std::vector<Tcl_Obj *> items = elements(objv[5], "the reference list");
+            if (items.size() != frequencies.size()) {
+                fail(std::to_string(frequencies.size()) + " frequencies for " + std::to_string(items.size())
+                     + " references");
+            }
+            for (std::size_t index = 0; index < items.size(); index++) {
+                references.push_back(real_number(items[index], "reference " + std::to_string(index + 1)));
+            }
+        } else {
+            for (const Matrix &value : values) {
+                references.push_back(value.cwiseAbs().maxCoeff());
+            }
+        }
+        for (std::size_t index = 0; index < references.size(); index++) {
+            if (!(references[index] > 0)) {
+                fail("the reference magnitude at " + number(frequencies[index]) + " Hz is "
+                     + number(references[index]) + ", not above zero");
+            }
+        }
+
+        Fit fit = vector_fit(frequencies, values, references, order, relocations);
+        Tcl_Obj *poles = Tcl_NewListObj(0, nullptr);
+        Tcl_Obj *residues = Tcl_NewListObj(0, nullptr);
+        for (std::size_t k = 0; k < fit.poles.size(); k++) {
+            Tcl_ListObjAppendElement(nullptr, poles, complex_object(fit.poles[k]));
+            Tcl_ListObjAppendElement(nullptr, residues, matrix_object(fit.residues[k], "residue " + std::to_string(k + 1)));
+        }
+        Tcl_Obj *errors = Tcl_NewListObj(0, nullptr);
+        for (double error : fit.errors) {
+            Tcl_ListObjAppendElement(nullptr, errors, Tcl_NewDoubleObj(error));
+        }
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        pair("poles", poles, result);
+        pair("residues", residues, result);
+        pair("D", matrix_object(fit.constant.cast<Complex>(), "D"), result);
+        pair("E", matrix_object(fit.proportional.cast<Complex>(), "E"), result);
+        pair("errors", errors, result);
+        pair("iterations", Tcl_NewIntObj(fit.iterations), result);
+        pair("converged", Tcl_NewBooleanObj(fit.converged), result);
+        return result;
+    });
+}
+
+int clipped_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 2) {
+        Tcl_WrongNumArgs(interp, 1, objv, "matrix");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::clipped", [&] {
+        Clipped found = semidefinite(real_part(square_matrix(objv[1], "the matrix"), "the matrix"));
+        Tcl_Obj *out = Tcl_NewListObj(0, nullptr);
+        pair("matrix", matrix_object(found.matrix.cast<Complex>(), "the clipped matrix"), out);
+        pair("least", Tcl_NewDoubleObj(found.least), out);
+        pair("largest", Tcl_NewDoubleObj(found.largest), out);
+        return out;
+    });
+}
+
+int passivity_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 4) {
+        Tcl_WrongNumArgs(interp, 1, objv, "model sections frequencies");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::passivity", [&] {
+        Model model = read_model(objv[1]);
+        int sections = count_of(objv[2], "the section count", 1);
+        std::vector<double> frequencies = frequency_list(objv[3]);
+        Exponential delay(model.delay);
+        Tcl_Obj *margins = Tcl_NewListObj(0, nullptr);
+        double worst = std::numeric_limits<double>::infinity();
+        double where = 0.0;
+        for (double frequency : frequencies) {
+            double margin = margin_at(model, delay, sections, frequency);
+            Tcl_ListObjAppendElement(nullptr, margins, Tcl_NewDoubleObj(margin));
+            if (margin < worst) {
+                worst = margin;
+                where = frequency;
+            }
+        }
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        pair("margin", Tcl_NewDoubleObj(worst), result);
+        pair("frequency", Tcl_NewDoubleObj(where), result);
+        pair("margins", margins, result);
+        return result;
+    });
+}
+
+int realised_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 4) {
+        Tcl_WrongNumArgs(interp, 1, objv, "model sections frequencies");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::realised", [&] {
+        Model model = read_model(objv[1]);
+        int sections = count_of(objv[2], "the section count", 1);
+        std::vector<double> frequencies = frequency_list(objv[3]);
+        Exponential delay(model.delay);
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        for (double frequency : frequencies) {
+            Tcl_ListObjAppendElement(nullptr, result,
+                                     matrix_object(cascade_y(model, delay, sections, frequency), "Y"));
+        }
+        return result;
+    });
+}
+
+int modes_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 3) {
+        Tcl_WrongNumArgs(interp, 1, objv, "L C");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::modes", [&] {
+        Real inductance = real_part(square_matrix(objv[1], "L"), "L");
+        Real capacitance = real_part(square_matrix(objv[2], "C"), "C");
+        if (inductance.rows() != capacitance.rows()) {
+            fail("L has size " + std::to_string(inductance.rows()) + " and C " + std::to_string(capacitance.rows()));
+        }
+        Modes found = modes(inductance, capacitance);
+        auto list = [](const RealVector &values) {
+            Tcl_Obj *items = Tcl_NewListObj(0, nullptr);
+            for (Eigen::Index k = 0; k < values.size(); k++) {
+                Tcl_ListObjAppendElement(nullptr, items, Tcl_NewDoubleObj(values(k)));
+            }
+            return items;
+        };
+        auto rows = [](const Real &matrix) {
+            Tcl_Obj *items = Tcl_NewListObj(0, nullptr);
+            for (Eigen::Index row = 0; row < matrix.rows(); row++) {
+                Tcl_Obj *entries = Tcl_NewListObj(0, nullptr);
+                for (Eigen::Index column = 0; column < matrix.cols(); column++) {
+                    Tcl_ListObjAppendElement(nullptr, entries, Tcl_NewDoubleObj(matrix(row, column)));
+                }
+                Tcl_ListObjAppendElement(nullptr, items, entries);
+            }
+            return items;
+        };
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        pair("delays", list(found.delays), result);
+        pair("impedances", list(found.impedances), result);
+        pair("voltage", rows(found.voltage), result);
+        pair("current", rows(found.current), result);
+        return result;
+    });
+}
+
+int line_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 7) {
+        Tcl_WrongNumArgs(interp, 1, objv, "R C loads length positions frequencies");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::line", [&] {
+        Real resistance = real_matrix_of(objv[1], "R");
+        Real capacitance = real_matrix_of(objv[2], "C");
+        std::vector<double> load_list = real_list(objv[3], "the load list");
+        double length = real_number(objv[4], "the length");
+        std::vector<double> positions = real_list(objv[5], "the position list");
+        std::vector<double> frequencies = frequency_list(objv[6]);
+        Eigen::Index n = resistance.rows();
+        if (capacitance.rows() != n || Eigen::Index(load_list.size()) != n) {
+            fail("R, C and the loads are of sizes " + std::to_string(n) + ", " + std::to_string(capacitance.rows())
+                 + " and " + std::to_string(load_list.size()));
+        }
+        if (!(length > 0)) {
+            fail("the length " + number(length) + " m is not positive");
+        }
+        for (double x : positions) {
+            if (!(x >= 0 && x <= length)) {
+                fail("position " + number(x) + " m lies off the line of " + number(length) + " m");
+            }
+        }
+        for (double load : load_list) {
+            if (!(load >= 0)) {
+                fail("a load of " + number(load) + " F is negative");
+            }
+        }
+        RealVector loads = Eigen::Map<RealVector>(load_list.data(), n);
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        for (double frequency : frequencies) {
+            Tcl_ListObjAppendElement(nullptr, result, matrix_object(
+                line_response(resistance, capacitance, loads, length, positions, frequency), "the line response"));
+        }
+        return result;
+    });
+}
+
+int surrogate_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 6 && objc != 7) {
+        Tcl_WrongNumArgs(interp, 1, objv, "network drivers times from to ?keep?");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::surrogate", [&] {
+        Network network = read_network(objv[1], "the network", 2);
+        Network observer;
+        Tcl_Obj *far = nullptr;
+        Tcl_Obj *key = Tcl_NewStringObj("far", -1);
+        Tcl_IncrRefCount(key);
+        Tcl_DictObjGet(nullptr, objv[1], key, &far);
+        Tcl_DecrRefCount(key);
+        if (far != nullptr) {
+            observer = read_network(far, "the far-end observer", 1);
+        } else {
+            observer.constant = Real::Zero(0, 2);
+            observer.proportional = Real::Zero(0, 2);
+        }
+        std::vector<double> times = real_list(objv[3], "the time list");
+        if (times.size() < 2) {
+            fail("fewer than two time points");
+        }
+        std::vector<Tcl_Obj *> driver_list = elements(objv[2], "the driver list");
+        if (driver_list.size() != 2) {
+            fail(std::to_string(driver_list.size()) + " drivers, not two (victim and neighbour)");
+        }
+        std::vector<Driver> drivers = {read_driver(driver_list[0], "the victim's driver", times.size()),
+                                       read_driver(driver_list[1], "the neighbour's driver", times.size())};
+        double from = real_number(objv[4], "the window start");
+        double to = real_number(objv[5], "the window end");
+        if (!(from >= times.front() && to <= times.back() && to > from)) {
+            fail("the window " + number(from) + " to " + number(to) + " s does not lie within the time points");
+        }
+        bool keep = false;
+        if (objc == 7) {
+            int flag;
+            if (Tcl_GetBooleanFromObj(nullptr, objv[6], &flag) != TCL_OK) {
+                fail("keep is not a boolean");
+            }
+            keep = flag;
+        }
+        Figures figures = surrogate(network, observer, drivers, times, from, to, keep);
+        auto list = [](const RealVector &values) {
+            Tcl_Obj *items = Tcl_NewListObj(0, nullptr);
+            for (Eigen::Index k = 0; k < values.size(); k++) {
+                Tcl_ListObjAppendElement(nullptr, items, Tcl_NewDoubleObj(values(k)));
+            }
+            return items;
+        };
+        double period = to - from;
+        RealVector peak(figures.rows.size()), rms(figures.rows.size()), average(figures.rows.size());
+        RealVector forward(figures.rows.size()), backward(figures.rows.size());
+        for (std::size_t m = 0; m < figures.rows.size(); m++) {
+            peak(m) = figures.rows[m].peak;
+            rms(m) = figures.rows[m].rms;
+            forward(m) = figures.rows[m].forward;
+            backward(m) = figures.rows[m].backward;
+            average(m) = std::max(forward(m), backward(m)) / period;
+        }
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        pair("peak", list(peak), result);
+        pair("rms", list(rms), result);
+        pair("average", list(average), result);
+        pair("forward", list(forward), result);
+        pair("backward", list(backward), result);
+        RealVector middle = Eigen::Map<RealVector>(figures.middle.data(), figures.middle.size());
+        RealVector end = Eigen::Map<RealVector>(figures.end.data(), figures.end.size());
+        pair("middle", list(middle), result);
+        pair("end", list(end), result);
+        RealVector far_values = Eigen::Map<RealVector>(figures.far.data(), figures.far.size());
+        pair("far", list(far_values), result);
+        pair("low", Tcl_NewDoubleObj(figures.low), result);
+        pair("high", Tcl_NewDoubleObj(figures.high), result);
+        pair("newton", Tcl_NewIntObj(figures.newton_most), result);
+        if (keep) {
+            Tcl_Obj *voltages = Tcl_NewListObj(0, nullptr);
+            for (const RealVector &value : figures.voltages) {
+                Tcl_ListObjAppendElement(nullptr, voltages, list(value));
+            }
+            pair("voltages", voltages, result);
+        }
+        return result;
+    });
+}
+
+int figures_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 5) {
+        Tcl_WrongNumArgs(interp, 1, objv, "times currents from to");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::figures", [&] {
+        std::vector<double> times = real_list(objv[1], "the time list");
+        std::vector<double> current = real_list(objv[2], "the current list");
+        double from = real_number(objv[3], "the window start");
+        double to = real_number(objv[4], "the window end");
+        Waveform found = waveform_figures(times, current, from, to);
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        pair("peak", Tcl_NewDoubleObj(found.peak), result);
+        pair("rms", Tcl_NewDoubleObj(found.rms), result);
+        pair("average", Tcl_NewDoubleObj(std::max(found.forward, found.backward) / (to - from)), result);
+        pair("forward", Tcl_NewDoubleObj(found.forward), result);
+        pair("backward", Tcl_NewDoubleObj(found.backward), result);
+        return result;
+    });
+}
+
+int current_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 4) {
+        Tcl_WrongNumArgs(interp, 1, objv, "driver gate output");
+        return TCL_ERROR;
+    }
+    return guarded(interp, "meltcore::current", [&] {
+        Tcl_Obj *object = Tcl_DuplicateObj(objv[1]);
+        Tcl_IncrRefCount(object);
+        Tcl_Obj *key = Tcl_NewStringObj("wave", -1);
+        Tcl_Obj *wave = Tcl_NewListObj(0, nullptr);
+        Tcl_ListObjAppendElement(nullptr, wave, Tcl_NewDoubleObj(0.0));
+        Tcl_DictObjPut(nullptr, object, key, wave);
+        Driver driver;
+        try {
+            driver = read_driver(object, "the driver", 1);
+        } catch (...) {
+            Tcl_DecrRefCount(object);
+            throw;
+        }
+        Tcl_DecrRefCount(object);
+        auto [value, slope] = driver_current(driver, real_number(objv[2], "the gate voltage"),
+                                             real_number(objv[3], "the output voltage"));
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        pair("current", Tcl_NewDoubleObj(value), result);
+        pair("slope", Tcl_NewDoubleObj(slope), result);
+        return result;
+    });
+}
+
+}
+
+}
+
+extern "C" int Meltcore_Init(Tcl_Interp *interp)
+{
+    using namespace meltcore;
+    if (Tcl_InitStubs(interp, "8.6", 0) == nullptr) {
+        return TCL_ERROR;
+    }
+    if (Tcl_FindNamespace(interp, "::meltcore", nullptr, 0) == nullptr
+        && Tcl_CreateNamespace(interp, "::meltcore", nullptr, nullptr) == nullptr) {
+        return TCL_ERROR;
+    }
+    Tcl_CreateObjCommand(interp, "::meltcore::chain", chain_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::admittance", admittance_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::logm", logm_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::vectfit", vectfit_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::passivity", passivity_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::realised", realised_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::modes", modes_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::clipped", clipped_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::line", line_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::surrogate", surrogate_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::figures", figures_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::current", current_command, nullptr, nullptr);
+    return Tcl_PkgProvide(interp, "meltcore", "0.1");
+}

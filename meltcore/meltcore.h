@@ -1,0 +1,175 @@
+#ifndef MELTCORE_H
+#define MELTCORE_H
+
+#include <Eigen/Dense>
+
+#include <complex>
+#include <cstdio>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace meltcore {
+
+using Complex = std::complex<double>;
+using Matrix = Eigen::MatrixXcd;
+using Vector = Eigen::VectorXcd;
+using Real = Eigen::MatrixXd;
+using RealVector = Eigen::VectorXd;
+
+const double pi = 3.14159265358979323846;
+
+struct Failure {
+    std::string message;
+};
+
+[[noreturn]] inline void fail(const std::string &message)
+{
+    throw Failure{message};
+}
+
+inline std::string number(double value)
+{
+    char text[40];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+// chain form and branch-tracked logarithm
+
+Eigen::PartialPivLU<Matrix> factor(const Matrix &block, const std::string &what);
+Matrix chain(const Matrix &y);
+Matrix admittance(const Matrix &h);
+
+struct Point {
+    Vector logs;
+    Matrix basis;
+    Matrix u;
+    std::vector<int> cluster;
+};
+
+struct Sweep {
+    std::vector<double> frequencies;
+    std::vector<Point> points;
+    std::vector<std::vector<std::vector<int>>> clusters;
+};
+
+double wrapped(double phase);
+void first_point(Sweep &sweep, const Matrix &h);
+void next_point(Sweep &sweep, std::size_t index, const Matrix &h);
+
+// vector fitting
+
+struct Fit {
+    std::vector<Complex> poles;
+    std::vector<Matrix> residues;
+    Real constant;
+    Real proportional;
+    std::vector<double> errors;
+    int iterations = 0;
+    bool converged = true;
+};
+
+Matrix rational(const std::vector<Complex> &poles, const std::vector<Matrix> &residues,
+                const Matrix &constant, const Matrix &proportional, Complex s);
+Fit vector_fit(const std::vector<double> &frequencies, const std::vector<Matrix> &values,
+               const std::vector<double> &references, int order, int relocations);
+
+// passivity and realisation
+
+struct Model {
+    std::vector<Complex> poles;
+    std::vector<Matrix> residues;
+    Matrix constant;
+    Matrix proportional;
+    Matrix delay;
+};
+
+// e^(x U_D) for any x, from one eigen decomposition of U_D balanced as in
+// decompose; an eigenvector matrix singular to working precision is refused
+struct Exponential {
+    Eigen::Index size;
+    bool zero;
+    Vector values;
+    Matrix vectors;
+    Matrix inverse;
+
+    explicit Exponential(const Matrix &u);
+    Matrix at(Complex x) const;
+};
+
+Matrix cascade_y(const Model &model, const Exponential &delay, int sections, double frequency);
+double margin_at(const Model &model, const Exponential &delay, int sections, double frequency);
+
+struct Modes {
+    RealVector delays;
+    RealVector impedances;
+    Real voltage;
+    Real current;
+};
+
+Modes modes(const Real &inductance, const Real &capacitance);
+
+struct Clipped {
+    Real matrix;
+    double least;
+    double largest;
+};
+
+Clipped semidefinite(const Real &matrix);
+
+// the coupled line and the surrogate transient
+
+Matrix line_response(const Real &resistance, const Real &capacitance, const RealVector &loads, double length,
+                     const std::vector<double> &positions, double frequency);
+
+// a current-source driver: I(v_g, v_out) on a grid, held linear past its
+// edges, with output and Miller capacitance and the gate voltage at each
+// time point
+struct Driver {
+    bool held = false;
+    double initial = 0.0;
+    std::vector<double> gates;
+    std::vector<double> outputs;
+    Real table;
+    double output_capacitance = 0.0;
+    double miller = 0.0;
+    std::vector<double> wave;
+};
+
+std::pair<double, double> driver_current(const Driver &driver, double gate, double output);
+
+// peak, RMS and the charge carried each way of a current that is linear
+// between its time points, over [from, to]
+struct Waveform {
+    double peak = 0.0;
+    double rms = 0.0;
+    double forward = 0.0;
+    double backward = 0.0;
+};
+
+Waveform waveform_figures(const std::vector<double> &times, const std::vector<double> &current, double from, double to);
+
+struct Network {
+    std::vector<Complex> poles;
+    std::vector<Matrix> residues;
+    Real constant;
+    Real proportional;
+};
+
+struct Figures {
+    std::vector<Waveform> rows;
+    std::vector<double> middle;
+    std::vector<double> end;
+    std::vector<double> far;
+    double low = 0.0, high = 0.0;
+    int newton_most = 0;
+    std::vector<RealVector> voltages;
+};
+
+Figures surrogate(const Network &network, const Network &observer, const std::vector<Driver> &drivers,
+                  const std::vector<double> &times, double from, double to, bool keep);
+
+}
+
+#endif

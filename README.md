@@ -107,7 +107,7 @@ reports/nets.md gives each net's segment count, total resistance and capacitance
 
 ## Tabulated data and delay
 
-meltcore (meltcore/meltcore.cpp, built by `make meltcore` into build/meltcore.so with -O2) is a Tcl extension on the Tcl stubs and Eigen. It holds the numerics, and data cross as Tcl lists, a complex number as {re im}.
+meltcore (meltcore/, built by `make meltcore` into build/meltcore.so with -O2) is a Tcl extension on the Tcl stubs and Eigen. It holds the numerics, and data cross as Tcl lists, a complex number as {re im}. Each concern has its own source file: chain.cpp for the chain form and the logarithm, vectfit.cpp for vector fitting, the passivity check and the realisation, and line.cpp for the coupled line and the surrogate transient. commands.cpp is the command layer, which reads the arguments, converts them and builds the results.
 
 | command | result |
 | --- | --- |
