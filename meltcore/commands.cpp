@@ -6,6 +6,7 @@
 #include <cmath>
 #include <exception>
 #include <limits>
+#include <map>
 
 namespace meltcore {
 
@@ -301,7 +302,7 @@ std::vector<double> real_list(Tcl_Obj *object, const std::string &what)
     return result;
 }
 
-Tcl_Obj *dict_entry(Tcl_Obj *dictionary, const char *key, const std::string &what)
+Tcl_Obj *optional_entry(Tcl_Obj *dictionary, const char *key, const std::string &what)
 {
     Tcl_Obj *value = nullptr;
     Tcl_Obj *name = Tcl_NewStringObj(key, -1);
@@ -311,13 +312,20 @@ Tcl_Obj *dict_entry(Tcl_Obj *dictionary, const char *key, const std::string &wha
     if (code != TCL_OK) {
         fail(what + " is not a dictionary");
     }
+    return value;
+}
+
+Tcl_Obj *dict_entry(Tcl_Obj *dictionary, const char *key, const std::string &what)
+{
+    Tcl_Obj *value = optional_entry(dictionary, key, what);
     if (value == nullptr) {
         fail(what + " has no " + key);
     }
     return value;
 }
 
-Driver read_driver(Tcl_Obj *object, const std::string &what, std::size_t steps)
+// the grids, table and capacitances of a driver
+Driver read_driver_model(Tcl_Obj *object, const std::string &what)
 {
     Driver driver;
     driver.gates = real_list(dict_entry(object, "gates", what), what + " gate grid");
@@ -353,13 +361,16 @@ Driver read_driver(Tcl_Obj *object, const std::string &what, std::size_t steps)
     if (driver.miller < 0 || driver.output_capacitance + driver.miller <= 0) {
         fail(what + ": C_m is negative or C_out + C_m is not positive");
     }
-    Tcl_Obj *initial = nullptr;
-    Tcl_Obj *key = Tcl_NewStringObj("initial", -1);
-    Tcl_IncrRefCount(key);
-    Tcl_DictObjGet(nullptr, object, key, &initial);
-    Tcl_DecrRefCount(key);
+    return driver;
+}
+
+// the gate wave of one call, and the voltage that a released output starts from
+void read_drive(Tcl_Obj *object, const std::string &what, std::size_t steps, Driver &driver)
+{
+    Tcl_Obj *initial = optional_entry(object, "initial", what);
+    driver.held = initial != nullptr;
+    driver.initial = 0.0;
     if (initial != nullptr) {
-        driver.held = true;
         driver.initial = real_number(initial, what + " initial voltage");
     }
     driver.wave = real_list(dict_entry(object, "wave", what), what + " gate wave");
@@ -367,6 +378,12 @@ Driver read_driver(Tcl_Obj *object, const std::string &what, std::size_t steps)
         fail(what + ": " + std::to_string(driver.wave.size()) + " gate voltages for " + std::to_string(steps)
              + " time points");
     }
+}
+
+Driver read_driver(Tcl_Obj *object, const std::string &what, std::size_t steps)
+{
+    Driver driver = read_driver_model(object, what);
+    read_drive(object, what, steps, driver);
     return driver;
 }
 
@@ -399,6 +416,81 @@ Network read_network(Tcl_Obj *model, const std::string &what, Eigen::Index least
         network.residues.push_back(residue);
     }
     return network;
+}
+
+struct NetworkModel {
+    Network network;
+    Network observer;
+};
+
+NetworkModel read_network_model(Tcl_Obj *object)
+{
+    NetworkModel model;
+    model.network = read_network(object, "the network", 2);
+    Tcl_Obj *far = optional_entry(object, "far", "the network");
+    if (far != nullptr) {
+        model.observer = read_network(far, "the far-end observer", 1);
+    } else {
+        model.observer.constant = Real::Zero(0, 2);
+        model.observer.proportional = Real::Zero(0, 2);
+    }
+    return model;
+}
+
+// kept networks and drivers
+
+// one store an interpreter; a name is one list element, so that surrogate
+// can tell it from a dictionary, which has an even count
+struct Store {
+    std::map<std::string, NetworkModel> networks;
+    std::map<std::string, Driver> drivers;
+};
+
+void delete_store(ClientData data, Tcl_Interp *)
+{
+    delete static_cast<Store *>(data);
+}
+
+bool kept_name(Tcl_Obj *object, std::string &name)
+{
+    int count;
+    Tcl_Obj **items;
+    if (Tcl_ListObjGetElements(nullptr, object, &count, &items) != TCL_OK || count != 1) {
+        return false;
+    }
+    name = Tcl_GetString(items[0]);
+    return true;
+}
+
+// a driver given whole, or as model NAME wave W ?initial V? for a kept one
+Driver driver_of(const Store &store, Tcl_Obj *object, const std::string &what, std::size_t steps)
+{
+    Tcl_Obj *name = optional_entry(object, "model", what);
+    if (name == nullptr) {
+        return read_driver(object, what, steps);
+    }
+    Tcl_DictSearch search;
+    Tcl_Obj *key, *value;
+    int done;
+    std::string other;
+    Tcl_DictObjFirst(nullptr, object, &search, &key, &value, &done);
+    for (; !done; Tcl_DictObjNext(&search, &key, &value, &done)) {
+        std::string text = Tcl_GetString(key);
+        if (other.empty() && text != "model" && text != "wave" && text != "initial") {
+            other = text;
+        }
+    }
+    Tcl_DictObjDone(&search);
+    if (!other.empty()) {
+        fail(what + " names a kept driver and also gives " + other + "; it takes only model, wave and initial");
+    }
+    auto found = store.drivers.find(Tcl_GetString(name));
+    if (found == store.drivers.end()) {
+        fail(what + ": no driver is kept as '" + Tcl_GetString(name) + "'");
+    }
+    Driver driver = found->second;
+    read_drive(object, what, steps, driver);
+    return driver;
 }
 
 // commands
@@ -707,26 +799,83 @@ int line_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]
     });
 }
 
-int surrogate_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+int keep_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 4) {
+        Tcl_WrongNumArgs(interp, 1, objv, "kind name value");
+        return TCL_ERROR;
+    }
+    Store &store = *static_cast<Store *>(data);
+    return guarded(interp, "meltcore::keep", [&] {
+        std::string kind = Tcl_GetString(objv[1]);
+        std::string name;
+        if (!kept_name(objv[2], name) || name != Tcl_GetString(objv[2])) {
+            fail("the name " + shown(objv[2]) + " is not one list element");
+        }
+        if (kind == "network") {
+            NetworkModel model = read_network_model(objv[3]);
+            store.drivers.erase(name);
+            store.networks[name] = std::move(model);
+        } else if (kind == "driver") {
+            Driver driver = read_driver_model(objv[3], "the driver");
+            for (const char *key : {"wave", "initial"}) {
+                if (optional_entry(objv[3], key, "the driver") != nullptr) {
+                    fail(std::string("the driver gives ") + key + ", which meltcore::surrogate takes with each call");
+                }
+            }
+            store.networks.erase(name);
+            store.drivers[name] = std::move(driver);
+        } else {
+            fail("the kind " + shown(objv[1]) + " is neither network nor driver");
+        }
+        return objv[2];
+    });
+}
+
+int forget_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    Store &store = *static_cast<Store *>(data);
+    return guarded(interp, "meltcore::forget", [&] {
+        if (objc == 1) {
+            store.networks.clear();
+            store.drivers.clear();
+        }
+        for (int k = 1; k < objc; k++) {
+            std::string name = Tcl_GetString(objv[k]);
+            if (store.networks.count(name) == 0 && store.drivers.count(name) == 0) {
+                fail("nothing is kept as '" + name + "'");
+            }
+        }
+        for (int k = 1; k < objc; k++) {
+            store.networks.erase(Tcl_GetString(objv[k]));
+            store.drivers.erase(Tcl_GetString(objv[k]));
+        }
+        return Tcl_NewObj();
+    });
+}
+
+int surrogate_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
     if (objc != 6 && objc != 7) {
         Tcl_WrongNumArgs(interp, 1, objv, "network drivers times from to ?keep?");
         return TCL_ERROR;
     }
+    const Store &store = *static_cast<Store *>(data);
     return guarded(interp, "meltcore::surrogate", [&] {
-        Network network = read_network(objv[1], "the network", 2);
-        Network observer;
-        Tcl_Obj *far = nullptr;
-        Tcl_Obj *key = Tcl_NewStringObj("far", -1);
-        Tcl_IncrRefCount(key);
-        Tcl_DictObjGet(nullptr, objv[1], key, &far);
-        Tcl_DecrRefCount(key);
-        if (far != nullptr) {
-            observer = read_network(far, "the far-end observer", 1);
+        NetworkModel given;
+        const NetworkModel *model = &given;
+        std::string name;
+        if (kept_name(objv[1], name)) {
+            auto found = store.networks.find(name);
+            if (found == store.networks.end()) {
+                fail("no network is kept as '" + name + "'");
+            }
+            model = &found->second;
         } else {
-            observer.constant = Real::Zero(0, 2);
-            observer.proportional = Real::Zero(0, 2);
+            given = read_network_model(objv[1]);
         }
+        const Network &network = model->network;
+        const Network &observer = model->observer;
         std::vector<double> times = real_list(objv[3], "the time list");
         if (times.size() < 2) {
             fail("fewer than two time points");
@@ -735,8 +884,8 @@ int surrogate_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const o
         if (driver_list.size() != 2) {
             fail(std::to_string(driver_list.size()) + " drivers, not two (victim and neighbour)");
         }
-        std::vector<Driver> drivers = {read_driver(driver_list[0], "the victim's driver", times.size()),
-                                       read_driver(driver_list[1], "the neighbour's driver", times.size())};
+        std::vector<Driver> drivers = {driver_of(store, driver_list[0], "the victim's driver", times.size()),
+                                       driver_of(store, driver_list[1], "the neighbour's driver", times.size())};
         double from = real_number(objv[4], "the window start");
         double to = real_number(objv[5], "the window end");
         if (!(from >= times.front() && to <= times.back() && to > from)) {
@@ -869,8 +1018,17 @@ extern "C" int Meltcore_Init(Tcl_Interp *interp)
     Tcl_CreateObjCommand(interp, "::meltcore::modes", modes_command, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::meltcore::clipped", clipped_command, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::meltcore::line", line_command, nullptr, nullptr);
-    Tcl_CreateObjCommand(interp, "::meltcore::surrogate", surrogate_command, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::meltcore::figures", figures_command, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::meltcore::current", current_command, nullptr, nullptr);
+
+    // kept items live as long as the interpreter
+    Store *store = static_cast<Store *>(Tcl_GetAssocData(interp, "meltcore", nullptr));
+    if (store == nullptr) {
+        store = new Store;
+        Tcl_SetAssocData(interp, "meltcore", delete_store, store);
+    }
+    Tcl_CreateObjCommand(interp, "::meltcore::surrogate", surrogate_command, store, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::keep", keep_command, store, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::forget", forget_command, store, nullptr);
     return Tcl_PkgProvide(interp, "meltcore", "0.1");
 }

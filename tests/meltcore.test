@@ -234,7 +234,7 @@ test core-loads {the library loads once into ::meltcore} -body {
     melt::fit::core
     melt::fit::core
     lsort [info commands ::meltcore::*]
-} -result {::meltcore::admittance ::meltcore::chain ::meltcore::clipped ::meltcore::current ::meltcore::figures ::meltcore::line ::meltcore::logm ::meltcore::modes ::meltcore::passivity ::meltcore::realised ::meltcore::surrogate ::meltcore::vectfit}
+} -result {::meltcore::admittance ::meltcore::chain ::meltcore::clipped ::meltcore::current ::meltcore::figures ::meltcore::forget ::meltcore::keep ::meltcore::line ::meltcore::logm ::meltcore::modes ::meltcore::passivity ::meltcore::realised ::meltcore::surrogate ::meltcore::vectfit}
 
 # chain form
 

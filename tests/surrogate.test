@@ -135,6 +135,180 @@ test transient-garbled {a driver wave of the wrong length and a pole in the righ
     list $one $first $two $second
 } -result {1 {meltcore::surrogate: the victim's driver: 1 gate voltages for 2 time points} 1 {meltcore::surrogate: the network: pole 1 is not in the left half plane}}
 
+# kept networks and drivers
+
+# a met1 line of 100 um with one segment, fitted as the surrogate fits its nets
+proc fitted_line {} {
+    set r {{0.8929e6 0} {0 0.8929e6}}
+    set c {{158.87e-12 -112.82e-12} {-112.82e-12 158.87e-12}}
+    set response [meltcore::line $r $c {2e-15 2e-15} 100e-6 {50e-6} [melt::surrogate::frequencies]]
+    set network [melt::surrogate::fitted [lmap m $response { lrange $m 0 end-1 }] near]
+    set far [lmap m $response { lrange $m end end }]
+    dict set network far [melt::surrogate::fitted $far far [expr {1e-3 * [melt::fit::largest [lindex $far 0]]}]]
+    dict filter $network key D E poles residues far
+}
+
+set kept_network [fitted_line]
+set kept_timing [dict create rise 0.1e-9 fall 0.1e-9 half 2e-9 period 4e-9]
+set kept_times [melt::surrogate::time_grid $kept_timing]
+set kept_from $melt::direct::start
+set kept_to [expr {$kept_from + 4e-9}]
+set rising [melt::surrogate::ramp $kept_times $kept_timing 0 1 1.8]
+set falling [melt::surrogate::ramp $kept_times $kept_timing 1 0 1.8]
+set strong [dict replace [linear_driver 2e-3 {}] c_miller 0.5e-15]
+set weak [linear_driver 0.5e-3 {}]
+dict unset strong wave
+dict unset weak wave
+
+# the kept drivers of the victim and the neighbour, with their waves
+proc by_name {victim neighbour} {
+    list [dict create model $victim wave $::rising] [dict create model $neighbour wave $::falling]
+}
+
+proc whole {victim neighbour} {
+    list [dict merge $victim [dict create wave $::rising]] [dict merge $neighbour [dict create wave $::falling]]
+}
+
+test keep-same-figures {a kept network and kept drivers give exactly what the dicts give} -body {
+    meltcore::forget
+    set dicts [meltcore::surrogate $kept_network [whole $strong $weak] $kept_times $kept_from $kept_to 1]
+    list [meltcore::keep network line $kept_network] [meltcore::keep driver strong $strong] \
+        [meltcore::keep driver weak $weak] \
+        [expr {[meltcore::surrogate line [by_name strong weak] $kept_times $kept_from $kept_to 1] eq $dicts}] \
+        [expr {[lindex [dict get $dicts peak] 2] > 1e-4}] [llength [dict get $dicts far]]
+} -result {line strong weak 1 1 2}
+
+test keep-same-released {a kept driver with an initial voltage gives what the dict with one gives} -body {
+    meltcore::forget
+    meltcore::keep driver strong $strong
+    set held [dict merge $strong [dict create wave $rising initial 1.8]]
+    set dicts [meltcore::surrogate $kept_network [list $held [lindex [whole $strong $weak] 1]] $kept_times $kept_from $kept_to]
+    set named [list [dict create model strong wave $rising initial 1.8] [lindex [whole $strong $weak] 1]]
+    set kept [meltcore::surrogate $kept_network $named $kept_times $kept_from $kept_to]
+    set free [meltcore::surrogate $kept_network [whole $strong $weak] $kept_times $kept_from $kept_to]
+    list [expr {$kept eq $dicts}] [expr {$kept ne $free}]
+} -result {1 1}
+
+test keep-mixed {a kept network with whole drivers, and a kept driver beside a whole one} -body {
+    meltcore::forget
+    meltcore::keep network line $kept_network
+    meltcore::keep driver weak $weak
+    set dicts [meltcore::surrogate $kept_network [whole $strong $weak] $kept_times $kept_from $kept_to]
+    set mixed [list [lindex [whole $strong $weak] 0] [lindex [by_name strong weak] 1]]
+    list [expr {[meltcore::surrogate line [whole $strong $weak] $kept_times $kept_from $kept_to] eq $dicts}] \
+        [expr {[meltcore::surrogate $kept_network $mixed $kept_times $kept_from $kept_to] eq $dicts}]
+} -result {1 1}
+
+test keep-replaced {a name kept again holds the new value} -body {
+    meltcore::forget
+    meltcore::keep driver victim $weak
+    meltcore::keep driver victim $strong
+    meltcore::keep driver neighbour $weak
+    expr {[meltcore::surrogate $kept_network [by_name victim neighbour] $kept_times $kept_from $kept_to] eq
+        [meltcore::surrogate $kept_network [whole $strong $weak] $kept_times $kept_from $kept_to]}
+} -result 1
+
+test keep-unknown-network {a network name that nothing is kept under fails, naming it} -body {
+    meltcore::forget
+    meltcore::surrogate nowhere [whole $strong $weak] $kept_times $kept_from $kept_to
+} -returnCodes error -result {meltcore::surrogate: no network is kept as 'nowhere'}
+
+test keep-unknown-driver {a driver name that nothing is kept under fails, naming it and the driver} -body {
+    meltcore::forget
+    meltcore::keep driver strong $strong
+    meltcore::surrogate $kept_network [by_name strong nobody] $kept_times $kept_from $kept_to
+} -returnCodes error -result {meltcore::surrogate: the neighbour's driver: no driver is kept as 'nobody'}
+
+test keep-other-kind {a name kept as a driver is no network, and kept again as a network it is no driver} -body {
+    meltcore::forget
+    meltcore::keep driver both $strong
+    meltcore::keep driver weak $weak
+    set first [catch {meltcore::surrogate both [by_name both weak] $kept_times $kept_from $kept_to} one]
+    meltcore::keep network both $kept_network
+    set second [catch {meltcore::surrogate both [by_name both weak] $kept_times $kept_from $kept_to} two]
+    list $first $one $second $two
+} -result {1 {meltcore::surrogate: no network is kept as 'both'} 1 {meltcore::surrogate: the victim's driver: no driver is kept as 'both'}}
+
+test forget-named {a forgotten name fails in surrogate, and the others stay kept} -body {
+    meltcore::forget
+    meltcore::keep network line $kept_network
+    meltcore::keep driver strong $strong
+    meltcore::keep driver weak $weak
+    set result [list [meltcore::forget line strong]]
+    lappend result [catch {meltcore::surrogate line [whole $strong $weak] $kept_times $kept_from $kept_to} message] $message
+    lappend result [catch {meltcore::surrogate $kept_network [by_name strong weak] $kept_times $kept_from $kept_to} message] $message
+    set kept [list [lindex [whole $strong $weak] 0] [lindex [by_name strong weak] 1]]
+    lappend result [expr {[meltcore::surrogate $kept_network $kept $kept_times $kept_from $kept_to] eq
+        [meltcore::surrogate $kept_network [whole $strong $weak] $kept_times $kept_from $kept_to]}]
+} -result {{} 1 {meltcore::surrogate: no network is kept as 'line'} 1 {meltcore::surrogate: the victim's driver: no driver is kept as 'strong'} 1}
+
+test forget-all {forget with no name drops every kept item} -body {
+    meltcore::keep network line $kept_network
+    meltcore::keep driver strong $strong
+    meltcore::forget
+    list [catch {meltcore::surrogate line [whole $strong $weak] $kept_times $kept_from $kept_to} one] $one \
+        [catch {meltcore::forget strong} two] $two
+} -result {1 {meltcore::surrogate: no network is kept as 'line'} 1 {meltcore::forget: nothing is kept as 'strong'}}
+
+test forget-unknown {an unknown name fails and the known names given with it stay kept} -body {
+    meltcore::forget
+    meltcore::keep driver strong $strong
+    list [catch {meltcore::forget strong nobody} message] $message [meltcore::forget strong]
+} -result {1 {meltcore::forget: nothing is kept as 'nobody'} {}}
+
+test keep-garbled-network {a garbled network fails at keep with the message that surrogate gives, and the kept one stays} -body {
+    meltcore::forget
+    meltcore::keep network line $kept_network
+    set unstable [dict replace $kept_network poles [lreplace [dict get $kept_network poles] 0 0 {1e9 0.0}]]
+    set far [dict replace $kept_network far [dict replace [dict get $kept_network far] D {{{1 0}}}]]
+    set result {}
+    foreach bad [list $unstable $far [dict remove $kept_network E] {D E F}] {
+        catch {meltcore::keep network line $bad} kept
+        catch {meltcore::surrogate $bad [whole $strong $weak] $kept_times $kept_from $kept_to} given
+        lappend result $kept [expr {[string range $kept 15 end] eq [string range $given 20 end]}]
+    }
+    lappend result [expr {[meltcore::surrogate line [whole $strong $weak] $kept_times $kept_from $kept_to] eq
+        [meltcore::surrogate $kept_network [whole $strong $weak] $kept_times $kept_from $kept_to]}]
+} -result {{meltcore::keep: the network: pole 1 is not in the left half plane} 1 {meltcore::keep: the far-end observer: D and E must be of the same size, two columns and at least 1 rows} 1 {meltcore::keep: the network has no E} 1 {meltcore::keep: the network is not a dictionary} 1 1}
+
+test keep-garbled-driver {a garbled driver model fails at keep, as meltcore::current reads it} -body {
+    meltcore::forget
+    set short [dict replace $strong table [lrange [dict get $strong table] 0 1]]
+    set disordered [dict replace $strong gates [lreverse [dict get $strong gates]]]
+    set negative [dict replace $strong c_miller -1e-15]
+    set result {}
+    foreach bad [list $short $disordered $negative [dict remove $strong c_out] {a b c}] {
+        catch {meltcore::keep driver strong $bad} kept
+        catch {meltcore::current $bad 0.9 0.9} given
+        lappend result $kept [expr {[string range $kept 15 end] eq [string range $given 18 end]}]
+    }
+    lappend result [catch {meltcore::forget strong}]
+} -result {{meltcore::keep: the driver: the table has 2 rows for a gate grid of 41} 1 {meltcore::keep: the driver: a grid is not ascending} 1 {meltcore::keep: the driver: C_m is negative or C_out + C_m is not positive} 1 {meltcore::keep: the driver has no c_out} 1 {meltcore::keep: the driver is not a dictionary} 1 1}
+
+test keep-driver-wave {a driver with its wave or initial voltage is refused at keep, since each call gives them} -body {
+    list [catch {meltcore::keep driver strong [dict merge $strong [dict create wave $rising]]} one] $one \
+        [catch {meltcore::keep driver strong [dict merge $strong {initial 0.0}]} two] $two
+} -result {1 {meltcore::keep: the driver gives wave, which meltcore::surrogate takes with each call} 1 {meltcore::keep: the driver gives initial, which meltcore::surrogate takes with each call}}
+
+test keep-garbled-reference {a kept driver named with other keys, without its wave, or with a short wave fails} -body {
+    meltcore::forget
+    meltcore::keep driver strong $strong
+    meltcore::keep driver weak $weak
+    set neighbour [lindex [by_name strong weak] 1]
+    set result {}
+    foreach victim [list [dict create model strong wave $rising c_out 1e-15] {model strong} \
+        [dict create model strong wave {0.0 0.0}] [dict create model strong wave $rising initial high]] {
+        lappend result [catch {meltcore::surrogate $kept_network [list $victim $neighbour] $kept_times $kept_from $kept_to} message] $message
+    }
+    set result
+} -result {1 {meltcore::surrogate: the victim's driver names a kept driver and also gives c_out; it takes only model, wave and initial} 1 {meltcore::surrogate: the victim's driver has no wave} 1 {meltcore::surrogate: the victim's driver: 2 gate voltages for 3042 time points} 1 {meltcore::surrogate: the victim's driver initial voltage is not a number: 'high'}}
+
+test keep-garbled-name {a kind other than network or driver and a name of two words fail} -body {
+    list [catch {meltcore::keep line met1 $kept_network} one] $one \
+        [catch {meltcore::keep network {met1 100} $kept_network} two] $two \
+        [catch {meltcore::keep network {} $kept_network} three] $three
+} -result {1 {meltcore::keep: the kind 'line' is neither network nor driver} 1 {meltcore::keep: the name 'met1 100' is not one list element} 1 {meltcore::keep: the name '' is not one list element}}
+
 # the line
 
 test line-low-frequency {at low frequency Y_in is j w (C11 L + load) and the far segment carries its own load} -body {

@@ -153,6 +153,17 @@ On the lossless peer the same fit gives order 0 and a delay part alone. `melt ma
 
 The net of a layer is the per-unit-length R and capacitance matrix of the vector fit of its longest fit net. For a length, the near-end admittance of victim and neighbour and the current of each victim segment (at the middle of each segment that the extraction would draw) over the near-end voltages come from the waves of the coupled line with each far end loaded by melt_inv_1's pin, and are fitted with common poles from 1 MHz to 1 THz within 0.1 % of the largest entry (`meltcore::line`, `meltcore::vectfit`). `meltcore::surrogate` integrates both driver models into the near ends by variable-step BDF2 at 1500 steps a half cycle, graded from a fortieth of the input ramp, and gives each segment's peak, RMS and average over one cycle (the larger charge of either direction over the period). The trapezoidal rule was tried first and rings where a slope jumps, which split charge into both directions and moved the average of melt_inv_1 on 25 um by up to 26 % between neighbouring slews. The neighbour is held low by melt_inv_1's model (quiet) or switches the other way at the same slew (opposite). A point whose victim far end does not settle within 1 % of the supply by the middle and end of the cycle has no figures.
 
+A network and the driver models can be parsed once and kept in the interpreter under a name, which later calls of `meltcore::surrogate` give in place of the dictionary. The figures are the same either way.
+
+| command | result |
+| --- | --- |
+| `meltcore::keep network NAME VALUE` | parses the network dictionary VALUE (D, E, poles, residues and the optional far observer) and keeps it under NAME, in place of what NAME held; returns NAME |
+| `meltcore::keep driver NAME VALUE` | the same for a driver model (gates, outputs, table, c_out, c_miller), which may hold no wave and no initial voltage |
+| `meltcore::forget ?NAME ...?` | drops the items named, or every kept item when none is named; an unknown name fails and nothing is dropped |
+| `meltcore::surrogate NETWORK DRIVERS TIMES FROM TO ?KEEP?` | NETWORK is a dictionary or the name of a kept network, and each of the two drivers a whole dictionary or `model NAME wave W ?initial V?` |
+
+NAME must be one list element, because a dictionary always has an even count and so cannot be taken for a name. A value that does not parse fails at `meltcore::keep` with the message that `meltcore::surrogate` gives for it, and the item kept earlier under that name stays. An unknown name fails with its kind and name.
+
 `melt em` writes build/em/CELL.csv over the seven slews of the characterisation grid whose full ramp fits in a quarter of the 100 MHz period, the fit lengths of each layer, and the lumped case: the 25 um net with the rest of a total load at its far end, for seven loads from 10 fF to the cell's top load. Each figure is the worst over every way of switching and both neighbour stimuli, with the case that gave it.
 
 The em bench compares the surrogate with the direct transistor runs of config/em_points.csv (`melt em direct`), at the verification lengths 70, 300 and 1200 um and the slews 0.07 and 0.35 ns, which lie between the grid's, with the neighbour quiet and opposite, and on the lumped case at 20, 50 and 150 fF. Drive-1 cells on 1200 um and longer do not settle at 100 MHz and have no points there. The fits never see these points, but the design did: the driver table's range past the rails, the gate waves at seven slews and the BDF2 rule each came from a miss on them. The error of each figure is |surrogate - direct| over max(5 % of direct, 2 uA), and the bench's three `[[spec]]` rows bound the worst over every cell that the tables keep at 1. A cell that misses is left out of the tables and stands in signoff/pending as em:melt:CELL with its measured error; the bench fails for a cell that misses, or has no direct points, without such a row. The fault tests/faults/rms_as_mean.patch computes RMS as the mean of |i| and must fail the RMS row. reports/em.md gives the worst error of each cell, layer and stimulus, histograms of the errors and the speed of the surrogate against the direct runs.
