@@ -55,6 +55,26 @@ Complex complex_number(Tcl_Obj *object, const std::string &what)
                    real_number(parts[1], what + " (imaginary part)"));
 }
 
+// an entry read without its name, which is built only for the message when
+// it fails, because that costs more than the number on a long list
+bool plain_real(Tcl_Obj *object, double &value)
+{
+    return Tcl_GetDoubleFromObj(nullptr, object, &value) == TCL_OK && std::isfinite(value);
+}
+
+bool plain_complex(Tcl_Obj *object, Complex &value)
+{
+    int count;
+    Tcl_Obj **parts;
+    double real, imaginary;
+    if (Tcl_ListObjGetElements(nullptr, object, &count, &parts) != TCL_OK || count != 2
+        || !plain_real(parts[0], real) || !plain_real(parts[1], imaginary)) {
+        return false;
+    }
+    value = Complex(real, imaginary);
+    return true;
+}
+
 Matrix square_matrix(Tcl_Obj *object, const std::string &what)
 {
     std::vector<Tcl_Obj *> rows = elements(object, what);
@@ -70,8 +90,12 @@ Matrix square_matrix(Tcl_Obj *object, const std::string &what)
                  + std::to_string(entries.size()) + " entries for " + std::to_string(size) + " rows");
         }
         for (std::size_t column = 0; column < size; column++) {
-            result(row, column) = complex_number(entries[column], what + " row " + std::to_string(row + 1)
-                                                 + " column " + std::to_string(column + 1));
+            Complex value;
+            if (!plain_complex(entries[column], value)) {
+                value = complex_number(entries[column], what + " row " + std::to_string(row + 1)
+                                       + " column " + std::to_string(column + 1));
+            }
+            result(row, column) = value;
         }
     }
     return result;
@@ -179,8 +203,12 @@ Matrix any_matrix(Tcl_Obj *object, const std::string &what)
                  + " entries after rows of " + std::to_string(width));
         }
         for (std::size_t column = 0; column < width; column++) {
-            result(row, column) = complex_number(entries[column], what + " row " + std::to_string(row + 1)
-                                                 + " column " + std::to_string(column + 1));
+            Complex value;
+            if (!plain_complex(entries[column], value)) {
+                value = complex_number(entries[column], what + " row " + std::to_string(row + 1)
+                                       + " column " + std::to_string(column + 1));
+            }
+            result(row, column) = value;
         }
     }
     return result;
@@ -286,8 +314,12 @@ Real real_matrix_of(Tcl_Obj *object, const std::string &what)
             fail(what + " is not square");
         }
         for (std::size_t column = 0; column < rows.size(); column++) {
-            result(row, column) = real_number(entries[column], what + " row " + std::to_string(row + 1)
-                                              + " column " + std::to_string(column + 1));
+            double value;
+            if (!plain_real(entries[column], value)) {
+                value = real_number(entries[column], what + " row " + std::to_string(row + 1)
+                                    + " column " + std::to_string(column + 1));
+            }
+            result(row, column) = value;
         }
     }
     return result;
@@ -295,9 +327,12 @@ Real real_matrix_of(Tcl_Obj *object, const std::string &what)
 
 std::vector<double> real_list(Tcl_Obj *object, const std::string &what)
 {
-    std::vector<double> result;
-    for (Tcl_Obj *item : elements(object, what)) {
-        result.push_back(real_number(item, what + " entry " + std::to_string(result.size() + 1)));
+    std::vector<Tcl_Obj *> items = elements(object, what);
+    std::vector<double> result(items.size());
+    for (std::size_t index = 0; index < items.size(); index++) {
+        if (!plain_real(items[index], result[index])) {
+            result[index] = real_number(items[index], what + " entry " + std::to_string(index + 1));
+        }
     }
     return result;
 }
