@@ -1030,6 +1030,19 @@ int current_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const obj
     });
 }
 
+int version_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 1) {
+        Tcl_WrongNumArgs(interp, 1, objv, nullptr);
+        return TCL_ERROR;
+    }
+    Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+    pair("package", Tcl_NewStringObj(package_version, -1), result);
+    pair("sources", Tcl_NewStringObj(sources_digest, -1), result);
+    Tcl_SetObjResult(interp, result);
+    return TCL_OK;
+}
+
 }
 
 }
@@ -1055,6 +1068,7 @@ extern "C" int Meltcore_Init(Tcl_Interp *interp)
     Tcl_CreateObjCommand(interp, "::meltcore::line", line_command, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::meltcore::figures", figures_command, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::meltcore::current", current_command, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::version", version_command, nullptr, nullptr);
 
     // kept items live as long as the interpreter
     Store *store = static_cast<Store *>(Tcl_GetAssocData(interp, "meltcore", nullptr));
@@ -1065,5 +1079,5 @@ extern "C" int Meltcore_Init(Tcl_Interp *interp)
     Tcl_CreateObjCommand(interp, "::meltcore::surrogate", surrogate_command, store, nullptr);
     Tcl_CreateObjCommand(interp, "::meltcore::keep", keep_command, store, nullptr);
     Tcl_CreateObjCommand(interp, "::meltcore::forget", forget_command, store, nullptr);
-    return Tcl_PkgProvide(interp, "meltcore", "0.1");
+    return Tcl_PkgProvide(interp, "meltcore", package_version);
 }

@@ -35,6 +35,9 @@ inline std::string number(double value)
     return text;
 }
 
+extern const char *const package_version;
+extern const char *const sources_digest;
+
 // chain form and branch-tracked logarithm
 
 Eigen::PartialPivLU<Matrix> factor(const Matrix &block, const std::string &what);

@@ -234,7 +234,19 @@ test core-loads {the library loads once into ::meltcore} -body {
     melt::fit::core
     melt::fit::core
     lsort [info commands ::meltcore::*]
-} -result {::meltcore::admittance ::meltcore::chain ::meltcore::clipped ::meltcore::current ::meltcore::figures ::meltcore::forget ::meltcore::keep ::meltcore::line ::meltcore::logm ::meltcore::modes ::meltcore::passivity ::meltcore::realised ::meltcore::surrogate ::meltcore::vectfit}
+} -result {::meltcore::admittance ::meltcore::chain ::meltcore::clipped ::meltcore::current ::meltcore::figures ::meltcore::forget ::meltcore::keep ::meltcore::line ::meltcore::logm ::meltcore::modes ::meltcore::passivity ::meltcore::realised ::meltcore::surrogate ::meltcore::vectfit ::meltcore::version}
+
+test version-digest {the version names the package and the digest of the sources in the tree, as the Makefile takes it} -body {
+    melt::fit::core
+    set here [pwd]
+    cd $::melt::root
+    set files [concat [lsort [glob meltcore/*.cpp]] [lsort [glob meltcore/*.h]] meltcore/Makefile.inc]
+    set digest [string range [exec sha256sum {*}$files | sha256sum] 0 15]
+    cd $here
+    set version [meltcore::version]
+    list [dict keys $version] [dict get $version package] [package present meltcore] \
+        [regexp {^[0-9a-f]{16}$} [dict get $version sources]] [expr {[dict get $version sources] eq $digest}]
+} -result {{package sources} 0.2 0.2 1 1}
 
 # chain form
 

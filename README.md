@@ -107,13 +107,14 @@ reports/nets.md gives each net's segment count, total resistance and capacitance
 
 ## Tabulated data and delay
 
-meltcore (meltcore/, built by `make meltcore` into build/meltcore.so with -O2) is a Tcl extension on the Tcl stubs and Eigen. It holds the numerics, and data cross as Tcl lists, a complex number as {re im}. Each concern has its own source file: chain.cpp for the chain form and the logarithm, vectfit.cpp for vector fitting, the passivity check and the realisation, and line.cpp for the coupled line and the surrogate transient. commands.cpp is the command layer, which reads the arguments, converts them and builds the results.
+meltcore (meltcore/, built by `make meltcore` into build/meltcore.so with -O2) is a Tcl extension on the Tcl stubs and Eigen. It holds the numerics, and data cross as Tcl lists, a complex number as {re im}. Each concern has its own source file: chain.cpp for the chain form and the logarithm, vectfit.cpp for vector fitting, the passivity check and the realisation, and line.cpp for the coupled line and the surrogate transient. commands.cpp is the command layer, which reads the arguments, converts them and builds the results. The Makefile takes the first 16 hex digits of the SHA-256 of the sha256sum lines of every source, header and meltcore/Makefile.inc, builds them into version.cpp and rebuilds the library whenever the digest changes, a source removed included. A result stored on disk can carry the digest, so that it is never read back by a library built from other sources.
 
 | command | result |
 | --- | --- |
 | `meltcore::chain Y` | the chain matrix H of a 2n-port, with [V(d); I(d)] = H [V(0); I(0)], I(0) into the near end and I(d) out of the far end; ports are the near ends, then the far ends |
 | `meltcore::admittance H` | Y back from H |
 | `meltcore::logm FREQUENCIES HS` | U = log H over an ascending sweep, with the continued logarithm of each eigenvalue, its branch integer and the clusters at each frequency |
+| `meltcore::version` | `package VERSION sources DIGEST`, the package version and the digest of the sources that the library was built from |
 
 `melt sweep` runs one ngspice session a net (decks/sweep.sp). The four port sources (victim and neighbour, near then far end) are driven in turn with `alter`, one column of Y a run, from 1 MHz to 200 GHz at 40 points a decade, and written as build/nets/NET/NET.y4p (`# HZ Y RI R 1`).
 
