@@ -533,6 +533,54 @@ test logm-arguments {a missing argument fails} -body {
     meltcore::logm {1e6}
 } -returnCodes error -result {wrong # args: should be "meltcore::logm frequencies matrices"}
 
+# usage messages
+
+melt::fit::core
+
+# each command with its exact message and the least and most argument counts
+# it takes; every call passes words that are never valid arguments
+set usages {
+    chain {wrong # args: should be "meltcore::chain Y"} 1 1
+    admittance {wrong # args: should be "meltcore::admittance H"} 1 1
+    logm {wrong # args: should be "meltcore::logm frequencies matrices"} 2 2
+    vectfit {wrong # args: should be "meltcore::vectfit frequencies matrices order relocations ?references?"} 4 5
+    passivity {wrong # args: should be "meltcore::passivity model sections frequencies"} 3 3
+    realised {wrong # args: should be "meltcore::realised model sections frequencies"} 3 3
+    modes {wrong # args: should be "meltcore::modes L C"} 2 2
+    clipped {wrong # args: should be "meltcore::clipped matrix"} 1 1
+    line {wrong # args: should be "meltcore::line R C loads length positions frequencies"} 6 6
+    surrogate {wrong # args: should be "meltcore::surrogate network drivers times from to ?keep?"} 5 6
+    figures {wrong # args: should be "meltcore::figures times currents from to"} 4 4
+    current {wrong # args: should be "meltcore::current driver gate output"} 3 3
+    keep {wrong # args: should be "meltcore::keep kind name value"} 3 3
+    version {wrong # args: should be "meltcore::version"} 0 0
+}
+
+foreach {command message least most} $usages {
+    if {$least > 0} {
+        test usage-$command-fewer "meltcore::$command with one argument too few" \
+            -body [list meltcore::$command {*}[lrepeat [expr {$least - 1}] x]] -returnCodes error -result $message
+    }
+    if {$least > 1} {
+        test usage-$command-none "meltcore::$command with no argument" \
+            -body [list meltcore::$command] -returnCodes error -result $message
+    }
+    test usage-$command-more "meltcore::$command with one argument too many" \
+        -body [list meltcore::$command {*}[lrepeat [expr {$most + 1}] x]] -returnCodes error -result $message
+    for {set count $least} {$count <= $most} {incr count} {
+        test usage-$command-$count "meltcore::$command with $count arguments gives no usage message" -body {
+            catch [list meltcore::$command {*}[lrepeat $count x]] result
+            list [llength [info commands meltcore::$command]] [string match "wrong # args*" $result]
+        } -result {1 0}
+    }
+}
+
+test usage-forget {meltcore::forget takes any count of names and gives no usage message} -body {
+    lmap names {{} x {x y}} {
+        list [catch {meltcore::forget {*}$names} result] [string match "wrong # args*" $result]
+    }
+} -result {{0 0} {1 0} {1 0}}
+
 # wrappers
 
 test fit-sweep {Y data of the lossless line give the exact U through the wrapper} -body {
