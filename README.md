@@ -107,13 +107,14 @@ reports/nets.md gives each net's segment count, total resistance and capacitance
 
 ## Tabulated data and delay
 
-meltcore (meltcore/meltcore.cpp, built by `make meltcore` into build/meltcore.so with -O2) is a Tcl extension on the Tcl stubs and Eigen. It holds the numerics, and data cross as Tcl lists, a complex number as {re im}.
+meltcore (meltcore/, built by `make meltcore` into build/meltcore.so with -O2) is a Tcl extension on the Tcl stubs and Eigen. It holds the numerics, and data cross as Tcl lists, a complex number as {re im}. Each concern has its own source file: chain.cpp for the chain form and the logarithm, vectfit.cpp for vector fitting, the passivity check and the realisation, and line.cpp for the coupled line and the surrogate transient. commands.cpp is the command layer, which reads the arguments, converts them and builds the results. The Makefile takes the first 16 hex digits of the SHA-256 of the sha256sum lines of every source, header and meltcore/Makefile.inc, builds them into version.cpp and rebuilds the library whenever the digest changes, a source removed included. A result stored on disk can carry the digest, so that it is never read back by a library built from other sources.
 
 | command | result |
 | --- | --- |
 | `meltcore::chain Y` | the chain matrix H of a 2n-port, with [V(d); I(d)] = H [V(0); I(0)], I(0) into the near end and I(d) out of the far end; ports are the near ends, then the far ends |
 | `meltcore::admittance H` | Y back from H |
 | `meltcore::logm FREQUENCIES HS` | U = log H over an ascending sweep, with the continued logarithm of each eigenvalue, its branch integer and the clusters at each frequency |
+| `meltcore::version` | `package VERSION sources DIGEST`, the package version and the digest of the sources that the library was built from |
 
 `melt sweep` runs one ngspice session a net (decks/sweep.sp). The four port sources (victim and neighbour, near then far end) are driven in turn with `alter`, one column of Y a run, from 1 MHz to 200 GHz at 40 points a decade, and written as build/nets/NET/NET.y4p (`# HZ Y RI R 1`).
 
@@ -152,6 +153,17 @@ On the lossless peer the same fit gives order 0 and a delay part alone. `melt ma
 ## Surrogate and EM tables
 
 The net of a layer is the per-unit-length R and capacitance matrix of the vector fit of its longest fit net. For a length, the near-end admittance of victim and neighbour and the current of each victim segment (at the middle of each segment that the extraction would draw) over the near-end voltages come from the waves of the coupled line with each far end loaded by melt_inv_1's pin, and are fitted with common poles from 1 MHz to 1 THz within 0.1 % of the largest entry (`meltcore::line`, `meltcore::vectfit`). `meltcore::surrogate` integrates both driver models into the near ends by variable-step BDF2 at 1500 steps a half cycle, graded from a fortieth of the input ramp, and gives each segment's peak, RMS and average over one cycle (the larger charge of either direction over the period). The trapezoidal rule was tried first and rings where a slope jumps, which split charge into both directions and moved the average of melt_inv_1 on 25 um by up to 26 % between neighbouring slews. The neighbour is held low by melt_inv_1's model (quiet) or switches the other way at the same slew (opposite). A point whose victim far end does not settle within 1 % of the supply by the middle and end of the cycle has no figures.
+
+A network and the driver models can be parsed once and kept in the interpreter under a name, which later calls of `meltcore::surrogate` give in place of the dictionary. The figures are the same either way.
+
+| command | result |
+| --- | --- |
+| `meltcore::keep network NAME VALUE` | parses the network dictionary VALUE (D, E, poles, residues and the optional far observer) and keeps it under NAME, in place of what NAME held; returns NAME |
+| `meltcore::keep driver NAME VALUE` | the same for a driver model (gates, outputs, table, c_out, c_miller), which may hold no wave and no initial voltage |
+| `meltcore::forget ?NAME ...?` | drops the items named, or every kept item when none is named; an unknown name fails and nothing is dropped |
+| `meltcore::surrogate NETWORK DRIVERS TIMES FROM TO ?KEEP?` | NETWORK is a dictionary or the name of a kept network, and each of the two drivers a whole dictionary or `model NAME wave W ?initial V?` |
+
+NAME must be one list element, because a dictionary always has an even count and so cannot be taken for a name. A value that does not parse fails at `meltcore::keep` with the message that `meltcore::surrogate` gives for it, and the item kept earlier under that name stays. An unknown name fails with its kind and name.
 
 `melt em` writes build/em/CELL.csv over the seven slews of the characterisation grid whose full ramp fits in a quarter of the 100 MHz period, the fit lengths of each layer, and the lumped case: the 25 um net with the rest of a total load at its far end, for seven loads from 10 fF to the cell's top load. Each figure is the worst over every way of switching and both neighbour stimuli, with the case that gave it.
 
