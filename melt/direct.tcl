@@ -540,7 +540,7 @@ proc melt::direct::session {cell_name net points levels receiver {job {}} {far {
         TEMP [dict get $levels temp] VDD $vdd START [melt::deck::number $start] \
         RISE_SHARE [dict get $levels share_rise] FALL_SHARE [dict get $levels share_fall] \
         PARAMS $params ALTERS $alters USAGE [expr {$usage ? "rusage all\n" : ""}] \
-        LOADED [expr {$usage ? "rusage elapsed\n" : ""}] \
+        LOADED [expr {$usage ? "rusage\n" : ""}] \
         BENCHES [join $benches \n\n] \
         VECTORS [join $vectors \n] POINTS [llength $timed] \
         SAVES [save_lines $cycles $segments $switching] \

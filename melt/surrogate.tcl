@@ -22,6 +22,8 @@ namespace eval melt::surrogate {
     variable remembered {}
     variable grids {}
     variable waves {}
+    variable kept {}
+    variable kept_count 0
     variable line_fits {hits 0 misses 0 seconds 0.0}
 
     # line fits are kept on disk in build/lines/ unless this names a folder
@@ -316,10 +318,45 @@ proc melt::surrogate::ramp {times timing from to vdd} {
     }
 }
 
-# the driver of one cycle as meltcore::surrogate takes it
-proc melt::surrogate::driver_input {cycle wave} {
-    dict create gates [dict get $cycle vg] outputs [dict get $cycle vout] table [dict get $cycle current] \
-        c_out [dict get $cycle c_out] c_miller [dict get $cycle c_miller] wave $wave
+# networks and driver models are parsed once a run and kept in meltcore under
+# names of their own; what is kept is named by its key here
+proc melt::surrogate::kept {kind key script} {
+    variable kept
+    if {![dict exists $kept $kind $key]} {
+        variable kept_count
+        set name surrogate/$kind/[incr kept_count]
+        meltcore::keep $kind $name [uplevel 1 $script]
+        dict set kept $kind $key $name
+    }
+    return [dict get $kept $kind $key]
+}
+
+# the driver of a cycle from its kept model, with its gate wave
+proc melt::surrogate::kept_driver {cell cycle wave} {
+    set name [kept driver [list $cell [dict get $cycle name]] {
+        dict create gates [dict get $cycle vg] outputs [dict get $cycle vout] table [dict get $cycle current] \
+            c_out [dict get $cycle c_out] c_miller [dict get $cycle c_miller]
+    }]
+    dict create model $name wave $wave
+}
+
+# forgets what a run has made and kept, in Tcl and in meltcore
+proc melt::surrogate::reset {} {
+    variable kept
+    variable networks
+    variable grids
+    variable waves
+    variable remembered
+    dict for {kind names} $kept {
+        dict for {key name} $names {
+            catch {meltcore::forget $name}
+        }
+    }
+    set kept {}
+    set networks {}
+    set grids {}
+    set waves {}
+    set remembered {}
 }
 
 # the time at which a straight ramp that starts at `from` crosses a level
@@ -473,7 +510,7 @@ proc melt::surrogate::point {cell layer length_um slew toggle neighbour {load_ff
         }
         set loads [list [expr {$receiver + $far}] $receiver]
     }
-    set network [network $layer $length_um $loads]
+    set network [kept network [list $layer $length_um $loads] { network $layer $length_um $loads }]
 
     set model [remembered model $cell {melt::driver::load_model $key}]
     set holder [remembered model $melt::direct::holder {melt::driver::load_model $key}]
@@ -492,7 +529,7 @@ proc melt::surrogate::point {cell layer length_um slew toggle neighbour {load_ff
             error "cell $cell: the driver model's cycle '$name' is not a cycle of the cell"
         }
         set direct [dict get $directs $name]
-        set victim [driver_input $cycle [wave gate [list $cell $name $slew [grid_key $timing]] {
+        set victim [kept_driver $cell $cycle [wave gate [list $cell $name $slew [grid_key $timing]] {
             gate_wave $model $cycle $direct $times $timing $levels $slew
         }]]
         if {[dict get $cycle kind] eq "enable"} {
@@ -508,7 +545,7 @@ proc melt::surrogate::point {cell layer length_um slew toggle neighbour {load_ff
                 ramp $times $timing [expr {!$rising}] $rising $vdd
             }]
         }
-        set side [driver_input $holder_cycle $wave]
+        set side [kept_driver $melt::direct::holder $holder_cycle $wave]
         set found [meltcore::surrogate $network [list $victim $side] $times $start $to]
         check_settled $cell $name $layer $length_um $slew $neighbour $found $levels \
             [dict get $direct first] [dict get $direct second]

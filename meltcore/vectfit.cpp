@@ -493,8 +493,10 @@ Clipped semidefinite(const Real &matrix)
     found.largest = values.cwiseAbs().maxCoeff();
     found.matrix = matrix;
     if (found.least < 0) {
-        found.matrix = solver.eigenvectors() * values.cwiseMax(0.0).asDiagonal() * solver.eigenvectors().transpose();
-        found.matrix = (found.matrix + found.matrix.transpose()) / 2.0;
+        Real clipped = solver.eigenvectors() * values.cwiseMax(0.0).asDiagonal() * solver.eigenvectors().transpose();
+
+        // a sum with its own transpose written in place reads entries already overwritten
+        found.matrix = (clipped + clipped.transpose()) / 2.0;
     }
     return found;
 }

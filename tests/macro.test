@@ -170,6 +170,24 @@ test clipped-unchanged {a positive semidefinite matrix comes back as it was} -bo
     dict get [meltcore::clipped [real_matrix {{2 -1} {-1 2}}]] matrix
 } -result {{{2.0 0.0} {-1.0 0.0}} {{-1.0 0.0} {2.0 0.0}}}
 
+test clipped-symmetric {a clipped matrix comes back exactly symmetric} -body {
+    set matrix {
+        {-0.6709936161856138 -1.105106812485078 0.35098317281854485 -0.12545768829316717}
+        {-1.105106812485078 1.749046794953312 -0.76801299898327 0.30143045182406447}
+        {0.35098317281854485 -0.76801299898327 -0.9060366204502233 -0.49284015339465814}
+        {-0.12545768829316717 0.30143045182406447 -0.49284015339465814 1.6358790693971699}}
+    set clipped [dict get [meltcore::clipped [real_matrix $matrix]] matrix]
+    set unequal 0
+    for {set row 0} {$row < 4} {incr row} {
+        for {set column 0} {$column < 4} {incr column} {
+            if {[lindex $clipped $row $column] ne [lindex $clipped $column $row]} {
+                incr unequal
+            }
+        }
+    }
+    set unequal
+} -result 0
+
 test clipped-asymmetric {a matrix that is not symmetric fails} -body {
     meltcore::clipped [real_matrix {{1 2} {2.5 1}}]
 } -returnCodes error -result {meltcore::clipped: the matrix is not symmetric}

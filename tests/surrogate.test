@@ -496,7 +496,8 @@ test cache-no-width {a line model without its width fails} -body {
 
 test cache-real-fit {a fitted line written and read back gives the same network} -body {
     line_folder real
-    set inputs [melt::surrogate::line_inputs met1 [line_model] 25 {1e-15 1e-15}]
+    set receiver [melt::direct::receiver_capacitance]
+    set inputs [melt::surrogate::line_inputs met1 [melt::surrogate::layer_model met1] 70 [list $receiver $receiver]]
     set fitted [melt::surrogate::cached_line $inputs]
     set read [melt::surrogate::cached_line $inputs]
     list [expr {$fitted eq $read}] [dict exists $read far] [expr {[llength [dict get $read poles]] > 0}]
