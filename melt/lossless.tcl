@@ -16,7 +16,8 @@ namespace eval melt::lossless {
     variable ports {a1 a2 b1 b2}
     variable header {a1 b1 a2 b2}
 
-    # the conventional fit: orders in turn until one is within the bound
+    # the conventional fit: these orders in turn until one is within the
+    # bound, then every order up from the last of them that missed
     variable orders {10 20 40 60 80 100 120}
     variable fit_bound 0.005
     variable relocations 20
@@ -256,28 +257,79 @@ proc melt::lossless::least_error {fits} {
     return $best
 }
 
-# conventional fit of Y, the orders in turn until one is within the bound
-proc melt::lossless::fit_orders {data} {
-    variable orders
-    variable fit_bound
+proc melt::lossless::vectfit {frequencies matrices order} {
     variable relocations
     melt::fit::core
-    set frequencies [dict get $data frequencies]
-    set matrices [dict get $data matrices]
-    set fits {}
-    foreach order $orders {
-        if {[catch {meltcore::vectfit $frequencies $matrices $order $relocations} fit]} {
-            error "conventional fit of order $order: $fit"
-        }
-        set worst [tcl::mathfunc::max {*}[dict get $fit errors]]
-        lappend fits [dict merge $fit [dict create order $order error $worst]]
-        if {$worst < $fit_bound} {
-            break
+    return [meltcore::vectfit $frequencies $matrices $order $relocations]
+}
+
+# one order of the conventional fit and its worst error over Y
+proc melt::lossless::fit_order {fitter data order} {
+    if {[catch {{*}$fitter [dict get $data frequencies] [dict get $data matrices] $order} fit]} {
+        error "conventional fit of order $order: $fit"
+    }
+    if {[catch {dict get $fit errors} errors] || [llength $errors] == 0} {
+        error "conventional fit of order $order gives no errors"
+    }
+    foreach value $errors {
+        if {![melt::finite $value] || $value < 0} {
+            error "conventional fit of order $order gives the error '$value'"
         }
     }
+    return [dict merge $fit [dict create order $order error [tcl::mathfunc::max {*}$errors]]]
+}
+
+# conventional fit of Y at its least order within the bound; the error
+# need not fall steadily between two coarse orders, so the orders between
+# are stepped through one at a time rather than bisected
+proc melt::lossless::fit_orders {data {fitter melt::lossless::vectfit}} {
+    variable orders
+    variable fit_bound
+    set previous 0
+    foreach order $orders {
+        if {![string is integer -strict $order] || $order <= $previous} {
+            error "the orders '$orders' of the conventional fit are not rising positive integers"
+        }
+        set previous $order
+    }
+
+    # coarse pass
+    set fits {}
+    set missed {}
+    set passed {}
+    foreach order $orders {
+        set fit [fit_order $fitter $data $order]
+        lappend fits $fit
+        if {[dict get $fit error] < $fit_bound} {
+            set passed $order
+            break
+        }
+        set missed $order
+    }
+
+    # fine pass
+    if {$passed ne "" && $missed ne ""} {
+        for {set order [expr {$missed + 1}]} {$order < $passed} {incr order} {
+            set fit [fit_order $fitter $data $order]
+            lappend fits $fit
+            if {[dict get $fit error] < $fit_bound} {
+                break
+            }
+        }
+    }
+
+    set best {}
+    foreach fit $fits {
+        if {[dict get $fit error] < $fit_bound && ([dict size $best] == 0 || [dict get $fit order] < [dict get $best order])} {
+            set best $fit
+        }
+    }
+    set within [expr {[dict size $best] > 0}]
+    if {!$within} {
+        set best [least_error $fits]
+    }
     set tried [lmap fit $fits { dict filter $fit key order error converged iterations }]
-    set best [least_error $fits]
-    return [dict merge $best [dict create tried $tried within [expr {[dict get $best error] < $fit_bound}]]]
+    return [dict merge $best [dict create tried $tried within $within]]
 }
 
 proc melt::lossless::number {value} {

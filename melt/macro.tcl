@@ -751,8 +751,9 @@ proc melt::macro::run_peer {} {
         }] 0] within [dict get $result within] realisation_share [format %.3g [dict get $result realised]] \
         cpu_s [dict get $result model_cpu] difference_share [format %.4g [dict get $result share]] \
         node [dict get $result node] time_s [format %.6g [dict get $result time]] tried $tried]]
-    puts [format "conventional fit of the peer's Y: %d poles, %.3g %% of Y, %s, CPU %.3f s, worst node difference %.3g of the source" \
-        [dict get $result order] [expr {[dict get $result error] * 100}] \
+    puts [format "conventional fit of the peer's Y: %d poles after %d fits, %.3g %% of Y (%s), %s, CPU %.3f s, worst node difference %.3g of the source" \
+        [dict get $result order] [llength [dict get $result tried]] [expr {[dict get $result error] * 100}] \
+        [expr {[dict get $result within] ? "within the bound" : "no order within the bound"}] \
         [expr {[dict get $result converged] ? "converged" : "not converged"}] [dict get $result model_cpu] [dict get $result share]]
 }
 

@@ -470,7 +470,9 @@ proc melt::report::write_fit {path layers peer} {
             [dict get $peer_row difference_share] [dict get $peer_row node] [expr {[dict get $peer_row time_s] * 1e9}] \
             [dict get $peer_row margin] [dict get $peer_row block_margin]]
         lappend lines ""
-        lappend lines "For the comparison of Tables 1 and 2 of \"Delay extraction-based passive macromodeling techniques for transmission line type interconnects characterized by tabulated multiport data\", the peer's Y is fitted directly, with no delay taken out, at 10, 20, 40, 60, 80, 100 and 120 poles until one order is within 0.5 % of the largest entry of Y, with at most 20 relocations. Both transients run 200 ns at a fixed 0.05 ns step on the KLU solver, and the CPU time is ngspice's own total analysis time of one run, which varies by some tens of percent from run to run at these sizes."
+        set coarse $melt::lossless::orders
+        lappend lines [format "For the comparison of Tables 1 and 2 of \"Delay extraction-based passive macromodeling techniques for transmission line type interconnects characterized by tabulated multiport data\", the peer's Y is fitted directly, with no delay taken out, at %s and %s poles in turn until one order is within %s %% of the largest entry of Y. The orders between the last of these that missed and the one that passed are then fitted one pole at a time upward, so the fit played back has the least order within the bound. Each fit takes at most %d relocations. Both transients run 200 ns at a fixed 0.05 ns step on the KLU solver, and the CPU time is ngspice's own total analysis time of one run, which varies by some tens of percent from run to run at these sizes." \
+            [join [lrange $coarse 0 end-1] {, }] [lindex $coarse end] [expr {$melt::lossless::fit_bound * 100}] $melt::lossless::relocations]
         lappend lines ""
         lappend lines "| model | poles | worst fit error (%) | converged | CPU time (s) | worst node difference (share of source) |"
         lappend lines "| --- | --- | --- | --- | --- | --- |"
@@ -487,7 +489,12 @@ proc melt::report::write_fit {path layers peer} {
             lassign [split $item :] order error converged iterations
             format "%s poles %s %%" $order $error
         }]
-        lappend lines "The orders tried for the conventional fit reached: [join $tried {, }]. The line has 31 resonances below 1 GHz, so fewer than about 63 poles cannot follow it. The conventional fit is not made passive, and it is played back only over the 200 ns of the peer deck."
+        set paragraph "The [llength $tried] fits of the conventional search, in the order run, reached: [join $tried {, }]."
+        if {![dict get $conventional within]} {
+            append paragraph [format " No order tried is within %s %%, so the table gives the fit of least error." \
+                [expr {$melt::lossless::fit_bound * 100}]]
+        }
+        lappend lines "$paragraph The line has 31 resonances below 1 GHz, so fewer than about 63 poles cannot follow it. The conventional fit is not made passive, and it is played back only over the 200 ns of the peer deck."
         lappend lines ""
     }
     lappend lines "## Branch integers"

@@ -82,6 +82,118 @@ test least-none {no fit to choose from fails} -body {
     melt::lossless::least_error {}
 } -returnCodes error -result {no fit to choose from}
 
+# order search of the conventional fit
+
+# a stand-in fitter: the error of each order from fake_errors (1.0 where
+# none is given), every order asked for kept in fake_calls
+proc fake_fit {frequencies matrices order} {
+    lappend ::fake_calls $order
+    set error 1.0
+    if {[dict exists $::fake_errors $order]} {
+        set error [dict get $::fake_errors $order]
+    }
+    if {$error eq "fail"} {
+        error "singular least squares"
+    }
+    return [dict create errors [list 0.0 $error] converged 1 iterations 3]
+}
+
+proc search {errors} {
+    set ::fake_errors $errors
+    set ::fake_calls {}
+    set fit [melt::lossless::fit_orders {frequencies {1e6} matrices {{}}} fake_fit]
+    list [dict get $fit order] [dict get $fit within] $::fake_calls
+}
+
+test search-between {the least order within the bound between two coarse orders is found} -body {
+    search {67 0.002 68 0.001 80 1e-9 100 1e-9}
+} -result {67 1 {10 20 40 60 80 61 62 63 64 65 66 67}}
+
+test search-least-not-best {the least passing order is taken over a later one of smaller error} -body {
+    list [search {67 0.004 80 1e-9}] [search {67 1e-9 80 0.004}]
+} -result {{67 1 {10 20 40 60 80 61 62 63 64 65 66 67}} {67 1 {10 20 40 60 80 61 62 63 64 65 66 67}}}
+
+test search-pass-then-fail {an order that passes below one that fails is taken} -body {
+    search {61 0.3 62 0.004 63 0.2 80 1e-9}
+} -result {62 1 {10 20 40 60 80 61 62}}
+
+test search-fail-then-pass {an error that rises before it falls below the bound is stepped through} -body {
+    search {61 0.02 62 0.9 63 0.003 80 1e-9}
+} -result {63 1 {10 20 40 60 80 61 62 63}}
+
+test search-no-bisection {a pass low in the interval is found though the middle order fails} -body {
+    search {65 0.001 70 0.5 80 1e-9}
+} -result {65 1 {10 20 40 60 80 61 62 63 64 65}}
+
+test search-bound-edges {an error just past the bound misses and one just inside passes} -body {
+    search [list 67 [expr {0.005 * (1 + 1e-6)}] 68 [expr {0.005 * (1 - 1e-6)}] 80 1e-9]
+} -result {68 1 {10 20 40 60 80 61 62 63 64 65 66 67 68}}
+
+test search-coarse-only {the coarse order is taken when every order below it misses} -body {
+    search {80 0.001}
+} -result {80 1 {10 20 40 60 80 61 62 63 64 65 66 67 68 69 70 71 72 73 74 75 76 77 78 79}}
+
+test search-first-coarse {the first coarse order passing ends the search} -body {
+    search {10 0.004 20 1e-9}
+} -result {10 1 10}
+
+test search-none {with no order within the bound the fit of least error is taken and marked not within} -body {
+    set ::fake_errors {100 0.2 120 0.4}
+    set fit [melt::lossless::fit_orders {frequencies {1e6} matrices {{}}} fake_fit]
+    list [dict get $fit order] [dict get $fit within] [lmap item [dict get $fit tried] { dict get $item order }]
+} -result {100 0 {10 20 40 60 80 100 120}}
+
+test search-tried {every fit is listed with its order, error, convergence and relocations} -body {
+    set ::fake_errors {62 0.004 80 1e-9}
+    set fit [melt::lossless::fit_orders {frequencies {1e6} matrices {{}}} fake_fit]
+    lrange [dict get $fit tried] end-1 end
+} -result {{converged 1 iterations 3 order 61 error 1.0} {converged 1 iterations 3 order 62 error 0.004}}
+
+test search-fit-fails {a fit that fails stops the search with its order named} -body {
+    search {61 fail 80 1e-9}
+} -returnCodes error -result {conventional fit of order 61: singular least squares}
+
+test search-garbled-error {a fit whose error is no number fails} -body {
+    search {62 nan 80 1e-9}
+} -returnCodes error -result {conventional fit of order 62 gives the error 'nan'}
+
+test search-no-errors {a fit that gives no errors fails} -body {
+    melt::lossless::fit_orders {frequencies {1e6} matrices {{}}} {apply {{frequencies matrices order} {
+        dict create converged 1 iterations 3
+    }}}
+} -returnCodes error -result {conventional fit of order 10 gives no errors}
+
+test search-orders {orders that do not rise fail} -setup {
+    set saved $melt::lossless::orders
+    set melt::lossless::orders {10 40 20}
+} -body {
+    search {}
+} -cleanup {
+    set melt::lossless::orders $saved
+} -returnCodes error -result {the orders '10 40 20' of the conventional fit are not rising positive integers}
+
+test search-vectfit {on three resonances the vector fit steps from 2 poles up to 6, under a coarse 8} -setup {
+    set saved $melt::lossless::orders
+    set melt::lossless::orders {2 8}
+} -body {
+    set poles {}
+    set residues {}
+    foreach {re im residue} {-2e7 1e8 1e7 -4e7 5e8 3e7 -1e8 2e9 8e7} {
+        lappend poles [list $re $im] [list $re [expr {-$im}]]
+        lappend residues [list [list [list $residue 2e6]]] [list [list [list $residue -2e6]]]
+    }
+    set model [dict create poles $poles residues $residues D {{{0.01 0.0}}} E {{{0.0 0.0}}}]
+    set frequencies {}
+    for {set k 0} {$k < 120} {incr k} {
+        lappend frequencies [expr {1e6 * 1e4 ** ($k / 119.0)}]
+    }
+    set matrices [lmap frequency $frequencies { melt::fit::rational_at $model $frequency }]
+    set fit [melt::lossless::fit_orders [dict create frequencies $frequencies matrices $matrices]]
+    list [dict get $fit order] [dict get $fit within] [lmap item [dict get $fit tried] { dict get $item order }]
+} -cleanup {
+    set melt::lossless::orders $saved
+} -result {6 1 {2 8 3 4 5 6}}
+
 # difference of two runs
 
 proc run_of {values} {

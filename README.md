@@ -143,7 +143,7 @@ Each block is then made positive real as -U (section 4 of the same paper). Resid
 
 m is the least count from 1 up to 16 whose cascade passes the passivity check and whose playback is within the bound. The playback (melt/playback.tcl, decks/playback.sp) drives the macromodel and the full extracted net in turn with melt_inv_4 at an input slew of 100 ps, both edges in one transient with 20 ns to settle after each, the neighbour's near end held low by melt_inv_1 and both far ends loaded by melt_inv_1's input. Far-end delay and slew must agree within 5 % or 2 ps, whichever is larger. build/nets/macro.csv holds each net's orders, error, m, margins and playback error, and the fit bench prints the margin and the playback error of every net, each bound by a `[[spec]]` row.
 
-On the lossless peer the same fit gives order 0 and a delay part alone. `melt macro` with no net named also writes build/lossless/modal_peer_macro.spice and plays it back against the mended peer deck (melt/lossless.tcl, decks/peer.sp), with the peer's source and terminations and the same fixed time step. Its node voltages must agree within 5e-4 of the source step (review row R4), and its T elements must give the time of flight within 0.1 % of 15.58 ns. For the comparison of Tables 1 and 2 of the paper, the peer's Y is also fitted directly, without delay extraction, at 10 to 120 poles until one order is within 0.5 %, realised with VCCS and state nodes and played back the same way. Both transients run on the KLU solver, because Sparse 1.3 factors the rational model almost dense and would make the comparison one of solvers.
+On the lossless peer the same fit gives order 0 and a delay part alone. `melt macro` with no net named also writes build/lossless/modal_peer_macro.spice and plays it back against the mended peer deck (melt/lossless.tcl, decks/peer.sp), with the peer's source and terminations and the same fixed time step. Its node voltages must agree within 5e-4 of the source step (review row R4), and its T elements must give the time of flight within 0.1 % of 15.58 ns. For the comparison of Tables 1 and 2 of the paper, the peer's Y is also fitted directly, without delay extraction, at 10, 20, 40, 60, 80, 100 and 120 poles until one order is within 0.5 %. The orders above the last of these that missed are then fitted one pole at a time, because the error does not fall steadily with the order, and the first within the bound is realised with VCCS and state nodes and played back the same way. Both transients run on the KLU solver, because Sparse 1.3 factors the rational model almost dense and would make the comparison one of solvers.
 
 ## Driver models
 
