@@ -152,7 +152,7 @@ On the lossless peer the same fit gives order 0 and a delay part alone. `melt ma
 
 ## Surrogate and EM tables
 
-The net of a layer is the per-unit-length R and capacitance matrix of the vector fit of its longest fit net. For a length, the near-end admittance of victim and neighbour and the current of each victim segment (at the middle of each segment that the extraction would draw) over the near-end voltages come from the waves of the coupled line with each far end loaded by melt_inv_1's pin, and are fitted with common poles from 1 MHz to 1 THz within 0.1 % of the largest entry (`meltcore::line`, `meltcore::vectfit`). `meltcore::surrogate` integrates both driver models into the near ends by variable-step BDF2 at 1500 steps a half cycle, graded from a fortieth of the input ramp, and gives each segment's peak, RMS and average over one cycle (the larger charge of either direction over the period). The trapezoidal rule was tried first and rings where a slope jumps, which split charge into both directions and moved the average of melt_inv_1 on 25 um by up to 26 % between neighbouring slews. The neighbour is held low by melt_inv_1's model (quiet) or switches the other way at the same slew (opposite). A point whose victim far end does not settle within 1 % of the supply by the middle and end of the cycle has no figures.
+The net of a layer is the per-unit-length R and capacitance matrix of the vector fit of its longest fit net. For a length, the near-end admittance of victim and neighbour and the current of each victim segment (at the middle of each segment that the extraction would draw) over the near-end voltages come from the waves of the coupled line with each far end loaded by melt_inv_1's pin, and are fitted with common poles from 1 MHz to 1 THz within 0.1 % of the largest entry (`meltcore::line`, `meltcore::vectfit`). `meltcore::surrogate` integrates both driver models into the near ends by variable-step BDF2 at 1500 steps a half cycle, graded from a fortieth of the input ramp, and gives each segment's peak, RMS and average over one cycle (the larger charge of either direction over the period). Fewer steps were tried on the tables and the em points of the five kept cells (commit cba8604): against 1500 steps a half cycle, the peak moved by up to 0.26 of its allowance at 1000 steps, 0.36 at 750 and 1.11 at 500, while RMS and average moved by 0.034 at most, so the count stays. The trapezoidal rule was tried first and rings where a slope jumps, which split charge into both directions and moved the average of melt_inv_1 on 25 um by up to 26 % between neighbouring slews. The neighbour is held low by melt_inv_1's model (quiet) or switches the other way at the same slew (opposite). A point whose victim far end does not settle within 1 % of the supply by the middle and end of the cycle has no figures.
 
 A network and the driver models can be parsed once and kept in the interpreter under a name, which later calls of `meltcore::surrogate` give in place of the dictionary. The figures are the same either way.
 
@@ -164,6 +164,18 @@ A network and the driver models can be parsed once and kept in the interpreter u
 | `meltcore::surrogate NETWORK DRIVERS TIMES FROM TO ?KEEP?` | NETWORK is a dictionary or the name of a kept network, and each of the two drivers a whole dictionary or `model NAME wave W ?initial V?` |
 
 NAME must be one list element, because a dictionary always has an even count and so cannot be taken for a name. A value that does not parse fails at `meltcore::keep` with the message that `meltcore::surrogate` gives for it, and the item kept earlier under that name stays. An unknown name fails with its kind and name.
+
+`melt em` keeps each network and each driver model of a cycle in meltcore for the run, and makes the time points of a cycle (by its ramps, half period and step counts) and the gate wave of each cell, cycle and slew once. Each line fit is kept on disk as build/lines/DIGEST.fit, named by the SHA-256 digest of everything that the fit reads.
+
+| input of the digest | from |
+| --- | --- |
+| per-unit-length R and capacitance matrix, width and spacing | the layer's model |
+| length and the position of every segment | the point |
+| both far-end loads | the receiver's pin, plus the lumped load |
+| band, points a decade, orders, bound, relocations and the floor of the far-end fit | melt::surrogate |
+| version and source digest | `meltcore::version` |
+
+The file holds the inputs and the fit between a first and a last line that name the digest. A file cut short, or one that holds other inputs than its name, stops the step with its path, and must be deleted to fit that line again.
 
 `melt em` writes build/em/CELL.csv over the seven slews of the characterisation grid whose full ramp fits in a quarter of the 100 MHz period, the fit lengths of each layer, and the lumped case: the 25 um net with the rest of a total load at its far end, for seven loads from 10 fF to the cell's top load. Each figure is the worst over every way of switching and both neighbour stimuli, with the case that gave it.
 
