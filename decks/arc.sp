@@ -1,5 +1,5 @@
 @TITLE@
-.lib @MODELS@ @CORNER@
+.include @MODELS@
 @NETLIST@
 .option temp=@TEMP@
 .param slew=1e-10 hold=1e-9 start=@START@ ramp={slew/@RISE_SHARE@} fall_ramp={slew/@FALL_SHARE@}

@@ -1,5 +1,5 @@
 @TITLE@
-.lib @MODELS@ tt
+.include @MODELS@
 @NETLIST@
 .option temp=@TEMP@
 .param slew=1e-10 half=5e-9 start=@START@ rise_ramp={slew/@RISE_SHARE@} fall_ramp={slew/@FALL_SHARE@}@PARAMS@

@@ -1,5 +1,5 @@
 @TITLE@
-.lib @MODELS@ @CORNER@
+.include @MODELS@
 @NETLIST@
 .option temp=@TEMP@
 .param start=@START@ release_ramp=1e-10

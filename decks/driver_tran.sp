@@ -1,5 +1,5 @@
 @TITLE@
-.lib @MODELS@ @CORNER@
+.include @MODELS@
 @NETLIST@
 .option temp=@TEMP@
 .param slew=1e-10 half=5e-9 load=1e-15 start=@START@ rise_ramp={slew/@RISE_SHARE@} fall_ramp={slew/@FALL_SHARE@}

@@ -1,5 +1,5 @@
 @TITLE@
-.lib @MODELS@ @CORNER@
+.include @MODELS@
 @NETLIST@
 .option temp=@TEMP@
 .param start=@START@ enable_ramp=1e-10 release_ramp=1e-10 second=1e-9 third=2e-9 change=1.5e-9 hold_from=1.5e-9 let_go=1.9e-9

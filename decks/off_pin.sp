@@ -1,5 +1,5 @@
 @TITLE@
-.lib @MODELS@ @CORNER@
+.include @MODELS@
 @NETLIST@
 .option temp=@TEMP@
 

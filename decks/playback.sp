@@ -1,5 +1,5 @@
 @TITLE@
-.lib @MODELS@ tt
+.include @MODELS@
 @NETLIST@
 .option temp=@TEMP@
 .param slew=@SLEW@ half=@HALF@ start=@START@ rise_ramp={slew/@RISE_SHARE@} fall_ramp={slew/@FALL_SHARE@}

@@ -418,7 +418,7 @@ proc melt::cells::timing {levels slew load fast slow} {
 proc melt::cells::common_fields {cell arc levels points vectors title} {
     return [dict create \
         TITLE "* [dict get $cell name] $title" \
-        MODELS [melt::ngspice::models] CORNER tt \
+        MODELS [melt::ngspice::models] \
         NETLIST [netlist_text [dict get $cell name]] \
         TEMP [dict get $levels temp] VDD [dict get $levels vdd] \
         CELL [dict get $cell name] \

@@ -243,7 +243,7 @@ proc melt::driver::dc_session {cell plans levels} {
     }
     set fields [dict create \
         TITLE "* driver model of $name: output current against gate and output voltage" \
-        MODELS [melt::ngspice::models] CORNER $::melt::corner \
+        MODELS [melt::ngspice::models] \
         NETLIST [join $netlists \n] \
         TEMP [dict get $levels temp] VDD [dict get $levels vdd] \
         BENCHES [join $benches \n\n] STEP $grid_step CURRENTS [join $currents] \
@@ -346,7 +346,7 @@ proc melt::driver::tran_session {cell plans levels points job title} {
     }
     set fields [dict create \
         TITLE "* driver model of $name: $title" \
-        MODELS [melt::ngspice::models] CORNER $::melt::corner \
+        MODELS [melt::ngspice::models] \
         NETLIST [melt::cells::netlist_text $name] \
         TEMP [dict get $levels temp] VDD $vdd START [melt::deck::number $melt::driver::start] \
         RISE_SHARE [dict get $levels share_rise] FALL_SHARE [dict get $levels share_fall] \

@@ -2,6 +2,9 @@ namespace eval melt::ngspice {
     variable running 0
     variable finished {}
     variable listing 0
+
+    # includes written or checked in this process, by path
+    variable includes {}
 }
 
 proc melt::ngspice::cores {} {
@@ -17,7 +20,8 @@ proc melt::ngspice::cores {} {
     return 1
 }
 
-proc melt::ngspice::models {} {
+# the kit's model library, whose corner section the include is cut from
+proc melt::ngspice::kit_library {} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
@@ -28,6 +32,126 @@ proc melt::ngspice::models {} {
         error "kit $kit: device models $path cannot be read"
     }
     return $path
+}
+
+# the include of the corner's models that every deck loads, rewritten when
+# the kit's section gives another text
+proc melt::ngspice::models {} {
+    variable includes
+    set path [file join $::melt::build models $::melt::corner.spice]
+    if {![dict exists $includes $path] || ![file exists $path]} {
+        write_include [kit_library] $::melt::corner $path
+        dict set includes $path 1
+    }
+    return $path
+}
+
+# the .param lines and continuous models of one section of a model library;
+# the legacy discrete part (corners/, rescap/) is left out, because no cell
+# uses it and it takes most of the loading time of a session
+proc melt::ngspice::include_text {library section} {
+    set folder [file dirname [file normalize $library]]
+    set lines [split [melt::read_text $library "model library"] \n]
+    set where "$library, section $section"
+    set start -1
+    set index 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> name] && [string equal -nocase $name $section]} {
+            set start $index
+            break
+        }
+        incr index
+    }
+    if {$start < 0} {
+        error "$library has no section $section"
+    }
+
+    set kept [list "* written by melt::ngspice::models from $library, section $section:\
+        its .param lines and continuous models, without the legacy discrete part"]
+    set ended 0
+    for {set index [expr {$start + 1}]} {$index < [llength $lines]} {incr index} {
+        set line [string trim [lindex $lines $index]]
+        set number [expr {$index + 1}]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp -nocase {^\.endl(\s+(\S+))?$} $line -> - name]} {
+            if {$name ne "" && ![string equal -nocase $name $section]} {
+                error "$where: line $number ends section $name"
+            }
+            set ended 1
+            break
+        }
+        if {[regexp -nocase {^\.param\s+\S} $line]} {
+            lappend kept $line
+            continue
+        }
+        if {[regexp -nocase {^\.(include|inc)(\s|$)} $line -> keyword]} {
+            set argument [string range $line [string length .$keyword] end]
+            set file [include_path $argument "$where, line $number"]
+            if {[file pathtype $file] ne "absolute"} {
+                set file [file join $folder $file]
+            }
+            set file [file normalize $file]
+            set part [lindex [file split [string range $file [string length $folder] end]] 1]
+            if {[string first $folder/ $file] != 0 || $part ni {continuous corners rescap}} {
+                error "$where, line $number: the include '$line' is neither a continuous model (continuous/) nor the legacy discrete part (corners/, rescap/)"
+            }
+            if {$part ne "continuous"} {
+                continue
+            }
+            if {![file readable $file]} {
+                error "$where, line $number: continuous model $file cannot be read"
+            }
+            lappend kept ".include \"$file\""
+            continue
+        }
+        error "$where, line $number: '$line' is neither a .param line nor an .include"
+    }
+    if {!$ended} {
+        error "$where: no .endl"
+    }
+    return [join $kept \n]\n
+}
+
+# the file named by an .include, quoted or bare
+proc melt::ngspice::include_path {argument where} {
+    set argument [string trim $argument]
+    if {$argument eq ""} {
+        error "$where: an .include without a path"
+    }
+    set quote [string index $argument 0]
+    if {$quote in {\" '}} {
+        set end [string first $quote $argument 1]
+        if {$end < 0} {
+            error "$where: the path of an .include has no closing quote ($argument)"
+        }
+        set path [string range $argument 1 [expr {$end - 1}]]
+        set rest [string range $argument [expr {$end + 1}] end]
+    } else {
+        regexp {^(\S+)(.*)$} $argument -> path rest
+    }
+    if {$path eq "" || [string trim $rest] ne ""} {
+        error "$where: garbled .include '$argument'"
+    }
+    return $path
+}
+
+# writes the include only when its text changes, so that its time stamp
+# stays; the partial file is named by process, because make -j2 runs two
+# steps that may both write it
+proc melt::ngspice::write_include {library section path} {
+    set text [include_text $library $section]
+    if {[file exists $path] && [melt::read_text $path] eq $text} {
+        return 0
+    }
+    file mkdir [file dirname $path]
+    set partial $path.[pid].partial
+    set channel [open $partial w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $partial $path
+    return 1
 }
 
 proc melt::ngspice::folder {job} {
@@ -62,7 +186,7 @@ proc melt::ngspice::prepare {job deck} {
     close $channel
 
     # the kit's start-up file sets the device-parameter behaviour that its models expect
-    set spinit [file join [file dirname [models]] spinit]
+    set spinit [file join [file dirname [kit_library]] spinit]
     if {![file readable $spinit]} {
         error "kit start-up file $spinit cannot be read"
     }
@@ -156,7 +280,9 @@ proc melt::ngspice::parse {job text log} {
     set point setup
     set results {}
     set ended 0
-    foreach line [split $text \n] {
+    set lines [split $text \n]
+    for {set number 0} {$number < [llength $lines]} {incr number} {
+        set line [lindex $lines $number]
         if {[regexp {^MELTBEGIN (\d+)$} $line -> point]} {
             continue
         }
@@ -179,8 +305,30 @@ proc melt::ngspice::parse {job text log} {
             set ended 1
             continue
         }
+
+        # a device that no loaded file defines; ngspice only warns of a model
+        # and then fails on the element, in a message that does not name it
+        if {[regexp -nocase {unknown subckt:\s+(.*)$} $line -> element]} {
+            set name [lindex [lsearch -all -inline -not [regexp -all -inline {\S+} $element] *=*] end]
+            error "job $job, point $point: subcircuit $name is not defined; ngspice said '[string trim $line]' (log $log)"
+        }
+        if {[regexp -nocase {can't find model '([^']*)'} $line -> name]} {
+            error "job $job, point $point: model $name is not defined; ngspice said '[string trim $line]' (log $log)"
+        }
+
         if {[regexp -nocase {error|failed|not found|singular|timestep too small|aborted} $line]} {
-            error "job $job, point $point: ngspice said '[string trim $line]' (log $log)"
+            set message [string trim $line]
+
+            # the element and the reason follow a message that ends in a colon
+            if {[string index $message end] eq ":"} {
+                foreach next [lrange $lines [expr {$number + 1}] [expr {$number + 2}]] {
+                    if {[string trim $next] eq ""} {
+                        break
+                    }
+                    append message " [string trim $next]"
+                }
+            }
+            error "job $job, point $point: ngspice said '$message' (log $log)"
         }
     }
     if {!$ended} {

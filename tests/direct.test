@@ -235,7 +235,7 @@ test deck-nand {a session of melt_nand2_1 holds a testbench for each cycle and s
     set deck [dict get $session deck]
     list [regexp -all -line {^XNET[0-9]+ } $deck] [regexp -all -line {^XHOLD[0-9]+ vdd vss vss vdd vdd side[0-9]+ melt_inv_1$} $deck] \
         [regexp -all {@r\.xnet[0-9]+\.rv[0-9]+\[i\]} [join [regexp -all -inline -line {^  save .*$} $deck]]] \
-        [regexp -line {^\.lib \S+ tt$} $deck] [regexp -line {^set num_threads=1$} $deck]
+        [regexp -line {^\.include \S+/models/tt\.spice$} $deck] [regexp -line {^set num_threads=1$} $deck]
 } -result {3 3 9 1 1}
 
 # the neighbour's stimulus; the holder inverts, so its input follows the

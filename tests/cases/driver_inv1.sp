@@ -1,5 +1,5 @@
 * driver model check of melt_inv_1: pull-up current at half the supply, and 50 % delays into 5 fF at a 100 ps slew
-.lib @MODELS@ tt
+.include @MODELS@
 .include @NETLIST@
 .option temp=25
 

@@ -1,5 +1,5 @@
 * melt_ebufn_1 released by a rising TE_B
-.lib @MODELS@ tt
+.include @MODELS@
 .include @NETLIST@
 .option temp=25
 

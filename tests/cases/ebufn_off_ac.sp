@@ -1,5 +1,5 @@
 * melt_ebufn_1 released output: AC at the pin
-.lib @MODELS@ tt
+.include @MODELS@
 .include @NETLIST@
 .option temp=25
 

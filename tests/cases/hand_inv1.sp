@@ -1,5 +1,5 @@
 * hand check of melt_inv_1: saturation currents, the transition at the top load and the input charge
-.lib @MODELS@ tt
+.include @MODELS@
 .include @NETLIST@
 .option temp=25
 

@@ -1,5 +1,5 @@
 * second simulation of melt_inv_4 driving met1_300 with the neighbour held low, both far ends on melt_inv_1
-.lib @MODELS@ tt
+.include @MODELS@
 .include @DRIVER@
 .include @RECEIVER@
 .include @NET@

@@ -1,5 +1,5 @@
 S1 melt_inv_8 peak output current vs lumped load
-.lib @MODELS@ tt
+.include @MODELS@
 .include @NETLIST@
 .temp 25
 .option method=gear

@@ -1,5 +1,5 @@
 S2 melt_inv_8 RMS current, lumped 400 fF vs distributed 2.4 mm met1 wire
-.lib @MODELS@ tt
+.include @MODELS@
 .include @NETLIST@
 .temp 25
 .option method=gear

@@ -46,9 +46,26 @@ The project needs `signoff`, the sign-off command installed on the machine. sign
 
 The validation library holds six cells of the kit (sky130_fd_sc_hd__inv_1, inv_2, inv_4, inv_8, nand2_1 and ebufn_1), characterised by the same code from the kit's own netlists. It is never shipped. The sign-off compares its delay and slew tables with the kit's shipped tables, and the median error must be at most 25 % for these netlists without parasitics. This gate is never put on the pending list.
 
+## Device models
+
+Every deck of the flow loads the kit's device models with `.include build/models/tt.spice` (the file is named by the corner, tt). melt::ngspice::models writes this include from the kit's own libs.tech/combined/sky130.lib.spice when a step first needs it. It holds the `.param` lines of the section `.lib tt` to `.endl tt` and the section's includes of continuous models (continuous/), each with its absolute path, and its first line is a comment that names the file and section it was cut from. The legacy discrete part of the section (corners/tt.spice and what it includes, corners/tt/specialized_cells.spice and rescap/) is left out, because no cell uses it and it takes nearly all of the loading time. The include is written only when its text changes, to a partial file that is then renamed, so its time stamp stays. It is generated in every build and never committed.
+
+A line of the section that is neither a comment, a `.param` line nor an `.include` of continuous/, corners/ or rescap/ stops the step with the line named, as does an `.include` without a path or with an unclosed quote. A changed kit file is thus noticed instead of dropped. A device that the include does not carry fails in ngspice, and the run stops with the subcircuit or model named (tests/cases/models_vpp.sp instantiates a vpp capacitor of the discrete part). The kit's start-up file, spinit beside sky130.lib.spice, is copied into every run folder as .spiceinit.
+
+The loading times below were measured on this machine as whole ngspice processes (`ngspice -b deck.sp` in a folder with the kit's .spiceinit), the deck with the full section and the deck with the include run in turn. Each figure is the median over the pairs.
+
+| deck | pairs | full section tt | include | ratio |
+| --- | --- | --- | --- | --- |
+| melt_inv_1, models loaded and one operating point | 9 | 9.21 s | 0.210 s | 44 |
+| melt_inv_1, one transient of 4 ns (the deck of tests/models.test) | 9 | 10.37 s | 0.469 s | 21.7 |
+
+models_bjt, models_diodes, models_resistors and models_capacitors are continuous too and are kept, although no cell of this release uses them. The first deck loads in 0.210 s with them and in 0.194 s without them (30 pairs, ratio 1.05).
+
+tests/models.test runs one transient of melt_inv_1 and one of the kit's sky130_fd_sc_hd__ebufn_1 (enabled, data switching, 5 fF load) with the full section and with the include. Delay and slew, measured with ngspice `meas` at the thresholds of the kit header, must agree within 1e-9 relative. `meas` keeps only seven significant digits of its result, so the output waveforms are also compared at every time point, within 1e-9 of the supply. Both waveforms of each cell came out identical to the last digit written.
+
 ## Characterisation
 
-Every number comes from MELT's own ngspice runs with the kit's device models (libs.tech/combined/sky130.lib.spice, section tt), loaded once per session. The points of a session are looped inside it with `alterparam`, `reset` and `alter`. A failed run or a missing measurement stops the step and names the job, the point and the log, and no value is written for it.
+Every number comes from MELT's own ngspice runs with the kit's device models, loaded once per session from the model include (see Device models). The points of a session are looped inside it with `alterparam`, `reset` and `alter`. A failed run or a missing measurement stops the step and names the job, the point and the log, and no value is written for it.
 
 The input is a straight ramp whose time between the slew thresholds is the slew. Thresholds, units, the slew derate and the operating conditions are read from the header of the kit's sky130_fd_sc_hd tt_025C_1v80 Liberty file and written unchanged into the MELT header. No table or cell group of that file is read.
 
