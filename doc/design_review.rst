@@ -100,7 +100,7 @@ At this release the package skeleton, the ngspice runner, NLDM characterisation 
      - One table a stage over its own nodes, at most four axes, with the currents summed at shared nodes.
      - Not built yet. The report gives each table's axes, points and time. Key ``req:review:t4_stage_tables``.
    * - T5
-     - The macromodel of a held-out lossy line at m = 1 crawled in transient for 5.5 min of CPU with no error. With no time-out in seconds CI would wait until it is killed and lose every later check.
+     - The macromodel of a lossy coupled line at m = 1 crawled in transient for 5.5 min of CPU with no error. With no time-out in seconds CI would wait until it is killed and lose every later check.
      - serious
      - Every playback sets ngspice's minimum time step from its own time scale, so a crawl ends as 'timestep too small', and the search for m counts that m as failed.
      - Not built yet. A deck made to crawl ends as a failure with its job named. Key ``req:review:t5_playback_delmin``.
