@@ -340,25 +340,6 @@ proc melt::surrogate::kept_driver {cell cycle wave} {
     dict create model $name wave $wave
 }
 
-# forgets what a run has made and kept, in Tcl and in meltcore
-proc melt::surrogate::reset {} {
-    variable kept
-    variable networks
-    variable grids
-    variable waves
-    variable remembered
-    dict for {kind names} $kept {
-        dict for {key name} $names {
-            catch {meltcore::forget $name}
-        }
-    }
-    set kept {}
-    set networks {}
-    set grids {}
-    set waves {}
-    set remembered {}
-}
-
 # the time at which a straight ramp that starts at `from` crosses a level
 proc melt::surrogate::crossing {from ramp share} {
     expr {$from + $ramp * $share}
