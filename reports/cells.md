@@ -1,6 +1,6 @@
 # Cell characterisation
 
-Made by `melt report` at commit 32bfa33, after `melt char`, `melt lib`, `melt kit` and the sign-off run of signoff/kit.toml (all run by `make check`).
+Made by `melt report` at commit cd98ba1, after `melt char`, `melt lib`, `melt kit` and the sign-off run of signoff/kit.toml (all run by `make check`).
 Each table starts from 7 x 7 points. Every interval of an axis where bilinear interpolation misses its simulated geometric midpoint by more than 2.5 % or 1 ps gains that midpoint, the worst first, up to 16 points an axis.
 The worst error is the largest share of that bound left after refinement, over the tables of the arc and the midpoints of every interval of either axis at the points of the other.
 The centres of the grid cells, off the grid in both axes, are simulated as well and their worst error is given apart. They do not steer the refinement.

@@ -1,6 +1,6 @@
 # Segment currents: surrogate against direct transistor runs
 
-Made by `melt report` at commit 32bfa33, from build/em/ as `melt drivers`, `melt em direct` and `melt em` left it (run by `make check`).
+Made by `melt report` at commit cd98ba1, from build/em/ as `melt drivers`, `melt em direct` and `melt em` left it (run by `make check`).
 
 Each cell drives its net through a driver model fitted from a few transistor runs: the DC output current over gate and output voltage, an output and a Miller capacitance and a delay from two transients at 2 fF and 100 fF, and for a two-stage cell the internal gate node's waveform at the seven slews of the characterisation grid. The net is the per-unit-length R and C of the layer's longest fit net, with each far end loaded by melt_inv_1's pin, as the near-end admittance of victim and neighbour and the current of every victim segment, fitted with common poles from 1 MHz to 1 THz within 0.1 %. The neighbour is held low by melt_inv_1's model or switches the other way at the same slew. meltcore integrates both drivers into the near ends by BDF2 at 1500 steps a half cycle and takes peak, RMS and average over one cycle at 100 MHz.
 
@@ -142,4 +142,12 @@ average (4260 comparisons):
 
 ## Speed
 
-In one run of `make check`, the direct sessions of the em bench took 580.4 s of ngspice's own elapsed time for 204 transients of one cycle (2.84 s each, the loading of the kit's models included), and the surrogate took 47.1 s for the 1418 transients of the written tables (0.0332 s each), both in one thread. The surrogate is 86 times faster; the goal is 1000 times.
+Both sides are timed at the points of config/em_points.csv, with the same driver models and the same device models (build/models/tt.spice), each in one thread, in one run of `make check`.
+
+| side | transients | time (s) | a transient (s) |
+| --- | --- | --- | --- |
+| ngspice, elapsed with the loading of the deck and models | 204 | 201.56 | 0.988 |
+| ngspice, elapsed without the loading | 204 | 192.58 | 0.944 |
+| surrogate, line fits apart | 204 | 3.70 | 0.0182 |
+
+The surrogate is 54 times faster than ngspice with its loading and 52 times without it; the goal is 1000 times. The 11 line fits of these points took 1.12 s more; each is made once a net and kept in build/lines. The written tables took 22.9 s for 1418 surrogate transients.

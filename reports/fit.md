@@ -1,6 +1,6 @@
 # Tabulated data and the delay
 
-Made by `melt report` at commit 32bfa33, from the Touchstone files of `melt sweep` (run by `make check`). Each net is swept from 1 MHz to 200 GHz at 40 points a decade, the modal-decomposition peer from 4 MHz to 1 GHz in steps of 4 MHz.
+Made by `melt report` at commit cd98ba1, from the Touchstone files of `melt sweep` (run by `make check`). Each net is swept from 1 MHz to 200 GHz at 40 points a decade, the modal-decomposition peer from 4 MHz to 1 GHz in steps of 4 MHz.
 
 ## Time of flight
 
@@ -71,15 +71,15 @@ Each macromodel is m cascaded [1/1] Pade sections (equation 21 of that paper), w
 
 The same fit of the peer gives 0 poles in the series block and 0 in the shunt block, and a worst error of 5.255e-10 % of U: its remainder is rounding noise once s U_D is taken out, and the terms under 1e-9 of each block are dropped. With m = 1 the macromodel (build/lossless/modal_peer_macro.spice) holds 4 T elements, and their delays add up to a time of flight of 15.5800 ns. Driven by the peer deck's source into its 50 ohm terminations, its node voltages differ from the peer's by at most 7.6e-05 of the source step, at v(9) at 15.55 ns, against a bound of 5e-4 (review row R4). The passivity margin is -2.892e-10, and 0 for the blocks.
 
-For the comparison of Tables 1 and 2 of "Delay extraction-based passive macromodeling techniques for transmission line type interconnects characterized by tabulated multiport data", the peer's Y is fitted directly, with no delay taken out, at 10, 20, 40, 60, 80, 100 and 120 poles until one order is within 0.5 % of the largest entry of Y, with at most 20 relocations. Both transients run 200 ns at a fixed 0.05 ns step on the KLU solver, and the CPU time is ngspice's own total analysis time of one run, which varies by some tens of percent from run to run at these sizes.
+For the comparison of Tables 1 and 2 of "Delay extraction-based passive macromodeling techniques for transmission line type interconnects characterized by tabulated multiport data", the peer's Y is fitted directly, with no delay taken out, at 10, 20, 40, 60, 80, 100 and 120 poles in turn until one order is within 0.5 % of the largest entry of Y. The orders between the last of these that missed and the one that passed are then fitted one pole at a time upward, so the fit played back has the least order within the bound. Each fit takes at most 20 relocations. Both transients run 200 ns at a fixed 0.05 ns step on the KLU solver, and the CPU time is ngspice's own total analysis time of one run, which varies by some tens of percent from run to run at these sizes.
 
 | model | poles | worst fit error (%) | converged | CPU time (s) | worst node difference (share of source) |
 | --- | --- | --- | --- | --- | --- |
-| modal-decomposition peer deck | | | | 0.0578775 | 0 |
-| delay-extracted macromodel, m = 1 | 0 | 5.255e-10 | yes (order 0) | 0.159388 | 7.553e-05 |
-| conventional fit of Y | 80 | 7.51e-08 | no, after 20 relocations | 1.13349 | 0.0009791 |
+| modal-decomposition peer deck | | | | 0.0557849 | 0 |
+| delay-extracted macromodel, m = 1 | 0 | 5.255e-10 | yes (order 0) | 0.125205 | 7.553e-05 |
+| conventional fit of Y | 67 | 0.1854 | no, after 20 relocations | 0.989194 | 0.0009439 |
 
-The orders tried for the conventional fit reached: 10 poles 122 %, 20 poles 121 %, 40 poles 128 %, 60 poles 100 %, 80 poles 7.51e-08 %. The line has 31 resonances below 1 GHz, so fewer than about 63 poles cannot follow it. The conventional fit is not made passive, and it is played back only over the 200 ns of the peer deck.
+The 12 fits of the conventional search, in the order run, reached: 10 poles 122 %, 20 poles 121 %, 40 poles 128 %, 60 poles 100 %, 80 poles 7.51e-08 %, 61 poles 99.9 %, 62 poles 120 %, 63 poles 42.8 %, 64 poles 40.8 %, 65 poles 3.64 %, 66 poles 3.59 %, 67 poles 0.185 %. The line has 31 resonances below 1 GHz, so fewer than about 63 poles cannot follow it. The conventional fit is not made passive, and it is played back only over the 200 ns of the peer deck.
 
 ## Branch integers
 

@@ -1,6 +1,6 @@
 # Nets and the direct reference
 
-Made by `melt report` at commit 32bfa33, after `melt nets` and `melt direct` (both run by `make check`).
+Made by `melt report` at commit cd98ba1, after `melt nets` and `melt direct` (both run by `make check`).
 Each net is a victim wire with a parallel neighbour, drawn and extracted in Magic. Resistances come from extresist, capacitances from extract, spread over the taps by the length each tap stands for. Capacitances are those of the victim, to ground and to the neighbour.
 
 | net | layer | length (um) | use | segments | R (ohm) | ground C (fF) | coupling C (fF) | worst resistance deviation (%) | in segment | kept |
