@@ -17,7 +17,6 @@ namespace eval melt::surrogate {
     # value at the lowest frequency
     variable far_floor 1e-3
 
-    variable networks {}
     variable layer_models {}
     variable remembered {}
     variable grids {}
@@ -96,15 +95,8 @@ proc melt::surrogate::frequencies {} {
 # near-end voltages, fitted with common poles; loads are the far-end
 # capacitances of victim and neighbour
 proc melt::surrogate::network {layer length_um loads} {
-    variable networks
-    set key [list $layer $length_um $loads]
-    if {[dict exists $networks $key]} {
-        return [dict get $networks $key]
-    }
     melt::fit::core
-    set result [cached_line [line_inputs $layer [layer_model $layer] $length_um $loads]]
-    dict set networks $key $result
-    return $result
+    return [cached_line [line_inputs $layer [layer_model $layer] $length_um $loads]]
 }
 
 # everything that a line fit reads, in a fixed order
@@ -153,13 +145,14 @@ proc melt::surrogate::cached_line {inputs {fitter melt::surrogate::fit_line}} {
     set result [{*}$fitter $inputs]
     dict set line_fits seconds [expr {[dict get $line_fits seconds] + ([clock microseconds] - $started) * 1e-6}]
     file mkdir [line_folder]
-    set channel [open $path.partial w]
+    set partial $path.[pid].partial
+    set channel [open $partial w]
     puts $channel "melt line fit $digest"
     puts $channel $text
     puts $channel $result
     puts $channel "end $digest"
     close $channel
-    file rename -force $path.partial $path
+    file rename -force $partial $path
     return $result
 }
 
