@@ -20,6 +20,7 @@ dc VOUT @LOW@ @HIGH@ @STEP@ VG @LOW@ @HIGH@ @STEP@
 let points = length(v(out))
 echo "MELTPOINT 0 points $&points"
 wrdata current.txt v(gate) v(out) @CURRENTS@
+rusage
 echo "MELTEND"
 quit
 .endc

@@ -19,6 +19,7 @@ set numdgt=12
 set wr_singlescale
 set wr_vecnames
 @POINTS@
+rusage
 echo "MELTEND"
 quit
 .endc

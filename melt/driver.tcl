@@ -6,13 +6,13 @@ namespace eval melt::driver {
         melt_buf_1 {
             {A rise} {gate inner}
         }
-        melt_ebufn_1 {
-            {A rise with TE_B=0} {gate data}
-            {TE_B fall with A=0} {gate enable note {The pull-down path is XN1 and XN0. XN1 is on from data because A stays low, and XN0 switches from the internal node enable, which follows TE_B through its own inverter, so enable is the gate.}}
-            {A rise+TE_B fall} {gate data partner TE_B note {The pull-up path is XP0 and XP1, and both switch. XP0 follows TE_B, and XP1 follows data, which is A through its inverter. The path conducts once the later gate has switched, which is data at every recorded slew (partner_lead), so data is the gate and TE_B is held at its final low level.}}
-            {A+TE_B fall} {gate data partner enable note {The pull-down path is XN1 and XN0, and both switch. XN1 follows data and XN0 follows enable, each driven by an inverter of the same size. Data loads two gates and enable one, so data switches later at every recorded slew (partner_lead). Data is the gate, and TE_B is held at its final low level, which keeps enable high.}}
-            {TE_B fall with A=1} {gate TE_B note {The pull-up path is XP0 and XP1. XP1 is on from data because A stays high, and XP0 switches from TE_B itself, so the pin TE_B is the gate.}}
-        }
+    }
+
+    # cells whose model carries their internal nodes as states; every other
+    # cell takes the current of its output stage over one gate
+    variable node_models {
+        melt_nand2_1 {B switching with A high discharges the node between the series nfets before the output moves, which a model over one input cannot hold.}
+        melt_ebufn_1 {When data and TE_B switch together, each device of the output stacks switches at its own time, and no single gate stands for the stack.}
     }
 
     # DC grid of gate and output, past each rail by the margin, because
@@ -63,10 +63,18 @@ proc melt::driver::path {name} {
     return [file join $::melt::build drivers $name.dict]
 }
 
+proc melt::driver::kind_of {name} {
+    variable node_models
+    expr {[dict exists $node_models $name] ? "nodes" : "gate"}
+}
+
 # the gate of each cycle, what is tied to it and what is held
 proc melt::driver::plans {cell} {
     variable stages
     set name [dict get $cell name]
+    if {[kind_of $name] eq "nodes"} {
+        error "cell $name: the driver model carries internal nodes and takes no gate"
+    }
     set inputs [dict get $cell inputs]
     set cycles [melt::direct::cycles $cell]
     set names [lmap cycle $cycles { dict get $cycle name }]
@@ -259,8 +267,19 @@ proc melt::driver::net_vector {index plan net} {
     return v(xcell$index.[string tolower $net])
 }
 
-# the vectors of a cycle that a transient writes
+# the vectors of a cycle that a transient writes; a cycle of a model with
+# internal nodes writes every pin and node
 proc melt::driver::vectors {index plan} {
+    if {[dict exists $plan internal]} {
+        set vectors [dict create output v(out$index)]
+        foreach pin [dict keys [dict get $plan from]] {
+            dict set vectors pin:$pin [net_vector $index $plan $pin]
+        }
+        foreach node [dict get $plan internal] {
+            dict set vectors node:$node [net_vector $index $plan $node]
+        }
+        return $vectors
+    }
     set vectors [dict create gate [net_vector $index $plan [dict get $plan gate]] \
         output v(out$index) input [net_vector $index $plan [dict get $plan input]]]
     if {[dict exists $plan partner]} {
@@ -900,6 +919,17 @@ proc melt::driver::refusal {fit} {
     return [join $reasons " and "]
 }
 
+# the elapsed time of a session from the last rusage of its log
+proc melt::driver::session_time {job} {
+    set log [file join [melt::ngspice::folder $job] ngspice.log]
+    set found [regexp -all -inline -line {^Total elapsed time \(seconds\) = (\S+)\s*$} \
+        [melt::read_text $log "ngspice log of $job"]]
+    if {[llength $found] == 0 || ![melt::finite [lindex $found end]]} {
+        error "$log: no total elapsed time"
+    }
+    return [lindex $found end]
+}
+
 proc melt::driver::version {job} {
     set log [melt::read_text [file join [melt::ngspice::folder $job] ngspice.log] "ngspice log of $job"]
     if {![regexp -line {^(ngspice-\S+) done} $log -> version]} {
@@ -922,8 +952,11 @@ proc melt::driver::sessions_of {cell plans levels} {
 # the file as a Tcl dict, one key a line and one cycle key a line
 proc melt::driver::text {model} {
     set lines {}
-    foreach key {cell vdd generator conventions} {
+    foreach key {cell vdd generator conventions seconds} {
         lappend lines [list $key [dict get $model $key]]
+    }
+    if {[dict exists $model stages]} {
+        return [join [concat $lines [melt::stages::text $model]] \n]\n
     }
     lappend lines "cycles \{"
     foreach cycle [dict get $model cycles] {
@@ -955,8 +988,11 @@ proc melt::driver::text {model} {
     return [join $lines \n]\n
 }
 
-proc melt::driver::conventions {} {
+proc melt::driver::conventions {kind} {
     variable reach
+    if {$kind eq "nodes"} {
+        return [melt::stages::conventions]
+    }
     set margin "[format %g [expr {$reach * 1e3}]] mV"
     return [join [list \
         "Current is in amperes out of the output pin into the net, so a sourcing output is positive." \
@@ -988,12 +1024,20 @@ proc melt::driver::run {names} {
     set jobs {}
     foreach name $names {
         set cell [melt::cells::describe $name]
-        set plans [plans $cell]
-        set sessions [sessions_of $cell $plans $levels]
+        if {[kind_of $name] eq "nodes"} {
+            set topology [melt::stages::topology $cell]
+            set plans [melt::stages::plans $cell $topology]
+            set sessions [dict create stages [melt::stages::dc_session $cell $topology $levels] \
+                fit [melt::stages::fit_session $cell $plans $levels]]
+        } else {
+            set topology {}
+            set plans [plans $cell]
+            set sessions [sessions_of $cell $plans $levels]
+        }
         dict for {role session} $sessions {
             dict set jobs [dict get $session job] [dict get $session deck]
         }
-        dict set work $name [dict create cell $cell plans $plans sessions $sessions]
+        dict set work $name [dict create cell $cell topology $topology plans $plans sessions $sessions]
     }
     melt::ngspice::run $jobs
 
@@ -1001,29 +1045,44 @@ proc melt::driver::run {names} {
     foreach name $names {
         dict with work $name {}
         set path [path $name]
-        if {[catch {cycles_of $cell $plans $sessions $levels} cycles]} {
-            lappend failures $cycles
-            file delete -force $path
-            continue
+        set fitting [clock microseconds]
+        if {[kind_of $name] eq "nodes"} {
+            if {[catch {melt::stages::model_of $cell $topology $plans $sessions $levels} body]} {
+                lappend failures "cell $name, $body"
+                file delete -force $path
+                continue
+            }
+            melt::stages::summary $name $body
+        } else {
+            if {[catch {cycles_of $cell $plans $sessions $levels} cycles]} {
+                lappend failures $cycles
+                file delete -force $path
+                continue
+            }
+            foreach cycle $cycles {
+                puts [format "%s, %s: C_out %.3f fF, C_m %.3f fF, residual %.3g, peak %.1f uA%s" $name \
+                    [dict get $cycle name] [expr {[dict get $cycle c_out] * 1e15}] \
+                    [expr {[dict get $cycle c_miller] * 1e15}] [dict get $cycle fit_residual] \
+                    [expr {[peak [dict get $cycle current]] * 1e6}] \
+                    [expr {[refusal $cycle] eq "" ? "" : ", refused"}]]
+            }
+            if {[catch {check_cycles $name $cycles} message]} {
+                lappend failures $message
+                file delete -force $path
+                continue
+            }
+            set body [dict create cycles $cycles]
         }
-        foreach cycle $cycles {
-            puts [format "%s, %s: C_out %.3f fF, C_m %.3f fF, residual %.3g, peak %.1f uA%s" $name \
-                [dict get $cycle name] [expr {[dict get $cycle c_out] * 1e15}] \
-                [expr {[dict get $cycle c_miller] * 1e15}] [dict get $cycle fit_residual] \
-                [expr {[peak [dict get $cycle current]] * 1e6}] \
-                [expr {[refusal $cycle] eq "" ? "" : ", refused"}]]
-        }
-        if {[catch {check_cycles $name $cycles} message]} {
-            lappend failures $message
-            file delete -force $path
-            continue
+        set seconds [dict create fitting [format %.3f [expr {([clock microseconds] - $fitting) * 1e-6}]]]
+        dict for {role session} $sessions {
+            dict set seconds $role [format %.3f [session_time [dict get $session job]]]
         }
         set session_jobs [lmap session [dict values $sessions] { dict get $session job }]
-        set generator "melt drivers, from MELT's own ngspice runs ([version [dict get $sessions dc job]])\
+        set generator "melt drivers, from MELT's own ngspice runs ([version [lindex $session_jobs 0]])\
             of cells/$name.spice with the [melt::kit] models at $::melt::corner,\
             [format %g [dict get $levels temp]] C and [format %g [dict get $levels vdd]] V, jobs [join $session_jobs {, }]"
-        set model [dict create cell $name vdd [format %g [dict get $levels vdd]] generator $generator \
-            conventions [conventions] cycles $cycles]
+        set model [dict merge [dict create cell $name vdd [format %g [dict get $levels vdd]] generator $generator \
+            conventions [conventions [kind_of $name]] seconds $seconds] $body]
         melt::write_text $path [text $model]
         read_model $path
         puts "wrote $path"
@@ -1070,6 +1129,10 @@ proc melt::driver::read_model {path} {
     set vdd [dict get $text vdd]
     if {![melt::finite $vdd] || $vdd <= 0} {
         error "$path: the supply '$vdd' is not a positive number"
+    }
+    if {[dict exists $text stages]} {
+        melt::stages::check_model $path $text
+        return $text
     }
     if {[llength [dict get $text cycles]] == 0} {
         error "$path: no cycles"

@@ -333,6 +333,21 @@ proc melt::surrogate::kept_driver {cell cycle wave} {
     dict create model $name wave $wave
 }
 
+# a driver whose state holds the cell's internal nodes, each pin on the
+# input ramp of the direct reference
+proc melt::surrogate::node_driver {cell model direct times timing vdd} {
+    set name [kept driver [list $cell nodes] { melt::stages::core_model $model }]
+    set waves {}
+    foreach pin [dict get $model pins] {
+        set from [dict get $direct from $pin]
+        set to [dict get $direct to $pin]
+        dict set waves $pin [wave pin [list $from $to $vdd [grid_key $timing]] {
+            ramp $times $timing $from $to $vdd
+        }]
+    }
+    dict create model $name waves $waves
+}
+
 # the time at which a straight ramp that starts at `from` crosses a level
 proc melt::surrogate::crossing {from ramp share} {
     expr {$from + $ramp * $share}
@@ -503,9 +518,13 @@ proc melt::surrogate::point {cell layer length_um slew toggle neighbour {load_ff
             error "cell $cell: the driver model's cycle '$name' is not a cycle of the cell"
         }
         set direct [dict get $directs $name]
-        set victim [kept_driver $cell $cycle [wave gate [list $cell $name $slew [grid_key $timing]] {
-            gate_wave $model $cycle $direct $times $timing $levels $slew
-        }]]
+        if {[dict exists $model stages]} {
+            set victim [node_driver $cell $model $direct $times $timing $vdd]
+        } else {
+            set victim [kept_driver $cell $cycle [wave gate [list $cell $name $slew [grid_key $timing]] {
+                gate_wave $model $cycle $direct $times $timing $levels $slew
+            }]]
+        }
         if {[dict get $cycle kind] eq "enable"} {
             dict set victim initial [expr {[dict get $direct first] eq "rise" ? 0.0 : $vdd}]
         }

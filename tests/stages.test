@@ -1,0 +1,268 @@
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+
+proc stage_lines {name} {
+    set topology [melt::stages::topology [melt::cells::describe $name]]
+    lmap stage [dict get $topology stages] {
+        list [dict get $stage devices] [dict get $stage axes] [dict get $stage fed]
+    }
+}
+
+# topology
+
+test topology-nand {the nfet stack of melt_nand2_1 is one stage over both inputs, its node and the output} -body {
+    list [dict get [melt::stages::topology [melt::cells::describe melt_nand2_1]] nodes] [stage_lines melt_nand2_1]
+} -result {{Y stack} {{XP0 {A Y} Y} {XP1 {B Y} Y} {{XN0 XN1} {A B stack Y} {stack Y}}}}
+
+test topology-ebufn {melt_ebufn_1: two inverters and two stacks, which meet only at the output} -body {
+    list [dict get [melt::stages::topology [melt::cells::describe melt_ebufn_1]] nodes] [stage_lines melt_ebufn_1]
+} -result {{Z data enable pull push} {{{XNA XPA} {A data} data} {{XNE XPE} {TE_B enable} enable} {{XP0 XP1} {TE_B data pull Z} {pull Z}} {{XN1 XN0} {data enable push Z} {push Z}}}}
+
+test topology-axes-limit {a stage of four axes passes at a limit of four and fails at three, named} -body {
+    set saved $melt::stages::most_axes
+    set cell [melt::cells::describe melt_ebufn_1]
+    set passed [llength [dict get [melt::stages::topology $cell] stages]]
+    set melt::stages::most_axes 3
+    set code [catch {melt::stages::topology $cell} message]
+    set melt::stages::most_axes $saved
+    list $passed $code $message
+} -result {4 1 {cell melt_ebufn_1: the stage of XP0, XP1 has 4 axes (TE_B, data, pull, Z), more than 3}}
+
+test branches-nand {capacitance branches: each node to ground and every device's terminal pairs that hold a node} -body {
+    set cell [melt::cells::describe melt_nand2_1]
+    melt::stages::branches $cell [melt::stages::topology $cell]
+} -result {{Y 0} {stack 0} {Y A} {Y B} {stack A} {Y stack} {stack B}}
+
+# grids and the sweep deck
+
+test grids-stack {a stack's pins, internal nodes and output on the coarse step, a two-axis stage on the fine one} -body {
+    set cell [melt::cells::describe melt_nand2_1]
+    set stages [dict get [melt::stages::topology $cell] stages]
+    set stack [lindex $stages 2]
+    list [llength [melt::stages::axis_grid $cell $stack A 1.8]] \
+        [lrange [melt::stages::axis_grid $cell $stack stack 1.8] 0 1] [lindex [melt::stages::axis_grid $cell $stack stack 1.8] end] \
+        [lrange [melt::stages::axis_grid $cell $stack Y 1.8] 0 1] [llength [melt::stages::axis_grid $cell $stack Y 1.8]] \
+        [llength [melt::stages::axis_grid $cell [lindex $stages 0] Y 1.8]]
+} -result {13 {-0.3 -0.15} 2.1 {-0.9 -0.75} 25 73}
+
+test grids-whole-steps {a range that is not a whole number of steps fails} -body {
+    melt::stages::steps 0 1.8 0.25
+} -returnCodes error -result {the range 0 .. 1.8 V is not a whole number of 0.25 V steps}
+
+test sweep-order {dc sweeps the last axis fastest and the one before it, alter sets the others} -body {
+    set cell [melt::cells::describe melt_nand2_1]
+    set stack [lindex [dict get [melt::stages::topology $cell] stages] 2]
+    set lines [melt::stages::sweep_lines $cell $stack 2 1.8]
+    list [lindex $lines 1] [lindex $lines 2] [lindex $lines 3] [llength [lsearch -all -glob $lines dc*]] [lindex $lines end-1]
+} -result {{alter v2_a dc = 0} {alter v2_b dc = 0} {dc v2_y -0.9 2.7 0.15 v2_stack -0.3 2.1 0.15} 169 {echo "MELTPOINT 2 points 71825"}}
+
+# stage tables from a session, written here on a coarse grid
+
+proc coarse {script} {
+    set saved [list $melt::stages::fine_step $melt::stages::coarse_step $melt::stages::node_margin]
+    set melt::stages::fine_step 0.9
+    set melt::stages::coarse_step 0.9
+    set melt::stages::node_margin 0.9
+    set code [catch {uplevel 1 $script} result options]
+    lassign $saved melt::stages::fine_step melt::stages::coarse_step melt::stages::node_margin
+    return -options $options $result
+}
+
+# a current that is not multilinear, different for every fed node
+proc surface {index values} {
+    set sum [expr {$index + 1}]
+    set k 1
+    foreach value $values {
+        set sum [expr {$sum + $k * $value * $value + 0.1 * $k}]
+        incr k
+    }
+    expr {$sum * 1e-6}
+}
+
+# a session folder as ngspice would leave it; edit changes rows of stage 2
+proc fake_session {name {edit {}}} {
+    set root [temporary session-$name]
+    set ::melt::build $root
+    set cell [melt::cells::describe melt_nand2_1]
+    set topology [melt::stages::topology $cell]
+    set job driver_melt_nand2_1_stages
+    set folder [melt::ngspice::folder $job]
+    file mkdir $folder
+    set log [list "Total elapsed time (seconds) = 0.200"]
+    set index 0
+    foreach stage [dict get $topology stages] {
+        set grids [lmap net [dict get $stage axes] { melt::stages::axis_grid $cell $stage $net 1.8 }]
+        set points {{}}
+        foreach grid $grids {
+            set next {}
+            foreach point $points {
+                foreach value $grid {
+                    lappend next [concat $point [list $value]]
+                }
+            }
+            set points $next
+        }
+        set rows {}
+        foreach point $points {
+            set currents [lmap node [dict get $stage fed] { surface [lsearch [dict get $stage fed] $node] $point }]
+            lappend rows [join [concat [lindex $point end] $point $currents]]
+        }
+        if {$index == 2} {
+            set rows [apply [list {rows} $edit] $rows]
+        }
+        set channel [open [file join $folder stage$index.txt] w]
+        puts $channel [join $rows \n]
+        close $channel
+        lappend log "MELTBEGIN $index" "MELTPOINT $index points [llength $points]" \
+            "Total elapsed time (seconds) = [format %.3f [expr {0.2 + $index + 1}]]"
+        incr index
+    }
+    lappend log MELTEND
+    set channel [open [file join $folder ngspice.log] w]
+    puts $channel [join $log \n]
+    close $channel
+    dict create job $job vdd 1.8 cell melt_nand2_1 topology $topology
+}
+
+proc with_session {name edit script} {
+    set saved $::melt::build
+    set code [catch {coarse [list apply {{name edit script} {
+        apply [list {session} $script] [fake_session $name $edit]
+    }} $name $edit $script]} result options]
+    set ::melt::build $saved
+    return -options $options $result
+}
+
+test tables-read {the tables hold each fed node's current at its grid point, and each stage's time} -body {
+    with_session read {set rows} {
+        set tables [melt::stages::tables $session]
+        set stack [lindex $tables 2]
+        set grids [dict get $stack grids]
+        set point [list [lindex $grids 0 1] [lindex $grids 1 2] [lindex $grids 2 3] [lindex $grids 3 1]]
+        set flat [expr {((1 * 3 + 2) * 5 + 3) * 5 + 1}]
+        list [dict get $stack axes] [dict get $stack points] [dict keys [dict get $stack currents]] \
+            [expr {abs([lindex [dict get $stack currents stack] $flat] - [surface 0 $point]) < 1e-12}] \
+            [expr {abs([lindex [dict get $stack currents Y] $flat] - [surface 1 $point]) < 1e-12}] \
+            [lmap table $tables { dict get $table seconds }]
+    }
+} -result {{A B stack Y} 225 {stack Y} 1 1 {1.000 1.000 1.000}}
+
+test tables-cut-short {a sweep cut short fails, naming the session and the stage} -body {
+    with_session short {lrange $rows 0 end-1} { melt::stages::tables $session }
+} -returnCodes error -match glob -result {job driver_melt_nand2_1_stages, stage 2: */stage2.txt holds 224 rows, not 225 (the sweep is cut short)}
+
+test tables-garbled {a garbled value fails, naming the session, the stage and the row} -body {
+    with_session garbled {lset rows 7 [string map {e- x-} [lindex $rows 7]]; set rows} { melt::stages::tables $session }
+} -returnCodes error -match glob -result {job driver_melt_nand2_1_stages, stage 2: row 8 of */stage2.txt is garbled, not 7 numbers: *}
+
+test tables-nan {a current that is not a number fails} -body {
+    with_session nan {lset rows 3 "[lrange [lindex $rows 3] 0 end-1] nan"; set rows} { melt::stages::tables $session }
+} -returnCodes error -match glob -result {job driver_melt_nand2_1_stages, stage 2: row 4 of */stage2.txt is garbled*}
+
+test tables-off-grid {a row at another grid point fails, naming the axis} -body {
+    with_session swapped {
+        set a [lindex $rows 1]
+        lset rows 1 [lindex $rows 2]
+        lset rows 2 $a
+        set rows
+    } { melt::stages::tables $session }
+} -returnCodes error -match glob -result {job driver_melt_nand2_1_stages, stage 2: row 2 of */stage2.txt has Y at 0.9 V, not at 0 V}
+
+test tables-extra {a row past the grid fails} -body {
+    with_session extra {lappend rows [lindex $rows end]} { melt::stages::tables $session }
+} -returnCodes error -match glob -result {job driver_melt_nand2_1_stages, stage 2: */stage2.txt holds more than 225 rows}
+
+test tables-no-count {a session whose log lacks a stage's count fails, naming it} -body {
+    with_session count {set rows} {
+        set log [file join [melt::ngspice::folder [dict get $session job]] ngspice.log]
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+        set channel [open $log w]
+        puts $channel [string map {"MELTPOINT 1 points 15" ""} $text]
+        close $channel
+        melt::stages::tables $session
+    }
+} -returnCodes error -match glob -result {job driver_melt_nand2_1_stages, point 1: *}
+
+test stage-times {one elapsed time after loading and after each stage; another count or a fall fails} -body {
+    set text "Total elapsed time (seconds) = 0.2 \nTotal elapsed time (seconds) = 1.5 \nTotal elapsed time (seconds) = 4.0 "
+    list [melt::stages::stage_times $text log 2] \
+        [catch {melt::stages::stage_times $text log 3} message] $message \
+        [catch {melt::stages::stage_times [string map {4.0 1.0} $text] log 2} message] $message
+} -result {{1.3 2.5} 1 {log: 3 total elapsed times, not 4 (one after loading and one after each stage)} 1 {log: the elapsed time falls from 1.5 to 1.0 s}}
+
+# least squares with no capacitance below zero
+
+test nonnegative-free {with every value positive the solution is that of the normal equations} -body {
+    # x = (1, 2): G = [[2 1] [1 3]], h = G x
+    lmap value [melt::stages::nonnegative {{2.0 1.0} {1.0 3.0}} {4.0 7.0}] { format %.9f $value }
+} -result {1.000000000 2.000000000}
+
+test nonnegative-bound {a value that would be negative is held at zero, in either order of the unknowns} -body {
+    # the free solution is (1, -1) by hand; with x2 held at zero, x1 = h1 / G11 = 0.75 / 1.25
+    set gram {{1.25 0.5} {0.5 1.25}}
+    set right {0.75 -0.75}
+    list [lmap value [melt::stages::nonnegative $gram $right] { format %.6f $value }] \
+        [lmap value [melt::stages::nonnegative [list [lreverse [lindex $gram 1]] [lreverse [lindex $gram 0]]] [lreverse $right]] { format %.6f $value }]
+} -result {{0.600000 0.000000} {0.000000 0.600000}}
+
+# the model against the transistors at one point off the fit runs: 20 fF
+# at 70 ps, where the stack node sets which input is faster
+
+proc output_delays {names} {
+    set levels [melt::cells::levels [melt::flow::header]]
+    set vdd [dict get $levels vdd]
+    set cell [melt::cells::describe melt_nand2_1]
+    set model [melt::driver::load_model melt_nand2_1]
+    set plans {}
+    foreach plan [melt::stages::plans $cell [melt::stages::topology $cell]] {
+        if {[dict get $plan name] in $names} {
+            lappend plans [dict replace $plan index [llength $plans]]
+        }
+    }
+    set load 20e-15
+    set timing [melt::driver::timing $levels 0.07e-9 $load 0.1e-12]
+    set session [melt::driver::tran_session $cell $plans $levels [list $timing] driver_test_stack_timing \
+        "output timing of two single-input cycles at one point"]
+    melt::ngspice::run [dict create [dict get $session job] [dict get $session deck]]
+    set run [lindex [melt::driver::read_runs $session] 0]
+
+    set holder [melt::driver::load_model $melt::direct::holder]
+    set quiet [lindex [dict get $holder cycles] 0]
+    set times {}
+    set step 0.1e-12
+    for {set k 0} {$k * $step <= $melt::direct::start + [dict get $timing half]} {incr k} {
+        lappend times [expr {$k * $step}]
+    }
+    set network [dict create poles {} residues {} D {{0 0} {0 0}} E [list [list $load 0] {0 1e-15}]]
+    set side [dict create gates [dict get $quiet vg] outputs [dict get $quiet vout] table [dict get $quiet current] \
+        c_out [dict get $quiet c_out] c_miller [dict get $quiet c_miller] wave [lrepeat [llength $times] $vdd]]
+
+    set crossed [expr {$melt::direct::start + [dict get $timing rise] * [dict get $levels in_rise] / $vdd}]
+    set level [dict get $levels out_fall]
+    set result {}
+    foreach plan $plans {
+        set waves {}
+        foreach pin [dict get $model pins] {
+            dict set waves $pin [melt::surrogate::ramp $times $timing [dict get $plan from $pin] [dict get $plan to $pin] $vdd]
+        }
+        set victim [dict merge [melt::stages::core_model $model] [dict create waves $waves]]
+        set found [meltcore::surrogate $network [list $victim $side] $times 0 [lindex $times end] 1]
+        set near [lmap voltages [dict get $found voltages] { lindex $voltages 0 }]
+        set modelled [expr {[melt::driver::crossing $times $near $level fall] - $crossed}]
+        set output [dict get [lindex [dict get $run cycles] [dict get $plan index]] output]
+        set direct [expr {[melt::driver::crossing [dict get $run times] $output $level fall] - $crossed}]
+        lappend result [dict get $plan name] $modelled $direct
+    }
+    return $result
+}
+
+test stack-timing {B switching with A high and A switching with B high: the model's delays differ in the order of the transistors' and lie within 2 ps of them} -body {
+    lassign [output_delays {{A rise with B=1} {B rise with A=1}}] name_a model_a direct_a name_b model_b direct_b
+    set gap [expr {$direct_b - $direct_a}]
+    list $name_a $name_b [expr {abs($gap) > 2e-12}] [expr {($model_b - $model_a) * $gap > 0}] \
+        [expr {abs($model_a - $direct_a) < 2e-12 ? "within" : [format "%.2f ps" [expr {($model_a - $direct_a) * 1e12}]]}] \
+        [expr {abs($model_b - $direct_b) < 2e-12 ? "within" : [format "%.2f ps" [expr {($model_b - $direct_b) * 1e12}]]}]
+} -result {{A rise with B=1} {B rise with A=1} 1 1 within within}
+
+finish
