@@ -359,13 +359,14 @@ Tcl_Obj *dict_entry(Tcl_Obj *dictionary, const char *key, const std::string &wha
     return value;
 }
 
-// the grids, table and capacitances of a driver
-Driver read_driver_model(Tcl_Obj *object, const std::string &what)
+// the table form, I(v_g, v_out) on two grids with C_out and C_m, read as
+// the stage form of pin gate and node out with branches {out 0 C_out} and
+// {out gate C_m}; unlike a branch of the stage form, C_out may be negative
+std::shared_ptr<const DriverModel> read_table_driver(Tcl_Obj *object, const std::string &what)
 {
-    Driver driver;
-    driver.gates = real_list(dict_entry(object, "gates", what), what + " gate grid");
-    driver.outputs = real_list(dict_entry(object, "outputs", what), what + " output grid");
-    for (const std::vector<double> *grid : {&driver.gates, &driver.outputs}) {
+    std::vector<double> gates = real_list(dict_entry(object, "gates", what), what + " gate grid");
+    std::vector<double> outputs = real_list(dict_entry(object, "outputs", what), what + " output grid");
+    for (const std::vector<double> *grid : {&gates, &outputs}) {
         if (grid->size() < 2) {
             fail(what + ": a grid holds fewer than two points");
         }
@@ -376,48 +377,270 @@ Driver read_driver_model(Tcl_Obj *object, const std::string &what)
         }
     }
     std::vector<Tcl_Obj *> rows = elements(dict_entry(object, "table", what), what + " table");
-    if (rows.size() != driver.gates.size()) {
+    if (rows.size() != gates.size()) {
         fail(what + ": the table has " + std::to_string(rows.size()) + " rows for a gate grid of "
-             + std::to_string(driver.gates.size()));
+             + std::to_string(gates.size()));
     }
-    driver.table.resize(rows.size(), driver.outputs.size());
+    std::vector<double> table;
+    table.reserve(gates.size() * outputs.size());
     for (std::size_t row = 0; row < rows.size(); row++) {
         std::vector<double> values = real_list(rows[row], what + " table row " + std::to_string(row + 1));
-        if (values.size() != driver.outputs.size()) {
+        if (values.size() != outputs.size()) {
             fail(what + ": table row " + std::to_string(row + 1) + " has " + std::to_string(values.size())
-                 + " entries for an output grid of " + std::to_string(driver.outputs.size()));
+                 + " entries for an output grid of " + std::to_string(outputs.size()));
         }
-        for (std::size_t column = 0; column < values.size(); column++) {
-            driver.table(row, column) = values[column];
-        }
+        table.insert(table.end(), values.begin(), values.end());
     }
-    driver.output_capacitance = real_number(dict_entry(object, "c_out", what), what + " c_out");
-    driver.miller = real_number(dict_entry(object, "c_miller", what), what + " c_miller");
-    if (driver.miller < 0 || driver.output_capacitance + driver.miller <= 0) {
+    double output_capacitance = real_number(dict_entry(object, "c_out", what), what + " c_out");
+    double miller = real_number(dict_entry(object, "c_miller", what), what + " c_miller");
+    if (miller < 0 || output_capacitance + miller <= 0) {
         fail(what + ": C_m is negative or C_out + C_m is not positive");
     }
-    return driver;
+    auto model = std::make_shared<DriverModel>();
+    model->pins = {"gate"};
+    model->nodes = {"out"};
+    Stage stage;
+    stage.axes = {0, 1};
+    stage.grids = {gates, outputs};
+    stage.fed = {0};
+    stage.tables.push_back(std::move(table));
+    model->stages.push_back(std::move(stage));
+    model->branches = {Branch{1, -1, output_capacitance}, Branch{1, 0, miller}};
+    return model;
 }
 
-// the gate wave of one call, and the voltage that a released output starts from
+std::vector<std::string> names_of(Tcl_Obj *object, const std::string &what)
+{
+    std::vector<std::string> names;
+    for (Tcl_Obj *item : elements(object, what)) {
+        names.push_back(Tcl_GetString(item));
+    }
+    return names;
+}
+
+// pins, nodes, stages and capacitances
+std::shared_ptr<const DriverModel> read_stage_driver(Tcl_Obj *object, const std::string &what)
+{
+    for (const char *key : {"gates", "outputs", "table", "c_out", "c_miller"}) {
+        if (optional_entry(object, key, what) != nullptr) {
+            fail(what + " gives both pins and " + key + ", which belong to two forms of a driver");
+        }
+    }
+    auto model = std::make_shared<DriverModel>();
+    model->pins = names_of(dict_entry(object, "pins", what), what + " pin list");
+    model->nodes = names_of(dict_entry(object, "nodes", what), what + " node list");
+    if (model->pins.empty()) {
+        fail(what + ": the pin list is empty");
+    }
+    if (model->nodes.empty()) {
+        fail(what + ": the node list is empty");
+    }
+    int pins = int(model->pins.size());
+    std::map<std::string, int> index;
+    for (int k = 0; k < pins + int(model->nodes.size()); k++) {
+        const std::string &name = k < pins ? model->pins[k] : model->nodes[k - pins];
+        if (name == "0") {
+            fail(what + ": '0' stands for ground and cannot name a pin or node");
+        }
+        auto found = index.find(name);
+        if (found != index.end()) {
+            fail(what + ": '" + name + "' is " + (found->second < pins && k >= pins ? "both a pin and a node" : "named twice"));
+        }
+        index[name] = k;
+    }
+    auto where = [&](const std::string &name) {
+        auto found = index.find(name);
+        return found == index.end() ? -2 : found->second;
+    };
+
+    // stages
+    std::vector<Tcl_Obj *> stages = elements(dict_entry(object, "stages", what), what + " stage list");
+    std::vector<bool> fed(model->nodes.size(), false), read(model->nodes.size(), false);
+    for (std::size_t s = 0; s < stages.size(); s++) {
+        std::string label = what + ": stage " + std::to_string(s + 1);
+        Stage stage;
+        std::vector<std::string> axes = names_of(dict_entry(stages[s], "axes", label), label + " axis list");
+        if (axes.empty() || axes.size() > std::size_t(most_axes)) {
+            fail(label + " has " + std::to_string(axes.size()) + " axes, not 1 to " + std::to_string(most_axes));
+        }
+        for (const std::string &name : axes) {
+            int axis = where(name);
+            if (axis < 0) {
+                fail(label + ": axis '" + name + "' is neither pin nor node");
+            }
+            if (std::find(stage.axes.begin(), stage.axes.end(), axis) != stage.axes.end()) {
+                fail(label + ": axis '" + name + "' is given twice");
+            }
+            stage.axes.push_back(axis);
+            if (axis >= pins) {
+                read[axis - pins] = true;
+            }
+        }
+        std::vector<Tcl_Obj *> grids = elements(dict_entry(stages[s], "grids", label), label + " grid list");
+        if (grids.size() != axes.size()) {
+            fail(label + ": " + std::to_string(grids.size()) + " grids for " + std::to_string(axes.size()) + " axes");
+        }
+        double points = 1.0;
+        for (std::size_t k = 0; k < grids.size(); k++) {
+            std::vector<double> grid = real_list(grids[k], label + " grid of '" + axes[k] + "'");
+            if (grid.size() < 2) {
+                fail(label + ": the grid of '" + axes[k] + "' holds fewer than two points");
+            }
+            for (std::size_t j = 1; j < grid.size(); j++) {
+                if (!(grid[j] > grid[j - 1])) {
+                    fail(label + ": the grid of '" + axes[k] + "' is not ascending");
+                }
+            }
+            points *= double(grid.size());
+            stage.grids.push_back(std::move(grid));
+        }
+        std::vector<Tcl_Obj *> currents = elements(dict_entry(stages[s], "currents", label), label + " current list");
+        if (currents.size() % 2 != 0) {
+            fail(label + ": the currents are not pairs of a node and its table");
+        }
+        if (currents.empty()) {
+            fail(label + " feeds no node");
+        }
+        for (std::size_t k = 0; k < currents.size(); k += 2) {
+            std::string name = Tcl_GetString(currents[k]);
+            int node = where(name);
+            if (node < pins) {
+                fail(label + " feeds '" + name + "', which is not a node");
+            }
+            if (std::find(stage.fed.begin(), stage.fed.end(), node - pins) != stage.fed.end()) {
+                fail(label + " feeds '" + name + "' twice");
+            }
+            std::vector<double> table = real_list(currents[k + 1], label + " table of '" + name + "'");
+            if (double(table.size()) != points) {
+                fail(label + ": the table of '" + name + "' has " + std::to_string(table.size()) + " values for "
+                     + number(points) + " grid points");
+            }
+            stage.fed.push_back(node - pins);
+            stage.tables.push_back(std::move(table));
+            fed[node - pins] = true;
+        }
+        model->stages.push_back(std::move(stage));
+    }
+    for (std::size_t m = 0; m < model->nodes.size(); m++) {
+        if (!fed[m]) {
+            fail(what + ": node '" + model->nodes[m] + "' is fed by no stage");
+        }
+        if (!read[m]) {
+            fail(what + ": node '" + model->nodes[m] + "' is the axis of no stage");
+        }
+    }
+
+    // capacitances
+    std::vector<Tcl_Obj *> branches = elements(dict_entry(object, "capacitances", what), what + " capacitance list");
+    std::vector<double> totals(model->nodes.size(), 0.0);
+    for (std::size_t b = 0; b < branches.size(); b++) {
+        std::string label = what + ": capacitance " + std::to_string(b + 1);
+        std::vector<Tcl_Obj *> parts = elements(branches[b], label);
+        if (parts.size() != 3) {
+            fail(label + " is not {a b C}: " + shown(branches[b]));
+        }
+        int ends[2];
+        for (int e = 0; e < 2; e++) {
+            std::string name = Tcl_GetString(parts[e]);
+            ends[e] = name == "0" ? -1 : where(name);
+            if (ends[e] == -2) {
+                fail(label + " names '" + name + "', which is neither pin, node nor 0");
+            }
+        }
+        if (ends[0] < pins && ends[1] < pins) {
+            fail(label + " joins no node: " + shown(branches[b]));
+        }
+        if (ends[0] == ends[1]) {
+            fail(label + " joins '" + Tcl_GetString(parts[0]) + "' to itself");
+        }
+        double capacitance = real_number(parts[2], label);
+        if (capacitance < 0) {
+            fail(label + " is negative: " + number(capacitance) + " F");
+        }
+        for (int end : ends) {
+            if (end >= pins) {
+                totals[end - pins] += capacitance;
+            }
+        }
+        model->branches.push_back(Branch{ends[0], ends[1], capacitance});
+    }
+    for (std::size_t m = 0; m < model->nodes.size(); m++) {
+        if (!(totals[m] > 0)) {
+            fail(what + ": node '" + model->nodes[m] + "' has no positive capacitance");
+        }
+    }
+    return model;
+}
+
+std::shared_ptr<const DriverModel> read_driver_model(Tcl_Obj *object, const std::string &what)
+{
+    if (optional_entry(object, "pins", what) != nullptr) {
+        return read_stage_driver(object, what);
+    }
+    return read_table_driver(object, what);
+}
+
+// the pin waves of one call, and the voltage that a released output starts from
 void read_drive(Tcl_Obj *object, const std::string &what, std::size_t steps, Driver &driver)
 {
+    driver.name = what;
     Tcl_Obj *initial = optional_entry(object, "initial", what);
     driver.held = initial != nullptr;
     driver.initial = 0.0;
     if (initial != nullptr) {
         driver.initial = real_number(initial, what + " initial voltage");
     }
-    driver.wave = real_list(dict_entry(object, "wave", what), what + " gate wave");
-    if (driver.wave.size() != steps) {
-        fail(what + ": " + std::to_string(driver.wave.size()) + " gate voltages for " + std::to_string(steps)
-             + " time points");
+    const std::vector<std::string> &pins = driver.model->pins;
+    Tcl_Obj *wave = optional_entry(object, "wave", what);
+    Tcl_Obj *waves = optional_entry(object, "waves", what);
+    if (wave != nullptr && waves != nullptr) {
+        fail(what + " gives both wave and waves");
+    }
+    driver.waves.assign(pins.size(), {});
+    if (waves == nullptr) {
+        if (pins.size() != 1) {
+            fail(what + " has " + std::to_string(pins.size()) + " pins, so it takes waves {PIN W ...}"
+                 + (wave != nullptr ? " in place of wave" : ""));
+        }
+        driver.waves[0] = real_list(dict_entry(object, "wave", what), what + " gate wave");
+        if (driver.waves[0].size() != steps) {
+            fail(what + ": " + std::to_string(driver.waves[0].size()) + " gate voltages for " + std::to_string(steps)
+                 + " time points");
+        }
+        return;
+    }
+    std::vector<Tcl_Obj *> items = elements(waves, what + " waves");
+    if (items.size() % 2 != 0) {
+        fail(what + ": waves is not a list of pins and their waves");
+    }
+    std::vector<bool> given(pins.size(), false);
+    for (std::size_t k = 0; k < items.size(); k += 2) {
+        std::string name = Tcl_GetString(items[k]);
+        std::size_t pin = std::find(pins.begin(), pins.end(), name) - pins.begin();
+        if (pin == pins.size()) {
+            fail(what + ": waves names '" + name + "', which is not a pin");
+        }
+        if (given[pin]) {
+            fail(what + ": waves gives pin '" + name + "' twice");
+        }
+        given[pin] = true;
+        driver.waves[pin] = real_list(items[k + 1], what + " wave of pin '" + name + "'");
+        if (driver.waves[pin].size() != steps) {
+            fail(what + ": " + std::to_string(driver.waves[pin].size()) + " voltages of pin '" + name + "' for "
+                 + std::to_string(steps) + " time points");
+        }
+    }
+    for (std::size_t pin = 0; pin < pins.size(); pin++) {
+        if (!given[pin]) {
+            fail(what + ": waves gives no wave for pin '" + pins[pin] + "'");
+        }
     }
 }
 
 Driver read_driver(Tcl_Obj *object, const std::string &what, std::size_t steps)
 {
-    Driver driver = read_driver_model(object, what);
+    Driver driver;
+    driver.model = read_driver_model(object, what);
     read_drive(object, what, steps, driver);
     return driver;
 }
@@ -478,7 +701,7 @@ NetworkModel read_network_model(Tcl_Obj *object)
 // can tell it from a dictionary, which has an even count
 struct Store {
     std::map<std::string, NetworkModel> networks;
-    std::map<std::string, Driver> drivers;
+    std::map<std::string, std::shared_ptr<const DriverModel>> drivers;
 };
 
 void delete_store(ClientData data, Tcl_Interp *)
@@ -497,7 +720,8 @@ bool kept_name(Tcl_Obj *object, std::string &name)
     return true;
 }
 
-// a driver given whole, or as model NAME wave W ?initial V? for a kept one
+// a driver given whole, or as model NAME with wave W or waves {PIN W ...}
+// and ?initial V? for a kept one
 Driver driver_of(const Store &store, Tcl_Obj *object, const std::string &what, std::size_t steps)
 {
     Tcl_Obj *name = optional_entry(object, "model", what);
@@ -511,19 +735,20 @@ Driver driver_of(const Store &store, Tcl_Obj *object, const std::string &what, s
     Tcl_DictObjFirst(nullptr, object, &search, &key, &value, &done);
     for (; !done; Tcl_DictObjNext(&search, &key, &value, &done)) {
         std::string text = Tcl_GetString(key);
-        if (other.empty() && text != "model" && text != "wave" && text != "initial") {
+        if (other.empty() && text != "model" && text != "wave" && text != "waves" && text != "initial") {
             other = text;
         }
     }
     Tcl_DictObjDone(&search);
     if (!other.empty()) {
-        fail(what + " names a kept driver and also gives " + other + "; it takes only model, wave and initial");
+        fail(what + " names a kept driver and also gives " + other + "; it takes only model, wave or waves, and initial");
     }
     auto found = store.drivers.find(Tcl_GetString(name));
     if (found == store.drivers.end()) {
         fail(what + ": no driver is kept as '" + Tcl_GetString(name) + "'");
     }
-    Driver driver = found->second;
+    Driver driver;
+    driver.model = found->second;
     read_drive(object, what, steps, driver);
     return driver;
 }
@@ -852,8 +1077,8 @@ int keep_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const o
             store.drivers.erase(name);
             store.networks[name] = std::move(model);
         } else if (kind == "driver") {
-            Driver driver = read_driver_model(objv[3], "the driver");
-            for (const char *key : {"wave", "initial"}) {
+            std::shared_ptr<const DriverModel> driver = read_driver_model(objv[3], "the driver");
+            for (const char *key : {"wave", "waves", "initial"}) {
                 if (optional_entry(objv[3], key, "the driver") != nullptr) {
                     fail(std::string("the driver gives ") + key + ", which meltcore::surrogate takes with each call");
                 }
@@ -1007,25 +1232,82 @@ int current_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const obj
         return TCL_ERROR;
     }
     return guarded(interp, "meltcore::current", [&] {
-        Tcl_Obj *object = Tcl_DuplicateObj(objv[1]);
-        Tcl_IncrRefCount(object);
-        Tcl_Obj *key = Tcl_NewStringObj("wave", -1);
-        Tcl_Obj *wave = Tcl_NewListObj(0, nullptr);
-        Tcl_ListObjAppendElement(nullptr, wave, Tcl_NewDoubleObj(0.0));
-        Tcl_DictObjPut(nullptr, object, key, wave);
-        Driver driver;
-        try {
-            driver = read_driver(object, "the driver", 1);
-        } catch (...) {
-            Tcl_DecrRefCount(object);
-            throw;
+        std::shared_ptr<const DriverModel> model = read_driver_model(objv[1], "the driver");
+        if (model->pins.size() != 1 || model->nodes.size() != 1) {
+            fail("the driver has " + std::to_string(model->pins.size()) + " pins and " + std::to_string(model->nodes.size())
+                 + " nodes, not one of each; meltcore::driver_currents takes it");
         }
-        Tcl_DecrRefCount(object);
-        auto [value, slope] = driver_current(driver, real_number(objv[2], "the gate voltage"),
-                                             real_number(objv[3], "the output voltage"));
+        double voltages[2] = {real_number(objv[2], "the gate voltage"), real_number(objv[3], "the output voltage")};
+        double current, slopes[2];
+        driver_currents(*model, voltages, &current, slopes);
         Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
-        pair("current", Tcl_NewDoubleObj(value), result);
-        pair("slope", Tcl_NewDoubleObj(slope), result);
+        pair("current", Tcl_NewDoubleObj(current), result);
+        pair("slope", Tcl_NewDoubleObj(slopes[1]), result);
+        return result;
+    });
+}
+
+// the stage currents into each node at each sample of pin and node voltages,
+// and with slopes their derivatives over every pin and node
+int driver_currents_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 3 && objc != 4) {
+        Tcl_WrongNumArgs(interp, 1, objv, "driver samples ?slopes?");
+        return TCL_ERROR;
+    }
+    const Store &store = *static_cast<Store *>(data);
+    return guarded(interp, "meltcore::driver_currents", [&] {
+        std::shared_ptr<const DriverModel> model;
+        std::string name;
+        if (kept_name(objv[1], name)) {
+            auto found = store.drivers.find(name);
+            if (found == store.drivers.end()) {
+                fail("no driver is kept as '" + name + "'");
+            }
+            model = found->second;
+        } else {
+            model = read_driver_model(objv[1], "the driver");
+        }
+        bool with_slopes = false;
+        if (objc == 4) {
+            int flag;
+            if (Tcl_GetBooleanFromObj(nullptr, objv[3], &flag) != TCL_OK) {
+                fail("slopes is not a boolean");
+            }
+            with_slopes = flag;
+        }
+        std::size_t count = model->nodes.size();
+        std::size_t width = model->pins.size() + count;
+        std::vector<double> currents(count), slopes(count * width);
+        auto list = [](const double *values, std::size_t size) {
+            Tcl_Obj *items = Tcl_NewListObj(0, nullptr);
+            for (std::size_t k = 0; k < size; k++) {
+                Tcl_ListObjAppendElement(nullptr, items, Tcl_NewDoubleObj(values[k]));
+            }
+            return items;
+        };
+        std::vector<Tcl_Obj *> samples = elements(objv[2], "the sample list");
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        for (std::size_t s = 0; s < samples.size(); s++) {
+            std::vector<double> voltages = real_list(samples[s], "sample " + std::to_string(s + 1));
+            if (voltages.size() != width) {
+                fail("sample " + std::to_string(s + 1) + " has " + std::to_string(voltages.size()) + " voltages for "
+                     + std::to_string(model->pins.size()) + " pins and " + std::to_string(count) + " nodes");
+            }
+            driver_currents(*model, voltages.data(), currents.data(), with_slopes ? slopes.data() : nullptr);
+            if (!with_slopes) {
+                Tcl_ListObjAppendElement(nullptr, result, list(currents.data(), count));
+                continue;
+            }
+            Tcl_Obj *rows = Tcl_NewListObj(0, nullptr);
+            for (std::size_t m = 0; m < count; m++) {
+                Tcl_ListObjAppendElement(nullptr, rows, list(&slopes[m * width], width));
+            }
+            Tcl_Obj *item = Tcl_NewListObj(0, nullptr);
+            pair("currents", list(currents.data(), count), item);
+            pair("slopes", rows, item);
+            Tcl_ListObjAppendElement(nullptr, result, item);
+        }
         return result;
     });
 }
@@ -1079,5 +1361,6 @@ extern "C" int Meltcore_Init(Tcl_Interp *interp)
     Tcl_CreateObjCommand(interp, "::meltcore::surrogate", surrogate_command, store, nullptr);
     Tcl_CreateObjCommand(interp, "::meltcore::keep", keep_command, store, nullptr);
     Tcl_CreateObjCommand(interp, "::meltcore::forget", forget_command, store, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::driver_currents", driver_currents_command, store, nullptr);
     return Tcl_PkgProvide(interp, "meltcore", package_version);
 }

@@ -77,22 +77,111 @@ double value_at(const std::vector<double> &times, const std::vector<double> &val
     return values[index - 1] + share * (values[index] - values[index - 1]);
 }
 
+// the currents of one stage into the nodes it feeds, and their slopes.  The
+// corners of the cell are blended one axis at a time from the last; the
+// difference across an axis is its slope, which the axes still to come
+// blend as they blend the value.  Entry c of work holds the value of corner
+// c, then its slopes
+template <int count>
+void stage_currents(const Stage &stage, const double *voltages, double *currents, double *slopes, std::size_t width)
+{
+    const std::size_t corners = std::size_t(1) << count;
+    double shares[count], spans[count];
+    std::size_t strides[count];
+    std::size_t stride = 1, base = 0;
+    for (int k = count - 1; k >= 0; k--) {
+        const std::vector<double> &grid = stage.grids[k];
+        double x = voltages[stage.axes[k]];
+        std::size_t i = cell_of(grid, x);
+        spans[k] = grid[i + 1] - grid[i];
+        shares[k] = (x - grid[i]) / (grid[i + 1] - grid[i]);
+        strides[k] = stride;
+        base += i * stride;
+        stride *= grid.size();
+    }
+
+    // corner offsets, the first axis in the highest bit
+    std::size_t offsets[corners];
+    offsets[0] = base;
+    for (int k = 0; k < count; k++) {
+        for (std::size_t c = std::size_t(1) << k; c-- > 0;) {
+            offsets[2 * c + 1] = offsets[c] + strides[k];
+            offsets[2 * c] = offsets[c];
+        }
+    }
+
+    const int entry = count + 1;
+    double work[corners * entry];
+    for (std::size_t f = 0; f < stage.fed.size(); f++) {
+        const double *table = stage.tables[f].data();
+        for (std::size_t c = 0; c < corners; c++) {
+            work[c * entry] = table[offsets[c]];
+        }
+        std::size_t size = corners;
+        for (int k = count - 1; k >= 0; k--) {
+            size /= 2;
+            double u = shares[k];
+            for (std::size_t i = 0; i < size; i++) {
+                const double *a = &work[2 * i * entry], *b = &work[(2 * i + 1) * entry];
+                double *out = &work[i * entry];
+                double value = (1 - u) * a[0] + u * b[0];
+                double across = b[0] - a[0];
+                if (slopes != nullptr) {
+                    for (int j = k + 1; j < count; j++) {
+                        out[1 + j] = (1 - u) * a[1 + j] + u * b[1 + j];
+                    }
+                    out[1 + k] = across;
+                }
+                out[0] = value;
+            }
+        }
+        std::size_t node = stage.fed[f];
+        currents[node] += work[0];
+        if (slopes != nullptr) {
+            for (int k = 0; k < count; k++) {
+                slopes[node * width + stage.axes[k]] += work[1 + k] / spans[k];
+            }
+        }
+    }
 }
 
-// bilinear value and slope in v_out
-std::pair<double, double> driver_current(const Driver &driver, double gate, double output)
+}
+
+void driver_currents(const DriverModel &model, const double *voltages, double *currents, double *slopes)
 {
-    std::size_t i = cell_of(driver.gates, gate);
-    std::size_t j = cell_of(driver.outputs, output);
-    double g0 = driver.gates[i], g1 = driver.gates[i + 1];
-    double o0 = driver.outputs[j], o1 = driver.outputs[j + 1];
-    double u = (gate - g0) / (g1 - g0);
-    double w = (output - o0) / (o1 - o0);
-    double a = driver.table(i, j), b = driver.table(i, j + 1);
-    double c = driver.table(i + 1, j), d = driver.table(i + 1, j + 1);
-    double value = (1 - u) * ((1 - w) * a + w * b) + u * ((1 - w) * c + w * d);
-    double slope = ((1 - u) * (b - a) + u * (d - c)) / (o1 - o0);
-    return {value, slope};
+    std::size_t width = model.pins.size() + model.nodes.size();
+    for (std::size_t m = 0; m < model.nodes.size(); m++) {
+        currents[m] = 0.0;
+    }
+    if (slopes != nullptr) {
+        for (std::size_t k = 0; k < model.nodes.size() * width; k++) {
+            slopes[k] = 0.0;
+        }
+    }
+    for (const Stage &stage : model.stages) {
+        switch (stage.axes.size()) {
+        case 1:
+            stage_currents<1>(stage, voltages, currents, slopes, width);
+            break;
+        case 2:
+            stage_currents<2>(stage, voltages, currents, slopes, width);
+            break;
+        case 3:
+            stage_currents<3>(stage, voltages, currents, slopes, width);
+            break;
+        case 4:
+            stage_currents<4>(stage, voltages, currents, slopes, width);
+            break;
+        case 5:
+            stage_currents<5>(stage, voltages, currents, slopes, width);
+            break;
+        case 6:
+            stage_currents<6>(stage, voltages, currents, slopes, width);
+            break;
+        default:
+            fail("a stage of " + std::to_string(stage.axes.size()) + " axes, not 1 to " + std::to_string(most_axes));
+        }
+    }
 }
 
 Waveform waveform_figures(const std::vector<double> &times, const std::vector<double> &current, double from, double to)
@@ -140,8 +229,95 @@ Waveform waveform_figures(const std::vector<double> &times, const std::vector<do
     return result;
 }
 
+namespace {
+
+// a driver inside the surrogate: the unknown of each of its nodes, its
+// voltages and rates (pins, then nodes), its currents and slopes, and the
+// branches and total capacitance of each node
+struct Drive {
+    const Driver *driver = nullptr;
+    const DriverModel *model = nullptr;
+    std::size_t pins = 0;
+    std::size_t width = 0;
+    std::vector<Eigen::Index> unknowns;
+    std::vector<double> voltages;
+    std::vector<double> rates;
+    std::vector<double> currents;
+    std::vector<double> slopes;
+    std::vector<std::vector<std::pair<int, double>>> links;
+    std::vector<double> totals;
+    std::vector<std::pair<double, double>> ranges;
+    std::vector<double> pins_before;
+};
+
+Drive drive_of(const Driver &driver, Eigen::Index &unknowns, Eigen::Index output)
+{
+    Drive drive;
+    const DriverModel &model = *driver.model;
+    std::size_t count = model.nodes.size();
+    drive.driver = &driver;
+    drive.model = &model;
+    drive.pins = model.pins.size();
+    drive.width = drive.pins + count;
+    drive.voltages.assign(drive.width, 0.0);
+    drive.rates.assign(drive.width, 0.0);
+    drive.currents.assign(count, 0.0);
+    drive.slopes.assign(count * drive.width, 0.0);
+    drive.links.resize(count);
+    drive.totals.assign(count, 0.0);
+    int pins = int(drive.pins);
+    for (const Branch &branch : model.branches) {
+        if (branch.first >= pins) {
+            drive.links[branch.first - pins].push_back({branch.second, branch.capacitance});
+            drive.totals[branch.first - pins] += branch.capacitance;
+        }
+        if (branch.second >= pins) {
+            drive.links[branch.second - pins].push_back({branch.first, branch.capacitance});
+            drive.totals[branch.second - pins] += branch.capacitance;
+        }
+    }
+
+    // the widest grid of each pin and node, over which the operating point searches
+    drive.ranges.assign(drive.width, {0.0, 0.0});
+    std::vector<double> widths(drive.width, -1.0);
+    for (const Stage &stage : model.stages) {
+        for (std::size_t k = 0; k < stage.axes.size(); k++) {
+            int axis = stage.axes[k];
+            const std::vector<double> &grid = stage.grids[k];
+            if (grid.back() - grid.front() > widths[axis]) {
+                widths[axis] = grid.back() - grid.front();
+                drive.ranges[axis] = {grid.front(), grid.back()};
+            }
+        }
+    }
+
+    drive.unknowns.push_back(output);
+    for (std::size_t m = 1; m < count; m++) {
+        drive.unknowns.push_back(unknowns++);
+    }
+    drive.pins_before.assign(drive.pins, 0.0);
+    for (std::size_t p = 0; p < drive.pins; p++) {
+        drive.pins_before[p] = driver.waves[p][0];
+    }
+    return drive;
+}
+
+// pins at time point n, nodes from the unknowns
+void load(Drive &drive, std::size_t n, const RealVector &unknowns)
+{
+    for (std::size_t p = 0; p < drive.pins; p++) {
+        drive.voltages[p] = drive.driver->waves[p][n];
+    }
+    for (std::size_t m = 0; m < drive.unknowns.size(); m++) {
+        drive.voltages[drive.pins + m] = unknowns(drive.unknowns[m]);
+    }
+}
+
+}
+
 // both drivers into the near ends of the fitted network, then each row's
-// current, with its figures over [from, to]
+// current, with its figures over [from, to]; the unknowns are the near ends,
+// then the internal nodes of the victim's driver and of the neighbour's
 Figures surrogate(const Network &network, const Network &observer, const std::vector<Driver> &drivers,
                   const std::vector<double> &times, double from, double to, bool keep)
 {
@@ -158,34 +334,133 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
         return Real(value.real());
     };
 
+    Eigen::Index unknowns = nodes;
+    std::vector<Drive> drives;
+    for (int k = 0; k < nodes; k++) {
+        drives.push_back(drive_of(drivers[k], unknowns, k));
+    }
+
     // operating point: the drivers' DC current into the network's DC admittance
     Real y_dc = rational_at_zero();
-    Eigen::Vector2d v;
+    RealVector x(unknowns);
+    for (const Drive &drive : drives) {
+        for (std::size_t m = 0; m < drive.unknowns.size(); m++) {
+            auto [low, high] = drive.ranges[drive.pins + m];
+            x(drive.unknowns[m]) = 0.5 * (low + high);
+        }
+    }
+
+    // a driver of one pin and one node, as the table form is, starts its
+    // output at the rail that the first pin voltage chooses and leaves it out
+    // of the bisection, which keeps the operating points of that form to the
+    // last bit
+    std::vector<bool> fixed(nodes);
     for (int k = 0; k < nodes; k++) {
-        v(k) = drivers[k].wave[0] > 0.5 * (drivers[k].gates.front() + drivers[k].gates.back())
-                   ? drivers[k].outputs.front() : drivers[k].outputs.back();
+        const Drive &drive = drives[k];
+        fixed[k] = drive.pins == 1 && drive.unknowns.size() == 1;
+        if (fixed[k]) {
+            auto [gate_low, gate_high] = drive.ranges[0];
+            auto [low, high] = drive.ranges[1];
+            x(k) = drivers[k].waves[0][0] > 0.5 * (gate_low + gate_high) ? low : high;
+        }
     }
     // a released output starts where it was held, at the rail it leaves
     for (int k = 0; k < nodes; k++) {
         if (drivers[k].held) {
-            v(k) = drivers[k].initial;
+            x(k) = drivers[k].initial;
+            fixed[k] = true;
         }
     }
-    for (int iteration = 0; iteration < 100; iteration++) {
-        Eigen::Vector2d residual;
-        Eigen::Matrix2d jacobian = -y_dc.topRows(nodes);
+
+    // start by bisection on each node with the others held, which needs only
+    // the sign of its net current, so a node that only leakage reaches is found
+    auto net_current = [&](int k, std::size_t m) {
+        Drive &drive = drives[k];
+        load(drive, 0, x);
+        driver_currents(*drive.model, drive.voltages.data(), drive.currents.data(), nullptr);
+        double current = drive.currents[m];
+        if (m == 0) {
+            Eigen::Vector2d v = x.head<nodes>();
+            current -= (y_dc.topRows(nodes).row(k) * v)(0);
+        }
+        return current;
+    };
+    auto balance = [&](int k, std::size_t m) {
+        Eigen::Index u = drives[k].unknowns[m];
+        auto [low, high] = drives[k].ranges[drives[k].pins + m];
+        x(u) = low;
+        double at_low = net_current(k, m);
+        x(u) = high;
+        double at_high = net_current(k, m);
+        if (at_low == 0 || at_high == 0) {
+            x(u) = at_low == 0 ? low : high;
+            return;
+        }
+        if ((at_low > 0) == (at_high > 0)) {
+            fail(drivers[k].name + ": the net current into node '" + drives[k].model->nodes[m]
+                 + "' has one sign from " + number(low) + " to " + number(high) + " V at the operating point");
+        }
+        for (;;) {
+            double middle = 0.5 * (low + high);
+            if (!(high - low > 1e-12) || middle <= low || middle >= high) {
+                break;
+            }
+            x(u) = middle;
+            double at_middle = net_current(k, m);
+            if (at_middle == 0) {
+                low = high = middle;
+            } else if ((at_middle > 0) == (at_low > 0)) {
+                low = middle;
+                at_low = at_middle;
+            } else {
+                high = middle;
+            }
+        }
+        x(u) = 0.5 * (low + high);
+    };
+    for (int sweep = 0; sweep < 200; sweep++) {
+        double moved = 0.0;
         for (int k = 0; k < nodes; k++) {
-            auto [current, slope] = driver_current(drivers[k], drivers[k].wave[0], v(k));
-            residual(k) = current - (y_dc.topRows(nodes).row(k) * v)(0);
-            jacobian(k, k) += slope;
+            for (std::size_t m = 0; m < drives[k].unknowns.size(); m++) {
+                if (m == 0 && fixed[k]) {
+                    continue;
+                }
+                double before = x(drives[k].unknowns[m]);
+                balance(k, m);
+                moved = std::max(moved, std::abs(x(drives[k].unknowns[m]) - before));
+            }
+        }
+        if (moved <= 1e-6) {
+            break;
+        }
+    }
+
+    RealVector residual(unknowns);
+    Real jacobian(unknowns, unknowns);
+    for (int iteration = 0; iteration < 100; iteration++) {
+        Eigen::Vector2d v = x.head<nodes>();
+        jacobian.setZero();
+        jacobian.topLeftCorner<nodes, nodes>() = -y_dc.topRows(nodes);
+        for (int k = 0; k < nodes; k++) {
+            Drive &drive = drives[k];
+            load(drive, 0, x);
+            driver_currents(*drive.model, drive.voltages.data(), drive.currents.data(), drive.slopes.data());
+            for (std::size_t m = 0; m < drive.unknowns.size(); m++) {
+                Eigen::Index u = drive.unknowns[m];
+                double current = drive.currents[m];
+                residual(u) = m == 0 ? current - (y_dc.topRows(nodes).row(k) * v)(0) : current;
+                for (std::size_t other = 0; other < drive.unknowns.size(); other++) {
+                    jacobian(u, drive.unknowns[other]) += drive.slopes[m * drive.width + drive.pins + other];
+                }
+            }
             if (drivers[k].held) {
                 residual(k) = 0.0;
                 jacobian.row(k).setZero();
                 jacobian(k, k) = 1.0;
             }
         }
-        Eigen::Vector2d change = jacobian.fullPivLu().solve(-residual);
-        v += change;
+        RealVector change = jacobian.fullPivLu().solve(-residual);
+        x += change;
         if (change.cwiseAbs().maxCoeff() < 1e-12) {
             break;
         }
@@ -193,6 +468,7 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
             fail("the operating point did not converge");
         }
     }
+    Eigen::Vector2d v = x.head<nodes>();
 
     using State = Eigen::Vector2cd;
     std::vector<State> states(poles);
@@ -252,13 +528,15 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
     record(0, row_currents(v, slope_v));
     observe(0, v, slope_v);
     if (keep) {
-        figures.voltages.push_back(v);
+        figures.voltages.push_back(x);
     }
 
     // variable-step BDF2, backward Euler on the first step: a0 y(n+1) +
     // a1 y(n) + a2 y(n-1) = h y'(n+1); unlike the trapezoidal rule it does not
     // ring where a slope jumps, which would split charge into both directions
     Eigen::Vector2d v_before = v;
+    RealVector all = x, all_before = x, next(unknowns), change(unknowns);
+    Eigen::PartialPivLU<Real> factored(unknowns);
     std::vector<State> states_before = states;
     std::vector<State> watch_before = watch;
     std::vector<Matrix> near_residues(poles);
@@ -269,10 +547,6 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
     Matrix near_proportional = network.proportional.topRows(nodes).cast<Complex>();
     std::vector<Complex> gains(poles);
     std::vector<State> rests(poles);
-    std::vector<double> gate_before(nodes);
-    for (int k = 0; k < nodes; k++) {
-        gate_before[k] = drivers[k].wave[0];
-    }
     double h_before = 0.0;
     for (std::size_t n = 1; n < steps; n++) {
         double h = times[n] - times[n - 1];
@@ -301,28 +575,67 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
         Eigen::Matrix2d g = conductance.real();
         Eigen::Vector2d c = known.real();
 
-        Eigen::Vector2d gate_slope;
-        for (int k = 0; k < nodes; k++) {
-            gate_slope(k) = (a0 * drivers[k].wave[n] + a1 * drivers[k].wave[n - 1] + a2 * gate_before[k]) / h;
+        for (Drive &drive : drives) {
+            for (std::size_t p = 0; p < drive.pins; p++) {
+                const std::vector<double> &wave = drive.driver->waves[p];
+                drive.voltages[p] = wave[n];
+                drive.rates[p] = (a0 * wave[n] + a1 * wave[n - 1] + a2 * drive.pins_before[p]) / h;
+            }
         }
-        Eigen::Vector2d next = v;
+        next = all;
         int iteration = 0;
         for (;; iteration++) {
-            Eigen::Vector2d residual;
-            Eigen::Matrix2d jacobian = -g;
+            Eigen::Vector2d near = next.head<nodes>();
+            jacobian.setZero();
+            jacobian.topLeftCorner<nodes, nodes>() = -g;
             for (int k = 0; k < nodes; k++) {
-                const Driver &driver = drivers[k];
-                auto [current, slope] = driver_current(driver, driver.wave[n], next(k));
-                double rate = (a0 * next(k) + a1 * v(k) + a2 * v_before(k)) / h;
-                current += driver.miller * (gate_slope(k) - rate) - driver.output_capacitance * rate;
-                residual(k) = current - (g.row(k) * next)(0) - c(k);
-                jacobian(k, k) += slope - (driver.miller + driver.output_capacitance) * (a0 / h);
+                Drive &drive = drives[k];
+                for (std::size_t m = 0; m < drive.unknowns.size(); m++) {
+                    Eigen::Index u = drive.unknowns[m];
+                    drive.voltages[drive.pins + m] = next(u);
+                    drive.rates[drive.pins + m] = (a0 * next(u) + a1 * all(u) + a2 * all_before(u)) / h;
+                }
+                driver_currents(*drive.model, drive.voltages.data(), drive.currents.data(), drive.slopes.data());
+                for (std::size_t m = 0; m < drive.unknowns.size(); m++) {
+                    Eigen::Index u = drive.unknowns[m];
+                    double rate = drive.rates[drive.pins + m];
+                    double capacitive = 0.0;
+                    for (auto [end, capacitance] : drive.links[m]) {
+                        capacitive += capacitance * ((end < 0 ? 0.0 : drive.rates[end]) - rate);
+                        if (end >= int(drive.pins)) {
+                            jacobian(u, drive.unknowns[end - drive.pins]) += capacitance * (a0 / h);
+                        }
+                    }
+                    double current = drive.currents[m] + capacitive;
+                    residual(u) = m == 0 ? current - (g.row(k) * near)(0) - c(k) : current;
+                    const double *slope = &drive.slopes[m * drive.width + drive.pins];
+                    for (std::size_t other = 0; other < drive.unknowns.size(); other++) {
+                        if (other != m) {
+                            jacobian(u, drive.unknowns[other]) += slope[other];
+                        }
+                    }
+                    jacobian(u, u) += slope[m] - drive.totals[m] * (a0 / h);
+                }
             }
-            double determinant = jacobian.determinant();
-            if (!(std::abs(determinant) > 0)) {
-                fail("the near-end Jacobian is singular at " + number(times[n]) + " s");
+            if (unknowns == nodes) {
+                Eigen::Matrix2d small = jacobian.topLeftCorner<nodes, nodes>();
+                Eigen::Vector2d right = residual.head<nodes>();
+                double determinant = small.determinant();
+                if (!(std::abs(determinant) > 0)) {
+                    fail("the near-end Jacobian is singular at " + number(times[n]) + " s");
+                }
+                Eigen::Vector2d step = small.inverse() * (-right);
+                change.head<nodes>() = step;
+            } else {
+                factored.compute(jacobian);
+                for (Eigen::Index u = 0; u < unknowns; u++) {
+                    if (!(std::abs(factored.matrixLU()(u, u)) > 0)) {
+                        fail("the Jacobian of the near ends and internal nodes is singular at " + number(times[n]) + " s");
+                    }
+                }
+                residual = -residual;
+                change.noalias() = factored.solve(residual);
             }
-            Eigen::Vector2d change = jacobian.inverse() * (-residual);
             next += change;
             if (change.cwiseAbs().maxCoeff() < 1e-9) {
                 break;
@@ -333,27 +646,32 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
         }
         figures.newton_most = std::max(figures.newton_most, iteration + 1);
 
+        Eigen::Vector2d near_next = next.head<nodes>();
         states_before = states;
         for (std::size_t j = 0; j < poles; j++) {
-            states[j] = rests[j] + gains[j] * next.cast<Complex>();
+            states[j] = rests[j] + gains[j] * near_next.cast<Complex>();
         }
         for (std::size_t j = 0; j < watched; j++) {
             Complex gain;
             State rest = advanced(observer.poles[j], watch[j], watch_before[j], gain);
             watch_before[j] = watch[j];
-            watch[j] = rest + gain * next.cast<Complex>();
+            watch[j] = rest + gain * near_next.cast<Complex>();
         }
-        slope_v = (a0 * next + a1 * v + a2 * v_before) / h;
-        for (int k = 0; k < nodes; k++) {
-            gate_before[k] = drivers[k].wave[n - 1];
+        slope_v = (a0 * near_next + a1 * v + a2 * v_before) / h;
+        for (Drive &drive : drives) {
+            for (std::size_t p = 0; p < drive.pins; p++) {
+                drive.pins_before[p] = drive.driver->waves[p][n - 1];
+            }
         }
         v_before = v;
-        v = next;
+        v = near_next;
+        all_before = all;
+        all = next;
         h_before = h;
         figures.low = std::min(figures.low, v.minCoeff());
         figures.high = std::max(figures.high, v.maxCoeff());
         if (keep) {
-            figures.voltages.push_back(v);
+            figures.voltages.push_back(all);
         }
 
         record(n, row_currents(v, slope_v));

@@ -5,6 +5,7 @@
 
 #include <complex>
 #include <cstdio>
+#include <memory>
 #include <string>
 #include <utility>
 #include <vector>
@@ -126,21 +127,44 @@ Clipped semidefinite(const Real &matrix);
 Matrix line_response(const Real &resistance, const Real &capacitance, const RealVector &loads, double length,
                      const std::vector<double> &positions, double frequency);
 
-// a current-source driver: I(v_g, v_out) on a grid, held linear past its
-// edges, with output and Miller capacitance and the gate voltage at each
-// time point
-struct Driver {
-    bool held = false;
-    double initial = 0.0;
-    std::vector<double> gates;
-    std::vector<double> outputs;
-    Real table;
-    double output_capacitance = 0.0;
-    double miller = 0.0;
-    std::vector<double> wave;
+// a current-source driver: pins follow their waves and nodes are states, the
+// first node being the output.  Each stage adds the currents of its tables,
+// multilinear over its axes and held linear past the grid, into the nodes it
+// feeds.  A voltage index counts the pins, then the nodes.
+struct Stage {
+    std::vector<int> axes;
+    std::vector<std::vector<double>> grids;
+    std::vector<int> fed;
+    std::vector<std::vector<double>> tables;
 };
 
-std::pair<double, double> driver_current(const Driver &driver, double gate, double output);
+// a capacitance between two voltage indices, -1 for ground
+struct Branch {
+    int first = 0;
+    int second = -1;
+    double capacitance = 0.0;
+};
+
+struct DriverModel {
+    std::vector<std::string> pins;
+    std::vector<std::string> nodes;
+    std::vector<Stage> stages;
+    std::vector<Branch> branches;
+};
+
+const int most_axes = 6;
+
+struct Driver {
+    std::shared_ptr<const DriverModel> model;
+    std::string name;
+    bool held = false;
+    double initial = 0.0;
+    std::vector<std::vector<double>> waves;
+};
+
+// the stage currents summed into each node, and with slopes given their
+// derivatives over every voltage, one row a node
+void driver_currents(const DriverModel &model, const double *voltages, double *currents, double *slopes);
 
 // peak, RMS and the charge carried each way of a current that is linear
 // between its time points, over [from, to]

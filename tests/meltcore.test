@@ -234,7 +234,7 @@ test core-loads {the library loads once into ::meltcore} -body {
     melt::fit::core
     melt::fit::core
     lsort [info commands ::meltcore::*]
-} -result {::meltcore::admittance ::meltcore::chain ::meltcore::clipped ::meltcore::current ::meltcore::figures ::meltcore::forget ::meltcore::keep ::meltcore::line ::meltcore::logm ::meltcore::modes ::meltcore::passivity ::meltcore::realised ::meltcore::surrogate ::meltcore::vectfit ::meltcore::version}
+} -result {::meltcore::admittance ::meltcore::chain ::meltcore::clipped ::meltcore::current ::meltcore::driver_currents ::meltcore::figures ::meltcore::forget ::meltcore::keep ::meltcore::line ::meltcore::logm ::meltcore::modes ::meltcore::passivity ::meltcore::realised ::meltcore::surrogate ::meltcore::vectfit ::meltcore::version}
 
 test version-digest {the version names the package and the digest of the sources in the tree, as the Makefile takes it} -body {
     melt::fit::core
@@ -552,6 +552,7 @@ set usages {
     surrogate {wrong # args: should be "meltcore::surrogate network drivers times from to ?keep?"} 5 6
     figures {wrong # args: should be "meltcore::figures times currents from to"} 4 4
     current {wrong # args: should be "meltcore::current driver gate output"} 3 3
+    driver_currents {wrong # args: should be "meltcore::driver_currents driver samples ?slopes?"} 2 3
     keep {wrong # args: should be "meltcore::keep kind name value"} 3 3
     version {wrong # args: should be "meltcore::version"} 0 0
 }
