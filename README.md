@@ -167,6 +167,19 @@ On the lossless peer the same fit gives order 0 and a delay part alone. `melt ma
 
 `melt drivers` fits one model for each way of switching a cell's output (melt::direct::cycles), both inputs of melt_nand2_1 together included, from three ngspice sessions a cell. The output current I(v_g, v_out) comes from one nested DC sweep, with v_g and v_out from 0.9 V below ground to 0.9 V above the supply in 0.05 V steps, because a neighbour switching the other way pushes a quiet driver's output some 0.6 V past its rail. v_g is the switching input for a single-stage cell and the gate of the output stage for melt_buf_1 and melt_ebufn_1, forced through a copy of the netlist with that gate cut free. The output capacitance C_out, the Miller capacitance C_m and a delay of the output current behind the gate are fitted by least squares to two transients at 2 fF and 100 fF and 100 ps, from C_L dv_out/dt = I(v_g(t - delay), v_out) + C_m d(v_g - v_out)/dt - C_out dv_out/dt. C_out alone comes out negative on the inverters (-0.2 fF on melt_inv_1 with C_m 0.70 fF), because the drain charge follows the gate more than the drain; a model is refused when C_m or C_out + C_m is not positive. For a two-stage cell the gate's waveform is recorded at the seven slews of the characterisation grid and interpolated in log slew on each wave's own time scale (its middle crossing and 20 to 80 % time). With three recorded slews, as first planned, melt_buf_1's peak missed its allowance by 1.79 times at 0.35 ns.
 
+meltcore holds a driver in one of two forms. The table form written by `melt drivers` (gates, outputs, table, c_out, c_miller) stands for the stage form with pin `gate`, node `out`, one stage over {gate out} that feeds out, and the branches {out 0 C_out} and {out gate C_m}, except that C_out may be negative as long as C_out + C_m is positive. The stage form carries the internal nodes of a cell as states:
+
+| key | value |
+| --- | --- |
+| pins | the inputs, whose voltages the waves of each call give |
+| nodes | the states, the first of them the output that meets the net |
+| stages | a list of dictionaries, each with axes (1 to 6 names of pins or nodes), grids (one ascending grid of at least two points an axis) and currents (pairs of a node and its table) |
+| capacitances | a list of branches {a b C}, each end a pin, a node or 0 for ground, at least one end a node, and C in farads at least zero |
+
+A table holds the current in amperes that the stage delivers into its node at every point of the product of the grids, the last axis varying fastest. It is interpolated multilinearly and held linear past the grid from the edge cell, and the currents of every stage that feeds a node add. The capacitive current leaving a node is the sum over its branches of C times the slope of the node less that of the other end, where a pin's slope comes from its wave and that of ground is zero. At the output the stage currents less the capacitive current flow into the net, and at an internal node they balance. Every node must be fed by a stage, be an axis of one and have a positive total capacitance.
+
+The operating point starts with a bisection of each node's net current over the widest grid of that node, the other voltages held, swept over the nodes in order until none moves by more than 1e-6 V (at most 200 sweeps). Newton then solves all of them together to 1e-12 V. Only the sign of a current counts in the bisection, so a node that only leakage reaches is still placed where it balances, and a node whose net current keeps one sign over its whole grid fails with its name. The output of a driver of one pin and one node starts instead at the rail that the first pin voltage chooses and is left out of the bisection, which keeps the figures of the table form the same to the last bit. In the transient, each Newton step solves the two near ends and the internal nodes of both drivers together, by a dense LU when there are internal nodes.
+
 ## Surrogate and EM tables
 
 The net of a layer is the per-unit-length R and capacitance matrix of the vector fit of its longest fit net. For a length, the near-end admittance of victim and neighbour and the current of each victim segment (at the middle of each segment that the extraction would draw) over the near-end voltages come from the waves of the coupled line with each far end loaded by melt_inv_1's pin, and are fitted with common poles from 1 MHz to 1 THz within 0.1 % of the largest entry (`meltcore::line`, `meltcore::vectfit`). `meltcore::surrogate` integrates both driver models into the near ends by variable-step BDF2 at 1500 steps a half cycle, graded from a fortieth of the input ramp, and gives each segment's peak, RMS and average over one cycle (the larger charge of either direction over the period). Fewer steps were tried on the tables and the em points of the five kept cells (commit cba8604): against 1500 steps a half cycle, the peak moved by up to 0.26 of its allowance at 1000 steps, 0.36 at 750 and 1.11 at 500, while RMS and average moved by 0.034 at most, so the count stays. The trapezoidal rule was tried first and rings where a slope jumps, which split charge into both directions and moved the average of melt_inv_1 on 25 um by up to 26 % between neighbouring slews. The neighbour is held low by melt_inv_1's model (quiet) or switches the other way at the same slew (opposite). A point whose victim far end does not settle within 1 % of the supply by the middle and end of the cycle has no figures.
@@ -176,9 +189,10 @@ A network and the driver models can be parsed once and kept in the interpreter u
 | command | result |
 | --- | --- |
 | `meltcore::keep network NAME VALUE` | parses the network dictionary VALUE (D, E, poles, residues and the optional far observer) and keeps it under NAME, in place of what NAME held; returns NAME |
-| `meltcore::keep driver NAME VALUE` | the same for a driver model (gates, outputs, table, c_out, c_miller), which may hold no wave and no initial voltage |
+| `meltcore::keep driver NAME VALUE` | the same for a driver model in either form, which may hold no wave, waves or initial voltage |
 | `meltcore::forget ?NAME ...?` | drops the items named, or every kept item when none is named; an unknown name fails and nothing is dropped |
-| `meltcore::surrogate NETWORK DRIVERS TIMES FROM TO ?KEEP?` | NETWORK is a dictionary or the name of a kept network, and each of the two drivers a whole dictionary or `model NAME wave W ?initial V?` |
+| `meltcore::surrogate NETWORK DRIVERS TIMES FROM TO ?KEEP?` | NETWORK is a dictionary or the name of a kept network, and each of the two drivers a whole dictionary or `model NAME`, with `wave W` for a driver of one pin or `waves {PIN W ...}` for any driver, and `initial V` to hold the output at V at the operating point. With KEEP true, `voltages` gives at each time point the two near ends, then the internal nodes of the victim's driver, then those of the neighbour's |
+| `meltcore::driver_currents DRIVER SAMPLES ?SLOPES?` | DRIVER is the name of a kept driver or a whole model, and each sample holds one voltage a pin, then one a node, in the model's order. The result holds one list a sample, of the stage currents summed into each node in node order. With SLOPES true, each sample gives `currents LIST slopes ROWS` instead, where ROWS holds for each node the derivative of its current over every pin and node |
 
 NAME must be one list element, because a dictionary always has an even count and so cannot be taken for a name. A value that does not parse fails at `meltcore::keep` with the message that `meltcore::surrogate` gives for it, and the item kept earlier under that name stays. An unknown name fails with its kind and name.
 
