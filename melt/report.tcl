@@ -516,6 +516,38 @@ proc melt::report::write_fit {path layers peer} {
 }
 
 # the surrogate against the direct runs, and its speed
+# the driver model of each cell: its kind, its ngspice and fitting time, and
+# each stage table of a model with internal nodes
+proc melt::report::driver_lines {} {
+    set lines [list "## Driver models" ""]
+    lappend lines "Times are the elapsed ngspice time of each session of the cell, as its log gives it, and the time of the fitting in Tcl, from the run of `melt drivers` that wrote build/drivers/."
+    lappend lines ""
+    lappend lines "| cell | model | ngspice sessions (s) | fitting (s) | fit residual |"
+    lappend lines "| --- | --- | --- | --- | --- |"
+    set stages {}
+    foreach cell [dict keys [melt::cells::config melt]] {
+        set model [melt::driver::load_model $cell]
+        set seconds [dict get $model seconds]
+        set sessions [join [lmap {role value} $seconds { expr {$role eq "fitting" ? [continue] : "$role $value"} }] ", "]
+        if {[dict exists $model stages]} {
+            set kind "internal nodes ([join [lrange [dict get $model nodes] 1 end] {, }])"
+            set residual [join [lmap {node value} [dict get $model fit residuals] { format "%s %.3g" $node $value }] ", "]
+            foreach stage [dict get $model stages] {
+                lappend stages [format "| %s | %s | %s | %d | %.1f |" $cell [join [dict get $stage devices] {, }] \
+                    [join [lmap axis [dict get $stage axes] grid [dict get $stage grids] { format "%s (%d)" $axis [llength $grid] }] {, }] \
+                    [dict get $stage points] [dict get $stage seconds]]
+            }
+        } else {
+            set kind "one gate"
+            set residual [format "%.3g" [tcl::mathfunc::max {*}[lmap cycle [dict get $model cycles] { dict get $cycle fit_residual }]]]
+        }
+        lappend lines [format "| %s | %s | %s | %s | %s |" $cell $kind $sessions [dict get $seconds fitting] $residual]
+    }
+    lappend lines "" "The residual of a one-gate model is the worst over its cycles of the fit error over the load current; that of a model with internal nodes is each node's balance error over its conduction current, which at a stack node is the small difference of two device currents." ""
+    lappend lines "| cell | stage | axes (points) | table points | sweep (s) |" "| --- | --- | --- | --- | --- |" {*}$stages ""
+    return $lines
+}
+
 proc melt::report::write_em {path} {
     set folder [melt::em::folder]
     set compare [melt::read_csv [file join $folder compare.csv] $melt::em::compare_columns "em comparison"]
@@ -528,7 +560,7 @@ proc melt::report::write_em {path} {
     lappend lines ""
     lappend lines "Made by `melt report` at commit [commit], from build/em/ as `melt drivers`, `melt em direct` and `melt em` left it (run by `make check`)."
     lappend lines ""
-    lappend lines "Each cell drives its net through a driver model fitted from a few transistor runs: the DC output current over gate and output voltage, an output and a Miller capacitance and a delay from two transients at 2 fF and 100 fF, and for a two-stage cell the internal gate node's waveform at the seven slews of the characterisation grid. The net is the per-unit-length R and C of the layer's longest fit net, with each far end loaded by melt_inv_1's pin, as the near-end admittance of victim and neighbour and the current of every victim segment, fitted with common poles from 1 MHz to 1 THz within 0.1 %. The neighbour is held low by melt_inv_1's model or switches the other way at the same slew. meltcore integrates both drivers into the near ends by BDF2 at 1500 steps a half cycle and takes peak, RMS and average over one cycle at 100 MHz."
+    lappend lines "Each cell drives its net through a driver model fitted from a few transistor runs. The inverters and melt_buf_1 take the DC output current over gate and output voltage, an output and a Miller capacitance and a delay from two transients at 2 fF and 100 fF, and for melt_buf_1 the internal gate node's waveform at the seven slews of the characterisation grid. melt_nand2_1 and melt_ebufn_1 carry their internal nodes as states: the cell is cut into stages of devices joined through internal nodes, each stage's currents into its nodes are tabulated over its pins and nodes by nested DC sweeps in one ngspice session a cell, and capacitance branches between the nodes, pins and ground are fitted to the charge balance of every node in the same two transients, with none below zero. The net is the per-unit-length R and C of the layer's longest fit net, with each far end loaded by melt_inv_1's pin, as the near-end admittance of victim and neighbour and the current of every victim segment, fitted with common poles from 1 MHz to 1 THz within 0.1 %. The neighbour is held low by melt_inv_1's model or switches the other way at the same slew. meltcore integrates both drivers into the near ends by BDF2 at 1500 steps a half cycle and takes peak, RMS and average over one cycle at 100 MHz."
     lappend lines ""
     lappend lines "The direct runs (config/em_points.csv) use lengths and slews that the fit never sees: 70, 300 and 1200 um and 0.07 and 0.35 ns against fit lengths of 25 to 3200 um and table slews of 10 ps to 1.5 ns, and the lumped case on the 25 um nets at 20, 50 and 150 fF. Their figures come from ngspice's own `meas`. The error of each figure is |surrogate - direct| over max(5 % of direct, 2 uA); the em rows of signoff/melt.toml bound the worst over every kept cell at 1. The same points were used while the surrogate was built: the driver table's range past the rails, the gate waves at seven slews and the BDF2 rule each came from a miss here, so these points check the surrogate but are not untouched by its design."
     lappend lines ""
@@ -549,6 +581,8 @@ proc melt::report::write_em {path} {
     lappend lines ""
     lappend lines "Cells left out of the tables stand in signoff/pending with their measured error."
     lappend lines ""
+
+    lappend lines {*}[driver_lines]
 
     lappend lines "## Worst error by layer and stimulus"
     lappend lines ""

@@ -12,6 +12,9 @@ namespace eval melt::stages {
     # a stage table over more axes than this is refused
     variable most_axes 4
 
+    # slew and load of each fit run
+    variable fit_runs {{100e-12 2e-15} {100e-12 100e-15}}
+
     # the capacitance fit takes every this many samples of the fit runs
     variable fit_stride 4
     variable fit_least 200
@@ -593,8 +596,10 @@ proc melt::stages::plans {cell topology} {
 }
 
 proc melt::stages::fit_session {cell plans levels} {
-    set points [lmap load $melt::driver::fit_loads {
-        melt::driver::timing $levels $melt::driver::fit_slew $load $melt::driver::fit_step
+    variable fit_runs
+    set points [lmap run $fit_runs {
+        lassign $run slew load
+        melt::driver::timing $levels $slew $load $melt::driver::fit_step
     }]
     return [melt::driver::tran_session $cell $plans $levels $points driver_[dict get $cell name]_fit \
         "transients at a light and a heavy load for the capacitances of the output and internal nodes"]
@@ -652,6 +657,7 @@ proc melt::stages::fit_capacitances {model runs plans vdd} {
     set nodes [dict get $model nodes]
     set names [concat $pins $nodes]
     set branches [dict get $model branches]
+    melt::fit::core
     lassign [fit_samples $model $runs $plans $vdd] samples slopes loads
     if {[llength $samples] < $fit_least} {
         error "[llength $samples] moving samples for the capacitance fit, fewer than $fit_least"
@@ -846,6 +852,7 @@ proc melt::stages::check_model {path model} {
             }
         }
     }
+    melt::fit::core
     if {[catch {meltcore::driver_currents [core_model $model] {}} message]} {
         error "$path: $message"
     }

@@ -541,7 +541,7 @@ proc melt::surrogate::point {cell layer length_um slew toggle neighbour {load_ff
         set side [kept_driver $melt::direct::holder $holder_cycle $wave]
         set found [meltcore::surrogate $network [list $victim $side] $times $start $to]
         check_settled $cell $name $layer $length_um $slew $neighbour $found $levels \
-            [dict get $direct first] [dict get $direct second]
+            [dict get $direct first] [dict get $direct second] [dict get $direct kind]
         set segment 0
         foreach peak [lrange [dict get $found peak] 2 end] rms [lrange [dict get $found rms] 2 end] \
             average [lrange [dict get $found average] 2 end] {
@@ -565,14 +565,25 @@ proc melt::surrogate::wave {kind key script} {
 
 # the victim's far end, the last row, must lie within the settling share of
 # the supply from its rail at the middle and at the end of the cycle, as the
-# direct reference asks of its far end
-proc melt::surrogate::check_settled {cell name layer length_um slew neighbour found levels first second} {
+# direct reference asks of its far end; a released victim need only be at
+# rest at the end, its far end at its near end
+proc melt::surrogate::check_settled {cell name layer length_um slew neighbour found levels first second {kind drive}} {
     set vdd [dict get $levels vdd]
+    set limit [expr {$melt::direct::settle * $vdd}]
+    set where [format "%s, '%s' on %s %s um at %.4g ns, neighbour %s" $cell $name $layer $length_um [expr {$slew * 1e9}] $neighbour]
     set rails [lmap edge [list $first $second] { expr {$edge eq "rise" ? $vdd : 0.0} }]
     foreach key {middle end} value [dict get $found far] rail $rails {
-        if {abs($value - $rail) > $melt::direct::settle * $vdd} {
-            return -code error -errorcode {MELT UNSETTLED} [format "%s, '%s' on %s %s um at %.4g ns, neighbour %s: the far end is at %.4g V at the %s of the cycle, not within %g %% of the %.4g V rail" \
-                $cell $name $layer $length_um [expr {$slew * 1e9}] $neighbour $value $key [expr {$melt::direct::settle * 100}] $rail]
+        if {$key eq "end" && $kind eq "enable"} {
+            set near [lindex [dict get $found near] 1]
+            if {abs($value - $near) > $limit} {
+                return -code error -errorcode {MELT UNSETTLED} [format "%s: the released far end is at %.4g V at the end of the cycle and its near end at %.4g V, not within %g %% of the supply" \
+                    $where $value $near [expr {$melt::direct::settle * 100}]]
+            }
+            continue
+        }
+        if {abs($value - $rail) > $limit} {
+            return -code error -errorcode {MELT UNSETTLED} [format "%s: the far end is at %.4g V at the %s of the cycle, not within %g %% of the %.4g V rail" \
+                $where $value $key [expr {$melt::direct::settle * 100}] $rail]
         }
     }
 }

@@ -1189,6 +1189,8 @@ int surrogate_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *co
         pair("end", list(end), result);
         RealVector far_values = Eigen::Map<RealVector>(figures.far.data(), figures.far.size());
         pair("far", list(far_values), result);
+        RealVector near_values = Eigen::Map<RealVector>(figures.near.data(), figures.near.size());
+        pair("near", list(near_values), result);
         pair("low", Tcl_NewDoubleObj(figures.low), result);
         pair("high", Tcl_NewDoubleObj(figures.high), result);
         pair("newton", Tcl_NewIntObj(figures.newton_most), result);

@@ -484,6 +484,7 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
         watch[j] = -v.cast<Complex>() / observer.poles[j];
     }
     std::vector<std::vector<double>> seen(observed, std::vector<double>(steps));
+    std::vector<std::vector<double>> near_seen(2, std::vector<double>(steps));
     Vector watched_sum(observed);
     RealVector observed_value(observed);
     auto observe = [&](std::size_t n, const Eigen::Vector2d &voltage, const Eigen::Vector2d &derivative) {
@@ -527,6 +528,8 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
     };
     record(0, row_currents(v, slope_v));
     observe(0, v, slope_v);
+    near_seen[0][0] = v(0);
+    near_seen[1][0] = v(1);
     if (keep) {
         figures.voltages.push_back(x);
     }
@@ -676,6 +679,12 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
 
         record(n, row_currents(v, slope_v));
         observe(n, v, slope_v);
+        near_seen[0][n] = v(0);
+        near_seen[1][n] = v(1);
+    }
+    for (const std::vector<double> &values : near_seen) {
+        figures.near.push_back(value_at(times, values, (from + to) / 2.0));
+        figures.near.push_back(value_at(times, values, to));
     }
     for (Eigen::Index m = 0; m < rows; m++) {
         figures.rows.push_back(waveform_figures(times, currents[m], from, to));

@@ -189,6 +189,7 @@ struct Figures {
     std::vector<double> middle;
     std::vector<double> end;
     std::vector<double> far;
+    std::vector<double> near;
     double low = 0.0, high = 0.0;
     int newton_most = 0;
     std::vector<RealVector> voltages;

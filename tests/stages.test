@@ -206,10 +206,10 @@ test nonnegative-bound {a value that would be negative is held at zero, in eithe
         [lmap value [melt::stages::nonnegative [list [lreverse [lindex $gram 1]] [lreverse [lindex $gram 0]]] [lreverse $right]] { format %.6f $value }]
 } -result {{0.600000 0.000000} {0.000000 0.600000}}
 
-# the model against the transistors at one point off the fit runs: 20 fF
-# at 70 ps, where the stack node sets which input is faster
+# the model against the transistors at one point off the fit runs: 5 fF at
+# 20 ps, where discharging the stack node first makes B the slower input
 
-proc output_delays {names} {
+proc output_delays {names load slew} {
     set levels [melt::cells::levels [melt::flow::header]]
     set vdd [dict get $levels vdd]
     set cell [melt::cells::describe melt_nand2_1]
@@ -220,8 +220,7 @@ proc output_delays {names} {
             lappend plans [dict replace $plan index [llength $plans]]
         }
     }
-    set load 20e-15
-    set timing [melt::driver::timing $levels 0.07e-9 $load 0.1e-12]
+    set timing [melt::driver::timing $levels $slew $load 0.1e-12]
     set session [melt::driver::tran_session $cell $plans $levels [list $timing] driver_test_stack_timing \
         "output timing of two single-input cycles at one point"]
     melt::ngspice::run [dict create [dict get $session job] [dict get $session deck]]
@@ -234,7 +233,9 @@ proc output_delays {names} {
     for {set k 0} {$k * $step <= $melt::direct::start + [dict get $timing half]} {incr k} {
         lappend times [expr {$k * $step}]
     }
-    set network [dict create poles {} residues {} D {{0 0} {0 0}} E [list [list $load 0] {0 1e-15}]]
+    # entries are complex, {re im}
+    set network [dict create poles {} residues {} D {{{0 0} {0 0}} {{0 0} {0 0}}} \
+        E [list [list [list $load 0] {0 0}] {{0 0} {1e-15 0}}]]
     set side [dict create gates [dict get $quiet vg] outputs [dict get $quiet vout] table [dict get $quiet current] \
         c_out [dict get $quiet c_out] c_miller [dict get $quiet c_miller] wave [lrepeat [llength $times] $vdd]]
 
@@ -258,11 +259,77 @@ proc output_delays {names} {
 }
 
 test stack-timing {B switching with A high and A switching with B high: the model's delays differ in the order of the transistors' and lie within 2 ps of them} -body {
-    lassign [output_delays {{A rise with B=1} {B rise with A=1}}] name_a model_a direct_a name_b model_b direct_b
+    lassign [output_delays {{A rise with B=1} {B rise with A=1}} 5e-15 0.02e-9] name_b model_b direct_b name_a model_a direct_a
     set gap [expr {$direct_b - $direct_a}]
     list $name_a $name_b [expr {abs($gap) > 2e-12}] [expr {($model_b - $model_a) * $gap > 0}] \
         [expr {abs($model_a - $direct_a) < 2e-12 ? "within" : [format "%.2f ps" [expr {($model_a - $direct_a) * 1e12}]]}] \
         [expr {abs($model_b - $direct_b) < 2e-12 ? "within" : [format "%.2f ps" [expr {($model_b - $direct_b) * 1e12}]]}]
 } -result {{A rise with B=1} {B rise with A=1} 1 1 within within}
+
+test both-inputs {A and B falling together on met1_300 at 70 ps: the model's first-segment peak lies within its allowance of the direct run's, which is over 1.5 times that of either input alone} -body {
+    set direct {}
+    foreach row [melt::direct::em_read_rows] {
+        if {[dict get $row cell] eq "melt_nand2_1" && [dict get $row net] eq "met1_300" && [dict get $row slew_ns] == 0.07
+            && [dict get $row neighbour] eq "quiet" && [dict get $row segment] == 1} {
+            dict set direct [dict get $row vector] [dict get $row peak_ua]
+        }
+    }
+    set modelled {}
+    foreach item [melt::surrogate::point melt_nand2_1 met1 300 0.07e-9 100e6 quiet] {
+        if {[dict get $item segment] == 1} {
+            dict set modelled [dict get $item vector] [dict get $item peak_ua]
+        }
+    }
+    set both [dict get $direct {A+B rise}]
+    set single [expr {max([dict get $direct {A rise with B=1}], [dict get $direct {B rise with A=1}])}]
+    list [expr {[melt::em::ratio $both [dict get $modelled {A+B rise}]] <= 1.0}] [expr {$both / $single > 1.5}] \
+        [expr {[dict get $modelled {A+B rise}] / $single > 1.5}]
+} -result {1 1 1}
+
+# the capacitance fit against a second simulation: meltcore integrates a
+# linear two-node model of known branches into a load, and the fit of its
+# waves must give those branches back
+
+proc linear_stage {axes grids function} {
+    set values {}
+    foreach a [lindex $grids 0] {
+        foreach b [lindex $grids 1] {
+            lappend values [apply [list {a b} $function] $a $b]
+        }
+    }
+    return $values
+}
+
+test fit-round-trip {the fit gives back the branch capacitances of a model that meltcore integrated} -body {
+    melt::fit::core
+    set grid {-0.9 0 0.9 1.8 2.7}
+    set pin {0 0.9 1.8}
+    set model [dict create pins A nodes {Y n} stages [list \
+        [dict create axes {A n} grids [list $pin $grid] currents [dict create n [linear_stage {A n} [list $pin $grid] {expr {2e-4 * ($a - $b)}}]]] \
+        [dict create axes {n Y} grids [list $grid $grid] currents [dict create \
+            Y [linear_stage {n Y} [list $grid $grid] {expr {1e-4 * ($a - $b)}}] \
+            n [linear_stage {n Y} [list $grid $grid] {expr {-1e-4 * ($a - $b)}}]]]] \
+        capacitances {{Y 0 2e-15} {n 0 1e-15} {Y n 0.5e-15} {n A 0.3e-15}}]
+    set step 0.1e-12
+    set times {}
+    for {set k 0} {$k <= 6000} {incr k} {
+        lappend times [expr {$k * $step}]
+    }
+    set load 5e-15
+    set wave [lmap t $times { expr {$t < 100e-12 ? 0.0 : $t < 200e-12 ? 1.8 * ($t - 100e-12) / 100e-12 : 1.8} }]
+    set network [dict create poles {} residues {} D {{{0 0} {0 0}} {{0 0} {0 0}}} \
+        E [list [list [list $load 0] {0 0}] {{0 0} {1e-15 0}}]]
+    set side [dict merge $model [dict create waves [dict create A [lrepeat [llength $times] 0.0]]]]
+    set found [meltcore::surrogate $network [list [dict merge $model [dict create waves [dict create A $wave]]] $side] \
+        $times 0 [lindex $times end] 1]
+    set voltages [lrange [dict get $found voltages] 0 end]
+    set columns [dict create pin:A $wave output [lmap v $voltages { lindex $v 0 }] node:n [lmap v $voltages { lindex $v 2 }]]
+    set runs [list [dict create step $step load $load times $times cycles [list $columns]]]
+    set fitted [melt::stages::fit_capacitances [dict merge $model [dict create branches {{Y 0} {n 0} {Y n} {n A}}]] \
+        $runs [list [dict create index 0]] 1.8]
+    lmap branch [dict get $fitted capacitances] expected {2e-15 1e-15 0.5e-15 0.3e-15} {
+        expr {abs([lindex $branch 2] - $expected) < 0.01 * $expected ? "[lrange $branch 0 1] within" : $branch}
+    }
+} -result {{Y 0 within} {n 0 within} {Y n within} {n A within}}
 
 finish
