@@ -953,7 +953,9 @@ proc melt::driver::sessions_of {cell plans levels} {
 proc melt::driver::text {model} {
     set lines {}
     foreach key {cell vdd generator conventions seconds} {
-        lappend lines [list $key [dict get $model $key]]
+        if {[dict exists $model $key]} {
+            lappend lines [list $key [dict get $model $key]]
+        }
     }
     if {[dict exists $model stages]} {
         return [join [concat $lines [melt::stages::text $model]] \n]\n
@@ -988,7 +990,7 @@ proc melt::driver::text {model} {
     return [join $lines \n]\n
 }
 
-proc melt::driver::conventions {kind} {
+proc melt::driver::conventions {{kind gate}} {
     variable reach
     if {$kind eq "nodes"} {
         return [melt::stages::conventions]

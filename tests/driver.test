@@ -488,13 +488,14 @@ proc gates {name} {
     }
 }
 
-test plans-nand {both inputs of melt_nand2_1 are tied to the gate when they switch together} -body {
-    gates melt_nand2_1
-} -result {{{A+B rise} A pin {A B} {}} {{B rise with A=1} B pin B {A 1}} {{A rise with B=1} A pin A {B 1}}}
+test plans-buf {melt_buf_1 takes its internal gate node as the gate} -body {
+    gates melt_buf_1
+} -result {{{A rise} inner node {} {A 1}}}
 
-test plans-ebufn {the gates of melt_ebufn_1} -body {
-    gates melt_ebufn_1
-} -result {{{A rise with TE_B=0} data node {} {A 1 TE_B 0}} {{TE_B fall with A=0} enable node {} {A 0 TE_B 0}} {{A rise+TE_B fall} data node {} {A 1 TE_B 0}} {{A+TE_B fall} data node {} {A 0 TE_B 0}} {{TE_B fall with A=1} TE_B pin TE_B {A 1}}}
+test plans-nodes {a cell whose model carries its internal nodes has no gate to plan, and the others do} -body {
+    list [melt::driver::kind_of melt_nand2_1] [melt::driver::kind_of melt_ebufn_1] [melt::driver::kind_of melt_inv_1] \
+        [catch {gates melt_ebufn_1} message] $message
+} -result {nodes nodes gate 1 {cell melt_ebufn_1: the driver model carries internal nodes and takes no gate}}
 
 # the sweep grid runs past each rail by the margin
 test grid-span {the grid of a 1.8 V supply runs from -0.9 to 2.7 V in 0.05 V steps, through both rails} -body {
