@@ -48,7 +48,7 @@ At this release the package skeleton, the ngspice runner, NLDM characterisation 
      - melt_nand2_1 on 400 um met1 peaks at 180 uA in the pull-up with B held high, and at 357 uA with both inputs falling together (RMS 41.9 against 59.1 uA). Single-input figures make max_capacitance up to twice too large, and a direct reference with the same stimulus does not notice.
      - serious
      - Current figures take the worst over every way of switching the output, both inputs together included, in the surrogate and in the direct reference.
-     - In part. Every cell records every way of switching its output, and melt_nand2_1 lists both inputs rising and both falling together. The test ``ways-single-input-fails`` (tests/cells.test) refuses a list of single-input ways. The direct reference (``melt direct``, tests/direct.test) runs every way, and its first segment of met1_300 at 0.1 ns carries a peak of 323 uA with A and B rising together against 167 and 170 uA with one input alone (reports/nets.md). The surrogate has a driver model for every way and takes each figure of the EM tables as the worst over them; ``worst-of-ways`` (tests/surrogate.test) finds melt_nand2_1's peak from both inputs together, more than 1.5 times that of either input alone. melt_nand2_1 itself is left out of the EM tables because its single-input peak misses (reports/em.md). Key ``req:review:r7_nand2_both_inputs``.
+     - Built. Every cell records every way of switching its output, and melt_nand2_1 lists both inputs rising and both falling together. The test ``ways-single-input-fails`` (tests/cells.test) refuses a list of single-input ways. The direct reference (``melt direct``, tests/direct.test) runs every way, and the em bench's first segment of met1_300 at 0.07 ns carries a peak of 331.7 uA with A and B switching together against 167.5 and 171.9 uA with one input alone. The surrogate takes each figure of the EM tables as the worst over every way, and melt_nand2_1's driver model carries its stack node, so the cell stands in the EM tables (peak within 0.713 of its allowance, reports/em.md). ``both-inputs`` (tests/stages.test) holds the model's peak there within its allowance of the direct run (332.2 against 331.7 uA in the run of reports/em.md) and over 1.5 times either single input, and ``worst-of-ways`` (tests/surrogate.test) finds the table's peak from both inputs together.
    * - R8
      - A [1/1] Pade section of 400 um met1 with m = 4 holds -3.75 fF. OpenSTA reads such a SPEF without warning and drops the negative capacitors, so it times another network than the one played back.
      - serious
@@ -98,7 +98,7 @@ At this release the package skeleton, the ngspice runner, NLDM characterisation 
      - One current table over every node of melt_ebufn_1 (inputs, output-stage gates, two stack nodes and the output) has seven axes, 1.9e7 points even at 0.2 V, far past the CI budget.
      - serious
      - One table a stage over its own nodes, at most four axes, with the currents summed at shared nodes.
-     - Not built yet. The report gives each table's axes, points and time. Key ``req:review:t4_stage_tables``.
+     - Built. ``melt drivers`` cuts melt_nand2_1 and melt_ebufn_1 into stages of devices joined by their channels through internal nodes, and sweeps every stage in one ngspice session a cell. The largest tables are the stacks at four axes in 0.15 V steps: 71825 points for melt_nand2_1 (5.9 s of ngspice) and 93925 and 122825 points for melt_ebufn_1 (13.9 and 23.2 s), and reports/em.md gives every table's axes, points and time. ``topology-nand``, ``topology-ebufn`` and ``topology-axes-limit`` (tests/stages.test) hold the split and refuse a fifth axis, the ``tables-*`` tests fail a sweep cut short, garbled or off its grid with the session named, ``stack-timing`` holds the two single-input delays of melt_nand2_1 within 2 ps of transistor runs and in their order, and ``fit-round-trip`` recovers the capacitances of a model that meltcore integrated.
    * - T5
      - The macromodel of a lossy coupled line at m = 1 crawled in transient for 5.5 min of CPU with no error. With no time-out in seconds CI would wait until it is killed and lose every later check.
      - serious

@@ -266,7 +266,7 @@ test stack-timing {B switching with A high and A switching with B high: the mode
         [expr {abs($model_b - $direct_b) < 2e-12 ? "within" : [format "%.2f ps" [expr {($model_b - $direct_b) * 1e12}]]}]
 } -result {{A rise with B=1} {B rise with A=1} 1 1 within within}
 
-test both-inputs {A and B falling together on met1_300 at 70 ps: the model's first-segment peak lies within its allowance of the direct run's, which is over 1.5 times that of either input alone} -body {
+test both-inputs {A and B switching together on met1_300 at 70 ps: the model's first-segment peak lies within its allowance of the direct run's, which is over 1.5 times that of either input alone} -body {
     set direct {}
     foreach row [melt::direct::em_read_rows] {
         if {[dict get $row cell] eq "melt_nand2_1" && [dict get $row net] eq "met1_300" && [dict get $row slew_ns] == 0.07
