@@ -63,6 +63,17 @@ std::size_t cell_of(const std::vector<double> &grid, double x)
     return std::min(index - 1, grid.size() - 2);
 }
 
+// cell_of, trying first the cell found last
+inline std::size_t cell_from(const std::vector<double> &grid, double x, std::size_t &cell)
+{
+    std::size_t last = grid.size() - 2;
+    if ((cell == 0 || grid[cell] <= x) && (cell == last || x < grid[cell + 1])) {
+        return cell;
+    }
+    cell = cell_of(grid, x);
+    return cell;
+}
+
 // a sampled value, linear between time points
 double value_at(const std::vector<double> &times, const std::vector<double> &values, double t)
 {
@@ -82,17 +93,19 @@ double value_at(const std::vector<double> &times, const std::vector<double> &val
 // difference across an axis is its slope, which the axes still to come
 // blend as they blend the value.  Entry c of work holds the value of corner
 // c, then its slopes
-template <int count>
-void stage_currents(const Stage &stage, const double *voltages, double *currents, double *slopes, std::size_t width)
+template <int count, bool sloped>
+void stage_currents(const Stage &stage, const double *voltages, double *currents, double *slopes, std::size_t width,
+                    std::size_t *cells)
 {
     const std::size_t corners = std::size_t(1) << count;
     double shares[count], spans[count];
     std::size_t strides[count];
     std::size_t stride = 1, base = 0;
+#pragma GCC unroll 6
     for (int k = count - 1; k >= 0; k--) {
         const std::vector<double> &grid = stage.grids[k];
         double x = voltages[stage.axes[k]];
-        std::size_t i = cell_of(grid, x);
+        std::size_t i = cells != nullptr ? cell_from(grid, x, cells[k]) : cell_of(grid, x);
         spans[k] = grid[i + 1] - grid[i];
         shares[k] = (x - grid[i]) / (grid[i + 1] - grid[i]);
         strides[k] = stride;
@@ -103,8 +116,10 @@ void stage_currents(const Stage &stage, const double *voltages, double *currents
     // corner offsets, the first axis in the highest bit
     std::size_t offsets[corners];
     offsets[0] = base;
+#pragma GCC unroll 6
     for (int k = 0; k < count; k++) {
-        for (std::size_t c = std::size_t(1) << k; c-- > 0;) {
+#pragma GCC unroll 32
+        for (int c = (1 << k) - 1; c >= 0; c--) {
             offsets[2 * c + 1] = offsets[c] + strides[k];
             offsets[2 * c] = offsets[c];
         }
@@ -114,19 +129,23 @@ void stage_currents(const Stage &stage, const double *voltages, double *currents
     double work[corners * entry];
     for (std::size_t f = 0; f < stage.fed.size(); f++) {
         const double *table = stage.tables[f].data();
+#pragma GCC unroll 64
         for (std::size_t c = 0; c < corners; c++) {
             work[c * entry] = table[offsets[c]];
         }
         std::size_t size = corners;
+#pragma GCC unroll 6
         for (int k = count - 1; k >= 0; k--) {
             size /= 2;
             double u = shares[k];
+#pragma GCC unroll 32
             for (std::size_t i = 0; i < size; i++) {
                 const double *a = &work[2 * i * entry], *b = &work[(2 * i + 1) * entry];
                 double *out = &work[i * entry];
                 double value = (1 - u) * a[0] + u * b[0];
                 double across = b[0] - a[0];
-                if (slopes != nullptr) {
+                if (sloped) {
+#pragma GCC unroll 6
                     for (int j = k + 1; j < count; j++) {
                         out[1 + j] = (1 - u) * a[1 + j] + u * b[1 + j];
                     }
@@ -137,7 +156,8 @@ void stage_currents(const Stage &stage, const double *voltages, double *currents
         }
         std::size_t node = stage.fed[f];
         currents[node] += work[0];
-        if (slopes != nullptr) {
+        if (sloped) {
+#pragma GCC unroll 6
             for (int k = 0; k < count; k++) {
                 slopes[node * width + stage.axes[k]] += work[1 + k] / spans[k];
             }
@@ -145,9 +165,21 @@ void stage_currents(const Stage &stage, const double *voltages, double *currents
     }
 }
 
+template <int count>
+void stage_currents(const Stage &stage, const double *voltages, double *currents, double *slopes, std::size_t width,
+                    std::size_t *cells)
+{
+    if (slopes != nullptr) {
+        stage_currents<count, true>(stage, voltages, currents, slopes, width, cells);
+    } else {
+        stage_currents<count, false>(stage, voltages, currents, slopes, width, cells);
+    }
 }
 
-void driver_currents(const DriverModel &model, const double *voltages, double *currents, double *slopes)
+}
+
+void driver_currents(const DriverModel &model, const double *voltages, double *currents, double *slopes,
+                     std::size_t *cells)
 {
     std::size_t width = model.pins.size() + model.nodes.size();
     for (std::size_t m = 0; m < model.nodes.size(); m++) {
@@ -159,24 +191,28 @@ void driver_currents(const DriverModel &model, const double *voltages, double *c
         }
     }
     for (const Stage &stage : model.stages) {
+        std::size_t *hint = cells;
+        if (cells != nullptr) {
+            cells += most_axes;
+        }
         switch (stage.axes.size()) {
         case 1:
-            stage_currents<1>(stage, voltages, currents, slopes, width);
+            stage_currents<1>(stage, voltages, currents, slopes, width, hint);
             break;
         case 2:
-            stage_currents<2>(stage, voltages, currents, slopes, width);
+            stage_currents<2>(stage, voltages, currents, slopes, width, hint);
             break;
         case 3:
-            stage_currents<3>(stage, voltages, currents, slopes, width);
+            stage_currents<3>(stage, voltages, currents, slopes, width, hint);
             break;
         case 4:
-            stage_currents<4>(stage, voltages, currents, slopes, width);
+            stage_currents<4>(stage, voltages, currents, slopes, width, hint);
             break;
         case 5:
-            stage_currents<5>(stage, voltages, currents, slopes, width);
+            stage_currents<5>(stage, voltages, currents, slopes, width, hint);
             break;
         case 6:
-            stage_currents<6>(stage, voltages, currents, slopes, width);
+            stage_currents<6>(stage, voltages, currents, slopes, width, hint);
             break;
         default:
             fail("a stage of " + std::to_string(stage.axes.size()) + " axes, not 1 to " + std::to_string(most_axes));
@@ -232,8 +268,9 @@ Waveform waveform_figures(const std::vector<double> &times, const std::vector<do
 namespace {
 
 // a driver inside the surrogate: the unknown of each of its nodes, its
-// voltages and rates (pins, then nodes), its currents and slopes, and the
-// branches and total capacitance of each node
+// voltages and rates (pins, then nodes), its currents and slopes, the
+// branches and total capacitance of each node, and the cell of each stage
+// axis found last
 struct Drive {
     const Driver *driver = nullptr;
     const DriverModel *model = nullptr;
@@ -248,6 +285,7 @@ struct Drive {
     std::vector<double> totals;
     std::vector<std::pair<double, double>> ranges;
     std::vector<double> pins_before;
+    std::vector<std::size_t> cells;
 };
 
 Drive drive_of(const Driver &driver, Eigen::Index &unknowns, Eigen::Index output)
@@ -299,6 +337,7 @@ Drive drive_of(const Driver &driver, Eigen::Index &unknowns, Eigen::Index output
     for (std::size_t p = 0; p < drive.pins; p++) {
         drive.pins_before[p] = driver.waves[p][0];
     }
+    drive.cells.assign(model.stages.size() * most_axes, 0);
     return drive;
 }
 
@@ -310,6 +349,188 @@ void load(Drive &drive, std::size_t n, const RealVector &unknowns)
     }
     for (std::size_t m = 0; m < drive.unknowns.size(); m++) {
         drive.voltages[drive.pins + m] = unknowns(drive.unknowns[m]);
+    }
+}
+
+void evaluate(Drive &drive, bool slopes)
+{
+    driver_currents(*drive.model, drive.voltages.data(), drive.currents.data(), slopes ? drive.slopes.data() : nullptr,
+                    drive.cells.data());
+}
+
+// a driver of one pin and one node over one stage of axes {pin, output}, the
+// shape of the table form
+struct Simple {
+    const std::vector<double> *gates = nullptr;
+    const std::vector<double> *outputs = nullptr;
+    const double *table = nullptr;
+    const std::vector<double> *wave = nullptr;
+    const std::vector<std::pair<int, double>> *links = nullptr;
+    double total = 0.0;
+    double gate_before = 0.0;
+    std::size_t gate_cell = 0;
+    std::size_t output_cell = 0;
+};
+
+bool simple(const DriverModel &model)
+{
+    if (model.pins.size() != 1 || model.nodes.size() != 1 || model.stages.size() != 1) {
+        return false;
+    }
+    const Stage &stage = model.stages[0];
+    return stage.axes == std::vector<int>{0, 1} && stage.fed == std::vector<int>{0};
+}
+
+Simple simple_of(const Drive &drive)
+{
+    const Stage &stage = drive.model->stages[0];
+    Simple driver;
+    driver.gates = &stage.grids[0];
+    driver.outputs = &stage.grids[1];
+    driver.table = stage.tables[0].data();
+    driver.wave = &drive.driver->waves[0];
+    driver.links = &drive.links[0];
+    driver.total = drive.totals[0];
+    driver.gate_before = drive.pins_before[0];
+    return driver;
+}
+
+// the current into the output and its slope over the output, in the order
+// of operations of stage_currents<2>.  The sums start from zero as in
+// driver_currents, which turns -0 into +0, so the figures keep every bit
+std::pair<double, double> simple_current(Simple &driver, double gate, double output)
+{
+    const std::vector<double> &gates = *driver.gates;
+    const std::vector<double> &outputs = *driver.outputs;
+    std::size_t i = cell_from(gates, gate, driver.gate_cell);
+    std::size_t j = cell_from(outputs, output, driver.output_cell);
+    double g0 = gates[i], g1 = gates[i + 1];
+    double o0 = outputs[j], o1 = outputs[j + 1];
+    double u = (gate - g0) / (g1 - g0);
+    double w = (output - o0) / (o1 - o0);
+    const double *corner = driver.table + i * outputs.size() + j;
+    double a = corner[0], b = corner[1];
+    double c = corner[outputs.size()], d = corner[outputs.size() + 1];
+    double value = (1 - u) * ((1 - w) * a + w * b) + u * ((1 - w) * c + w * d);
+    double slope = ((1 - u) * (b - a) + u * (d - c)) / (o1 - o0);
+    return {0.0 + value, 0.0 + slope};
+}
+
+// LU with partial pivoting, and its solve, in the order of operations of
+// Eigen's PartialPivLU on a matrix of dynamic size, so the figures keep
+// every bit.  Eigen solves each triangle in panels of eight columns and
+// blocks the columns past the first panel, so from nine unknowns on Eigen
+// is called itself
+const int panel = 8;
+
+struct Factors {
+    int size = 0;
+    double lu[panel][panel];
+    int swaps[panel];
+
+    void compute(const Real &matrix)
+    {
+        size = int(matrix.rows());
+        for (int i = 0; i < size; i++) {
+            for (int j = 0; j < size; j++) {
+                lu[i][j] = matrix(i, j);
+            }
+        }
+        for (int k = 0; k < size; k++) {
+            int best = k;
+            double biggest = std::abs(lu[k][k]);
+            for (int i = k + 1; i < size; i++) {
+                if (std::abs(lu[i][k]) > biggest) {
+                    biggest = std::abs(lu[i][k]);
+                    best = i;
+                }
+            }
+            swaps[k] = best;
+            if (biggest != 0) {
+                if (best != k) {
+                    for (int j = 0; j < size; j++) {
+                        std::swap(lu[k][j], lu[best][j]);
+                    }
+                }
+                for (int i = k + 1; i < size; i++) {
+                    lu[i][k] /= lu[k][k];
+                }
+            }
+            for (int j = k + 1; j < size; j++) {
+                for (int i = k + 1; i < size; i++) {
+                    lu[i][j] -= lu[k][j] * lu[i][k];
+                }
+            }
+        }
+    }
+
+    void solve(double *x) const
+    {
+        for (int k = 0; k < size; k++) {
+            std::swap(x[k], x[swaps[k]]);
+        }
+        for (int i = 0; i < size; i++) {
+            if (x[i] != 0) {
+                for (int j = i + 1; j < size; j++) {
+                    x[j] -= x[i] * lu[j][i];
+                }
+            }
+        }
+        for (int i = size - 1; i >= 0; i--) {
+            if (x[i] != 0) {
+                x[i] /= lu[i][i];
+                for (int j = 0; j < i; j++) {
+                    x[j] -= x[i] * lu[j][i];
+                }
+            }
+        }
+    }
+};
+
+struct Step {
+    std::size_t n = 0;
+    double h = 0.0;
+    double a0 = 1.0, a1 = -1.0, a2 = 0.0;
+};
+
+// Newton on the two near ends alone for two simple drivers, in the
+// arithmetic of the general step
+int simple_newton(Simple (&pair)[2], const Step &step, const std::vector<double> &times, const Eigen::Matrix2d &g,
+                  const Eigen::Vector2d &c, const Eigen::Vector2d &v, const Eigen::Vector2d &v_before,
+                  Eigen::Vector2d &next)
+{
+    auto [n, h, a0, a1, a2] = step;
+    double gates[2], gate_rates[2];
+    for (int k = 0; k < 2; k++) {
+        const std::vector<double> &wave = *pair[k].wave;
+        gates[k] = wave[n];
+        gate_rates[k] = (a0 * wave[n] + a1 * wave[n - 1] + a2 * pair[k].gate_before) / h;
+    }
+    next = v;
+    for (int iteration = 0;; iteration++) {
+        Eigen::Vector2d residual;
+        Eigen::Matrix2d jacobian = -g;
+        for (int k = 0; k < 2; k++) {
+            auto [current, slope] = simple_current(pair[k], gates[k], next(k));
+            double rate = (a0 * next(k) + a1 * v(k) + a2 * v_before(k)) / h;
+            double capacitive = 0.0;
+            for (auto [end, capacitance] : *pair[k].links) {
+                capacitive += capacitance * ((end < 0 ? 0.0 : gate_rates[k]) - rate);
+            }
+            residual(k) = current + capacitive - (g.row(k) * next)(0) - c(k);
+            jacobian(k, k) += slope - pair[k].total * (a0 / h);
+        }
+        if (!(std::abs(jacobian.determinant()) > 0)) {
+            fail("the near-end Jacobian is singular at " + number(times[n]) + " s");
+        }
+        Eigen::Vector2d change = jacobian.inverse() * (-residual);
+        next += change;
+        if (change.cwiseAbs().maxCoeff() < 1e-9) {
+            return iteration;
+        }
+        if (iteration >= 50) {
+            fail("the near-end voltages did not converge at " + number(times[n]) + " s");
+        }
     }
 }
 
@@ -377,7 +598,7 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
     auto net_current = [&](int k, std::size_t m) {
         Drive &drive = drives[k];
         load(drive, 0, x);
-        driver_currents(*drive.model, drive.voltages.data(), drive.currents.data(), nullptr);
+        evaluate(drive, false);
         double current = drive.currents[m];
         if (m == 0) {
             Eigen::Vector2d v = x.head<nodes>();
@@ -444,7 +665,7 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
         for (int k = 0; k < nodes; k++) {
             Drive &drive = drives[k];
             load(drive, 0, x);
-            driver_currents(*drive.model, drive.voltages.data(), drive.currents.data(), drive.slopes.data());
+            evaluate(drive, true);
             for (std::size_t m = 0; m < drive.unknowns.size(); m++) {
                 Eigen::Index u = drive.unknowns[m];
                 double current = drive.currents[m];
@@ -531,12 +752,22 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
         figures.voltages.push_back(x);
     }
 
+    // both drivers of the table's shape take the Newton of the near ends alone
+    bool pair = simple(*drivers[0].model) && simple(*drivers[1].model);
+    Simple simples[nodes];
+    if (pair) {
+        for (int k = 0; k < nodes; k++) {
+            simples[k] = simple_of(drives[k]);
+        }
+    }
+
     // variable-step BDF2, backward Euler on the first step: a0 y(n+1) +
     // a1 y(n) + a2 y(n-1) = h y'(n+1); unlike the trapezoidal rule it does not
     // ring where a slope jumps, which would split charge into both directions
     Eigen::Vector2d v_before = v;
     RealVector all = x, all_before = x, next(unknowns), change(unknowns);
     Eigen::PartialPivLU<Real> factored(unknowns);
+    Factors small_factors;
     std::vector<State> states_before = states;
     std::vector<State> watch_before = watch;
     std::vector<Matrix> near_residues(poles);
@@ -575,78 +806,92 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
         Eigen::Matrix2d g = conductance.real();
         Eigen::Vector2d c = known.real();
 
-        for (Drive &drive : drives) {
-            for (std::size_t p = 0; p < drive.pins; p++) {
-                const std::vector<double> &wave = drive.driver->waves[p];
-                drive.voltages[p] = wave[n];
-                drive.rates[p] = (a0 * wave[n] + a1 * wave[n - 1] + a2 * drive.pins_before[p]) / h;
-            }
-        }
-        next = all;
+        Eigen::Vector2d near_next;
         int iteration = 0;
-        for (;; iteration++) {
-            Eigen::Vector2d near = next.head<nodes>();
-            jacobian.setZero();
-            jacobian.topLeftCorner<nodes, nodes>() = -g;
-            for (int k = 0; k < nodes; k++) {
-                Drive &drive = drives[k];
-                for (std::size_t m = 0; m < drive.unknowns.size(); m++) {
-                    Eigen::Index u = drive.unknowns[m];
-                    drive.voltages[drive.pins + m] = next(u);
-                    drive.rates[drive.pins + m] = (a0 * next(u) + a1 * all(u) + a2 * all_before(u)) / h;
+        if (pair) {
+            iteration = simple_newton(simples, Step{n, h, a0, a1, a2}, times, g, c, v, v_before, near_next);
+        } else {
+            for (Drive &drive : drives) {
+                for (std::size_t p = 0; p < drive.pins; p++) {
+                    const std::vector<double> &wave = drive.driver->waves[p];
+                    drive.voltages[p] = wave[n];
+                    drive.rates[p] = (a0 * wave[n] + a1 * wave[n - 1] + a2 * drive.pins_before[p]) / h;
                 }
-                driver_currents(*drive.model, drive.voltages.data(), drive.currents.data(), drive.slopes.data());
-                for (std::size_t m = 0; m < drive.unknowns.size(); m++) {
-                    Eigen::Index u = drive.unknowns[m];
-                    double rate = drive.rates[drive.pins + m];
-                    double capacitive = 0.0;
-                    for (auto [end, capacitance] : drive.links[m]) {
-                        capacitive += capacitance * ((end < 0 ? 0.0 : drive.rates[end]) - rate);
-                        if (end >= int(drive.pins)) {
-                            jacobian(u, drive.unknowns[end - drive.pins]) += capacitance * (a0 / h);
+            }
+            next = all;
+            for (;; iteration++) {
+                Eigen::Vector2d near = next.head<nodes>();
+                jacobian.setZero();
+                jacobian.topLeftCorner<nodes, nodes>() = -g;
+                for (int k = 0; k < nodes; k++) {
+                    Drive &drive = drives[k];
+                    for (std::size_t m = 0; m < drive.unknowns.size(); m++) {
+                        Eigen::Index u = drive.unknowns[m];
+                        drive.voltages[drive.pins + m] = next(u);
+                        drive.rates[drive.pins + m] = (a0 * next(u) + a1 * all(u) + a2 * all_before(u)) / h;
+                    }
+                    evaluate(drive, true);
+                    for (std::size_t m = 0; m < drive.unknowns.size(); m++) {
+                        Eigen::Index u = drive.unknowns[m];
+                        double rate = drive.rates[drive.pins + m];
+                        double capacitive = 0.0;
+                        for (auto [end, capacitance] : drive.links[m]) {
+                            capacitive += capacitance * ((end < 0 ? 0.0 : drive.rates[end]) - rate);
+                            if (end >= int(drive.pins)) {
+                                jacobian(u, drive.unknowns[end - drive.pins]) += capacitance * (a0 / h);
+                            }
+                        }
+                        double current = drive.currents[m] + capacitive;
+                        residual(u) = m == 0 ? current - (g.row(k) * near)(0) - c(k) : current;
+                        const double *slope = &drive.slopes[m * drive.width + drive.pins];
+                        for (std::size_t other = 0; other < drive.unknowns.size(); other++) {
+                            if (other != m) {
+                                jacobian(u, drive.unknowns[other]) += slope[other];
+                            }
+                        }
+                        jacobian(u, u) += slope[m] - drive.totals[m] * (a0 / h);
+                    }
+                }
+                if (unknowns == nodes) {
+                    Eigen::Matrix2d small = jacobian.topLeftCorner<nodes, nodes>();
+                    Eigen::Vector2d right = residual.head<nodes>();
+                    double determinant = small.determinant();
+                    if (!(std::abs(determinant) > 0)) {
+                        fail("the near-end Jacobian is singular at " + number(times[n]) + " s");
+                    }
+                    Eigen::Vector2d step = small.inverse() * (-right);
+                    change.head<nodes>() = step;
+                } else if (unknowns <= panel) {
+                    small_factors.compute(jacobian);
+                    for (int u = 0; u < int(unknowns); u++) {
+                        if (!(std::abs(small_factors.lu[u][u]) > 0)) {
+                            fail("the Jacobian of the near ends and internal nodes is singular at " + number(times[n]) + " s");
                         }
                     }
-                    double current = drive.currents[m] + capacitive;
-                    residual(u) = m == 0 ? current - (g.row(k) * near)(0) - c(k) : current;
-                    const double *slope = &drive.slopes[m * drive.width + drive.pins];
-                    for (std::size_t other = 0; other < drive.unknowns.size(); other++) {
-                        if (other != m) {
-                            jacobian(u, drive.unknowns[other]) += slope[other];
+                    change = -residual;
+                    small_factors.solve(change.data());
+                } else {
+                    factored.compute(jacobian);
+                    for (Eigen::Index u = 0; u < unknowns; u++) {
+                        if (!(std::abs(factored.matrixLU()(u, u)) > 0)) {
+                            fail("the Jacobian of the near ends and internal nodes is singular at " + number(times[n]) + " s");
                         }
                     }
-                    jacobian(u, u) += slope[m] - drive.totals[m] * (a0 / h);
+                    residual = -residual;
+                    change.noalias() = factored.solve(residual);
+                }
+                next += change;
+                if (change.cwiseAbs().maxCoeff() < 1e-9) {
+                    break;
+                }
+                if (iteration >= 50) {
+                    fail("the near-end voltages did not converge at " + number(times[n]) + " s");
                 }
             }
-            if (unknowns == nodes) {
-                Eigen::Matrix2d small = jacobian.topLeftCorner<nodes, nodes>();
-                Eigen::Vector2d right = residual.head<nodes>();
-                double determinant = small.determinant();
-                if (!(std::abs(determinant) > 0)) {
-                    fail("the near-end Jacobian is singular at " + number(times[n]) + " s");
-                }
-                Eigen::Vector2d step = small.inverse() * (-right);
-                change.head<nodes>() = step;
-            } else {
-                factored.compute(jacobian);
-                for (Eigen::Index u = 0; u < unknowns; u++) {
-                    if (!(std::abs(factored.matrixLU()(u, u)) > 0)) {
-                        fail("the Jacobian of the near ends and internal nodes is singular at " + number(times[n]) + " s");
-                    }
-                }
-                residual = -residual;
-                change.noalias() = factored.solve(residual);
-            }
-            next += change;
-            if (change.cwiseAbs().maxCoeff() < 1e-9) {
-                break;
-            }
-            if (iteration >= 50) {
-                fail("the near-end voltages did not converge at " + number(times[n]) + " s");
-            }
+            near_next = next.head<nodes>();
         }
         figures.newton_most = std::max(figures.newton_most, iteration + 1);
 
-        Eigen::Vector2d near_next = next.head<nodes>();
         states_before = states;
         for (std::size_t j = 0; j < poles; j++) {
             states[j] = rests[j] + gains[j] * near_next.cast<Complex>();
@@ -658,20 +903,30 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
             watch[j] = rest + gain * near_next.cast<Complex>();
         }
         slope_v = (a0 * near_next + a1 * v + a2 * v_before) / h;
-        for (Drive &drive : drives) {
-            for (std::size_t p = 0; p < drive.pins; p++) {
-                drive.pins_before[p] = drive.driver->waves[p][n - 1];
+        if (pair) {
+            for (Simple &driver : simples) {
+                driver.gate_before = (*driver.wave)[n - 1];
             }
+        } else {
+            for (Drive &drive : drives) {
+                for (std::size_t p = 0; p < drive.pins; p++) {
+                    drive.pins_before[p] = drive.driver->waves[p][n - 1];
+                }
+            }
+            all_before = all;
+            all = next;
         }
         v_before = v;
         v = near_next;
-        all_before = all;
-        all = next;
         h_before = h;
         figures.low = std::min(figures.low, v.minCoeff());
         figures.high = std::max(figures.high, v.maxCoeff());
         if (keep) {
-            figures.voltages.push_back(all);
+            if (pair) {
+                figures.voltages.push_back(v);
+            } else {
+                figures.voltages.push_back(all);
+            }
         }
 
         record(n, row_currents(v, slope_v));

@@ -163,8 +163,11 @@ struct Driver {
 };
 
 // the stage currents summed into each node, and with slopes given their
-// derivatives over every voltage, one row a node
-void driver_currents(const DriverModel &model, const double *voltages, double *currents, double *slopes);
+// derivatives over every voltage, one row a node.  Given cells (most_axes
+// entries a stage, zero at first), each axis tries the cell that it found
+// last before it searches its grid
+void driver_currents(const DriverModel &model, const double *voltages, double *currents, double *slopes,
+                     std::size_t *cells = nullptr);
 
 // peak, RMS and the charge carried each way of a current that is linear
 // between its time points, over [from, to]
