@@ -1114,6 +1114,19 @@ int forget_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const
     });
 }
 
+int sweep_limit(Tcl_Interp *interp)
+{
+    Tcl_Obj *value = Tcl_GetVar2Ex(interp, "::meltcore::sweeps", nullptr, TCL_GLOBAL_ONLY);
+    if (value == nullptr) {
+        fail("meltcore::sweeps is not set");
+    }
+    int sweeps;
+    if (Tcl_GetIntFromObj(nullptr, value, &sweeps) != TCL_OK || sweeps < 1) {
+        fail("meltcore::sweeps is " + shown(value) + ", not a whole number of at least 1");
+    }
+    return sweeps;
+}
+
 int surrogate_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
     if (objc != 6 && objc != 7) {
@@ -1159,7 +1172,7 @@ int surrogate_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *co
             }
             keep = flag;
         }
-        Figures figures = surrogate(network, observer, drivers, times, from, to, keep);
+        Figures figures = surrogate(network, observer, drivers, times, from, to, keep, sweep_limit(interp));
         auto list = [](const RealVector &values) {
             Tcl_Obj *items = Tcl_NewListObj(0, nullptr);
             for (Eigen::Index k = 0; k < values.size(); k++) {
@@ -1357,6 +1370,9 @@ extern "C" int Meltcore_Init(Tcl_Interp *interp)
     if (store == nullptr) {
         store = new Store;
         Tcl_SetAssocData(interp, "meltcore", delete_store, store);
+    }
+    if (Tcl_GetVar2Ex(interp, "::meltcore::sweeps", nullptr, TCL_GLOBAL_ONLY) == nullptr) {
+        Tcl_SetVar2Ex(interp, "::meltcore::sweeps", nullptr, Tcl_NewIntObj(sweeps_by_default), TCL_GLOBAL_ONLY);
     }
     Tcl_CreateObjCommand(interp, "::meltcore::surrogate", surrogate_command, store, nullptr);
     Tcl_CreateObjCommand(interp, "::meltcore::keep", keep_command, store, nullptr);

@@ -540,7 +540,7 @@ int simple_newton(Simple (&pair)[2], const Step &step, const std::vector<double>
 // current, with its figures over [from, to]; the unknowns are the near ends,
 // then the internal nodes of the victim's driver and of the neighbour's
 Figures surrogate(const Network &network, const Network &observer, const std::vector<Driver> &drivers,
-                  const std::vector<double> &times, double from, double to, bool keep)
+                  const std::vector<double> &times, double from, double to, bool keep, int sweeps)
 {
     const int nodes = 2;
     Eigen::Index rows = network.constant.rows();
@@ -639,8 +639,14 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
         }
         x(u) = 0.5 * (low + high);
     };
-    for (int sweep = 0; sweep < 200; sweep++) {
+
+    // the sweeps end once no node moves by more than 1e-6 V.  A node that
+    // still moves after the last sweep fails the call, because Newton from an
+    // unsettled start can miss the balance
+    for (int sweep = 1;; sweep++) {
         double moved = 0.0;
+        int moving = 0;
+        std::size_t node = 0;
         for (int k = 0; k < nodes; k++) {
             for (std::size_t m = 0; m < drives[k].unknowns.size(); m++) {
                 if (m == 0 && fixed[k]) {
@@ -648,11 +654,20 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
                 }
                 double before = x(drives[k].unknowns[m]);
                 balance(k, m);
-                moved = std::max(moved, std::abs(x(drives[k].unknowns[m]) - before));
+                double move = std::abs(x(drives[k].unknowns[m]) - before);
+                if (move > moved) {
+                    moved = move;
+                    moving = k;
+                    node = m;
+                }
             }
         }
         if (moved <= 1e-6) {
             break;
+        }
+        if (sweep >= sweeps) {
+            fail(drivers[moving].name + ": node '" + drives[moving].model->nodes[node] + "' still moves by "
+                 + number(moved) + " V after " + std::to_string(sweeps) + " sweeps at the operating point");
         }
     }
 

@@ -154,6 +154,10 @@ struct DriverModel {
 
 const int most_axes = 6;
 
+// the limit of bisection sweeps at the operating point, which meltcore::sweeps
+// holds and a test may lower
+const int sweeps_by_default = 200;
+
 struct Driver {
     std::shared_ptr<const DriverModel> model;
     std::string name;
@@ -197,8 +201,9 @@ struct Figures {
     std::vector<RealVector> voltages;
 };
 
+// sweeps bounds the bisection sweeps of the operating point
 Figures surrogate(const Network &network, const Network &observer, const std::vector<Driver> &drivers,
-                  const std::vector<double> &times, double from, double to, bool keep);
+                  const std::vector<double> &times, double from, double to, bool keep, int sweeps);
 
 }
 

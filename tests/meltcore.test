@@ -236,6 +236,18 @@ test core-loads {the library loads once into ::meltcore} -body {
     lsort [info commands ::meltcore::*]
 } -result {::meltcore::admittance ::meltcore::chain ::meltcore::clipped ::meltcore::current ::meltcore::driver_currents ::meltcore::figures ::meltcore::forget ::meltcore::keep ::meltcore::line ::meltcore::logm ::meltcore::modes ::meltcore::passivity ::meltcore::realised ::meltcore::surrogate ::meltcore::vectfit ::meltcore::version}
 
+test core-sweeps {the library sets meltcore::sweeps to 200 in an interpreter that has none, and keeps a value set before} -body {
+    set result {}
+    foreach before {{} {variable sweeps 7}} {
+        set child [interp create]
+        $child eval [list namespace eval meltcore $before]
+        $child eval [list load [file join $::melt::root build meltcore.so] Meltcore]
+        lappend result [$child eval {set meltcore::sweeps}]
+        interp delete $child
+    }
+    set result
+} -result {200 7}
+
 test version-digest {the version names the package and the digest of the sources in the tree, as the Makefile takes it} -body {
     melt::fit::core
     set here [pwd]

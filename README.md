@@ -178,7 +178,7 @@ meltcore holds a driver in one of two forms. The table form written by `melt dri
 
 A table holds the current in amperes that the stage delivers into its node at every point of the product of the grids, the last axis varying fastest. It is interpolated multilinearly and held linear past the grid from the edge cell, and the currents of every stage that feeds a node add. The capacitive current leaving a node is the sum over its branches of C times the slope of the node less that of the other end, where a pin's slope comes from its wave and that of ground is zero. At the output the stage currents less the capacitive current flow into the net, and at an internal node they balance. Every node must be fed by a stage, be an axis of one and have a positive total capacitance.
 
-The operating point starts with a bisection of each node's net current over the widest grid of that node, the other voltages held, swept over the nodes in order until none moves by more than 1e-6 V (at most 200 sweeps). Newton then solves all of them together to 1e-12 V. Only the sign of a current counts in the bisection, so a node that only leakage reaches is still placed where it balances, and a node whose net current keeps one sign over its whole grid fails with its name. The output of a driver of one pin and one node starts instead at the rail that the first pin voltage chooses and is left out of the bisection, which keeps the figures of the table form the same to the last bit. In the transient, each Newton step solves the two near ends and the internal nodes of both drivers together, by a dense LU when there are internal nodes. When both drivers have the shape of the table form (one pin, one node and one stage over the pin and the output), each step solves the two near ends alone, faster and in the same order of operations as the general step, so the figures are the same.
+The operating point starts with a bisection of each node's net current over the widest grid of that node, the other voltages held, swept over the nodes in order until no node moves by more than 1e-6 V in a sweep. A node that still moves after the last sweep allowed fails the call with its name and its last move, because Newton from an unsettled start can miss the balance. The limit is the Tcl variable `meltcore::sweeps`, which the library sets to 200 when it loads unless the variable exists already, and which the tests lower to reach it in a few sweeps. Newton then solves all of them together to 1e-12 V. Only the sign of a current counts in the bisection, so a node that only leakage reaches is still placed where it balances, and a node whose net current keeps one sign over its whole grid fails with its name. The output of a driver of one pin and one node starts instead at the rail that the first pin voltage chooses and is left out of the bisection, which keeps the figures of the table form the same to the last bit. In the transient, each Newton step solves the two near ends and the internal nodes of both drivers together, by a dense LU when there are internal nodes. When both drivers have the shape of the table form (one pin, one node and one stage over the pin and the output), each step solves the two near ends alone, faster and in the same order of operations as the general step, so the figures are the same.
 
 ## Surrogate and EM tables
 
