@@ -154,6 +154,10 @@ struct DriverModel {
 
 const int most_axes = 6;
 
+// the limit of bisection sweeps at the operating point, which meltcore::sweeps
+// holds and a test may lower
+const int sweeps_by_default = 200;
+
 struct Driver {
     std::shared_ptr<const DriverModel> model;
     std::string name;
@@ -163,8 +167,11 @@ struct Driver {
 };
 
 // the stage currents summed into each node, and with slopes given their
-// derivatives over every voltage, one row a node
-void driver_currents(const DriverModel &model, const double *voltages, double *currents, double *slopes);
+// derivatives over every voltage, one row a node.  Given cells (most_axes
+// entries a stage, zero at first), each axis tries the cell that it found
+// last before it searches its grid
+void driver_currents(const DriverModel &model, const double *voltages, double *currents, double *slopes,
+                     std::size_t *cells = nullptr);
 
 // peak, RMS and the charge carried each way of a current that is linear
 // between its time points, over [from, to]
@@ -195,8 +202,9 @@ struct Figures {
     std::vector<RealVector> voltages;
 };
 
+// sweeps bounds the bisection sweeps of the operating point
 Figures surrogate(const Network &network, const Network &observer, const std::vector<Driver> &drivers,
-                  const std::vector<double> &times, double from, double to, bool keep);
+                  const std::vector<double> &times, double from, double to, bool keep, int sweeps);
 
 }
 
