@@ -648,8 +648,7 @@ proc melt::stages::fit_samples {model runs plans vdd} {
 }
 
 # the branch capacitances of least squared error in the charge balance of
-# every node, each node's equations scaled by their own size; the output
-# balance holds the load, an internal node's none
+# each node alone; the output balance holds the load, an internal node's none
 proc melt::stages::fit_capacitances {model runs plans vdd} {
     variable fit_least
     variable probe_capacitance
@@ -684,7 +683,6 @@ proc melt::stages::fit_capacitances {model runs plans vdd} {
     }
 
     # right-hand sides and the scale of each node's equations
-    set count [llength $branches]
     set offset [llength $pins]
     set rights {}
     set scales {}
@@ -713,49 +711,56 @@ proc melt::stages::fit_capacitances {model runs plans vdd} {
         incr position
     }
 
-    set gram [lrepeat $count [lrepeat $count 0.0]]
-    set right [lrepeat $count 0.0]
+    # each node's balance is fitted alone, so that a branch between two nodes
+    # may take another value in each balance
+    set capacitances {}
+    set residuals {}
     set position 0
-    foreach node $nodes column $rights scale $scales {
+    foreach node $nodes column $rights scale $scales size $sizes {
         set pairs [dict get $touching $node]
         set own [expr {$offset + $position}]
+        set width [expr {[llength $pairs] / 2}]
+        set gram [lrepeat $width [lrepeat $width 0.0]]
+        set right [lrepeat $width 0.0]
         foreach rates $slopes value $column {
             set entries {}
             foreach {branch other} $pairs {
                 set far [expr {$other < 0 ? 0.0 : [lindex $rates $other]}]
-                lappend entries $branch [expr {([lindex $rates $own] - $far) / $scale}]
+                lappend entries [expr {([lindex $rates $own] - $far) / $scale}]
             }
             set value [expr {$value / $scale}]
-            foreach {i a} $entries {
+            set i 0
+            foreach a $entries {
                 lset right $i [expr {[lindex $right $i] + $a * $value}]
-                foreach {j b} $entries {
+                set j 0
+                foreach b $entries {
                     lset gram $i $j [expr {[lindex $gram $i $j] + $a * $b}]
+                    incr j
                 }
+                incr i
             }
         }
-        incr position
-    }
-    set values [nonnegative $gram $right]
-
-    # the error left in each node's balance
-    set residuals {}
-    set position 0
-    foreach node $nodes column $rights size $sizes {
-        set pairs [dict get $touching $node]
-        set own [expr {$offset + $position}]
+        set values [nonnegative $gram $right]
         set error 0.0
         foreach rates $slopes value $column {
             set sum 0.0
-            foreach {branch other} $pairs {
+            foreach {branch other} $pairs fitted $values {
                 set far [expr {$other < 0 ? 0.0 : [lindex $rates $other]}]
-                set sum [expr {$sum + [lindex $values $branch] * ([lindex $rates $own] - $far)}]
+                set sum [expr {$sum + $fitted * ([lindex $rates $own] - $far)}]
             }
             set error [expr {$error + ($sum - $value) ** 2}]
         }
         lappend residuals $node [format %.4g [expr {sqrt($error / $size)}]]
+        foreach {branch other} $pairs fitted $values {
+            set far [expr {$other < 0 ? 0 : [lindex $names $other]}]
+            if {$far in $nodes} {
+                lappend capacitances [list $node $far [format %.6e $fitted] $node]
+            } else {
+                lappend capacitances [list $node $far [format %.6e $fitted]]
+            }
+        }
         incr position
     }
-    set capacitances [lmap branch $branches value $values { list {*}$branch [format %.6e $value] }]
     return [dict create capacitances $capacitances residuals $residuals samples [llength $samples]]
 }
 
@@ -793,7 +798,7 @@ proc melt::stages::conventions {} {
         "The state of the model is its nodes, the output first, and its pins follow the input ramps." \
         "Each stage is a group of devices joined through internal nodes, and its currents are in amperes into each node that it feeds, from its devices, over the voltages of its axes." \
         "A table is flat, its last axis varying fastest, and multilinear between the grid points." \
-        "Capacitances are branches between two nodes, a node and a pin, or a node and ground (0), in farads, fitted with none negative to the charge balance of every node in the fit runs." \
+        "Capacitances are branches between two nodes, a node and a pin, or a node and ground (0), in farads, fitted with none negative to the charge balance of each node alone in the fit runs; a fourth entry names the one node whose balance a branch between two nodes enters." \
         "The fit residual of a node is the root of its summed squared balance error over its summed squared conduction current, the load's current taken off at the output." \
         "Seconds are the elapsed ngspice time of each session and the time of the fitting in Tcl." \
     ] " "]

@@ -536,8 +536,8 @@ std::shared_ptr<const DriverModel> read_stage_driver(Tcl_Obj *object, const std:
     for (std::size_t b = 0; b < branches.size(); b++) {
         std::string label = what + ": capacitance " + std::to_string(b + 1);
         std::vector<Tcl_Obj *> parts = elements(branches[b], label);
-        if (parts.size() != 3) {
-            fail(label + " is not {a b C}: " + shown(branches[b]));
+        if (parts.size() != 3 && parts.size() != 4) {
+            fail(label + " is not {a b C} or {a b C a}: " + shown(branches[b]));
         }
         int ends[2];
         for (int e = 0; e < 2; e++) {
@@ -557,12 +557,18 @@ std::shared_ptr<const DriverModel> read_stage_driver(Tcl_Obj *object, const std:
         if (capacitance < 0) {
             fail(label + " is negative: " + number(capacitance) + " F");
         }
-        for (int end : ends) {
-            if (end >= pins) {
-                totals[end - pins] += capacitance;
+
+        // a fourth entry, the first end again, keeps the branch out of the other end's balance
+        bool one_sided = parts.size() == 4;
+        if (one_sided && (std::string(Tcl_GetString(parts[3])) != Tcl_GetString(parts[0]) || ends[0] < pins)) {
+            fail(label + " ends in '" + Tcl_GetString(parts[3]) + "', not in its first end, a node");
+        }
+        for (int e = 0; e < (one_sided ? 1 : 2); e++) {
+            if (ends[e] >= pins) {
+                totals[ends[e] - pins] += capacitance;
             }
         }
-        model->branches.push_back(Branch{ends[0], ends[1], capacitance});
+        model->branches.push_back(Branch{ends[0], ends[1], capacitance, one_sided});
     }
     for (std::size_t m = 0; m < model->nodes.size(); m++) {
         if (!(totals[m] > 0)) {

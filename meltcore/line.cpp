@@ -309,7 +309,7 @@ Drive drive_of(const Driver &driver, Eigen::Index &unknowns, Eigen::Index output
             drive.links[branch.first - pins].push_back({branch.second, branch.capacitance});
             drive.totals[branch.first - pins] += branch.capacitance;
         }
-        if (branch.second >= pins) {
+        if (branch.second >= pins && !branch.one_sided) {
             drive.links[branch.second - pins].push_back({branch.first, branch.capacitance});
             drive.totals[branch.second - pins] += branch.capacitance;
         }

@@ -143,6 +143,7 @@ struct Branch {
     int first = 0;
     int second = -1;
     double capacitance = 0.0;
+    bool one_sided = false;
 };
 
 struct DriverModel {

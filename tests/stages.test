@@ -300,7 +300,7 @@ proc linear_stage {axes grids function} {
     return $values
 }
 
-test fit-round-trip {the fit gives back the branch capacitances of a model that meltcore integrated} -body {
+test fit-round-trip {the fit gives back the branch capacitances of a model that meltcore integrated, the branch between the nodes in each node's balance} -body {
     melt::fit::core
     set grid {-0.9 0 0.9 1.8 2.7}
     set pin {0 0.9 1.8}
@@ -327,9 +327,9 @@ test fit-round-trip {the fit gives back the branch capacitances of a model that 
     set runs [list [dict create step $step load $load times $times cycles [list $columns]]]
     set fitted [melt::stages::fit_capacitances [dict merge $model [dict create branches {{Y 0} {n 0} {Y n} {n A}}]] \
         $runs [list [dict create index 0]] 1.8]
-    lmap branch [dict get $fitted capacitances] expected {2e-15 1e-15 0.5e-15 0.3e-15} {
-        expr {abs([lindex $branch 2] - $expected) < 0.01 * $expected ? "[lrange $branch 0 1] within" : $branch}
+    lmap branch [dict get $fitted capacitances] expected {2e-15 0.5e-15 1e-15 0.5e-15 0.3e-15} {
+        expr {abs([lindex $branch 2] - $expected) < 0.01 * $expected ? [lreplace $branch 2 2 within] : $branch}
     }
-} -result {{Y 0 within} {n 0 within} {Y n within} {n A within}}
+} -result {{Y 0 within} {Y n within Y} {n 0 within} {n Y within n} {n A within}}
 
 finish

@@ -167,7 +167,7 @@ On the lossless peer the same fit gives order 0 and a delay part alone. `melt ma
 
 `melt drivers` fits one model for each way of switching a cell's output (melt::direct::cycles), both inputs of melt_nand2_1 together included, from three ngspice sessions a cell. The output current I(v_g, v_out) comes from one nested DC sweep, with v_g and v_out from 0.9 V below ground to 0.9 V above the supply in 0.05 V steps, because a neighbour switching the other way pushes a quiet driver's output some 0.6 V past its rail. v_g is the switching input for a single-stage cell and the gate of the output stage for melt_buf_1 and melt_ebufn_1, forced through a copy of the netlist with that gate cut free. The output capacitance C_out, the Miller capacitance C_m and a delay of the output current behind the gate are fitted by least squares to two transients at 2 fF and 100 fF and 100 ps, from C_L dv_out/dt = I(v_g(t - delay), v_out) + C_m d(v_g - v_out)/dt - C_out dv_out/dt. C_out alone comes out negative on the inverters (-0.2 fF on melt_inv_1 with C_m 0.70 fF), because the drain charge follows the gate more than the drain; a model is refused when C_m or C_out + C_m is not positive. For a two-stage cell the gate's waveform is recorded at the seven slews of the characterisation grid and interpolated in log slew on each wave's own time scale (its middle crossing and 20 to 80 % time). With three recorded slews, as first planned, melt_buf_1's peak missed its allowance by 1.79 times at 0.35 ns.
 
-melt_nand2_1 and melt_ebufn_1 carry their internal nodes as states instead (melt::driver::node_models), because a model over one input holds neither the charge of the node between series devices nor the separate timing of each device of a stack. The cell is cut into stages, each a group of devices joined by their channels through internal nodes, so that melt_nand2_1 has its nfet stack over A, B, the stack node and Y and one stage for each pfet, and melt_ebufn_1 has its two inverters and its two output stacks, each stack over its two gates, its stack node and Z. A stage of more than four axes is refused. One ngspice session a cell sweeps every stage in turn: `dc` over its last two axes and `alter` of the others around it, each fed node forced through a sense source. Pins run from ground to the supply, internal nodes from 0.3 V below ground to 0.3 V above the supply and the output from 0.9 V past each rail, in 0.15 V steps on a stage of more than two axes and 0.05 V steps otherwise. Every row is checked against the grid point that it must hold, and a row cut short, garbled or off its point fails with the session and stage named. The capacitances are branches from each node to ground and between every pair of a device's terminals that holds a node, fitted with none below zero (Lawson and Hanson's active set) to the charge balance of every node over the two transients at 2 fF and 100 fF, each node's equations scaled by their own size. reports/em.md gives each stage table's axes, points and sweep time, and the fit residual of each node.
+melt_nand2_1 and melt_ebufn_1 carry their internal nodes as states instead (melt::driver::node_models), because a model over one input holds neither the charge of the node between series devices nor the separate timing of each device of a stack. The cell is cut into stages, each a group of devices joined by their channels through internal nodes, so that melt_nand2_1 has its nfet stack over A, B, the stack node and Y and one stage for each pfet, and melt_ebufn_1 has its two inverters and its two output stacks, each stack over its two gates, its stack node and Z. A stage of more than four axes is refused. One ngspice session a cell sweeps every stage in turn: `dc` over its last two axes and `alter` of the others around it, each fed node forced through a sense source. Pins run from ground to the supply, internal nodes from 0.3 V below ground to 0.3 V above the supply and the output from 0.9 V past each rail, in 0.15 V steps on a stage of more than two axes and 0.05 V steps otherwise. Every row is checked against the grid point that it must hold, and a row cut short, garbled or off its point fails with the session and stage named. The capacitances are branches from each node to ground and between every pair of a device's terminals that holds a node, fitted with none below zero (Lawson and Hanson's active set) to the charge balance of each node alone over the two transients at 2 fF and 100 fF. A branch between two nodes thus takes its own value in each node's balance, as the transcapacitances of a device differ from drain to gate and from gate to drain. Fitted as one value for both balances, the branch between Z and data of melt_ebufn_1 put its output current into 5 fF at 0.35 ns 4.4 ps late and 5.5 % low against a transistor run, and the em bench's peak at 1.080 of its allowance. reports/em.md gives each stage table's axes, points and sweep time, and the fit residual of each node.
 
 meltcore holds a driver in one of two forms. The table form written by `melt drivers` (gates, outputs, table, c_out, c_miller) stands for the stage form with pin `gate`, node `out`, one stage over {gate out} that feeds out, and the branches {out 0 C_out} and {out gate C_m}, except that C_out may be negative as long as C_out + C_m is positive. The stage form carries the internal nodes of a cell as states:
 
@@ -176,7 +176,7 @@ meltcore holds a driver in one of two forms. The table form written by `melt dri
 | pins | the inputs, whose voltages the waves of each call give |
 | nodes | the states, the first of them the output that meets the net |
 | stages | a list of dictionaries, each with axes (1 to 6 names of pins or nodes), grids (one ascending grid of at least two points an axis) and currents (pairs of a node and its table) |
-| capacitances | a list of branches {a b C}, each end a pin, a node or 0 for ground, at least one end a node, and C in farads at least zero |
+| capacitances | a list of branches {a b C}, each end a pin, a node or 0 for ground, at least one end a node, and C in farads at least zero; {a b C a} enters the balance of node a alone |
 
 A table holds the current in amperes that the stage delivers into its node at every point of the product of the grids, the last axis varying fastest. It is interpolated multilinearly and held linear past the grid from the edge cell, and the currents of every stage that feeds a node add. The capacitive current leaving a node is the sum over its branches of C times the slope of the node less that of the other end, where a pin's slope comes from its wave and that of ground is zero. At the output the stage currents less the capacitive current flow into the net, and at an internal node they balance. Every node must be fed by a stage, be an axis of one and have a positive total capacitance.
 
