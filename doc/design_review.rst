@@ -98,7 +98,7 @@ At this release the package skeleton, the ngspice runner, NLDM characterisation 
      - One current table over every node of melt_ebufn_1 (inputs, output-stage gates, two stack nodes and the output) has seven axes, 1.9e7 points even at 0.2 V, far past the CI budget.
      - serious
      - One table a stage over its own nodes, at most four axes, with the currents summed at shared nodes.
-     - Built. ``melt drivers`` cuts melt_nand2_1 and melt_ebufn_1 into stages of devices joined by their channels through internal nodes, and sweeps every stage in one ngspice session a cell. The largest tables are the stacks at four axes in 0.15 V steps: 71825 points for melt_nand2_1 (5.9 s of ngspice) and 93925 and 122825 points for melt_ebufn_1 (13.9 and 23.2 s), and reports/em.md gives every table's axes, points and time. ``topology-nand``, ``topology-ebufn`` and ``topology-axes-limit`` (tests/stages.test) hold the split and refuse a fifth axis, the ``tables-*`` tests fail a sweep cut short, garbled or off its grid with the session named, ``stack-timing`` holds the two single-input delays of melt_nand2_1 within 2 ps of transistor runs and in their order, and ``fit-round-trip`` recovers the capacitances of a model that meltcore integrated.
+     - Built. ``melt drivers`` cuts melt_nand2_1 and melt_ebufn_1 into stages of devices joined by their channels through internal nodes, and sweeps every stage in one ngspice session a cell. The largest tables are the stacks at four axes in 0.15 V steps: 71825 points for melt_nand2_1 (5.9 s of ngspice) and 93925 and 122825 points for melt_ebufn_1 (13.9 and 23.2 s), and reports/em.md gives every table's axes, points and time. ``topology-nand``, ``topology-ebufn`` and ``topology-axes-limit`` (tests/stages.test) hold the split and refuse a fifth axis, the ``tables-*`` tests fail a sweep cut short, garbled or off its grid with the session named, ``stack-timing`` holds the two single-input delays of melt_nand2_1 within 2 ps of transistor runs and in their order, and ``fit-round-trip`` recovers the capacitances of a model that meltcore integrated. Both cells stand in the EM tables, melt_nand2_1 within 0.713 of its allowance and melt_ebufn_1 within 0.502 (reports/em.md).
    * - T5
      - The macromodel of a lossy coupled line at m = 1 crawled in transient for 5.5 min of CPU with no error. With no time-out in seconds CI would wait until it is killed and lose every later check.
      - serious

@@ -1,10 +1,10 @@
 # Segment currents: surrogate against direct transistor runs
 
-Made by `melt report` at commit 0cb48bc, from build/em/ as `melt drivers`, `melt em direct` and `melt em` left it (run by `make check`).
+Made by `melt report` at commit 086b0fb, from build/em/ as `melt drivers`, `melt em direct` and `melt em` left it (run by `make check`).
 
-Each cell drives its net through a driver model fitted from a few transistor runs. The inverters and melt_buf_1 take the DC output current over gate and output voltage, an output and a Miller capacitance and a delay from two transients at 2 fF and 100 fF, and for melt_buf_1 the internal gate node's waveform at the seven slews of the characterisation grid. melt_nand2_1 and melt_ebufn_1 carry their internal nodes as states: the cell is cut into stages of devices joined through internal nodes, each stage's currents into its nodes are tabulated over its pins and nodes by nested DC sweeps in one ngspice session a cell, and capacitance branches between the nodes, pins and ground are fitted to the charge balance of every node in the same two transients, with none below zero. The net is the per-unit-length R and C of the layer's longest fit net, with each far end loaded by melt_inv_1's pin, as the near-end admittance of victim and neighbour and the current of every victim segment, fitted with common poles from 1 MHz to 1 THz within 0.1 %. The neighbour is held low by melt_inv_1's model or switches the other way at the same slew. meltcore integrates both drivers into the near ends by BDF2 at 1500 steps a half cycle and takes peak, RMS and average over one cycle at 100 MHz.
+Each cell drives its net through a driver model fitted from a few transistor runs. The inverters and melt_buf_1 take the DC output current over gate and output voltage, an output and a Miller capacitance and a delay from two transients at 2 fF and 100 fF, and for melt_buf_1 the internal gate node's waveform at the seven slews of the characterisation grid. melt_nand2_1 and melt_ebufn_1 carry their internal nodes as states: the cell is cut into stages of devices joined through internal nodes, each stage's currents into its nodes are tabulated over its pins and nodes by nested DC sweeps in one ngspice session a cell, and capacitance branches between the nodes, pins and ground are fitted to the charge balance of each node alone in the same two transients, with none below zero, so that a branch between two nodes takes its own value in each balance. The net is the per-unit-length R and C of the layer's longest fit net, with each far end loaded by melt_inv_1's pin, as the near-end admittance of victim and neighbour and the current of every victim segment, fitted with common poles from 1 MHz to 1 THz within 0.1 %. The neighbour is held low by melt_inv_1's model or switches the other way at the same slew. meltcore integrates both drivers into the near ends by BDF2 at 1500 steps a half cycle and takes peak, RMS and average over one cycle at 100 MHz.
 
-The direct runs (config/em_points.csv) use lengths and slews that the fit never sees: 70, 300 and 1200 um and 0.07 and 0.35 ns against fit lengths of 25 to 3200 um and table slews of 10 ps to 1.5 ns, and the lumped case on the 25 um nets at 20, 50 and 150 fF. Their figures come from ngspice's own `meas`. The error of each figure is |surrogate - direct| over max(5 % of direct, 2 uA); the em rows of signoff/melt.toml bound the worst over every kept cell at 1. The same points were used while the surrogate was built: the driver table's range past the rails, the gate waves at seven slews and the BDF2 rule each came from a miss here, so these points check the surrogate but are not untouched by its design. The driver models with internal nodes were fitted without them, and after melt_ebufn_1 missed here a 0.1 V step on its stacks and two more fit transients at 500 ps were tried against one transistor run into 5 fF at 0.35 ns; neither moved that run's peak by more than 0.3 %, so both were left out.
+The direct runs (config/em_points.csv) use lengths and slews that the fit never sees: 70, 300 and 1200 um and 0.07 and 0.35 ns against fit lengths of 25 to 3200 um and table slews of 10 ps to 1.5 ns, and the lumped case on the 25 um nets at 20, 50 and 150 fF. Their figures come from ngspice's own `meas`. The error of each figure is |surrogate - direct| over max(5 % of direct, 2 uA); the em rows of signoff/melt.toml bound the worst over every kept cell at 1. The same points were used while the surrogate was built: the driver table's range past the rails, the gate waves at seven slews and the BDF2 rule each came from a miss here, so these points check the surrogate but are not untouched by its design. The driver models with internal nodes were first fitted without them. melt_ebufn_1 then missed here at 1.080 of its allowance with one value for each branch in both balances, and a 0.1 V step on its stacks and two more fit transients at 500 ps, tried against one transistor run into 5 fF at 0.35 ns, moved that run's peak by no more than 0.3 % and were left out. The fit of each node's balance alone was made after that miss.
 
 ## Worst error of each cell
 
@@ -13,9 +13,9 @@ The direct runs (config/em_points.csv) use lengths and slews that the fit never 
 | melt_buf_1 | average | 0.025 | A rise on met1_25 at 0.07 ns, opposite, 150 fF lumped, segment 4 | 27.34 | 27.39 | written |
 | melt_buf_1 | peak | 0.465 | A rise on met1_300 at 0.07 ns, quiet, segment 45 | 42.16 | 43.16 | written |
 | melt_buf_1 | rms | 0.119 | A rise on met1_300 at 0.07 ns, quiet, segment 1 | 52.88 | 53.19 | written |
-| melt_ebufn_1 | average | 0.035 | A rise+TE_B fall on met1_300 at 0.07 ns, quiet, segment 1 | 9.067 | 9.137 | left out |
-| melt_ebufn_1 | peak | 1.080 | A rise with TE_B=0 on met2_70 at 0.35 ns, opposite, segment 13 | 35.9 | 38.06 | left out |
-| melt_ebufn_1 | rms | 0.253 | A+TE_B fall on met2_70 at 0.35 ns, quiet, segment 1 | 15.24 | 15.75 | left out |
+| melt_ebufn_1 | average | 0.034 | A rise+TE_B fall on met1_300 at 0.07 ns, quiet, segment 1 | 9.068 | 9.137 | written |
+| melt_ebufn_1 | peak | 0.502 | A+TE_B fall on met2_70 at 0.35 ns, quiet, segment 1 | 139.5 | 143.1 | written |
+| melt_ebufn_1 | rms | 0.180 | A+TE_B fall on met2_70 at 0.35 ns, quiet, segment 1 | 15.38 | 15.75 | written |
 | melt_inv_1 | average | 0.008 | A rise on met2_300 at 0.07 ns, opposite, segment 1 | 14.83 | 14.85 | written |
 | melt_inv_1 | peak | 0.303 | A rise on met2_25 at 0.07 ns, quiet, 150 fF lumped, segment 1 | 296.9 | 292.5 | written |
 | melt_inv_1 | rms | 0.052 | A rise on met2_70 at 0.07 ns, quiet, segment 1 | 25.04 | 25.14 | written |
@@ -40,25 +40,25 @@ Times are the elapsed ngspice time of each session of the cell, as its log gives
 
 | cell | model | ngspice sessions (s) | fitting (s) | fit residual |
 | --- | --- | --- | --- | --- |
-| melt_inv_1 | one gate | dc 0.452, fit 1.288 | 6.912 | 0.00756 |
-| melt_inv_2 | one gate | dc 0.929, fit 1.485 | 6.825 | 0.0111 |
-| melt_inv_4 | one gate | dc 1.275, fit 2.802 | 6.659 | 0.0167 |
-| melt_inv_8 | one gate | dc 1.630, fit 4.952 | 6.330 | 0.0268 |
-| melt_buf_1 | one gate | dc 1.030, fit 1.987, waves 1.502 | 8.201 | 0.00772 |
-| melt_nand2_1 | internal nodes (stack) | stages 6.382, fit 3.374 | 7.012 | Y 0.0179, stack 0.408 |
-| melt_ebufn_1 | internal nodes (data, enable, pull, push) | stages 37.889, fit 12.853 | 23.111 | Z 0.0212, data 0.137, enable 0.154, pull 0.474, push 0.359 |
+| melt_inv_1 | one gate | dc 0.538, fit 1.381 | 7.395 | 0.00756 |
+| melt_inv_2 | one gate | dc 0.735, fit 1.807 | 7.289 | 0.0111 |
+| melt_inv_4 | one gate | dc 1.221, fit 3.057 | 6.930 | 0.0167 |
+| melt_inv_8 | one gate | dc 1.973, fit 5.739 | 7.115 | 0.0268 |
+| melt_buf_1 | one gate | dc 1.012, fit 2.226, waves 1.742 | 6.792 | 0.00772 |
+| melt_nand2_1 | internal nodes (stack) | stages 7.887, fit 4.669 | 7.407 | Y 0.0179, stack 0.408 |
+| melt_ebufn_1 | internal nodes (data, enable, pull, push) | stages 42.706, fit 15.140 | 23.565 | Z 0.0211, data 0.0931, enable 0.142, pull 0.474, push 0.359 |
 
 The residual of a one-gate model is the worst over its cycles of the fit error over the load current; that of a model with internal nodes is each node's balance error over its conduction current, which at a stack node is the small difference of two device currents.
 
 | cell | stage | axes (points) | table points | sweep (s) |
 | --- | --- | --- | --- | --- |
 | melt_nand2_1 | XP0 | A (37), Y (73) | 2701 | 0.2 |
-| melt_nand2_1 | XP1 | B (37), Y (73) | 2701 | 0.2 |
-| melt_nand2_1 | XN0, XN1 | A (13), B (13), stack (17), Y (25) | 71825 | 5.9 |
+| melt_nand2_1 | XP1 | B (37), Y (73) | 2701 | 0.3 |
+| melt_nand2_1 | XN0, XN1 | A (13), B (13), stack (17), Y (25) | 71825 | 7.2 |
 | melt_ebufn_1 | XNA, XPA | A (37), data (49) | 1813 | 0.3 |
-| melt_ebufn_1 | XNE, XPE | TE_B (37), enable (49) | 1813 | 0.3 |
-| melt_ebufn_1 | XP0, XP1 | TE_B (13), data (17), pull (17), Z (25) | 93925 | 13.9 |
-| melt_ebufn_1 | XN1, XN0 | data (17), enable (17), push (17), Z (25) | 122825 | 23.2 |
+| melt_ebufn_1 | XNE, XPE | TE_B (37), enable (49) | 1813 | 0.4 |
+| melt_ebufn_1 | XP0, XP1 | TE_B (13), data (17), pull (17), Z (25) | 93925 | 16.3 |
+| melt_ebufn_1 | XN1, XN0 | data (17), enable (17), push (17), Z (25) | 122825 | 25.5 |
 
 ## Worst error by layer and stimulus
 
@@ -69,11 +69,11 @@ The residual of a one-gate model is the worst over its cycles of the fit error o
 | melt_buf_1 | met1 | lumped, opposite | 0.396 | 0.048 | 0.025 |
 | melt_buf_1 | met2 | opposite | 0.095 | 0.051 | 0.003 |
 | melt_buf_1 | met2 | quiet | 0.200 | 0.104 | 0.010 |
-| melt_ebufn_1 | met1 | opposite | 0.461 | 0.172 | 0.035 |
-| melt_ebufn_1 | met1 | quiet | 0.240 | 0.172 | 0.035 |
-| melt_ebufn_1 | met1 | lumped, opposite | 0.162 | 0.176 | 0.035 |
-| melt_ebufn_1 | met2 | opposite | 1.080 | 0.253 | 0.033 |
-| melt_ebufn_1 | met2 | quiet | 0.990 | 0.253 | 0.033 |
+| melt_ebufn_1 | met1 | opposite | 0.379 | 0.135 | 0.034 |
+| melt_ebufn_1 | met1 | quiet | 0.217 | 0.135 | 0.034 |
+| melt_ebufn_1 | met1 | lumped, opposite | 0.083 | 0.135 | 0.034 |
+| melt_ebufn_1 | met2 | opposite | 0.502 | 0.180 | 0.033 |
+| melt_ebufn_1 | met2 | quiet | 0.502 | 0.180 | 0.033 |
 | melt_inv_1 | met1 | opposite | 0.280 | 0.052 | 0.008 |
 | melt_inv_1 | met1 | quiet | 0.269 | 0.052 | 0.007 |
 | melt_inv_1 | met1 | lumped, opposite | 0.245 | 0.034 | 0.007 |
@@ -118,26 +118,26 @@ Every comparison of every segment, as a share of its allowance, in bins of 0.1.
 peak (4260 comparisons):
 
 ```
-  0 to 0.1        2537 ##################################################
-0.1 to 0.2         800 ################
-0.2 to 0.3         453 #########
-0.3 to 0.4         196 ####
-0.4 to 0.5         199 ####
-0.5 to 0.6          14 
+  0 to 0.1        2765 ##################################################
+0.1 to 0.2         714 #############
+0.2 to 0.3         327 ######
+0.3 to 0.4         184 ###
+0.4 to 0.5         247 ####
+0.5 to 0.6          18 
 0.6 to 0.7           4 
-0.7 to 0.8           4 
-0.8 to 0.9           5 
-0.9 to   1          45 #
-  1 to 1.1           3 
+0.7 to 0.8           1 
+0.8 to 0.9           0 
+0.9 to   1           0 
+  1 to 1.1           0 
 1.1  and over        0 
 ```
 
 rms (4260 comparisons):
 
 ```
-  0 to 0.1        3940 ##################################################
-0.1 to 0.2         310 ####
-0.2 to 0.3          10 
+  0 to 0.1        3977 ##################################################
+0.1 to 0.2         283 ####
+0.2 to 0.3           0 
 0.3 to 0.4           0 
 0.4 to 0.5           0 
 0.5 to 0.6           0 
@@ -172,8 +172,8 @@ Both sides are timed at the points of config/em_points.csv, with the same driver
 
 | side | transients | time (s) | a transient (s) |
 | --- | --- | --- | --- |
-| ngspice, elapsed with the loading of the deck and models | 204 | 202.19 | 0.991 |
-| ngspice, elapsed without the loading | 204 | 192.40 | 0.943 |
-| surrogate, line fits apart | 204 | 3.65 | 0.0179 |
+| ngspice, elapsed with the loading of the deck and models | 204 | 218.73 | 1.07 |
+| ngspice, elapsed without the loading | 204 | 208.05 | 1.02 |
+| surrogate, line fits apart | 204 | 4.53 | 0.0222 |
 
-The surrogate is 55 times faster than ngspice with its loading and 53 times without it; the goal is 1000 times. The 11 line fits of these points took 1.00 s more; each is made once a net and kept in build/lines. The written tables took 27.1 s for 2246 surrogate transients.
+The surrogate is 48 times faster than ngspice with its loading and 46 times without it; the goal is 1000 times. The 0 line fits of these points took 0.00 s more; each is made once a net and kept in build/lines. The written tables took 52.9 s for 3616 surrogate transients.
