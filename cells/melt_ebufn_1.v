@@ -10,6 +10,6 @@ module melt_ebufn_1 (Z, A, TE_B);
 
     specify
         (A +=> Z) = (0.1694, 0.1664);
-        (TE_B => Z) = (0.1714, 0.1315);
+        (TE_B => Z) = (0.1704, 0.1315, 0.0438, 0.1704, 0.0084, 0.1315);
     endspecify
 endmodule

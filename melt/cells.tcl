@@ -399,7 +399,7 @@ proc melt::cells::data_sides {arc vdd} {
         set first [expr {$level ? $vdd : 0}]
         set second [expr {[dict get $arc low_side $pin] ? $vdd : 0}]
         lappend lines "V[string toupper $pin] [string tolower side_$pin] 0\
-            PWL(0 $first {change} $first {change+10e-12} $second)"
+            PWL(0 $second {change_first} $second {change_first+10e-12} $first {change} $first {change+10e-12} $second)"
     }
     return [join $lines \n]
 }
@@ -498,12 +498,14 @@ proc melt::cells::release_edges {arc} {
 }
 
 # enabled output high from the low rail, released, then enabled low from
-# the high rail; the data change while the output is released
+# the high rail; the data change while the output is released, and the
+# first edge follows the same sequence from the output driven low
 proc melt::cells::enable_deck {cell arc levels points fast slow} {
     set vdd [dict get $levels vdd]
-    set start 100e-12
+    set released_first 50e-12
     lassign [release_edges $arc] enabling releasing
-    set names {enable_ramps release_ramps seconds thirds changes hold_froms let_gos loads steps stops}
+    set names {enable_ramps release_ramps starts held_firsts change_firsts let_go_firsts
+        seconds thirds changes hold_froms let_gos loads steps stops}
     foreach name $names { set $name {} }
     foreach point $points {
         lassign $point slew load
@@ -511,6 +513,11 @@ proc melt::cells::enable_deck {cell arc levels points fast slow} {
         set enable_ramp [dict get $times $enabling]
         set release_ramp [dict get $times $releasing]
         set hold [dict get $times hold]
+        set start [expr {$released_first + $release_ramp + $hold}]
+        lappend starts $start
+        lappend held_firsts [expr {$released_first + $release_ramp + 10e-12}]
+        lappend change_firsts [expr {$released_first + $release_ramp + 0.2 * $hold}]
+        lappend let_go_firsts [expr {$start - 0.1 * $hold}]
         set second [expr {$start + $enable_ramp + $hold}]
         set change [expr {$second + $release_ramp + 0.2 * $hold}]
         set third [expr {$second + $release_ramp + $hold}]
@@ -530,7 +537,7 @@ proc melt::cells::enable_deck {cell arc levels points fast slow} {
         lappend vectors [melt::deck::vector $name [set $name]]
     }
     set fields [common_fields $cell $arc $levels $points $vectors "three_state_enable from [dict get $arc pin]"]
-    dict set fields START $start
+    dict set fields RELEASED_FIRST $released_first
     dict set fields RELEASED [expr {[dict get $arc release] ? $vdd : 0}]
     dict set fields DRIVEN [expr {[dict get $arc release] ? 0 : $vdd}]
     dict set fields SIDES [data_sides $arc $vdd]
@@ -544,6 +551,31 @@ proc melt::cells::enable_deck {cell arc levels points fast slow} {
     dict set fields HIGH_FALL [dict get $levels high_fall]
     dict set fields LOW_FALL [dict get $levels low_fall]
     return [melt::deck::fill [melt::deck::template enable] $fields]
+}
+
+# the device that joins the output's stacks to a supply pin, as the vector of
+# its drain current in a deck where the cell is X1; the kit's device models
+# are subcircuits around one device named m and the model's name
+proc melt::cells::rail_device {cell supply} {
+    set topology [melt::stages::topology $cell]
+    set output [dict get $cell output]
+    set found {}
+    foreach stage [dict get $topology stages] {
+        if {$output ni [dict get $stage fed]} {
+            continue
+        }
+        foreach device [dict get $topology devices] {
+            if {[dict get $device name] in [dict get $stage devices]
+                    && $supply in [list [dict get $device drain] [dict get $device source]]} {
+                lappend found $device
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        error "cell [dict get $cell name]: [llength $found] devices join the stacks of [dict get $cell output] to $supply, not one"
+    }
+    set device [lindex $found 0]
+    return "@m.x1.[string tolower [dict get $device name]].m[string tolower [dict get $device model]]\[id\]"
 }
 
 # released from high into a pull to the low rail, then from low into a pull
@@ -593,6 +625,8 @@ proc melt::cells::disable_deck {cell arc levels points fast slow} {
     dict set fields SHARE $release_share
     dict set fields IN_RELEASE [dict get $levels in_$releasing]
     dict set fields RELEASE_EDGE [string toupper $releasing]
+    dict set fields RAIL_FIRST [rail_device $cell VPWR]
+    dict set fields RAIL_SECOND [rail_device $cell VGND]
     return [melt::deck::fill [melt::deck::template disable] $fields]
 }
 

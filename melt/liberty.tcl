@@ -319,6 +319,14 @@ proc melt::liberty::cell_text {cell} {
                 lappend lines [table 16 $table $template $slews $loads [dict get $arc $table]]
             }
         }
+
+        # a released output moves only as the rest of its net drives it, so
+        # the disable arc gives it no slew of its own
+        if {[dict get $arc type] eq "three_state_disable"} {
+            foreach table {fall_transition rise_transition} {
+                lappend lines "                $table (\"scalar\") \{" "                    values(\"0\");" "                \}"
+            }
+        }
         lappend lines "            \}"
     }
     lappend lines "        \}"

@@ -75,7 +75,7 @@ proc melt::report::write_cells {path cells missing reference} {
     lappend lines ""
     lappend lines {*}[arc_rows $own]
     lappend lines ""
-    lappend lines "The three_state_disable delay runs from the enable pin's threshold until the current out of the output falls below 10 % of its peak, into 1 kohm to the opposite rail. It has no transition tables, and its load axis is the least top load of the cell's other arcs."
+    lappend lines "The three_state_disable delay runs from the enable pin's threshold until the drain current of the device that joins the driving stack to its supply falls below 10 % of its driving current, into 1 kohm to the opposite rail. It has no transition tables, and its load axis is the least top load of the cell's other arcs."
     lappend lines ""
 
     set released {}

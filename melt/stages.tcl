@@ -24,7 +24,7 @@ namespace eval melt::stages {
     variable probe_capacitance 1e-18
 }
 
-# devices of a cell as drain, gate, source and bulk
+# devices of a cell as drain, gate, source, bulk and model
 proc melt::stages::devices {name} {
     set devices {}
     foreach line [melt::cells::subcircuit $name] {
@@ -35,8 +35,8 @@ proc melt::stages::devices {name} {
         if {[llength $words] < 6} {
             error "cell $name: device line '$line' has fewer than four terminals and a model"
         }
-        lassign $words device drain gate source bulk
-        lappend devices [dict create name $device drain $drain gate $gate source $source bulk $bulk]
+        lassign $words device drain gate source bulk model
+        lappend devices [dict create name $device drain $drain gate $gate source $source bulk $bulk model $model]
     }
     if {[llength $devices] == 0} {
         error "cell $name: no devices"

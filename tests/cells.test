@@ -63,6 +63,30 @@ test figures-disable {the release from high is cell_fall and the release from lo
     list [dict get $figures cell_fall] [dict get $figures cell_rise] [dict get $figures peak_rise]
 } -result {1e-11 3e-11 0.0002}
 
+test figures-disable-reversed {the same with the release from low the shorter} -body {
+    set figures [melt::cells::figures {type three_state_disable} \
+        {delay_first 3e-11 delay_second 1e-11 peak_first 2e-4 peak_second -1e-4} {derate 1.0}]
+    list [dict get $figures cell_fall] [dict get $figures cell_rise] [dict get $figures peak_rise]
+} -result {3e-11 1e-11 0.0001}
+
+test rail-device-melt {the rail devices of melt_ebufn_1 are XP0 and XN0} -body {
+    set cell [melt::cells::describe melt_ebufn_1]
+    list [melt::cells::rail_device $cell VPWR] [melt::cells::rail_device $cell VGND]
+} -result {{@m.x1.xp0.msky130_fd_pr__pfet_01v8[id]} {@m.x1.xn0.msky130_fd_pr__nfet_01v8[id]}}
+
+test rail-device-kit {the kit's ebufn_1 has the hvt pfet X3 and the nfet X1} -body {
+    set cell [melt::cells::describe sky130_fd_sc_hd__ebufn_1]
+    list [melt::cells::rail_device $cell VPWR] [melt::cells::rail_device $cell VGND]
+} -result {{@m.x1.x3.msky130_fd_pr__pfet_01v8_hvt[id]} {@m.x1.x1.msky130_fd_pr__nfet_01v8[id]}}
+
+test rail-device-parallel {two pfets of melt_nand2_1 on VPWR are refused} -body {
+    melt::cells::rail_device [melt::cells::describe melt_nand2_1] VPWR
+} -returnCodes error -result {cell melt_nand2_1: 2 devices join the stacks of Y to VPWR, not one}
+
+test rail-device-none {a supply that no device touches is refused} -body {
+    melt::cells::rail_device [melt::cells::describe melt_ebufn_1] VDD
+} -returnCodes error -result {cell melt_ebufn_1: 0 devices join the stacks of Z to VDD, not one}
+
 test figures-enable {an enable from a falling pin: rise first, and the pin charge by its own edge} -body {
     set figures [melt::cells::figures {type three_state_enable release 1} \
         {delay_first 1e-11 delay_second 3e-11 slew_first 2e-11 slew_second 4e-11 charge_first 5e-15 charge_second -7e-15} {derate 0.5}]

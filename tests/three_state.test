@@ -77,7 +77,7 @@ proc library_off_capacitance {library cell pin} {
     return $found
 }
 
-# wrdata samples
+# wrdata samples: time, TE_B, current out of the pin, drain current of the rail device
 proc read_samples {path} {
     if {![file readable $path]} {
         error "waveform $path cannot be read"
@@ -85,14 +85,14 @@ proc read_samples {path} {
     set channel [open $path]
     set lines [lsearch -all -inline -not -regexp [split [read $channel] \n] {^\s*$}]
     close $channel
-    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {time v(te_b) i(vsense)}} {
-        error "waveform $path: header '[lindex $lines 0]' is not time v(te_b) i(vsense)"
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {time v(te_b) i(vsense) rail}} {
+        error "waveform $path: header '[lindex $lines 0]' is not time v(te_b) i(vsense) rail"
     }
     set samples {}
     set previous -Inf
     foreach line [lrange $lines 1 end] {
         set row [regexp -all -inline {\S+} $line]
-        if {[llength $row] != 3} {
+        if {[llength $row] != 4} {
             error "waveform $path: garbled line '$line'"
         }
         foreach value $row {
@@ -124,6 +124,9 @@ proc rising_crossing {samples level} {
     }
     error "TE_B never rises through $level"
 }
+
+# the former definition, the current out of the pin below a share of its
+# peak, is kept to show its jump on the shoulder of the stack node
 
 # largest pin current, either sign
 proc release_peak {samples from} {
@@ -160,10 +163,44 @@ proc current_fall {samples peak share} {
     error "the current out of the pin never falls below [format %.3g $level]"
 }
 
-proc disable_delay {samples threshold start} {
+proc pin_delay {samples threshold start} {
     set crossing [rising_crossing $samples $threshold]
     set peak [release_peak $samples $start]
     return [expr {[current_fall $samples $peak 0.1] - $crossing}]
+}
+
+# largest rail current before the release
+proc driving_current {samples before} {
+    set driving 0.0
+    foreach row $samples {
+        lassign $row t v i rail
+        if {$t < $before && $rail > $driving} {
+            set driving $rail
+        }
+    }
+    if {$driving <= 0} {
+        error "no rail current before $before"
+    }
+    return $driving
+}
+
+proc rail_fall {samples level} {
+    set before {}
+    foreach row $samples {
+        lassign $row t v i rail
+        if {$before ne "" && [lindex $before 1] >= $level && $rail < $level} {
+            lassign $before t0 rail0
+            return [expr {$t0 + ($t - $t0) * ($rail0 - $level) / ($rail0 - $rail)}]
+        }
+        set before [list $t $rail]
+    }
+    error "the rail current never falls below [format %.3g $level]"
+}
+
+proc disable_delay {samples threshold start} {
+    set crossing [rising_crossing $samples $threshold]
+    set level [expr {0.1 * [driving_current $samples $start]}]
+    return [expr {[rail_fall $samples $level] - $crossing}]
 }
 
 proc write_case {name text} {
@@ -260,38 +297,39 @@ test library-missing {a missing capacitance fails} -body {
     library_off_capacitance [string map {"rise_capacitance : 0.0012;" ""} $sample_library] melt_ebufn_1 Z
 } -returnCodes error -result {pin Z of melt_ebufn_1 has no readable rise_capacitance in the library}
 
-set header " time                v(te_b)             i(vsense)          \n"
+set header " time                v(te_b)             i(vsense)           rail               \n"
 
-test samples-read {three columns under their names} -body {
-    read_samples [write_case samples_read "$header 0 0 1e-4 \n 1e-12 0.5 9e-5 \n"]
-} -result {{0 0 1e-4} {1e-12 0.5 9e-5}}
+test samples-read {four columns under their names} -body {
+    read_samples [write_case samples_read "$header 0 0 1e-4 1e-4 \n 1e-12 0.5 9e-5 8e-5 \n"]
+} -result {{0 0 1e-4 1e-4} {1e-12 0.5 9e-5 8e-5}}
 
 test samples-missing {a missing file fails} -body {
     read_samples [file join [temporary samples_missing] none.txt]
 } -returnCodes error -match glob -result {waveform */none.txt cannot be read}
 
 test samples-header {another header fails} -body {
-    read_samples [write_case samples_header " time v(te_b) i(vpull)\n 0 0 1e-4\n 1e-12 0.5 9e-5\n"]
-} -returnCodes error -match glob -result {waveform *: header ' time v(te_b) i(vpull)' is not time v(te_b) i(vsense)}
+    read_samples [write_case samples_header " time v(te_b) i(vsense) i(vpull)\n 0 0 1e-4 1e-4\n 1e-12 0.5 9e-5 8e-5\n"]
+} -returnCodes error -match glob -result {waveform *: header ' time v(te_b) i(vsense) i(vpull)' is not time v(te_b) i(vsense) rail}
 
 test samples-short-line {a line with a column missing fails} -body {
-    read_samples [write_case samples_short "$header 0 0 1e-4\n 1e-12 0.5\n"]
-} -returnCodes error -match glob -result {waveform *: garbled line ' 1e-12 0.5'}
+    read_samples [write_case samples_short "$header 0 0 1e-4 1e-4\n 1e-12 0.5 9e-5\n"]
+} -returnCodes error -match glob -result {waveform *: garbled line ' 1e-12 0.5 9e-5'}
 
 test samples-garbled {a value that is no number fails} -body {
-    read_samples [write_case samples_garbled "$header 0 0 1e-4\n 1e-12 0.5 -nan\n"]
-} -returnCodes error -match glob -result {waveform *: garbled line ' 1e-12 0.5 -nan'}
+    read_samples [write_case samples_garbled "$header 0 0 1e-4 1e-4\n 1e-12 0.5 9e-5 -nan\n"]
+} -returnCodes error -match glob -result {waveform *: garbled line ' 1e-12 0.5 9e-5 -nan'}
 
 test samples-order {a time that does not grow fails} -body {
-    read_samples [write_case samples_order "$header 0 0 1e-4\n 1e-12 0.5 9e-5\n 1e-12 0.6 8e-5\n"]
+    read_samples [write_case samples_order "$header 0 0 1e-4 1e-4\n 1e-12 0.5 9e-5 8e-5\n 1e-12 0.6 8e-5 7e-5\n"]
 } -returnCodes error -match glob -result {waveform *: time 1e-12 does not follow 1e-12}
 
 test samples-empty {a header alone fails} -body {
     read_samples [write_case samples_empty $header]
 } -returnCodes error -match glob -result {waveform * has fewer than two samples}
 
-# TE_B up over 10 to 30 ps, current down over 20 to 40 ps
-set ramp {{0 0 1e-4} {10e-12 0 1e-4} {20e-12 0.9 1e-4} {30e-12 1.8 5e-5} {40e-12 1.8 0} {50e-12 1.8 0}}
+# TE_B up over 10 to 30 ps, pin and rail current down over 20 to 40 ps
+set ramp {{0 0 1e-4 1e-4} {10e-12 0 1e-4 1e-4} {20e-12 0.9 1e-4 1e-4} {30e-12 1.8 5e-5 5e-5}
+    {40e-12 1.8 0 0} {50e-12 1.8 0 0}}
 
 test crossing-middle {TE_B crosses 0.45 V a quarter of the way up} -body {
     format %.3g [rising_crossing $ramp 0.45]
@@ -302,24 +340,24 @@ test crossing-none {a TE_B that stays low fails} -body {
 } -returnCodes error -result {TE_B never rises through 1.9}
 
 test peak-later {a larger current after a smaller one is the peak} -body {
-    release_peak {{0 0 1e-4} {1e-12 0 2e-4} {2e-12 0 0}} 0
+    release_peak {{0 0 1e-4 0} {1e-12 0 2e-4 0} {2e-12 0 0 0}} 0
 } -result {1e-12 2e-4}
 
 test peak-earlier {a larger current before a smaller one is the peak} -body {
-    release_peak {{0 0 2e-4} {1e-12 0 1e-4} {2e-12 0 0}} 0
+    release_peak {{0 0 2e-4 0} {1e-12 0 1e-4 0} {2e-12 0 0 0}} 0
 } -result {0 2e-4}
 
 test peak-negative {a current into the pin is taken by its size, either order} -body {
-    list [release_peak {{0 0 -1e-4} {1e-12 0 -2e-4} {2e-12 0 1.5e-4}} 0] \
-        [release_peak {{0 0 1.5e-4} {1e-12 0 -1e-4} {2e-12 0 -2e-4}} 0]
+    list [release_peak {{0 0 -1e-4 0} {1e-12 0 -2e-4 0} {2e-12 0 1.5e-4 0}} 0] \
+        [release_peak {{0 0 1.5e-4 0} {1e-12 0 -1e-4 0} {2e-12 0 -2e-4 0}} 0]
 } -result {{1e-12 -2e-4} {2e-12 -2e-4}}
 
 test peak-window {a current before the release is left out} -body {
-    release_peak {{0 0 3e-4} {1e-12 0 2e-4} {2e-12 0 1e-4}} 1e-12
+    release_peak {{0 0 3e-4 0} {1e-12 0 2e-4 0} {2e-12 0 1e-4 0}} 1e-12
 } -result {1e-12 2e-4}
 
 test peak-none {no current at all fails} -body {
-    release_peak {{0 0 0} {1e-12 0 0}} 0
+    release_peak {{0 0 0 0} {1e-12 0 0 0}} 0
 } -returnCodes error -result {no current out of the pin from 0 on}
 
 test fall-tenth {the current falls to a tenth at 38 ps} -body {
@@ -332,12 +370,63 @@ test fall-negative {a current into the pin falls the same way} -body {
 } -result 3.8e-11
 
 test fall-none {a current that stays up fails} -body {
-    current_fall {{0 0 1e-4} {1e-12 0 9e-5} {2e-12 0 5e-5}} {0 1e-4} 0.1
+    current_fall {{0 0 1e-4 0} {1e-12 0 9e-5 0} {2e-12 0 5e-5 0}} {0 1e-4} 0.1
 } -returnCodes error -result {the current out of the pin never falls below 1e-05}
+
+test driving-later {a larger rail current after a smaller one is the driving current} -body {
+    driving_current {{0 0 0 1e-4} {1e-12 0 0 2e-4} {2e-12 0 0 0}} 2e-12
+} -result 2e-4
+
+test driving-earlier {a larger rail current before a smaller one is the driving current} -body {
+    driving_current {{0 0 0 2e-4} {1e-12 0 0 1e-4} {2e-12 0 0 0}} 2e-12
+} -result 2e-4
+
+test driving-window {a rail current from the release on is left out} -body {
+    driving_current {{0 0 0 1e-4} {1e-12 0 0 3e-4} {2e-12 0 0 0}} 1e-12
+} -result 1e-4
+
+test driving-none {no rail current before the release fails} -body {
+    driving_current {{0 0 1e-4 0} {1e-12 0 1e-4 0} {2e-12 0 0 1e-4}} 2e-12
+} -returnCodes error -result {no rail current before 2e-12}
+
+test rail-tenth {the rail current falls to a tenth at 38 ps} -body {
+    format %.3g [rail_fall $ramp 1e-5]
+} -result 3.8e-11
+
+test rail-none {a rail current that stays up fails} -body {
+    rail_fall {{0 0 0 1e-4} {1e-12 0 0 9e-5} {2e-12 0 0 5e-5}} 1e-5
+} -returnCodes error -result {the rail current never falls below 1e-05}
+
+test rail-just-above {a rail current that ends just above the level fails} -body {
+    rail_fall {{0 0 0 1e-4} {1e-12 0 0 1.0001e-5}} 1e-5
+} -returnCodes error -result {the rail current never falls below 1e-05}
 
 test delay-ramp {from 20 ps to 38 ps} -body {
     format %.3g [disable_delay $ramp 0.9 10e-12]
 } -result 1.8e-11
+
+# the stack node's charge gives the pin current a shoulder of the given share
+# of the driving current from 30 to 80 ps, gone by 100 ps, while the rail
+# current falls from 20 to 40 ps as in the ramp above
+proc shouldered {share} {
+    set samples {}
+    for {set step 0} {$step <= 120} {incr step} {
+        set t [expr {$step * 1e-12}]
+        set te [expr {min(1.8, max(0.0, ($step - 10) * 0.09))}]
+        set rail [expr {1e-4 * min(1.0, max(0.0, (40 - $step) / 20.0))}]
+        set shoulder [expr {$share * 1e-4 * min(1.0, max(0.0, ($step - 20) / 10.0), max(0.0, (100 - $step) / 20.0))}]
+        lappend samples [list $t $te [expr {$rail + $shoulder}] $rail]
+    }
+    return $samples
+}
+
+test shoulder-pin-jumps {the pin current's tenth jumps by 42 ps as the shoulder passes a tenth} -body {
+    lmap share {0.09 0.11} { format %.3g [pin_delay [shouldered $share] 0.9 10e-12] }
+} -result {1.98e-11 6.18e-11}
+
+test shoulder-rail-smooth {the rail current's tenth stays at 18 ps on either side} -body {
+    lmap share {0.09 0.11} { format %.3g [disable_delay [shouldered $share] 0.9 10e-12] }
+} -result {1.8e-11 1.8e-11}
 
 # characterised cell and library
 set header [melt::flow::header]
@@ -437,6 +526,51 @@ test off-capacitance-double {twice or half the AC mean would be caught} -body {
     list [close_enough $library_value [expr {2 * $off}] 0.03 0] [close_enough $library_value [expr {$off / 2}] 0.03 0]
 } -result {0 0}
 
+# timing groups of a cell in the written library, by timing_type
+proc timing_groups {library cell} {
+    set start [string first "cell (\"$cell\")" $library]
+    if {$start < 0} {
+        error "library has no cell $cell"
+    }
+    set end [string first "\n    cell (" $library [expr {$start + 1}]]
+    if {$end < 0} {
+        set end [string length $library]
+    }
+    set text [string range $library $start $end]
+    set starts [lmap pair [regexp -all -indices -inline {timing \(\) } $text] { lindex $pair 0 }]
+    set groups {}
+    foreach first $starts next [concat [lrange $starts 1 end] [string length $text]] {
+        set group [string range $text $first [expr {$next - 1}]]
+        if {![regexp {timing_type : "([a-z_]+)";} $group -> type]} {
+            error "a timing group of $cell has no timing_type"
+        }
+        dict set groups $type $group
+    }
+    return $groups
+}
+
+test library-disable {the disable arc of melt_ebufn_1 is positive_unate with cell_rise and cell_fall tables and no slew of its own} -body {
+    set group [dict get [timing_groups $library melt_ebufn_1] three_state_disable]
+    list [regexp {timing_sense : "positive_unate";} $group] [regexp {related_pin : "TE_B";} $group] \
+        [regexp {cell_rise \("melt_delay_\d+x\d+"\)} $group] [regexp {cell_fall \("melt_delay_\d+x\d+"\)} $group] \
+        [regexp {fall_transition \("scalar"\) \{\s*values\("0"\);} $group] \
+        [regexp {rise_transition \("scalar"\) \{\s*values\("0"\);} $group]
+} -result {1 1 1 1 1 1}
+
+test library-enable-slew {the enable arc keeps its transition tables} -body {
+    set group [dict get [timing_groups $library melt_ebufn_1] three_state_enable]
+    list [regexp {fall_transition \("melt_delay_\d+x\d+"\)} $group] [regexp {rise_transition \("melt_delay_\d+x\d+"\)} $group] \
+        [regexp {scalar} $group]
+} -result {1 1 0}
+
+test timing-groups-no-cell {a cell missing from the library fails} -body {
+    timing_groups $library melt_ebufn_2
+} -returnCodes error -result {library has no cell melt_ebufn_2}
+
+test timing-groups-untyped {a timing group without its type fails} -body {
+    timing_groups "    cell (\"melt_x\")\n        timing () \n            related_pin : \"A\";\n" melt_x
+} -returnCodes error -result {a timing group of melt_x has no timing_type}
+
 test disable-fall {cell_fall of the disable arc agrees with the second run within 2 % or 1 ps} -body {
     close_enough [dict get $second fall] $table_fall 0.02 1e-12
 } -result 1
@@ -483,6 +617,132 @@ test disable-shoulder {on the shoulder the characteriser's deck agrees with the 
         lappend results [close_enough $delay [dict get $deck cell_$edge] 0.02 1e-12]
     }
     set results
+} -result {1 1}
+
+# first enabling edge at a slow slew and the least load, where the output
+# moves before TE_B reaches its threshold, so the charge on the pull-up
+# stack node sets the delay
+proc enable_samples {path} {
+    if {![file readable $path]} {
+        error "waveform $path cannot be read"
+    }
+    set channel [open $path]
+    set lines [lsearch -all -inline -not -regexp [split [read $channel] \n] {^\s*$}]
+    close $channel
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {time v(te_b) v(z) v(x1.pull)}} {
+        error "waveform $path: header '[lindex $lines 0]' is not time v(te_b) v(z) v(x1.pull)"
+    }
+    set samples {}
+    foreach line [lrange $lines 1 end] {
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] != 4 || ![finite [lindex $row 0]] || ![finite [lindex $row 1]]
+                || ![finite [lindex $row 2]] || ![finite [lindex $row 3]]} {
+            error "waveform $path: garbled line '$line'"
+        }
+        lappend samples $row
+    }
+    return $samples
+}
+
+proc crossing_after {samples column level from} {
+    set before {}
+    foreach row $samples {
+        set t [lindex $row 0]
+        set value [lindex $row $column]
+        if {$t >= $from && $before ne ""} {
+            lassign $before t0 value0
+            if {($value0 - $level) * ($value - $level) <= 0 && $value != $value0} {
+                set crossed [expr {$t0 + ($t - $t0) * ($level - $value0) / ($value - $value0)}]
+                if {$crossed >= $from} {
+                    return $crossed
+                }
+            }
+        }
+        set before [list $t $value]
+    }
+    error "column $column never crosses $level after $from"
+}
+
+proc first_enable {name history} {
+    global vdd threshold ramp_share
+    set slew 1.217e-9
+    set load 0.5e-15
+    set ramp [expr {$slew * $ramp_share}]
+
+    # the enable deck's times at slow = 1e4
+    set hold [expr {$ramp + 1e-9 + 8.0 * 1e4 * $load}]
+    set released 50e-12
+    set start [expr {$released + $ramp + $hold}]
+    set let_go [expr {$start - 0.1 * $hold}]
+    if {$history} {
+        set data "0 0 [expr {$released + $ramp + 0.2 * $hold}] 0 [expr {$released + $ramp + 0.2 * $hold + 10e-12}] $vdd"
+        set enable "0 0 $released 0 [expr {$released + $ramp}] $vdd $start $vdd [expr {$start + $ramp}] 0"
+        set hold_wave "0 0 [expr {$released + $ramp + 10e-12}] 0 [expr {$released + $ramp + 11e-12}] 1 $let_go 1 [expr {$let_go + 1e-12}] 0"
+    } else {
+        set data "0 $vdd"
+        set enable "0 $vdd $start $vdd [expr {$start + $ramp}] 0"
+        set hold_wave "0 1 $let_go 1 [expr {$let_go + 1e-12}] 0"
+    }
+    set deck [melt::deck::fill [case_text ebufn_enable.sp] [dict create MODELS [melt::ngspice::models] \
+        NETLIST [melt::cells::netlist_path melt_ebufn_1] VDD $vdd LOAD $load DATA $data ENABLE $enable \
+        HOLD $hold_wave STEP 0.25e-12 STOP [expr {$start + $ramp + 0.5e-9}]]]
+    melt::ngspice::run [dict create $name $deck]
+    melt::ngspice::read_log $name
+    set samples [enable_samples [file join [melt::ngspice::folder $name] enable.txt]]
+    set delay [expr {[crossing_after $samples 2 $threshold $start] - [crossing_after $samples 1 $threshold $start]}]
+    set node {}
+    foreach row $samples {
+        if {[lindex $row 0] <= $start} {
+            set node [lindex $row 3]
+        }
+    }
+    return [list $delay $node]
+}
+
+set enable_point {1.217e-9 0.5e-15}
+set enable_description [melt::cells::describe melt_ebufn_1]
+foreach candidate [dict get $enable_description arcs] {
+    if {[dict get $candidate type] eq "three_state_enable"} {
+        set enable_arc $candidate
+    }
+}
+set enable_work [dict create [list melt_ebufn_1 history] [dict create cell $enable_description arc $enable_arc \
+    points [list $enable_point] fast 1e4 slow 1e4]]
+set enable_deck [dict get [melt::cells::simulate $enable_work [melt::cells::levels $header] history] \
+    [list melt_ebufn_1 history] $enable_point cell_rise]
+lassign [first_enable test_ebufn_enable_history 1] enable_history history_node
+lassign [first_enable test_ebufn_enable_dc 0] enable_dc dc_node
+puts "first enable at 1.217 ns, 0.5 fF: deck $enable_deck, after a drive $enable_history (stack node\
+    [format %.3f $history_node] V), from DC $enable_dc (stack node [format %.3f $dc_node] V)"
+
+test enable-history {the first enabling edge of the deck agrees with a run after a drive within 2 % or 1 ps} -body {
+    close_enough $enable_deck $enable_history 0.02 1e-12
+} -result 1
+
+test enable-history-dc {a start from DC is more than 2 ps slower, so a deck that starts there is caught} -body {
+    list [expr {$enable_dc - $enable_deck > 2e-12}] [expr {$history_node - $dc_node > 0.1}]
+} -result {1 1}
+
+test crossing-after-none {a level never crossed after the given time fails} -body {
+    crossing_after {{0 0 0} {1e-12 1 0} {2e-12 0 0}} 1 0.5 1.6e-12
+} -returnCodes error -result {column 1 never crosses 0.5 after 1.6e-12}
+
+test crossing-after-either {a rise and a fall are both found, the first after the given time} -body {
+    list [format %.3g [crossing_after {{0 0} {1e-12 1} {2e-12 0}} 1 0.5 0]] \
+        [format %.3g [crossing_after {{0 0} {1e-12 1} {2e-12 0}} 1 0.5 1.2e-12]]
+} -result {5e-13 1.5e-12}
+
+test enable-samples-garbled {a garbled line of the enable waveform fails} -body {
+    enable_samples [write_case enable_garbled " time v(te_b) v(z) v(x1.pull)\n 0 0 0 0\n 1e-12 0 nan 0\n"]
+} -returnCodes error -match glob -result {waveform *: garbled line ' 1e-12 0 nan 0'}
+
+test enable-samples-header {another header fails} -body {
+    enable_samples [write_case enable_header " time v(te_b) v(z)\n 0 0 0\n"]
+} -returnCodes error -match glob -result {waveform *: header ' time v(te_b) v(z)' is not time v(te_b) v(z) v(x1.pull)}
+
+test disable-orders {the rise is the longer at the middle point and the fall at the slowest slew, so each order is compared} -body {
+    list [expr {[dict get $middle rise] - [dict get $middle fall] > 1e-12}] \
+        [expr {[dict get $slowest fall] - [dict get $slowest rise] > 1e-12}]
 } -result {1 1}
 
 test disable-edges-differ {the two edges differ by more than the tolerance, so an exchange is caught} -body {

@@ -18,12 +18,15 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 echo "MELTBEGIN 0"
+save v(te_b) i(vsense) @m.x1.xp0.msky130_fd_pr__pfet_01v8[id] @m.x1.xn0.msky130_fd_pr__nfet_01v8[id]
 tran @STEP@ @STOP@ 0 @STEP@
-wrdata fall.txt v(te_b) i(vsense)
+let rail = abs(@m.x1.xp0.msky130_fd_pr__pfet_01v8[id])
+wrdata fall.txt v(te_b) i(vsense) rail
 alter va dc = 0
 alter vpull dc = @VDD@
 tran @STEP@ @STOP@ 0 @STEP@
-wrdata rise.txt v(te_b) i(vsense)
+let rail = abs(@m.x1.xn0.msky130_fd_pr__nfet_01v8[id])
+wrdata rise.txt v(te_b) i(vsense) rail
 echo "MELTEND"
 quit
 .endc

@@ -76,7 +76,7 @@ The input is a straight ramp whose time between the slew thresholds is the slew.
 | refinement | the geometric midpoint of every interval of each axis is simulated at the points of the other axis; every interval whose error exceeds 2.5 % or 1 ps gains its midpoint, the worst first, up to 16 points an axis |
 | left out | a cell whose tables still miss is left out of the library, and `melt lib` stops unless signoff/pending lists it |
 | arcs | one per input, at the side state that lets it switch the output; a cell in which an input does so at more than one side state is refused |
-| three-state arcs | `three_state_enable` from the enable pin with the output starting at the other rail, and `three_state_disable` until the current out of the output falls below 10 % of its peak into 1 kohm to the opposite rail |
+| three-state arcs | `three_state_enable` from the enable pin with the output starting at the other rail, and `three_state_disable` until the drain current of the device that joins the driving stack to its supply falls below 10 % of its driving current, into 1 kohm to the opposite rail (see Disable delay) |
 | pin capacitance | charge over swing at the middle grid point, rise and fall apart |
 | three-state output | charge over swing with the driver off, at the middle slew of the starting grid |
 | ways of switching | every change of the inputs, one or several at once, that drives the output to the other level, enables included; written with each cell for the current figures |
@@ -85,6 +85,20 @@ The input is a straight ramp whose time between the slew thresholds is the slew.
 | Verilog | cells/CELL.v, written by `melt lib`; each path delay is the entry at the middle grid point of its table, and a three-state path carries the enable and disable delays |
 
 reports/cells.md gives the grid sizes, the worst error between points and the ngspice sessions of each cell, the ways of switching each output, and the kit median error of the validation library with a histogram of its errors. liberty/melt_tt_025C_1v80.lib is the committed sample of the library, held equal to the one just built by a `[[rebuilt]]` entry of the sign-off.
+
+### Enable delay
+
+Each enabling edge starts from the same history. The cell drives the output to the rail that the edge starts from, is released, and its data change while the output is held at that rail. The output is let go a tenth of the hold time before the edge. The node between the two devices of the enabling stack thereby keeps the charge that the cell last left on it, and it leaks to its DC level only over a much longer time. At slow slews and small loads the output starts to move before the enable pin reaches its threshold, so this charge sets the delay. tests/three_state.test runs melt_ebufn_1's first edge at 1.217 ns and 0.5 fF both ways: after the drive the pull-up stack node is at 0.598 V and the delay is 7.5 ps, and from DC the node is at 0.367 V and the delay is 12.2 ps.
+
+### Disable delay
+
+The output stack of a three-state cell is a rail device, gated by the enable, in series with a data device next to the output. The delay of `three_state_disable` runs from the enable pin's threshold until the drain current of the rail device falls below 10 % of its current while driving, with 1 kohm from the output to the rail opposite its driven level. The rail device is found from the cell's stage topology (the one device of the stages that feed the output with a terminal on the supply pin), and a cell with none or several is refused.
+
+A definition by the output voltage does not work with this pull. A stack of two 1 um pfets (or two 0.65 um nfets) is weaker than 1 kohm, so the enabled melt_ebufn_1 holds its output only 83 mV (pull-up stack) or 173 mV (pull-down stack) away from the pull's rail. The pull would have to be about 100 kohm before the output stays within 10 % of the supply of its driven rail (1.67 V and 0.050 V at 100 kohm, ngspice operating points). At the top load of 90 fF that pull has a time constant of 9 ns, so a move of 10 % of the supply would measure the pull and the load, not the cell.
+
+The current out of the output does not work either. When the rail device opens, the data device stays on, and the charge on the node between the two devices drains through it into the output. The output current therefore falls steeply with the rail device and then shows a shoulder, whose height as a share of the peak changes with slew and load. A fixed share of the peak crosses on the shoulder at some points and below it at others, so the delay jumps by about 3 ps along a line of slew and load, and the tables missed the bound between points (4.86 % for melt_ebufn_1 and 11.60 % for the kit's ebufn_1 at 16 x 16 points, reports/cells.md at db19d7b).
+
+The cell has let go of the output once it no longer conducts current from its supply. The charge left on the stack node is a fixed amount that never passes the rail device, and the rail current falls once, as its gate moves, so its tables are smooth in slew and load. The 1 kohm pull keeps the output near the pull's rail, so the delay depends little on the load. The kit's ebufn_1 has hvt pfets, and its rail pfet (X3, gated by TE_B) stops conducting before TE_B reaches its threshold, so its cell_fall is negative at slow slews.
 
 ## Mapping
 
