@@ -98,7 +98,9 @@ A definition by the output voltage does not work with this pull. A stack of two 
 
 The current out of the output does not work either. When the rail device opens, the data device stays on, and the charge on the node between the two devices drains through it into the output. The output current therefore falls steeply with the rail device and then shows a shoulder, whose height as a share of the peak changes with slew and load. A fixed share of the peak crosses on the shoulder at some points and below it at others, so the delay jumps by about 3 ps along a line of slew and load, and the tables missed the bound between points (4.86 % for melt_ebufn_1 and 11.60 % for the kit's ebufn_1 at 16 x 16 points, reports/cells.md at db19d7b).
 
-The cell has let go of the output once it no longer conducts current from its supply. The charge left on the stack node is a fixed amount that never passes the rail device, and the rail current falls once, as its gate moves, so its tables are smooth in slew and load. The 1 kohm pull keeps the output near the pull's rail, so the delay depends little on the load. The kit's ebufn_1 has hvt pfets, and its rail pfet (X3, gated by TE_B) stops conducting before TE_B reaches its threshold, so its cell_fall is negative at slow slews.
+The cell has let go of the output once it no longer conducts current from its supply. The charge left on the stack node is a fixed amount that never passes the rail device, and the rail current falls once, as its gate moves, so its tables are smooth in slew and load. The 1 kohm pull keeps the output near the pull's rail, so the delay depends little on the load. The kit's ebufn_1 has hvt pfets, and its rail pfet (X3, gated by TE_B) stops conducting before TE_B reaches its threshold, so its cell_fall is negative at every slew of the table.
+
+The disable arc has cell_rise (from low) and cell_fall (from high) tables. Its rise_transition and fall_transition are scalar zeros, because a released output moves only as the rest of its net drives it, and OpenSTA warns about a timing group without them.
 
 ## Mapping
 
