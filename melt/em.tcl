@@ -44,10 +44,17 @@ proc melt::em::worst {items} {
     return $worst
 }
 
-# the layer and length of a net of nets/nets.csv
+# the line {layer width spacing net} and length of a net of nets/nets.csv;
+# the fit nets have a neighbour of their own width, so only such a net has
+# a line model
 proc melt::em::net_shape {net} {
     set entry [melt::nets::entry $net]
-    return [list [dict get $entry layer] [dict get $entry length]]
+    if {abs([dict get $entry neighbour_width] - [dict get $entry width]) > 1e-9} {
+        error "net $net has a neighbour [dict get $entry neighbour_width] um wide beside its own\
+            [dict get $entry width] um, and the line models take both at one width"
+    }
+    return [list [list [dict get $entry layer] [dict get $entry width] [dict get $entry spacing] $net] \
+        [dict get $entry length]]
 }
 
 # the surrogate at every point of the direct runs, figure by figure
@@ -65,12 +72,12 @@ proc melt::em::compare {{path {}}} {
     set results {}
     dict for {key group} $groups {
         lassign $key cell net slew_ns toggle_mhz neighbour load_ff
-        lassign [net_shape $net] layer length
+        lassign [net_shape $net] line length
         set predicted {}
         set fitted [dict get $melt::surrogate::line_fits seconds]
         set misses [dict get $melt::surrogate::line_fits misses]
         set started [clock microseconds]
-        set items [melt::surrogate::point $cell $layer $length [expr {$slew_ns * 1e-9}] [expr {$toggle_mhz * 1e6}] \
+        set items [melt::surrogate::point $cell $line $length [expr {$slew_ns * 1e-9}] [expr {$toggle_mhz * 1e6}] \
             $neighbour $load_ff]
         dict set compare_time seconds [expr {[dict get $compare_time seconds] + ([clock microseconds] - $started) * 1e-6}]
         dict incr compare_time transients [llength [lsort -unique [lmap item $items { dict get $item vector }]]]
@@ -134,6 +141,7 @@ proc melt::em::run {} {
     variable compare_columns
     variable summary_columns
     variable table_columns
+    variable settling_columns
     set results [compare]
     melt::write_csv [file join [folder] compare.csv] $compare_columns $results
     set rows [summary $results]
@@ -154,6 +162,7 @@ proc melt::em::run {} {
     set listed [left_out]
     set unlisted {}
     set table_time [dict create seconds 0.0 transients 0]
+    set bounds {}
     foreach cell [dict keys [melt::cells::config melt]] {
         set path [table_path $cell]
         if {![dict exists $compared $cell]} {
@@ -176,12 +185,14 @@ proc melt::em::run {} {
         set table [table $cell]
         set seconds [expr {([clock microseconds] - $started) * 1e-6}]
         melt::write_csv $path $table_columns [dict get $table rows]
+        lappend bounds {*}[settling $cell [dict get $table rows]]
         dict set table_time seconds [expr {[dict get $table_time seconds] + $seconds}]
         dict incr table_time transients [dict get $table simulations]
         puts [format "wrote %s (%d rows, %d surrogate transients in %.1f s)" $path [llength [dict get $table rows]] \
             [dict get $table simulations] $seconds]
     }
     write_speed $table_time
+    melt::write_csv [settling_path] $settling_columns $bounds
     if {[llength $unlisted] > 0} {
         puts "em: signoff/pending does not list [join $unlisted {, }], so the em rows will fail"
     }
@@ -283,8 +294,9 @@ namespace eval melt::em {
     variable load_points 7
     variable least_load 10e-15
 
-    variable table_columns {case layer length_um load_ff slew_ns toggle_mhz
+    variable table_columns {case layer width_um spacing_um length_um load_ff slew_ns toggle_mhz
         peak_ua peak_case rms_ua rms_case average_ua average_case}
+    variable settling_columns {cell layer width_um spacing_um toggle_mhz longest_length_um largest_load_ff}
 }
 
 proc melt::em::table_path {cell} {
@@ -316,7 +328,7 @@ proc melt::em::slews {levels toggle} {
     return [list $kept $outside]
 }
 
-# the fit lengths of a layer, in um
+# the fit lengths of a layer, in um, over all its widths
 proc melt::em::lengths {layer} {
     set result {}
     dict for {name net} [melt::nets::config] {
@@ -324,7 +336,18 @@ proc melt::em::lengths {layer} {
             lappend result [dict get $net length]
         }
     }
-    return [lsort -real $result]
+    return [lsort -real -unique $result]
+}
+
+# the spacings of the fit nets of a layer, in um
+proc melt::em::spacings {layer} {
+    set result {}
+    dict for {name net} [melt::nets::config] {
+        if {[dict get $net layer] eq $layer && [dict get $net use] eq "fit" && $name in [melt::nets::kept]} {
+            lappend result [format %.6g [dict get $net spacing]]
+        }
+    }
+    return [lsort -real -unique $result]
 }
 
 proc melt::em::layers {} {
@@ -339,11 +362,11 @@ proc melt::em::layers {} {
 
 # the worst of each figure over the segments, cycles and neighbour stimuli
 # of one grid point, with the case that gave it
-proc melt::em::grid_point {cell layer length_um slew toggle load_ff} {
+proc melt::em::grid_point {cell line length_um slew toggle load_ff} {
     set best [dict create simulations 0]
     foreach neighbour {quiet opposite} {
         try {
-            set items [melt::surrogate::point $cell $layer $length_um $slew $toggle $neighbour $load_ff]
+            set items [melt::surrogate::point $cell $line $length_um $slew $toggle $neighbour $load_ff]
         } trap {MELT UNSETTLED} {message} {
             return [dict create unsettled $message simulations [dict get $best simulations]]
         }
@@ -382,38 +405,45 @@ proc melt::em::table {cell} {
     foreach layer [layers] {
         set lengths [lengths $layer]
         set short [lindex $lengths 0]
-        set wire [expr {[lindex [dict get [melt::surrogate::layer_model $layer] capacitance] 0 0] * $short * 1e-6}]
-        set cases {}
-        foreach length $lengths {
-            lappend cases [list distributed $length {}]
-        }
-        foreach load [geometric $least_load $top $load_points] {
-            if {$load > $wire} {
-                lappend cases [list lumped $short [format %.4g [expr {$load * 1e15}]]]
-            }
-        }
-        foreach item $cases {
-            lassign $item case length load_ff
-            foreach slew $kept {
-                set best [grid_point $cell $layer $length $slew $toggle $load_ff]
-                incr simulations [dict get $best simulations]
-                set row [dict create case $case layer $layer length_um $length load_ff $load_ff \
-                    slew_ns [format %.6g [expr {$slew * 1e9}]] toggle_mhz [format %.6g [expr {$toggle * 1e-6}]]]
-                if {[dict exists $best unsettled]} {
-                    # a point whose far end does not settle within the half
-                    # period is outside the toggle rate, and has no figures
-                    foreach figure {peak rms average} {
-                        dict set row ${figure}_ua ""
-                        dict set row ${figure}_case "unsettled"
+        foreach spacing [spacings $layer] {
+            foreach width [melt::surrogate::fit_widths $layer $spacing] {
+                set line [list $layer $width $spacing]
+                set capacitance [dict get [melt::surrogate::line_model $line] capacitance]
+                set wire [expr {[lindex $capacitance 0 0] * $short * 1e-6}]
+                set cases {}
+                foreach length $lengths {
+                    lappend cases [list distributed $length {}]
+                }
+                foreach load [geometric $least_load $top $load_points] {
+                    if {$load > $wire} {
+                        lappend cases [list lumped $short [format %.4g [expr {$load * 1e15}]]]
                     }
-                    lappend rows $row
-                    continue
                 }
-                foreach figure {peak rms average} {
-                    dict set row ${figure}_ua [format %.6g [dict get $best $figure value]]
-                    dict set row ${figure}_case [dict get $best $figure case]
+                foreach item $cases {
+                    lassign $item case length load_ff
+                    foreach slew $kept {
+                        set best [grid_point $cell $line $length $slew $toggle $load_ff]
+                        incr simulations [dict get $best simulations]
+                        set row [dict create case $case layer $layer width_um [format %.6g $width] \
+                            spacing_um [format %.6g $spacing] length_um $length load_ff $load_ff \
+                            slew_ns [format %.6g [expr {$slew * 1e9}]] toggle_mhz [format %.6g [expr {$toggle * 1e-6}]]]
+                        if {[dict exists $best unsettled]} {
+                            # a point whose far end does not settle within the half
+                            # period is outside the toggle rate, and has no figures
+                            foreach figure {peak rms average} {
+                                dict set row ${figure}_ua ""
+                                dict set row ${figure}_case "unsettled"
+                            }
+                            lappend rows $row
+                            continue
+                        }
+                        foreach figure {peak rms average} {
+                            dict set row ${figure}_ua [format %.6g [dict get $best $figure value]]
+                            dict set row ${figure}_case [dict get $best $figure case]
+                        }
+                        lappend rows $row
+                    }
                 }
-                lappend rows $row
             }
         }
     }
@@ -430,7 +460,7 @@ proc melt::em::read_table {path} {
         if {[dict get $row case] ni {distributed lumped}} {
             error "$path, line $line: case '[dict get $row case]' is neither distributed nor lumped"
         }
-        foreach column {length_um slew_ns toggle_mhz} {
+        foreach column {width_um spacing_um length_um slew_ns toggle_mhz} {
             if {![melt::finite [dict get $row $column]] || [dict get $row $column] <= 0} {
                 error "$path, line $line: $column '[dict get $row $column]' is not a positive number"
             }
@@ -446,4 +476,42 @@ proc melt::em::read_table {path} {
         }
     }
     return $rows
+}
+
+# the longest length and the largest lumped load of each layer and width at
+# which every slew of the table settles, and every shorter length or smaller
+# load too; empty where not even the least one settles
+proc melt::em::settling {cell rows} {
+    set groups {}
+    foreach row $rows {
+        set key [list [dict get $row layer] [dict get $row width_um] [dict get $row spacing_um] [dict get $row toggle_mhz]]
+        set size [expr {[dict get $row case] eq "lumped" ? [dict get $row load_ff] : [dict get $row length_um]}]
+        set settled [expr {[dict get $row peak_case] ne "unsettled"}]
+        if {![dict exists $groups $key [dict get $row case] $size]} {
+            dict set groups $key [dict get $row case] $size 1
+        }
+        if {!$settled} {
+            dict set groups $key [dict get $row case] $size 0
+        }
+    }
+    set result {}
+    dict for {key cases} $groups {
+        lassign $key layer width spacing toggle
+        set bounds {distributed "" lumped ""}
+        dict for {case sizes} $cases {
+            foreach size [lsort -real [dict keys $sizes]] {
+                if {![dict get $sizes $size]} {
+                    break
+                }
+                dict set bounds $case $size
+            }
+        }
+        lappend result [dict create cell $cell layer $layer width_um $width spacing_um $spacing toggle_mhz $toggle \
+            longest_length_um [dict get $bounds distributed] largest_load_ff [dict get $bounds lumped]]
+    }
+    return $result
+}
+
+proc melt::em::settling_path {} {
+    return [file join [folder] settling.csv]
 }

@@ -588,7 +588,7 @@ proc melt::report::write_em {path} {
     lappend lines ""
     set groups {}
     foreach row $compare {
-        set layer [lindex [melt::em::net_shape [dict get $row net]] 0]
+        set layer [lindex [melt::em::net_shape [dict get $row net]] 0 0]
         set stimulus [expr {[dict get $row load_ff] eq "" ? [dict get $row neighbour] : "lumped, [dict get $row neighbour]"}]
         set key [list [dict get $row cell] $layer $stimulus [dict get $row figure]]
         if {![dict exists $groups $key] || [dict get $row ratio] > [dict get $groups $key]} {

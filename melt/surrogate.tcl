@@ -1,9 +1,11 @@
 namespace eval melt::surrogate {
     # the transfer functions of a net are fitted from 1 MHz to 1 THz at ten
-    # points a decade, at the lowest order of the list within the bound
+    # points a decade, at the lowest order of the list within the bound; the
+    # list starts at one pole, because the poles of a fit of more poles than
+    # a short wide line needs keep moving and never settle
     variable band {1e6 1e12}
     variable points_per_decade 10
-    variable orders {4 6 8 10 12 14 16 20 24 28 32}
+    variable orders {1 2 3 4 6 8 10 12 14 16 20 24 28 32}
     variable fit_bound 1e-3
     variable relocations 20
 
@@ -17,7 +19,7 @@ namespace eval melt::surrogate {
     # value at the lowest frequency
     variable far_floor 1e-3
 
-    variable layer_models {}
+    variable width_models {}
     variable remembered {}
     variable grids {}
     variable waves {}
@@ -39,34 +41,129 @@ proc melt::surrogate::remembered {kind key script} {
     return [dict get $remembered $kind $key]
 }
 
-# per-unit-length R and C of a layer, from the vector fit of its longest
-# net for the fit
-proc melt::surrogate::layer_model {layer} {
-    variable layer_models
-    if {[dict exists $layer_models $layer]} {
-        return [dict get $layer_models $layer]
+# per-unit-length R and C at each fit width of a layer and spacing, from
+# the vector fit of the longest fit net at that width, narrowest first
+proc melt::surrogate::width_models {layer spacing} {
+    variable width_models
+    set key [list $layer [format %.6g $spacing]]
+    if {[dict exists $width_models $key]} {
+        return [dict get $width_models $key]
     }
     set longest {}
     dict for {name net} [melt::nets::config] {
-        if {[dict get $net layer] ne $layer || [dict get $net use] ne "fit" || $name ni [melt::nets::kept]} {
+        if {[dict get $net layer] ne $layer || [dict get $net use] ne "fit" || $name ni [melt::nets::kept]
+                || abs([dict get $net spacing] - $spacing) > 1e-9
+                || abs([dict get $net neighbour_width] - [dict get $net width]) > 1e-9} {
             continue
         }
-        if {$longest eq "" || [dict get $net length] > [dict get $longest length]} {
-            set longest [dict merge $net [dict create name $name]]
+        set width [format %.6g [dict get $net width]]
+        if {![dict exists $longest $width] || [dict get $net length] > [dict get $longest $width length]} {
+            dict set longest $width [dict merge $net [dict create name $name]]
         }
     }
-    if {$longest eq ""} {
-        error "layer $layer has no kept net for the fit"
+    if {[dict size $longest] == 0} {
+        error "layer $layer has no kept net for the fit at a spacing of $spacing um"
     }
-    set name [dict get $longest name]
-    set result [melt::fit::net_analysis $name]
-    set fit [melt::fit::fit_remainder [dict get $result analysis] $name [dict get $result fit_top]]
-    set model [melt::fit::fitted_per_unit_length $fit [dict get $result length]]
-    dict set model net $name
-    dict set model width [dict get $longest width]
-    dict set model spacing [dict get $longest spacing]
-    dict set layer_models $layer $model
-    return $model
+    set models {}
+    foreach width [lsort -real [dict keys $longest]] {
+        set net [dict get $longest $width]
+        set name [dict get $net name]
+        set result [melt::fit::net_analysis $name]
+        set fit [melt::fit::fit_remainder [dict get $result analysis] $name [dict get $result fit_top]]
+        set model [melt::fit::fitted_per_unit_length $fit [dict get $result length]]
+        dict set model net $name
+        dict set model width [dict get $net width]
+        dict set model spacing [dict get $net spacing]
+        lappend models $model
+    }
+    dict set width_models $key $models
+    return $models
+}
+
+proc melt::surrogate::fit_widths {layer spacing} {
+    return [lmap model [width_models $layer $spacing] { dict get $model width }]
+}
+
+# the line model of a width, given as a line {layer width spacing ?net?}: a
+# fit width's own, and between two fit widths the conductance per um and
+# the capacitances linear in width, because the resistance goes as one over
+# the width and would come out high in the middle of an interval
+proc melt::surrogate::line_model {line} {
+    lassign $line layer width spacing name
+    set what [expr {$name eq "" ? "a width of $width um" : "net $name, $width um wide,"}]
+    if {![melt::finite $width] || $width <= 0} {
+        error "$what has no positive width"
+    }
+    set models [width_models $layer $spacing]
+    return [between_widths $models $width $what $layer]
+}
+
+proc melt::surrogate::between_widths {models width what layer} {
+    set low [dict get [lindex $models 0] width]
+    set high [dict get [lindex $models end] width]
+    foreach model $models {
+        if {abs([dict get $model width] - $width) <= 1e-9 * $width} {
+            return $model
+        }
+    }
+    foreach below [lrange $models 0 end-1] above [lrange $models 1 end] {
+        set narrow [dict get $below width]
+        set wide [dict get $above width]
+        if {$width > $narrow && $width < $wide} {
+            set share [expr {($width - $narrow) / ($wide - $narrow)}]
+            set conductance [blend [inverse [dict get $below resistance]] \
+                [inverse [dict get $above resistance]] $share]
+            return [dict create resistance [inverse $conductance] \
+                capacitance [blend [dict get $below capacitance] [dict get $above capacitance] $share] \
+                width $width spacing [dict get $below spacing] net "[dict get $below net] and [dict get $above net]"]
+        }
+    }
+    error "$what is outside the fit widths of $layer, $low to $high um"
+}
+
+# Gauss-Jordan with partial pivoting; a singular matrix fails
+proc melt::surrogate::inverse {matrix} {
+    set size [llength $matrix]
+    set rows {}
+    for {set i 0} {$i < $size} {incr i} {
+        set row [lindex $matrix $i]
+        if {[llength $row] != $size} {
+            error "matrix is not square"
+        }
+        for {set j 0} {$j < $size} {incr j} {
+            lappend row [expr {$i == $j ? 1.0 : 0.0}]
+        }
+        lappend rows $row
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set i $column} {$i < $size} {incr i} {
+            if {abs([lindex $rows $i $column]) > abs([lindex $rows $pivot $column])} {
+                set pivot $i
+            }
+        }
+        set largest [lindex $rows $pivot $column]
+        if {$largest == 0.0} {
+            error "matrix is singular"
+        }
+        set swap [lindex $rows $pivot]
+        lset rows $pivot [lindex $rows $column]
+        lset rows $column [lmap value $swap { expr {$value / $largest} }]
+        for {set i 0} {$i < $size} {incr i} {
+            if {$i == $column} {
+                continue
+            }
+            set factor [lindex $rows $i $column]
+            lset rows $i [lmap value [lindex $rows $i] top [lindex $rows $column] { expr {$value - $factor * $top} }]
+        }
+    }
+    return [lmap row $rows { lrange $row $size end }]
+}
+
+proc melt::surrogate::blend {first second share} {
+    lmap row $first other $second {
+        lmap a $row b $other { expr {$a + $share * ($b - $a)} }
+    }
 }
 
 # the middle of each segment that the extraction would draw on a length
@@ -94,9 +191,9 @@ proc melt::surrogate::frequencies {} {
 # Y_in of the near ends and the current of each victim segment over the
 # near-end voltages, fitted with common poles; loads are the far-end
 # capacitances of victim and neighbour
-proc melt::surrogate::network {layer length_um loads} {
+proc melt::surrogate::network {line length_um loads} {
     melt::fit::core
-    return [cached_line [line_inputs $layer [layer_model $layer] $length_um $loads]]
+    return [cached_line [line_inputs [lindex $line 0] [line_model $line] $length_um $loads]]
 }
 
 # everything that a line fit reads, in a fixed order
@@ -472,13 +569,15 @@ proc melt::surrogate::warped_wave {cycle edge slew times} {
 # one point; the neighbour is quiet (its input held high) or switches opposite
 # to the victim on a drive cycle; a load in fF makes the point lumped on the
 # short net
-proc melt::surrogate::point {cell layer length_um slew toggle neighbour {load_ff {}}} {
+# one point of a cell on a line {layer width spacing ?net?} of a length
+proc melt::surrogate::point {cell line length_um slew toggle neighbour {load_ff {}}} {
     melt::fit::core
     if {$neighbour ni {quiet opposite}} {
         error "neighbour '$neighbour' is neither quiet nor opposite"
     }
     set levels [remembered levels {} {melt::cells::levels [melt::flow::header]}]
     set vdd [dict get $levels vdd]
+    lassign $line layer width
     set timing [melt::direct::timing $levels [dict create cell $cell net $layer slew $slew toggle $toggle \
         slew_ns [format %.6g [expr {$slew * 1e9}]] toggle_mhz [format %.6g [expr {$toggle * 1e-6}]]]]
     set times [time_grid $timing]
@@ -488,7 +587,7 @@ proc melt::surrogate::point {cell layer length_um slew toggle neighbour {load_ff
     set receiver [remembered receiver {} {melt::direct::receiver_capacitance}]
     set loads [list $receiver $receiver]
     if {$load_ff ne ""} {
-        set model [layer_model $layer]
+        set model [line_model $line]
         set capacitance [dict get $model capacitance]
         # the victim wire's own ground and coupling capacitance is the first
         # diagonal entry of the Maxwell matrix
@@ -499,7 +598,7 @@ proc melt::surrogate::point {cell layer length_um slew toggle neighbour {load_ff
         }
         set loads [list [expr {$receiver + $far}] $receiver]
     }
-    set network [kept network [list $layer $length_um $loads] { network $layer $length_um $loads }]
+    set network [kept network [list [lrange $line 0 2] $length_um $loads] { network $line $length_um $loads }]
 
     set model [remembered model $cell {melt::driver::load_model $key}]
     set holder [remembered model $melt::direct::holder {melt::driver::load_model $key}]
@@ -540,7 +639,7 @@ proc melt::surrogate::point {cell layer length_um slew toggle neighbour {load_ff
         }
         set side [kept_driver $melt::direct::holder $holder_cycle $wave]
         set found [meltcore::surrogate $network [list $victim $side] $times $start $to]
-        check_settled $cell $name $layer $length_um $slew $neighbour $found $levels \
+        check_settled $cell $name "$layer $width um wide" $length_um $slew $neighbour $found $levels \
             [dict get $direct first] [dict get $direct second] [dict get $direct kind]
         set segment 0
         foreach peak [lrange [dict get $found peak] 2 end] rms [lrange [dict get $found rms] 2 end] \
@@ -567,10 +666,10 @@ proc melt::surrogate::wave {kind key script} {
 # the supply from its rail at the middle and at the end of the cycle, as the
 # direct reference asks of its far end; a released victim need only be at
 # rest at the end, its far end at its near end
-proc melt::surrogate::check_settled {cell name layer length_um slew neighbour found levels first second {kind drive}} {
+proc melt::surrogate::check_settled {cell name line length_um slew neighbour found levels first second {kind drive}} {
     set vdd [dict get $levels vdd]
     set limit [expr {$melt::direct::settle * $vdd}]
-    set where [format "%s, '%s' on %s %s um at %.4g ns, neighbour %s" $cell $name $layer $length_um [expr {$slew * 1e9}] $neighbour]
+    set where [format "%s, '%s' on %s, %s um at %.4g ns, neighbour %s" $cell $name $line $length_um [expr {$slew * 1e9}] $neighbour]
     set rails [lmap edge [list $first $second] { expr {$edge eq "rise" ? $vdd : 0.0} }]
     foreach key {middle end} value [dict get $found far] rail $rails {
         if {$key eq "end" && $kind eq "enable"} {

@@ -275,7 +275,7 @@ test both-inputs {A and B switching together on met1_300 at 70 ps: the model's f
         }
     }
     set modelled {}
-    foreach item [melt::surrogate::point melt_nand2_1 met1 300 0.07e-9 100e6 quiet] {
+    foreach item [melt::surrogate::point melt_nand2_1 {met1 0.14 0.14} 300 0.07e-9 100e6 quiet] {
         if {[dict get $item segment] == 1} {
             dict set modelled [dict get $item vector] [dict get $item peak_ua]
         }
