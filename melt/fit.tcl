@@ -265,6 +265,8 @@ proc melt::fit::net_analysis {name} {
     set taps [melt::nets::taps [dict get $net length]]
     set section [expr {([lindex $taps 1] - [lindex $taps 0]) * 1e-6}]
     return [dict create name $name layer [dict get $net layer] length $length section $section \
+        width [dict get $net width] spacing [dict get $net spacing] \
+        neighbour_width [dict get $net neighbour_width] \
         analysis $analysis top [section_top $analysis $length $section] \
         fit_top [section_top $analysis $length $section $melt::fit::fit_section]]
 }
@@ -279,17 +281,172 @@ proc melt::fit::layer_analyses {} {
     return $layers
 }
 
+# width in hundredths of a micron, as the net names give it (0.28 um is 028)
+proc melt::fit::hundredths {value} {
+    set count [expr {round($value * 100.0)}]
+    if {abs($count - $value * 100.0) > 1e-6} {
+        error "$value um is not a whole number of hundredths of a micron"
+    }
+    return [format %03d $count]
+}
+
+# the nets of one layer in groups of equal width, spacing and neighbour
+# width, each under the suffix of its figures: none for the layer's least
+# width, then _wWWW, _sSSS and _nNNN for whatever departs from the least
+# width, from the least spacing at that width and from the net's own width
+proc melt::fit::width_groups {layer nets} {
+    set groups {}
+    foreach net $nets {
+        foreach key {name width spacing neighbour_width} {
+            if {![dict exists $net $key]} {
+                error "a net of $layer has no $key"
+            }
+        }
+        foreach key {width spacing neighbour_width} {
+            set value [dict get $net $key]
+            if {![string is double -strict $value] || !($value > 0)} {
+                error "net [dict get $net name]: $key '$value' is not a positive number"
+            }
+        }
+        dict lappend groups [list [dict get $net width] [dict get $net spacing] [dict get $net neighbour_width]] $net
+    }
+    if {[dict size $groups] == 0} {
+        error "layer $layer has no nets"
+    }
+    set keys [lsort -real -index 0 [lsort -real -index 1 [lsort -real -index 2 [dict keys $groups]]]]
+    set least_width [lindex $keys 0 0]
+    set least_spacing {}
+    foreach key $keys {
+        lassign $key width spacing
+        if {![dict exists $least_spacing $width]} {
+            dict set least_spacing $width $spacing
+        }
+    }
+    set result {}
+    foreach key $keys {
+        lassign $key width spacing neighbour
+        set tag $layer
+        if {$width != $least_width} {
+            append tag _w[hundredths $width]
+        }
+        if {$spacing != [dict get $least_spacing $width]} {
+            append tag _s[hundredths $spacing]
+        }
+        if {$neighbour != $width} {
+            append tag _n[hundredths $neighbour]
+        }
+        if {[dict exists $result $tag]} {
+            error "two groups of $layer nets take the name $tag"
+        }
+        dict set result $tag [dict create width $width spacing $spacing neighbour_width $neighbour \
+            nets [dict get $groups $key]]
+    }
+    return $result
+}
+
+# per-unit-length R, ground C and coupling C of the victim at each fit width
+# of each layer, from the vector fit of the longest kept fit net there, in
+# the way that the surrogate takes its layer model at the least width
+proc melt::fit::width_models {} {
+    set kept [melt::nets::kept]
+    set longest {}
+    dict for {name net} [melt::nets::config] {
+        if {[dict get $net use] ne "fit" || $name ni $kept} {
+            continue
+        }
+        set key [list [dict get $net layer] [dict get $net width] [dict get $net spacing] [dict get $net neighbour_width]]
+        if {![dict exists $longest $key] || [dict get $net length] > [dict get $longest $key length]} {
+            dict set longest $key $net
+        }
+    }
+    if {[dict size $longest] == 0} {
+        error "no kept net is for the fit"
+    }
+    set keys [lsort -index 0 [lsort -real -index 1 [lsort -real -index 2 [lsort -real -index 3 [dict keys $longest]]]]]
+    set models {}
+    foreach key $keys {
+        set net [dict get $longest $key]
+        lappend models [dict merge [dict filter $net key layer width spacing neighbour_width] \
+            [dict create net [dict get $net name] length_um [dict get $net length]] [width_model [dict get $net name]]]
+    }
+    return $models
+}
+
+proc melt::fit::width_model {name} {
+    set result [net_analysis $name]
+    set fit [fit_remainder [dict get $result analysis] $name [dict get $result fit_top]]
+    return [victim_figures $name [fitted_per_unit_length $fit [dict get $result length]]]
+}
+
+# the victim's figures from the Maxwell matrix, whose mutual term C12 is
+# negative: ground C11 + C12 and coupling -C12
+proc melt::fit::victim_figures {name fitted} {
+    foreach key {resistance capacitance} {
+        if {![dict exists $fitted $key] || [llength [dict get $fitted $key]] != 2
+                || [llength [lindex [dict get $fitted $key] 0]] != 2} {
+            error "net $name: the fitted $key is not a matrix of victim and neighbour"
+        }
+    }
+    set resistance [lindex [dict get $fitted resistance] 0 0]
+    set self [lindex [dict get $fitted capacitance] 0 0]
+    set mutual [lindex [dict get $fitted capacitance] 0 1]
+    foreach value [list $resistance $self $mutual] {
+        if {![melt::finite $value]} {
+            error "net $name: the fitted figure '$value' is not a number"
+        }
+    }
+    if {!($resistance > 0) || !($self > 0) || $mutual > 0 || !($self + $mutual > 0)} {
+        error [format "net %s: the fit gives R %.6g ohm/m, C11 %.6g F/m and C12 %.6g F/m, which is no line of a victim over ground beside a neighbour" \
+            $name $resistance $self $mutual]
+    }
+    return [dict create resistance $resistance ground [expr {$self + $mutual}] coupling [expr {-$mutual}]]
+}
+
+# the models of width_models beside the technology file's hand figures for
+# the same wire, in the extraction style of the net
+proc melt::fit::width_checks {} {
+    set path [melt::nets::tech_path]
+    set rows {}
+    foreach model [width_models] {
+        set name [dict get $model net]
+        set style [dict get [melt::nets::read_ext [file join [melt::nets::folder $name] $name.ext]] style]
+        set hand [melt::nets::hand_line $path $style [dict get $model layer] [dict get $model width] [dict get $model spacing]]
+        lappend rows [dict merge $model [dict create style $style hand $hand]]
+    }
+    return $rows
+}
+
 proc melt::fit::peer_analysis {} {
     return [analyse [melt::sweep::read_touchstone [melt::sweep::peer_touchstone_path]]]
 }
 
-# the fit bench: one figure a layer, and the passivity margin and playback
-# error of each net's macromodel from the summary of `melt macro`; a net
-# whose macromodel failed prints no figures, so its rows fail
+# one figure for each group of a layer's nets that holds two lengths or more;
+# a group of one net has no other length to agree with, so it gets a note in
+# place of a figure and gates nothing
+proc melt::fit::agreement_lines {layer analyses} {
+    set lines {}
+    dict for {tag group} [width_groups $layer $analyses] {
+        set nets [dict get $group nets]
+        if {[llength $nets] < 2} {
+            lappend lines [format "no per_unit_length_disagreement_pct_%s: %s is the only net of %s at %s um width and %s um spacing, so there is no other length to agree with" \
+                $tag [dict get [lindex $nets 0] name] $layer [dict get $group width] [dict get $group spacing]]
+            continue
+        }
+        set worst [length_agreement $nets]
+        lappend lines [format "per_unit_length_disagreement_pct_%s = %.4f" $tag [expr {[dict get $worst share] * 100}]]
+    }
+    return $lines
+}
+
+# the fit bench: one figure a group of nets of one width, and the passivity
+# margin and playback error of each net's macromodel from the summary of
+# `melt macro`; a net whose macromodel failed prints no figures, so its rows
+# fail
 proc melt::fit::fit_bench {} {
     dict for {layer analyses} [layer_analyses] {
-        set worst [length_agreement $analyses]
-        puts [format "per_unit_length_disagreement_pct_%s = %.4f" $layer [expr {[dict get $worst share] * 100}]]
+        foreach line [agreement_lines $layer $analyses] {
+            puts $line
+        }
     }
     set rows {}
     foreach row [melt::macro::read_summary] {

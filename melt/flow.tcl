@@ -154,7 +154,7 @@ proc melt::flow::report {} {
     puts "wrote $path"
     set path [file join $::melt::build reports nets.md]
     melt::report::write_nets $path [melt::nets::config] [melt::nets::read_summary] \
-        [melt::direct::read_rows] [hand_average]
+        [melt::direct::read_rows] [hand_average] [melt::fit::width_checks]
     puts "wrote $path"
     set path [file join $::melt::build reports fit.md]
     melt::report::write_fit $path [melt::fit::layer_analyses] [melt::fit::peer_analysis]

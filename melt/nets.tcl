@@ -342,9 +342,9 @@ proc melt::nets::read_res_ext {path} {
     return [dict create rnodes $rnodes resistors $resistors]
 }
 
-# sheet resistance in ohms per square of a plane in one extraction style,
-# such as ngspice(); the technology file gives milliohms per square
-proc melt::nets::sheet_resistance {path style plane} {
+# the lines of the technology file's extract section that apply to one
+# extraction style, such as ngspice(), each as its words
+proc melt::nets::style_lines {path style} {
     if {![regexp {^([^()]+)\(([^()]*)\)$} $style -> base variant]} {
         error "extraction style '$style' is not of the form NAME(VARIANT)"
     }
@@ -380,16 +380,28 @@ proc melt::nets::sheet_resistance {path style plane} {
                 set list [lindex $words 1]
                 set active [expr {$in_style && ($list eq "*" || "($variant)" in [split $list ,])}]
             }
-            resist {
-                if {$active && [llength $words] >= 3 && [regexp {/(\w+)$} [lindex $words 1] -> on]
-                        && $on eq $plane} {
-                    lappend found [lindex $words 2]
+            default {
+                if {$active} {
+                    lappend found $words
                 }
             }
         }
     }
     if {!$section} {
         error "$path: no extract section"
+    }
+    return $found
+}
+
+# sheet resistance in ohms per square of a plane in one extraction style,
+# such as ngspice(); the technology file gives milliohms per square
+proc melt::nets::sheet_resistance {path style plane} {
+    set found {}
+    foreach words [style_lines $path $style] {
+        if {[lindex $words 0] eq "resist" && [llength $words] >= 3
+                && [regexp {/(\w+)$} [lindex $words 1] -> on] && $on eq $plane} {
+            lappend found [lindex $words 2]
+        }
     }
     if {[llength $found] != 1} {
         error "$path: style $style gives [llength $found] sheet resistances for $plane, not one"
@@ -399,6 +411,76 @@ proc melt::nets::sheet_resistance {path style plane} {
         error "$path: the sheet resistance of $plane in style $style is '$value'"
     }
     return [expr {$value / 1000.0}]
+}
+
+# capacitances of a plane over the substrate in one extraction style, in SI
+# units: the lines `defaultareacap TYPES PLANE VALUE` (aF/um2),
+# `defaultperimeter TYPES PLANE VALUE` (aF/um of each edge) and
+# `defaultsidewall TYPES PLANE VALUE [OFFSET]` (VALUE / (spacing + OFFSET)
+# aF/um to a parallel wire); each must stand exactly once, and the style must
+# say `units microns`.  In sky130A.tech these are the lines under #metal1 and
+# #metal2 of the nominal capacitances (variants (),(orig),(si)) for ngspice()
+proc melt::nets::substrate_capacitance {path style plane} {
+    set lines [style_lines $path $style]
+    if {{units microns} ni [lmap words $lines { join $words " " }]} {
+        error "$path: style $style does not give its capacitances in microns (units microns)"
+    }
+    set result {}
+    foreach {keyword key counts scale} {defaultareacap area 4 1e-6 defaultperimeter perimeter 4 1e-12
+            defaultsidewall sidewall {4 5} 1e-18} {
+        set found {}
+        foreach words $lines {
+            if {[lindex $words 0] eq $keyword && [lindex $words 2] eq $plane} {
+                lappend found $words
+            }
+        }
+        if {[llength $found] != 1} {
+            error "$path: style $style gives [llength $found] $keyword lines for $plane, not one"
+        }
+        set words [lindex $found 0]
+        set line [join $words " "]
+        if {[llength $words] ni $counts} {
+            error "$path: '$line' is not $keyword TYPES PLANE and [expr {[lindex $counts end] > 4 ? "a value and an offset" : "a value"}]"
+        }
+        foreach value [lrange $words 3 end] {
+            if {![string is double -strict $value] || $value < 0} {
+                error "$path: '$line' holds '$value', which is not a number of zero or more"
+            }
+        }
+        set value [lindex $words 3]
+        if {!($value > 0)} {
+            error "$path: '$line' gives no capacitance"
+        }
+        dict set result $key [expr {$value * $scale}]
+        if {$key eq "sidewall"} {
+            dict set result offset [expr {[llength $words] == 5 ? [lindex $words 4] * 1e-6 : 0.0}]
+        }
+    }
+    return $result
+}
+
+# per-metre figures of a wire from the technology file alone: sheet
+# resistance over width, ground capacitance between the area term and the
+# area term with both fringes, and the sidewall coupling at its spacing
+proc melt::nets::hand_line {path style layer width_um spacing_um} {
+    variable layers
+    if {![dict exists $layers $layer]} {
+        error "layer '$layer' is not one of [join [dict keys $layers] {, }]"
+    }
+    foreach value [list $width_um $spacing_um] {
+        if {![string is double -strict $value] || !($value > 0)} {
+            error "a wire of width '$width_um' um and spacing '$spacing_um' um is not drawn"
+        }
+    }
+    set plane [dict get $layers $layer]
+    set sheet [sheet_resistance $path $style $plane]
+    set capacitance [substrate_capacitance $path $style $plane]
+    set width [expr {$width_um * 1e-6}]
+    set area [expr {[dict get $capacitance area] * $width}]
+    return [dict create resistance [expr {$sheet / $width}] \
+        ground_low $area ground_high [expr {$area + 2.0 * [dict get $capacitance perimeter]}] \
+        coupling [expr {[dict get $capacitance sidewall] / ($spacing_um * 1e-6 + [dict get $capacitance offset])}] \
+        sheet $sheet capacitance $capacitance]
 }
 
 # share of the wire that each tap stands for: half of each segment beside it

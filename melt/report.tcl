@@ -294,20 +294,21 @@ proc melt::report::reference_lines {entries} {
 }
 
 # the nets, their resistance check and the direct reference
-proc melt::report::write_nets {path nets summary rows hand} {
+proc melt::report::write_nets {path nets summary rows hand widths} {
     set lines {}
     lappend lines "# Nets and the direct reference"
     lappend lines ""
     lappend lines "Made by `melt report` at commit [commit], after `melt nets` and `melt direct` (both run by `make check`)."
     lappend lines "Each net is a victim wire with a parallel neighbour, drawn and extracted in Magic. Resistances come from extresist, capacitances from extract, spread over the taps by the length each tap stands for. Capacitances are those of the victim, to ground and to the neighbour."
     lappend lines ""
-    lappend lines "| net | layer | length (um) | use | segments | R (ohm) | ground C (fF) | coupling C (fF) | worst resistance deviation (%) | in segment | kept |"
-    lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    lappend lines "| net | layer | length (um) | width (um) | spacing (um) | use | segments | R (ohm) | ground C (fF) | coupling C (fF) | worst resistance deviation (%) | in segment | kept |"
+    lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
     set checks {}
     foreach row $summary {
         set net [dict get $nets [dict get $row net]]
-        lappend lines [format "| %s | %s | %s | %s | %d | %.2f | %.2f | %.2f | %.3f | %s | %s |" \
-            [dict get $row net] [dict get $net layer] [dict get $net length] [dict get $net use] \
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %d | %.2f | %.2f | %.2f | %.3f | %s | %s |" \
+            [dict get $row net] [dict get $net layer] [dict get $net length] [dict get $net width] \
+            [dict get $net spacing] [dict get $net use] \
             [dict get $row segments] [dict get $row resistance_ohm] [dict get $row ground_ff] \
             [dict get $row coupling_ff] [dict get $row deviation_pct] [dict get $row worst_segment] \
             [dict get $row kept]]
@@ -318,6 +319,7 @@ proc melt::report::write_nets {path nets summary rows hand} {
     lappend lines [format "The worst deviation of a segment resistance from sheet resistance times length over width is %.3f %%, on %s, against the bound of 2 %%. It comes from the last tap, which sits one grid step inside the end of the wire." \
         [expr {[dict get $worst relative] * 100}] [dict get $worst name]]
     lappend lines ""
+    lappend lines {*}[width_lines $widths]
 
     lappend lines "## Direct reference"
     lappend lines ""
@@ -353,6 +355,46 @@ proc melt::report::write_nets {path nets summary rows hand} {
     close $channel
 }
 
+# per-unit-length figures of each fit width beside the technology file's
+proc melt::report::width_lines {widths} {
+    set lines {}
+    lappend lines "## Per-unit-length figures by width"
+    lappend lines ""
+    lappend lines "Each row comes from the vector fit of the longest fit net of its layer and width, in the way the surrogate takes its line: R from the series block at s = 0, and the Maxwell matrix C from the slope of the shunt block there. Ground C of the victim is C11 + C12 and coupling C is -C12, as C12 is negative. Beside them stand hand figures from the kit's Magic technology file, read in the extraction style of the net. R is the sheet resistance (its resist line) over the width. Ground C must lie between the area term, the area capacitance (defaultareacap) times the width, and the area term plus the perimeter capacitance (defaultperimeter) of both edges. It lies well under the upper figure because the neighbour shields much of the fringe on its side (fringeshieldhalo). The sidewall term is the coefficient of defaultsidewall over the spacing plus its offset."
+    lappend lines ""
+    lappend lines "| layer | width (um) | spacing (um) | fit net | R (ohm/um) | sheet / width (ohm/um) | ground C (aF/um) | area term (aF/um) | area and both fringes (aF/um) | coupling C (aF/um) | sidewall term (aF/um) |"
+    lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    set outside {}
+    set coefficients {}
+    foreach row $widths {
+        set hand [dict get $row hand]
+        lappend lines [format "| %s | %s | %s | %s | %.5f | %.5f | %.3f | %.3f | %.3f | %.3f | %.3f |" \
+            [dict get $row layer] [dict get $row width] [dict get $row spacing] [dict get $row net] \
+            [expr {[dict get $row resistance] * 1e-6}] [expr {[dict get $hand resistance] * 1e-6}] \
+            [expr {[dict get $row ground] * 1e12}] [expr {[dict get $hand ground_low] * 1e12}] \
+            [expr {[dict get $hand ground_high] * 1e12}] [expr {[dict get $row coupling] * 1e12}] \
+            [expr {[dict get $hand coupling] * 1e12}]]
+        if {!([dict get $row ground] > [dict get $hand ground_low] && [dict get $row ground] < [dict get $hand ground_high])} {
+            lappend outside [dict get $row net]
+        }
+        set capacitance [dict get $hand capacitance]
+        dict set coefficients "[dict get $row layer] in the style [dict get $row style]" [format \
+            "a sheet resistance of %.4g ohm per square, an area capacitance of %.4g aF/um2, a perimeter capacitance of %.4g aF/um and a sidewall capacitance of %.4g / (spacing + %.3g um) aF/um" \
+            [dict get $hand sheet] [expr {[dict get $capacitance area] * 1e6}] [expr {[dict get $capacitance perimeter] * 1e12}] \
+            [expr {[dict get $capacitance sidewall] * 1e18}] [expr {[dict get $capacitance offset] * 1e6}]]
+    }
+    lappend lines ""
+    set read [lmap {layer text} $coefficients { format "For %s, the technology file gives %s." $layer $text }]
+    lappend lines [join $read " "]
+    if {[llength $outside] == 0} {
+        lappend lines "Every ground C lies between its two hand figures."
+    } else {
+        lappend lines "The ground C of [join $outside {, }] lies outside its hand figures."
+    }
+    lappend lines ""
+    return $lines
+}
+
 # the tabulated data, the delay and the per-unit-length model
 proc melt::report::write_fit {path layers peer} {
     set lines {}
@@ -367,7 +409,7 @@ proc melt::report::write_fit {path layers peer} {
     lappend lines ""
     lappend lines "## Per-unit-length model"
     lappend lines ""
-    lappend lines "U(s) / d at the lowest frequency gives the per-unit-length resistance and capacitance of each net (U = -d \[\[0, R\], \[sC, 0\]\]). The hand figures are sheet resistance over width (0.125 ohm per square over 0.14 um) and the extracted capacitance of the victim over its length."
+    lappend lines "U(s) / d at the lowest frequency gives the per-unit-length resistance and capacitance of each net (U = -d \[\[0, R\], \[sC, 0\]\]). The hand figures are sheet resistance over width (0.125 ohm per square over the net's width) and the extracted capacitance of the victim over its length."
     lappend lines ""
     lappend lines "| net | R (ohm/um) | sheet / width (ohm/um) | ground C (aF/um) | extracted (aF/um) | coupling C (aF/um) | extracted (aF/um) | trusted to (GHz) | sections short to (GHz) | delay | SPEF sections |"
     lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
@@ -381,7 +423,7 @@ proc melt::report::write_fit {path layers peer} {
             set cut [dict get $analysis cut]
             set spef [melt::reduce::read_spef [melt::reduce::spef_path $name]]
             lappend lines [format "| %s | %.4f | %.4f | %.2f | %.2f | %.2f | %.2f | %s | %.3g | %s | %d |" $name \
-                [expr {[dict get $model resistance] * 1e-6}] [expr {0.125 / 0.14}] \
+                [expr {[dict get $model resistance] * 1e-6}] [expr {0.125 / [dict get $result width]}] \
                 [expr {[dict get $model ground] * 1e12}] [expr {[dict get $totals ground] / $length * 1e12}] \
                 [expr {[dict get $model coupling] * 1e12}] [expr {[dict get $totals coupling] / $length * 1e12}] \
                 [expr {$cut eq "" ? "200 (whole sweep)" : [format %.3g [expr {[lindex [dict get $analysis frequencies] end] * 1e-9}]]}] \
@@ -395,12 +437,22 @@ proc melt::report::write_fit {path layers peer} {
     lappend lines ""
     lappend lines "A net is trusted up to the last frequency where the eigenvalues of its chain matrix span less than 1e10, because past that the smallest are lost in the rounding of Y. Its sections stand for the line up to the frequency where |gamma| times the section length reaches 0.25, with gamma the largest eigenvalue of U / d. Lengths are compared below the lower of the two limits of each pair."
     lappend lines ""
-    lappend lines "| layer | worst disagreement of U / d | between | at (GHz) |"
-    lappend lines "| --- | --- | --- | --- |"
+    lappend lines "Only nets of equal width, spacing and neighbour width are compared. A width with one net has no other length to agree with and no figure."
+    lappend lines ""
+    lappend lines "| layer | width (um) | spacing (um) | worst disagreement of U / d | between | at (GHz) |"
+    lappend lines "| --- | --- | --- | --- | --- | --- |"
     dict for {layer results} $layers {
-        set worst [melt::fit::length_agreement $results]
-        lappend lines [format "| %s | %.3f %% | %s | %.3g |" $layer [expr {[dict get $worst share] * 100}] \
-            [join [dict get $worst pair] " and "] [expr {[dict get $worst frequency] * 1e-9}]]
+        dict for {tag group} [melt::fit::width_groups $layer $results] {
+            set nets [dict get $group nets]
+            if {[llength $nets] < 2} {
+                lappend lines [format "| %s | %s | %s | none, one net | %s | |" $layer [dict get $group width] \
+                    [dict get $group spacing] [dict get [lindex $nets 0] name]]
+                continue
+            }
+            set worst [melt::fit::length_agreement $nets]
+            lappend lines [format "| %s | %s | %s | %.3f %% | %s | %.3g |" $layer [dict get $group width] [dict get $group spacing] \
+                [expr {[dict get $worst share] * 100}] [join [dict get $worst pair] " and "] [expr {[dict get $worst frequency] * 1e-9}]]
+        }
     }
     lappend lines ""
     lappend lines "## Vector fit, passivity and playback"

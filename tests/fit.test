@@ -126,6 +126,65 @@ test length-grids {nets on different grids fail} -body {
     melt::fit::length_agreement [list [made_up a 1e-4 1.0] $other]
 } -returnCodes error -match glob -result {*different grids}
 
+# groups of one width, on made-up analyses
+proc made_up_at {name length entry width {spacing 0.14} {neighbour {}}} {
+    if {$neighbour eq ""} {
+        set neighbour $width
+    }
+    dict merge [made_up $name $length $entry] [dict create width $width spacing $spacing neighbour_width $neighbour]
+}
+
+test width-apart {two widths of one layer are never compared with each other, in either order} -body {
+    # the two widths differ by a factor of 2 in U / d, and each agrees within itself
+    set nets [list [made_up_at a 1e-4 1.0 0.14] [made_up_at b 2e-4 1.002 0.14] \
+        [made_up_at c 1e-4 0.5 0.28] [made_up_at d 4e-4 0.5015 0.28]]
+    list [melt::fit::agreement_lines met1 $nets] [melt::fit::agreement_lines met1 [lreverse $nets]]
+} -result {{{per_unit_length_disagreement_pct_met1 = 0.1996} {per_unit_length_disagreement_pct_met1_w028 = 0.2991}} {{per_unit_length_disagreement_pct_met1 = 0.1996} {per_unit_length_disagreement_pct_met1_w028 = 0.2991}}}
+
+test width-one-net {a width of one net gives a note and no figure, and the other widths keep theirs} -body {
+    set nets [list [made_up_at a 1e-4 1.0 0.14] [made_up_at b 2e-4 1.003 0.14] [made_up_at c 4e-4 0.5 0.56]]
+    set lines [melt::fit::agreement_lines met2 $nets]
+    list [lindex $lines 0] [string match "no per_unit_length_disagreement_pct_met2_w056: c is the only net of met2 at 0.56 um width*" [lindex $lines 1]] \
+        [regexp {^\s*[A-Za-z_]\w*\s*=} [lindex $lines 1]] [llength $lines]
+} -result {{per_unit_length_disagreement_pct_met2 = 0.2991} 1 0 2}
+
+test width-only-one {a layer whose every width has one net gives notes alone} -body {
+    set lines [melt::fit::agreement_lines met1 [list [made_up_at a 1e-4 1.0 0.28] [made_up_at b 1e-4 1.0 0.56]]]
+    list [llength $lines] [llength [lsearch -all -glob $lines "no per_unit_length_disagreement_pct_*"]]
+} -result {2 2}
+
+test width-names {the least width keeps the layer's name, and a spacing or neighbour off the group's gets its own} -body {
+    set nets [list [made_up_at a 1e-4 1.0 0.28] [made_up_at b 1e-4 1.0 0.14] [made_up_at c 1e-4 1.0 0.28 0.28] \
+        [made_up_at d 1e-4 1.0 0.28 0.14 0.14]]
+    lsort [dict keys [melt::fit::width_groups met1 $nets]]
+} -result {met1 met1_w028 met1_w028_n014 met1_w028_s028}
+
+test width-spacing-apart {two spacings of one width are not compared} -body {
+    set nets [list [made_up_at a 1e-4 1.0 0.14] [made_up_at b 2e-4 1.0 0.14] \
+        [made_up_at c 1e-4 0.9 0.14 0.28] [made_up_at d 2e-4 0.9 0.14 0.28]]
+    melt::fit::agreement_lines met1 $nets
+} -result {{per_unit_length_disagreement_pct_met1 = 0.0000} {per_unit_length_disagreement_pct_met1_s028 = 0.0000}}
+
+test width-missing {a net without its width fails} -body {
+    set net [made_up_at a 1e-4 1.0 0.14]
+    dict unset net width
+    melt::fit::agreement_lines met1 [list [made_up_at b 1e-4 1.0 0.14] $net]
+} -returnCodes error -result {a net of met1 has no width}
+
+test width-garbled {a width that is no number fails} -body {
+    melt::fit::agreement_lines met1 [list [made_up_at a 1e-4 1.0 0.14] [made_up_at b 1e-4 1.0 0.1x4]]
+} -returnCodes error -result {net b: width '0.1x4' is not a positive number}
+
+test width-off-hundredths {a width between hundredths of a micron has no figure name and fails} -body {
+    melt::fit::width_groups met1 [list [made_up_at a 1e-4 1.0 0.14] [made_up_at b 1e-4 1.0 0.285]]
+} -returnCodes error -result {0.285 um is not a whole number of hundredths of a micron}
+
+test width-garbled-group {a garbled net within a group of two still fails} -body {
+    set other [made_up_at b 2e-4 1.0 0.28]
+    dict set other analysis frequencies {1e6 1.5e6}
+    melt::fit::agreement_lines met1 [list [made_up_at a 1e-4 1.0 0.28] $other]
+} -returnCodes error -match glob -result {*different grids}
+
 # the built sweeps
 
 test built-rc-no-delay {U_D = 0 on the 25 um and 3200 um nets of met1 and met2} -body {

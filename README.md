@@ -32,7 +32,7 @@ The command line is `bin/melt`:
 | `melt em direct` | runs the direct transistor points of config/em_points.csv into build/em/direct.csv |
 | `melt em` | compares the surrogate with those points (build/em/compare.csv, summary.csv) and writes the EM table build/em/CELL.csv of every cell that meets its allowance |
 | `melt bench nets` | prints the worst resistance deviation of each net, as the sign-off's nets bench reads it |
-| `melt bench fit` | prints the worst disagreement of U(s) / d between the lengths of each layer, and the passivity margin and playback error of each net's macromodel |
+| `melt bench fit` | prints the worst disagreement of U(s) / d between the lengths of each layer and width, and the passivity margin and playback error of each net's macromodel |
 | `melt bench em` | prints the surrogate's worst peak, RMS and average error over every cell kept in the tables |
 | `melt bench lossless` | prints the time of flight that the tabulated data of the lossless peer give, and the time of flight, peer difference and passivity margin of its macromodel |
 | `melt report` | writes build/reports/cells.md from the characterisation and the sign-off run of signoff/kit.toml, and build/reports/nets.md from the nets and the direct reference |
@@ -108,7 +108,7 @@ sta/ holds a small design and a Yosys script that maps it with the MELT library 
 
 ## Nets
 
-Each net of nets/nets.csv is a victim wire with a parallel neighbour of the same width, both at the minimum width and spacing of their layer (0.14 um on met1 and met2). The lengths 25, 100, 400, 1600 and 3200 um are for the fit, and 70, 300, 1200 and 2400 um (use `verify` in nets/nets.csv) are for verification only, so the fit will not read them. Taps are placed every 5 um, or every length / 50 where that is longer.
+Each net of nets/nets.csv is a victim wire with a parallel neighbour of the same width, at the minimum spacing of their layer (0.14 um on met1 and met2). At the minimum width (0.14 um) the lengths 25, 100, 400, 1600 and 3200 um are for the fit, and 70, 300, 1200 and 2400 um (use `verify` in nets/nets.csv) are for verification only, so the fit will not read them. Each layer also has a fit net of 1600 um at 0.28 and at 0.56 um, and met1 has verification nets of 300 and 1200 um at 0.42 um. Taps are placed every 5 um, or every length / 50 where that is longer.
 
 nets/draw.tcl runs in Magic (`magic -dnull -noconsole` with the kit's sky130A.magicrc), one process a net in build/nets/NET/. It paints both wires, puts a port label at each near end and a plain label at each tap, and runs `extract all` and `extresist`. Magic crashes in extresist when one net carries two port labels, so each net has one. extresist also drops a label on the far edge of a wire, so the last tap sits one grid step (5 nm) inside the end, which shows as a resistance deviation of up to 0.1 % in the last segment.
 
@@ -136,7 +136,7 @@ The figures of each victim segment come from ngspice's own `meas` over the perio
 
 A point stops the step, and nothing is written, when the full input ramp exceeds T/4, when the victim's far end is not within 1 % of its rail before each edge (a released net must instead be at rest, far end within 1 % of the near end), or when a measurement is missing or not a number. config/direct.csv lists the points, all on verification nets at 0.1 ns and 100 MHz: every cell on met1_300 and met2_70, the inverters of drive 2 and more on met2_1200 and melt_inv_8 on met1_2400. The cells of drive 1 do not settle within 5 ns on met2_1200 (about 186 fF), so they have no point there. build/direct/direct.csv holds one row per cell, net, slew, way and segment.
 
-reports/nets.md gives each net's segment count, total resistance and capacitance and worst resistance deviation, the first-segment figures of each direct run, and a hand check of the average current against C V f.
+reports/nets.md gives each net's width, segment count, total resistance and capacitance and worst resistance deviation, the per-unit-length R, ground C and coupling C of each fit width of each layer, the first-segment figures of each direct run, and a hand check of the average current against C V f. The per-unit-length figures come from the vector fit of the longest fit net at that width (melt::fit::width_models), as the surrogate takes them. Beside them stand hand figures from the kit's Magic technology file in the net's extraction style: the sheet resistance over the width, the area capacitance times the width and that plus the perimeter capacitance of both edges, between which ground C must lie, and the sidewall capacitance at the spacing. tests/width.test holds the 0.56 um fit of met1 to them, R within 0.1 %.
 
 ## Tabulated data and delay
 
@@ -153,11 +153,11 @@ meltcore (meltcore/, built by `make meltcore` into build/meltcore.so with -O2) i
 
 The logarithm follows "Delay extraction-based passive macromodeling techniques for transmission line type interconnects characterized by tabulated multiport data" (sections 3.1 and 3.2). Eigenvalues equal within 1e-6 form a cluster with one branch integer. The integers start at zero at the lowest frequency, each is predicted by extending its phase linearly, and equation 18 chooses among the prediction and one either side. A step that turns a phase by more than pi/2 is refused with the frequency named. A sweep is trusted up to the last frequency where the eigenvalues of H span less than 1e10, because past that the smallest are lost in the rounding of Y. This cuts the nets of 1200 um and longer below 200 GHz.
 
-A time of flight is taken only where the phase of every eigenvalue over angular frequency is constant within 5 % over the top decade of the trusted band and above 1 ps. Every RC net comes out with none. U(s) / d of the lengths of one layer must agree within 1 % of the largest entry (the fit bench and its `[[spec]]` rows per layer). Two lengths are compared up to the lower of their trusted bands and of the frequencies where |gamma| times their section length reaches 0.25. Past that a ladder of 50 sections no longer stands for the line, and the disagreement grows as about (gamma D)^2 / 10.
+A time of flight is taken only where the phase of every eigenvalue over angular frequency is constant within 5 % over the top decade of the trusted band and above 1 ps. Every RC net comes out with none. U(s) / d of the lengths of one layer and width must agree within 1 % of the largest entry (the fit bench and its `[[spec]]` rows). Nets of another width, spacing or neighbour width are never compared with each other. The figure of the least width keeps the layer's name (per_unit_length_disagreement_pct_met1), and a wider one takes the width in hundredths of a micron (per_unit_length_disagreement_pct_met1_w042). A width with one net has no other length to agree with, so the bench prints a line that says so in place of a figure, and nothing is bound there. Two lengths are compared up to the lower of their trusted bands and of the frequencies where |gamma| times their section length reaches 0.25. Past that a ladder of 50 sections no longer stands for the line, and the disagreement grows as about (gamma D)^2 / 10.
 
 The lossless check uses the modal-decomposition deck of "A Configuration-Oriented SPICE Model for Multiconductor Transmission Lines with Homogeneous Dielectrics" (section V, Table III). tests/fixtures/copy_peer.sh copied it from the reference's scan into tests/fixtures/modal_peer.cir, and tests/fixtures/modal_peer.patch mends it, each hunk with its reason: run-together node numbers, the letters I and l read for the digit 1, the run-together PULSE values (read as the seven values 0 1 0 12.5 12.5 7.5 1000) and times in nanoseconds, scaled to seconds. Its four ports (nodes 2, 17, 9 and 10) are swept from 4 MHz to 1 GHz in steps of 4 MHz, under 1/(8 tau), and the lossless bench prints the time of flight that the fit finds, bound to 15.58 ns within 0.1 %. The fault tests/faults/branch_integers_zero.patch makes meltcore return principal logarithms and must fail that row.
 
-reports/fit.md gives the time of flight, the per-unit-length R and C of each net against sheet resistance over width and the extracted capacitance per length, the trusted band of each net, the worst disagreement of each layer, each net's fit, section count, passivity margin, playback error and SPEF section count, the lossless macromodel against the peer with its CPU time beside the conventional fit, and the branch integers at the top of the band of met1_3200.
+reports/fit.md gives the time of flight, the per-unit-length R and C of each net against sheet resistance over width and the extracted capacitance per length, the trusted band of each net, the worst disagreement of each layer and width, each net's fit, section count, passivity margin, playback error and SPEF section count, the lossless macromodel against the peer with its CPU time beside the conventional fit, and the branch integers at the top of the band of met1_3200.
 
 ## Reduced nets
 
