@@ -3,7 +3,7 @@ Design review
 
 The table lists the faults found in the design of MELT before it was built, each with the case that shows it and the way it is closed. Rows R1 to R9 come from "Design review of the architecture", and rows S1 to S4 from a second review whose cases were worked out from the design and the specification. S1 and S2 were then checked by one ngspice transient each of melt_inv_8 at tt, 25 C and 1.8 V, with a 100 MHz input of 100 ps slew, and the figures measured there are given in their rows. Their decks are tests/cases/review_s1.sp and tests/cases/review_s2.sp, whose @MODELS@ and @NETLIST@ fields take the model include of the kit's tt section (melt::ngspice::models) and cells/melt_inv_8.spice. S3 and S4 are arithmetic on the limit rules and need the nets and the surrogate before they can be simulated. Rows T1 to T5 come from a third review, of the plan's later parts (the include of the continuous device models, nets of several widths, modal delays, Touchstone input and driver models with internal nodes), each checked against the plan and the figures measured before it.
 
-At this release the package skeleton, the ngspice runner, NLDM characterisation of the six cells with grid refinement, the three-state arcs, the list of ways of switching each output, the validation library of kit cells, the Liberty and Verilog writers, the sign-off of both libraries, the met1 and met2 nets drawn and extracted in Magic with their resistance check, the direct reference of segment currents, the AC sweeps of the nets, the chain form, branch-tracked logarithm and delay of the C++ extension meltcore, the vector fit of each net with its passivity check, its macromodel for ngspice and the playback against the full extracted net, the reduced RC net of each net as SPEF, the driver models of the cells, the surrogate of the segment currents with its EM tables and the em bench against direct transistor runs are built. The line fits of the surrogate are kept on disk under the digest of their inputs. R1, R2, R3, R9 and T2 are closed and name their tests. Every other row names the key under which it stands in signoff/pending.
+At this release the package skeleton, the ngspice runner, NLDM characterisation of the six cells with grid refinement, the three-state arcs, the list of ways of switching each output, the validation library of kit cells, the Liberty and Verilog writers, the sign-off of both libraries, the met1 and met2 nets drawn and extracted in Magic with their resistance check, the direct reference of segment currents, the AC sweeps of the nets, the chain form, branch-tracked logarithm and delay of the C++ extension meltcore, the vector fit of each net with its passivity check, its macromodel for ngspice and the playback against the full extracted net, the reduced RC net of each net as SPEF, the driver models of the cells, the surrogate of the segment currents with its EM tables and the em bench against direct transistor runs are built. The line fits of the surrogate are kept on disk under the digest of their inputs. R1, R2, R3, R7, R9, T2, T3 and T4 are closed and name their tests, and T1 is built in part. Every other row names the key under which it stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -83,17 +83,17 @@ At this release the package skeleton, the ngspice runner, NLDM characterisation 
      - melt_inv_1 at the slowest EM slew (1.5 ns), at the load where its output transition reaches 1.5 ns, needs about 4.2 ns after its midpoint to come within 1 % of the rail. The point has no figures at 100 MHz, and the search for max_capacitance would meet a load with no figures.
      - serious
      - A third bound on max_capacitance, the largest load that settles at every EM slew on the distributed net and on the lumped case, named when it binds. The EM tables record it for each cell and width.
-     - Not built yet. The EM tables give the settling bound of each cell, and a limits test in which it binds. Key ``req:review:t1_settling_bound``.
+     - Built in part. The EM tables give, for each cell, layer and width, the longest length and the largest lumped load at which every slew settles (build/em/settling.csv and reports/em.md), and ``settling-longest``, ``settling-reversed`` and ``settling-none`` (tests/surrogate.test) hold the bound in both orders of the rows and where nothing settles. The bound on max_capacitance and a limits test in which it binds come with the limits. Key ``req:review:t1_settling_bound``.
    * - T2
      - A cache of line fits keyed by layer, length and loads serves a met1 net of 0.28 um width the fit of the 0.14 um net of the same length, so every wider row at a fit length equals the narrow one, at lengths that no direct point checks.
      - serious
      - The cache key is a digest of everything that the fit reads: the per-unit-length R and C, width and spacing, length, segment positions, far-end loads, the frequency band, the fit's orders, bound and relocations, and meltcore's version with a digest of its sources.
-     - Built. Each line fit of the surrogate is kept as build/lines/DIGEST.fit, which holds the inputs of its digest. A change of each input (R, C, width, spacing, length and either load) is a miss and the same inputs a hit (``cache-miss``, ``cache-hit``, tests/surrogate.test). A file cut short fails with its path, and so does one that holds other inputs than its name (``cache-cut-short``, ``cache-other-inputs``). A fit written and read back gives the same network (``cache-real-fit``). The time grid of a cycle is kept for the run by its ramps, half period and step counts, and a changed period makes a new grid (``grid-period``). Until nets of other widths are built, width and spacing are those of the layer's longest net for the fit.
+     - Built. Each line fit of the surrogate is kept as build/lines/DIGEST.fit, which holds the inputs of its digest. A change of each input (R, C, width, spacing, length and either load) is a miss and the same inputs a hit (``cache-miss``, ``cache-hit``, tests/surrogate.test). A file cut short fails with its path, and so does one that holds other inputs than its name (``cache-cut-short``, ``cache-other-inputs``). A fit written and read back gives the same network (``cache-real-fit``). The time grid of a cycle is kept for the run by its ramps, half period and step counts, and a changed period makes a new grid (``grid-period``). Width and spacing are those of the net's own line model, and the networks kept in meltcore for a run are keyed by layer, width and spacing too, so ``width-order`` gets three different figures on three widths of one length.
    * - T3
      - Resistance per um interpolated linearly between fit widths of 0.28 and 0.56 um gives 0.3348 ohm/um at 0.42 um against 0.2976 ohm/um extracted, 12.5 % high. It predicts lower currents, which is the unsafe side of a limit.
      - serious
      - The conductance per um and the capacitances are interpolated linearly in width.
-     - Not built yet. The interpolated line against the net's own extraction at a width between fit widths, and a wide direct point at 1200 um or longer. Key ``req:review:t3_width_interpolation``.
+     - Built. Each layer has fit nets at 0.14, 0.28 and 0.56 um, and the surrogate interpolates the conductance per um and the capacitance matrix linearly in width between them. ``width-last-interval`` and ``width-first-interval`` (tests/surrogate.test) check it off the fit widths on matrices whose entries all differ, where the resistance itself would be 12.5 % high, ``width-just-outside`` refuses a width just past either end, and ``width-against-extraction`` holds the line at 0.42 um within 0.1 % in R and 0.5 % in C of met1_w042_1200's own extraction, which the fit never reads. The em bench has direct points on met1_w042_300 and met1_w042_1200 for melt_inv_1 and melt_inv_8 with the neighbour quiet and opposite, bounded by the same rows, and reports/em.md gives the worst error by width.
    * - T4
      - One current table over every node of melt_ebufn_1 (inputs, output-stage gates, two stack nodes and the output) has seven axes, 1.9e7 points even at 0.2 V, far past the CI budget.
      - serious

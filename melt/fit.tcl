@@ -372,10 +372,13 @@ proc melt::fit::width_models {} {
     return $models
 }
 
+# the victim's figures of a net, and its per-unit-length matrices of victim
+# and neighbour under the key matrices
 proc melt::fit::width_model {name} {
     set result [net_analysis $name]
     set fit [fit_remainder [dict get $result analysis] $name [dict get $result fit_top]]
-    return [victim_figures $name [fitted_per_unit_length $fit [dict get $result length]]]
+    set fitted [fitted_per_unit_length $fit [dict get $result length]]
+    return [dict merge [victim_figures $name $fitted] [dict create matrices $fitted]]
 }
 
 # the victim's figures from the Maxwell matrix, whose mutual term C12 is

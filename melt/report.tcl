@@ -662,6 +662,56 @@ proc melt::report::write_em {path} {
     }
     lappend lines ""
 
+    lappend lines "## Worst error by width"
+    lappend lines ""
+    lappend lines "The fit reads the minimum-width nets and one net at each wider fit width. The verification nets of 0.42 um lie between the fit widths 0.28 and 0.56 um, where the surrogate interpolates the conductance and capacitances per um."
+    lappend lines ""
+    set groups {}
+    foreach row $compare {
+        lassign [melt::em::net_shape [dict get $row net]] line length
+        set key [list [lindex $line 0] [lindex $line 1] [dict get $row figure]]
+        if {![dict exists $groups $key] || [dict get $row ratio] > [dict get $groups $key ratio]} {
+            dict set groups $key $row
+        }
+    }
+    lappend lines "| layer | width (um) | peak | RMS | average | worst case |"
+    lappend lines "| --- | --- | --- | --- | --- | --- |"
+    set seen {}
+    foreach key [lsort -index 1 -real [lsort [dict keys $groups]]] {
+        lassign $key layer width
+        if {[list $layer $width] in $seen} {
+            continue
+        }
+        lappend seen [list $layer $width]
+        set worst {}
+        foreach figure {peak rms average} {
+            set row [dict get $groups [list $layer $width $figure]]
+            if {$worst eq "" || [dict get $row ratio] > [dict get $worst ratio]} {
+                set worst $row
+            }
+        }
+        lappend lines [format "| %s | %s | %.3f | %.3f | %.3f | %s %s of %s on %s at %s ns, %s MHz, %s |" $layer $width \
+            [dict get $groups [list $layer $width peak] ratio] [dict get $groups [list $layer $width rms] ratio] \
+            [dict get $groups [list $layer $width average] ratio] [dict get $worst figure] [dict get $worst vector] \
+            [dict get $worst cell] [dict get $worst net] [dict get $worst slew_ns] [dict get $worst toggle_mhz] \
+            [dict get $worst neighbour]]
+    }
+    lappend lines ""
+
+    lappend lines "## Settling bounds"
+    lappend lines ""
+    lappend lines "A point of the EM tables whose far end does not come within 1 % of its rail by the middle and the end of the cycle has no figures. For each cell and width, the longest length and the largest lumped load at which every slew of the table settles, and every shorter length and smaller load too, are given here and in build/em/settling.csv. A limit on the load must stay within them."
+    lappend lines ""
+    lappend lines "| cell | layer | width (um) | toggle (MHz) | longest length (um) | largest lumped load (fF) |"
+    lappend lines "| --- | --- | --- | --- | --- | --- |"
+    foreach row [melt::read_csv [melt::em::settling_path] $melt::em::settling_columns "settling bounds"] {
+        lappend lines [format "| %s | %s | %s | %s | %s | %s |" [dict get $row cell] [dict get $row layer] \
+            [dict get $row width_um] [dict get $row toggle_mhz] \
+            [expr {[dict get $row longest_length_um] eq "" ? "none" : [dict get $row longest_length_um]}] \
+            [expr {[dict get $row largest_load_ff] eq "" ? "none" : [dict get $row largest_load_ff]}]]
+    }
+    lappend lines ""
+
     lappend lines "## Histograms"
     lappend lines ""
     if {[auto_execok gnuplot] eq ""} {

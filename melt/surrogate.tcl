@@ -42,40 +42,31 @@ proc melt::surrogate::remembered {kind key script} {
 }
 
 # per-unit-length R and C at each fit width of a layer and spacing, from
-# the vector fit of the longest fit net at that width, narrowest first
+# the fit nets whose neighbour has their own width, narrowest first
 proc melt::surrogate::width_models {layer spacing} {
     variable width_models
     set key [list $layer [format %.6g $spacing]]
+    if {![dict exists $width_models all]} {
+        dict set width_models all [melt::fit::width_models]
+    }
     if {[dict exists $width_models $key]} {
         return [dict get $width_models $key]
     }
-    set longest {}
-    dict for {name net} [melt::nets::config] {
-        if {[dict get $net layer] ne $layer || [dict get $net use] ne "fit" || $name ni [melt::nets::kept]
-                || abs([dict get $net spacing] - $spacing) > 1e-9
-                || abs([dict get $net neighbour_width] - [dict get $net width]) > 1e-9} {
+    set models {}
+    foreach model [dict get $width_models all] {
+        if {[dict get $model layer] ne $layer || abs([dict get $model spacing] - $spacing) > 1e-9
+                || abs([dict get $model neighbour_width] - [dict get $model width]) > 1e-9} {
             continue
         }
-        set width [format %.6g [dict get $net width]]
-        if {![dict exists $longest $width] || [dict get $net length] > [dict get $longest $width length]} {
-            dict set longest $width [dict merge $net [dict create name $name]]
-        }
+        lappend models [dict merge [dict get $model matrices] \
+            [dict filter $model key width spacing net]]
     }
-    if {[dict size $longest] == 0} {
+    if {[llength $models] == 0} {
         error "layer $layer has no kept net for the fit at a spacing of $spacing um"
     }
-    set models {}
-    foreach width [lsort -real [dict keys $longest]] {
-        set net [dict get $longest $width]
-        set name [dict get $net name]
-        set result [melt::fit::net_analysis $name]
-        set fit [melt::fit::fit_remainder [dict get $result analysis] $name [dict get $result fit_top]]
-        set model [melt::fit::fitted_per_unit_length $fit [dict get $result length]]
-        dict set model net $name
-        dict set model width [dict get $net width]
-        dict set model spacing [dict get $net spacing]
-        lappend models $model
-    }
+    set models [lsort -command {apply {{a b} {
+        expr {[dict get $a width] < [dict get $b width] ? -1 : [dict get $a width] > [dict get $b width]}
+    }}} $models]
     dict set width_models $key $models
     return $models
 }
