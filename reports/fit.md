@@ -1,6 +1,6 @@
 # Tabulated data and the delay
 
-Made by `melt report` at commit cd98ba1, from the Touchstone files of `melt sweep` (run by `make check`). Each net is swept from 1 MHz to 200 GHz at 40 points a decade, the modal-decomposition peer from 4 MHz to 1 GHz in steps of 4 MHz.
+Made by `melt report` at commit da167d0, from the Touchstone files of `melt sweep` (run by `make check`). Each net is swept from 1 MHz to 200 GHz at 40 points a decade, the modal-decomposition peer from 4 MHz to 1 GHz in steps of 4 MHz.
 
 ## Time of flight
 
@@ -8,7 +8,7 @@ The continued eigenvalue phases of the peer's chain matrix give a time of flight
 
 ## Per-unit-length model
 
-U(s) / d at the lowest frequency gives the per-unit-length resistance and capacitance of each net (U = -d [[0, R], [sC, 0]]). The hand figures are sheet resistance over width (0.125 ohm per square over 0.14 um) and the extracted capacitance of the victim over its length.
+U(s) / d at the lowest frequency gives the per-unit-length resistance and capacitance of each net (U = -d [[0, R], [sC, 0]]). The hand figures are sheet resistance over width (0.125 ohm per square over the net's width) and the extracted capacitance of the victim over its length.
 
 | net | R (ohm/um) | sheet / width (ohm/um) | ground C (aF/um) | extracted (aF/um) | coupling C (aF/um) | extracted (aF/um) | trusted to (GHz) | sections short to (GHz) | delay | SPEF sections |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -21,6 +21,10 @@ U(s) / d at the lowest frequency gives the per-unit-length resistance and capaci
 | met1_1600 | 0.8929 | 0.8929 | 46.05 | 46.05 | 112.82 | 112.82 | 67 | 39.9 | none | 5 |
 | met1_2400 | 0.8929 | 0.8929 | 46.05 | 46.04 | 112.82 | 112.82 | 29.9 | 16.8 | none | 5 |
 | met1_3200 | 0.8929 | 0.8929 | 46.04 | 46.04 | 112.82 | 112.82 | 16.8 | 9.46 | none | 5 |
+| met1_w028_1600 | 0.4464 | 0.4464 | 49.66 | 49.66 | 112.82 | 112.82 | 126 | 75.2 | none | 5 |
+| met1_w056_1600 | 0.2232 | 0.2232 | 56.90 | 56.90 | 112.82 | 112.82 | 200 (whole sweep) | 150 | none | 5 |
+| met1_w042_300 | 0.2976 | 0.2976 | 53.37 | 53.37 | 112.82 | 112.82 | 200 (whole sweep) | 200 | none | 5 |
+| met1_w042_1200 | 0.2976 | 0.2976 | 53.29 | 53.29 | 112.82 | 112.82 | 200 (whole sweep) | 200 | none | 5 |
 | met2_25 | 0.8927 | 0.8929 | 41.81 | 41.81 | 113.64 | 113.64 | 200 (whole sweep) | 200 | none | 4 |
 | met2_70 | 0.8928 | 0.8929 | 41.54 | 41.54 | 113.64 | 113.64 | 200 (whole sweep) | 200 | none | 5 |
 | met2_100 | 0.8928 | 0.8929 | 41.49 | 41.49 | 113.64 | 113.64 | 200 (whole sweep) | 200 | none | 5 |
@@ -30,15 +34,24 @@ U(s) / d at the lowest frequency gives the per-unit-length resistance and capaci
 | met2_1600 | 0.8929 | 0.8929 | 41.39 | 41.39 | 113.64 | 113.64 | 67 | 39.9 | none | 5 |
 | met2_2400 | 0.8929 | 0.8929 | 41.39 | 41.39 | 113.64 | 113.64 | 29.9 | 17.8 | none | 5 |
 | met2_3200 | 0.8929 | 0.8929 | 41.39 | 41.39 | 113.64 | 113.64 | 16.8 | 10 | none | 5 |
+| met2_w028_1600 | 0.4464 | 0.4464 | 43.85 | 43.85 | 113.64 | 113.64 | 134 | 79.6 | none | 5 |
+| met2_w056_1600 | 0.2232 | 0.2232 | 48.76 | 48.76 | 113.64 | 113.64 | 200 (whole sweep) | 150 | none | 5 |
 
 The reduced net of each SPEF (build/nets/NET/NET_reduced.spef, by `melt reduce`) is a pi ladder of positive elements from the per-unit-length figures of the net's vector fit (below), with the least section count whose far-end Elmore delay and second moment agree with those of the line within 1 %, the victim driven at its near end, the neighbour's near end grounded and each far end loaded by the pin capacitance of melt_inv_1.
 
 A net is trusted up to the last frequency where the eigenvalues of its chain matrix span less than 1e10, because past that the smallest are lost in the rounding of Y. Its sections stand for the line up to the frequency where |gamma| times the section length reaches 0.25, with gamma the largest eigenvalue of U / d. Lengths are compared below the lower of the two limits of each pair.
 
-| layer | worst disagreement of U / d | between | at (GHz) |
-| --- | --- | --- | --- |
-| met1 | 0.593 % | met1_25 and met1_1600 | 39.9 |
-| met2 | 0.592 % | met2_25 and met2_3200 | 10 |
+Only nets of equal width, spacing and neighbour width are compared. A width with one net has no other length to agree with and no figure.
+
+| layer | width (um) | spacing (um) | worst disagreement of U / d | between | at (GHz) |
+| --- | --- | --- | --- | --- | --- |
+| met1 | 0.14 | 0.14 | 0.593 % | met1_25 and met1_1600 | 39.9 |
+| met1 | 0.28 | 0.14 | none, one net | met1_w028_1600 | |
+| met1 | 0.42 | 0.14 | 0.559 % | met1_w042_300 and met1_w042_1200 | 200 |
+| met1 | 0.56 | 0.14 | none, one net | met1_w056_1600 | |
+| met2 | 0.14 | 0.14 | 0.592 % | met2_25 and met2_3200 | 10 |
+| met2 | 0.28 | 0.14 | none, one net | met2_w028_1600 | |
+| met2 | 0.56 | 0.14 | none, one net | met2_w056_1600 | |
 
 ## Vector fit, passivity and playback
 
@@ -57,6 +70,10 @@ Each macromodel is m cascaded [1/1] Pade sections (equation 21 of that paper), w
 | met1_1600 | 25.2 | 0, 0 | 0.383 | 1.02 | 2 | 6.8e-11 | 0.618 | fall slew | 348.80 | 338.02 | 8.4e-13 | 5 |
 | met1_2400 | 11.2 | 0, 0 | 0.385 | 1.02 | 2 | 3.5e-10 | 0.805 | fall delay | 343.08 | 356.88 | 1.4e-12 | 5 |
 | met1_3200 | 6.32 | 0, 0 | 0.385 | 1.02 | 3 | 1.3e-09 | 0.528 | fall delay | 511.72 | 525.23 | 1.9e-12 | 5 |
+| met1_w028_1600 | 50.2 | 0, 0 | 0.391 | 0.982 | 1 | -4.1e-14 | 0.940 | fall slew | 254.46 | 242.50 | 8.1e-13 | 5 |
+| met1_w056_1600 | 94.6 | 0, 0 | 0.385 | 0.813 | 1 | -1.9e-14 | 0.528 | fall delay | 198.78 | 204.03 | 2.1e-12 | 5 |
+| met1_w042_300 | 200 | 0, 0 | 0.0384 | 0.0384 | 1 | -1.3e-15 | 0.072 | fall delay | 72.18 | 72.44 | 3e-13 | 5 |
+| met1_w042_1200 | 126 | 0, 0 | 0.377 | 0.597 | 1 | -2e-14 | 0.487 | fall delay | 155.51 | 159.31 | 1.2e-12 | 5 |
 | met2_25 | 200 | 0, 0 | 0.0728 | 0.0728 | 1 | -5.5e-16 | 0.002 | fall delay | 29.78 | 29.78 | 3.9e-13 | 4 |
 | met2_70 | 200 | 0, 0 | 0.0733 | 0.0733 | 1 | -5e-16 | 0.020 | fall delay | 40.05 | 40.09 | 5.2e-13 | 5 |
 | met2_100 | 200 | 0, 0 | 0.0737 | 0.0737 | 1 | -4.4e-16 | 0.038 | fall delay | 45.16 | 45.25 | 4.5e-13 | 5 |
@@ -66,6 +83,8 @@ Each macromodel is m cascaded [1/1] Pade sections (equation 21 of that paper), w
 | met2_1600 | 25.2 | 0, 0 | 0.374 | 0.995 | 2 | 5.5e-11 | 0.559 | fall slew | 343.05 | 333.45 | 1.5e-12 | 5 |
 | met2_2400 | 11.2 | 0, 0 | 0.376 | 0.999 | 2 | 2.8e-10 | 0.906 | fall delay | 320.20 | 334.70 | 2e-12 | 5 |
 | met2_3200 | 6.32 | 0, 0 | 0.376 | 0.999 | 3 | 1e-09 | 0.594 | fall delay | 475.57 | 489.70 | 1.8e-12 | 5 |
+| met2_w028_1600 | 50.2 | 0, 0 | 0.379 | 1.01 | 1 | -4.7e-14 | 0.934 | fall delay | 183.63 | 192.21 | 2.5e-13 | 5 |
+| met2_w056_1600 | 100 | 0, 0 | 0.39 | 0.778 | 1 | -2.2e-14 | 0.527 | fall delay | 182.41 | 187.22 | 1.1e-12 | 5 |
 
 ## Lossless macromodel
 
@@ -75,9 +94,9 @@ For the comparison of Tables 1 and 2 of "Delay extraction-based passive macromod
 
 | model | poles | worst fit error (%) | converged | CPU time (s) | worst node difference (share of source) |
 | --- | --- | --- | --- | --- | --- |
-| modal-decomposition peer deck | | | | 0.0557849 | 0 |
-| delay-extracted macromodel, m = 1 | 0 | 5.255e-10 | yes (order 0) | 0.125205 | 7.553e-05 |
-| conventional fit of Y | 67 | 0.1854 | no, after 20 relocations | 0.989194 | 0.0009439 |
+| modal-decomposition peer deck | | | | 0.048145 | 0 |
+| delay-extracted macromodel, m = 1 | 0 | 5.255e-10 | yes (order 0) | 0.111606 | 7.553e-05 |
+| conventional fit of Y | 67 | 0.1854 | no, after 20 relocations | 0.90208 | 0.0009439 |
 
 The 12 fits of the conventional search, in the order run, reached: 10 poles 122 %, 20 poles 121 %, 40 poles 128 %, 60 poles 100 %, 80 poles 7.51e-08 %, 61 poles 99.9 %, 62 poles 120 %, 63 poles 42.8 %, 64 poles 40.8 %, 65 poles 3.64 %, 66 poles 3.59 %, 67 poles 0.185 %. The line has 31 resonances below 1 GHz, so fewer than about 63 poles cannot follow it. The conventional fit is not made passive, and it is played back only over the 200 ns of the peer deck.
 
