@@ -53,6 +53,10 @@ namespace eval melt::fit {
     variable delay_spread 0.05
     variable least_delay 1e-12
 
+    # the two eigenvalues of a mode are negatives of each other within this
+    # share of their magnitude at the top frequency
+    variable pair_tolerance 1e-6
+
     # the eigenvalues of H at one frequency may span this ratio at most; past
     # it the smallest are lost in the rounding of Y and the band ends
     variable most_spread 1e10
@@ -138,14 +142,42 @@ proc melt::fit::trusted {data} {
     return [dict create frequencies $frequencies chains $chains cut $top]
 }
 
-# time of flight from the continued eigenvalue logarithms: only where the
-# phase of every eigenvalue over frequency is constant over the top decade
+# the delay of each mode from the continued eigenvalue logarithms.  The two
+# eigenvalues of a mode are each other's negatives; one without a partner is
+# a mode alone.  A mode has a delay only where the phase of each of its
+# eigenvalues over angular frequency is constant within the spread over the
+# top decade, and the delay is read at the top frequency, where loss adds
+# least to the phase.  tau is the slowest mode's delay when every mode has
+# one, and zero otherwise.
 proc melt::fit::delay {frequencies phases} {
     variable delay_spread
     variable least_delay
-    set top [lindex $frequencies end]
-    set delays {}
+    variable pair_tolerance
+    if {[llength $frequencies] == 0 || [llength $frequencies] != [llength $phases]} {
+        error "[llength $frequencies] frequencies for [llength $phases] sets of eigenvalue logarithms"
+    }
     set count [llength [lindex $phases 0]]
+    if {$count == 0} {
+        error "no eigenvalue logarithms"
+    }
+    foreach frequency $frequencies logs $phases {
+        if {![melt::finite $frequency] || !($frequency > 0)} {
+            error "frequency '$frequency' is not a positive number"
+        }
+        if {[llength $logs] != $count} {
+            error "at $frequency Hz: [llength $logs] eigenvalue logarithms, not $count"
+        }
+        foreach value $logs {
+            if {[llength $value] != 2 || ![melt::finite [lindex $value 0]] || ![melt::finite [lindex $value 1]]} {
+                error "at $frequency Hz: the eigenvalue logarithm '$value' is not a complex number {re im}"
+            }
+        }
+    }
+    set top [lindex $frequencies end]
+    set ends [lindex $phases end]
+
+    # each eigenvalue's delay, or why it has none
+    set found {}
     for {set k 0} {$k < $count} {incr k} {
         set ratios {}
         foreach frequency $frequencies logs $phases {
@@ -155,22 +187,76 @@ proc melt::fit::delay {frequencies phases} {
         }
         set low [tcl::mathfunc::min {*}$ratios]
         set high [tcl::mathfunc::max {*}$ratios]
+        set value [expr {abs([lindex $ratios end])}]
         if {$low * $high <= 0 || ($high - $low) > $delay_spread * max(abs($low), abs($high))} {
-            return [dict create tau 0.0 reason "eigenvalue $k: phase over frequency from $low to $high s"]
-        }
-        set mean [expr {abs($low + $high) / 2.0}]
-        if {$mean <= $least_delay} {
-            return [dict create tau 0.0 reason "eigenvalue $k: $mean s, not above $least_delay s"]
-        }
-        lappend delays $mean
-    }
-    set tau [expr {[tcl::mathfunc::max {*}$delays]}]
-    foreach value $delays {
-        if {abs($value - $tau) > $delay_spread * $tau} {
-            return [dict create tau 0.0 reason "eigenvalues of unequal delays [join $delays {, }] s"]
+            lappend found [dict create delay 0.0 reason "phase over frequency from $low to $high s"]
+        } elseif {$value <= $least_delay} {
+            lappend found [dict create delay 0.0 reason "$value s, not above $least_delay s"]
+        } else {
+            lappend found [dict create delay $value reason ""]
         }
     }
-    return [dict create tau [expr {[::tcl::mathop::+ {*}$delays] / [llength $delays]}] reason ""]
+
+    # eigenvalues in modes
+    set left {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend left $k
+    }
+    set modes {}
+    while {[llength $left] > 0} {
+        set first [lindex $left 0]
+        set left [lrange $left 1 end]
+        lassign [lindex $ends $first] re im
+        set size [expr {hypot($re, $im)}]
+        set partner {}
+        set nearest Inf
+        foreach other $left {
+            lassign [lindex $ends $other] other_re other_im
+            set distance [expr {hypot($re + $other_re, $im + $other_im)}]
+            if {$distance <= $pair_tolerance * $size && $distance < $nearest} {
+                set partner $other
+                set nearest $distance
+            }
+        }
+        if {$partner eq ""} {
+            lappend modes [list $first]
+        } else {
+            lappend modes [list $first $partner]
+            set left [lsearch -all -inline -exact -not $left $partner]
+        }
+    }
+    set modes [lsort -command [list apply {{ends a b} {
+        set x [expr {abs([lindex $ends [lindex $a 0] 1])}]
+        set y [expr {abs([lindex $ends [lindex $b 0] 1])}]
+        expr {$x < $y ? -1 : $x > $y ? 1 : [lindex $a 0] - [lindex $b 0]}
+    }} $ends] $modes]
+
+    set delays {}
+    set undelayed {}
+    set index 0
+    foreach mode $modes {
+        incr index
+        set reasons {}
+        set values {}
+        foreach k $mode {
+            set item [lindex $found $k]
+            if {[dict get $item reason] ne ""} {
+                lappend reasons "eigenvalue $k: [dict get $item reason]"
+            }
+            lappend values [dict get $item delay]
+        }
+        if {[llength $reasons] > 0} {
+            lappend delays 0.0
+            lappend undelayed "mode $index (eigenvalue[expr {[llength $mode] > 1 ? "s" : ""}] [join $mode { and }]): [join $reasons {; }]"
+        } else {
+            lappend delays [expr {[::tcl::mathop::+ {*}$values] / [llength $values]}]
+        }
+    }
+    set tau 0.0
+    if {[llength $undelayed] == 0} {
+        set tau [tcl::mathfunc::max {*}$delays]
+    }
+    return [dict create tau $tau delays $delays modes $modes undelayed $undelayed reason [join $undelayed {; }]]
 }
 
 # the tabulated line: trusted band, U with its branch integers, and the delay
@@ -902,7 +988,22 @@ proc melt::fit::fit_remainder {analysis {name "the data"} {top {}}} {
         error [format "%s: the positive-real fit misses U by %.3g %%, more than %.2f %%" \
             $name [expr {$worst * 100}] [expr {$fit_bound * 100}]]
     }
-    return [dict merge $model [dict create U_D $delay errors $errors error $worst top [lindex $frequencies end] \
+
+    # A delayed model carries its proportional terms in U_D, which the T
+    # elements realise.  Lumped, the residual shunt term of the lossy line
+    # case (0.02 % of its capacitance) stood as C / 2m to ground and -C / 4m
+    # across each series resistance, nodes of a fraction of a picosecond on
+    # which the trapezoidal rule rang and the time step crawled.  s E and
+    # s U_D are terms of one kind, so U is unchanged.
+    set joined [zero_like [dict get $model E]]
+    if {[largest $delay] > 0} {
+        set joined [dict get $model E]
+        set delay [lmap row $delay more $joined {
+            lmap a $row b $more { list [expr {[lindex $a 0] + [lindex $b 0]}] 0.0 }
+        }]
+        dict set model E [zero_like $joined]
+    }
+    return [dict merge $model [dict create U_D $delay joined $joined errors $errors error $worst top [lindex $frequencies end] \
         corrections [list [dict get $upper corrections] [dict get $lower corrections]] \
         order [llength $poles] orders [list [dict get $upper order] [dict get $lower order]] \
         tried [list [dict get $upper tried] [dict get $lower tried]] \

@@ -88,10 +88,12 @@ test delay-spread {a slope that spreads 4.9 % over the top decade is a delay, 5.
         [dict get [melt::fit::delay $grid [spreading $grid 1e-9 0.051]] tau]
 } -result {1 0.0}
 
-test delay-unequal {eigenvalues of unequal delays give none, in both orders} -body {
-    list [dict get [melt::fit::delay $grid [phases_of $grid {10e-9 12e-9}]] tau] \
-        [dict get [melt::fit::delay $grid [phases_of $grid {12e-9 10e-9}]] tau]
-} -result {0.0 0.0}
+test delay-unequal {eigenvalues of unequal delays each keep their own, in both orders, and tau is the greater} -body {
+    lmap taus {{10e-9 12e-9} {12e-9 10e-9}} {
+        set result [melt::fit::delay $grid [phases_of $grid $taus]]
+        list [lmap value [dict get $result delays] { format %.4g $value }] [format %.4g [dict get $result tau]]
+    }
+} -result {{{1e-08 1.2e-08} 1.2e-08} {{1e-08 1.2e-08} 1.2e-08}}
 
 test delay-root {a phase that grows as the square root of frequency is no delay} -body {
     set phases {}
