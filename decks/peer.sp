@@ -3,7 +3,7 @@
 
 @CIRCUIT@
 
-.options interp @SOLVER@
+.options @SOLVER@ minbreak=@MINBREAK@
 .tran @STEP@ @STOP@ 0 @STEP@
 
 .control
@@ -11,7 +11,9 @@ set num_threads=1
 set numdgt=16
 set wr_singlescale
 set wr_vecnames
+stop after @MOST_POINTS@
 run
+linearize
 wrdata nodes.txt @VECTORS@
 rusage all
 echo "MELTEND"

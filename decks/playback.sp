@@ -13,6 +13,7 @@ VSS vss 0 0
 set num_threads=1
 echo "MELTBEGIN 0"
 save v(@INPUT@) v(far)
+stop after @MOST_POINTS@
 tran @STEP@ @STOP@ 0 @STEP@
 let simulated = time[length(time) - 1]
 echo "MELTPOINT 0 simulated $&simulated"

@@ -88,6 +88,8 @@ proc melt::lossless::bench_deck {title drive circuit} {
     }
     set fields [dict create TITLE "* $title" DRIVE $drive CIRCUIT $circuit SOLVER $solver \
         STEP [melt::deck::number $step] STOP [melt::deck::number $stop] \
+        MOST_POINTS [melt::playback::most_points $stop $step] \
+        MINBREAK [melt::deck::number [expr {$step * $melt::playback::minbreak_share}]] \
         VECTORS [join [lmap node $nodes { format v(%s) $node }]]]
     return [melt::deck::fill [melt::deck::template peer] $fields]
 }
@@ -192,9 +194,13 @@ proc melt::lossless::read_run {job} {
 }
 
 # largest difference of any node at any time, over the source's step
-proc melt::lossless::worst_difference {first second amplitude} {
-    variable nodes
-    variable step
+proc melt::lossless::worst_difference {first second amplitude {nodes {}} {step {}}} {
+    if {$nodes eq ""} {
+        set nodes $melt::lossless::nodes
+    }
+    if {$step eq ""} {
+        set step $melt::lossless::step
+    }
     if {!([string is double -strict $amplitude] && $amplitude > 0)} {
         error "the source step '$amplitude' is not above zero"
     }

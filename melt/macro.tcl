@@ -578,19 +578,33 @@ proc melt::macro::run {names} {
             lappend entries [list $name $path ${name}_macro -job playback_${name}_m$sections]
         }
         set next {}
-        foreach name $playing figures [melt::playback::measure_all $entries] {
-            set worst [melt::playback::compare [dict get $states $name full] $figures]
-            dict set states $name playback $worst
-            if {[dict get $worst ratio] <= 1.0} {
-                dict set states $name status ok
-                continue
+        foreach name $playing result [melt::playback::measure_each $entries] {
+            set sections [dict get $states $name sections]
+
+            # a run that fails, a crawl stopped at its limit included, fails this m alone
+            if {![dict get $result ok]} {
+                dict unset states $name playback
+                set missed [format "the playback at %d sections failed: %s" $sections [dict get $result message]]
+                puts "macro $name: $missed"
+            } else {
+                set worst [melt::playback::compare [dict get $states $name full] [dict get $result figures]]
+                dict set states $name playback $worst
+                if {[dict get $worst ratio] <= 1.0} {
+                    dict set states $name status ok
+                    continue
+                }
+                set missed [format "%.3g of the allowance in the %s %s at %d sections" \
+                    [dict get $worst ratio] [dict get $worst edge] [dict get $worst figure] $sections]
             }
-            set passive [passive_sections [dict get $states $name fit] [dict get $states $name frequencies] \
-                [expr {[dict get $states $name sections] + 1}]]
+            if {$sections < $melt::macro::most_sections} {
+                set passive [passive_sections [dict get $states $name fit] [dict get $states $name frequencies] \
+                    [expr {$sections + 1}]]
+            } else {
+                set passive [dict create sections {}]
+            }
             if {[dict get $passive sections] eq ""} {
-                dict set states $name status [format "playback: %.3g of the allowance in the %s %s at %d sections, and no more sections up to %d pass" \
-                    [dict get $worst ratio] [dict get $worst edge] [dict get $worst figure] \
-                    [dict get $states $name sections] $melt::macro::most_sections]
+                dict set states $name status [format "playback: %s, and no more sections up to %d pass" \
+                    $missed $melt::macro::most_sections]
                 continue
             }
             dict set states $name sections [dict get $passive sections]
@@ -713,8 +727,9 @@ proc melt::macro::run_peer {} {
             "written by melt macro from the vector fit of [file tail [melt::sweep::peer_touchstone_path]]"] \n]]
         set path [file join [melt::lossless::folder] macro ${name}_m$sections.spice]
         melt::write_text $path $text
-        set played [melt::lossless::playback $path $name]
-        if {[dict get $played share] <= $peer_bound} {
+        if {[catch {melt::lossless::playback $path $name} played]} {
+            puts "macro of the lossless peer: the playback at $sections sections failed: $played"
+        } elseif {[dict get $played share] <= $peer_bound} {
             break
         }
         set from [expr {$sections + 1}]

@@ -280,6 +280,7 @@ proc melt::ngspice::parse {job text log} {
     set point setup
     set results {}
     set ended 0
+    set limit {}
     set lines [split $text \n]
     for {set number 0} {$number < [llength $lines]} {incr number} {
         set line [lindex $lines $number]
@@ -314,6 +315,19 @@ proc melt::ngspice::parse {job text log} {
         }
         if {[regexp -nocase {can't find model '([^']*)'} $line -> name]} {
             error "job $job, point $point: model $name is not defined; ngspice said '[string trim $line]' (log $log)"
+        }
+
+        # the limit of time points that a playback sets with `stop after`;
+        # ngspice names the limit when it is met, which at the run's last
+        # point ends nothing, and says that the run was interrupted otherwise
+        if {[regexp -nocase {condition met:\s*stop\s+after\s+(\d+)} $line -> limit]} {
+            continue
+        }
+        if {[regexp -nocase {simulation interrupted} $line]} {
+            if {$limit ne ""} {
+                error "job $job, point $point: the transient stopped at its limit of $limit time points, short of its end (log $log)"
+            }
+            error "job $job, point $point: ngspice said '[string trim $line]' (log $log)"
         }
 
         if {[regexp -nocase {error|failed|not found|singular|timestep too small|aborted} $line]} {

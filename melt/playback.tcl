@@ -9,6 +9,19 @@ namespace eval melt::playback {
     # a session of more time steps than this is refused
     variable most_steps 100000
 
+    # a transient may accept this many time points for each step of its
+    # output grid before it is stopped as a crawl.  ngspice 45 takes no delmin
+    # option (it sets 1e-11 of the largest step at every transient, far below
+    # a crawl's), so the count of points stands in for a least step.
+    variable points_per_step 10
+
+    # breakpoints closer than this share of the largest step count as one
+    # (.options minbreak of the benches with T elements).  A T element sets a
+    # breakpoint one delay after the point before each change of slope, and
+    # ngspice steps a tenth of the gap after a breakpoint, so in a cascade the
+    # gaps shrank tenfold at every T element until the step met its floor.
+    variable minbreak_share 0.1
+
     # a model's figure is allowed this share of the full net's figure, and
     # never less than the floor
     variable relative 0.05
@@ -16,6 +29,15 @@ namespace eval melt::playback {
 
     variable figures {delay slew}
     variable edges {rise fall}
+}
+
+# the limit of time points of a transient of the given stop and largest step
+proc melt::playback::most_points {stop step} {
+    variable points_per_step
+    if {![melt::finite $stop] || ![melt::finite $step] || !($stop > 0) || !($step > 0)} {
+        error "a transient to '$stop' s in steps of '$step' s has no limit of time points"
+    }
+    return [expr {int(ceil($stop / $step * $points_per_step - 1e-6))}]
 }
 
 proc melt::playback::options {arguments} {
@@ -185,6 +207,7 @@ proc melt::playback::session {net path subckt options levels} {
         BENCH [bench $driver $cycle $holder $subckt $vdd] \
         INPUT $input STEP [melt::deck::number [dict get $timing step]] \
         STOP [melt::deck::number [dict get $timing stop]] \
+        MOST_POINTS [most_points [dict get $timing stop] [dict get $timing step]] \
         MIDDLE [melt::deck::number [dict get $timing middle]] \
         END [melt::deck::number [dict get $timing end]] \
         IN_RISE [dict get $levels in_rise] IN_FALL [dict get $levels in_fall]]
@@ -243,9 +266,10 @@ proc melt::playback::figures {session} {
     return $found
 }
 
-# entries {NET FILE SUBCKT ?option value ...?}; every session runs, and any
-# that failed are named together
-proc melt::playback::measure_all {entries} {
+# entries {NET FILE SUBCKT ?option value ...?}; every session runs, and each
+# comes back as {ok 1 figures FIGURES} or {ok 0 message MESSAGE}, so that a
+# failed model leaves the others to be read
+proc melt::playback::measure_each {entries} {
     set levels [melt::cells::levels [melt::flow::header]]
     set sessions {}
     set jobs {}
@@ -265,19 +289,39 @@ proc melt::playback::measure_all {entries} {
     if {[llength $sessions] == 0} {
         error "no playback entries"
     }
-    melt::ngspice::run $jobs
+    set ran [catch {melt::ngspice::run $jobs} message]
 
-    set found {}
-    set failures {}
+    set results {}
+    set failed 0
     foreach session $sessions {
         if {[catch {figures $session} figures]} {
-            lappend failures $figures
+            lappend results [dict create ok 0 message $figures]
+            incr failed
         } else {
-            lappend found $figures
+            lappend results [dict create ok 1 figures $figures]
+        }
+    }
+
+    # a run that failed where every log reads well is still a failure
+    if {$ran && $failed == 0} {
+        error $message
+    }
+    return $results
+}
+
+# as measure_each, but any failed session stops the batch, naming every one
+proc melt::playback::measure_all {entries} {
+    set found {}
+    set failures {}
+    foreach result [measure_each $entries] {
+        if {[dict get $result ok]} {
+            lappend found [dict get $result figures]
+        } else {
+            lappend failures [dict get $result message]
         }
     }
     if {[llength $failures] > 0} {
-        error "[llength $failures] of [llength $sessions] playback sessions failed:\n[join $failures \n]"
+        error "[llength $failures] of [llength $entries] playback sessions failed:\n[join $failures \n]"
     }
     return $found
 }

@@ -175,6 +175,25 @@ test batch-failures {every failed session of a batch is named} -body {
 net net_small, *output fall, before the next input edge: the victim far end is at 0.05 V*
 net net_small, *job second, point 0: measurement slew_first is missing*}
 
+test each-failures {a failed session comes back with its message, and the other with its figures} -body {
+    fake_session first [fake_log $good]
+    fake_session second [fake_log [dict remove $good slew_first]]
+    set path [file join $cases net_small.spice]
+    set results [melt::playback::measure_each [list [list net_small $path net_small -job first] \
+        [list net_small $path net_small -job second]]]
+    list [dict get [lindex $results 0] ok] [dict get [lindex $results 0] figures rise delay] \
+        [dict get [lindex $results 1] ok] [string match {*job second, point 0: measurement slew_first is missing*} \
+            [dict get [lindex $results 1] message]]
+} -result {1 9.6e-11 0 1}
+
+test limit-in-deck {the playback deck stops its transient at ten time points a step} -body {
+    set session [melt::playback::session net_small [file join $cases net_small.spice] net_small \
+        [melt::playback::options {}] $levels]
+    regexp -line {^stop after (\d+)$} [dict get $session deck] -> count
+    regexp -line {^tran (\S+) (\S+) } [dict get $session deck] -> step stop
+    expr {$count == int(ceil($stop / $step * 10 - 1e-6)) ? "ten a step" : "$count for $stop / $step"}
+} -result {ten a step}
+
 set ::melt::build $built
 
 # the full net against a hand-written deck and against a copy of itself,
