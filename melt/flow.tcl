@@ -340,9 +340,16 @@ proc melt::main {argv} {
                 nets { melt::nets::bench }
                 fit { melt::fit::fit_bench }
                 lossless { melt::fit::lossless_bench }
+                lossy { melt::lossy::bench }
                 em { melt::em::bench }
-                default { error "usage: melt bench nets | fit | lossless | em" }
+                default { error "usage: melt bench nets | fit | lossless | lossy | em" }
             }
+        }
+        lossy {
+            if {[llength $rest] > 0} {
+                error "usage: melt lossy"
+            }
+            melt::lossy::run
         }
         report { melt::flow::report }
         drivers { melt::driver::run $rest }
@@ -357,7 +364,7 @@ proc melt::main {argv} {
             melt::flow::lib
         }
         default {
-            error "usage: melt \[all | char CELL... | lib | kit | extract NET... | nets | direct | drivers CELL... | em direct | sweep NET... | reduce | macro NET... | bench nets|fit|lossless|em | report | jobs STEP\]"
+            error "usage: melt \[all | char CELL... | lib | kit | extract NET... | nets | direct | drivers CELL... | em direct | sweep NET... | reduce | macro NET... | lossy | bench nets|fit|lossless|lossy|em | report | jobs STEP\]"
         }
     }
 }
