@@ -3,7 +3,7 @@ Design review
 
 The table lists the faults found in the design of MELT before it was built, each with the case that shows it and the way it is closed. Rows R1 to R9 come from "Design review of the architecture", and rows S1 to S4 from a second review whose cases were worked out from the design and the specification. S1 and S2 were then checked by one ngspice transient each of melt_inv_8 at tt, 25 C and 1.8 V, with a 100 MHz input of 100 ps slew, and the figures measured there are given in their rows. Their decks are tests/cases/review_s1.sp and tests/cases/review_s2.sp, whose @MODELS@ and @NETLIST@ fields take the model include of the kit's tt section (melt::ngspice::models) and cells/melt_inv_8.spice. S3 and S4 are arithmetic on the limit rules and need the nets and the surrogate before they can be simulated. Rows T1 to T5 come from a third review, of the plan's later parts (the include of the continuous device models, nets of several widths, modal delays, Touchstone input and driver models with internal nodes), each checked against the plan and the figures measured before it.
 
-At this release the package skeleton, the ngspice runner, NLDM characterisation of the six cells with grid refinement, the three-state arcs, the list of ways of switching each output, the validation library of kit cells, the Liberty and Verilog writers, the sign-off of both libraries, the met1 and met2 nets drawn and extracted in Magic with their resistance check, the direct reference of segment currents, the AC sweeps of the nets, the chain form, branch-tracked logarithm and delay of the C++ extension meltcore, the vector fit of each net with its passivity check, its macromodel for ngspice and the playback against the full extracted net, the reduced RC net of each net as SPEF, the driver models of the cells, the surrogate of the segment currents with its EM tables and the em bench against direct transistor runs are built. The line fits of the surrogate are kept on disk under the digest of their inputs. R1, R2, R3, R7, R9, T2, T3 and T4 are closed and name their tests, and T1 is built in part. Every other row names the key under which it stands in signoff/pending.
+At this release the package skeleton, the ngspice runner, NLDM characterisation of the six cells with grid refinement, the three-state arcs, the list of ways of switching each output, the validation library of kit cells, the Liberty and Verilog writers, the sign-off of both libraries, the met1 and met2 nets drawn and extracted in Magic with their resistance check, the direct reference of segment currents, the AC sweeps of the nets, the chain form, branch-tracked logarithm and delay of the C++ extension meltcore, the vector fit of each net with its passivity check, its macromodel for ngspice and the playback against the full extracted net, the reduced RC net of each net as SPEF, the driver models of the cells, the surrogate of the segment currents with its EM tables and the em bench against direct transistor runs are built. The line fits of the surrogate are kept on disk under the digest of their inputs. R1, R2, R3, R7, R9, T2, T3, T4 and T5 are closed and name their tests, and T1 is built in part. Every other row names the key under which it stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -102,5 +102,5 @@ At this release the package skeleton, the ngspice runner, NLDM characterisation 
    * - T5
      - The macromodel of a lossy coupled line at m = 1 crawled in transient for 5.5 min of CPU with no error. With no time-out in seconds CI would wait until it is killed and lose every later check.
      - serious
-     - Every playback sets ngspice's minimum time step from its own time scale, so a crawl ends as 'timestep too small', and the search for m counts that m as failed.
-     - Not built yet. A deck made to crawl ends as a failure with its job named. Key ``req:review:t5_playback_delmin``.
+     - Every playback sets a limit from its own time scale that ends a crawl as a failure, and the search for m counts that m as failed and goes on. ngspice 45 takes no delmin option (it sets 1e-11 of the largest step at every transient), so the limit is ten accepted time points for each step of the output grid (``stop after``). The crawl itself came from the realisation, and both of its causes are mended (README, Lossy line).
+     - Built. decks/playback.sp and decks/peer.sp, which the nets, the lossless peer and the lossy line play back in, stop at the limit, and the log names the job and the limit. ``built-crawl`` (tests/lossy.test) plays the lossy line at m = 1 with its shunt term lumped as before, which stops at 70000 points with job test_lossy_crawl_m1 named, and the search goes on and takes m = 2. ``limit-run`` runs a deck of 253 points to a limit of 253 and stops it at 252, ``limit-read`` and ``limit-met-at-end`` read both logs, ``limit-in-deck`` (tests/playback.test) holds the nets' limit at ten points a step, and ``each-failures`` reads the other sessions of a batch past a failed one.

@@ -35,6 +35,8 @@ The command line is `bin/melt`:
 | `melt bench fit` | prints the worst disagreement of U(s) / d between the lengths of each layer and width, and the passivity margin and playback error of each net's macromodel |
 | `melt bench em` | prints the surrogate's worst peak, RMS and average error over every cell kept in the tables |
 | `melt bench lossless` | prints the time of flight that the tabulated data of the lossless peer give, and the time of flight, peer difference and passivity margin of its macromodel |
+| `melt lossy` | sweeps the reference ladder of the lossy line of tests/cases/lossy_line.txt, checks its modal delays against the hand calculation, fits it, finds the least m and writes build/lossy/lossy_line_macro.spice and build/lossy/macro.csv |
+| `melt bench lossy` | prints each mode's delay error against the hand calculation, and the m, passivity margin, playback error and worst node difference of the lossy line's macromodel |
 | `melt report` | writes build/reports/cells.md from the characterisation and the sign-off run of signoff/kit.toml, and build/reports/nets.md from the nets and the direct reference |
 | `melt jobs cells [CELL...]` | prints the ngspice commands of the next round of the cells step, one a line, for GNU parallel or a Slurm array on machines that share build/; `melt char` then reads their logs |
 
@@ -153,7 +155,7 @@ meltcore (meltcore/, built by `make meltcore` into build/meltcore.so with -O2) i
 
 The logarithm follows "Delay extraction-based passive macromodeling techniques for transmission line type interconnects characterized by tabulated multiport data" (sections 3.1 and 3.2). Eigenvalues equal within 1e-6 form a cluster with one branch integer. The integers start at zero at the lowest frequency, each is predicted by extending its phase linearly, and equation 18 chooses among the prediction and one either side. A step that turns a phase by more than pi/2 is refused with the frequency named. A sweep is trusted up to the last frequency where the eigenvalues of H span less than 1e10, because past that the smallest are lost in the rounding of Y. This cuts the nets of 1200 um and longer below 200 GHz.
 
-A time of flight is taken only where the phase of every eigenvalue over angular frequency is constant within 5 % over the top decade of the trusted band and above 1 ps. Every RC net comes out with none. U(s) / d of the lengths of one layer and width must agree within 1 % of the largest entry (the fit bench and its `[[spec]]` rows). Nets of another width, spacing or neighbour width are never compared with each other. The figure of the least width keeps the layer's name (per_unit_length_disagreement_pct_met1), and a wider one takes the width in hundredths of a micron (per_unit_length_disagreement_pct_met1_w042). A width with one net has no other length to agree with, so the bench prints a line that says so in place of a figure, and nothing is bound there. Two lengths are compared up to the lower of their trusted bands and of the frequencies where |gamma| times their section length reaches 0.25. Past that a ladder of 50 sections no longer stands for the line, and the disagreement grows as about (gamma D)^2 / 10.
+The delay is taken mode by mode, and the modes need not have equal delays. The two eigenvalues of a mode are each other's negatives within 1e-6 of their magnitude at the top frequency. A mode has a delay only where the phase of its eigenvalues over angular frequency is constant within 5 % over the top decade of the trusted band and above 1 ps, and the delay is read at the top frequency, where loss adds least to the phase. A mode without a delay is named with its reason. The time of flight is the slowest mode's delay when every mode has one, and zero otherwise, and U_D is then zero. Every RC net comes out with none. U(s) / d of the lengths of one layer and width must agree within 1 % of the largest entry (the fit bench and its `[[spec]]` rows). Nets of another width, spacing or neighbour width are never compared with each other. The figure of the least width keeps the layer's name (per_unit_length_disagreement_pct_met1), and a wider one takes the width in hundredths of a micron (per_unit_length_disagreement_pct_met1_w042). A width with one net has no other length to agree with, so the bench prints a line that says so in place of a figure, and nothing is bound there. Two lengths are compared up to the lower of their trusted bands and of the frequencies where |gamma| times their section length reaches 0.25. Past that a ladder of 50 sections no longer stands for the line, and the disagreement grows as about (gamma D)^2 / 10.
 
 The lossless check uses the modal-decomposition deck of "A Configuration-Oriented SPICE Model for Multiconductor Transmission Lines with Homogeneous Dielectrics" (section V, Table III). tests/fixtures/copy_peer.sh copied it from the reference's scan into tests/fixtures/modal_peer.cir, and tests/fixtures/modal_peer.patch mends it, each hunk with its reason: run-together node numbers, the letters I and l read for the digit 1, the run-together PULSE values (read as the seven values 0 1 0 12.5 12.5 7.5 1000) and times in nanoseconds, scaled to seconds. Its four ports (nodes 2, 17, 9 and 10) are swept from 4 MHz to 1 GHz in steps of 4 MHz, under 1/(8 tau), and the lossless bench prints the time of flight that the fit finds, bound to 15.58 ns within 0.1 %. The fault tests/faults/branch_integers_zero.patch makes meltcore return principal logarithms and must fail that row.
 
@@ -173,11 +175,44 @@ Each block is then made positive real as -U (section 4 of the same paper). Resid
 
 `melt::fit::passivity` checks the cascade of m sections, each e^(s U_D / 2m) around the [1/1] Pade approximant of e^(U_F / m), from a tenth of the lowest to ten times the highest trusted frequency at ten times the density of the data. The least eigenvalue of the Hermitian part of Y over the largest singular value of Y may not lie below -1e-9, and neither may the least eigenvalue of each block matrix over its largest. The second part is needed because a check on the imaginary axis alone passes a series block with a negative proportional term (a negative inductance), whose Y has a pole in the right half plane. Such a model ran away in playback before the correction was added.
 
-`melt macro [NET...]` writes each kept net's macromodel as build/nets/NET/NET_macro.spice, a subcircuit with the ports of NET.spice (v0, vN, n0, nN) for ngspice only. Each section realises the nodal admittance of the Pade approximant: the series block between the ends of each wire (resistors, CCVS for mutual terms, and auxiliary state nodes for proportional terms and poles), and the shunt block as Y/2 to ground at each end with -Y/4 across the section, so each wire carries a negative capacitance across its series resistance. A delay part e^(s U_D / 2m) is realised by the modes of the lossless section (`meltcore::modes`), one T element a mode between controlled sources. Every written subcircuit is swept in ngspice AC from 1 MHz to 10 GHz and its Y must equal the model's within 1e-6 of the largest entry.
+`melt macro [NET...]` writes each kept net's macromodel as build/nets/NET/NET_macro.spice, a subcircuit with the ports of NET.spice (v0, vN, n0, nN) for ngspice only. Each section realises the nodal admittance of the Pade approximant: the series block between the ends of each wire (resistors, CCVS for mutual terms, and auxiliary state nodes for proportional terms and poles), and the shunt block as Y/2 to ground at each end with -Y/4 across the section, so each wire carries a negative capacitance across its series resistance. A delay part e^(s U_D / 2m) is realised by the modes of the lossless section (`meltcore::modes`), one T element a mode between controlled sources, each with its own delay. A model with a delay part carries the proportional terms of its fit in U_D, so that the T elements realise them and no section holds a lumped capacitance or inductance (see Lossy line). s E and s U_D are terms of one kind, so U is unchanged, and a net without delay keeps them in its sections. Every written subcircuit is swept in ngspice AC from 1 MHz to 10 GHz and its Y must equal the model's within 1e-6 of the largest entry.
 
-m is the least count from 1 up to 16 whose cascade passes the passivity check and whose playback is within the bound. The playback (melt/playback.tcl, decks/playback.sp) drives the macromodel and the full extracted net in turn with melt_inv_4 at an input slew of 100 ps, both edges in one transient with 20 ns to settle after each, the neighbour's near end held low by melt_inv_1 and both far ends loaded by melt_inv_1's input. Far-end delay and slew must agree within 5 % or 2 ps, whichever is larger. build/nets/macro.csv holds each net's orders, error, m, margins and playback error, and the fit bench prints the margin and the playback error of every net, each bound by a `[[spec]]` row.
+m is the least count from 1 up to 16 whose cascade passes the passivity check and whose playback is within the bound. The playback (melt/playback.tcl, decks/playback.sp) drives the macromodel and the full extracted net in turn with melt_inv_4 at an input slew of 100 ps, both edges in one transient with 20 ns to settle after each, the neighbour's near end held low by melt_inv_1 and both far ends loaded by melt_inv_1's input. Far-end delay and slew must agree within 5 % or 2 ps, whichever is larger. A playback that fails fails its m alone, and the search goes on to the next passive m. build/nets/macro.csv holds each net's orders, error, m, margins and playback error, and the fit bench prints the margin and the playback error of every net, each bound by a `[[spec]]` row.
 
-On the lossless peer the same fit gives order 0 and a delay part alone. `melt macro` with no net named also writes build/lossless/modal_peer_macro.spice and plays it back against the mended peer deck (melt/lossless.tcl, decks/peer.sp), with the peer's source and terminations and the same fixed time step. Its node voltages must agree within 5e-4 of the source step (review row R4), and its T elements must give the time of flight within 0.1 % of 15.58 ns. For the comparison of Tables 1 and 2 of the paper, the peer's Y is also fitted directly, without delay extraction, at 10, 20, 40, 60, 80, 100 and 120 poles until one order is within 0.5 %. The orders above the last of these that missed are then fitted one pole at a time, because the error does not fall steadily with the order, and the first within the bound is realised with VCCS and state nodes and played back the same way. Both transients run on the KLU solver, because Sparse 1.3 factors the rational model almost dense and would make the comparison one of solvers.
+On the lossless peer the same fit gives order 0 and a delay part alone. `melt macro` with no net named also writes build/lossless/modal_peer_macro.spice and plays it back against the mended peer deck (melt/lossless.tcl, decks/peer.sp), with the peer's source and terminations and the same fixed time step. Its node voltages must agree within 5e-4 of the source step (review row R4), and its T elements must give the time of flight within 0.1 % of 15.58 ns. For the comparison of Tables 1 and 2 of the paper, the peer's Y is also fitted directly, without delay extraction, at 10, 20, 40, 60, 80, 100 and 120 poles until one order is within 0.5 %. The orders above the last of these that missed are then fitted one pole at a time, because the error does not fall steadily with the order, and the first within the bound is realised with VCCS and state nodes and played back the same way. Both transients run on the KLU solver, because Sparse 1.3 factors the rational model almost dense and would make the comparison one of solvers. They are written on the output grid by `linearize` after the run.
+
+Every playback transient (decks/playback.sp, decks/peer.sp) stops at ten accepted time points for each step of its output grid (`stop after`), and a run stopped there fails with its job named, so that a crawl ends (review row T5). ngspice 45 takes no delmin option. It sets the least step to 1e-11 of the largest at every transient, 5e-22 s on the peer's grid, which a crawl at steps of some 0.1 ps never meets. The benches with T elements count breakpoints closer than a tenth of the step as one (`.options minbreak`, see Lossy line).
+
+### Lossy line
+
+tests/cases/lossy_line.txt is a coupled line of two conductors over ground, 0.8 m long, with these matrices per unit length:
+
+| matrix | self | mutual |
+| --- | --- | --- |
+| R | 40 ohm/m | 0 |
+| L | 400 nH/m | 120 nH/m |
+| G | 1 mS/m | 0 |
+| C (Maxwell) | 110 pF/m | -25 pF/m |
+
+The even mode has (L11 + L12)(C11 + C12) and the odd mode (L11 - L12)(C11 - C12), so the delays d sqrt(lambda) over the eigenvalues of L C are 5.31865 and 4.91854 ns, 8.1 % apart (melt::lossy::hand_delays). Its reference is a ladder of 2000 symmetric pi sections with coupled inductors (melt::lossy::ladder), swept in ngspice from 5 MHz to 2 GHz in 5 MHz steps into build/lossy/lossy_line.y4p. The bench drives conductor 1 through 50 ohm with a 1 V pulse of 0.25 ns ramps and terminates the other three ends in 50 ohm, at an output grid and largest step of 10 ps to 70 ns. Delay runs from the source's middle to the far end's, and slew from 10 to 90 % of the reference's settled swing, which must move less than 1 % of itself in the last nanosecond before each level. Both edges must agree within 5 % or 2 ps, and the worst node difference over the four ports is reported as a share of the source step.
+
+| figure | value |
+| --- | --- |
+| modal delays from the data | 4.91880 and 5.31891 ns, 0.0054 and 0.0050 % over the hand calculation |
+| fit | order 0 in both blocks, 0.053 % of U |
+| least m | 1, passivity margin 3.4e-4 |
+| playback at m = 1 | 0.035 of the allowance (rise delay), worst node difference 5.1 % of the step at the driven near end |
+| playback at m = 2 | 0.179 of the allowance (rise slew), worst node difference 2.7 % |
+| CPU of the transient | 0.24 s for the macromodel against 97 s for the ladder |
+
+The ladder's own error is well inside the bound. Ladders of 1000 and 2000 sections differ by 0.043 of the allowance, and of 2000 and 4000 sections by 0.013 (node difference 0.38 and 0.12 % of the step), about a third for each doubling. The modal delays of the data of 4000 sections are 0.0024 and 0.0015 % over the hand calculation. The ladder at 5 ps moves the slew by 0.5 % (0.10 of the allowance).
+
+At review the macromodel of such a line stalled at m = 1, and ngspice gave up with 'timestep too small' at higher m. Two things caused it, and both are mended in the realisation.
+
+- The fit leaves a shunt proportional term of some 0.02 % of the line's capacitance, the ladder's dispersion. Lumped, it stood as C / 2m to ground at each end of the section and -C / 4m across the series resistance, with no capacitance of the difference of the two ends. Beside the tens of ohms of the T ports and the resistance this made nodes of a fraction of a picosecond, the trapezoidal rule rang on them, and the time step stayed between 0.2 and 0.6 ps, which is the crawl. With the 5 fF that the data of 4000 sections give, m = 1 stops at the limit of 70000 points near 22.6 ns. With the 20 fF of 2000 sections it ran in 9506 points, so whether it crawls turns on the size of a term that carries nothing of the line. The term now joins U_D.
+- In a cascade of T elements the breakpoints crowd together. A T element sets a breakpoint one delay after the point before each change of slope, and ngspice steps a tenth of the gap after a breakpoint, so a pair of breakpoints one step apart comes out of the next T element as a pair a tenth of that apart. On the data of 4000 sections with the term left out, the steps at m = 8 had fallen to 3e-21 s within 4 ns, and with the term joined, m = 5 to 8 still stopped at the limit of 70000 points. Breakpoints closer than a tenth of the step now count as one. Every m from 1 to 16 then passes the passivity check, runs with at most 27025 accepted points against the 70000 allowed and plays back within 0.37 of the allowance, in 0.24 s of CPU at m = 1 and 9.4 s at m = 16.
+
+The Lie product of m sections has a resonance of its lumped loss near m / (2 tau), about m x 97 MHz here. The cascade's Y misses the data by up to 3.7 times at m = 1 (at 100 MHz) and by 4.2 % at m = 32 over the band (0.6 % up to 500 MHz), so the far-end edges, carried by the T elements, pass at m = 1 while the node difference shows the ripple.
 
 ## Driver models
 
