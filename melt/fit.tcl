@@ -993,8 +993,8 @@ proc melt::fit::fit_remainder {analysis {name "the data"} {top {}}} {
     # elements realise.  Lumped, the residual shunt term of the lossy line
     # case (0.02 % of its capacitance) stood as C / 2m to ground and -C / 4m
     # across each series resistance, nodes of a fraction of a picosecond on
-    # which the trapezoidal rule rang and the time step crawled.  s E and
-    # s U_D are terms of one kind, so U is unchanged.
+    # which the trapezoidal rule rang after every breakpoint, and the step
+    # crawled.  s E and s U_D are terms of one kind, so U is unchanged.
     set joined [zero_like [dict get $model E]]
     if {[largest $delay] > 0} {
         set joined [dict get $model E]

@@ -227,9 +227,9 @@ test built-above {the next m above the least passes the passivity check and play
         [expr {[dict get $played difference share] < 0.1}]
 } -result {1 1 1}
 
-# the realisation before the proportional terms joined U_D, at m = 1 with a
-# quarter of the joined shunt term lumped beside the series resistance (the
-# 5 fF that the data of a ladder of 4000 sections give), which crawls
+# the realisation of the review: at m = 1 a quarter of the joined shunt
+# term lumped beside the series resistance (the 5 fF that the data of a
+# ladder of 4000 sections give), and no merging of close breakpoints
 proc lumped_writer {fit sections name} {
     if {$sections == 1} {
         set joined [lmap row [dict get $fit joined] { lmap value $row { list [expr {[lindex $value 0] / 4.0}] 0.0 } }]
@@ -241,12 +241,17 @@ proc lumped_writer {fit sections name} {
     melt::macro::subcircuit $name $fit $sections {a1 b1 a2 b2}
 }
 
-test built-crawl {a model that crawls at m = 1 ends at its limit with its job named, and the search takes m = 2} -body {
+test built-crawl {a model that crawls at m = 1 ends at its limit with its job named, and the search takes m = 2} -setup {
+    set kept $melt::playback::minbreak_share
+    set melt::playback::minbreak_share 1e-10
+} -body {
     set found [melt::lossy::search $fit [dict get $analysis frequencies] $reference $levels 2 test_lossy_crawl lumped_writer]
     set first [lindex [dict get $found tried] 0]
     list [dict get $found sections] [dict get $first outcome] \
         [string match {*job test_lossy_crawl_m1, point *: the transient stopped at its limit of 70000 time points*} \
             [dict get $first message]]
+} -cleanup {
+    set melt::playback::minbreak_share $kept
 } -result {2 failed 1}
 
 test built-joined {the joined shunt term is some 20 fF, under 1e-3 of the line's capacitance, and E is zero} -body {

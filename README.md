@@ -207,10 +207,12 @@ The even mode has (L11 + L12)(C11 + C12) and the odd mode (L11 - L12)(C11 - C12)
 
 The ladder's own error is well inside the bound. Ladders of 1000 and 2000 sections differ by 0.043 of the allowance, and of 2000 and 4000 sections by 0.013 (node difference 0.38 and 0.12 % of the step), about a third for each doubling. The modal delays of the data of 4000 sections are 0.0024 and 0.0015 % over the hand calculation. The ladder at 5 ps moves the slew by 0.5 % (0.10 of the allowance).
 
-At review the macromodel of such a line stalled at m = 1, and ngspice gave up with 'timestep too small' at higher m. Two things caused it, and both are mended in the realisation.
+At review the macromodel of such a line stalled at m = 1, and ngspice gave up with 'timestep too small' at higher m. Both came from the breakpoints of the T elements, and the stall also from the section between them, and the realisation now mends both.
 
-- The fit leaves a shunt proportional term of some 0.02 % of the line's capacitance, the ladder's dispersion. Lumped, it stood as C / 2m to ground at each end of the section and -C / 4m across the series resistance, with no capacitance of the difference of the two ends. Beside the tens of ohms of the T ports and the resistance this made nodes of a fraction of a picosecond, the trapezoidal rule rang on them, and the time step stayed between 0.2 and 0.6 ps, which is the crawl. With the 5 fF that the data of 4000 sections give, m = 1 stops at the limit of 70000 points near 22.6 ns. With the 20 fF of 2000 sections it ran in 9506 points, so whether it crawls turns on the size of a term that carries nothing of the line. The term now joins U_D.
-- In a cascade of T elements the breakpoints crowd together. A T element sets a breakpoint one delay after the point before each change of slope, and ngspice steps a tenth of the gap after a breakpoint, so a pair of breakpoints one step apart comes out of the next T element as a pair a tenth of that apart. On the data of 4000 sections with the term left out, the steps at m = 8 had fallen to 3e-21 s within 4 ns, and with the term joined, m = 5 to 8 still stopped at the limit of 70000 points. Breakpoints closer than a tenth of the step now count as one. Every m from 1 to 16 then passes the passivity check, runs with at most 27025 accepted points against the 70000 allowed and plays back within 0.37 of the allowance, in 0.24 s of CPU at m = 1 and 9.4 s at m = 16.
+- In a cascade of T elements the breakpoints crowd together. A T element sets a breakpoint one delay after the point before each change of slope, and ngspice steps a tenth of the gap after a breakpoint, so a pair of breakpoints one step apart comes out of the next T element as a pair a tenth of that apart. On the data of 4000 sections with the shunt term below left out, the steps at m = 8 had fallen to 3e-21 s within 4 ns, near the floor of 1e-22 s, and with the term joined to U_D, m = 5 to 8 still stopped at the limit of 70000 points. Breakpoints closer than a tenth of the step now count as one.
+- The fit leaves a shunt proportional term of some 0.02 % of the line's capacitance, the ladder's dispersion. Lumped, it stood as C / 2m to ground at each end of the section and -C / 4m across the series resistance, with no capacitance of the difference of the two ends. Beside the tens of ohms of the T ports this made nodes of a fraction of a picosecond, on which the trapezoidal rule rang after every breakpoint, and the ringing set new breakpoints. With the 5 fF that the data of 4000 sections give and no merging of breakpoints, m = 1 crawled at steps of 0.2 to 0.6 ps and stops at the limit of 70000 points near 22.6 ns (`built-crawl`, tests/lossy.test). With the 20 fF of 2000 sections it ran in 15020 points. With breakpoints merged the lumped term runs at every m, but takes up to 48653 points and two to three times the CPU time. The term now joins U_D.
+
+Every m from 1 to 16 passes the passivity check, runs with at most 27025 accepted points against the 70000 allowed and plays back within 0.37 of the allowance, in 0.24 s of CPU at m = 1 and 9.4 s at m = 16.
 
 The Lie product of m sections has a resonance of its lumped loss near m / (2 tau), about m x 97 MHz here. The cascade's Y misses the data by up to 3.7 times at m = 1 (at 100 MHz) and by 4.2 % at m = 32 over the band (0.6 % up to 500 MHz), so the far-end edges, carried by the T elements, pass at m = 1 while the node difference shows the ripple.
 
