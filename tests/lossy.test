@@ -203,6 +203,16 @@ test built-delays {each mode's delay from the data agrees with the hand calculat
     list [llength $errors] [lmap value $errors { expr {abs($value) < 0.001 ? "agrees" : $value} }]
 } -result {2 {agrees agrees}}
 
+test built-t-elements {the T elements of 2m half sections give each mode's delay of the data within 0.1 %} -body {
+    set sections 3
+    set text [melt::macro::subcircuit lossy_line_macro $fit $sections {a1 b1 a2 b2}]
+    set found [lsort -real -unique [lmap item [regexp -all -inline -line {TD=\S+} $text] { string range $item 3 end }]]
+    lmap delay $found expected [dict get $analysis delays] {
+        set ratio [expr {2 * $sections * $delay / $expected}]
+        expr {abs($ratio - 1) < 0.001 ? "agrees" : $ratio}
+    }
+} -result {agrees agrees}
+
 test built-half-ladder {the ladder of half the sections agrees with the case's within a tenth of the bound} -body {
     # the ladder's own error falls as 1 / N^2, so the case's is a third of this
     set half [melt::lossy::reference $line [expr {[dict get $line sections] / 2}]]
