@@ -1,8 +1,8 @@
 MELT = bin/melt
 
-.PHONY: all char lib kit nets direct sweep reduce macro drivers em test signoff report check
+.PHONY: all char lib kit nets direct sweep reduce macro lossy drivers em test signoff report check
 
-all: char lib nets direct sweep reduce macro drivers em
+all: char lib nets direct sweep reduce macro lossy drivers em
 
 include meltcore/Makefile.inc
 
@@ -30,6 +30,9 @@ reduce: sweep meltcore lib
 macro: sweep meltcore
 	$(MELT) macro
 
+lossy: meltcore
+	$(MELT) lossy
+
 drivers: lib
 	$(MELT) drivers
 
@@ -54,6 +57,7 @@ check:
 	$(MELT) sweep
 	$(MELT) reduce
 	$(MELT) macro
+	$(MELT) lossy
 	$(MELT) drivers
 	$(MELT) em direct
 	$(MELT) em

@@ -559,9 +559,11 @@ proc melt::fit::fit_bench {} {
         puts [format "passivity_margin_%s = %.4g" $name [expr {min([dict get $row margin], [dict get $row block_margin])}]]
         puts [format "playback_error_%s = %.4f" $name [dict get $row playback_ratio]]
     }
+
+    # the lossy line from its Touchstone data, as `melt lossy` left it
+    melt::lossy::bench
 }
 
-# the lossless bench
 # the lossless bench: the time of flight from the tabulated data, and the
 # macromodel of `melt macro` against the peer deck
 proc melt::fit::lossless_bench {} {

@@ -324,6 +324,13 @@ proc melt::main {argv} {
             melt::reduce::run
         }
         macro {
+            if {[lindex $rest 0] eq "--touchstone"} {
+                if {[llength $rest] != 2} {
+                    error "usage: melt macro --touchstone FILE.yNp"
+                }
+                melt::macro::touchstone [lindex $rest 1]
+                return
+            }
             melt::macro::run $rest
             if {[llength $rest] == 0} {
                 melt::macro::run_peer
@@ -364,7 +371,7 @@ proc melt::main {argv} {
             melt::flow::lib
         }
         default {
-            error "usage: melt \[all | char CELL... | lib | kit | extract NET... | nets | direct | drivers CELL... | em direct | sweep NET... | reduce | macro NET... | lossy | bench nets|fit|lossless|lossy|em | report | jobs STEP\]"
+            error "usage: melt \[all | char CELL... | lib | kit | extract NET... | nets | direct | drivers CELL... | em direct | sweep NET... | reduce | macro NET... | macro --touchstone FILE.yNp | lossy | bench nets|fit|lossless|lossy|em | report | jobs STEP\]"
         }
     }
 }

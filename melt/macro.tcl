@@ -789,3 +789,55 @@ proc melt::macro::one_row {path columns what} {
     }
     return [lindex $rows 0]
 }
+
+# a 2n-port Touchstone file of Y data from any source, near ends first: its
+# modal delays, fit, least passive m and subcircuit, with ports a1 b1 a2 b2
+# ... (near and far end of each conductor); a file brings no circuit, so
+# nothing is played back
+proc melt::macro::touchstone {path {folder {}}} {
+    melt::fit::core
+    set data [melt::sweep::read_touchstone $path]
+    set ports [dict get $data ports]
+    if {$ports < 2 || $ports % 2 != 0} {
+        error "$path: $ports ports are not the near and far ends of whole conductors"
+    }
+    set conductors [expr {$ports / 2}]
+    set name [regsub -all {[^a-z0-9_]} [string tolower [file rootname [file tail $path]]] _]
+    if {$folder eq ""} {
+        set folder [file join $::melt::build macro touchstone]
+    }
+
+    set analysis [melt::fit::analyse $data]
+    set frequencies [dict get $analysis frequencies]
+    set fit [melt::fit::fit_remainder $analysis [file tail $path]]
+    set passive [passive_sections $fit $frequencies 1]
+    if {[dict get $passive sections] eq ""} {
+        error [format "%s: no cascade of 1 to %d sections passes the passivity check; the best margin is %.3g with %d" \
+            [file tail $path] $melt::macro::most_sections [dict get $passive least] [dict get $passive best]]
+    }
+    set sections [dict get $passive sections]
+    lassign [dict get $fit orders] series shunt
+    set text [subcircuit ${name}_macro $fit $sections [melt::lossy::ports $conductors] [join [list \
+        "${name}_macro: delay-extracted macromodel of $sections sections, $series poles in the series block and $shunt in the shunt block" \
+        "written by melt macro --touchstone from the vector fit of [file tail $path]" \
+        "for ngspice playback only: its Pade sections hold negative elements and controlled sources"] \n]]
+    set output [file join $folder ${name}_macro.spice]
+    melt::write_text $output $text
+
+    # the AC check's deck has four ports
+    if {$conductors == 2} {
+        set realisation [lindex [ac_checks [list [list ac_touchstone_$name $text ${name}_macro $fit $sections]]] 0]
+        set checked [format "the written subcircuit's Y within %.3g of the model's" [dict get $realisation share]]
+    } else {
+        set checked "no AC check of the written subcircuit, whose check deck takes two conductors, not $conductors"
+    }
+
+    set delays [lmap value [dict get $analysis delays] { format %.6g $value }]
+    set check [dict get $passive check]
+    puts [format "touchstone %s: %d conductors, modal delays %s s%s, fit of %d and %d poles within %.3g %%, passive at %d sections (margin %.3g), %s; wrote %s" \
+        [file tail $path] $conductors [join $delays ", "] \
+        [expr {[llength [dict get $analysis undelayed]] > 0 ? " ([join [dict get $analysis undelayed] {; }])" : ""}] \
+        $series $shunt [expr {[dict get $fit error] * 100}] $sections [dict get $check margin] $checked $output]
+    return [dict create name $name conductors $conductors delays $delays undelayed [dict get $analysis undelayed] \
+        fit $fit sections $sections check $check path $output]
+}

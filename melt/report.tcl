@@ -549,6 +549,31 @@ proc melt::report::write_fit {path layers peer} {
         lappend lines "$paragraph The line has 31 resonances below 1 GHz, so fewer than about 63 poles cannot follow it. The conventional fit is not made passive, and it is played back only over the 200 ns of the peer deck."
         lappend lines ""
     }
+    lappend lines "## Lossy line"
+    lappend lines ""
+    set lossy [melt::lossy::read_summary]
+    lappend lines "The lossy line of tests/cases/lossy_line.txt, two conductors with modes 8 % apart, goes through the same steps from its Touchstone data (build/lossy/lossy_line.y4p, the sweep of its reference ladder), and its macromodel is played back against the ladder (`melt lossy`)."
+    lappend lines ""
+    lappend lines "| figure | value |"
+    lappend lines "| --- | --- |"
+    lappend lines [format "| modal delays from the data (ns) | %s |" \
+        [join [lmap value [dict get $lossy delays_s] { format %.5f [expr {$value * 1e9}] }] ", "]]
+    lappend lines [format "| modal delays by hand (ns) | %s |" \
+        [join [lmap value [dict get $lossy hand_delays_s] { format %.5f [expr {$value * 1e9}] }] ", "]]
+    lappend lines [format "| delay errors (%%) | %s |" [join [dict get $lossy delay_errors_pct] ", "]]
+    lappend lines [format "| fit | %s and %s poles, %s %% of U |" [dict get $lossy series_poles] [dict get $lossy shunt_poles] \
+        [dict get $lossy fit_error_pct]]
+    lappend lines [format "| least m | %s |" [dict get $lossy sections]]
+    lappend lines [format "| passivity margin | %s (blocks %s) |" [dict get $lossy margin] [dict get $lossy block_margin]]
+    lappend lines [format "| playback | %s of the allowance (%s %s) |" [dict get $lossy playback_ratio] \
+        [dict get $lossy playback_edge] [dict get $lossy playback_figure]]
+    lappend lines [format "| worst node difference | %.3g of the source step at v(%s), %.4g ns |" [dict get $lossy difference_share] \
+        [dict get $lossy node] [expr {[dict get $lossy time_s] * 1e9}]]
+    lappend lines [format "| AC check of the written subcircuit | %s of the largest entry |" [dict get $lossy realisation_share]]
+    lappend lines [format "| CPU of the transient (s) | %s for the macromodel against %s for the ladder |" \
+        [dict get $lossy model_cpu_s] [dict get $lossy reference_cpu_s]]
+    lappend lines [format "| m tried | %s |" [dict get $lossy tried]]
+    lappend lines ""
     lappend lines "## Branch integers"
     lappend lines ""
     foreach result [dict get $layers met1] {

@@ -247,4 +247,43 @@ test modes-garbled {an entry that is no number fails} -body {
     meltcore::modes {{{4e-7 0.0} {x 0.0}} {{1e-7 0.0} {4e-7 0.0}}} [real_matrix {{1e-10 -3e-11} {-3e-11 1e-10}}]
 } -returnCodes error -match glob -result {meltcore::modes: L row 1 column 2 (real part) is not a number*}
 
+
+# tabulated data from a file
+
+test touchstone-peer {the lossless peer's sweep through melt macro --touchstone gives both modes the time of flight 15.58 ns within 0.1 %} -body {
+    set folder [temporary touchstone_peer]
+    set result [melt::macro::touchstone [melt::sweep::peer_touchstone_path] $folder]
+    list [lmap delay [dict get $result delays] { expr {abs($delay / 15.58e-9 - 1) < 1e-3} }] \
+        [dict get $result conductors] [file exists [file join $folder modal_peer_macro.spice]] [dict get $result undelayed]
+} -result {{1 1} 2 1 {}}
+
+test touchstone-lossy {the lossy line's sweep through melt macro --touchstone gives each mode's hand delay within 0.1 %} -body {
+    set result [melt::macro::touchstone [melt::lossy::touchstone_path] [temporary touchstone_lossy]]
+    set hand [melt::lossy::hand_delays [melt::lossy::read_line [melt::lossy::case_path]]]
+    puts "touchstone lossy line: delays [dict get $result delays] s against $hand s by hand, [dict get $result sections] sections"
+    lmap delay [dict get $result delays] expected $hand { expr {abs($delay / $expected - 1) < 1e-3} }
+} -result {1 1}
+
+test touchstone-odd-ports {three ports are no whole conductors} -body {
+    set path [file join [temporary touchstone_odd] three.y3p]
+    melt::write_text $path "# HZ Y RI R 1\n1e6 [lrepeat 18 0.5]\n"
+    melt::macro::touchstone $path [temporary touchstone_odd_out]
+} -returnCodes error -match glob -result {*three.y3p: 3 ports are not the near and far ends of whole conductors}
+
+test touchstone-short {a frequency short of its last number fails before anything is fitted} -body {
+    melt::macro::touchstone [file join $cases fit_short_row.y4p] [temporary touchstone_short]
+} -returnCodes error -match glob -result {*do not make whole frequencies of 4 ports*}
+
+test touchstone-two-port-data {two-port data in a file named for four ports fails} -body {
+    melt::macro::touchstone [file join $cases fit_two_port.y4p] [temporary touchstone_two]
+} -returnCodes error -match glob -result {*do not make whole frequencies of 4 ports*}
+
+test touchstone-no-option {a file without its option line fails} -body {
+    melt::macro::touchstone [file join $cases fit_no_option.y4p] [temporary touchstone_option]
+} -returnCodes error -match glob -result {*data before the option line}
+
+test touchstone-usage {the option without a file is refused} -body {
+    melt::main {macro --touchstone}
+} -returnCodes error -result {usage: melt macro --touchstone FILE.yNp}
+
 finish

@@ -32,9 +32,10 @@ The command line is `bin/melt`:
 | `melt em direct` | runs the direct transistor points of config/em_points.csv into build/em/direct.csv |
 | `melt em` | compares the surrogate with those points (build/em/compare.csv, summary.csv) and writes the EM table build/em/CELL.csv of every cell that meets its allowance |
 | `melt bench nets` | prints the worst resistance deviation of each net, as the sign-off's nets bench reads it |
-| `melt bench fit` | prints the worst disagreement of U(s) / d between the lengths of each layer and width, and the passivity margin and playback error of each net's macromodel |
+| `melt bench fit` | prints the worst disagreement of U(s) / d between the lengths of each layer and width, the passivity margin and playback error of each net's macromodel, and the figures of `melt bench lossy` |
 | `melt bench em` | prints the surrogate's worst peak, RMS and average error over every cell kept in the tables |
 | `melt bench lossless` | prints the time of flight that the tabulated data of the lossless peer give, and the time of flight, peer difference and passivity margin of its macromodel |
+| `melt macro --touchstone FILE.yNp` | reads any 2n-port Touchstone file of Y data (`# HZ Y RI R 1`, near ends first), and prints its modal delays, fit, least passive m and AC check, and writes build/macro/touchstone/NAME_macro.spice with ports a1 b1 a2 b2 and so on |
 | `melt lossy` | sweeps the reference ladder of the lossy line of tests/cases/lossy_line.txt, checks its modal delays against the hand calculation, fits it, finds the least m and writes build/lossy/lossy_line_macro.spice and build/lossy/macro.csv |
 | `melt bench lossy` | prints each mode's delay error against the hand calculation, and the m, passivity margin, playback error and worst node difference of the lossy line's macromodel |
 | `melt report` | writes build/reports/cells.md from the characterisation and the sign-off run of signoff/kit.toml, and build/reports/nets.md from the nets and the direct reference |
