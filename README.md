@@ -197,6 +197,8 @@ tests/cases/lossy_line.txt is a coupled line of two conductors over ground, 0.8 
 
 The even mode has (L11 + L12)(C11 + C12) and the odd mode (L11 - L12)(C11 - C12), so the delays d sqrt(lambda) over the eigenvalues of L C are 5.31865 and 4.91854 ns, 8.1 % apart (melt::lossy::hand_delays). Its reference is a ladder of 2000 symmetric pi sections with coupled inductors (melt::lossy::ladder), swept in ngspice from 5 MHz to 2 GHz in 5 MHz steps into build/lossy/lossy_line.y4p. The bench drives conductor 1 through 50 ohm with a 1 V pulse of 0.25 ns ramps and terminates the other three ends in 50 ohm, at an output grid and largest step of 10 ps to 70 ns. Delay runs from the source's middle to the far end's, and slew from 10 to 90 % of the reference's settled swing, which must move less than 1 % of itself in the last nanosecond before each level. Both edges must agree within 5 % or 2 ps, and the worst node difference over the four ports is reported as a share of the source step.
 
+These figures come from `melt lossy` at commit 8430b24, and reports/fit.md gives those of the run that wrote it.
+
 | figure | value |
 | --- | --- |
 | modal delays from the data | 4.91880 and 5.31891 ns, 0.0054 and 0.0050 % over the hand calculation |
@@ -204,7 +206,7 @@ The even mode has (L11 + L12)(C11 + C12) and the odd mode (L11 - L12)(C11 - C12)
 | least m | 1, passivity margin 3.4e-4 |
 | playback at m = 1 | 0.035 of the allowance (rise delay), worst node difference 5.1 % of the step at the driven near end |
 | playback at m = 2 | 0.179 of the allowance (rise slew), worst node difference 2.7 % |
-| CPU of the transient | 0.24 s for the macromodel against 97 s for the ladder |
+| CPU of the transient | 0.24 s for the macromodel against 97 s for the ladder (0.30 s against 117 s in the run of reports/fit.md) |
 
 The ladder's own error is well inside the bound. Ladders of 1000 and 2000 sections differ by 0.043 of the allowance, and of 2000 and 4000 sections by 0.013 (node difference 0.38 and 0.12 % of the step), about a third for each doubling. The modal delays of the data of 4000 sections are 0.0024 and 0.0015 % over the hand calculation. The ladder at 5 ps moves the slew by 0.5 % (0.10 of the allowance).
 

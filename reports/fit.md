@@ -1,6 +1,6 @@
 # Tabulated data and the delay
 
-Made by `melt report` at commit da167d0, from the Touchstone files of `melt sweep` (run by `make check`). Each net is swept from 1 MHz to 200 GHz at 40 points a decade, the modal-decomposition peer from 4 MHz to 1 GHz in steps of 4 MHz.
+Made by `melt report` at commit 8430b24, from the Touchstone files of `melt sweep` (run by `make check`). Each net is swept from 1 MHz to 200 GHz at 40 points a decade, the modal-decomposition peer from 4 MHz to 1 GHz in steps of 4 MHz.
 
 ## Time of flight
 
@@ -94,11 +94,29 @@ For the comparison of Tables 1 and 2 of "Delay extraction-based passive macromod
 
 | model | poles | worst fit error (%) | converged | CPU time (s) | worst node difference (share of source) |
 | --- | --- | --- | --- | --- | --- |
-| modal-decomposition peer deck | | | | 0.048145 | 0 |
-| delay-extracted macromodel, m = 1 | 0 | 5.255e-10 | yes (order 0) | 0.111606 | 7.553e-05 |
-| conventional fit of Y | 67 | 0.1854 | no, after 20 relocations | 0.90208 | 0.0009439 |
+| modal-decomposition peer deck | | | | 0.0828435 | 0 |
+| delay-extracted macromodel, m = 1 | 0 | 5.255e-10 | yes (order 0) | 0.142154 | 7.553e-05 |
+| conventional fit of Y | 67 | 0.1854 | no, after 20 relocations | 0.913011 | 0.000946 |
 
 The 12 fits of the conventional search, in the order run, reached: 10 poles 122 %, 20 poles 121 %, 40 poles 128 %, 60 poles 100 %, 80 poles 7.51e-08 %, 61 poles 99.9 %, 62 poles 120 %, 63 poles 42.8 %, 64 poles 40.8 %, 65 poles 3.64 %, 66 poles 3.59 %, 67 poles 0.185 %. The line has 31 resonances below 1 GHz, so fewer than about 63 poles cannot follow it. The conventional fit is not made passive, and it is played back only over the 200 ns of the peer deck.
+
+## Lossy line
+
+The lossy line of tests/cases/lossy_line.txt, two conductors with modes 8 % apart, goes through the same steps from its Touchstone data (build/lossy/lossy_line.y4p, the sweep of its reference ladder), and its macromodel is played back against the ladder (`melt lossy`).
+
+| figure | value |
+| --- | --- |
+| modal delays from the data (ns) | 4.91880, 5.31891 |
+| modal delays by hand (ns) | 4.91854, 5.31865 |
+| delay errors (%) | 0.005432, 0.00499 |
+| fit | 0 and 0 poles, 0.05255 % of U |
+| least m | 1 |
+| passivity margin | 0.0003353 (blocks 0) |
+| playback | 0.0350 of the allowance (rise delay) |
+| worst node difference | 0.0509 of the source step at v(a1), 36.16 ns |
+| AC check of the written subcircuit | 2.04e-10 of the largest entry |
+| CPU of the transient (s) | 0.301611 for the macromodel against 117.078 for the ladder |
+| m tried | 1: within 0.035 |
 
 ## Branch integers
 
