@@ -197,7 +197,7 @@ tests/cases/lossy_line.txt is a coupled line of two conductors over ground, 0.8 
 
 The even mode has (L11 + L12)(C11 + C12) and the odd mode (L11 - L12)(C11 - C12), so the delays d sqrt(lambda) over the eigenvalues of L C are 5.31865 and 4.91854 ns, 8.1 % apart (melt::lossy::hand_delays). Its reference is a ladder of 2000 symmetric pi sections with coupled inductors (melt::lossy::ladder), swept in ngspice from 5 MHz to 2 GHz in 5 MHz steps into build/lossy/lossy_line.y4p. The bench drives conductor 1 through 50 ohm with a 1 V pulse of 0.25 ns ramps and terminates the other three ends in 50 ohm, at an output grid and largest step of 10 ps to 70 ns. Delay runs from the source's middle to the far end's, and slew from 10 to 90 % of the reference's settled swing, which must move less than 1 % of itself in the last nanosecond before each level. Both edges must agree within 5 % or 2 ps, and the worst node difference over the four ports is reported as a share of the source step.
 
-These figures come from `melt lossy` at commit 8430b24, and reports/fit.md gives those of the run that wrote it.
+The delays, fit, least m, margin and playback at m = 1 are those of `melt lossy` at commit 8430b24, as reports/fit.md gives them. The figures at m = 2 and the CPU times on the left came from runs of melt::lossy::playback on the same data on the branch before that commit.
 
 | figure | value |
 | --- | --- |
