@@ -83,7 +83,7 @@ At this release the package skeleton, the ngspice runner, NLDM characterisation 
      - melt_inv_1 at the slowest EM slew (1.5 ns), at the load where its output transition reaches 1.5 ns, needs about 4.2 ns after its midpoint to come within 1 % of the rail. The point has no figures at 100 MHz, and the search for max_capacitance would meet a load with no figures.
      - serious
      - A third bound on max_capacitance, the largest load that settles at every EM slew on the distributed net and on the lumped case, named when it binds. The EM tables record it for each cell and width.
-     - Built in part. The EM tables give, for each cell, layer and width, the longest length and the largest lumped load at which every slew settles (build/em/settling.csv and reports/em.md), and ``settling-longest``, ``settling-reversed`` and ``settling-none`` (tests/surrogate.test) hold the bound in both orders of the rows and where nothing settles. The bound on max_capacitance and a limits test in which it binds come with the limits. Key ``req:review:t1_settling_bound``.
+     - Built in part. The EM tables give, for each cell, layer and width, the longest length and the largest lumped load at which every slew settles (build/em/settling.csv and reports/em.md), and ``settling-longest``, ``settling-reversed`` and ``settling-none`` (tests/surrogate.test) hold the bound in both orders of the rows and where nothing settles, and ``settling-direct`` finds melt_inv_1 on 1200 um of met1 at 0.42 um unsettled at 100 MHz in the surrogate and in a direct transistor run alike (far ends at 1.781 and 1.782 V). The bound on max_capacitance and a limits test in which it binds come with the limits. Key ``req:review:t1_settling_bound``.
    * - T2
      - A cache of line fits keyed by layer, length and loads serves a met1 net of 0.28 um width the fit of the 0.14 um net of the same length, so every wider row at a fit length equals the narrow one, at lengths that no direct point checks.
      - serious

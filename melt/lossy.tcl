@@ -581,6 +581,9 @@ proc melt::lossy::bench {} {
             error "[summary_path]: the $column '[dict get $row $column]' is not a number"
         }
     }
+    if {[llength [dict get $row delay_errors_pct]] == 0} {
+        error "[summary_path]: no delay error of any mode"
+    }
     set index 0
     foreach value [dict get $row delay_errors_pct] {
         incr index
