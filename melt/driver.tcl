@@ -24,19 +24,17 @@ namespace eval melt::driver {
     # the current is given this far past the ends of the grid, and no farther
     variable reach 1e-3
 
-    # capacitance fit
+    # the capacitances at each point of the DC grid come from one AC analysis
+    # there, at a frequency far below the 50 ohm body network's corner
+    variable ac_frequency 1e7
+
+    # transients that the model is checked against
     variable fit_slew 100e-12
     variable fit_loads {2e-15 100e-15}
     variable fit_step 0.5e-12
 
-    # a fit from fewer samples than this is refused
+    # a check of fewer samples than this is refused
     variable fit_least 200
-
-    # the delay of the output current behind the gate is searched from 0 to
-    # this many samples of the fit step
-    variable most_shift 40
-    variable shift_stride 2
-    variable search_stride 8
 
     # gate waves, at the geometric middle of the fit loads
     variable wave_points 401
@@ -258,6 +256,164 @@ proc melt::driver::dc_session {cell plans levels} {
         LOW [lindex [grid [dict get $levels vdd]] 0] HIGH [lindex [grid [dict get $levels vdd]] end]]
     return [dict create job driver_${name}_dc deck [melt::deck::fill [melt::deck::template driver_dc] $fields] \
         cell $name plans $plans vdd [expr {double([dict get $levels vdd])}]]
+}
+
+# the tied pins, held pins and gate that a copy of the cell in a sweep takes
+proc melt::driver::configuration {plan} {
+    list [dict get $plan gate] [dict get $plan tied] [dict get $plan held] [dict get $plan gate_kind]
+}
+
+# one copy of the cell whose gate and output are forced at the nodes
+# gate_SIDE and out_SIDE, the output through its own sense source
+proc melt::driver::ac_bench {index side cell plan} {
+    set inputs {}
+    foreach pin [dict get $cell inputs] {
+        if {$pin in [dict get $plan tied]} {
+            dict set inputs $pin gate_$side
+        } else {
+            dict set inputs $pin [expr {[dict get $plan held $pin] ? "vdd" : "vss"}]
+        }
+    }
+    set port out${side}$index
+    set nodes [melt::cells::pin_nodes $cell $port $inputs]
+    set lines {}
+    if {[dict get $plan gate_kind] eq "node"} {
+        lappend lines "XCELL[string toupper $side]$index $nodes gate_$side [cut_name [dict get $cell name] [dict get $plan gate]]"
+    } else {
+        lappend lines "XCELL[string toupper $side]$index $nodes [dict get $cell name]"
+    }
+    lappend lines "VSENSE[string toupper $side]$index $port out_$side 0"
+    return [join $lines \n]
+}
+
+# the capacitances of the output over the DC grid: at each point one AC
+# analysis drives the gate of one copy of each configuration and the output
+# of another, and the imaginary part of each output current over the angular
+# frequency is written as one row
+proc melt::driver::ac_session {cell plans levels} {
+    variable ac_frequency
+    set name [dict get $cell name]
+    set vdd [dict get $levels vdd]
+    set grid [grid $vdd]
+    set netlists [list [melt::cells::netlist_text $name]]
+    set cut {}
+    set configurations {}
+    set benches {}
+    set vectors {}
+    set lets {}
+    foreach plan $plans {
+        set key [configuration $plan]
+        if {$key in $configurations} {
+            continue
+        }
+        set index [llength $configurations]
+        lappend configurations $key
+        if {[dict get $plan gate_kind] eq "node" && [dict get $plan gate] ni $cut} {
+            lappend cut [dict get $plan gate]
+            lappend netlists [cut_netlist $name [dict get $plan gate]]
+        }
+        lappend benches [ac_bench $index g $cell $plan] [ac_bench $index o $cell $plan]
+        lappend lets "let c_gate$index = imag(i(vsenseg$index)) / (2 * pi * real(frequency))" \
+            "let c_node$index = -imag(i(vsenseo$index)) / (2 * pi * real(frequency))"
+        lappend vectors c_gate$index c_node$index
+    }
+    set count [llength $grid]
+    set step [expr {[lindex $grid 1] - [lindex $grid 0]}]
+    set frequency [melt::deck::number $ac_frequency]
+    set loop [list \
+        "let row = 0" \
+        "let gate_index = 0" \
+        "while gate_index < $count" \
+        "  let output_index = 0" \
+        "  while output_index < $count" \
+        "    let gate_volts = [lindex $grid 0] + gate_index * $step" \
+        "    let output_volts = [lindex $grid 0] + output_index * $step" \
+        "    alter vgg dc = \$&gate_volts" \
+        "    alter vgo dc = \$&gate_volts" \
+        "    alter vog dc = \$&output_volts" \
+        "    alter voo dc = \$&output_volts" \
+        "    ac lin 1 $frequency $frequency" \
+        "    let gate = gate_volts" \
+        "    let output = output_volts" \
+        {*}[lmap line $lets { string cat "    " $line }] \
+        "    wrdata capacitance.txt gate output [join $vectors]" \
+        "    destroy all" \
+        "    let row = row + 1" \
+        "    let output_index = output_index + 1" \
+        "  end" \
+        "  let gate_index = gate_index + 1" \
+        "end"]
+    set fields [dict create \
+        TITLE "* driver model of $name: output capacitances over gate and output voltage" \
+        MODELS [melt::ngspice::models] \
+        NETLIST [join $netlists \n] \
+        TEMP [dict get $levels temp] VDD $vdd \
+        BENCHES [join $benches \n\n] LOOP [join $loop \n]]
+    return [dict create job driver_${name}_capacitance deck [melt::deck::fill [melt::deck::template driver_ac] $fields] \
+        cell $name plans $plans configurations $configurations vdd [expr {double($vdd)}]]
+}
+
+# c_gate and c_node of each configuration, rows by gate and columns by
+# output, every row checked against the grid point that it must hold
+proc melt::driver::ac_tables {session} {
+    set job [dict get $session job]
+    set vdd [dict get $session vdd]
+    set grid [grid $vdd]
+    set count [llength $grid]
+    set configurations [dict get $session configurations]
+    set log [file join [melt::ngspice::folder $job] ngspice.log]
+    set result [dict get [melt::ngspice::results $job 1 points] 0]
+    if {[dict get $result points] != $count * $count} {
+        error "job $job: the sweep has [dict get $result points] points, not $count by $count (log $log)"
+    }
+    set path [file join [melt::ngspice::folder $job] capacitance.txt]
+    set lines [split [string trim [melt::read_text $path "ngspice data"]] \n]
+    if {[llength $lines] != $count * $count} {
+        error "$path: [llength $lines] rows, not $count by $count"
+    }
+
+    # frequency, gate, output, then c_gate and c_node of each configuration
+    set width [expr {3 + 2 * [llength $configurations]}]
+    for {set k 0} {$k < 2 * [llength $configurations]} {incr k} {
+        set column($k) {}
+    }
+    set row 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $width} {
+            error "$path: row [expr {$row + 1}] has [llength $words] fields, not $width"
+        }
+        foreach word $words {
+            if {![melt::finite $word]} {
+                error "$path: row [expr {$row + 1}] holds '$word'"
+            }
+        }
+        set expected_gate [lindex $grid [expr {$row / $count}]]
+        set expected_output [lindex $grid [expr {$row % $count}]]
+        if {abs([lindex $words 1] - $expected_gate) > 1e-6 || abs([lindex $words 2] - $expected_output) > 1e-6} {
+            error "$path: row [expr {$row + 1}] is at gate [lindex $words 1] V and output [lindex $words 2] V,\
+                not at $expected_gate V and $expected_output V"
+        }
+        for {set k 0} {$k < 2 * [llength $configurations]} {incr k} {
+            lappend column($k) [format %.6e [lindex $words [expr {3 + $k}]]]
+        }
+        incr row
+    }
+    set tables {}
+    set index 0
+    foreach key $configurations {
+        set pair {}
+        foreach k [list [expr {2 * $index}] [expr {2 * $index + 1}]] {
+            set rows {}
+            for {set j 0} {$j < $count} {incr j} {
+                lappend rows [lrange $column($k) [expr {$j * $count}] [expr {$j * $count + $count - 1}]]
+            }
+            lappend pair $rows
+        }
+        dict set tables $key $pair
+        incr index
+    }
+    return $tables
 }
 
 proc melt::driver::net_vector {index plan net} {
@@ -501,8 +657,8 @@ proc melt::driver::interval {axis x} {
     return $low
 }
 
-# bilinear in the table of a cycle, which must hold the point to within the reach
-proc melt::driver::evaluate {cycle vg vout} {
+# bilinear in a table of a cycle, which must hold the point to within the reach
+proc melt::driver::evaluate {cycle vg vout {key current}} {
     variable reach
     set gates [dict get $cycle vg]
     set outputs [dict get $cycle vout]
@@ -521,7 +677,7 @@ proc melt::driver::evaluate {cycle vg vout} {
     set j [interval $outputs $y]
     set u [expr {($x - [lindex $gates $i]) / double([lindex $gates $i+1] - [lindex $gates $i])}]
     set v [expr {($y - [lindex $outputs $j]) / double([lindex $outputs $j+1] - [lindex $outputs $j])}]
-    set table [dict get $cycle current]
+    set table [dict get $cycle $key]
     return [expr {(1 - $u) * (1 - $v) * [lindex $table $i $j] + (1 - $u) * $v * [lindex $table $i $j+1]
                   + $u * (1 - $v) * [lindex $table $i+1 $j] + $u * $v * [lindex $table $i+1 $j+1]}]
 }
@@ -638,19 +794,20 @@ proc melt::driver::read_runs {session} {
     return $runs
 }
 
-# least squares of C_L dv_out/dt - I = C_m d(v_g - v_out)/dt - C_out dv_out/dt
-# over the driving halves of every run; samples whose voltages lie past the
-# reach of the table are left out and counted
-# the output current lags the gate by the internal charge of the cell, so the
-# gate is taken earlier by the shift of least residual, searched on every
-# eighth sample, and the capacitances are fitted at that shift
-proc melt::driver::fit {cycle plan runs vdd} {
+# the model against the transistor runs of a cycle: over the driving halves,
+# the error of I(v_g, v_out) + c_gate dv_g/dt - c_node dv_out/dt against the
+# load's C_L dv_out/dt, as a share of C_L dv_out/dt in the root of summed
+# squares; samples whose voltages lie past the reach of the tables are left
+# out and counted
+proc melt::driver::check_fit {cycle plan runs vdd} {
     variable start
-    variable most_shift
-    variable shift_stride
-    variable search_stride
+    variable reach
+    variable fit_least
     set where "cycle '[dict get $plan name]'"
-    set pieces {}
+    set error 0.0
+    set scale 0.0
+    set count 0
+    set excluded 0
     foreach run $runs {
         set step [dict get $run step]
         set load [dict get $run load]
@@ -659,7 +816,6 @@ proc melt::driver::fit {cycle plan runs vdd} {
         set gate [dict get $columns gate]
         set output [dict get $columns output]
         set last [expr {[llength $output] - 1}]
-        set windows {}
         set offset $start
         set half_index 0
         foreach edge [driving_edges $plan] {
@@ -668,78 +824,33 @@ proc melt::driver::fit {cycle plan runs vdd} {
             set level [rail [expr {$half_index == 0 ? [dict get $plan first] : [dict get $plan second]}] $vdd]
             check_rest "$where at [format %.3g $load] F, the output at the end of its [lindex {first second} $half_index] half" \
                 [lindex $output $to] $level $vdd
-            lappend windows $from $to
-            set offset [expr {$offset + $half}]
-            incr half_index
-        }
-        lappend pieces [list $gate $output $windows $step $load]
-    }
-    set best {}
-    for {set shift 0} {$shift <= $most_shift} {incr shift $shift_stride} {
-        set trial [fit_at $cycle $pieces $shift $vdd $search_stride]
-        if {$best eq "" || [dict get $trial residual] < [dict get $best residual]} {
-            set best $trial
-        }
-    }
-    set chosen [dict get $best shift]
-    set result [fit_at $cycle $pieces $chosen $vdd 1]
-    set step [lindex $pieces 0 3]
-    return [dict merge [dict remove $result shift residual] [dict create delay [expr {$chosen * $step}]]]
-}
-
-# the least-squares C_m and C_out with the gate taken `shift` samples earlier
-proc melt::driver::fit_at {cycle pieces shift vdd stride} {
-    variable reach
-    variable fit_least
-    set where "cycle '[dict get $cycle name]', a delay of $shift samples"
-    set samples {}
-    set excluded 0
-    foreach piece $pieces {
-        lassign $piece gate output windows step load
-        foreach {from to} $windows {
-            for {set index [expr {$from + 1 + $shift}]} {$index < $to} {incr index $stride} {
-                set late [expr {$index - $shift}]
-                set vg [lindex $gate $late]
+            for {set index [expr {$from + 1}]} {$index < $to} {incr index} {
+                set vg [lindex $gate $index]
                 set vout [lindex $output $index]
                 if {$vg < -$reach || $vg > $vdd + $reach || $vout < -$reach || $vout > $vdd + $reach} {
                     incr excluded
                     continue
                 }
                 set doutput [expr {([lindex $output $index+1] - [lindex $output $index-1]) / (2.0 * $step)}]
-                set dgate [expr {([lindex $gate $late+1] - [lindex $gate $late-1]) / (2.0 * $step)}]
+                set dgate [expr {([lindex $gate $index+1] - [lindex $gate $index-1]) / (2.0 * $step)}]
                 set charge [expr {$load * $doutput}]
-                lappend samples [expr {$charge - [evaluate $cycle $vg $vout]}] \
-                    [expr {$dgate - $doutput}] [expr {-$doutput}] $charge
+                set model [expr {[evaluate $cycle $vg $vout] + [evaluate $cycle $vg $vout c_gate] * $dgate
+                    - [evaluate $cycle $vg $vout c_node] * $doutput}]
+                set error [expr {$error + ($charge - $model) ** 2}]
+                set scale [expr {$scale + $charge * $charge}]
+                incr count
             }
+            set offset [expr {$offset + $half}]
+            incr half_index
         }
     }
-    set count [expr {[llength $samples] / 4}]
     if {$count < $fit_least} {
-        error "$where: [format %d $count] samples for the capacitance fit, fewer than $fit_least"
+        error "$where: [format %d $count] samples to check the model against, fewer than $fit_least"
     }
-    lassign {0.0 0.0 0.0 0.0 0.0} s11 s12 s22 b1 b2
-    foreach {y x1 x2 charge} $samples {
-        set s11 [expr {$s11 + $x1 * $x1}]
-        set s12 [expr {$s12 + $x1 * $x2}]
-        set s22 [expr {$s22 + $x2 * $x2}]
-        set b1 [expr {$b1 + $x1 * $y}]
-        set b2 [expr {$b2 + $x2 * $y}]
+    if {!($scale > 0)} {
+        error "$where: the load current is zero at every sample"
     }
-    set determinant [expr {$s11 * $s22 - $s12 * $s12}]
-    if {$determinant <= 1e-9 * $s11 * $s22} {
-        error "$where: the capacitance fit is singular, because the gate and the output move alike"
-    }
-    set miller [expr {($b1 * $s22 - $b2 * $s12) / $determinant}]
-    set output_capacitance [expr {($s11 * $b2 - $s12 * $b1) / $determinant}]
-    set error 0.0
-    set scale 0.0
-    foreach {y x1 x2 charge} $samples {
-        set error [expr {$error + ($y - $miller * $x1 - $output_capacitance * $x2) ** 2}]
-        set scale [expr {$scale + $charge * $charge}]
-    }
-    set residual [expr {sqrt($error / $scale)}]
-    return [dict create c_out $output_capacitance c_miller $miller fit_residual $residual \
-        fit_points $count fit_excluded $excluded shift $shift residual $residual]
+    return [dict create fit_residual [expr {sqrt($error / $scale)}] fit_points $count fit_excluded $excluded]
 }
 
 # gate waves of a node cycle, one for each slew and driving edge, from the
@@ -835,23 +946,22 @@ proc melt::driver::sample {times values step t} {
 # where a capacitance is not positive
 proc melt::driver::model {cell plans sessions levels} {
     set cycles [cycles_of $cell $plans $sessions $levels]
-    check_cycles [dict get $cell name] $cycles
+    check_cycles [dict get $cell name] $cycles [dict get $levels vdd]
     return $cycles
 }
 
-proc melt::driver::check_cycles {name cycles} {
+proc melt::driver::check_cycles {name cycles vdd} {
     set refused {}
     foreach cycle $cycles {
-        set refusal [refusal $cycle]
+        set refusal [refusal $cycle $vdd]
         if {$refusal ne ""} {
-            lappend refused "cycle '[dict get $cycle name]': $refusal, with C_out [format %.4g [dict get $cycle c_out]] F,\
-                C_m [format %.4g [dict get $cycle c_miller]] F, residual [dict get $cycle fit_residual]\
+            lappend refused "cycle '[dict get $cycle name]': $refusal, with residual [dict get $cycle fit_residual]\
                 and a peak current of [format %.4g [peak [dict get $cycle current]]] A"
         }
     }
     if {[llength $refused] > 0} {
         error "cell $name: the model is refused, because [llength $refused] of [llength $cycles] cycles\
-            fit capacitances that the model refuses:\n    [join $refused "\n    "]"
+            have capacitances that the model refuses:\n    [join $refused "\n    "]"
     }
 }
 
@@ -859,6 +969,7 @@ proc melt::driver::cycles_of {cell plans sessions levels} {
     set name [dict get $cell name]
     set vdd [expr {double([dict get $levels vdd])}]
     lassign [dc_tables [dict get $sessions dc]] grid tables
+    set capacitances [ac_tables [dict get $sessions capacitance]]
     set fit_runs [read_runs [dict get $sessions fit]]
     set wave_runs {}
     if {[dict exists $sessions waves]} {
@@ -877,12 +988,13 @@ proc melt::driver::cycles_of {cell plans sessions levels} {
             gate [dict get $plan gate] gate_kind [dict get $plan gate_kind] \
             tied [dict get $plan tied] held [dict get $plan held] \
             vg $grid vout $grid current $table]
-        if {[catch {fit $cycle $plan $fit_runs $vdd} found]} {
+        lassign [dict get $capacitances [configuration $plan]] by_gate by_node
+        dict set cycle c_gate $by_gate
+        dict set cycle c_node $by_node
+        if {[catch {check_fit $cycle $plan $fit_runs $vdd} found]} {
             error "cell $name, $found"
         }
-        dict for {key value} $found {
-            dict set cycle $key [expr {[string match fit_* $key] ? $value : [format %.6e $value]}]
-        }
+        set cycle [dict merge $cycle $found]
         dict set cycle fit_residual [format %.4g [dict get $found fit_residual]]
         if {[dict get $plan gate_kind] eq "node"} {
             if {[catch {waves $plan $wave_runs $levels} found]} {
@@ -904,19 +1016,42 @@ proc melt::driver::cycles_of {cell plans sessions levels} {
     return $cycles
 }
 
-# why a fit is refused, or nothing
-# C_out alone may come out negative, because the drain charge follows the
-# gate more than the drain and one Miller term takes up both; the output
-# node's own capacitance is C_out + C_m
-proc melt::driver::refusal {fit} {
-    set reasons {}
-    if {[dict get $fit c_miller] <= 0} {
-        lappend reasons "C_m is not positive"
+# why a model is refused, or nothing: the output node's own capacitance
+# must be positive wherever both voltages lie within the rails
+proc melt::driver::refusal {cycle vdd} {
+    lassign [within_rails $cycle c_node $vdd] least
+    if {$least <= 0} {
+        return [format "c_node is %.4g F at a point within the rails, not positive" $least]
     }
-    if {[dict get $fit c_out] + [dict get $fit c_miller] <= 0} {
-        lappend reasons "C_out + C_m is not positive"
+    return ""
+}
+
+# the least and largest value of a table of a cycle where both voltages lie
+# within the rails
+proc melt::driver::within_rails {cycle key vdd} {
+    variable reach
+    set least {}
+    set largest {}
+    foreach vg [dict get $cycle vg] row [dict get $cycle $key] {
+        if {$vg < -$reach || $vg > $vdd + $reach} {
+            continue
+        }
+        foreach vout [dict get $cycle vout] value $row {
+            if {$vout < -$reach || $vout > $vdd + $reach} {
+                continue
+            }
+            if {$least eq "" || $value < $least} {
+                set least $value
+            }
+            if {$largest eq "" || $value > $largest} {
+                set largest $value
+            }
+        }
     }
-    return [join $reasons " and "]
+    if {$least eq ""} {
+        error "cycle '[dict get $cycle name]': no point of $key lies within the rails"
+    }
+    return [list $least $largest]
 }
 
 # the elapsed time of a session from the last rusage of its log
@@ -939,7 +1074,8 @@ proc melt::driver::version {job} {
 }
 
 proc melt::driver::sessions_of {cell plans levels} {
-    set sessions [dict create dc [dc_session $cell $plans $levels] fit [fit_session $cell $plans $levels]]
+    set sessions [dict create dc [dc_session $cell $plans $levels] capacitance [ac_session $cell $plans $levels] \
+        fit [fit_session $cell $plans $levels]]
     foreach plan $plans {
         if {[dict get $plan gate_kind] eq "node"} {
             dict set sessions waves [wave_session $cell $plans $levels]
@@ -965,8 +1101,8 @@ proc melt::driver::text {model} {
         lappend lines "    \{"
         dict for {key value} $cycle {
             switch -- $key {
-                current {
-                    lappend lines "        current \{"
+                current - c_gate - c_node {
+                    lappend lines "        $key \{"
                     foreach row $value {
                         lappend lines "            [list $row]"
                     }
@@ -999,9 +1135,10 @@ proc melt::driver::conventions {{kind gate}} {
     return [join [list \
         "Current is in amperes out of the output pin into the net, so a sourcing output is positive." \
         "Its rows follow vg and its columns follow vout, and it is bilinear between the grid points." \
-        "The capacitances are in farads and the delay in seconds, and they fit C_L dv_out/dt = I(v_g(t - delay), v_out) + C_m d(v_g - v_out)/dt - C_out dv_out/dt, with v_g also taken at t - delay." \
-        "The fit residual is the root of the summed squared fit error over the summed squared C_L dv_out/dt." \
-        "The fit takes fit_points samples and leaves out fit_excluded samples, at which a voltage lies more than $margin past the rails." \
+        "C_gate and c_node are in farads on the same grid, from the imaginary part of the output current of one AC analysis at each grid point over its angular frequency, with the gate or the output driven." \
+        "The current into the net is I(v_g, v_out) + c_gate(v_g, v_out) dv_g/dt - c_node(v_g, v_out) dv_out/dt." \
+        "The fit residual is the root of the summed squared error of that current against C_L dv_out/dt in the two transients at fit_loads, over the summed squared C_L dv_out/dt." \
+        "The check takes fit_points samples and leaves out fit_excluded samples, at which a voltage lies more than $margin past the rails." \
         "A gate of kind node is an internal node, forced in the sweep through a copy of the cell whose output stage takes its gate from a new port." \
         "A wave edge is the edge of the first switching input of the cycle, and its times are in seconds from that input's threshold crossing." \
         "Partner_lead gives for each recorded slew the time by which the partner gate crosses half the supply ahead of the gate." \
@@ -1062,13 +1199,16 @@ proc melt::driver::run {names} {
                 continue
             }
             foreach cycle $cycles {
-                puts [format "%s, %s: C_out %.3f fF, C_m %.3f fF, residual %.3g, peak %.1f uA%s" $name \
-                    [dict get $cycle name] [expr {[dict get $cycle c_out] * 1e15}] \
-                    [expr {[dict get $cycle c_miller] * 1e15}] [dict get $cycle fit_residual] \
+                set vdd [dict get $levels vdd]
+                lassign [within_rails $cycle c_node $vdd] node_least node_largest
+                lassign [within_rails $cycle c_gate $vdd] gate_least gate_largest
+                puts [format "%s, %s: c_node %.3f to %.3f fF, c_gate %.3f to %.3f fF within the rails, residual %.3g, peak %.1f uA%s" \
+                    $name [dict get $cycle name] [expr {$node_least * 1e15}] [expr {$node_largest * 1e15}] \
+                    [expr {$gate_least * 1e15}] [expr {$gate_largest * 1e15}] [dict get $cycle fit_residual] \
                     [expr {[peak [dict get $cycle current]] * 1e6}] \
-                    [expr {[refusal $cycle] eq "" ? "" : ", refused"}]]
+                    [expr {[refusal $cycle $vdd] eq "" ? "" : ", refused"}]]
             }
-            if {[catch {check_cycles $name $cycles} message]} {
+            if {[catch {check_cycles $name $cycles [dict get $levels vdd]} message]} {
                 lappend failures $message
                 file delete -force $path
                 continue
@@ -1144,38 +1284,32 @@ proc melt::driver::read_model {path} {
             error "$path: garbled driver file, a cycle is not a dict with a name"
         }
         set where "$path, cycle '[dict get $cycle name]'"
-        foreach key {kind first second gate gate_kind held vg vout current c_out c_miller delay fit_residual} {
+        foreach key {kind first second gate gate_kind held vg vout current c_gate c_node fit_residual} {
             if {![dict exists $cycle $key]} {
                 error "$where: no $key"
             }
         }
         check_axis $where vg [dict get $cycle vg] $vdd
         check_axis $where vout [dict get $cycle vout] $vdd
-        set table [dict get $cycle current]
-        if {[llength $table] != [llength [dict get $cycle vg]]} {
-            error "$where: current has [llength $table] rows for [llength [dict get $cycle vg]] gate voltages"
-        }
-        foreach row $table {
-            if {[llength $row] != [llength [dict get $cycle vout]]} {
-                error "$where: a row of current has [llength $row] values for [llength [dict get $cycle vout]] output voltages"
+        foreach key {current c_gate c_node} {
+            set table [dict get $cycle $key]
+            if {[llength $table] != [llength [dict get $cycle vg]]} {
+                error "$where: $key has [llength $table] rows for [llength [dict get $cycle vg]] gate voltages"
             }
-            foreach value $row {
-                if {![melt::finite $value]} {
-                    error "$where: current holds '$value'"
+            foreach row $table {
+                if {[llength $row] != [llength [dict get $cycle vout]]} {
+                    error "$where: a row of $key has [llength $row] values for [llength [dict get $cycle vout]] output voltages"
+                }
+                foreach value $row {
+                    if {![melt::finite $value]} {
+                        error "$where: $key holds '$value'"
+                    }
                 }
             }
         }
-        foreach key {c_out c_miller} {
-            if {![melt::finite [dict get $cycle $key]]} {
-                error "$where: $key '[dict get $cycle $key]' is not a number"
-            }
-        }
-        set refused [refusal $cycle]
+        set refused [refusal $cycle $vdd]
         if {$refused ne ""} {
             error "$where: $refused"
-        }
-        if {![melt::finite [dict get $cycle delay]] || [dict get $cycle delay] < 0} {
-            error "$where: delay '[dict get $cycle delay]' is not a number of seconds at least zero"
         }
         switch -- [dict get $cycle gate_kind] {
             pin {}

@@ -416,7 +416,7 @@ proc melt::surrogate::kept {kind key script} {
 proc melt::surrogate::kept_driver {cell cycle wave} {
     set name [kept driver [list $cell [dict get $cycle name]] {
         dict create gates [dict get $cycle vg] outputs [dict get $cycle vout] table [dict get $cycle current] \
-            c_out [dict get $cycle c_out] c_miller [dict get $cycle c_miller]
+            c_gate [dict get $cycle c_gate] c_node [dict get $cycle c_node]
     }]
     dict create model $name wave $wave
 }
@@ -447,10 +447,6 @@ proc melt::surrogate::crossing {from ramp share} {
 proc melt::surrogate::gate_wave {model cycle direct times timing levels slew} {
     set vdd [dict get $levels vdd]
     set gate [dict get $cycle gate]
-
-    # the output current follows the gate by the model's delay
-    set delay [dict get $cycle delay]
-    set times [lmap t $times { expr {$t - $delay} }]
     if {[dict get $cycle gate_kind] eq "pin"} {
         return [ramp $times $timing [dict get $direct from $gate] [dict get $direct to $gate] $vdd]
     }

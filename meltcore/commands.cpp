@@ -359,9 +359,33 @@ Tcl_Obj *dict_entry(Tcl_Obj *dictionary, const char *key, const std::string &wha
     return value;
 }
 
-// the table form, I(v_g, v_out) on two grids with C_out and C_m, read as
-// the stage form of pin gate and node out with branches {out 0 C_out} and
-// {out gate C_m}; unlike a branch of the stage form, C_out may be negative
+// rows by gate and columns by output on the grids of the table form
+std::vector<double> grid_table(Tcl_Obj *object, const std::vector<double> &gates, const std::vector<double> &outputs,
+                               const std::string &what, const std::string &name)
+{
+    std::vector<Tcl_Obj *> rows = elements(object, what + " " + name);
+    if (rows.size() != gates.size()) {
+        fail(what + ": the " + name + " has " + std::to_string(rows.size()) + " rows for a gate grid of "
+             + std::to_string(gates.size()));
+    }
+    std::vector<double> table;
+    table.reserve(gates.size() * outputs.size());
+    for (std::size_t row = 0; row < rows.size(); row++) {
+        std::vector<double> values = real_list(rows[row], what + " " + name + " row " + std::to_string(row + 1));
+        if (values.size() != outputs.size()) {
+            fail(what + ": " + name + " row " + std::to_string(row + 1) + " has " + std::to_string(values.size())
+                 + " entries for an output grid of " + std::to_string(outputs.size()));
+        }
+        table.insert(table.end(), values.begin(), values.end());
+    }
+    return table;
+}
+
+// the table form, I(v_g, v_out) on two grids, read as the stage form of pin
+// gate and node out.  With C_out and C_m it takes the branches {out 0 C_out}
+// and {out gate C_m}, where unlike a branch of the stage form C_out may be
+// negative.  With the tables c_gate and c_node on the same grids, the
+// current into the net gains c_gate dv_g/dt - c_node dv_out/dt
 std::shared_ptr<const DriverModel> read_table_driver(Tcl_Obj *object, const std::string &what)
 {
     std::vector<double> gates = real_list(dict_entry(object, "gates", what), what + " gate grid");
@@ -376,26 +400,7 @@ std::shared_ptr<const DriverModel> read_table_driver(Tcl_Obj *object, const std:
             }
         }
     }
-    std::vector<Tcl_Obj *> rows = elements(dict_entry(object, "table", what), what + " table");
-    if (rows.size() != gates.size()) {
-        fail(what + ": the table has " + std::to_string(rows.size()) + " rows for a gate grid of "
-             + std::to_string(gates.size()));
-    }
-    std::vector<double> table;
-    table.reserve(gates.size() * outputs.size());
-    for (std::size_t row = 0; row < rows.size(); row++) {
-        std::vector<double> values = real_list(rows[row], what + " table row " + std::to_string(row + 1));
-        if (values.size() != outputs.size()) {
-            fail(what + ": table row " + std::to_string(row + 1) + " has " + std::to_string(values.size())
-                 + " entries for an output grid of " + std::to_string(outputs.size()));
-        }
-        table.insert(table.end(), values.begin(), values.end());
-    }
-    double output_capacitance = real_number(dict_entry(object, "c_out", what), what + " c_out");
-    double miller = real_number(dict_entry(object, "c_miller", what), what + " c_miller");
-    if (miller < 0 || output_capacitance + miller <= 0) {
-        fail(what + ": C_m is negative or C_out + C_m is not positive");
-    }
+    std::vector<double> table = grid_table(dict_entry(object, "table", what), gates, outputs, what, "table");
     auto model = std::make_shared<DriverModel>();
     model->pins = {"gate"};
     model->nodes = {"out"};
@@ -404,6 +409,41 @@ std::shared_ptr<const DriverModel> read_table_driver(Tcl_Obj *object, const std:
     stage.grids = {gates, outputs};
     stage.fed = {0};
     stage.tables.push_back(std::move(table));
+    Tcl_Obj *by_gate = optional_entry(object, "c_gate", what);
+    Tcl_Obj *by_node = optional_entry(object, "c_node", what);
+    if (by_gate != nullptr || by_node != nullptr) {
+        if (by_gate == nullptr || by_node == nullptr) {
+            fail(what + " gives " + (by_gate == nullptr ? "c_node without c_gate" : "c_gate without c_node"));
+        }
+        for (const char *key : {"c_out", "c_miller"}) {
+            if (optional_entry(object, key, what) != nullptr) {
+                fail(what + " gives both capacitance tables and " + key);
+            }
+        }
+        for (int through : {0, 1}) {
+            Stage tabled;
+            tabled.axes = stage.axes;
+            tabled.grids = stage.grids;
+            tabled.fed = {0};
+            tabled.through = {through};
+            std::vector<double> values = grid_table(through == 0 ? by_gate : by_node, gates, outputs, what,
+                                                    through == 0 ? "c_gate" : "c_node");
+            if (through == 0) {
+                for (double &value : values) {
+                    value = -value;
+                }
+            }
+            tabled.tables.push_back(std::move(values));
+            model->tabled.push_back(std::move(tabled));
+        }
+        model->stages.push_back(std::move(stage));
+        return model;
+    }
+    double output_capacitance = real_number(dict_entry(object, "c_out", what), what + " c_out");
+    double miller = real_number(dict_entry(object, "c_miller", what), what + " c_miller");
+    if (miller < 0 || output_capacitance + miller <= 0) {
+        fail(what + ": C_m is negative or C_out + C_m is not positive");
+    }
     model->stages.push_back(std::move(stage));
     model->branches = {Branch{1, -1, output_capacitance}, Branch{1, 0, miller}};
     return model;
@@ -421,7 +461,7 @@ std::vector<std::string> names_of(Tcl_Obj *object, const std::string &what)
 // pins, nodes, stages and capacitances
 std::shared_ptr<const DriverModel> read_stage_driver(Tcl_Obj *object, const std::string &what)
 {
-    for (const char *key : {"gates", "outputs", "table", "c_out", "c_miller"}) {
+    for (const char *key : {"gates", "outputs", "table", "c_out", "c_miller", "c_gate", "c_node"}) {
         if (optional_entry(object, key, what) != nullptr) {
             fail(what + " gives both pins and " + key + ", which belong to two forms of a driver");
         }
@@ -456,6 +496,7 @@ std::shared_ptr<const DriverModel> read_stage_driver(Tcl_Obj *object, const std:
     // stages
     std::vector<Tcl_Obj *> stages = elements(dict_entry(object, "stages", what), what + " stage list");
     std::vector<bool> fed(model->nodes.size(), false), read(model->nodes.size(), false);
+    std::vector<bool> self_tabled(model->nodes.size(), false);
     for (std::size_t s = 0; s < stages.size(); s++) {
         std::string label = what + ": stage " + std::to_string(s + 1);
         Stage stage;
@@ -519,6 +560,44 @@ std::shared_ptr<const DriverModel> read_stage_driver(Tcl_Obj *object, const std:
             stage.tables.push_back(std::move(table));
             fed[node - pins] = true;
         }
+
+        // capacitance tables, {node voltage table} each
+        Tcl_Obj *tables = optional_entry(stages[s], "capacitance_tables", label);
+        if (tables != nullptr) {
+            for (Tcl_Obj *item : elements(tables, label + " capacitance tables")) {
+                std::vector<Tcl_Obj *> parts = elements(item, label + " capacitance table");
+                if (parts.size() != 3) {
+                    fail(label + ": a capacitance table is not {node voltage table}");
+                }
+                std::string name = Tcl_GetString(parts[0]);
+                std::string through = Tcl_GetString(parts[1]);
+                int node = where(name);
+                int voltage = where(through);
+                if (node < pins) {
+                    fail(label + ": the capacitance table of '" + name + "' is not at a node");
+                }
+                if (voltage < 0) {
+                    fail(label + ": the capacitance table of '" + name + "' acts through '" + through
+                         + "', which is neither pin nor node");
+                }
+                std::vector<double> table = real_list(parts[2], label + " capacitance table of '" + name + "' through '"
+                                                      + through + "'");
+                if (double(table.size()) != points) {
+                    fail(label + ": the capacitance table of '" + name + "' through '" + through + "' has "
+                         + std::to_string(table.size()) + " values for " + number(points) + " grid points");
+                }
+                Stage tabled;
+                tabled.axes = stage.axes;
+                tabled.grids = stage.grids;
+                tabled.fed = {node - pins};
+                tabled.through = {voltage};
+                tabled.tables.push_back(std::move(table));
+                model->tabled.push_back(std::move(tabled));
+                if (voltage == node) {
+                    self_tabled[node - pins] = true;
+                }
+            }
+        }
         model->stages.push_back(std::move(stage));
     }
     for (std::size_t m = 0; m < model->nodes.size(); m++) {
@@ -571,8 +650,8 @@ std::shared_ptr<const DriverModel> read_stage_driver(Tcl_Obj *object, const std:
         model->branches.push_back(Branch{ends[0], ends[1], capacitance, one_sided});
     }
     for (std::size_t m = 0; m < model->nodes.size(); m++) {
-        if (!(totals[m] > 0)) {
-            fail(what + ": node '" + model->nodes[m] + "' has no positive capacitance");
+        if (!(totals[m] > 0) && !self_tabled[m]) {
+            fail(what + ": node '" + model->nodes[m] + "' has neither a positive capacitance nor a table through itself");
         }
     }
     return model;

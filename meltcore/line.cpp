@@ -178,6 +178,38 @@ void stage_currents(const Stage &stage, const double *voltages, double *currents
 
 }
 
+namespace {
+
+// one stage's tables through the interpolation of its axis count
+void stage_sum(const Stage &stage, const double *voltages, double *sums, double *slopes, std::size_t width,
+               std::size_t *hint)
+{
+    switch (stage.axes.size()) {
+    case 1:
+        stage_currents<1>(stage, voltages, sums, slopes, width, hint);
+        break;
+    case 2:
+        stage_currents<2>(stage, voltages, sums, slopes, width, hint);
+        break;
+    case 3:
+        stage_currents<3>(stage, voltages, sums, slopes, width, hint);
+        break;
+    case 4:
+        stage_currents<4>(stage, voltages, sums, slopes, width, hint);
+        break;
+    case 5:
+        stage_currents<5>(stage, voltages, sums, slopes, width, hint);
+        break;
+    case 6:
+        stage_currents<6>(stage, voltages, sums, slopes, width, hint);
+        break;
+    default:
+        fail("a stage of " + std::to_string(stage.axes.size()) + " axes, not 1 to " + std::to_string(most_axes));
+    }
+}
+
+}
+
 void driver_currents(const DriverModel &model, const double *voltages, double *currents, double *slopes,
                      std::size_t *cells)
 {
@@ -195,27 +227,51 @@ void driver_currents(const DriverModel &model, const double *voltages, double *c
         if (cells != nullptr) {
             cells += most_axes;
         }
-        switch (stage.axes.size()) {
-        case 1:
-            stage_currents<1>(stage, voltages, currents, slopes, width, hint);
-            break;
-        case 2:
-            stage_currents<2>(stage, voltages, currents, slopes, width, hint);
-            break;
-        case 3:
-            stage_currents<3>(stage, voltages, currents, slopes, width, hint);
-            break;
-        case 4:
-            stage_currents<4>(stage, voltages, currents, slopes, width, hint);
-            break;
-        case 5:
-            stage_currents<5>(stage, voltages, currents, slopes, width, hint);
-            break;
-        case 6:
-            stage_currents<6>(stage, voltages, currents, slopes, width, hint);
-            break;
-        default:
-            fail("a stage of " + std::to_string(stage.axes.size()) + " axes, not 1 to " + std::to_string(most_axes));
+        stage_sum(stage, voltages, currents, slopes, width, hint);
+    }
+}
+
+void tabled_currents(const DriverModel &model, const double *voltages, const double *rates, double *currents,
+                     double *slopes, double *couplings, std::size_t *cells)
+{
+    std::size_t count = model.nodes.size();
+    std::size_t width = model.pins.size() + count;
+    for (std::size_t m = 0; m < count; m++) {
+        currents[m] = 0.0;
+    }
+    for (std::size_t k = 0; k < count * width; k++) {
+        if (slopes != nullptr) {
+            slopes[k] = 0.0;
+        }
+        if (couplings != nullptr) {
+            couplings[k] = 0.0;
+        }
+    }
+
+    // each table alone, then weighted by the rate of its voltage
+    thread_local std::vector<double> value, local;
+    value.assign(count, 0.0);
+    local.assign(count * width, 0.0);
+    for (const Stage &stage : model.tabled) {
+        std::size_t *hint = cells;
+        if (cells != nullptr) {
+            cells += most_axes;
+        }
+        std::size_t node = stage.fed[0];
+        value[node] = 0.0;
+        if (slopes != nullptr) {
+            std::fill(local.begin() + node * width, local.begin() + (node + 1) * width, 0.0);
+        }
+        stage_sum(stage, voltages, value.data(), slopes != nullptr ? local.data() : nullptr, width, hint);
+        double rate = rates[stage.through[0]];
+        currents[node] += value[node] * rate;
+        if (slopes != nullptr) {
+            for (std::size_t k = 0; k < width; k++) {
+                slopes[node * width + k] += local[node * width + k] * rate;
+            }
+        }
+        if (couplings != nullptr) {
+            couplings[node * width + stage.through[0]] += value[node];
         }
     }
 }
@@ -269,8 +325,8 @@ namespace {
 
 // a driver inside the surrogate: the unknown of each of its nodes, its
 // voltages and rates (pins, then nodes), its currents and slopes, the
-// branches and total capacitance of each node, and the cell of each stage
-// axis found last
+// branches and total capacitance of each node, the cell of each stage
+// axis found last, and what its capacitance tables draw
 struct Drive {
     const Driver *driver = nullptr;
     const DriverModel *model = nullptr;
@@ -286,6 +342,11 @@ struct Drive {
     std::vector<std::pair<double, double>> ranges;
     std::vector<double> pins_before;
     std::vector<std::size_t> cells;
+    bool tabled = false;
+    std::vector<double> drawn;
+    std::vector<double> drawn_slopes;
+    std::vector<double> couplings;
+    std::vector<std::size_t> tabled_cells;
 };
 
 Drive drive_of(const Driver &driver, Eigen::Index &unknowns, Eigen::Index output)
@@ -338,6 +399,13 @@ Drive drive_of(const Driver &driver, Eigen::Index &unknowns, Eigen::Index output
         drive.pins_before[p] = driver.waves[p][0];
     }
     drive.cells.assign(model.stages.size() * most_axes, 0);
+    drive.tabled = !model.tabled.empty();
+    if (drive.tabled) {
+        drive.drawn.assign(count, 0.0);
+        drive.drawn_slopes.assign(count * drive.width, 0.0);
+        drive.couplings.assign(count * drive.width, 0.0);
+        drive.tabled_cells.assign(model.tabled.size() * most_axes, 0);
+    }
     return drive;
 }
 
@@ -358,12 +426,21 @@ void evaluate(Drive &drive, bool slopes)
                     drive.cells.data());
 }
 
+// what the capacitance tables draw at the voltages and rates loaded
+void draw(Drive &drive)
+{
+    tabled_currents(*drive.model, drive.voltages.data(), drive.rates.data(), drive.drawn.data(),
+                    drive.drawn_slopes.data(), drive.couplings.data(), drive.tabled_cells.data());
+}
+
 // a driver of one pin and one node over one stage of axes {pin, output}, the
 // shape of the table form
 struct Simple {
     const std::vector<double> *gates = nullptr;
     const std::vector<double> *outputs = nullptr;
     const double *table = nullptr;
+    const double *through_gate = nullptr;
+    const double *through_output = nullptr;
     const std::vector<double> *wave = nullptr;
     const std::vector<std::pair<int, double>> *links = nullptr;
     double total = 0.0;
@@ -372,12 +449,30 @@ struct Simple {
     std::size_t output_cell = 0;
 };
 
+// or with two capacitance tables on the grids of its current, one through
+// the pin and one through the output, as the table form gives them
 bool simple(const DriverModel &model)
 {
     if (model.pins.size() != 1 || model.nodes.size() != 1 || model.stages.size() != 1) {
         return false;
     }
     const Stage &stage = model.stages[0];
+    if (!model.tabled.empty()) {
+        if (model.tabled.size() != 2) {
+            return false;
+        }
+        bool seen[2] = {false, false};
+        for (const Stage &table : model.tabled) {
+            if (table.axes != stage.axes || table.grids != stage.grids || table.through.size() != 1
+                || table.through[0] < 0 || table.through[0] > 1) {
+                return false;
+            }
+            seen[table.through[0]] = true;
+        }
+        if (!seen[0] || !seen[1]) {
+            return false;
+        }
+    }
     return stage.axes == std::vector<int>{0, 1} && stage.fed == std::vector<int>{0};
 }
 
@@ -388,6 +483,9 @@ Simple simple_of(const Drive &drive)
     driver.gates = &stage.grids[0];
     driver.outputs = &stage.grids[1];
     driver.table = stage.tables[0].data();
+    for (const Stage &table : drive.model->tabled) {
+        (table.through[0] == 0 ? driver.through_gate : driver.through_output) = table.tables[0].data();
+    }
     driver.wave = &drive.driver->waves[0];
     driver.links = &drive.links[0];
     driver.total = drive.totals[0];
@@ -398,7 +496,7 @@ Simple simple_of(const Drive &drive)
 // the current into the output and its slope over the output, in the order
 // of operations of stage_currents<2>.  The sums start from zero as in
 // driver_currents, which turns -0 into +0, so the figures keep every bit
-std::pair<double, double> simple_current(Simple &driver, double gate, double output)
+std::pair<double, double> simple_value(Simple &driver, const double *table, double gate, double output)
 {
     const std::vector<double> &gates = *driver.gates;
     const std::vector<double> &outputs = *driver.outputs;
@@ -408,12 +506,17 @@ std::pair<double, double> simple_current(Simple &driver, double gate, double out
     double o0 = outputs[j], o1 = outputs[j + 1];
     double u = (gate - g0) / (g1 - g0);
     double w = (output - o0) / (o1 - o0);
-    const double *corner = driver.table + i * outputs.size() + j;
+    const double *corner = table + i * outputs.size() + j;
     double a = corner[0], b = corner[1];
     double c = corner[outputs.size()], d = corner[outputs.size() + 1];
     double value = (1 - u) * ((1 - w) * a + w * b) + u * ((1 - w) * c + w * d);
     double slope = ((1 - u) * (b - a) + u * (d - c)) / (o1 - o0);
     return {0.0 + value, 0.0 + slope};
+}
+
+std::pair<double, double> simple_current(Simple &driver, double gate, double output)
+{
+    return simple_value(driver, driver.table, gate, output);
 }
 
 // LU with partial pivoting, and its solve, in the order of operations of
@@ -517,8 +620,19 @@ int simple_newton(Simple (&pair)[2], const Step &step, const std::vector<double>
             for (auto [end, capacitance] : *pair[k].links) {
                 capacitive += capacitance * ((end < 0 ? 0.0 : gate_rates[k]) - rate);
             }
-            residual(k) = current + capacitive - (g.row(k) * next)(0) - c(k);
+            double flowing = current + capacitive;
+            double drawn_slope = 0.0;
+            if (pair[k].through_gate != nullptr) {
+                auto [by_gate, by_gate_slope] = simple_value(pair[k], pair[k].through_gate, gates[k], next(k));
+                auto [by_output, by_output_slope] = simple_value(pair[k], pair[k].through_output, gates[k], next(k));
+                flowing -= by_gate * gate_rates[k] + by_output * rate;
+                drawn_slope = by_gate_slope * gate_rates[k] + by_output_slope * rate + by_output * (a0 / h);
+            }
+            residual(k) = flowing - (g.row(k) * next)(0) - c(k);
             jacobian(k, k) += slope - pair[k].total * (a0 / h);
+            if (pair[k].through_gate != nullptr) {
+                jacobian(k, k) -= drawn_slope;
+            }
         }
         if (!(std::abs(jacobian.determinant()) > 0)) {
             fail("the near-end Jacobian is singular at " + number(times[n]) + " s");
@@ -849,6 +963,9 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
                         drive.rates[drive.pins + m] = (a0 * next(u) + a1 * all(u) + a2 * all_before(u)) / h;
                     }
                     evaluate(drive, true);
+                    if (drive.tabled) {
+                        draw(drive);
+                    }
                     for (std::size_t m = 0; m < drive.unknowns.size(); m++) {
                         Eigen::Index u = drive.unknowns[m];
                         double rate = drive.rates[drive.pins + m];
@@ -860,6 +977,9 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
                             }
                         }
                         double current = drive.currents[m] + capacitive;
+                        if (drive.tabled) {
+                            current -= drive.drawn[m];
+                        }
                         residual(u) = m == 0 ? current - (g.row(k) * near)(0) - c(k) : current;
                         const double *slope = &drive.slopes[m * drive.width + drive.pins];
                         for (std::size_t other = 0; other < drive.unknowns.size(); other++) {
@@ -868,6 +988,13 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
                             }
                         }
                         jacobian(u, u) += slope[m] - drive.totals[m] * (a0 / h);
+                        if (drive.tabled) {
+                            const double *drawn = &drive.drawn_slopes[m * drive.width + drive.pins];
+                            const double *coupling = &drive.couplings[m * drive.width + drive.pins];
+                            for (std::size_t other = 0; other < drive.unknowns.size(); other++) {
+                                jacobian(u, drive.unknowns[other]) -= drawn[other] + coupling[other] * (a0 / h);
+                            }
+                        }
                     }
                 }
                 if (unknowns == nodes) {

@@ -136,6 +136,7 @@ struct Stage {
     std::vector<std::vector<double>> grids;
     std::vector<int> fed;
     std::vector<std::vector<double>> tables;
+    std::vector<int> through;
 };
 
 // a capacitance between two voltage indices, -1 for ground
@@ -146,10 +147,14 @@ struct Branch {
     bool one_sided = false;
 };
 
+// a capacitance table of a stage gives, over the stage's axes, the current
+// that leaves its node (fed) for each volt a second of the voltage through
+// which it acts; every such table is a stage of its own in tabled
 struct DriverModel {
     std::vector<std::string> pins;
     std::vector<std::string> nodes;
     std::vector<Stage> stages;
+    std::vector<Stage> tabled;
     std::vector<Branch> branches;
 };
 
@@ -173,6 +178,13 @@ struct Driver {
 // last before it searches its grid
 void driver_currents(const DriverModel &model, const double *voltages, double *currents, double *slopes,
                      std::size_t *cells = nullptr);
+
+// the current that the capacitance tables draw out of each node at the given
+// rates of every voltage; with slopes, its derivatives over every voltage
+// with the rates held, and in couplings the capacitance of each node through
+// each voltage, one row a node
+void tabled_currents(const DriverModel &model, const double *voltages, const double *rates, double *currents,
+                     double *slopes, double *couplings, std::size_t *cells = nullptr);
 
 // peak, RMS and the charge carried each way of a current that is linear
 // between its time points, over [from, to]
