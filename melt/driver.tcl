@@ -1167,6 +1167,7 @@ proc melt::driver::run {names} {
             set topology [melt::stages::topology $cell]
             set plans [melt::stages::plans $cell $topology]
             set sessions [dict create stages [melt::stages::dc_session $cell $topology $levels] \
+                capacitance [melt::stages::ac_session $cell $topology $levels] \
                 fit [melt::stages::fit_session $cell $plans $levels]]
         } else {
             set topology {}

@@ -602,6 +602,7 @@ proc melt::report::driver_lines {} {
     lappend lines "| cell | model | ngspice sessions (s) | fitting (s) | fit residual |"
     lappend lines "| --- | --- | --- | --- | --- |"
     set stages {}
+    set charging {}
     foreach cell [dict keys [melt::cells::config melt]] {
         set model [melt::driver::load_model $cell]
         set seconds [dict get $model seconds]
@@ -614,14 +615,20 @@ proc melt::report::driver_lines {} {
                     [join [lmap axis [dict get $stage axes] grid [dict get $stage grids] { format "%s (%d)" $axis [llength $grid] }] {, }] \
                     [dict get $stage points] [dict get $stage seconds]]
             }
+            foreach stage [dict get $model capacitance_stages] {
+                lappend charging [format "| %s | %s | %s | %d | %d | %.1f |" $cell [join [dict get $stage devices] {, }] \
+                    [join [lmap axis [dict get $stage axes] grid [dict get $stage grids] { format "%s (%d)" $axis [llength $grid] }] {, }] \
+                    [llength [dict get $stage tables]] [dict get $stage points] [dict get $stage seconds]]
+            }
         } else {
-            set kind "one gate"
+            set kind "one gate, capacitance tables"
             set residual [format "%.3g" [tcl::mathfunc::max {*}[lmap cycle [dict get $model cycles] { dict get $cycle fit_residual }]]]
         }
         lappend lines [format "| %s | %s | %s | %s | %s |" $cell $kind $sessions [dict get $seconds fitting] $residual]
     }
-    lappend lines "" "The residual of a one-gate model is the worst over its cycles of the fit error over the load current; that of a model with internal nodes is each node's balance error over its conduction current, which at a stack node is the small difference of two device currents." ""
+    lappend lines "" "The residual is each model's error in the two transients at 2 fF and 100 fF that check it: for a one-gate model the worst over its cycles of the output current's error over the load current, for a model with internal nodes each node's balance error over its conduction current, which at a stack node is the small difference of two device currents." ""
     lappend lines "| cell | stage | axes (points) | table points | sweep (s) |" "| --- | --- | --- | --- | --- |" {*}$stages ""
+    lappend lines "| cell | stage | capacitance axes (points) | tables | points | sweep (s) |" "| --- | --- | --- | --- | --- | --- |" {*}$charging ""
     return $lines
 }
 
@@ -637,9 +644,9 @@ proc melt::report::write_em {path} {
     lappend lines ""
     lappend lines "Made by `melt report` at commit [commit], from build/em/ as `melt drivers`, `melt em direct` and `melt em` left it (run by `make check`)."
     lappend lines ""
-    lappend lines "Each cell drives its net through a driver model fitted from a few transistor runs. The inverters and melt_buf_1 take the DC output current over gate and output voltage, an output and a Miller capacitance and a delay from two transients at 2 fF and 100 fF, and for melt_buf_1 the internal gate node's waveform at the seven slews of the characterisation grid. melt_nand2_1 and melt_ebufn_1 carry their internal nodes as states: the cell is cut into stages of devices joined through internal nodes, each stage's currents into its nodes are tabulated over its pins and nodes by nested DC sweeps in one ngspice session a cell, and capacitance branches between the nodes, pins and ground are fitted to the charge balance of each node alone in the same two transients, with none below zero, so that a branch between two nodes takes its own value in each balance. The net is the line of its layer and width: at each fit width the per-unit-length R and C of the longest fit net of that width, and between fit widths the conductance and capacitances per um interpolated linearly in width, with each far end loaded by melt_inv_1's pin, as the near-end admittance of victim and neighbour and the current of every victim segment, fitted with common poles from 1 MHz to 1 THz within 0.1 %. The neighbour is held low by melt_inv_1's model or switches the other way at the same slew. meltcore integrates both drivers into the near ends by BDF2 at 1500 steps a half cycle and takes peak, RMS and average over one cycle at 100 MHz."
+    lappend lines "Each cell drives its net through a driver model built from a few transistor runs. The inverters and melt_buf_1 take the DC output current over gate and output voltage and, on the same grid, two capacitance tables from one AC analysis at each grid point: the current out of the output for each volt a second of the gate (c_gate) and of the output (c_node). melt_buf_1's internal gate node follows its waveform recorded at the seven slews of the characterisation grid. melt_nand2_1 and melt_ebufn_1 carry their internal nodes as states: the cell is cut into stages of devices joined through internal nodes, each stage's currents into its nodes are tabulated over its pins and nodes by nested DC sweeps, and its capacitance tables, of each node through each axis, by one AC analysis at each point of a coarser grid. Two transients at 2 fF and 100 fF check every model. The net is the line of its layer and width: at each fit width the per-unit-length R and C of the longest fit net of that width, and between fit widths the conductance and capacitances per um interpolated linearly in width, with each far end loaded by melt_inv_1's pin, as the near-end admittance of victim and neighbour and the current of every victim segment, fitted with common poles from 1 MHz to 1 THz within 0.1 %. The neighbour is held low by melt_inv_1's model or switches the other way at the same slew. meltcore integrates both drivers into the near ends by BDF2 on 1500 time points a half cycle, which hold every corner of the input ramps and take backward Euler on the step after each, and takes peak, RMS and average over one cycle at 100 MHz."
     lappend lines ""
-    lappend lines "The direct runs (config/em_points.csv) use lengths and slews that the fit never sees: 70, 300 and 1200 um and 0.07 and 0.35 ns against fit lengths of 25 to 3200 um and table slews of 10 ps to 1.5 ns, and the lumped case on the 25 um nets at 20, 50 and 150 fF. Their figures come from ngspice's own `meas`. The error of each figure is |surrogate - direct| over max(5 % of direct, 2 uA); the em rows of signoff/melt.toml bound the worst over every kept cell at 1. The same points were used while the surrogate was built: the driver table's range past the rails, the gate waves at seven slews and the BDF2 rule each came from a miss here, so these points check the surrogate but are not untouched by its design. The driver models with internal nodes were first fitted without them. melt_ebufn_1 then missed here at 1.080 of its allowance with one value for each branch in both balances, and a 0.1 V step on its stacks and two more fit transients at 500 ps, tried against one transistor run into 5 fF at 0.35 ns, moved that run's peak by no more than 0.3 % and were left out. The fit of each node's balance alone was made after that miss."
+    lappend lines "The direct runs (config/em_points.csv) use lengths and slews that the fit never sees: 70, 300 and 1200 um and 0.07 and 0.35 ns against fit lengths of 25 to 3200 um and table slews of 10 ps to 1.5 ns, and the lumped case on the 25 um nets at 20, 50 and 150 fF. Beside them stand entries of the tables where the driver's first picoseconds set the peak: every cell on met1_25 and with 10 fF lumped there, at 10 ps with the neighbour quiet and opposite, and melt_inv_8 on met1_25 at 23 ps. The line models never read met1_25, whose own extraction carries these runs. Their figures come from ngspice's own `meas`. The error of each figure is |surrogate - direct| over max(5 % of direct, 2 uA); the em rows of signoff/melt.toml bound the worst over every kept cell at 1. The same points were used while the surrogate was built: the driver table's range past the rails, the gate waves at seven slews, the BDF2 rule, the capacitance tables and the time points at the ramp corners each came from a miss here, so these points check the surrogate but are not untouched by its design."
     lappend lines ""
     lappend lines "## Worst error of each cell"
     lappend lines ""

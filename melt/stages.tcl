@@ -19,9 +19,11 @@ namespace eval melt::stages {
     variable fit_stride 4
     variable fit_least 200
 
-    # a stand-in ground capacitance that lets meltcore evaluate the stage
-    # currents before the capacitances are known; it enters no current
-    variable probe_capacitance 1e-18
+    # the capacitances of each stage come from one AC analysis at each point
+    # of a grid coarser than its currents', finer on a stage of two axes
+    variable ac_fine_step 0.1
+    variable ac_coarse_step 0.3
+    variable ac_frequency 1e7
 }
 
 # devices of a cell as drain, gate, source, bulk and model
@@ -324,6 +326,167 @@ proc melt::stages::dc_session {cell topology levels} {
         cell $name topology $topology vdd [expr {double($vdd)}]]
 }
 
+# the grid of an axis for the capacitance sweep
+proc melt::stages::ac_grid {cell stage net vdd} {
+    variable node_margin
+    variable output_margin
+    variable ac_fine_step
+    variable ac_coarse_step
+    set step [expr {[llength [dict get $stage axes]] > 2 ? $ac_coarse_step : $ac_fine_step}]
+    switch -- [role $cell $net] {
+        pin { return [steps 0 $vdd $step] }
+        internal { return [steps [expr {-$node_margin}] [expr {$vdd + $node_margin}] $step] }
+        output { return [steps [expr {-$output_margin}] [expr {$vdd + $output_margin}] $step] }
+    }
+    error "net $net of cell [dict get $cell name] is a supply, not an axis"
+}
+
+# the axes of a stage that are nodes of the model, each with a capacitance
+# table through every axis
+proc melt::stages::node_axes {cell stage} {
+    lmap net [dict get $stage axes] { expr {[role $cell $net] in {internal output} ? $net : [continue]} }
+}
+
+proc melt::stages::held_node {index net} {
+    return d${index}_[string tolower $net]
+}
+
+proc melt::stages::swing_name {index copy net} {
+    return vc${index}_${copy}_[string tolower $net]
+}
+
+# one copy of the stage for each axis, that axis swinging in it; each axis
+# is held by one source, which reaches every copy through a source of the
+# copy's own that carries the swing and reads the current out of the stage
+proc melt::stages::ac_bench {cell stage index} {
+    set axes [dict get $stage axes]
+    set lines [lmap net $axes { format "%s %s 0 0" [source_name $index $net] [held_node $index $net] }]
+    set supplies [lmap pin $melt::cells::supplies {
+        expr {$pin in {VGND VNB} ? "vss" : "vdd"}
+    }]
+    set copy 0
+    foreach driven $axes {
+        set ports {}
+        foreach net $axes {
+            set port a${index}_${copy}_[string tolower $net]
+            lappend ports $port
+            lappend lines "[swing_name $index $copy $net] $port [held_node $index $net] 0 ac [expr {$net eq $driven ? 1 : 0}]"
+        }
+        lappend lines "XA[string toupper [subcircuit_name $cell $index]]_$copy [join $ports] [join $supplies]\
+            [subcircuit_name $cell $index]"
+        incr copy
+    }
+    return [join $lines \n]
+}
+
+# the capacitance sweep of one stage: nested loops over its axes, the first
+# outermost, one AC analysis a point and every row appended to stage_acK.txt,
+# the axes and then the current out of the stage at each node of each copy
+proc melt::stages::ac_sweep_lines {cell stage index vdd} {
+    variable ac_frequency
+    set axes [dict get $stage axes]
+    set nodes [node_axes $cell $stage]
+    set grids [lmap net $axes { ac_grid $cell $stage $net $vdd }]
+    set frequency [melt::deck::number $ac_frequency]
+    set lines [list "echo \"MELTBEGIN $index\"" "let rows = 0"]
+    set indent ""
+    set depth 0
+    foreach net $axes grid $grids {
+        set step [format %.6g [expr {[lindex $grid 1] - [lindex $grid 0]}]]
+        lappend lines "${indent}let index$depth = 0" "${indent}while index$depth < [llength $grid]"
+        append indent "  "
+        lappend lines "${indent}let volts$depth = [lindex $grid 0] + index$depth * $step" \
+            "${indent}alter [source_name $index $net] dc = \$&volts$depth"
+        incr depth
+    }
+    lappend lines "${indent}ac lin 1 $frequency $frequency"
+    set vectors {}
+    for {set k 0} {$k < $depth} {incr k} {
+        lappend lines "${indent}let axis$k = volts$k"
+        lappend vectors axis$k
+    }
+    foreach node $nodes {
+        for {set copy 0} {$copy < [llength $axes]} {incr copy} {
+            lappend vectors "i([swing_name $index $copy $node])"
+        }
+    }
+    lappend lines "${indent}wrdata stage_ac$index.txt [join $vectors]" "${indent}destroy all" "${indent}let rows = rows + 1"
+    for {set k [expr {$depth - 1}]} {$k >= 0} {incr k -1} {
+        lappend lines "${indent}let index$k = index$k + 1"
+        set indent [string range $indent 2 end]
+        lappend lines "${indent}end"
+    }
+    lappend lines "echo \"MELTPOINT $index points \$&rows\"" rusage
+    return $lines
+}
+
+# one ngspice session a cell, the capacitances of every stage in turn
+proc melt::stages::ac_session {cell topology levels} {
+    set name [dict get $cell name]
+    set vdd [dict get $levels vdd]
+    set netlists {}
+    set benches {}
+    set control {}
+    set index 0
+    foreach stage [dict get $topology stages] {
+        lappend netlists [stage_netlist $cell $stage $index]
+        lappend benches [ac_bench $cell $stage $index]
+        lappend control {*}[ac_sweep_lines $cell $stage $index $vdd]
+        incr index
+    }
+    set fields [dict create \
+        TITLE "* driver model of $name: capacitances of each stage over its pins and nodes" \
+        MODELS [melt::ngspice::models] NETLIST [join $netlists \n] \
+        TEMP [dict get $levels temp] VDD $vdd BENCHES [join $benches \n\n] SWEEPS [join $control \n]]
+    return [dict create job driver_${name}_capacitance deck [melt::deck::fill [melt::deck::template driver_stages] $fields] \
+        cell $name topology $topology vdd [expr {double($vdd)}]]
+}
+
+# the capacitance tables of every stage from a finished session, {node axis
+# values} each: the table of node m through axis b is the imaginary part of
+# the current into the stage at m, with b swinging, over the angular
+# frequency
+proc melt::stages::ac_tables {session} {
+    variable ac_frequency
+    set job [dict get $session job]
+    set vdd [dict get $session vdd]
+    set topology [dict get $session topology]
+    set folder [melt::ngspice::folder $job]
+    set log [file join $folder ngspice.log]
+    set cell [melt::cells::describe [dict get $session cell]]
+    set stages [dict get $topology stages]
+    set results [melt::ngspice::results $job [llength $stages] points]
+    set times [stage_times [melt::read_text $log "ngspice log of $job"] $log [llength $stages]]
+    set found {}
+    set index 0
+    foreach stage $stages {
+        set axes [dict get $stage axes]
+        set nodes [node_axes $cell $stage]
+        set grids [lmap net $axes { ac_grid $cell $stage $net $vdd }]
+        set count 1
+        foreach grid $grids {
+            set count [expr {$count * [llength $grid]}]
+        }
+        if {[dict get $results $index points] != $count} {
+            error "job $job, stage $index: the session counts [dict get $results $index points] points, not $count (log $log)"
+        }
+        set columns [sweep_columns $job $index [file join $folder stage_ac$index.txt] $axes $grids \
+            [expr {2 * [llength $nodes] * [llength $axes]}]]
+        set scale [expr {-2.0 * acos(-1.0) * $ac_frequency}]
+        set tables {}
+        foreach node $nodes {
+            foreach through $axes {
+                set imaginary [lindex $columns [expr {2 * [llength $tables] + 1}]]
+                lappend tables [list $node $through [lmap value $imaginary { format %.6e [expr {$value / $scale}] }]]
+            }
+        }
+        lappend found [dict create axes $axes grids $grids tables $tables devices [dict get $stage devices] \
+            points $count seconds [format %.3f [lindex $times $index]]]
+        incr index
+    }
+    return $found
+}
+
 # the elapsed time of each stage, from the rusage after loading and after each stage
 proc melt::stages::stage_times {text log count} {
     set found [regexp -all -inline -line {^Total elapsed time \(seconds\) = (\S+)\s*$} $text]
@@ -346,6 +509,61 @@ proc melt::stages::stage_times {text log count} {
         lappend times [expr {$after - $before}]
     }
     return $times
+}
+
+# the columns past the axes of a sweep's rows, each row checked against
+# the grid point that it must hold, the last axis varying fastest
+proc melt::stages::sweep_columns {job index path axes grids extra} {
+    set count 1
+    foreach grid $grids {
+        set count [expr {$count * [llength $grid]}]
+    }
+    set width [expr {1 + [llength $axes] + $extra}]
+    set columns [lrepeat $extra {}]
+    set format "[string repeat {%g } $width]%s"
+    set row 0
+    set channel [open $path]
+    while {[gets $channel line] >= 0} {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set where "job $job, stage $index: row [expr {$row + 1}] of $path"
+        if {$row >= $count} {
+            close $channel
+            error "job $job, stage $index: $path holds more than $count rows"
+        }
+        set values [scan $line $format]
+        if {[lindex $values end] ne "" || "" in [lrange $values 0 end-1]} {
+            close $channel
+            error "$where is garbled, not $width numbers: '[string trim $line]'"
+        }
+        foreach value [lrange $values 0 end-1] {
+            if {$value != $value || abs($value) > 1e300} {
+                close $channel
+                error "$where holds '$value'"
+            }
+        }
+        set rest $row
+        for {set axis [expr {[llength $axes] - 1}]} {$axis >= 0} {incr axis -1} {
+            set size [llength [lindex $grids $axis]]
+            set expected [lindex $grids $axis [expr {$rest % $size}]]
+            set rest [expr {$rest / $size}]
+            set value [lindex $values [expr {1 + $axis}]]
+            if {abs($value - $expected) > 1e-6} {
+                close $channel
+                error "$where has [lindex $axes $axis] at $value V, not at $expected V"
+            }
+        }
+        for {set column 0} {$column < $extra} {incr column} {
+            lset columns $column end+1 [format %.6e [lindex $values [expr {1 + [llength $axes] + $column}]]]
+        }
+        incr row
+    }
+    close $channel
+    if {$row != $count} {
+        error "job $job, stage $index: $path holds $row rows, not $count (the sweep is cut short)"
+    }
+    return $columns
 }
 
 # the tables of every stage from a finished session, each row checked
@@ -372,53 +590,8 @@ proc melt::stages::tables {session} {
         if {[dict get $results $index points] != $count} {
             error "job $job, stage $index: the session counts [dict get $results $index points] points, not $count (log $log)"
         }
-        set path [file join $folder stage$index.txt]
         set fed [dict get $stage fed]
-        set width [expr {1 + [llength $axes] + [llength $fed]}]
-        set currents [lrepeat [llength $fed] {}]
-        set format "[string repeat {%g } $width]%s"
-        set row 0
-        set channel [open $path]
-        while {[gets $channel line] >= 0} {
-            if {[string trim $line] eq ""} {
-                continue
-            }
-            set where "job $job, stage $index: row [expr {$row + 1}] of $path"
-            if {$row >= $count} {
-                close $channel
-                error "job $job, stage $index: $path holds more than $count rows"
-            }
-            set values [scan $line $format]
-            if {[lindex $values end] ne "" || "" in [lrange $values 0 end-1]} {
-                close $channel
-                error "$where is garbled, not $width numbers: '[string trim $line]'"
-            }
-            foreach value [lrange $values 0 end-1] {
-                if {$value != $value || abs($value) > 1e300} {
-                    close $channel
-                    error "$where holds '$value'"
-                }
-            }
-            set rest $row
-            for {set axis [expr {[llength $axes] - 1}]} {$axis >= 0} {incr axis -1} {
-                set size [llength [lindex $grids $axis]]
-                set expected [lindex $grids $axis [expr {$rest % $size}]]
-                set rest [expr {$rest / $size}]
-                set value [lindex $values [expr {1 + $axis}]]
-                if {abs($value - $expected) > 1e-6} {
-                    close $channel
-                    error "$where has [lindex $axes $axis] at $value V, not at $expected V"
-                }
-            }
-            for {set column 0} {$column < [llength $fed]} {incr column} {
-                lset currents $column end+1 [format %.6e [lindex $values [expr {1 + [llength $axes] + $column}]]]
-            }
-            incr row
-        }
-        close $channel
-        if {$row != $count} {
-            error "job $job, stage $index: $path holds $row rows, not $count (the sweep is cut short)"
-        }
+        set currents [sweep_columns $job $index [file join $folder stage$index.txt] $axes $grids [llength $fed]]
         set table [dict create axes $axes grids $grids currents {} devices [dict get $stage devices] \
             points $count seconds [format %.3f [lindex $times $index]]]
         foreach net $fed values $currents {
@@ -430,157 +603,16 @@ proc melt::stages::tables {session} {
     return $found
 }
 
-# capacitance branches: every pair of terminals of a device, the supplies
-# taken as ground, and each node to ground; a branch between pins alone
-# carries nothing that the model solves for
-proc melt::stages::branches {cell topology} {
-    set branches {}
-    foreach node [dict get $topology nodes] {
-        lappend branches [list $node 0]
-    }
-    foreach device [dict get $topology devices] {
-        set ends [lmap terminal {drain gate source} {
-            set net [dict get $device $terminal]
-            expr {[role $cell $net] eq "supply" ? 0 : $net}
-        }]
-        foreach {a b} [list [lindex $ends 0] [lindex $ends 1] [lindex $ends 1] [lindex $ends 2] \
-            [lindex $ends 0] [lindex $ends 2]] {
-            if {$a eq $b} {
-                continue
-            }
-            set kinds [lmap net [list $a $b] { expr {$net eq 0 ? "ground" : [role $cell $net]} }]
-            if {"internal" ni $kinds && "output" ni $kinds} {
-                continue
-            }
-            if {$a eq 0 || ([role $cell $a] eq "pin" && $b ne 0)} {
-                lassign [list $b $a] a b
-            }
-            set branch [list $a $b]
-            if {$branch ni $branches && [list $b $a] ni $branches} {
-                lappend branches $branch
-            }
-        }
-    }
-    return $branches
-}
-
 # the model as meltcore takes it
 proc melt::stages::core_model {model} {
     set stages [lmap stage [dict get $model stages] {
         dict create axes [dict get $stage axes] grids [dict get $stage grids] currents [dict get $stage currents]
     }]
-    dict create pins [dict get $model pins] nodes [dict get $model nodes] stages $stages \
-        capacitances [dict get $model capacitances]
-}
-
-# least squares with every capacitance at least zero (Lawson and Hanson's
-# active set, on the normal equations G x = h)
-proc melt::stages::nonnegative {gram right} {
-    set count [llength $right]
-    set x [lrepeat $count 0.0]
-    set passive {}
-    for {set outer 0} {$outer < 3 * $count + 10} {incr outer} {
-        set gradient [residual_gradient $gram $right $x]
-        set best -1
-        set largest 0.0
-        for {set k 0} {$k < $count} {incr k} {
-            if {$k ni $passive && [lindex $gradient $k] > $largest} {
-                set largest [lindex $gradient $k]
-                set best $k
-            }
-        }
-        if {$best < 0 || $largest <= 1e-12 * [scale_of $right]} {
-            return $x
-        }
-        lappend passive $best
-        while 1 {
-            set z [solve_on $gram $right $passive]
-            set negative [lmap k $passive { expr {[dict get $z $k] <= 0 ? $k : [continue]} }]
-            if {[llength $negative] == 0} {
-                foreach k $passive {
-                    lset x $k [dict get $z $k]
-                }
-                break
-            }
-            set alpha 1.0
-            foreach k $negative {
-                set step [expr {[lindex $x $k] / ([lindex $x $k] - [dict get $z $k])}]
-                set alpha [expr {min($alpha, $step)}]
-            }
-            foreach k $passive {
-                lset x $k [expr {[lindex $x $k] + $alpha * ([dict get $z $k] - [lindex $x $k])}]
-            }
-            set passive [lmap k $passive { expr {[lindex $x $k] > 1e-30 ? $k : [continue]} }]
-            foreach k $negative {
-                if {$k ni $passive} {
-                    lset x $k 0.0
-                }
-            }
-        }
+    foreach stage [dict get $model capacitance_stages] {
+        lappend stages [dict create axes [dict get $stage axes] grids [dict get $stage grids] currents {} \
+            capacitance_tables [dict get $stage tables]]
     }
-    error "the capacitance fit does not settle on a set of branches"
-}
-
-proc melt::stages::scale_of {values} {
-    set largest 0.0
-    foreach value $values {
-        set largest [expr {max($largest, abs($value))}]
-    }
-    return $largest
-}
-
-proc melt::stages::residual_gradient {gram right x} {
-    set gradient {}
-    foreach row $gram value $right {
-        set sum $value
-        foreach entry $row xk $x {
-            set sum [expr {$sum - $entry * $xk}]
-        }
-        lappend gradient $sum
-    }
-    return $gradient
-}
-
-# the unconstrained solution on the passive set, by Gaussian elimination
-proc melt::stages::solve_on {gram right passive} {
-    set size [llength $passive]
-    set matrix {}
-    foreach i $passive {
-        set row [lmap j $passive { lindex $gram $i $j }]
-        lappend matrix [concat $row [list [lindex $right $i]]]
-    }
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row $column} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {[lindex $matrix $pivot $column] == 0} {
-            error "the capacitance fit is singular: branches that move alike"
-        }
-        set swap [lindex $matrix $pivot]
-        lset matrix $pivot [lindex $matrix $column]
-        lset matrix $column $swap
-        for {set row 0} {$row < $size} {incr row} {
-            if {$row == $column} {
-                continue
-            }
-            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
-            set updated {}
-            foreach a [lindex $matrix $row] b [lindex $matrix $column] {
-                lappend updated [expr {$a - $factor * $b}]
-            }
-            lset matrix $row $updated
-        }
-    }
-    set z {}
-    set index 0
-    foreach k $passive row $matrix {
-        dict set z $k [expr {[lindex $row end] / [lindex $row $index]}]
-        incr index
-    }
-    return $z
+    dict create pins [dict get $model pins] nodes [dict get $model nodes] stages $stages capacitances {}
 }
 
 # every cycle of the cell, run with its internal nodes written
@@ -647,134 +679,50 @@ proc melt::stages::fit_samples {model runs plans vdd} {
     return [list $samples $slopes $loads]
 }
 
-# the branch capacitances of least squared error in the charge balance of
-# each node alone; the output balance holds the load, an internal node's none
-proc melt::stages::fit_capacitances {model runs plans vdd} {
+# the balance error of each node over the samples of the fit runs, as a
+# share of its conduction current: the stage currents less what the
+# capacitance tables draw, and at the output less the load's current
+proc melt::stages::check_fit {model runs plans vdd} {
     variable fit_least
-    variable probe_capacitance
-    set pins [dict get $model pins]
-    set nodes [dict get $model nodes]
-    set names [concat $pins $nodes]
-    set branches [dict get $model branches]
+    set offset [llength [dict get $model pins]]
     melt::fit::core
     lassign [fit_samples $model $runs $plans $vdd] samples slopes loads
     if {[llength $samples] < $fit_least} {
-        error "[llength $samples] moving samples for the capacitance fit, fewer than $fit_least"
+        error "[llength $samples] moving samples to check the model against, fewer than $fit_least"
     }
-    set probe [core_model [dict merge $model \
-        [dict create capacitances [lmap node $nodes { list $node 0 $probe_capacitance }]]]]
-    set currents [meltcore::driver_currents $probe $samples]
-
-    # for each node the branches that touch it and the far end of each
-    set touching {}
-    foreach node $nodes {
-        set list {}
-        set index 0
-        foreach branch $branches {
-            lassign $branch a b
-            if {$a eq $node} {
-                lappend list $index [lsearch -exact $names $b]
-            } elseif {$b eq $node} {
-                lappend list $index [lsearch -exact $names $a]
-            }
-            incr index
-        }
-        dict set touching $node $list
-    }
-
-    # right-hand sides and the scale of each node's equations
-    set offset [llength $pins]
-    set rights {}
-    set scales {}
-    set sizes {}
-    set position 0
-    foreach node $nodes {
-        set column {}
-        set sum 0.0
-        set size 0.0
-        foreach current $currents rates $slopes load $loads {
-            set conduction [lindex $current $position]
-            set value $conduction
-            if {$position == 0} {
-                set value [expr {$value - $load * [lindex $rates $offset]}]
-            }
-            lappend column $value
-            set sum [expr {$sum + $value * $value}]
-            set size [expr {$size + $conduction * $conduction}]
-        }
-        if {$sum <= 0 || $size <= 0} {
-            error "node $node: no charge moves in the fit runs"
-        }
-        lappend rights $column
-        lappend scales [expr {sqrt($sum / [llength $column])}]
-        lappend sizes $size
-        incr position
-    }
-
-    # each node's balance is fitted alone, so that a branch between two nodes
-    # may take another value in each balance
-    set capacitances {}
+    set core [core_model $model]
+    set currents [meltcore::driver_currents $core $samples]
+    set drawn [meltcore::driver_drawn $core $samples $slopes]
     set residuals {}
     set position 0
-    foreach node $nodes column $rights scale $scales size $sizes {
-        set pairs [dict get $touching $node]
-        set own [expr {$offset + $position}]
-        set width [expr {[llength $pairs] / 2}]
-        set gram [lrepeat $width [lrepeat $width 0.0]]
-        set right [lrepeat $width 0.0]
-        foreach rates $slopes value $column {
-            set entries {}
-            foreach {branch other} $pairs {
-                set far [expr {$other < 0 ? 0.0 : [lindex $rates $other]}]
-                lappend entries [expr {([lindex $rates $own] - $far) / $scale}]
-            }
-            set value [expr {$value / $scale}]
-            set i 0
-            foreach a $entries {
-                lset right $i [expr {[lindex $right $i] + $a * $value}]
-                set j 0
-                foreach b $entries {
-                    lset gram $i $j [expr {[lindex $gram $i $j] + $a * $b}]
-                    incr j
-                }
-                incr i
-            }
-        }
-        set values [nonnegative $gram $right]
+    foreach node [dict get $model nodes] {
         set error 0.0
-        foreach rates $slopes value $column {
-            set sum 0.0
-            foreach {branch other} $pairs fitted $values {
-                set far [expr {$other < 0 ? 0.0 : [lindex $rates $other]}]
-                set sum [expr {$sum + $fitted * ([lindex $rates $own] - $far)}]
+        set size 0.0
+        foreach current $currents taken $drawn rates $slopes load $loads {
+            set conduction [lindex $current $position]
+            set balance [expr {$conduction - [lindex $taken $position]}]
+            if {$position == 0} {
+                set balance [expr {$balance - $load * [lindex $rates $offset]}]
             }
-            set error [expr {$error + ($sum - $value) ** 2}]
+            set error [expr {$error + $balance * $balance}]
+            set size [expr {$size + $conduction * $conduction}]
+        }
+        if {$size <= 0} {
+            error "node $node: no charge moves in the fit runs"
         }
         lappend residuals $node [format %.4g [expr {sqrt($error / $size)}]]
-        foreach {branch other} $pairs fitted $values {
-            set far [expr {$other < 0 ? 0 : [lindex $names $other]}]
-            if {$far in $nodes} {
-                lappend capacitances [list $node $far [format %.6e $fitted] $node]
-            } else {
-                lappend capacitances [list $node $far [format %.6e $fitted]]
-            }
-        }
         incr position
     }
-    return [dict create capacitances $capacitances residuals $residuals samples [llength $samples]]
+    return [dict create residuals $residuals samples [llength $samples]]
 }
 
 # the model of a cell from its finished sessions
 proc melt::stages::model_of {cell topology plans sessions levels} {
     set vdd [expr {double([dict get $levels vdd])}]
-    set tables [tables [dict get $sessions stages]]
     set model [dict create model nodes pins [dict get $topology pins] nodes [dict get $topology nodes] \
-        stages $tables branches [branches $cell $topology]]
+        stages [tables [dict get $sessions stages]] capacitance_stages [ac_tables [dict get $sessions capacitance]]]
     set runs [melt::driver::read_runs [dict get $sessions fit]]
-    set fit [fit_capacitances $model $runs $plans $vdd]
-    dict set model capacitances [dict get $fit capacitances]
-    dict set model fit [dict create residuals [dict get $fit residuals] samples [dict get $fit samples]]
-    dict unset model branches
+    dict set model fit [check_fit $model $runs $plans $vdd]
     dict set model cycles [lmap plan $plans {
         dict create name [dict get $plan name] kind [dict get $plan kind] first [dict get $plan first] \
             second [dict get $plan second] from [dict get $plan from] to [dict get $plan to]
@@ -787,9 +735,10 @@ proc melt::stages::summary {name model} {
         puts [format "%s, stage of %s: axes %s, %d points in %.1f s" $name [join [dict get $stage devices] {, }] \
             [join [dict get $stage axes] {, }] [dict get $stage points] [dict get $stage seconds]]
     }
-    puts "$name, capacitances: [join [lmap branch [dict get $model capacitances] {
-        format "%s-%s %.3f fF" [lindex $branch 0] [lindex $branch 1] [expr {[lindex $branch 2] * 1e15}]
-    }] {, }]"
+    foreach stage [dict get $model capacitance_stages] {
+        puts [format "%s, capacitances of %s: %d tables of %d points in %.1f s" $name [join [dict get $stage devices] {, }] \
+            [llength [dict get $stage tables]] [dict get $stage points] [dict get $stage seconds]]
+    }
     puts "$name, fit residual by node: [dict get $model fit residuals], [dict get $model fit samples] samples"
 }
 
@@ -798,8 +747,8 @@ proc melt::stages::conventions {} {
         "The state of the model is its nodes, the output first, and its pins follow the input ramps." \
         "Each stage is a group of devices joined through internal nodes, and its currents are in amperes into each node that it feeds, from its devices, over the voltages of its axes." \
         "A table is flat, its last axis varying fastest, and multilinear between the grid points." \
-        "Capacitances are branches between two nodes, a node and a pin, or a node and ground (0), in farads, fitted with none negative to the charge balance of each node alone in the fit runs; a fourth entry names the one node whose balance a branch between two nodes enters." \
-        "The fit residual of a node is the root of its summed squared balance error over its summed squared conduction current, the load's current taken off at the output." \
+        "Each capacitance stage holds tables {node axis values} over its own coarser grids: the current in amperes that leaves the node into the stage's devices for each volt a second of the axis, from the imaginary part of one AC analysis at each grid point over its angular frequency." \
+        "The fit residual of a node is the root of its summed squared balance error in the two fit transients over its summed squared conduction current, the load's current taken off at the output." \
         "Seconds are the elapsed ngspice time of each session and the time of the fitting in Tcl." \
     ] " "]
 }
@@ -808,7 +757,7 @@ proc melt::stages::conventions {} {
 # on a line of its own
 proc melt::stages::text {model} {
     set lines {}
-    foreach key {model pins nodes capacitances fit cycles} {
+    foreach key {model pins nodes fit cycles} {
         lappend lines [list $key [dict get $model $key]]
     }
     lappend lines "stages \{"
@@ -823,6 +772,18 @@ proc melt::stages::text {model} {
         }
         lappend lines "        \}" "    \}"
     }
+    lappend lines "\}" "capacitance_stages \{"
+    foreach stage [dict get $model capacitance_stages] {
+        lappend lines "    \{"
+        foreach key {devices axes points seconds grids} {
+            lappend lines "        [list $key [dict get $stage $key]]"
+        }
+        lappend lines "        tables \{"
+        foreach table [dict get $stage tables] {
+            lappend lines "            [list $table]"
+        }
+        lappend lines "        \}" "    \}"
+    }
     lappend lines "\}"
     return $lines
 }
@@ -830,7 +791,7 @@ proc melt::stages::text {model} {
 # a node model as read: its parts present, and the tables and capacitances
 # as meltcore takes them
 proc melt::stages::check_model {path model} {
-    foreach key {model pins nodes stages capacitances fit cycles} {
+    foreach key {model pins nodes stages capacitance_stages fit cycles} {
         if {![dict exists $model $key]} {
             error "$path: garbled driver file, no $key"
         }
@@ -844,6 +805,15 @@ proc melt::stages::check_model {path model} {
         foreach key {devices axes grids currents points seconds} {
             if {[catch {dict exists $stage $key} present] || !$present} {
                 error "$path: stage $index has no $key"
+            }
+        }
+    }
+    set index 0
+    foreach stage [dict get $model capacitance_stages] {
+        incr index
+        foreach key {devices axes grids tables points seconds} {
+            if {[catch {dict exists $stage $key} present] || !$present} {
+                error "$path: capacitance stage $index has no $key"
             }
         }
     }

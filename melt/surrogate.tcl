@@ -9,10 +9,14 @@ namespace eval melt::surrogate {
     variable fit_bound 1e-3
     variable relocations 20
 
-    # every half cycle takes this many time steps, the first a share of the
-    # shorter input ramp, growing geometrically to the end of the half
+    # every half cycle takes this many time steps: the input ramps in even
+    # steps of at most a share of the shorter ramp and at most the longest
+    # ramp step, then steps growing geometrically from that size to the end
+    # of the half; a slow edge that turns on a stack does so within a few
+    # picoseconds, whatever its ramp
     variable steps_per_half 1500
-    variable first_step_share 40.0
+    variable first_step_share 80.0
+    variable longest_ramp_step 5e-12
     variable lead_steps 40
 
     # the far-end voltage is fitted over a floor of this share of its
@@ -317,35 +321,76 @@ proc melt::surrogate::time_grid {timing} {
 proc melt::surrogate::grid_key {timing} {
     variable steps_per_half
     variable first_step_share
+    variable longest_ramp_step
     variable lead_steps
     list [dict get $timing rise] [dict get $timing fall] [dict get $timing half] $melt::direct::start \
-        $steps_per_half $first_step_share $lead_steps
+        $steps_per_half $first_step_share $longest_ramp_step $lead_steps
+}
+
+# the corners of the input ramps of a cycle: each edge, and the end of its
+# rising and its falling ramp
+proc melt::surrogate::breakpoints {timing} {
+    set half [dict get $timing half]
+    set result {}
+    foreach edge [list $melt::direct::start [expr {$melt::direct::start + $half}]] {
+        foreach ramp [list 0.0 [dict get $timing rise] [dict get $timing fall]] {
+            set corner [expr {$edge + $ramp}]
+            if {$corner ni $result} {
+                lappend result $corner
+            }
+        }
+    }
+    lsort -real $result
 }
 
 # time points from 0 past one cycle: a lead-in before the first edge, then a
-# fixed count for each half cycle, graded from a share of the shorter ramp
+# fixed count for each half cycle, which holds every corner of the input
+# ramps; the ramps take even steps of at most a share of the shorter ramp
+# and the longest ramp step, and the rest of the half is graded from that
+# step
 proc melt::surrogate::make_time_grid {timing} {
     variable steps_per_half
     variable first_step_share
+    variable longest_ramp_step
     variable lead_steps
     set start $melt::direct::start
     set half [dict get $timing half]
-    set first [expr {min([dict get $timing rise], [dict get $timing fall]) / $first_step_share}]
+    set longest [expr {max([dict get $timing rise], [dict get $timing fall])}]
+    set first [expr {min(min([dict get $timing rise], [dict get $timing fall]) / $first_step_share, $longest_ramp_step)}]
     set times {}
     for {set k 0} {$k < $lead_steps} {incr k} {
         lappend times [expr {$start * $k / double($lead_steps)}]
     }
-    # a slow ramp whose first step would not fill the half takes even steps
-    set even [expr {$first * $steps_per_half >= $half}]
-    if {!$even} {
-        set rate [grading $half $first $steps_per_half]
-    }
+    set corners [breakpoints $timing]
     foreach edge [list $start [expr {$start + $half}]] {
-        for {set k 0} {$k < $steps_per_half} {incr k} {
-            if {$even} {
-                lappend times [expr {$edge + $half * $k / double($steps_per_half)}]
-            } else {
-                lappend times [expr {$edge + $half * (exp($rate * $k / $steps_per_half) - 1.0) / (exp($rate) - 1.0)}]
+        set used 0
+        set from $edge
+        foreach corner $corners {
+            if {$corner <= $edge || $corner > $edge + $longest} {
+                continue
+            }
+            set count [expr {int(ceil(($corner - $from) / $first - 1e-9))}]
+            for {set k 0} {$k < $count} {incr k} {
+                lappend times [expr {$from + ($corner - $from) * $k / double($count)}]
+            }
+            incr used $count
+            set from $corner
+        }
+        set count [expr {$steps_per_half - $used}]
+        set tail [expr {$half - $longest}]
+        if {$count < 1} {
+            error [format "the ramps of %.4g s take %d of the %d steps of a half" $longest $used $steps_per_half]
+        }
+
+        # a slow ramp whose tail the first step would fill takes even steps
+        if {$first * $count >= $tail} {
+            for {set k 0} {$k < $count} {incr k} {
+                lappend times [expr {$from + $tail * $k / double($count)}]
+            }
+        } else {
+            set rate [grading $tail $first $count]
+            for {set k 0} {$k < $count} {incr k} {
+                lappend times [expr {$from + $tail * (exp($rate * $k / $count) - 1.0) / (exp($rate) - 1.0)}]
             }
         }
     }
@@ -625,7 +670,7 @@ proc melt::surrogate::point {cell line length_um slew toggle neighbour {load_ff 
             }]
         }
         set side [kept_driver $melt::direct::holder $holder_cycle $wave]
-        set found [meltcore::surrogate $network [list $victim $side] $times $start $to]
+        set found [meltcore::surrogate $network [list $victim $side] $times $start $to 0 [breakpoints $timing]]
         check_settled $cell $name "$layer $width um wide" $length_um $slew $neighbour $found $levels \
             [dict get $direct first] [dict get $direct second] [dict get $direct kind]
         set segment 0

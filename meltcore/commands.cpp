@@ -420,22 +420,17 @@ std::shared_ptr<const DriverModel> read_table_driver(Tcl_Obj *object, const std:
                 fail(what + " gives both capacitance tables and " + key);
             }
         }
-        for (int through : {0, 1}) {
-            Stage tabled;
-            tabled.axes = stage.axes;
-            tabled.grids = stage.grids;
-            tabled.fed = {0};
-            tabled.through = {through};
-            std::vector<double> values = grid_table(through == 0 ? by_gate : by_node, gates, outputs, what,
-                                                    through == 0 ? "c_gate" : "c_node");
-            if (through == 0) {
-                for (double &value : values) {
-                    value = -value;
-                }
-            }
-            tabled.tables.push_back(std::move(values));
-            model->tabled.push_back(std::move(tabled));
+        Stage tabled;
+        tabled.axes = stage.axes;
+        tabled.grids = stage.grids;
+        tabled.fed = {0, 1};
+        std::vector<double> values = grid_table(by_gate, gates, outputs, what, "c_gate");
+        for (double &value : values) {
+            value = -value;
         }
+        tabled.tables.push_back(std::move(values));
+        tabled.tables.push_back(grid_table(by_node, gates, outputs, what, "c_node"));
+        model->tabled.push_back(std::move(tabled));
         model->stages.push_back(std::move(stage));
         return model;
     }
@@ -539,9 +534,6 @@ std::shared_ptr<const DriverModel> read_stage_driver(Tcl_Obj *object, const std:
         if (currents.size() % 2 != 0) {
             fail(label + ": the currents are not pairs of a node and its table");
         }
-        if (currents.empty()) {
-            fail(label + " feeds no node");
-        }
         for (std::size_t k = 0; k < currents.size(); k += 2) {
             std::string name = Tcl_GetString(currents[k]);
             int node = where(name);
@@ -563,6 +555,10 @@ std::shared_ptr<const DriverModel> read_stage_driver(Tcl_Obj *object, const std:
 
         // capacitance tables, {node voltage table} each
         Tcl_Obj *tables = optional_entry(stages[s], "capacitance_tables", label);
+        Stage tabled;
+        tabled.axes = stage.axes;
+        tabled.grids = stage.grids;
+        int width = pins + int(model->nodes.size());
         if (tables != nullptr) {
             for (Tcl_Obj *item : elements(tables, label + " capacitance tables")) {
                 std::vector<Tcl_Obj *> parts = elements(item, label + " capacitance table");
@@ -570,33 +566,41 @@ std::shared_ptr<const DriverModel> read_stage_driver(Tcl_Obj *object, const std:
                     fail(label + ": a capacitance table is not {node voltage table}");
                 }
                 std::string name = Tcl_GetString(parts[0]);
-                std::string through = Tcl_GetString(parts[1]);
+                std::string by = Tcl_GetString(parts[1]);
                 int node = where(name);
-                int voltage = where(through);
+                int voltage = where(by);
                 if (node < pins) {
                     fail(label + ": the capacitance table of '" + name + "' is not at a node");
                 }
                 if (voltage < 0) {
-                    fail(label + ": the capacitance table of '" + name + "' acts through '" + through
+                    fail(label + ": the capacitance table of '" + name + "' acts through '" + by
                          + "', which is neither pin nor node");
                 }
                 std::vector<double> table = real_list(parts[2], label + " capacitance table of '" + name + "' through '"
-                                                      + through + "'");
+                                                      + by + "'");
                 if (double(table.size()) != points) {
-                    fail(label + ": the capacitance table of '" + name + "' through '" + through + "' has "
+                    fail(label + ": the capacitance table of '" + name + "' through '" + by + "' has "
                          + std::to_string(table.size()) + " values for " + number(points) + " grid points");
                 }
-                Stage tabled;
-                tabled.axes = stage.axes;
-                tabled.grids = stage.grids;
-                tabled.fed = {node - pins};
-                tabled.through = {voltage};
+                int slot = (node - pins) * width + voltage;
+                if (std::find(tabled.fed.begin(), tabled.fed.end(), slot) != tabled.fed.end()) {
+                    fail(label + " gives the capacitance table of '" + name + "' through '" + by + "' twice");
+                }
+                tabled.fed.push_back(slot);
                 tabled.tables.push_back(std::move(table));
-                model->tabled.push_back(std::move(tabled));
                 if (voltage == node) {
                     self_tabled[node - pins] = true;
                 }
             }
+        }
+        if (stage.fed.empty() && tabled.fed.empty()) {
+            fail(label + " feeds no node and holds no capacitance table");
+        }
+        if (!tabled.fed.empty()) {
+            model->tabled.push_back(std::move(tabled));
+        }
+        if (stage.fed.empty()) {
+            continue;
         }
         model->stages.push_back(std::move(stage));
     }
@@ -1214,8 +1218,8 @@ int sweep_limit(Tcl_Interp *interp)
 
 int surrogate_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
-    if (objc != 6 && objc != 7) {
-        Tcl_WrongNumArgs(interp, 1, objv, "network drivers times from to ?keep?");
+    if (objc < 6 || objc > 8) {
+        Tcl_WrongNumArgs(interp, 1, objv, "network drivers times from to ?keep? ?breaks?");
         return TCL_ERROR;
     }
     const Store &store = *static_cast<Store *>(data);
@@ -1250,14 +1254,34 @@ int surrogate_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *co
             fail("the window " + number(from) + " to " + number(to) + " s does not lie within the time points");
         }
         bool keep = false;
-        if (objc == 7) {
+        if (objc >= 7) {
             int flag;
             if (Tcl_GetBooleanFromObj(nullptr, objv[6], &flag) != TCL_OK) {
                 fail("keep is not a boolean");
             }
             keep = flag;
         }
-        Figures figures = surrogate(network, observer, drivers, times, from, to, keep, sweep_limit(interp));
+
+        // each breakpoint is a time point, and the step after it starts afresh
+        std::vector<bool> restart(times.size(), false);
+        if (objc == 8) {
+            std::vector<double> breaks = real_list(objv[7], "the breakpoint list");
+            for (double point : breaks) {
+                std::size_t index = std::lower_bound(times.begin(), times.end(), point) - times.begin();
+                std::size_t best = index;
+                if (index == times.size() || (index > 0 && point - times[index - 1] < times[index] - point)) {
+                    best = index - 1;
+                }
+                double span = times.back() - times.front();
+                if (best >= times.size() || std::abs(times[best] - point) > 1e-9 * span) {
+                    fail("the breakpoint " + number(point) + " s is not a time point");
+                }
+                if (best + 1 < times.size()) {
+                    restart[best + 1] = true;
+                }
+            }
+        }
+        Figures figures = surrogate(network, observer, drivers, times, from, to, keep, sweep_limit(interp), restart);
         auto list = [](const RealVector &values) {
             Tcl_Obj *items = Tcl_NewListObj(0, nullptr);
             for (Eigen::Index k = 0; k < values.size(); k++) {
@@ -1343,6 +1367,67 @@ int current_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const obj
         Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
         pair("current", Tcl_NewDoubleObj(current), result);
         pair("slope", Tcl_NewDoubleObj(slopes[1]), result);
+        return result;
+    });
+}
+
+// the current that the capacitances draw out of each node at each sample of
+// pin and node voltages with the rates of the same sample, tables and
+// branches together
+int driver_drawn_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+{
+    if (objc != 4) {
+        Tcl_WrongNumArgs(interp, 1, objv, "driver samples rates");
+        return TCL_ERROR;
+    }
+    const Store &store = *static_cast<Store *>(data);
+    return guarded(interp, "meltcore::driver_drawn", [&] {
+        std::shared_ptr<const DriverModel> model;
+        std::string name;
+        if (kept_name(objv[1], name)) {
+            auto found = store.drivers.find(name);
+            if (found == store.drivers.end()) {
+                fail("no driver is kept as '" + name + "'");
+            }
+            model = found->second;
+        } else {
+            model = read_driver_model(objv[1], "the driver");
+        }
+        std::size_t count = model->nodes.size();
+        std::size_t pins = model->pins.size();
+        std::size_t width = pins + count;
+        std::vector<Tcl_Obj *> samples = elements(objv[2], "the sample list");
+        std::vector<Tcl_Obj *> rates = elements(objv[3], "the rate list");
+        if (samples.size() != rates.size()) {
+            fail(std::to_string(samples.size()) + " samples and " + std::to_string(rates.size()) + " rates");
+        }
+        std::vector<double> drawn(count);
+        Tcl_Obj *result = Tcl_NewListObj(0, nullptr);
+        for (std::size_t s = 0; s < samples.size(); s++) {
+            std::vector<double> voltages = real_list(samples[s], "sample " + std::to_string(s + 1));
+            std::vector<double> slopes = real_list(rates[s], "rates " + std::to_string(s + 1));
+            if (voltages.size() != width || slopes.size() != width) {
+                fail("sample " + std::to_string(s + 1) + " has " + std::to_string(voltages.size()) + " voltages and "
+                     + std::to_string(slopes.size()) + " rates for " + std::to_string(pins) + " pins and "
+                     + std::to_string(count) + " nodes");
+            }
+            tabled_currents(*model, voltages.data(), slopes.data(), drawn.data(), nullptr, nullptr);
+            for (const Branch &branch : model->branches) {
+                double first = slopes[branch.first];
+                double second = branch.second < 0 ? 0.0 : slopes[branch.second];
+                if (branch.first >= int(pins)) {
+                    drawn[branch.first - pins] += branch.capacitance * (first - second);
+                }
+                if (branch.second >= int(pins) && !branch.one_sided) {
+                    drawn[branch.second - pins] += branch.capacitance * (second - first);
+                }
+            }
+            Tcl_Obj *items = Tcl_NewListObj(0, nullptr);
+            for (double value : drawn) {
+                Tcl_ListObjAppendElement(nullptr, items, Tcl_NewDoubleObj(value));
+            }
+            Tcl_ListObjAppendElement(nullptr, result, items);
+        }
         return result;
     });
 }
@@ -1465,5 +1550,6 @@ extern "C" int Meltcore_Init(Tcl_Interp *interp)
     Tcl_CreateObjCommand(interp, "::meltcore::keep", keep_command, store, nullptr);
     Tcl_CreateObjCommand(interp, "::meltcore::forget", forget_command, store, nullptr);
     Tcl_CreateObjCommand(interp, "::meltcore::driver_currents", driver_currents_command, store, nullptr);
+    Tcl_CreateObjCommand(interp, "::meltcore::driver_drawn", driver_drawn_command, store, nullptr);
     return Tcl_PkgProvide(interp, "meltcore", package_version);
 }

@@ -248,30 +248,31 @@ void tabled_currents(const DriverModel &model, const double *voltages, const dou
         }
     }
 
-    // each table alone, then weighted by the rate of its voltage
+    // each table into a slot of its own, then weighted by the rate of its voltage
     thread_local std::vector<double> value, local;
-    value.assign(count, 0.0);
-    local.assign(count * width, 0.0);
+    value.assign(count * width, 0.0);
+    local.assign(slopes != nullptr ? count * width * width : 0, 0.0);
     for (const Stage &stage : model.tabled) {
         std::size_t *hint = cells;
         if (cells != nullptr) {
             cells += most_axes;
         }
-        std::size_t node = stage.fed[0];
-        value[node] = 0.0;
-        if (slopes != nullptr) {
-            std::fill(local.begin() + node * width, local.begin() + (node + 1) * width, 0.0);
-        }
         stage_sum(stage, voltages, value.data(), slopes != nullptr ? local.data() : nullptr, width, hint);
-        double rate = rates[stage.through[0]];
-        currents[node] += value[node] * rate;
-        if (slopes != nullptr) {
-            for (std::size_t k = 0; k < width; k++) {
-                slopes[node * width + k] += local[node * width + k] * rate;
+        for (int slot : stage.fed) {
+            std::size_t node = slot / width;
+            std::size_t through = slot % width;
+            double rate = rates[through];
+            currents[node] += value[slot] * rate;
+            if (slopes != nullptr) {
+                for (std::size_t k = 0; k < width; k++) {
+                    slopes[node * width + k] += local[slot * width + k] * rate;
+                    local[slot * width + k] = 0.0;
+                }
             }
-        }
-        if (couplings != nullptr) {
-            couplings[node * width + stage.through[0]] += value[node];
+            if (couplings != nullptr) {
+                couplings[node * width + through] += value[slot];
+            }
+            value[slot] = 0.0;
         }
     }
 }
@@ -449,8 +450,9 @@ struct Simple {
     std::size_t output_cell = 0;
 };
 
-// or with two capacitance tables on the grids of its current, one through
-// the pin and one through the output, as the table form gives them
+// or with two capacitance tables of the output on the grids of its current,
+// one through the pin and one through the output, as the table form gives
+// them
 bool simple(const DriverModel &model)
 {
     if (model.pins.size() != 1 || model.nodes.size() != 1 || model.stages.size() != 1) {
@@ -458,18 +460,11 @@ bool simple(const DriverModel &model)
     }
     const Stage &stage = model.stages[0];
     if (!model.tabled.empty()) {
-        if (model.tabled.size() != 2) {
-            return false;
-        }
-        bool seen[2] = {false, false};
-        for (const Stage &table : model.tabled) {
-            if (table.axes != stage.axes || table.grids != stage.grids || table.through.size() != 1
-                || table.through[0] < 0 || table.through[0] > 1) {
-                return false;
-            }
-            seen[table.through[0]] = true;
-        }
-        if (!seen[0] || !seen[1]) {
+        const Stage &table = model.tabled[0];
+        std::vector<int> slots = table.fed;
+        std::sort(slots.begin(), slots.end());
+        if (model.tabled.size() != 1 || table.axes != stage.axes || table.grids != stage.grids
+            || slots != std::vector<int>{0, 1}) {
             return false;
         }
     }
@@ -484,7 +479,9 @@ Simple simple_of(const Drive &drive)
     driver.outputs = &stage.grids[1];
     driver.table = stage.tables[0].data();
     for (const Stage &table : drive.model->tabled) {
-        (table.through[0] == 0 ? driver.through_gate : driver.through_output) = table.tables[0].data();
+        for (std::size_t f = 0; f < table.fed.size(); f++) {
+            (table.fed[f] == 0 ? driver.through_gate : driver.through_output) = table.tables[f].data();
+        }
     }
     driver.wave = &drive.driver->waves[0];
     driver.links = &drive.links[0];
@@ -654,7 +651,8 @@ int simple_newton(Simple (&pair)[2], const Step &step, const std::vector<double>
 // current, with its figures over [from, to]; the unknowns are the near ends,
 // then the internal nodes of the victim's driver and of the neighbour's
 Figures surrogate(const Network &network, const Network &observer, const std::vector<Driver> &drivers,
-                  const std::vector<double> &times, double from, double to, bool keep, int sweeps)
+                  const std::vector<double> &times, double from, double to, bool keep, int sweeps,
+                  const std::vector<bool> &restart)
 {
     const int nodes = 2;
     Eigen::Index rows = network.constant.rows();
@@ -917,7 +915,7 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
             fail("the time points are not ascending at " + number(times[n]) + " s");
         }
         double a0 = 1.0, a1 = -1.0, a2 = 0.0;
-        if (h_before > 0) {
+        if (h_before > 0 && !(n < restart.size() && restart[n])) {
             double ratio = h / h_before;
             a0 = (1.0 + 2.0 * ratio) / (1.0 + ratio);
             a1 = -(1.0 + ratio);

@@ -136,7 +136,6 @@ struct Stage {
     std::vector<std::vector<double>> grids;
     std::vector<int> fed;
     std::vector<std::vector<double>> tables;
-    std::vector<int> through;
 };
 
 // a capacitance between two voltage indices, -1 for ground
@@ -147,9 +146,11 @@ struct Branch {
     bool one_sided = false;
 };
 
-// a capacitance table of a stage gives, over the stage's axes, the current
-// that leaves its node (fed) for each volt a second of the voltage through
-// which it acts; every such table is a stage of its own in tabled
+// a capacitance table gives, over its stage's axes, the current that leaves
+// a node for each volt a second of the voltage through which it acts.  The
+// tables of a stage form a stage of their own in tabled, whose fed entry of
+// each table is its slot, the node times the count of voltages plus the
+// voltage
 struct DriverModel {
     std::vector<std::string> pins;
     std::vector<std::string> nodes;
@@ -215,9 +216,12 @@ struct Figures {
     std::vector<RealVector> voltages;
 };
 
-// sweeps bounds the bisection sweeps of the operating point
+// sweeps bounds the bisection sweeps of the operating point; a step whose
+// restart entry is set takes backward Euler, as the first step does, so
+// that no step of BDF2 reaches back across a corner of an input wave
 Figures surrogate(const Network &network, const Network &observer, const std::vector<Driver> &drivers,
-                  const std::vector<double> &times, double from, double to, bool keep, int sweeps);
+                  const std::vector<double> &times, double from, double to, bool keep, int sweeps,
+                  const std::vector<bool> &restart = {});
 
 }
 

@@ -157,23 +157,31 @@ test em-config-twice {an em point listed twice fails, however its numbers are wr
     melt::direct::em_config [file join $cases em_twice.csv]
 } -returnCodes error -match glob -result {*em_twice.csv: melt_inv_1 on met1_25 at 0.070 ns and 100 MHz with 20.0 fF in all, neighbour quiet is listed twice}
 
-test em-config-shipped {the shipped em list holds each neighbour, both lumped layers and held-out lengths alone} -body {
+test em-config-shipped {the shipped em list holds each neighbour, both lumped layers, held-out lengths and table entries on the shortest nets} -body {
     set nets [melt::nets::config]
+    set short [dict values [melt::direct::short_nets $nets]]
+    set table [lindex [melt::em::slews [melt::cells::levels [melt::flow::header]] 100e6] 0]
     set problems {}
     set seen {}
     foreach point [melt::direct::em_config] {
         set net [dict get $nets [dict get $point net]]
         if {[dict get $point load_ff] eq ""} {
+            set slew [expr {[dict get $point slew_ns] * 1e-9}]
+            set entry [llength [lmap value $table { expr {abs($value / $slew - 1) < 1e-3 ? 1 : [continue]} }]]
+            if {[dict get $net use] ne "verify" && !([dict get $point net] in $short && $entry)} {
+                lappend problems "[dict get $point net] at [dict get $point slew_ns] ns is a net of the fit off the table's entries"
+            }
             if {[dict get $net use] ne "verify"} {
-                lappend problems "[dict get $point net] is a net of the fit"
+                dict set seen entries 1
             }
         } else {
             dict set seen lumped [dict get $net layer] 1
         }
         dict set seen neighbour [dict get $point neighbour] 1
     }
-    list [join $problems {; }] [lsort [dict keys [dict get $seen neighbour]]] [lsort [dict keys [dict get $seen lumped]]]
-} -result {{} {opposite quiet} {met1 met2}}
+    list [join $problems {; }] [lsort [dict keys [dict get $seen neighbour]]] [lsort [dict keys [dict get $seen lumped]]] \
+        [dict exists $seen entries]
+} -result {{} {opposite quiet} {met1 met2} 1}
 
 # the full ramp of 1.5 ns slew is 2.5 ns, a quarter of 100 MHz
 test ramp-past {a slew whose full ramp just exceeds a quarter of the period is refused} -body {

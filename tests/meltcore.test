@@ -234,7 +234,7 @@ test core-loads {the library loads once into ::meltcore} -body {
     melt::fit::core
     melt::fit::core
     lsort [info commands ::meltcore::*]
-} -result {::meltcore::admittance ::meltcore::chain ::meltcore::clipped ::meltcore::current ::meltcore::driver_currents ::meltcore::figures ::meltcore::forget ::meltcore::keep ::meltcore::line ::meltcore::logm ::meltcore::modes ::meltcore::passivity ::meltcore::realised ::meltcore::surrogate ::meltcore::vectfit ::meltcore::version}
+} -result {::meltcore::admittance ::meltcore::chain ::meltcore::clipped ::meltcore::current ::meltcore::driver_currents ::meltcore::driver_drawn ::meltcore::figures ::meltcore::forget ::meltcore::keep ::meltcore::line ::meltcore::logm ::meltcore::modes ::meltcore::passivity ::meltcore::realised ::meltcore::surrogate ::meltcore::vectfit ::meltcore::version}
 
 test core-sweeps {the library sets meltcore::sweeps to 200 in an interpreter that has none, and keeps a value set before} -body {
     set result {}
@@ -561,10 +561,11 @@ set usages {
     modes {wrong # args: should be "meltcore::modes L C"} 2 2
     clipped {wrong # args: should be "meltcore::clipped matrix"} 1 1
     line {wrong # args: should be "meltcore::line R C loads length positions frequencies"} 6 6
-    surrogate {wrong # args: should be "meltcore::surrogate network drivers times from to ?keep?"} 5 6
+    surrogate {wrong # args: should be "meltcore::surrogate network drivers times from to ?keep? ?breaks?"} 5 7
     figures {wrong # args: should be "meltcore::figures times currents from to"} 4 4
     current {wrong # args: should be "meltcore::current driver gate output"} 3 3
     driver_currents {wrong # args: should be "meltcore::driver_currents driver samples ?slopes?"} 2 3
+    driver_drawn {wrong # args: should be "meltcore::driver_drawn driver samples rates"} 3 3
     keep {wrong # args: should be "meltcore::keep kind name value"} 3 3
     version {wrong # args: should be "meltcore::version"} 0 0
 }

@@ -27,11 +27,6 @@ test topology-axes-limit {a stage of four axes passes at a limit of four and fai
     list $passed $code $message
 } -result {4 1 {cell melt_ebufn_1: the stage of XP0, XP1 has 4 axes (TE_B, data, pull, Z), more than 3}}
 
-test branches-nand {capacitance branches: each node to ground and every device's terminal pairs that hold a node} -body {
-    set cell [melt::cells::describe melt_nand2_1]
-    melt::stages::branches $cell [melt::stages::topology $cell]
-} -result {{Y 0} {stack 0} {Y A} {Y B} {stack A} {Y stack} {stack B}}
-
 # grids and the sweep deck
 
 test grids-stack {a stack's pins, internal nodes and output on the coarse step, a two-axis stage on the fine one} -body {
@@ -191,21 +186,6 @@ test stage-times {one elapsed time after loading and after each stage; another c
         [catch {melt::stages::stage_times [string map {4.0 1.0} $text] log 2} message] $message
 } -result {{1.3 2.5} 1 {log: 3 total elapsed times, not 4 (one after loading and one after each stage)} 1 {log: the elapsed time falls from 1.5 to 1.0 s}}
 
-# least squares with no capacitance below zero
-
-test nonnegative-free {with every value positive the solution is that of the normal equations} -body {
-    # x = (1, 2): G = [[2 1] [1 3]], h = G x
-    lmap value [melt::stages::nonnegative {{2.0 1.0} {1.0 3.0}} {4.0 7.0}] { format %.9f $value }
-} -result {1.000000000 2.000000000}
-
-test nonnegative-bound {a value that would be negative is held at zero, in either order of the unknowns} -body {
-    # the free solution is (1, -1) by hand; with x2 held at zero, x1 = h1 / G11 = 0.75 / 1.25
-    set gram {{1.25 0.5} {0.5 1.25}}
-    set right {0.75 -0.75}
-    list [lmap value [melt::stages::nonnegative $gram $right] { format %.6f $value }] \
-        [lmap value [melt::stages::nonnegative [list [lreverse [lindex $gram 1]] [lreverse [lindex $gram 0]]] [lreverse $right]] { format %.6f $value }]
-} -result {{0.600000 0.000000} {0.000000 0.600000}}
-
 # the model against the transistors at one point off the fit runs: 5 fF at
 # 20 ps, where discharging the stack node first makes B the slower input
 
@@ -237,7 +217,7 @@ proc output_delays {names load slew} {
     set network [dict create poles {} residues {} D {{{0 0} {0 0}} {{0 0} {0 0}}} \
         E [list [list [list $load 0] {0 0}] {{0 0} {1e-15 0}}]]
     set side [dict create gates [dict get $quiet vg] outputs [dict get $quiet vout] table [dict get $quiet current] \
-        c_out [dict get $quiet c_out] c_miller [dict get $quiet c_miller] wave [lrepeat [llength $times] $vdd]]
+        c_gate [dict get $quiet c_gate] c_node [dict get $quiet c_node] wave [lrepeat [llength $times] $vdd]]
 
     set crossed [expr {$melt::direct::start + [dict get $timing rise] * [dict get $levels in_rise] / $vdd}]
     set level [dict get $levels out_fall]
@@ -286,11 +266,119 @@ test both-inputs {A and B switching together on met1_300 at 70 ps: the model's f
         [expr {[dict get $modelled {A+B rise}] / $single > 1.5}]
 } -result {1 1 1}
 
-# the capacitance fit against a second simulation: meltcore integrates a
-# linear two-node model of known branches into a load, and the fit of its
-# waves must give those branches back
+# the capacitance sweep
 
-proc linear_stage {axes grids function} {
+test ac-grids {the capacitance grid of a stack takes 0.3 V steps and that of a two-axis stage 0.1 V, over the ranges of the currents} -body {
+    set cell [melt::cells::describe melt_nand2_1]
+    set stages [dict get [melt::stages::topology $cell] stages]
+    set stack [lindex $stages 2]
+    list [melt::stages::ac_grid $cell $stack A 1.8] [melt::stages::ac_grid $cell $stack stack 1.8] \
+        [llength [melt::stages::ac_grid $cell $stack Y 1.8]] [llength [melt::stages::ac_grid $cell [lindex $stages 0] Y 1.8]] \
+        [melt::stages::node_axes $cell $stack] [melt::stages::node_axes $cell [lindex $stages 0]]
+} -result {{0 0.3 0.6 0.9 1.2 1.5 1.8} {-0.3 0 0.3 0.6 0.9 1.2 1.5 1.8 2.1} 13 37 {stack Y} Y}
+
+test ac-bench {one copy of the stack for each axis, each axis held by one source and swung in its own copy alone} -body {
+    set cell [melt::cells::describe melt_nand2_1]
+    set stack [lindex [dict get [melt::stages::topology $cell] stages] 2]
+    set lines [split [melt::stages::ac_bench $cell $stack 2] \n]
+    list [llength [lsearch -all -glob $lines X*]] [lsearch -all -inline -glob $lines {* ac 1}] \
+        [lsearch -inline -glob $lines {v2_stack *}]
+} -result {4 {{vc2_0_a a2_0_a d2_a 0 ac 1} {vc2_1_b a2_1_b d2_b 0 ac 1} {vc2_2_stack a2_2_stack d2_stack 0 ac 1} {vc2_3_y a2_3_y d2_y 0 ac 1}} {v2_stack d2_stack 0 0}}
+
+test ac-sweep {the sweep nests the axes in order, the first outermost, and writes the axes and each node's current in each copy} -body {
+    set cell [melt::cells::describe melt_nand2_1]
+    set stack [lindex [dict get [melt::stages::topology $cell] stages] 2]
+    set lines [lmap line [melt::stages::ac_sweep_lines $cell $stack 2 1.8] { string trim $line }]
+    list [lsearch -all -inline -glob $lines {while *}] [lsearch -all -inline -glob $lines {alter *}] \
+        [lsearch -inline -glob $lines {wrdata *}] [lindex $lines end-1]
+} -result {{{while index0 < 7} {while index1 < 7} {while index2 < 9} {while index3 < 13}} {{alter v2_a dc = $&volts0} {alter v2_b dc = $&volts1} {alter v2_stack dc = $&volts2} {alter v2_y dc = $&volts3}} {wrdata stage_ac2.txt axis0 axis1 axis2 axis3 i(vc2_0_stack) i(vc2_1_stack) i(vc2_2_stack) i(vc2_3_stack) i(vc2_0_y) i(vc2_1_y) i(vc2_2_y) i(vc2_3_y)} {echo "MELTPOINT 2 points $&rows"}}
+
+# a capacitance session of the two stages of a made-up cell as ngspice would
+# leave it; each current's imaginary part differs by node, copy and point
+proc ac_session {name {edit {}}} {
+    set saved [list $::melt::build $melt::stages::ac_fine_step $melt::stages::ac_coarse_step $melt::stages::node_margin]
+    set ::melt::build [temporary ac-$name]
+    set melt::stages::ac_fine_step 0.9
+    set melt::stages::ac_coarse_step 0.9
+    set melt::stages::node_margin 0.9
+    set code [catch {
+        set cell [melt::cells::describe melt_nand2_1]
+        set topology [melt::stages::topology $cell]
+        set job driver_melt_nand2_1_capacitance
+        set folder [melt::ngspice::folder $job]
+        file mkdir $folder
+        set log [list "Total elapsed time (seconds) = 0.200"]
+        set index 0
+        foreach stage [dict get $topology stages] {
+            set grids [lmap net [dict get $stage axes] { melt::stages::ac_grid $cell $stage $net 1.8 }]
+            set points {{}}
+            foreach grid $grids {
+                set next {}
+                foreach point $points {
+                    foreach value $grid {
+                        lappend next [concat $point [list $value]]
+                    }
+                }
+                set points $next
+            }
+            set rows {}
+            set row 0
+            foreach point $points {
+                set currents {}
+                set node 0
+                foreach net [melt::stages::node_axes $cell $stage] {
+                    for {set copy 0} {$copy < [llength [dict get $stage axes]]} {incr copy} {
+                        lappend currents 1e-9 [expr {-2e-15 * acos(-1) * 2e7 * (1 + $node + 0.1 * $copy + 0.01 * $row)}]
+                    }
+                    incr node
+                }
+                lappend rows [join [concat 1e7 $point $currents]]
+                incr row
+            }
+            if {$index == 2} {
+                set rows [apply [list {rows} $edit] $rows]
+            }
+            melt::write_text [file join $folder stage_ac$index.txt] [join $rows \n]\n
+            lappend log "MELTBEGIN $index" "MELTPOINT $index points [llength $points]" \
+                "Total elapsed time (seconds) = [format %.3f [expr {0.2 + $index + 1}]]"
+            incr index
+        }
+        lappend log MELTEND
+        melt::write_text [file join $folder ngspice.log] [join $log \n]\n
+        melt::stages::ac_tables [dict create job $job vdd 1.8 cell melt_nand2_1 topology $topology]
+    } result options]
+    lassign $saved ::melt::build melt::stages::ac_fine_step melt::stages::ac_coarse_step melt::stages::node_margin
+    return -options $options $result
+}
+
+test ac-tables-read {the table of node m through axis b is the imaginary part of the current at m in b's copy over -2 pi f} -body {
+    set stack [lindex [ac_session read {set rows}] 2]
+    set tables [dict get $stack tables]
+    list [dict get $stack axes] [dict get $stack points] [lmap table $tables { lrange $table 0 1 }] \
+        [lindex $tables 0 2 0] [lindex $tables 5 2 3] [lindex $tables 7 2 end]
+} -result {{A B stack Y} 225 {{stack A} {stack B} {stack stack} {stack Y} {Y A} {Y B} {Y stack} {Y Y}} 2.000000e-15 4.260000e-15 9.080000e-15}
+
+test ac-tables-short {a capacitance sweep cut short fails, naming the session and the stage} -body {
+    ac_session short {lrange $rows 0 end-1}
+} -returnCodes error -match glob -result {job driver_melt_nand2_1_capacitance, stage 2: */stage_ac2.txt holds 224 rows, not 225 (the sweep is cut short)}
+
+test ac-tables-column {a row short of one current fails} -body {
+    ac_session column {lset rows 4 [lrange [lindex $rows 4] 0 end-1]; set rows}
+} -returnCodes error -match glob -result {job driver_melt_nand2_1_capacitance, stage 2: row 5 of */stage_ac2.txt is garbled, not 21 numbers: *}
+
+test ac-tables-off-grid {rows of two points exchanged fail, naming the axis} -body {
+    ac_session swapped {
+        set a [lindex $rows 1]
+        lset rows 1 [lindex $rows 2]
+        lset rows 2 $a
+        set rows
+    }
+} -returnCodes error -match glob -result {job driver_melt_nand2_1_capacitance, stage 2: row 2 of */stage_ac2.txt has Y at 0.9 V, not at 0 V}
+
+# the check of a model against runs that meltcore integrated from it: a
+# linear two-node model whose capacitances are tables
+
+proc linear_stage {grids function} {
     set values {}
     foreach a [lindex $grids 0] {
         foreach b [lindex $grids 1] {
@@ -300,16 +388,26 @@ proc linear_stage {axes grids function} {
     return $values
 }
 
-test fit-round-trip {the fit gives back the branch capacitances of a model that meltcore integrated, the branch between the nodes in each node's balance} -body {
-    melt::fit::core
+# the capacitances of Y grow with Y and those of n with n, and the table of
+# Y through n is scaled by the given share
+proc check_model {share} {
     set grid {-0.9 0 0.9 1.8 2.7}
     set pin {0 0.9 1.8}
-    set model [dict create pins A nodes {Y n} stages [list \
-        [dict create axes {A n} grids [list $pin $grid] currents [dict create n [linear_stage {A n} [list $pin $grid] {expr {2e-4 * ($a - $b)}}]]] \
-        [dict create axes {n Y} grids [list $grid $grid] currents [dict create \
-            Y [linear_stage {n Y} [list $grid $grid] {expr {1e-4 * ($a - $b)}}] \
-            n [linear_stage {n Y} [list $grid $grid] {expr {-1e-4 * ($a - $b)}}]]]] \
-        capacitances {{Y 0 2e-15} {n 0 1e-15} {Y n 0.5e-15} {n A 0.3e-15}}]
+    set grids [list $grid $grid]
+    dict create model nodes pins A nodes {Y n} stages [list \
+        [dict create axes {A n} grids [list $pin $grid] currents [dict create n [linear_stage [list $pin $grid] {expr {2e-4 * ($a - $b)}}]]] \
+        [dict create axes {n Y} grids $grids currents [dict create \
+            Y [linear_stage $grids {expr {1e-4 * ($a - $b)}}] n [linear_stage $grids {expr {-1e-4 * ($a - $b)}}]]]] \
+        capacitance_stages [list [dict create axes {n Y} grids $grids tables [list \
+            [list Y Y [linear_stage $grids {expr {2.5e-15 + 0.2e-15 * $b}}]] \
+            [list Y n [linear_stage $grids [list expr "-0.5e-15 * $share"]]] \
+            [list n n [linear_stage $grids {expr {1.8e-15 + 0.1e-15 * $a}}]] \
+            [list n Y [linear_stage $grids {expr {-0.5e-15}}]]]] \
+            [dict create axes {A n} grids [list $pin $grid] tables [list \
+                [list n A [linear_stage [list $pin $grid] {expr {-0.3e-15}}]]]]]
+}
+
+proc check_runs {model} {
     set step 0.1e-12
     set times {}
     for {set k 0} {$k <= 6000} {incr k} {
@@ -319,17 +417,36 @@ test fit-round-trip {the fit gives back the branch capacitances of a model that 
     set wave [lmap t $times { expr {$t < 100e-12 ? 0.0 : $t < 200e-12 ? 1.8 * ($t - 100e-12) / 100e-12 : 1.8} }]
     set network [dict create poles {} residues {} D {{{0 0} {0 0}} {{0 0} {0 0}}} \
         E [list [list [list $load 0] {0 0}] {{0 0} {1e-15 0}}]]
-    set side [dict merge $model [dict create waves [dict create A [lrepeat [llength $times] 0.0]]]]
-    set found [meltcore::surrogate $network [list [dict merge $model [dict create waves [dict create A $wave]]] $side] \
+    set core [melt::stages::core_model $model]
+    set side [dict merge $core [dict create waves [dict create A [lrepeat [llength $times] 0.0]]]]
+    set found [meltcore::surrogate $network [list [dict merge $core [dict create waves [dict create A $wave]]] $side] \
         $times 0 [lindex $times end] 1]
-    set voltages [lrange [dict get $found voltages] 0 end]
+    set voltages [dict get $found voltages]
     set columns [dict create pin:A $wave output [lmap v $voltages { lindex $v 0 }] node:n [lmap v $voltages { lindex $v 2 }]]
-    set runs [list [dict create step $step load $load times $times cycles [list $columns]]]
-    set fitted [melt::stages::fit_capacitances [dict merge $model [dict create branches {{Y 0} {n 0} {Y n} {n A}}]] \
-        $runs [list [dict create index 0]] 1.8]
-    lmap branch [dict get $fitted capacitances] expected {2e-15 0.5e-15 1e-15 0.5e-15 0.3e-15} {
-        expr {abs([lindex $branch 2] - $expected) < 0.01 * $expected ? [lreplace $branch 2 2 within] : $branch}
+    list [dict create step $step load $load times $times cycles [list $columns]]
+}
+
+test check-own {a model checked against runs integrated from it balances each node within 1 %, and one table at twice its value does not} -body {
+    melt::fit::core
+    set runs [check_runs [check_model 1.0]]
+    set own [dict get [melt::stages::check_fit [check_model 1.0] $runs [list [dict create index 0]] 1.8] residuals]
+    set doubled [dict get [melt::stages::check_fit [check_model 2.0] $runs [list [dict create index 0]] 1.8] residuals]
+    list [lmap {node value} $own { expr {$value < 0.01} }] [expr {[dict get $doubled Y] > 0.05}] [expr {[dict get $doubled n] < 0.01}]
+} -result {{1 1} 1 1}
+
+test check-few {a check of too few moving samples fails} -body {
+    set saved $melt::stages::fit_least
+    set melt::stages::fit_least 100000
+    set code [catch {melt::stages::check_fit [check_model 1.0] [check_runs [check_model 1.0]] [list [dict create index 0]] 1.8} message]
+    set melt::stages::fit_least $saved
+    list $code [string match {* moving samples to check the model against, fewer than 100000} $message]
+} -result {1 1}
+
+test built-residuals {the built models of melt_nand2_1 and melt_ebufn_1 balance their outputs within 2 % of the conduction current in the fit runs} -body {
+    lmap cell {melt_nand2_1 melt_ebufn_1} {
+        set residuals [dict get [melt::driver::load_model $cell] fit residuals]
+        expr {[lindex $residuals 1] < 0.02}
     }
-} -result {{Y 0 within} {Y n within Y} {n 0 within} {n Y within n} {n A within}}
+} -result {1 1}
 
 finish

@@ -221,22 +221,26 @@ The Lie product of m sections has a resonance of its lumped loss near m / (2 tau
 
 ## Driver models
 
-`melt drivers` fits one model for each way of switching a cell's output (melt::direct::cycles), both inputs of melt_nand2_1 together included, from three ngspice sessions a cell. The output current I(v_g, v_out) comes from one nested DC sweep, with v_g and v_out from 0.9 V below ground to 0.9 V above the supply in 0.05 V steps, because a neighbour switching the other way pushes a quiet driver's output some 0.6 V past its rail. v_g is the switching input for a single-stage cell and the gate of the output stage for melt_buf_1 and melt_ebufn_1, forced through a copy of the netlist with that gate cut free. The output capacitance C_out, the Miller capacitance C_m and a delay of the output current behind the gate are fitted by least squares to two transients at 2 fF and 100 fF and 100 ps, from C_L dv_out/dt = I(v_g(t - delay), v_out) + C_m d(v_g - v_out)/dt - C_out dv_out/dt. C_out alone comes out negative on the inverters (-0.2 fF on melt_inv_1 with C_m 0.70 fF), because the drain charge follows the gate more than the drain; a model is refused when C_m or C_out + C_m is not positive. For a two-stage cell the gate's waveform is recorded at the seven slews of the characterisation grid and interpolated in log slew on each wave's own time scale (its middle crossing and 20 to 80 % time). With three recorded slews, as first planned, melt_buf_1's peak missed its allowance by 1.79 times at 0.35 ns.
+`melt drivers` builds one model for each way of switching a cell's output (melt::direct::cycles), both inputs of melt_nand2_1 together included, from four ngspice sessions a cell. The output current I(v_g, v_out) comes from one nested DC sweep, with v_g and v_out from 0.9 V below ground to 0.9 V above the supply in 0.05 V steps, because a neighbour switching the other way pushes a quiet driver's output some 0.6 V past its rail. v_g is the switching input for a single-stage cell and the gate of the output stage for melt_buf_1 and melt_ebufn_1, forced through a copy of the netlist with that gate cut free. On the same grid, one AC analysis at each point (at 10 MHz, far below the corner of the devices' 50 ohm body network) gives two capacitance tables: c_gate, the imaginary part of the output current with the gate swinging over the angular frequency, and c_node, the same with the output swinging, taken as a capacitance into the cell. The current into the net is
 
-melt_nand2_1 and melt_ebufn_1 carry their internal nodes as states instead (melt::driver::node_models), because a model over one input holds neither the charge of the node between series devices nor the separate timing of each device of a stack. The cell is cut into stages, each a group of devices joined by their channels through internal nodes, so that melt_nand2_1 has its nfet stack over A, B, the stack node and Y and one stage for each pfet, and melt_ebufn_1 has its two inverters and its two output stacks, each stack over its two gates, its stack node and Z. A stage of more than four axes is refused. One ngspice session a cell sweeps every stage in turn: `dc` over its last two axes and `alter` of the others around it, each fed node forced through a sense source. Pins run from ground to the supply, internal nodes from 0.3 V below ground to 0.3 V above the supply and the output from 0.9 V past each rail, in 0.15 V steps on a stage of more than two axes and 0.05 V steps otherwise. Every row is checked against the grid point that it must hold, and a row cut short, garbled or off its point fails with the session and stage named. The capacitances are branches from each node to ground and between every pair of a device's terminals that holds a node, fitted with none below zero (Lawson and Hanson's active set) to the charge balance of each node alone over the two transients at 2 fF and 100 fF. A branch between two nodes thus takes its own value in each node's balance, as the transcapacitances of a device differ from drain to gate and from gate to drain. Fitted as one value for both balances, the branch between Z and data of melt_ebufn_1 put its output current into 5 fF at 0.35 ns 4.4 ps late and 5.5 % low against a transistor run, and the em bench's peak at 1.080 of its allowance. reports/em.md gives each stage table's axes, points and sweep time, and the fit residual of each node.
+I(v_g, v_out) + c_gate(v_g, v_out) dv_g/dt - c_node(v_g, v_out) dv_out/dt
 
-meltcore holds a driver in one of two forms. The table form written by `melt drivers` (gates, outputs, table, c_out, c_miller) stands for the stage form with pin `gate`, node `out`, one stage over {gate out} that feeds out, and the branches {out 0 C_out} and {out gate C_m}, except that C_out may be negative as long as C_out + C_m is positive. The stage form carries the internal nodes of a cell as states:
+which is the quasi-static device model of a stage whose gate is forced. A model is refused where c_node is not positive with both voltages within the rails. Two transients at 2 fF and 100 fF and 100 ps check the model: the residual is the root of the summed squared error of that current against C_L dv_out/dt over the summed squared C_L dv_out/dt (0.0011 on melt_inv_1 and 0.0023 on melt_inv_8, reports/em.md). For a two-stage cell the gate's waveform is recorded at the seven slews of the characterisation grid and interpolated in log slew on each wave's own time scale (its middle crossing and 20 to 80 % time). With three recorded slews, as first planned, melt_buf_1's peak missed its allowance by 1.79 times at 0.35 ns.
+
+melt_nand2_1 and melt_ebufn_1 carry their internal nodes as states instead (melt::driver::node_models), because a model over one input holds neither the charge of the node between series devices nor the separate timing of each device of a stack. The cell is cut into stages, each a group of devices joined by their channels through internal nodes, so that melt_nand2_1 has its nfet stack over A, B, the stack node and Y and one stage for each pfet, and melt_ebufn_1 has its two inverters and its two output stacks, each stack over its two gates, its stack node and Z. A stage of more than four axes is refused. One ngspice session a cell sweeps every stage in turn: `dc` over its last two axes and `alter` of the others around it, each fed node forced through a sense source. Pins run from ground to the supply, internal nodes from 0.3 V below ground to 0.3 V above the supply and the output from 0.9 V past each rail, in 0.15 V steps on a stage of more than two axes and 0.05 V steps otherwise. A second session gives each stage's capacitance tables over the same ranges in 0.3 V and 0.1 V steps: one copy of the stage for each axis, that axis swinging in it, and at each point one AC analysis, whose current at each node that is an axis of the stage, in the copy of each axis, gives the table of that node through that axis. A node thus sees the gates of the devices of other stages that it drives, as the data node of melt_ebufn_1 sees both output stacks. Every row of both sessions is checked against the grid point that it must hold, and a row cut short, garbled or off its point fails with the session and stage named. The two transients at 2 fF and 100 fF check the balance of each node, and reports/em.md gives each stage table's axes, points and sweep time and the residual of each node. With constant capacitance branches fitted to those transients in place of the tables, melt_nand2_1's peak came out 4 % low at 10 ps on met1_25 (0.83 of the allowance, `melt em` on this release's em points).
+
+meltcore holds a driver in one of two forms. The table form written by `melt drivers` (gates, outputs, table, c_gate, c_node) stands for the stage form with pin `gate`, node `out`, one stage over {gate out} that feeds out and holds the tables of out through gate (-c_gate) and through out (c_node). The table form also takes the constants c_out and c_miller in place of the two tables, for the branches {out 0 C_out} and {out gate C_m}, where C_out may be negative as long as C_out + C_m is positive. The stage form carries the internal nodes of a cell as states:
 
 | key | value |
 | --- | --- |
 | pins | the inputs, whose voltages the waves of each call give |
 | nodes | the states, the first of them the output that meets the net |
-| stages | a list of dictionaries, each with axes (1 to 6 names of pins or nodes), grids (one ascending grid of at least two points an axis) and currents (pairs of a node and its table) |
+| stages | a list of dictionaries, each with axes (1 to 6 names of pins or nodes), grids (one ascending grid of at least two points an axis), currents (pairs of a node and its table, none for a stage of capacitances alone) and capacitance_tables (an optional list of {node voltage table}, the voltage a pin or node) |
 | capacitances | a list of branches {a b C}, each end a pin, a node or 0 for ground, at least one end a node, and C in farads at least zero; {a b C a} enters the balance of node a alone |
 
-A table holds the current in amperes that the stage delivers into its node at every point of the product of the grids, the last axis varying fastest. It is interpolated multilinearly and held linear past the grid from the edge cell, and the currents of every stage that feeds a node add. The capacitive current leaving a node is the sum over its branches of C times the slope of the node less that of the other end, where a pin's slope comes from its wave and that of ground is zero. At the output the stage currents less the capacitive current flow into the net, and at an internal node they balance. Every node must be fed by a stage, be an axis of one and have a positive total capacitance.
+A table holds the current in amperes that the stage delivers into its node at every point of the product of the grids, the last axis varying fastest. It is interpolated multilinearly and held linear past the grid from the edge cell, and the currents of every stage that feeds a node add. A capacitance table, on the same grids, holds the current that leaves its node for each volt a second of its voltage. The capacitive current leaving a node is the sum over its tables of the table times the slope of its voltage, and over its branches of C times the slope of the node less that of the other end, where a pin's slope comes from its wave and that of ground is zero. At the output the stage currents less the capacitive current flow into the net, and at an internal node they balance. Every node must be fed by a stage, be an axis of one and have a positive total capacitance or a table through itself.
 
-The operating point starts with a bisection of each node's net current over the widest grid of that node, the other voltages held, swept over the nodes in order until no node moves by more than 1e-6 V in a sweep. A node that still moves after the last sweep allowed fails the call with its name and its last move, because Newton from an unsettled start can miss the balance. The limit is the Tcl variable `meltcore::sweeps`, which the library sets to 200 when it loads unless the variable exists already, and which the tests lower to reach it in a few sweeps. Newton then solves all of them together to 1e-12 V. Only the sign of a current counts in the bisection, so a node that only leakage reaches is still placed where it balances, and a node whose net current keeps one sign over its whole grid fails with its name. The output of a driver of one pin and one node starts instead at the rail that the first pin voltage chooses and is left out of the bisection, which keeps the figures of the table form the same to the last bit. In the transient, each Newton step solves the two near ends and the internal nodes of both drivers together, by a dense LU when there are internal nodes. When both drivers have the shape of the table form (one pin, one node and one stage over the pin and the output), each step solves the two near ends alone, faster and in the same order of operations as the general step, so the figures are the same.
+The operating point starts with a bisection of each node's net current over the widest grid of that node, the other voltages held, swept over the nodes in order until no node moves by more than 1e-6 V in a sweep. A node that still moves after the last sweep allowed fails the call with its name and its last move, because Newton from an unsettled start can miss the balance. The limit is the Tcl variable `meltcore::sweeps`, which the library sets to 200 when it loads unless the variable exists already, and which the tests lower to reach it in a few sweeps. Newton then solves all of them together to 1e-12 V. Only the sign of a current counts in the bisection, so a node that only leakage reaches is still placed where it balances, and a node whose net current keeps one sign over its whole grid fails with its name. The output of a driver of one pin and one node starts instead at the rail that the first pin voltage chooses and is left out of the bisection, which keeps the figures of the table form the same to the last bit. In the transient, each Newton step solves the two near ends and the internal nodes of both drivers together, by a dense LU when there are internal nodes. When both drivers have the shape of the table form (one pin, one node and one stage over the pin and the output, with the two tables of out on its grids or none), each step solves the two near ends alone, faster and in the same order of operations as the general step, so the figures are the same.
 
 ## Surrogate and EM tables
 
