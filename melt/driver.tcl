@@ -1,16 +1,8 @@
 namespace eval melt::driver {
-    # gates chosen by cell and cycle where the output stage does not switch
-    # straight from the switching pins; a listed cell lists every cycle, and
-    # the cycles of any other cell take their switching pins, tied together
-    variable stages {
-        melt_buf_1 {
-            {A rise} {gate inner}
-        }
-    }
-
     # cells whose model carries their internal nodes as states; every other
-    # cell takes the current of its output stage over one gate
+    # cell takes the current of its output stage over its switching pins
     variable node_models {
+        melt_buf_1 {The gate of the output stage is driven by the first stage, and through its gate-drain capacitance the output pulls it back.}
         melt_nand2_1 {B switching with A high discharges the node between the series nfets before the output moves, which a model over one input cannot hold.}
         melt_ebufn_1 {When data and TE_B switch together, each device of the output stacks switches at its own time, and no single gate stands for the stack.}
     }
@@ -36,11 +28,8 @@ namespace eval melt::driver {
     # a check of fewer samples than this is refused
     variable fit_least 200
 
-    # gate waves, at the geometric middle of the fit loads
-    variable wave_points 401
-    variable wave_tail 200e-12
-    variable wave_step_share 50.0
-    variable wave_step_most 5e-12
+    # the least tail of a half of a fit run past its input ramp
+    variable least_tail 200e-12
 
     # first input edge, and what each half holds past the ramp and its tail
     variable start 100e-12
@@ -66,48 +55,23 @@ proc melt::driver::kind_of {name} {
     expr {[dict exists $node_models $name] ? "nodes" : "gate"}
 }
 
-# the gate of each cycle, what is tied to it and what is held
+# the gate of each cycle, the switching pins tied together, and the pins held
 proc melt::driver::plans {cell} {
-    variable stages
     set name [dict get $cell name]
     if {[kind_of $name] eq "nodes"} {
         error "cell $name: the driver model carries internal nodes and takes no gate"
     }
     set inputs [dict get $cell inputs]
-    set cycles [melt::direct::cycles $cell]
-    set names [lmap cycle $cycles { dict get $cycle name }]
-    set chosen {}
-    if {[dict exists $stages $name]} {
-        set chosen [dict get $stages $name]
-        foreach listed [dict keys $chosen] {
-            if {$listed ni $names} {
-                error "cell $name: the gate is chosen for '$listed', which is no cycle of the cell"
-            }
-        }
-        foreach cycle_name $names {
-            if {![dict exists $chosen $cycle_name]} {
-                error "cell $name: no gate is chosen for cycle '$cycle_name'"
-            }
-        }
-    }
     set plans {}
-    foreach cycle $cycles {
+    foreach cycle [melt::direct::cycles $cell] {
         set cycle_name [dict get $cycle name]
-        set switching {}
+        set tied {}
         foreach pin $inputs {
             if {[dict get $cycle from $pin] != [dict get $cycle to $pin]} {
-                lappend switching $pin
+                lappend tied $pin
             }
         }
-        set input [lindex $switching 0]
-        set choice [expr {[dict exists $chosen $cycle_name] ? [dict get $chosen $cycle_name] : {}}]
-        if {[dict exists $choice gate]} {
-            set gate [dict get $choice gate]
-            set tied [expr {$gate in $inputs ? [list $gate] : {}}]
-        } else {
-            set gate $input
-            set tied $switching
-        }
+        set gate [lindex $tied 0]
         foreach pin $tied {
             if {[dict get $cycle to $pin] != [dict get $cycle to $gate]} {
                 error "cell $name, cycle '$cycle_name': pins $gate and $pin switch apart and cannot be tied"
@@ -119,18 +83,8 @@ proc melt::driver::plans {cell} {
                 dict set held $pin [dict get $cycle to $pin]
             }
         }
-        set plan [dict merge $cycle [dict create gate $gate \
-            gate_kind [expr {$gate in $inputs ? "pin" : "node"}] tied $tied held $held input $input \
-            edge [expr {[dict get $cycle to $input] ? "rise" : "fall"}]]]
-        foreach key {partner note} {
-            if {[dict exists $choice $key]} {
-                dict set plan $key [dict get $choice $key]
-            }
-        }
-        if {[dict exists $plan partner] && [dict get $plan gate_kind] ne "node"} {
-            error "cell $name, cycle '$cycle_name': a partner gate is compared only with an internal gate node"
-        }
-        lappend plans $plan
+        lappend plans [dict merge $cycle [dict create gate $gate tied $tied held $held \
+            edge [expr {[dict get $cycle to $gate] ? "rise" : "fall"}]]]
     }
     return $plans
 }
@@ -143,53 +97,6 @@ proc melt::driver::driving_edges {plan} {
         return [list $edge]
     }
     return [list $edge [expr {$edge eq "rise" ? "fall" : "rise"}]]
-}
-
-proc melt::driver::cut_name {cell node} {
-    return ${cell}_cut_$node
-}
-
-# a copy of the cell whose devices take their gate from a new last port
-# where they took it from node, so that the stage that drives node is left
-# driving nothing
-proc melt::driver::cut_netlist {name node} {
-    variable port
-    set lines {}
-    set gates 0
-    set drains 0
-    foreach line [melt::cells::subcircuit $name] {
-        if {[regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $line -> rest]} {
-            set pins [regexp -all -inline {\S+} $rest]
-            if {[lsearch -exact -nocase $pins $node] >= 0} {
-                error "cell $name: $node is a pin, not an internal node"
-            }
-            lappend lines ".subckt [cut_name $name $node] $rest $port"
-            continue
-        }
-        if {[regexp -nocase {^x} $line]} {
-            set words [regexp -all -inline {\S+} $line]
-            if {[lsearch -exact -nocase $words $port] >= 0} {
-                error "cell $name: the net $port is taken already"
-            }
-            if {[string equal -nocase [lindex $words 2] $node]} {
-                lset words 2 $port
-                incr gates
-            }
-            if {[string equal -nocase [lindex $words 1] $node] || [string equal -nocase [lindex $words 3] $node]} {
-                incr drains
-            }
-            lappend lines [join $words]
-            continue
-        }
-        lappend lines $line
-    }
-    if {$gates == 0} {
-        error "cell $name: node $node is the gate of no device"
-    }
-    if {$drains == 0} {
-        error "cell $name: no device drives node $node"
-    }
-    return [join $lines \n]
 }
 
 proc melt::driver::grid {vdd} {
@@ -217,12 +124,7 @@ proc melt::driver::dc_bench {index cell plan} {
         }
     }
     set nodes [melt::cells::pin_nodes $cell out$index $inputs]
-    set lines [list "* [dict get $plan name]"]
-    if {[dict get $plan gate_kind] eq "node"} {
-        lappend lines "XCELL$index $nodes gate [cut_name [dict get $cell name] [dict get $plan gate]]"
-    } else {
-        lappend lines "XCELL$index $nodes [dict get $cell name]"
-    }
+    set lines [list "* [dict get $plan name]" "XCELL$index $nodes [dict get $cell name]"]
     lappend lines "VSENSE$index out$index out 0"
     return [join $lines \n]
 }
@@ -233,16 +135,10 @@ proc melt::driver::dc_bench {index cell plan} {
 proc melt::driver::dc_session {cell plans levels} {
     variable grid_step
     set name [dict get $cell name]
-    set netlists [list [melt::cells::netlist_text $name]]
-    set cut {}
     set benches {}
     set currents {}
     set index 0
     foreach plan $plans {
-        if {[dict get $plan gate_kind] eq "node" && [dict get $plan gate] ni $cut} {
-            lappend cut [dict get $plan gate]
-            lappend netlists [cut_netlist $name [dict get $plan gate]]
-        }
         lappend benches [dc_bench $index $cell $plan]
         lappend currents i(vsense$index)
         incr index
@@ -250,7 +146,7 @@ proc melt::driver::dc_session {cell plans levels} {
     set fields [dict create \
         TITLE "* driver model of $name: output current against gate and output voltage" \
         MODELS [melt::ngspice::models] \
-        NETLIST [join $netlists \n] \
+        NETLIST [melt::cells::netlist_text $name] \
         TEMP [dict get $levels temp] VDD [dict get $levels vdd] \
         BENCHES [join $benches \n\n] STEP $grid_step CURRENTS [join $currents] \
         LOW [lindex [grid [dict get $levels vdd]] 0] HIGH [lindex [grid [dict get $levels vdd]] end]]
@@ -260,7 +156,7 @@ proc melt::driver::dc_session {cell plans levels} {
 
 # the tied pins, held pins and gate that a copy of the cell in a sweep takes
 proc melt::driver::configuration {plan} {
-    list [dict get $plan gate] [dict get $plan tied] [dict get $plan held] [dict get $plan gate_kind]
+    list [dict get $plan gate] [dict get $plan tied] [dict get $plan held]
 }
 
 # one copy of the cell whose gate and output are forced at the nodes
@@ -276,12 +172,7 @@ proc melt::driver::ac_bench {index side cell plan} {
     }
     set port out${side}$index
     set nodes [melt::cells::pin_nodes $cell $port $inputs]
-    set lines {}
-    if {[dict get $plan gate_kind] eq "node"} {
-        lappend lines "XCELL[string toupper $side]$index $nodes gate_$side [cut_name [dict get $cell name] [dict get $plan gate]]"
-    } else {
-        lappend lines "XCELL[string toupper $side]$index $nodes [dict get $cell name]"
-    }
+    set lines [list "XCELL[string toupper $side]$index $nodes [dict get $cell name]"]
     lappend lines "VSENSE[string toupper $side]$index $port out_$side 0"
     return [join $lines \n]
 }
@@ -295,8 +186,6 @@ proc melt::driver::ac_session {cell plans levels} {
     set name [dict get $cell name]
     set vdd [dict get $levels vdd]
     set grid [grid $vdd]
-    set netlists [list [melt::cells::netlist_text $name]]
-    set cut {}
     set configurations {}
     set benches {}
     set vectors {}
@@ -308,10 +197,6 @@ proc melt::driver::ac_session {cell plans levels} {
         }
         set index [llength $configurations]
         lappend configurations $key
-        if {[dict get $plan gate_kind] eq "node" && [dict get $plan gate] ni $cut} {
-            lappend cut [dict get $plan gate]
-            lappend netlists [cut_netlist $name [dict get $plan gate]]
-        }
         lappend benches [ac_bench $index g $cell $plan] [ac_bench $index o $cell $plan]
         lappend lets "let c_gate$index = imag(i(vsenseg$index)) / (2 * pi * real(frequency))" \
             "let c_node$index = -imag(i(vsenseo$index)) / (2 * pi * real(frequency))"
@@ -346,7 +231,7 @@ proc melt::driver::ac_session {cell plans levels} {
     set fields [dict create \
         TITLE "* driver model of $name: output capacitances over gate and output voltage" \
         MODELS [melt::ngspice::models] \
-        NETLIST [join $netlists \n] \
+        NETLIST [melt::cells::netlist_text $name] \
         TEMP [dict get $levels temp] VDD $vdd \
         BENCHES [join $benches \n\n] LOOP [join $loop \n]]
     return [dict create job driver_${name}_capacitance deck [melt::deck::fill [melt::deck::template driver_ac] $fields] \
@@ -436,12 +321,7 @@ proc melt::driver::vectors {index plan} {
         }
         return $vectors
     }
-    set vectors [dict create gate [net_vector $index $plan [dict get $plan gate]] \
-        output v(out$index) input [net_vector $index $plan [dict get $plan input]]]
-    if {[dict exists $plan partner]} {
-        dict set vectors partner [net_vector $index $plan [dict get $plan partner]]
-    }
-    return $vectors
+    dict create gate [net_vector $index $plan [dict get $plan gate]] output v(out$index)
 }
 
 proc melt::driver::tran_bench {index cell plan vdd} {
@@ -463,13 +343,13 @@ proc melt::driver::tran_bench {index cell plan vdd} {
 # each half holds the input ramp, a tail, and the settling of the output at the load
 proc melt::driver::timing {levels slew load step} {
     variable start
-    variable wave_tail
+    variable least_tail
     variable settle_fixed
     variable settle_per_farad
     set rise [expr {$slew / [dict get $levels share_rise]}]
     set fall [expr {$slew / [dict get $levels share_fall]}]
     set ramp [expr {max($rise, $fall)}]
-    set tail [expr {max($ramp, $wave_tail)}]
+    set tail [expr {max($ramp, $least_tail)}]
     set half [expr {$ramp + $tail + $settle_fixed + $settle_per_farad * $load}]
     return [dict create slew $slew load $load step $step rise $rise fall $fall tail $tail \
         half $half stop [expr {$start + 2.0 * $half}]]
@@ -537,27 +417,6 @@ proc melt::driver::fit_session {cell plans levels} {
     set points [lmap load $fit_loads { timing $levels $fit_slew $load $fit_step }]
     return [tran_session $cell $plans $levels $points driver_[dict get $cell name]_fit \
         "transients at a light and a heavy load for the output and Miller capacitance"]
-}
-
-proc melt::driver::wave_slews {} {
-    return [melt::table::geometric $melt::cells::slew_low $melt::cells::slew_high $melt::cells::start_points]
-}
-
-proc melt::driver::wave_load {} {
-    variable fit_loads
-    return [melt::table::midpoint [lindex $fit_loads 0] [lindex $fit_loads end]]
-}
-
-proc melt::driver::wave_session {cell plans levels} {
-    variable wave_step_share
-    variable wave_step_most
-    set points {}
-    foreach slew [wave_slews] {
-        set ramp [expr {min($slew / [dict get $levels share_rise], $slew / [dict get $levels share_fall])}]
-        lappend points [timing $levels $slew [wave_load] [expr {min($ramp / $wave_step_share, $wave_step_most)}]]
-    }
-    return [tran_session $cell $plans $levels $points driver_[dict get $cell name]_waves \
-        "gate node waveforms at the input slews of the characterisation grid and a mid load"]
 }
 
 # columns of a file that wrdata wrote with one scale and vector names,
@@ -714,16 +573,6 @@ proc melt::driver::crossing {times volts level edge {first 1}} {
     error "no $edge through [format %.6g $level] V"
 }
 
-# the gate of a cycle must switch after its partner, or the held partner is wrong
-proc melt::driver::lead {gate partner} {
-    set lead [expr {$gate - $partner}]
-    if {$lead <= 0} {
-        error "the gate crosses half the supply at [format %.6g $gate] s, no later than its partner\
-            at [format %.6g $partner] s"
-    }
-    return $lead
-}
-
 # even time step of a run, checked
 proc melt::driver::step_of {times path} {
     set count [llength $times]
@@ -853,95 +702,6 @@ proc melt::driver::check_fit {cycle plan runs vdd} {
     return [dict create fit_residual [expr {sqrt($error / $scale)}] fit_points $count fit_excluded $excluded]
 }
 
-# gate waves of a node cycle, one for each slew and driving edge, from the
-# start of the input ramp to the end of its tail or the settling of the
-# output, whichever is later; times run from the threshold crossing of the
-# cycle's first switching input
-proc melt::driver::waves {plan runs levels} {
-    variable start
-    variable wave_points
-    set vdd [dict get $levels vdd]
-    set where "cycle '[dict get $plan name]'"
-    set waves {}
-    set leads {}
-    foreach run $runs {
-        set times [dict get $run times]
-        set step [dict get $run step]
-        set columns [lindex [dict get $run cycles] [dict get $plan index]]
-        set gate [dict get $columns gate]
-        set input [dict get $columns input]
-        set slew [dict get $run slew]
-        set offset $start
-        set half_index 0
-        foreach edge [driving_edges $plan] {
-            set ramp_start $offset
-            set first [expr {int(round($ramp_start / $step))}]
-            set ramp [dict get $run $edge]
-            set half_end [expr {min(int(round(($ramp_start + [dict get $run half]) / $step)), [llength $times]) - 1}]
-            set output_rail [rail [expr {$half_index == 0 ? [dict get $plan first] : [dict get $plan second]}] $vdd]
-            if {[catch {settled_time $times [dict get $columns output] $first $half_end $output_rail $vdd} settled]} {
-                error "$where at slew [format %.3g $slew] s, input $edge: $settled"
-            }
-            set end [expr {max($ramp_start + $ramp + [dict get $run tail], $settled)}]
-            set threshold [dict get $levels in_$edge]
-            set crossed [crossing $times $input $threshold $edge $first]
-            set sampled {}
-            set volts {}
-            for {set index 0} {$index < $wave_points} {incr index} {
-                set t [expr {$ramp_start + ($end - $ramp_start) * $index / ($wave_points - 1.0)}]
-                lappend sampled [format %.6e [expr {$t - $crossed}]]
-                lappend volts [format %.6f [sample $times $gate $step $t]]
-            }
-            set before [lindex $volts 0]
-            set after [lindex $volts end]
-            set initial [expr {abs($before) < abs($before - $vdd) ? 0.0 : $vdd}]
-            check_rest "$where at slew [format %.3g $slew] s, input $edge, the gate before the edge" $before $initial $vdd
-            check_rest "$where at slew [format %.3g $slew] s, input $edge, the gate after the edge" $after \
-                [expr {$vdd - $initial}] $vdd
-            if {$half_index == 0 && [dict exists $plan partner]} {
-                set gate_edge [expr {$initial == 0.0 ? "rise" : "fall"}]
-                set middle [expr {$vdd / 2.0}]
-                set gate_time [crossing $times $gate $middle $gate_edge $first]
-                set partner_time [crossing $times [dict get $columns partner] $middle $gate_edge $first]
-                if {[catch {lead $gate_time $partner_time} lead]} {
-                    error "$where at slew [format %.3g $slew] s: $lead, so [dict get $plan partner]\
-                        is the later gate"
-                }
-                lappend leads [format %.6g $slew] [format %.6e $lead]
-            }
-            lappend waves [dict create slew [format %.6g $slew] edge $edge times $sampled volts $volts]
-            set offset [expr {$offset + [dict get $run half]}]
-            incr half_index
-        }
-    }
-    return [list $waves $leads]
-}
-
-# the time from which a wave stays near its final rail up to index last;
-# the output pulls the gate node through the gate-drain overlap of the
-# output stage, so the gate is at rest only when the output is
-proc melt::driver::settled_time {times values first last level vdd} {
-    variable settle
-    for {set index $last} {$index > $first} {incr index -1} {
-        if {abs([lindex $values $index] - $level) > $settle * $vdd} {
-            if {$index == $last} {
-                error "the output is [format %.4g [lindex $values $index]] V at the end of the half,\
-                    not within [format %g [expr {$settle * 100}]] % of the $level V rail"
-            }
-            return [lindex $times $index+1]
-        }
-    }
-    return [lindex $times $first]
-}
-
-# linear between the samples of an even time step
-proc melt::driver::sample {times values step t} {
-    set position [expr {($t - [lindex $times 0]) / $step}]
-    set index [expr {min(max(int(floor($position)), 0), [llength $values] - 2)}]
-    set share [expr {$position - $index}]
-    return [expr {(1 - $share) * [lindex $values $index] + $share * [lindex $values $index+1]}]
-}
-
 # the model of every cycle of a cell from its finished sessions, refused
 # where a capacitance is not positive
 proc melt::driver::model {cell plans sessions levels} {
@@ -971,10 +731,6 @@ proc melt::driver::cycles_of {cell plans sessions levels} {
     lassign [dc_tables [dict get $sessions dc]] grid tables
     set capacitances [ac_tables [dict get $sessions capacitance]]
     set fit_runs [read_runs [dict get $sessions fit]]
-    set wave_runs {}
-    if {[dict exists $sessions waves]} {
-        set wave_runs [read_runs [dict get $sessions waves]]
-    }
     set cycles {}
     set index 0
     foreach plan $plans {
@@ -985,8 +741,7 @@ proc melt::driver::cycles_of {cell plans sessions levels} {
         }
         set cycle [dict create name [dict get $plan name] kind [dict get $plan kind] \
             first [dict get $plan first] second [dict get $plan second] \
-            gate [dict get $plan gate] gate_kind [dict get $plan gate_kind] \
-            tied [dict get $plan tied] held [dict get $plan held] \
+            gate [dict get $plan gate] tied [dict get $plan tied] held [dict get $plan held] \
             vg $grid vout $grid current $table]
         lassign [dict get $capacitances [configuration $plan]] by_gate by_node
         dict set cycle c_gate $by_gate
@@ -996,20 +751,6 @@ proc melt::driver::cycles_of {cell plans sessions levels} {
         }
         set cycle [dict merge $cycle $found]
         dict set cycle fit_residual [format %.4g [dict get $found fit_residual]]
-        if {[dict get $plan gate_kind] eq "node"} {
-            if {[catch {waves $plan $wave_runs $levels} found]} {
-                error "cell $name, $found"
-            }
-            lassign $found waves leads
-            dict set cycle waves $waves
-            if {[dict exists $plan partner]} {
-                dict set cycle partner [dict get $plan partner]
-                dict set cycle partner_lead $leads
-            }
-        }
-        if {[dict exists $plan note]} {
-            dict set cycle note [dict get $plan note]
-        }
         lappend cycles $cycle
         incr index
     }
@@ -1074,15 +815,8 @@ proc melt::driver::version {job} {
 }
 
 proc melt::driver::sessions_of {cell plans levels} {
-    set sessions [dict create dc [dc_session $cell $plans $levels] capacitance [ac_session $cell $plans $levels] \
-        fit [fit_session $cell $plans $levels]]
-    foreach plan $plans {
-        if {[dict get $plan gate_kind] eq "node"} {
-            dict set sessions waves [wave_session $cell $plans $levels]
-            break
-        }
-    }
-    return $sessions
+    dict create dc [dc_session $cell $plans $levels] capacitance [ac_session $cell $plans $levels] \
+        fit [fit_session $cell $plans $levels]
 }
 
 # the file as a Tcl dict, one key a line and one cycle key a line
@@ -1108,13 +842,6 @@ proc melt::driver::text {model} {
                     }
                     lappend lines "        \}"
                 }
-                waves {
-                    lappend lines "        waves \{"
-                    foreach wave $value {
-                        lappend lines "            [list $wave]"
-                    }
-                    lappend lines "        \}"
-                }
                 default {
                     lappend lines "        [list $key $value]"
                 }
@@ -1135,13 +862,10 @@ proc melt::driver::conventions {{kind gate}} {
     return [join [list \
         "Current is in amperes out of the output pin into the net, so a sourcing output is positive." \
         "Its rows follow vg and its columns follow vout, and it is bilinear between the grid points." \
-        "C_gate and c_node are in farads on the same grid, from the imaginary part of the output current of one AC analysis at each grid point over its angular frequency, with the gate or the output driven." \
+        "C_gate and c_node are in farads on the same grid, from the imaginary part of the output current of one AC analysis at each grid point over its angular frequency, with the gate or the output swinging." \
         "The current into the net is I(v_g, v_out) + c_gate(v_g, v_out) dv_g/dt - c_node(v_g, v_out) dv_out/dt." \
         "The fit residual is the root of the summed squared error of that current against C_L dv_out/dt in the two transients at fit_loads, over the summed squared C_L dv_out/dt." \
         "The check takes fit_points samples and leaves out fit_excluded samples, at which a voltage lies more than $margin past the rails." \
-        "A gate of kind node is an internal node, forced in the sweep through a copy of the cell whose output stage takes its gate from a new port." \
-        "A wave edge is the edge of the first switching input of the cycle, and its times are in seconds from that input's threshold crossing." \
-        "Partner_lead gives for each recorded slew the time by which the partner gate crosses half the supply ahead of the gate." \
     ] " "]
 }
 
@@ -1285,7 +1009,7 @@ proc melt::driver::read_model {path} {
             error "$path: garbled driver file, a cycle is not a dict with a name"
         }
         set where "$path, cycle '[dict get $cycle name]'"
-        foreach key {kind first second gate gate_kind held vg vout current c_gate c_node fit_residual} {
+        foreach key {kind first second gate held vg vout current c_gate c_node fit_residual} {
             if {![dict exists $cycle $key]} {
                 error "$where: no $key"
             }
@@ -1312,55 +1036,8 @@ proc melt::driver::read_model {path} {
         if {$refused ne ""} {
             error "$where: $refused"
         }
-        switch -- [dict get $cycle gate_kind] {
-            pin {}
-            node {
-                if {![dict exists $cycle waves] || [llength [dict get $cycle waves]] == 0} {
-                    error "$where: a gate node without waves"
-                }
-                foreach wave [dict get $cycle waves] {
-                    check_wave $where $wave
-                }
-            }
-            default {
-                error "$where: gate_kind '[dict get $cycle gate_kind]' is neither pin nor node"
-            }
-        }
     }
     return $text
-}
-
-proc melt::driver::check_wave {where wave} {
-    if {[catch {dict size $wave}]} {
-        error "$where: a wave is not a dict"
-    }
-    foreach key {slew edge times volts} {
-        if {![dict exists $wave $key]} {
-            error "$where: a wave has no $key"
-        }
-    }
-    set slew [dict get $wave slew]
-    if {![melt::finite $slew] || $slew <= 0} {
-        error "$where: a wave has the slew '$slew'"
-    }
-    if {[dict get $wave edge] ni {rise fall}} {
-        error "$where: a wave has the edge '[dict get $wave edge]'"
-    }
-    set times [dict get $wave times]
-    set volts [dict get $wave volts]
-    if {[llength $times] < 2 || [llength $times] != [llength $volts]} {
-        error "$where: the wave at slew $slew has [llength $times] times and [llength $volts] volts"
-    }
-    foreach t $times v $volts {
-        if {![melt::finite $t] || ![melt::finite $v]} {
-            error "$where: the wave at slew $slew holds '$t' and '$v'"
-        }
-    }
-    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
-        if {$b <= $a} {
-            error "$where: the times of the wave at slew $slew do not increase"
-        }
-    }
 }
 
 proc melt::driver::load_model {name} {
@@ -1390,68 +1067,3 @@ proc melt::driver::current {model cycle vg vout} {
     return [evaluate [melt::driver::cycle $model $cycle] $vg $vout]
 }
 
-# a wave between its samples, the first and last value held outside them,
-# where the wave is at rest
-proc melt::driver::wave_at {times volts t} {
-    if {$t <= [lindex $times 0]} {
-        return [lindex $volts 0]
-    }
-    if {$t >= [lindex $times end]} {
-        return [lindex $volts end]
-    }
-    set i [interval $times $t]
-    set t0 [lindex $times $i]
-    set share [expr {($t - $t0) / double([lindex $times $i+1] - $t0)}]
-    return [expr {(1 - $share) * [lindex $volts $i] + $share * [lindex $volts $i+1]}]
-}
-
-# the gate voltage at each time, linear in log slew between the two nearest
-# recorded slews; a slew outside the recorded ones is refused
-proc melt::driver::gate_wave {model cycle edge slew times} {
-    variable slew_match
-    set found [melt::driver::cycle $model $cycle]
-    if {[dict get $found gate_kind] ne "node"} {
-        error "cycle '$cycle' of [dict get $model cell] is driven from the pin [dict get $found gate], which has no gate wave"
-    }
-    if {![melt::finite $slew] || $slew <= 0} {
-        error "the slew '$slew' is not a positive number"
-    }
-    set waves {}
-    foreach wave [dict get $found waves] {
-        if {[dict get $wave edge] eq $edge} {
-            lappend waves [list [dict get $wave slew] $wave]
-        }
-    }
-    if {[llength $waves] == 0} {
-        error "cycle '$cycle' of [dict get $model cell] has no $edge wave"
-    }
-    set waves [lsort -real -index 0 $waves]
-    set slews [lmap pair $waves { lindex $pair 0 }]
-    set low [lindex $slews 0]
-    set high [lindex $slews end]
-    if {$slew < $low * (1 - $slew_match) || $slew > $high * (1 + $slew_match)} {
-        error "the slew [format %.4g $slew] s lies outside the recorded slews [format %.4g $low] .. [format %.4g $high] s\
-            of cycle '$cycle'"
-    }
-    if {[llength $slews] == 1} {
-        set i 0
-        set share 0.0
-        set next 0
-    } else {
-        set clamped [expr {min(max($slew, $low), $high)}]
-        set i [interval $slews $clamped]
-        set next [expr {$i + 1}]
-        set share [expr {log($clamped / [lindex $slews $i]) / log([lindex $slews $next] / [lindex $slews $i])}]
-    }
-    set a [lindex $waves $i 1]
-    set b [lindex $waves $next 1]
-    set volts {}
-    foreach t $times {
-        if {![string is double -strict $t]} {
-            error "the time '$t' is not a number"
-        }
-        lappend volts [expr {(1 - $share) * [wave_at [dict get $a times] [dict get $a volts] $t]
-                             + $share * [wave_at [dict get $b times] [dict get $b volts] $t]}]
-    }
-    return $volts
-}

@@ -14,9 +14,9 @@ namespace eval melt::surrogate {
     # ramp step, then steps growing geometrically from that size to the end
     # of the half; a slow edge that turns on a stack does so within a few
     # picoseconds, whatever its ramp
-    variable steps_per_half 1500
-    variable first_step_share 80.0
-    variable longest_ramp_step 5e-12
+    variable steps_per_half 2000
+    variable first_step_share 640.0
+    variable longest_ramp_step 2e-12
     variable lead_steps 40
 
     # the far-end voltage is fitted over a floor of this share of its
@@ -481,120 +481,11 @@ proc melt::surrogate::node_driver {cell model direct times timing vdd} {
     dict create model $name waves $waves
 }
 
-# the time at which a straight ramp that starts at `from` crosses a level
-proc melt::surrogate::crossing {from ramp share} {
-    expr {$from + $ramp * $share}
-}
-
 # the gate voltage of a cycle at the time points: the input ramps of the
-# direct reference for a gate at a pin, the recorded waves of the internal
-# gate node otherwise, each edge from its input's threshold crossing
-proc melt::surrogate::gate_wave {model cycle direct times timing levels slew} {
-    set vdd [dict get $levels vdd]
+# direct reference at the gate pin
+proc melt::surrogate::gate_wave {cycle direct times timing levels} {
     set gate [dict get $cycle gate]
-    if {[dict get $cycle gate_kind] eq "pin"} {
-        return [ramp $times $timing [dict get $direct from $gate] [dict get $direct to $gate] $vdd]
-    }
-    set start $melt::direct::start
-    set half [dict get $timing half]
-
-    # the first input edge is that of any switching pin, rising or falling
-    set pin {}
-    dict for {name level} [dict get $direct from] {
-        if {$level != [dict get $direct to $name]} {
-            set pin $name
-            break
-        }
-    }
-    if {$pin eq ""} {
-        error "cycle '[dict get $cycle name]': no input switches"
-    }
-    set first [expr {[dict get $direct to $pin] ? "rise" : "fall"}]
-    set second [expr {$first eq "rise" ? "fall" : "rise"}]
-    set one [crossing $start [dict get $timing $first] [expr {[dict get $levels in_$first] / $vdd}]]
-    set two [crossing [expr {$start + $half}] [dict get $timing $second] [expr {1.0 - [dict get $levels in_$second] / $vdd}]]
-    set before {}
-    set during {}
-    set after {}
-    foreach t $times {
-        if {$t < $start + $half} {
-            lappend during [expr {$t - $one}]
-        } else {
-            lappend after [expr {$t - $two}]
-        }
-    }
-    set result [warped_wave $cycle $first $slew $during]
-
-    # an enable cycle's second edge releases the output, which then carries
-    # no current, so its gate is left where the first edge took it
-    if {[dict get $cycle kind] eq "enable"} {
-        return [concat $result [lrepeat [llength $after] [lindex $result end]]]
-    }
-    concat $result [warped_wave $cycle $second $slew $after]
-}
-
-# the time of a wave's first crossing of a share of its swing
-proc melt::surrogate::wave_crossing {wave share} {
-    set times [dict get $wave times]
-    set volts [dict get $wave volts]
-    set from [lindex $volts 0]
-    set level [expr {$from + $share * ([lindex $volts end] - $from)}]
-    set rising [expr {[lindex $volts end] > $from}]
-    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $volts 0 end-1] v1 [lrange $volts 1 end] {
-        if {($rising && $v0 < $level && $v1 >= $level) || (!$rising && $v0 > $level && $v1 <= $level)} {
-            return [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
-        }
-    }
-    error "the gate wave at [dict get $wave slew] s never crosses [format %.3g $level] V"
-}
-
-# the gate wave of an edge at a slew between two recorded ones: each wave is
-# taken on its own time scale, from its middle crossing in units of its
-# 20 to 80 % time, and the two are blended in log slew, as are the middle
-# crossing and the 20 to 80 % time; blending the voltages at equal times
-# instead gives an edge in two steps where the recorded edges lie far apart
-proc melt::surrogate::warped_wave {cycle edge slew times} {
-    set waves {}
-    foreach wave [dict get $cycle waves] {
-        if {[dict get $wave edge] eq $edge} {
-            lappend waves $wave
-        }
-    }
-    if {[llength $waves] == 0} {
-        error "cycle '[dict get $cycle name]' has no $edge gate wave"
-    }
-    set waves [lsort -real -command {apply {{a b} {
-        expr {[dict get $a slew] < [dict get $b slew] ? -1 : [dict get $a slew] > [dict get $b slew]}
-    }}} $waves]
-    set low [dict get [lindex $waves 0] slew]
-    set high [dict get [lindex $waves end] slew]
-    if {$slew < $low * (1 - 1e-9) || $slew > $high * (1 + 1e-9)} {
-        error [format "cycle '%s': the slew %.4g s lies outside the recorded %.4g to %.4g s" \
-            [dict get $cycle name] $slew $low $high]
-    }
-    set index 0
-    while {$index < [llength $waves] - 2 && $slew > [dict get [lindex $waves $index+1] slew]} {
-        incr index
-    }
-    set a [lindex $waves $index]
-    set b [lindex $waves [expr {min($index + 1, [llength $waves] - 1)}]]
-    set share [expr {[dict get $a slew] == [dict get $b slew] ? 0.0
-        : min(1.0, max(0.0, log($slew / [dict get $a slew]) / log([dict get $b slew] / [dict get $a slew])))}]
-    set shapes {}
-    foreach wave [list $a $b] {
-        set middle [wave_crossing $wave 0.5]
-        set span [expr {[wave_crossing $wave 0.8] - [wave_crossing $wave 0.2]}]
-        lappend shapes [list $middle $span]
-    }
-    lassign [lindex $shapes 0] middle_a span_a
-    lassign [lindex $shapes 1] middle_b span_b
-    set middle [expr {(1 - $share) * $middle_a + $share * $middle_b}]
-    set span [expr {(1 - $share) * $span_a + $share * $span_b}]
-    lmap t $times {
-        set unit [expr {($t - $middle) / $span}]
-        expr {(1 - $share) * [melt::driver::wave_at [dict get $a times] [dict get $a volts] [expr {$middle_a + $span_a * $unit}]]
-            + $share * [melt::driver::wave_at [dict get $b times] [dict get $b volts] [expr {$middle_b + $span_b * $unit}]]}
-    }
+    ramp $times $timing [dict get $direct from $gate] [dict get $direct to $gate] [dict get $levels vdd]
 }
 
 # the surrogate's figures of every victim segment for each cycle of a cell at
@@ -653,7 +544,7 @@ proc melt::surrogate::point {cell line length_um slew toggle neighbour {load_ff 
             set victim [node_driver $cell $model $direct $times $timing $vdd]
         } else {
             set victim [kept_driver $cell $cycle [wave gate [list $cell $name $slew [grid_key $timing]] {
-                gate_wave $model $cycle $direct $times $timing $levels $slew
+                gate_wave $cycle $direct $times $timing $levels
             }]]
         }
         if {[dict get $cycle kind] eq "enable"} {

@@ -250,8 +250,12 @@ void tabled_currents(const DriverModel &model, const double *voltages, const dou
 
     // each table into a slot of its own, then weighted by the rate of its voltage
     thread_local std::vector<double> value, local;
-    value.assign(count * width, 0.0);
-    local.assign(slopes != nullptr ? count * width * width : 0, 0.0);
+    if (value.size() < count * width) {
+        value.assign(count * width, 0.0);
+    }
+    if (slopes != nullptr && local.size() < count * width * width) {
+        local.assign(count * width * width, 0.0);
+    }
     for (const Stage &stage : model.tabled) {
         std::size_t *hint = cells;
         if (cells != nullptr) {

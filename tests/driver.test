@@ -9,7 +9,7 @@ proc surface {g o} {
 set gates {0 0.6 1.2 1.8}
 set outputs {0 0.9 1.8}
 set table [lmap g $gates { lmap o $outputs { surface $g $o } }]
-set demo [dict create cell demo vdd 1.8 cycles [list [dict create name {A rise} gate A gate_kind pin \
+set demo [dict create cell demo vdd 1.8 cycles [list [dict create name {A rise} gate A \
     vg $gates vout $outputs current $table]]]
 
 proc by_corners {g o g0 g1 o0 o1} {
@@ -63,75 +63,7 @@ test current-no-cycle {a cycle the model lacks fails} -body {
     melt::driver::current $demo {B rise} 0.6 0.9
 } -returnCodes error -result {the driver model of demo has no cycle 'B rise', only 'A rise'}
 
-# gate waves: each slew has its own shape, rising and falling
-proc wave {slew edge first second} {
-    set volts [list 0.0 $first $second 1.8]
-    if {$edge eq "fall"} {
-        set volts [lmap v $volts { expr {1.8 - $v} }]
-    }
-    dict create slew $slew edge $edge times {-20e-12 0 20e-12 60e-12} volts $volts
-}
-set shapes {1e-11 {1.2 1.7} 1e-10 {0.9 1.5} 1e-9 {0.3 0.8}}
-set waves {}
-dict for {slew pair} $shapes {
-    lappend waves [wave $slew rise {*}$pair] [wave $slew fall {*}$pair]
-}
-set staged [dict create cell stage vdd 1.8 cycles [list \
-    [dict create name {A rise} gate inner gate_kind node waves $waves] \
-    [dict create name {B rise} gate B gate_kind pin]]]
-
-# the recorded wave at 10 ps and a time between its samples
-proc recorded {slew t} {
-    lassign [dict get $::shapes $slew] first second
-    if {$t <= 0} {
-        return [expr {$first * ($t + 20e-12) / 20e-12}]
-    }
-    return [expr {$first + ($second - $first) * $t / 20e-12}]
-}
-
-test wave-recorded {a recorded slew returns its wave between the samples} -body {
-    near [lindex [melt::driver::gate_wave $staged {A rise} rise 1e-10 {10e-12}] 0] [recorded 1e-10 10e-12]
-} -result 1
-
-test wave-first-interval {a slew in the first interval mixes the two nearest waves linearly in log slew} -body {
-    set share [expr {log(3.0) / log(10.0)}]
-    set expected [expr {(1 - $share) * [recorded 1e-11 -5e-12] + $share * [recorded 1e-10 -5e-12]}]
-    near [lindex [melt::driver::gate_wave $staged {A rise} rise 3e-11 {-5e-12}] 0] $expected
-} -result 1
-
-test wave-last-interval {a slew in the last interval mixes the last two waves} -body {
-    set share [expr {log(5.0) / log(10.0)}]
-    set expected [expr {1.8 - ((1 - $share) * [recorded 1e-10 13e-12] + $share * [recorded 1e-9 13e-12])}]
-    near [lindex [melt::driver::gate_wave $staged {A rise} fall 5e-10 {13e-12}] 0] $expected
-} -result 1
-
-test wave-ends {the wave holds its first and last values outside its samples} -body {
-    melt::driver::gate_wave $staged {A rise} rise 1e-10 {-1e-9 1e-9}
-} -result {0.0 1.8}
-
-test wave-slew-above {a slew just past the largest recorded one fails} -body {
-    melt::driver::gate_wave $staged {A rise} rise 1.01e-9 {0}
-} -returnCodes error -result {the slew 1.01e-09 s lies outside the recorded slews 1e-11 .. 1e-09 s of cycle 'A rise'}
-
-test wave-slew-below {a slew just below the smallest recorded one fails} -body {
-    melt::driver::gate_wave $staged {A rise} rise 0.99e-11 {0}
-} -returnCodes error -result {the slew 9.9e-12 s lies outside the recorded slews 1e-11 .. 1e-09 s of cycle 'A rise'}
-
-test wave-largest {the largest recorded slew is inside} -body {
-    near [lindex [melt::driver::gate_wave $staged {A rise} rise 1e-9 {10e-12}] 0] [recorded 1e-9 10e-12]
-} -result 1
-
-test wave-pin {a cycle driven from a pin has no gate wave} -body {
-    melt::driver::gate_wave $staged {B rise} rise 1e-10 {0}
-} -returnCodes error -result {cycle 'B rise' of stage is driven from the pin B, which has no gate wave}
-
-test wave-no-edge {an edge without waves fails} -body {
-    set one [dict create cell stage vdd 1.8 cycles [list [dict create name {A rise} gate inner gate_kind node \
-        waves [list [wave 1e-10 rise 0.9 1.5]]]]]
-    melt::driver::gate_wave $one {A rise} fall 1e-10 {0}
-} -returnCodes error -result {cycle 'A rise' of stage has no fall wave}
-
-# choices of the largest and the later
+# the largest and the crossings
 test peak-order {the largest magnitude is found in either order, a sinking one too} -body {
     list [melt::driver::peak {{1e-4 -3e-4} {2e-4 0}}] [melt::driver::peak {{2e-4 0} {1e-4 -3e-4}}] \
         [melt::driver::peak {{3e-4 -2e-4}}] [melt::driver::peak {{-2e-4 3e-4}}]
@@ -140,18 +72,6 @@ test peak-order {the largest magnitude is found in either order, a sinking one t
 test peak-equal {of equal magnitudes the first is kept} -body {
     list [melt::driver::peak {{-3e-4 3e-4}}] [melt::driver::peak {{3e-4 -3e-4}}]
 } -result {-3e-4 3e-4}
-
-test lead-later {a gate after its partner gives the lead} -body {
-    format %.3g [melt::driver::lead 2e-10 1.5e-10]
-} -result 5e-11
-
-test lead-earlier {a gate before its partner fails} -body {
-    melt::driver::lead 1.5e-10 2e-10
-} -returnCodes error -result {the gate crosses half the supply at 1.5e-10 s, no later than its partner at 2e-10 s}
-
-test lead-equal {a gate with its partner fails} -body {
-    melt::driver::lead 2e-10 2e-10
-} -returnCodes error -result {the gate crosses half the supply at 2e-10 s, no later than its partner at 2e-10 s}
 
 test crossing-both {rising and falling crossings are found between samples} -body {
     list [format %.3f [melt::driver::crossing {0 1 2 3} {0 0.5 1.5 1.8} 0.9 rise]] \
@@ -389,46 +309,6 @@ test ac-tables-missing {a sweep that wrote no file fails} -body {
     ac_session missing absent
 } -returnCodes error -match glob -result {*capacitance.txt cannot be read*}
 
-# gate waves from made-up runs: the gate follows the inverted input after a delay
-proc shifted {times start half ramp delay invert} {
-    lmap t $times {
-        set v [ramp_at [expr {$t - $delay}] $start $half $ramp]
-        expr {$invert ? 1.8 - $v : $v}
-    }
-}
-
-proc wave_run {slew delay partner} {
-    set start $melt::driver::start
-    set run [melt::driver::timing $::levels $slew 0 1e-12]
-    set ramp [dict get $run rise]
-    set half [dict get $run half]
-    set times {}
-    for {set index 0} {$index <= int(round([dict get $run stop] / 1e-12))} {incr index} {
-        lappend times [expr {$index * 1e-12}]
-    }
-    dict merge $run [dict create times $times cycles [list [dict create input [shifted $times $start $half $ramp 0 0] \
-            gate [shifted $times $start $half $ramp $delay 1] partner [shifted $times $start $half $ramp $partner 1] \
-            output [shifted $times $start $half $ramp [expr {2 * $delay}] 0]]]]
-}
-set wave_plan [dict create name {A rise} kind drive first rise second fall edge rise index 0 partner B]
-
-test waves-made {the gate crosses half the supply at its delay from the input's crossing, on both edges} -body {
-    lassign [melt::driver::waves $wave_plan [list [wave_run 1e-10 30e-12 10e-12] [wave_run 1e-9 80e-12 40e-12]] $levels] \
-        made_waves leads
-    set made [dict create cell made cycles [list [dict create name {A rise} gate inner gate_kind node waves $made_waves]]]
-    list [format %.3f [lindex [melt::driver::gate_wave $made {A rise} rise 1e-10 {30e-12}] 0]] \
-        [format %.3f [lindex [melt::driver::gate_wave $made {A rise} fall 1e-9 {80e-12}] 0]] \
-        [format %.3g [dict get $leads 1e-10]] [format %.3g [dict get $leads 1e-09]]
-} -result {0.900 0.900 2e-11 4e-11}
-
-test waves-partner-later {a partner that switches after the gate fails} -body {
-    melt::driver::waves $wave_plan [list [wave_run 1e-10 30e-12 40e-12]] $levels
-} -returnCodes error -match glob -result {cycle 'A rise' at slew 1e-10 s: the gate crosses half the supply at * s, no later than its partner at * s, so B is the later gate}
-
-test waves-unsettled {an output that has not settled at the end of a half fails} -body {
-    melt::driver::waves $wave_plan [list [wave_run 1e-10 1.2e-9 10e-12]] $levels
-} -returnCodes error -match glob -result {cycle 'A rise' at slew 1e-10 s, input rise: the output is * V at the end of the half, not within 1 % of the 1.8 V rail}
-
 # the file
 proc variant {name map} {
     set path [file join [temporary driver_$name] demo.dict]
@@ -444,20 +324,18 @@ test file-small {a small driver file reads, and its current and capacitances at 
         [melt::driver::evaluate $cycle 0 1.8 c_node]
 } -result {demo -3e-5 -4e-5 2.7e-16 8.4e-16}
 
-test file-round-trip {a model written as text reads back, its gate waves with it} -body {
+test file-round-trip {a model written as text reads back with its tables} -body {
     set small [melt::driver::read_model [file join $cases driver_small.dict]]
-    set staged_cycle [dict merge [lindex [dict get $small cycles] 0] [dict create name {A fall} gate inner \
-        gate_kind node waves $waves]]
-    dict set small cycles [list [lindex [dict get $small cycles] 0] $staged_cycle]
+    dict set small cycles [list [lindex [dict get $small cycles] 0] \
+        [dict merge [lindex [dict get $small cycles] 0] [dict create name {A fall} gate B]]]
     dict set small conventions {test case}
     set path [file join [temporary driver_round] demo.dict]
     melt::write_text $path [melt::driver::text $small]
     set read [melt::driver::read_model $path]
     list [expr {$read eq [melt::driver::read_model $path]}] [melt::driver::current $read {A fall} 0.9 1.8] \
-        [near [lindex [melt::driver::gate_wave $read {A fall} rise 1e-10 {10e-12}] 0] [recorded 1e-10 10e-12]] \
         [dict get [lindex [dict get $read cycles] 1] gate] \
         [expr {[dict get [lindex [dict get $read cycles] 1] c_node] eq [dict get [lindex [dict get $small cycles] 0] c_node]}]
-} -result {1 -3e-5 1 inner 1}
+} -result {1 -3e-5 B 1}
 
 test file-missing {a missing driver file fails} -body {
     melt::driver::read_model [file join $cases driver_absent.dict]
@@ -527,10 +405,6 @@ test file-grid-reach {the grid ends just inside 1 mV of -0.9 V and 2.7 V read, j
         [grid_ends -0.9011 2.7] [grid_ends -0.8989 2.7] [grid_ends -0.9 2.7011] [grid_ends -0.9 2.6989]
 } -result {reads reads reads reads { vout runs from -0.9011 to 2.7 V, not from -0.9 to 2.7 V} { vout runs from -0.8989 to 2.7 V, not from -0.9 to 2.7 V} { vout runs from -0.9 to 2.7011 V, not from -0.9 to 2.7 V} { vout runs from -0.9 to 2.6989 V, not from -0.9 to 2.7 V}}
 
-test file-node {a gate node without waves fails} -body {
-    melt::driver::read_model [variant node {{gate_kind pin} {gate_kind node}}]
-} -returnCodes error -match glob -result {*, cycle 'A rise': a gate node without waves}
-
 test file-not-built {a cell whose model was never built fails with the command to build it} -body {
     set saved $::melt::build
     set ::melt::build [temporary driver_build]
@@ -539,35 +413,21 @@ test file-not-built {a cell whose model was never built fails with the command t
     set message
 } -match glob -result {cell melt_inv_1 has no driver model (*/drivers/melt_inv_1.dict is missing); run melt drivers melt_inv_1}
 
-# gates and copies of the cells
-test cut-buffer {the output stage of melt_buf_1 takes its gate from the new port, the first stage still drives inner} -body {
-    set lines [split [melt::driver::cut_netlist melt_buf_1 inner] \n]
-    list [lindex $lines 0] [lsearch -inline -glob $lines XNA*] [lsearch -inline -glob $lines XN0*] \
-        [lsearch -inline -glob $lines XP0*]
-} -result {{.subckt melt_buf_1_cut_inner A VGND VNB VPB VPWR X melt_gate} {XNA inner A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15} {XN0 X melt_gate VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15} {XP0 X melt_gate VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15}}
-
-test cut-pin {a pin cannot be cut} -body {
-    melt::driver::cut_netlist melt_ebufn_1 TE_B
-} -returnCodes error -result {cell melt_ebufn_1: TE_B is a pin, not an internal node}
-
-test cut-no-gate {a node that is the gate of no device cannot be cut} -body {
-    melt::driver::cut_netlist melt_ebufn_1 pull
-} -returnCodes error -result {cell melt_ebufn_1: node pull is the gate of no device}
-
+# the gates of the cells
 proc gates {name} {
     lmap plan [melt::driver::plans [melt::cells::describe $name]] {
-        list [dict get $plan name] [dict get $plan gate] [dict get $plan gate_kind] [dict get $plan tied] [dict get $plan held]
+        list [dict get $plan name] [dict get $plan gate] [dict get $plan tied] [dict get $plan held]
     }
 }
 
-test plans-buf {melt_buf_1 takes its internal gate node as the gate} -body {
-    gates melt_buf_1
-} -result {{{A rise} inner node {} {A 1}}}
+test plans-inverter {an inverter takes its switching pin as the gate} -body {
+    gates melt_inv_4
+} -result {{{A rise} A A {}}}
 
 test plans-nodes {a cell whose model carries its internal nodes has no gate to plan, and the others do} -body {
-    list [melt::driver::kind_of melt_nand2_1] [melt::driver::kind_of melt_ebufn_1] [melt::driver::kind_of melt_inv_1] \
-        [catch {gates melt_ebufn_1} message] $message
-} -result {nodes nodes gate 1 {cell melt_ebufn_1: the driver model carries internal nodes and takes no gate}}
+    list [melt::driver::kind_of melt_nand2_1] [melt::driver::kind_of melt_ebufn_1] [melt::driver::kind_of melt_buf_1] \
+        [melt::driver::kind_of melt_inv_1] [catch {gates melt_buf_1} message] $message
+} -result {nodes nodes nodes gate 1 {cell melt_buf_1: the driver model carries internal nodes and takes no gate}}
 
 # the sweep grid runs past each rail by the margin
 test grid-span {the grid of a 1.8 V supply runs from -0.9 to 2.7 V in 0.05 V steps, through both rails} -body {
@@ -588,20 +448,6 @@ test grid-margin {a margin that is not a whole number of steps fails} -body {
     set message
 } -result {the supply of 1.8 V or the margin of 0.93 V is not a whole number of 0.05 V steps}
 
-# gate waves at the slews the characterisation starts from
-test waves-slews {gate waves are recorded at seven slews from 10 ps to 1.5 ns} -body {
-    set slews [melt::driver::wave_slews]
-    list [llength $slews] [format %.3g [lindex $slews 0]] [format %.3g [lindex $slews end]] \
-        [expr {$slews eq [melt::table::geometric $melt::cells::slew_low $melt::cells::slew_high $melt::cells::start_points]}]
-} -result {7 1e-11 1.5e-09 1}
-
-test waves-session {the wave session of melt_buf_1 runs one transient at each of the seven slews} -body {
-    set buffer [melt::cells::describe melt_buf_1]
-    set session [melt::driver::wave_session $buffer [melt::driver::plans $buffer] $levels]
-    list [expr {[lmap point [dict get $session points] { dict get $point slew }] eq [melt::driver::wave_slews]}] \
-        [regexp -all -line {^echo "MELTBEGIN \d+"$} [dict get $session deck]]
-} -result {1 7}
-
 # hand checks of melt_inv_1 against a deck of its own
 set deck [melt::deck::fill [melt::read_text [file join $cases driver_inv1.sp]] [dict create \
     MODELS [melt::ngspice::models] NETLIST [melt::cells::netlist_path melt_inv_1]]]
@@ -619,7 +465,7 @@ set hand [dict get [melt::ngspice::results test_driver_inv1 1 {pull_up fall rise
 lassign [melt::driver::dc_tables [dict get $sessions dc]] grid tables
 set capacitances [melt::driver::ac_tables [dict get $sessions capacitance]]
 lassign [dict get $capacitances [melt::driver::configuration [lindex $plans 0]]] by_gate by_node
-set cycle [dict create name {A rise} gate A gate_kind pin vg $grid vout $grid current [lindex $tables 0] \
+set cycle [dict create name {A rise} gate A vg $grid vout $grid current [lindex $tables 0] \
     c_gate $by_gate c_node $by_node]
 set model [dict create cell melt_inv_1 vdd 1.8 cycles [list $cycle]]
 set found [melt::driver::check_fit $cycle [dict merge [lindex $plans 0] {index 0}] \
