@@ -1,9 +1,9 @@
 Design review
 =============
 
-The table lists the faults found in the design of MELT before it was built, each with the case that shows it and the way it is closed. Rows R1 to R9 come from "Design review of the architecture", and rows S1 to S4 from a second review whose cases were worked out from the design and the specification. S1 and S2 were then checked by one ngspice transient each of melt_inv_8 at tt, 25 C and 1.8 V, with a 100 MHz input of 100 ps slew, and the figures measured there are given in their rows. Their decks are tests/cases/review_s1.sp and tests/cases/review_s2.sp, whose @MODELS@ and @NETLIST@ fields take the model include of the kit's tt section (melt::ngspice::models) and cells/melt_inv_8.spice. S3 and S4 are arithmetic on the limit rules and need the nets and the surrogate before they can be simulated. Rows T1 to T5 come from a third review, of the plan's later parts (the include of the continuous device models, nets of several widths, modal delays, Touchstone input and driver models with internal nodes), each checked against the plan and the figures measured before it.
+The table lists the faults found in the design of MELT before it was built, each with the case that shows it and the way it is closed. Rows R1 to R9 come from "Design review of the architecture", and rows S1 to S4 from a second review whose cases were worked out from the design and the specification. S1 and S2 were then checked by one ngspice transient each of melt_inv_8 at tt, 25 C and 1.8 V, with a 100 MHz input of 100 ps slew, and the figures measured there are given in their rows. Their decks are tests/cases/review_s1.sp and tests/cases/review_s2.sp, whose @MODELS@ and @NETLIST@ fields take the model include of the kit's tt section (melt::ngspice::models) and cells/melt_inv_8.spice. S3 and S4 are arithmetic on the limit rules and need the nets and the surrogate before they can be simulated. Rows T1 to T5 come from a third review, of the plan's later parts (the include of the continuous device models, nets of several widths, modal delays, Touchstone input and driver models with internal nodes), each checked against the plan and the figures measured before it. Rows U1 to U5 come from a fourth review, of positive-real blocks of either sign, the section count by the band, the surrogate's step and runs that lose nothing when they fail, made by reading alone. Row E1 records a fault that the EM tables showed after they were built.
 
-At this release the package skeleton, the ngspice runner, NLDM characterisation of the six cells with grid refinement, the three-state arcs, the list of ways of switching each output, the validation library of kit cells, the Liberty and Verilog writers, the sign-off of both libraries, the met1 and met2 nets drawn and extracted in Magic with their resistance check, the direct reference of segment currents, the AC sweeps of the nets, the chain form, branch-tracked logarithm and delay of the C++ extension meltcore, the vector fit of each net with its passivity check, its macromodel for ngspice and the playback against the full extracted net, the reduced RC net of each net as SPEF, the driver models of the cells, the surrogate of the segment currents with its EM tables and the em bench against direct transistor runs are built. The line fits of the surrogate are kept on disk under the digest of their inputs. R1, R2, R3, R7, R9, T2, T3, T4 and T5 are closed and name their tests, and T1 is built in part. Every other row names the key under which it stands in signoff/pending.
+At this release the package skeleton, the ngspice runner, NLDM characterisation of the six cells with grid refinement, the three-state arcs, the list of ways of switching each output, the validation library of kit cells, the Liberty and Verilog writers, the sign-off of both libraries, the met1 and met2 nets drawn and extracted in Magic with their resistance check, the direct reference of segment currents, the AC sweeps of the nets, the chain form, branch-tracked logarithm and delay of the C++ extension meltcore, the vector fit of each net with its passivity check, its macromodel for ngspice and the playback against the full extracted net, the reduced RC net of each net as SPEF, the driver models of the cells, the surrogate of the segment currents with its EM tables and the em bench against direct transistor runs are built. The line fits of the surrogate are kept on disk under the digest of their inputs. R1, R2, R3, R7, R9, T2, T3, T4, T5, U2 and E1 are closed and name their tests, and T1 is built in part. Every other row names the key under which it stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -98,9 +98,39 @@ At this release the package skeleton, the ngspice runner, NLDM characterisation 
      - One current table over every node of melt_ebufn_1 (inputs, output-stage gates, two stack nodes and the output) has seven axes, 1.9e7 points even at 0.2 V, far past the CI budget.
      - serious
      - One table a stage over its own nodes, at most four axes, with the currents summed at shared nodes.
-     - Built. ``melt drivers`` cuts melt_nand2_1 and melt_ebufn_1 into stages of devices joined by their channels through internal nodes, and sweeps every stage in one ngspice session a cell. The largest tables are the stacks at four axes in 0.15 V steps: 71825 points for melt_nand2_1 (5.9 s of ngspice) and 93925 and 122825 points for melt_ebufn_1 (13.9 and 23.2 s), and reports/em.md gives every table's axes, points and time. ``topology-nand``, ``topology-ebufn`` and ``topology-axes-limit`` (tests/stages.test) hold the split and refuse a fifth axis, the ``tables-*`` tests fail a sweep cut short, garbled or off its grid with the session named, ``stack-timing`` holds the two single-input delays of melt_nand2_1 within 2 ps of transistor runs and in their order, and ``fit-round-trip`` recovers the capacitances of a model that meltcore integrated. Both cells stand in the EM tables, melt_nand2_1 within 0.713 of its allowance and melt_ebufn_1 within 0.502 (reports/em.md).
+     - Built. ``melt drivers`` cuts melt_nand2_1 and melt_ebufn_1 into stages of devices joined by their channels through internal nodes, and sweeps every stage in one ngspice session a cell. The largest tables are the stacks at four axes in 0.15 V steps: 71825 points for melt_nand2_1 (5.9 s of ngspice) and 93925 and 122825 points for melt_ebufn_1 (13.9 and 23.2 s), and reports/em.md gives every table's axes, points and time. ``topology-nand``, ``topology-ebufn`` and ``topology-axes-limit`` (tests/stages.test) hold the split and refuse a fifth axis, the ``tables-*`` tests fail a sweep cut short, garbled or off its grid with the session named, ``stack-timing`` holds the two single-input delays of melt_nand2_1 within 2 ps of transistor runs and in their order. The capacitances of each stage are tables from AC analyses on a coarser grid of the same axes (row E1), and ``check-own`` (tests/stages.test) holds the balance of a model checked against runs that meltcore integrated from it. Both cells stand in the EM tables (reports/em.md).
    * - T5
      - The macromodel of a lossy coupled line at m = 1 crawled in transient for 5.5 min of CPU with no error. With no time-out in seconds CI would wait until it is killed and lose every later check.
      - serious
      - Every playback sets a limit from its own time scale that ends a crawl as a failure, and the search for m counts that m as failed and goes on. ngspice 45 takes no delmin option (it sets 1e-11 of the largest step at every transient), so the limit is ten accepted time points for each step of the output grid (``stop after``). The crawl itself came from the realisation, and both of its causes are mended (README, Lossy line).
      - Built. decks/playback.sp and decks/peer.sp, which the nets, the lossless peer and the lossy line play back in, stop at the limit, and the log names the job and the limit. ``built-crawl`` (tests/lossy.test) plays the lossy line at m = 1 with its shunt term lumped as before, which stops at 70000 points with job test_lossy_crawl_m1 named, and the search goes on and takes m = 2. ``limit-run`` runs a deck of 253 points to a limit of 253 and stops it at 252, ``limit-read`` and ``limit-met-at-end`` read both logs, ``limit-in-deck`` (tests/playback.test) holds the nets' limit at ten points a step, and ``each-failures`` reads the other sessions of a batch past a failed one.
+   * - U1
+     - The series block of an RC pi ladder fits with a small negative E (-14 fH on 25 um, -0.30 nH on 3200 um of met1), which no test on the imaginary axis sees, and each section then holds a negative inductance with a right-half-plane pole.
+     - serious
+     - E held semidefinite in every correction, a net without a delay part fitted with no proportional series term, and no right-half-plane pole in the realised cascade.
+     - Not built yet. Key ``req:review:u1_semidefinite_e``.
+   * - U2
+     - On 3200 um of met1 near 200 GHz the magnitude of gamma d reaches 44, and the small eigenvalue of H is lost to rounding.
+     - none
+     - None needed: the trusted band ends where the real parts of the eigenvalue logarithms spread past a bound (melt::fit::trusted).
+     - Built. The trusted-band tests of tests/fit.test.
+   * - U3
+     - A run folder is taken as done when its deck text is unchanged, so a deck that includes an edited netlist, or a fault patch that changes only an included file, reads the old results.
+     - serious
+     - The end mark carries a digest of the deck and every file that it reads, and each attempt runs in a fresh folder.
+     - Not built yet. Key ``req:review:u3_run_digest``.
+   * - U4
+     - A transient that stops at its limit inside a control loop still reaches the end mark with rows missing, so a rule that reruns an incomplete folder would run it on every pass.
+     - serious
+     - A log is read for failures first, a failure stops the step or fails its m, and only a folder with neither end mark nor failure record is run again, once.
+     - Not built yet. Key ``req:review:u4_failure_first``.
+   * - U5
+     - A file read with ``--touchstone`` has no cell or net to play back against, so a search for m that asks for a passing playback never ends.
+     - serious
+     - m is searched up to 64, and a net or file that reaches it is left out with its error; a Touchstone file's m is the least whose Y agrees and whose subcircuit runs.
+     - Not built yet. Key ``req:review:u5_sections_64``.
+   * - E1
+     - melt_inv_8 on met1_25 at 23 ps: table peak 6 % under the transistor run. Constant C_m, C_out and delay fitted at 100 ps, and BDF2 reaching across the ramp corners.
+     - serious
+     - Capacitance tables from an AC analysis at each grid point, stages for melt_buf_1, ramp corners as time points with backward Euler after each.
+     - Built. The table entries of config/em_points.csv under the em rows, and the run of every table entry against direct runs (README, Surrogate and EM tables).

@@ -244,7 +244,7 @@ The operating point starts with a bisection of each node's net current over the 
 
 ## Surrogate and EM tables
 
-A net is a line of its layer, width and spacing. At each fit width of a layer the line is the per-unit-length R and capacitance matrix of the vector fit of the longest fit net of that width. Between two fit widths the conductance per um (the inverse of the R matrix) and the capacitance matrix are interpolated linearly in width, because the resistance goes as one over the width and would come out 12.5 % high in the middle of the interval from 0.28 to 0.56 um. A width outside the fit widths, or a net whose neighbour has another width, is refused with the net named. For a length, the near-end admittance of victim and neighbour and the current of each victim segment (at the middle of each segment that the extraction would draw) over the near-end voltages come from the waves of the coupled line with each far end loaded by melt_inv_1's pin, and are fitted with common poles from 1 MHz to 1 THz within 0.1 % of the largest entry (`meltcore::line`, `meltcore::vectfit`), at the lowest order from one pole up that converges. A short wide line needs few poles, and the poles of a larger order never settle there (met1 at 0.56 um and 25 um: an error of 2.4e-9 at four poles, unconverged, and 7.5e-9 at three, converged). `meltcore::surrogate` integrates both driver models into the near ends by variable-step BDF2 and gives each segment's peak, RMS and average over one cycle (the larger charge of either direction over the period). Each half cycle takes 2000 time points. They hold every corner of the input ramps (each edge and the end of each ramp), and the step after a corner takes backward Euler, because a BDF2 step that reaches back across the corner puts half the jump of the Miller current on top of the next point. The ramps take even steps of 1/640 of the shorter ramp, and at most 2 ps, because a slow edge that turns on a stack does so within picoseconds. The rest of the half grows geometrically from that step. Off the corners, the peak of melt_inv_8's first segment on met1_25 at 10 ps moved between 1236 and 1275 uA as the count went from 1500 to 12000 steps, against 1202 uA in the direct run; on them it gives 1206 uA (`melt em` on this release's em points). Over the table-entry run below, halving every step (4000 points, 1/1280 of the ramp, at most 1 ps) moved no peak by more than 0.19 of its allowance (melt_nand2_1, A and B rising at 10 ps on 25 um of met1 at 0.28 um), no RMS by more than 0.004 and no average by more than 0.001. The peak converges at first order, because the multilinear tables make the currents kinked and their maximum often lies at a kink between two time points. The trapezoidal rule was tried first and rings where a slope jumps, which split charge into both directions and moved the average of melt_inv_1 on 25 um by up to 26 % between neighbouring slews. The neighbour is held low by melt_inv_1's model (quiet) or switches the other way at the same slew (opposite). A point whose victim far end does not settle within 1 % of the supply by the middle and end of the cycle has no figures.
+A net is a line of its layer, width and spacing. At each fit width of a layer the line is the per-unit-length R and capacitance matrix of the vector fit of the longest fit net of that width. Between two fit widths the conductance per um (the inverse of the R matrix) and the capacitance matrix are interpolated linearly in width, because the resistance goes as one over the width and would come out 12.5 % high in the middle of the interval from 0.28 to 0.56 um. A width outside the fit widths, or a net whose neighbour has another width, is refused with the net named. For a length, the near-end admittance of victim and neighbour and the current of each victim segment (at the middle of each segment that the extraction would draw) over the near-end voltages come from the waves of the coupled line with each far end loaded by melt_inv_1's pin, and are fitted with common poles from 1 MHz to 1 THz within 0.1 % of the largest entry (`meltcore::line`, `meltcore::vectfit`), at the lowest order from one pole up that converges. A short wide line needs few poles, and the poles of a larger order never settle there (met1 at 0.56 um and 25 um: an error of 2.4e-9 at four poles, unconverged, and 7.5e-9 at three, converged). `meltcore::surrogate` integrates both driver models into the near ends by variable-step BDF2 and gives each segment's peak, RMS and average over one cycle (the larger charge of either direction over the period). Each half cycle takes 2000 time points. They hold every corner of the input ramps (each edge and the end of each ramp), and the step after a corner takes backward Euler, because a BDF2 step that reaches back across the corner puts half the jump of the Miller current on top of the next point. The ramps take even steps of 1/640 of the shorter ramp, and at most 2 ps, because a slow edge that turns on a stack does so within picoseconds. The rest of the half grows geometrically from that step. Off the corners, the peak of melt_inv_8's first segment on met1_25 at 10 ps moved between 1236 and 1275 uA as the count went from 1500 to 12000 steps, against 1202 uA in the direct run; on them it gives 1206 uA (`melt em` on this release's em points). Over the table-entry run below, halving every step (4000 points, 1/1280 of the ramp, at most 1 ps) on the same models moved no peak by more than 0.19 of its allowance (melt_nand2_1, A and B rising at 10 ps on 25 um of met1 at 0.28 um), no RMS by more than 0.004 and no average by more than 0.001. The peak converges at first order, because the multilinear tables make the currents kinked and their maximum often lies at a kink between two time points. The trapezoidal rule was tried first and rings where a slope jumps, which split charge into both directions and moved the average of melt_inv_1 on 25 um by up to 26 % between neighbouring slews. The neighbour is held low by melt_inv_1's model (quiet) or switches the other way at the same slew (opposite). A point whose victim far end does not settle within 1 % of the supply by the middle and end of the cycle has no figures.
 
 A network and the driver models can be parsed once and kept in the interpreter under a name, which later calls of `meltcore::surrogate` give in place of the dictionary. The figures are the same either way.
 
@@ -274,4 +274,4 @@ The file holds the inputs and the fit between a first and a last line that name 
 
 The em bench compares the surrogate with the direct transistor runs of config/em_points.csv (`melt em direct`), at the verification lengths 70, 300 and 1200 um and the slews 0.07 and 0.35 ns, which lie between the grid's, with the neighbour quiet and opposite, and on the lumped case at 20, 50 and 150 fF. melt_inv_1 and melt_inv_8 also have points on met1 at 0.42 um, between the fit widths, on 300 um at 100 MHz and on 1200 um at 50 MHz. Drive-1 cells on 1200 um and longer do not settle at 100 MHz and have no points there at that rate. On met1_w042_1200 at 100 MHz the far end of melt_inv_1 and the opposite neighbour of melt_inv_8, which melt_inv_1 drives, came only to 1.782 and 1.755 V of 1.8 V by the end of their half cycles. Beside these points the list holds entries of the tables themselves where the driver's first picoseconds set the peak: every cell on met1_25 at 10 ps and with 10 fF lumped there at 10 ps, with the neighbour quiet and opposite, and melt_inv_8 on met1_25 at 23 ps. The line models never read met1_25, whose own extraction carries these runs. The fits never see these points, but the design did: the driver table's range past the rails and the BDF2 rule came from misses on them, and the capacitance tables, the stage model of melt_buf_1 and the time points at the ramp corners from misses at the table entries. The error of each figure is |surrogate - direct| over max(5 % of direct, 2 uA), and the bench's three `[[spec]]` rows bound the worst over every cell that the tables keep at 1. A cell that misses is left out of the tables and stands in signoff/pending as em:melt:CELL with its measured error; the bench fails for a cell that misses, or has no direct points, without such a row. The fault tests/faults/rms_as_mean.patch computes RMS as the mean of |i| and must fail the RMS row.
 
-The tables were also compared entry by entry with direct runs outside CI, in a copy of the build at commit @TABLE_RUN@ with 12 more verification nets of met1 and met2 at 0.28 and 0.56 um and 25, 100 and 400 um: every cell at every slew of the tables (1.4999 ns for the top slew of 1.5 ns, whose full ramp the direct reference finds one rounding past a quarter period) on the 25, 100 and 400 um nets of each width (25 and 100 um for melt_ebufn_1, whose settling bound is 100 um) and on met1_25 with six lumped loads up to the cell's settling bound, neighbour quiet and opposite, 2268 points and 199080 figures in all. One figure misses: melt_ebufn_1's peak in segment 17 of met2_w056_100 with A rising at 10 ps and the neighbour opposite, 45.51 uA against 43.27 uA (1.036 of its allowance, on the safe side for a current limit). The next worst are melt_nand2_1's peak at 0.987 and melt_buf_1's at 0.628, RMS 0.122 and average 0.014. The same run on the models and time points of commit a3d1a10 missed at 1135 figures, every cell among them, and at worst by 2.06 of the allowance. reports/em.md gives the worst error of each cell, layer and stimulus, the worst error by width, the settling bounds, histograms of the errors and the speed of the surrogate against the direct runs.
+The tables were also compared entry by entry with direct runs outside CI, in a copy of the build at commit 7b42021 with 12 more verification nets of met1 and met2 at 0.28 and 0.56 um and 25, 100 and 400 um: every cell at every slew of the tables (1.4999 ns for the top slew of 1.5 ns, whose full ramp the direct reference finds one rounding past a quarter period) on the 25, 100 and 400 um nets of each width (25 and 100 um for melt_ebufn_1, whose settling bound is 100 um) and on met1_25 with six lumped loads up to the cell's settling bound, neighbour quiet and opposite, 2268 points and 199080 figures in all. One figure misses: melt_ebufn_1's peak in segment 17 of met2_w056_100 with A rising at 10 ps and the neighbour opposite, 45.51 uA against 43.27 uA (1.036 of its allowance, on the safe side for a current limit). The next worst are melt_nand2_1's peak at 0.987 and melt_buf_1's at 0.628, RMS 0.122 and average 0.014. The same run on the models and time points of commit a3d1a10 missed at 1135 figures, every cell among them, and at worst by 2.06 of the allowance. reports/em.md gives the worst error of each cell, layer and stimulus, the worst error by width, the settling bounds, histograms of the errors and the speed of the surrogate against the direct runs.
