@@ -304,8 +304,9 @@ proc melt::stages::sweep_lines {cell stage index vdd} {
     return $lines
 }
 
-# one ngspice session a cell, every stage swept in turn
-proc melt::stages::dc_session {cell topology levels} {
+# one ngspice session a cell, every stage in turn, with the bench and the
+# control lines that the two procs named give for each stage
+proc melt::stages::session {cell topology levels job what bench control_lines} {
     set name [dict get $cell name]
     set vdd [dict get $levels vdd]
     set netlists {}
@@ -314,16 +315,20 @@ proc melt::stages::dc_session {cell topology levels} {
     set index 0
     foreach stage [dict get $topology stages] {
         lappend netlists [stage_netlist $cell $stage $index]
-        lappend benches [bench $cell $stage $index]
-        lappend control {*}[sweep_lines $cell $stage $index $vdd]
+        lappend benches [$bench $cell $stage $index]
+        lappend control {*}[$control_lines $cell $stage $index $vdd]
         incr index
     }
     set fields [dict create \
-        TITLE "* driver model of $name: currents of each stage over its pins and nodes" \
+        TITLE "* driver model of $name: $what of each stage over its pins and nodes" \
         MODELS [melt::ngspice::models] NETLIST [join $netlists \n] \
         TEMP [dict get $levels temp] VDD $vdd BENCHES [join $benches \n\n] SWEEPS [join $control \n]]
-    return [dict create job driver_${name}_stages deck [melt::deck::fill [melt::deck::template driver_stages] $fields] \
+    return [dict create job $job deck [melt::deck::fill [melt::deck::template driver_stages] $fields] \
         cell $name topology $topology vdd [expr {double($vdd)}]]
+}
+
+proc melt::stages::dc_session {cell topology levels} {
+    session $cell $topology $levels driver_[dict get $cell name]_stages currents bench sweep_lines
 }
 
 # the grid of an axis for the capacitance sweep
@@ -420,26 +425,8 @@ proc melt::stages::ac_sweep_lines {cell stage index vdd} {
     return $lines
 }
 
-# one ngspice session a cell, the capacitances of every stage in turn
 proc melt::stages::ac_session {cell topology levels} {
-    set name [dict get $cell name]
-    set vdd [dict get $levels vdd]
-    set netlists {}
-    set benches {}
-    set control {}
-    set index 0
-    foreach stage [dict get $topology stages] {
-        lappend netlists [stage_netlist $cell $stage $index]
-        lappend benches [ac_bench $cell $stage $index]
-        lappend control {*}[ac_sweep_lines $cell $stage $index $vdd]
-        incr index
-    }
-    set fields [dict create \
-        TITLE "* driver model of $name: capacitances of each stage over its pins and nodes" \
-        MODELS [melt::ngspice::models] NETLIST [join $netlists \n] \
-        TEMP [dict get $levels temp] VDD $vdd BENCHES [join $benches \n\n] SWEEPS [join $control \n]]
-    return [dict create job driver_${name}_capacitance deck [melt::deck::fill [melt::deck::template driver_stages] $fields] \
-        cell $name topology $topology vdd [expr {double($vdd)}]]
+    session $cell $topology $levels driver_[dict get $cell name]_capacitance capacitances ac_bench ac_sweep_lines
 }
 
 # the capacitance tables of every stage from a finished session, {node axis
@@ -448,31 +435,13 @@ proc melt::stages::ac_session {cell topology levels} {
 # frequency
 proc melt::stages::ac_tables {session} {
     variable ac_frequency
-    set job [dict get $session job]
-    set vdd [dict get $session vdd]
-    set topology [dict get $session topology]
-    set folder [melt::ngspice::folder $job]
-    set log [file join $folder ngspice.log]
-    set cell [melt::cells::describe [dict get $session cell]]
-    set stages [dict get $topology stages]
-    set results [melt::ngspice::results $job [llength $stages] points]
-    set times [stage_times [melt::read_text $log "ngspice log of $job"] $log [llength $stages]]
+    set scale [expr {-2.0 * acos(-1.0) * $ac_frequency}]
     set found {}
-    set index 0
-    foreach stage $stages {
-        set axes [dict get $stage axes]
+    foreach item [session_stages $session ac_grid stage_ac] {
+        dict with item {}
         set nodes [node_axes $cell $stage]
-        set grids [lmap net $axes { ac_grid $cell $stage $net $vdd }]
-        set count 1
-        foreach grid $grids {
-            set count [expr {$count * [llength $grid]}]
-        }
-        if {[dict get $results $index points] != $count} {
-            error "job $job, stage $index: the session counts [dict get $results $index points] points, not $count (log $log)"
-        }
-        set columns [sweep_columns $job $index [file join $folder stage_ac$index.txt] $axes $grids \
+        set columns [sweep_columns [dict get $session job] $index $path $axes $grids \
             [expr {2 * [llength $nodes] * [llength $axes]}]]
-        set scale [expr {-2.0 * acos(-1.0) * $ac_frequency}]
         set tables {}
         foreach node $nodes {
             foreach through $axes {
@@ -481,8 +450,7 @@ proc melt::stages::ac_tables {session} {
             }
         }
         lappend found [dict create axes $axes grids $grids tables $tables devices [dict get $stage devices] \
-            points $count seconds [format %.3f [lindex $times $index]]]
-        incr index
+            points $points seconds $seconds]
     }
     return $found
 }
@@ -566,39 +534,50 @@ proc melt::stages::sweep_columns {job index path axes grids extra} {
     return $columns
 }
 
-# the tables of every stage from a finished session, each row checked
-# against the grid point that it must hold
-proc melt::stages::tables {session} {
+# each stage of a finished session with its grids, its count of points as
+# the session gives it, its file and its elapsed time
+proc melt::stages::session_stages {session grid file} {
     set job [dict get $session job]
     set vdd [dict get $session vdd]
-    set topology [dict get $session topology]
     set folder [melt::ngspice::folder $job]
     set log [file join $folder ngspice.log]
     set cell [melt::cells::describe [dict get $session cell]]
-    set stages [dict get $topology stages]
+    set stages [dict get $session topology stages]
     set results [melt::ngspice::results $job [llength $stages] points]
     set times [stage_times [melt::read_text $log "ngspice log of $job"] $log [llength $stages]]
     set found {}
     set index 0
     foreach stage $stages {
         set axes [dict get $stage axes]
-        set grids [lmap net $axes { axis_grid $cell $stage $net $vdd }]
+        set grids [lmap net $axes { $grid $cell $stage $net $vdd }]
         set count 1
-        foreach grid $grids {
-            set count [expr {$count * [llength $grid]}]
+        foreach values $grids {
+            set count [expr {$count * [llength $values]}]
         }
         if {[dict get $results $index points] != $count} {
             error "job $job, stage $index: the session counts [dict get $results $index points] points, not $count (log $log)"
         }
+        lappend found [dict create stage $stage index $index axes $axes grids $grids points $count \
+            path [file join $folder $file$index.txt] seconds [format %.3f [lindex $times $index]] cell $cell]
+        incr index
+    }
+    return $found
+}
+
+# the tables of every stage from a finished session, each row checked
+# against the grid point that it must hold
+proc melt::stages::tables {session} {
+    set found {}
+    foreach item [session_stages $session axis_grid stage] {
+        dict with item {}
         set fed [dict get $stage fed]
-        set currents [sweep_columns $job $index [file join $folder stage$index.txt] $axes $grids [llength $fed]]
+        set currents [sweep_columns [dict get $session job] $index $path $axes $grids [llength $fed]]
         set table [dict create axes $axes grids $grids currents {} devices [dict get $stage devices] \
-            points $count seconds [format %.3f [lindex $times $index]]]
+            points $points seconds $seconds]
         foreach net $fed values $currents {
             dict set table currents $net $values
         }
         lappend found $table
-        incr index
     }
     return $found
 }
