@@ -39,10 +39,6 @@ namespace eval melt::driver {
     # the output and the gate must lie this share of the supply from a rail at rest
     variable settle 0.01
 
-    # slews match a recorded slew within this share
-    variable slew_match 1e-9
-
-    variable port melt_gate
     variable saves_per_line 8
 }
 
@@ -416,7 +412,7 @@ proc melt::driver::fit_session {cell plans levels} {
     variable fit_step
     set points [lmap load $fit_loads { timing $levels $fit_slew $load $fit_step }]
     return [tran_session $cell $plans $levels $points driver_[dict get $cell name]_fit \
-        "transients at a light and a heavy load for the output and Miller capacitance"]
+        "transients at a light and a heavy load that check the model"]
 }
 
 # columns of a file that wrdata wrote with one scale and vector names,
