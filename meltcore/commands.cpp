@@ -1371,6 +1371,20 @@ int current_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const obj
     });
 }
 
+// a driver model by the name it is kept under, or read whole
+std::shared_ptr<const DriverModel> kept_or_read(const Store &store, Tcl_Obj *object)
+{
+    std::string name;
+    if (kept_name(object, name)) {
+        auto found = store.drivers.find(name);
+        if (found == store.drivers.end()) {
+            fail("no driver is kept as '" + name + "'");
+        }
+        return found->second;
+    }
+    return read_driver_model(object, "the driver");
+}
+
 // the current that the capacitances draw out of each node at each sample of
 // pin and node voltages with the rates of the same sample, tables and
 // branches together
@@ -1382,17 +1396,7 @@ int driver_drawn_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj 
     }
     const Store &store = *static_cast<Store *>(data);
     return guarded(interp, "meltcore::driver_drawn", [&] {
-        std::shared_ptr<const DriverModel> model;
-        std::string name;
-        if (kept_name(objv[1], name)) {
-            auto found = store.drivers.find(name);
-            if (found == store.drivers.end()) {
-                fail("no driver is kept as '" + name + "'");
-            }
-            model = found->second;
-        } else {
-            model = read_driver_model(objv[1], "the driver");
-        }
+        std::shared_ptr<const DriverModel> model = kept_or_read(store, objv[1]);
         std::size_t count = model->nodes.size();
         std::size_t pins = model->pins.size();
         std::size_t width = pins + count;
@@ -1411,7 +1415,7 @@ int driver_drawn_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj 
                      + std::to_string(slopes.size()) + " rates for " + std::to_string(pins) + " pins and "
                      + std::to_string(count) + " nodes");
             }
-            tabled_currents(*model, voltages.data(), slopes.data(), drawn.data(), nullptr, nullptr);
+            tabled_currents(*model, voltages.data(), slopes.data(), drawn.data(), nullptr);
             for (const Branch &branch : model->branches) {
                 double first = slopes[branch.first];
                 double second = branch.second < 0 ? 0.0 : slopes[branch.second];
@@ -1442,17 +1446,7 @@ int driver_currents_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_O
     }
     const Store &store = *static_cast<Store *>(data);
     return guarded(interp, "meltcore::driver_currents", [&] {
-        std::shared_ptr<const DriverModel> model;
-        std::string name;
-        if (kept_name(objv[1], name)) {
-            auto found = store.drivers.find(name);
-            if (found == store.drivers.end()) {
-                fail("no driver is kept as '" + name + "'");
-            }
-            model = found->second;
-        } else {
-            model = read_driver_model(objv[1], "the driver");
-        }
+        std::shared_ptr<const DriverModel> model = kept_or_read(store, objv[1]);
         bool with_slopes = false;
         if (objc == 4) {
             int flag;

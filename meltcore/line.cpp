@@ -232,47 +232,34 @@ void driver_currents(const DriverModel &model, const double *voltages, double *c
 }
 
 void tabled_currents(const DriverModel &model, const double *voltages, const double *rates, double *currents,
-                     double *slopes, double *couplings, std::size_t *cells)
+                     double *couplings, std::size_t *cells)
 {
     std::size_t count = model.nodes.size();
     std::size_t width = model.pins.size() + count;
     for (std::size_t m = 0; m < count; m++) {
         currents[m] = 0.0;
     }
-    for (std::size_t k = 0; k < count * width; k++) {
-        if (slopes != nullptr) {
-            slopes[k] = 0.0;
-        }
-        if (couplings != nullptr) {
+    if (couplings != nullptr) {
+        for (std::size_t k = 0; k < count * width; k++) {
             couplings[k] = 0.0;
         }
     }
 
     // each table into a slot of its own, then weighted by the rate of its voltage
-    thread_local std::vector<double> value, local;
+    thread_local std::vector<double> value;
     if (value.size() < count * width) {
         value.assign(count * width, 0.0);
-    }
-    if (slopes != nullptr && local.size() < count * width * width) {
-        local.assign(count * width * width, 0.0);
     }
     for (const Stage &stage : model.tabled) {
         std::size_t *hint = cells;
         if (cells != nullptr) {
             cells += most_axes;
         }
-        stage_sum(stage, voltages, value.data(), slopes != nullptr ? local.data() : nullptr, width, hint);
+        stage_sum(stage, voltages, value.data(), nullptr, width, hint);
         for (int slot : stage.fed) {
             std::size_t node = slot / width;
             std::size_t through = slot % width;
-            double rate = rates[through];
-            currents[node] += value[slot] * rate;
-            if (slopes != nullptr) {
-                for (std::size_t k = 0; k < width; k++) {
-                    slopes[node * width + k] += local[slot * width + k] * rate;
-                    local[slot * width + k] = 0.0;
-                }
-            }
+            currents[node] += value[slot] * rates[through];
             if (couplings != nullptr) {
                 couplings[node * width + through] += value[slot];
             }
@@ -349,7 +336,6 @@ struct Drive {
     std::vector<std::size_t> cells;
     bool tabled = false;
     std::vector<double> drawn;
-    std::vector<double> drawn_slopes;
     std::vector<double> couplings;
     std::vector<std::size_t> tabled_cells;
 };
@@ -407,7 +393,6 @@ Drive drive_of(const Driver &driver, Eigen::Index &unknowns, Eigen::Index output
     drive.tabled = !model.tabled.empty();
     if (drive.tabled) {
         drive.drawn.assign(count, 0.0);
-        drive.drawn_slopes.assign(count * drive.width, 0.0);
         drive.couplings.assign(count * drive.width, 0.0);
         drive.tabled_cells.assign(model.tabled.size() * most_axes, 0);
     }
@@ -431,11 +416,14 @@ void evaluate(Drive &drive, bool slopes)
                     drive.cells.data());
 }
 
-// what the capacitance tables draw at the voltages and rates loaded
+// what the capacitance tables draw at the voltages and rates loaded, and
+// their capacitances; Newton takes the capacitances alone, leaving out how
+// they change with the voltages, which costs it an iteration at most where a
+// table's slopes over every axis would cost more than the rest of the step
 void draw(Drive &drive)
 {
     tabled_currents(*drive.model, drive.voltages.data(), drive.rates.data(), drive.drawn.data(),
-                    drive.drawn_slopes.data(), drive.couplings.data(), drive.tabled_cells.data());
+                    drive.couplings.data(), drive.tabled_cells.data());
 }
 
 // a driver of one pin and one node over one stage of axes {pin, output}, the
@@ -991,10 +979,9 @@ Figures surrogate(const Network &network, const Network &observer, const std::ve
                         }
                         jacobian(u, u) += slope[m] - drive.totals[m] * (a0 / h);
                         if (drive.tabled) {
-                            const double *drawn = &drive.drawn_slopes[m * drive.width + drive.pins];
                             const double *coupling = &drive.couplings[m * drive.width + drive.pins];
                             for (std::size_t other = 0; other < drive.unknowns.size(); other++) {
-                                jacobian(u, drive.unknowns[other]) -= drawn[other] + coupling[other] * (a0 / h);
+                                jacobian(u, drive.unknowns[other]) -= coupling[other] * (a0 / h);
                             }
                         }
                     }

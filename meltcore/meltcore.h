@@ -181,11 +181,10 @@ void driver_currents(const DriverModel &model, const double *voltages, double *c
                      std::size_t *cells = nullptr);
 
 // the current that the capacitance tables draw out of each node at the given
-// rates of every voltage; with slopes, its derivatives over every voltage
-// with the rates held, and in couplings the capacitance of each node through
-// each voltage, one row a node
+// rates of every voltage, and in couplings the capacitance of each node
+// through each voltage, one row a node
 void tabled_currents(const DriverModel &model, const double *voltages, const double *rates, double *currents,
-                     double *slopes, double *couplings, std::size_t *cells = nullptr);
+                     double *couplings, std::size_t *cells = nullptr);
 
 // peak, RMS and the charge carried each way of a current that is linear
 // between its time points, over [from, to]

@@ -221,13 +221,13 @@ The Lie product of m sections has a resonance of its lumped loss near m / (2 tau
 
 ## Driver models
 
-`melt drivers` builds one model for each way of switching a cell's output (melt::direct::cycles), both inputs of melt_nand2_1 together included, from four ngspice sessions a cell. The output current I(v_g, v_out) comes from one nested DC sweep, with v_g and v_out from 0.9 V below ground to 0.9 V above the supply in 0.05 V steps, because a neighbour switching the other way pushes a quiet driver's output some 0.6 V past its rail. v_g is the switching input for a single-stage cell and the gate of the output stage for melt_buf_1 and melt_ebufn_1, forced through a copy of the netlist with that gate cut free. On the same grid, one AC analysis at each point (at 10 MHz, far below the corner of the devices' 50 ohm body network) gives two capacitance tables: c_gate, the imaginary part of the output current with the gate swinging over the angular frequency, and c_node, the same with the output swinging, taken as a capacitance into the cell. The current into the net is
+`melt drivers` builds one model for each way of switching a cell's output (melt::direct::cycles), both inputs of melt_nand2_1 together included, from three ngspice sessions a cell. The output current I(v_g, v_out) comes from one nested DC sweep, with v_g and v_out from 0.9 V below ground to 0.9 V above the supply in 0.05 V steps, because a neighbour switching the other way pushes a quiet driver's output some 0.6 V past its rail. v_g is the switching input of the inverters, the cells of one stage. On the same grid, one AC analysis at each point (at 10 MHz, far below the corner of the devices' 50 ohm body network) gives two capacitance tables: c_gate, the imaginary part of the output current with the gate swinging over the angular frequency, and c_node, the same with the output swinging, taken as a capacitance into the cell. The current into the net is
 
 I(v_g, v_out) + c_gate(v_g, v_out) dv_g/dt - c_node(v_g, v_out) dv_out/dt
 
-which is the quasi-static device model of a stage whose gate is forced. A model is refused where c_node is not positive with both voltages within the rails. Two transients at 2 fF and 100 fF and 100 ps check the model: the residual is the root of the summed squared error of that current against C_L dv_out/dt over the summed squared C_L dv_out/dt (0.0011 on melt_inv_1 and 0.0023 on melt_inv_8, reports/em.md). For a two-stage cell the gate's waveform is recorded at the seven slews of the characterisation grid and interpolated in log slew on each wave's own time scale (its middle crossing and 20 to 80 % time). With three recorded slews, as first planned, melt_buf_1's peak missed its allowance by 1.79 times at 0.35 ns.
+which is the quasi-static device model of a stage whose gate is forced. A model is refused where c_node is not positive with both voltages within the rails. Two transients at 2 fF and 100 fF and 100 ps check the model: the residual is the root of the summed squared error of that current against C_L dv_out/dt over the summed squared C_L dv_out/dt (0.0011 on melt_inv_1 and 0.0023 on melt_inv_8, reports/em.md).
 
-melt_nand2_1 and melt_ebufn_1 carry their internal nodes as states instead (melt::driver::node_models), because a model over one input holds neither the charge of the node between series devices nor the separate timing of each device of a stack. The cell is cut into stages, each a group of devices joined by their channels through internal nodes, so that melt_nand2_1 has its nfet stack over A, B, the stack node and Y and one stage for each pfet, and melt_ebufn_1 has its two inverters and its two output stacks, each stack over its two gates, its stack node and Z. A stage of more than four axes is refused. One ngspice session a cell sweeps every stage in turn: `dc` over its last two axes and `alter` of the others around it, each fed node forced through a sense source. Pins run from ground to the supply, internal nodes from 0.3 V below ground to 0.3 V above the supply and the output from 0.9 V past each rail, in 0.15 V steps on a stage of more than two axes and 0.05 V steps otherwise. A second session gives each stage's capacitance tables over the same ranges in 0.3 V and 0.1 V steps: one copy of the stage for each axis, that axis swinging in it, and at each point one AC analysis, whose current at each node that is an axis of the stage, in the copy of each axis, gives the table of that node through that axis. A node thus sees the gates of the devices of other stages that it drives, as the data node of melt_ebufn_1 sees both output stacks. Every row of both sessions is checked against the grid point that it must hold, and a row cut short, garbled or off its point fails with the session and stage named. The two transients at 2 fF and 100 fF check the balance of each node, and reports/em.md gives each stage table's axes, points and sweep time and the residual of each node. With constant capacitance branches fitted to those transients in place of the tables, melt_nand2_1's peak came out 4 % low at 10 ps on met1_25 (0.83 of the allowance, `melt em` on this release's em points).
+melt_buf_1, melt_nand2_1 and melt_ebufn_1 carry their internal nodes as states instead (melt::driver::node_models), because a model over one input holds neither the charge of the node between series devices nor the separate timing of each device of a stack, and the output of melt_buf_1 pulls its own gate back through the gate-drain capacitance of its output stage. The cell is cut into stages, each a group of devices joined by their channels through internal nodes, so that melt_buf_1 has its first inverter over A and the inner node and one stage for each output device, melt_nand2_1 has its nfet stack over A, B, the stack node and Y and one stage for each pfet, and melt_ebufn_1 has its two inverters and its two output stacks, each stack over its two gates, its stack node and Z. A stage of more than four axes is refused. One ngspice session a cell sweeps every stage in turn: `dc` over its last two axes and `alter` of the others around it, each fed node forced through a sense source. Pins run from ground to the supply, internal nodes from 0.3 V below ground to 0.3 V above the supply and the output from 0.9 V past each rail, in 0.15 V steps on a stage of more than two axes and 0.05 V steps otherwise. A second session gives each stage's capacitance tables over the same ranges in 0.3 V and 0.1 V steps: one copy of the stage for each axis, that axis swinging in it, and at each point one AC analysis, whose current at each node that is an axis of the stage, in the copy of each axis, gives the table of that node through that axis. A node thus sees the gates of the devices of other stages that it drives, as the data node of melt_ebufn_1 sees both output stacks. Every row of both sessions is checked against the grid point that it must hold, and a row cut short, garbled or off its point fails with the session and stage named. The two transients at 2 fF and 100 fF check the balance of each node, and reports/em.md gives each stage table's axes, points and sweep time and the residual of each node. With constant capacitance branches fitted to those transients in place of the tables, melt_nand2_1's peak came out 4 % low at 10 ps on met1_25 (0.83 of the allowance, `melt em` on this release's em points).
 
 meltcore holds a driver in one of two forms. The table form written by `melt drivers` (gates, outputs, table, c_gate, c_node) stands for the stage form with pin `gate`, node `out`, one stage over {gate out} that feeds out and holds the tables of out through gate (-c_gate) and through out (c_node). The table form also takes the constants c_out and c_miller in place of the two tables, for the branches {out 0 C_out} and {out gate C_m}, where C_out may be negative as long as C_out + C_m is positive. The stage form carries the internal nodes of a cell as states:
 
@@ -253,12 +253,13 @@ A network and the driver models can be parsed once and kept in the interpreter u
 | `meltcore::keep network NAME VALUE` | parses the network dictionary VALUE (D, E, poles, residues and the optional far observer) and keeps it under NAME, in place of what NAME held; returns NAME |
 | `meltcore::keep driver NAME VALUE` | the same for a driver model in either form, which may hold no wave, waves or initial voltage |
 | `meltcore::forget ?NAME ...?` | drops the items named, or every kept item when none is named; an unknown name fails and nothing is dropped |
-| `meltcore::surrogate NETWORK DRIVERS TIMES FROM TO ?KEEP?` | NETWORK is a dictionary or the name of a kept network, and each of the two drivers a whole dictionary or `model NAME`, with `wave W` for a driver of one pin or `waves {PIN W ...}` for any driver, and `initial V` to hold the output at V at the operating point. With KEEP true, `voltages` gives at each time point the two near ends, then the internal nodes of the victim's driver, then those of the neighbour's |
+| `meltcore::surrogate NETWORK DRIVERS TIMES FROM TO ?KEEP? ?BREAKS?` | NETWORK is a dictionary or the name of a kept network, and each of the two drivers a whole dictionary or `model NAME`, with `wave W` for a driver of one pin or `waves {PIN W ...}` for any driver, and `initial V` to hold the output at V at the operating point. With KEEP true, `voltages` gives at each time point the two near ends, then the internal nodes of the victim's driver, then those of the neighbour's. BREAKS lists the corners of the waves, each a time point within 1e-9 of the span, and the step after each takes backward Euler; a corner off the time points fails |
 | `meltcore::driver_currents DRIVER SAMPLES ?SLOPES?` | DRIVER is the name of a kept driver or a whole model, and each sample holds one voltage a pin, then one a node, in the model's order. The result holds one list a sample, of the stage currents summed into each node in node order. With SLOPES true, each sample gives `currents LIST slopes ROWS` instead, where ROWS holds for each node the derivative of its current over every pin and node |
+| `meltcore::driver_drawn DRIVER SAMPLES RATES` | the current that the capacitance tables and branches draw out of each node, one list a sample, at the voltages of each sample and the slopes (V/s) of its entry of RATES, in the same order |
 
 NAME must be one list element, because a dictionary always has an even count and so cannot be taken for a name. A value that does not parse fails at `meltcore::keep` with the message that `meltcore::surrogate` gives for it, and the item kept earlier under that name stays. An unknown name fails with its kind and name.
 
-`melt em` keeps each network and each driver model of a cycle in meltcore for the run, and makes the time points of a cycle (by its ramps, half period and step counts) and the gate wave of each cell, cycle and slew once. Each line fit is kept on disk as build/lines/DIGEST.fit, named by the SHA-256 digest of everything that the fit reads.
+`melt em` keeps each network and each driver model of a cycle in meltcore for the run, and makes the time points of a cycle (by its ramps, half period and step counts) and the input ramps of each cycle and slew once. Each line fit is kept on disk as build/lines/DIGEST.fit, named by the SHA-256 digest of everything that the fit reads.
 
 | input of the digest | from |
 | --- | --- |
