@@ -48,7 +48,7 @@ At this release the package skeleton, the ngspice runner, NLDM characterisation 
      - melt_nand2_1 on 400 um met1 peaks at 180 uA in the pull-up with B held high, and at 357 uA with both inputs falling together (RMS 41.9 against 59.1 uA). Single-input figures make max_capacitance up to twice too large, and a direct reference with the same stimulus does not notice.
      - serious
      - Current figures take the worst over every way of switching the output, both inputs together included, in the surrogate and in the direct reference.
-     - Built. Every cell records every way of switching its output, and melt_nand2_1 lists both inputs rising and both falling together. The test ``ways-single-input-fails`` (tests/cells.test) refuses a list of single-input ways. The direct reference (``melt direct``, tests/direct.test) runs every way, and the em bench's first segment of met1_300 at 0.07 ns carries a peak of 331.7 uA with A and B switching together against 167.5 and 171.9 uA with one input alone. The surrogate takes each figure of the EM tables as the worst over every way, and melt_nand2_1's driver model carries its stack node, so the cell stands in the EM tables (peak within 0.713 of its allowance, reports/em.md). ``both-inputs`` (tests/stages.test) holds the model's peak there within its allowance of the direct run (332.2 against 331.7 uA in the run of reports/em.md) and over 1.5 times either single input, and ``worst-of-ways`` (tests/surrogate.test) finds the table's peak from both inputs together.
+     - Built. Every cell records every way of switching its output, and melt_nand2_1 lists both inputs rising and both falling together. The test ``ways-single-input-fails`` (tests/cells.test) refuses a list of single-input ways. The direct reference (``melt direct``, tests/direct.test) runs every way, and the em bench's first segment of met1_300 at 0.07 ns carries a peak of 331.7 uA with A and B switching together against 167.5 and 171.9 uA with one input alone. The surrogate takes each figure of the EM tables as the worst over every way, and melt_nand2_1's driver model carries its stack node, so the cell stands in the EM tables (peak within 0.744 of its allowance, reports/em.md). ``both-inputs`` (tests/stages.test) holds the model's peak there within its allowance of the direct run (331.7 against 331.7 uA in the run of reports/em.md) and over 1.5 times either single input, and ``worst-of-ways`` (tests/surrogate.test) finds the table's peak from both inputs together.
    * - R8
      - A [1/1] Pade section of 400 um met1 with m = 4 holds -3.75 fF. OpenSTA reads such a SPEF without warning and drops the negative capacitors, so it times another network than the one played back.
      - serious

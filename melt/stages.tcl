@@ -192,11 +192,17 @@ proc melt::stages::steps {low high step} {
 }
 
 proc melt::stages::axis_grid {cell stage net vdd} {
-    variable node_margin
-    variable output_margin
     variable fine_step
     variable coarse_step
-    set step [expr {[llength [dict get $stage axes]] > 2 ? $coarse_step : $fine_step}]
+    range_grid $cell $stage $net $vdd $fine_step $coarse_step
+}
+
+# pins from ground to the supply, internal nodes and the output past the
+# rails by their margins, in the coarse step on a stage of more than two axes
+proc melt::stages::range_grid {cell stage net vdd fine coarse} {
+    variable node_margin
+    variable output_margin
+    set step [expr {[llength [dict get $stage axes]] > 2 ? $coarse : $fine}]
     switch -- [role $cell $net] {
         pin { return [steps 0 $vdd $step] }
         internal { return [steps [expr {-$node_margin}] [expr {$vdd + $node_margin}] $step] }
@@ -333,17 +339,9 @@ proc melt::stages::dc_session {cell topology levels} {
 
 # the grid of an axis for the capacitance sweep
 proc melt::stages::ac_grid {cell stage net vdd} {
-    variable node_margin
-    variable output_margin
     variable ac_fine_step
     variable ac_coarse_step
-    set step [expr {[llength [dict get $stage axes]] > 2 ? $ac_coarse_step : $ac_fine_step}]
-    switch -- [role $cell $net] {
-        pin { return [steps 0 $vdd $step] }
-        internal { return [steps [expr {-$node_margin}] [expr {$vdd + $node_margin}] $step] }
-        output { return [steps [expr {-$output_margin}] [expr {$vdd + $output_margin}] $step] }
-    }
-    error "net $net of cell [dict get $cell name] is a supply, not an axis"
+    range_grid $cell $stage $net $vdd $ac_fine_step $ac_coarse_step
 }
 
 # the axes of a stage that are nodes of the model, each with a capacitance
