@@ -134,26 +134,34 @@ proc melt::em::left_out {{path {}}} {
     return $cells
 }
 
-# the comparison with the direct runs, then the table of every cell whose
-# figures all lie within their allowance; a cell that misses is left out, and
-# the em bench fails until signoff/pending lists it
-proc melt::em::run {} {
+# the comparison with the direct runs, written and printed, and the worst
+# of each cell and figure
+proc melt::em::compared {} {
     variable compare_columns
     variable summary_columns
-    variable table_columns
-    variable settling_columns
     set results [compare]
     melt::write_csv [file join [folder] compare.csv] $compare_columns $results
     set rows [summary $results]
     melt::write_csv [file join [folder] summary.csv] $summary_columns $rows
-    set missing {}
-    set compared {}
     foreach row $rows {
-        dict set compared [dict get $row cell] 1
         puts [format "em %s %s: worst %.3f of the allowance (%s on %s at %s ns, %s, segment %s: %.4g uA against %.4g uA)" \
             [dict get $row cell] [dict get $row figure] [dict get $row ratio] [dict get $row vector] \
             [dict get $row net] [dict get $row slew_ns] [dict get $row neighbour] [dict get $row segment] \
             [dict get $row surrogate_ua] [dict get $row direct_ua]]
+    }
+    return $rows
+}
+
+# the comparison with the direct runs, then the table of every cell whose
+# figures all lie within their allowance; a cell that misses is left out, and
+# the em bench fails until signoff/pending lists it
+proc melt::em::run {} {
+    variable table_columns
+    variable settling_columns
+    set missing {}
+    set compared {}
+    foreach row [compared] {
+        dict set compared [dict get $row cell] 1
         if {[dict get $row ratio] > 1.0} {
             dict lappend missing [dict get $row cell] $row
         }

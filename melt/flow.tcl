@@ -313,8 +313,9 @@ proc melt::main {argv} {
         em {
             switch -- $rest {
                 direct { melt::direct::em_run }
+                compare { melt::em::compared }
                 "" { melt::em::run }
-                default { error "usage: melt em \[direct\]" }
+                default { error "usage: melt em \[direct | compare\]" }
             }
         }
         reduce {
@@ -371,7 +372,7 @@ proc melt::main {argv} {
             melt::flow::lib
         }
         default {
-            error "usage: melt \[all | char CELL... | lib | kit | extract NET... | nets | direct | drivers CELL... | em direct | sweep NET... | reduce | macro NET... | macro --touchstone FILE.yNp | lossy | bench nets|fit|lossless|lossy|em | report | jobs STEP\]"
+            error "usage: melt \[all | char CELL... | lib | kit | extract NET... | nets | direct | drivers CELL... | em direct | em compare | sweep NET... | reduce | macro NET... | macro --touchstone FILE.yNp | lossy | bench nets|fit|lossless|lossy|em | report | jobs STEP\]"
         }
     }
 }

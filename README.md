@@ -31,6 +31,7 @@ The command line is `bin/melt`:
 | `melt drivers [CELL...]` | fits the driver model of every cell (or those named) into build/drivers/CELL.dict |
 | `melt em direct` | runs the direct transistor points of config/em_points.csv into build/em/direct.csv |
 | `melt em` | compares the surrogate with those points (build/em/compare.csv, summary.csv) and writes the EM table build/em/CELL.csv of every cell that meets its allowance |
+| `melt em compare` | the comparison alone, which is all that `melt bench em` reads |
 | `melt bench nets` | prints the worst resistance deviation of each net, as the sign-off's nets bench reads it |
 | `melt bench fit` | prints the worst disagreement of U(s) / d between the lengths of each layer and width, the passivity margin and playback error of each net's macromodel, and the figures of `melt bench lossy` |
 | `melt bench em` | prints the surrogate's worst peak, RMS and average error over every cell kept in the tables |
@@ -273,6 +274,6 @@ The file holds the inputs and the fit between a first and a last line that name 
 
 `melt em` writes build/em/CELL.csv over the seven slews of the characterisation grid whose full ramp fits in a quarter of the 100 MHz period, each fit width of each layer (0.14, 0.28 and 0.56 um), the fit lengths of the layer at every width, and the lumped case: the 25 um line with the rest of a total load at its far end, for seven loads from 10 fF to the cell's top load. Each figure is the worst over every way of switching and both neighbour stimuli, with the case that gave it. A point that does not settle has no figures, and build/em/settling.csv gives, for each cell, layer and width, the longest length and the largest lumped load at which every slew settles, and every shorter length and smaller load too.
 
-The em bench compares the surrogate with the direct transistor runs of config/em_points.csv (`melt em direct`), at the verification lengths 70, 300 and 1200 um and the slews 0.07 and 0.35 ns, which lie between the grid's, with the neighbour quiet and opposite, and on the lumped case at 20, 50 and 150 fF. melt_inv_1 and melt_inv_8 also have points on met1 at 0.42 um, between the fit widths, on 300 um at 100 MHz and on 1200 um at 50 MHz. Drive-1 cells on 1200 um and longer do not settle at 100 MHz and have no points there at that rate. On met1_w042_1200 at 100 MHz the far end of melt_inv_1 and the opposite neighbour of melt_inv_8, which melt_inv_1 drives, came only to 1.782 and 1.755 V of 1.8 V by the end of their half cycles. Beside these points the list holds entries of the tables themselves where the driver's first picoseconds set the peak: every cell on met1_25 at 10 ps and with 10 fF lumped there at 10 ps, with the neighbour quiet and opposite, and melt_inv_8 on met1_25 at 23 ps. The line models never read met1_25, whose own extraction carries these runs. The fits never see these points, but the design did: the driver table's range past the rails and the BDF2 rule came from misses on them, and the capacitance tables, the stage model of melt_buf_1 and the time points at the ramp corners from misses at the table entries. The error of each figure is |surrogate - direct| over max(5 % of direct, 2 uA), and the bench's three `[[spec]]` rows bound the worst over every cell that the tables keep at 1. A cell that misses is left out of the tables and stands in signoff/pending as em:melt:CELL with its measured error; the bench fails for a cell that misses, or has no direct points, without such a row. The fault tests/faults/rms_as_mean.patch computes RMS as the mean of |i| and must fail the RMS row.
+The em bench compares the surrogate with the direct transistor runs of config/em_points.csv (`melt em direct`), at the verification lengths 70, 300 and 1200 um and the slews 0.07 and 0.35 ns, which lie between the grid's, with the neighbour quiet and opposite, and on the lumped case at 20, 50 and 150 fF. melt_inv_1 and melt_inv_8 also have points on met1 at 0.42 um, between the fit widths, on 300 um at 100 MHz and on 1200 um at 50 MHz. Drive-1 cells on 1200 um and longer do not settle at 100 MHz and have no points there at that rate. On met1_w042_1200 at 100 MHz the far end of melt_inv_1 and the opposite neighbour of melt_inv_8, which melt_inv_1 drives, came only to 1.782 and 1.755 V of 1.8 V by the end of their half cycles. Beside these points the list holds entries of the tables themselves where the driver's first picoseconds set the peak: every cell on met1_25 at 10 ps and with 10 fF lumped there at 10 ps, with the neighbour quiet and opposite, and melt_inv_8 on met1_25 at 23 ps. The line models never read met1_25, whose own extraction carries these runs. The fits never see these points, but the design did: the driver table's range past the rails and the BDF2 rule came from misses on them, and the capacitance tables, the stage model of melt_buf_1 and the time points at the ramp corners from misses at the table entries. The error of each figure is |surrogate - direct| over max(5 % of direct, 2 uA), and the bench's three `[[spec]]` rows bound the worst over every cell that the tables keep at 1. A cell that misses is left out of the tables and stands in signoff/pending as em:melt:CELL with its measured error; the bench fails for a cell that misses, or has no direct points, without such a row. The fault tests/faults/rms_as_mean.patch computes RMS as the mean of |i| and must fail the RMS row; its copy runs `melt em compare`, because the tables are not what the bench reads.
 
 The tables were also compared entry by entry with direct runs outside CI, in a copy of the build at commit 7b42021 with 12 more verification nets of met1 and met2 at 0.28 and 0.56 um and 25, 100 and 400 um: every cell at every slew of the tables (1.4999 ns for the top slew of 1.5 ns, whose full ramp the direct reference finds one rounding past a quarter period) on the 25, 100 and 400 um nets of each width (25 and 100 um for melt_ebufn_1, whose settling bound is 100 um) and on met1_25 with six lumped loads up to the cell's settling bound, neighbour quiet and opposite, 2268 points and 199080 figures in all. One figure misses: melt_ebufn_1's peak in segment 17 of met2_w056_100 with A rising at 10 ps and the neighbour opposite, 45.51 uA against 43.27 uA (1.036 of its allowance, on the safe side for a current limit). The next worst are melt_nand2_1's peak at 0.987 and melt_buf_1's at 0.628, RMS 0.122 and average 0.014. The same run on the models and time points of commit a3d1a10 missed at 1135 figures, every cell among them, and at worst by 2.06 of the allowance. reports/em.md gives the worst error of each cell, layer and stimulus, the worst error by width, the settling bounds, histograms of the errors and the speed of the surrogate against the direct runs.
