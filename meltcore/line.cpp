@@ -417,9 +417,10 @@ void evaluate(Drive &drive, bool slopes)
 }
 
 // what the capacitance tables draw at the voltages and rates loaded, and
-// their capacitances; Newton takes the capacitances alone, leaving out how
-// they change with the voltages, which costs it an iteration at most where a
-// table's slopes over every axis would cost more than the rest of the step
+// their capacitances; Newton takes the capacitances alone and leaves out how
+// they change with the voltages, because a table's slopes over every axis
+// cost more than the rest of the step, and the balance it converges to is
+// the same
 void draw(Drive &drive)
 {
     tabled_currents(*drive.model, drive.voltages.data(), drive.rates.data(), drive.drawn.data(),
@@ -610,17 +611,16 @@ int simple_newton(Simple (&pair)[2], const Step &step, const std::vector<double>
                 capacitive += capacitance * ((end < 0 ? 0.0 : gate_rates[k]) - rate);
             }
             double flowing = current + capacitive;
-            double drawn_slope = 0.0;
+            double by_output = 0.0;
             if (pair[k].through_gate != nullptr) {
-                auto [by_gate, by_gate_slope] = simple_value(pair[k], pair[k].through_gate, gates[k], next(k));
-                auto [by_output, by_output_slope] = simple_value(pair[k], pair[k].through_output, gates[k], next(k));
+                double by_gate = simple_value(pair[k], pair[k].through_gate, gates[k], next(k)).first;
+                by_output = simple_value(pair[k], pair[k].through_output, gates[k], next(k)).first;
                 flowing -= by_gate * gate_rates[k] + by_output * rate;
-                drawn_slope = by_gate_slope * gate_rates[k] + by_output_slope * rate + by_output * (a0 / h);
             }
             residual(k) = flowing - (g.row(k) * next)(0) - c(k);
             jacobian(k, k) += slope - pair[k].total * (a0 / h);
             if (pair[k].through_gate != nullptr) {
-                jacobian(k, k) -= drawn_slope;
+                jacobian(k, k) -= by_output * (a0 / h);
             }
         }
         if (!(std::abs(jacobian.determinant()) > 0)) {
