@@ -685,7 +685,7 @@ proc first_enable {name history} {
     }
     set deck [melt::deck::fill [case_text ebufn_enable.sp] [dict create MODELS [melt::ngspice::models] \
         NETLIST [melt::cells::netlist_path melt_ebufn_1] VDD $vdd LOAD $load DATA $data ENABLE $enable \
-        HOLD $hold_wave STEP 0.25e-12 STOP [expr {$start + $ramp + 0.5e-9}]]]
+        HOLD $hold_wave RAIL 0 STEP 0.25e-12 STOP [expr {$start + $ramp + 0.5e-9}]]]
     melt::ngspice::run [dict create $name $deck]
     melt::ngspice::read_log $name
     set samples [enable_samples [file join [melt::ngspice::folder $name] enable.txt]]
@@ -722,6 +722,85 @@ test enable-history {the first enabling edge of the deck agrees with a run after
 test enable-history-dc {a start from DC is more than 2 ps slower, so a deck that starts there is caught} -body {
     list [expr {$enable_dc - $enable_deck > 2e-12}] [expr {$history_node - $dc_node > 0.1}]
 } -result {1 1}
+
+# the enabling edges from the disabled steady state: the operating point with
+# TE_B high, A at the level that Z goes to and Z held at the rail that it
+# leaves, let go 0.1 ns before TE_B starts to fall; each edge in its own run
+proc steady_enable {slew load edge} {
+    global vdd enable_levels
+    set ramp [expr {$slew / [dict get $enable_levels share_fall]}]
+    set start 0.2e-9
+    set let_go [expr {$start - 0.1e-9}]
+    set level [expr {$edge eq "rise" ? $vdd : 0}]
+    set rail [expr {$edge eq "rise" ? 0 : $vdd}]
+    set deck [melt::deck::fill [case_text ebufn_enable.sp] [dict create MODELS [melt::ngspice::models] \
+        NETLIST [melt::cells::netlist_path melt_ebufn_1] VDD $vdd LOAD $load DATA "0 $level" \
+        ENABLE "0 $vdd $start $vdd [expr {$start + $ramp}] 0" RAIL $rail \
+        HOLD "0 1 $let_go 1 [expr {$let_go + 1e-12}] 0" STEP 0.25e-12 STOP [expr {$start + $ramp + 0.5e-9}]]]
+    return $deck
+}
+
+proc steady_delay {name edge} {
+    global enable_levels
+    set samples [enable_samples [file join [melt::ngspice::folder $name] enable.txt]]
+    set start 0.2e-9
+    return [expr {[crossing_after $samples 2 [dict get $enable_levels out_$edge] $start]
+        - [crossing_after $samples 1 [dict get $enable_levels in_fall] $start]}]
+}
+
+# the slowest slew at the least load (a corner of the table), the centre of
+# the grid cell next to it (off the grid in both axes, in the last interval of
+# the slews), and the README's example point
+set enable_levels [melt::cells::levels $header]
+set enable_table {}
+foreach candidate [dict get $cell arcs] {
+    if {[dict get $candidate type] eq "three_state_enable"} {
+        set enable_table $candidate
+    }
+}
+if {$enable_table eq ""} {
+    error "melt_ebufn_1 has no three_state_enable arc"
+}
+set enable_slews [dict get $enable_table slews]
+set enable_loads [dict get $enable_table loads]
+set steady_points [list \
+    corner [list [lindex $enable_slews end] [lindex $enable_loads 0]] \
+    centre [list [expr {sqrt([lindex $enable_slews end-1] * [lindex $enable_slews end])}] \
+        [expr {sqrt([lindex $enable_loads 0] * [lindex $enable_loads 1])}]] \
+    readme {1.217e-9 0.5e-15}]
+set steady_jobs {}
+dict for {label point} $steady_points {
+    foreach edge {rise fall} {
+        dict set steady_jobs test_ebufn_steady_${label}_$edge [steady_enable {*}$point $edge]
+    }
+}
+melt::ngspice::run $steady_jobs
+set steady {}
+dict for {label point} $steady_points {
+    foreach edge {rise fall} {
+        set name test_ebufn_steady_${label}_$edge
+        melt::ngspice::read_log $name
+        set delay [steady_delay $name $edge]
+        set table [melt::table::bilinear $enable_slews $enable_loads [dict get $enable_table cell_$edge] {*}$point]
+        dict set steady $label $edge [list $delay $table]
+        puts "enable from the disabled steady state, $label ([format %.4g [lindex $point 0]] s,\
+            [format %.4g [lindex $point 1]] F), Z $edge: run [format %.4g $delay], table [format %.4g $table]"
+    }
+}
+
+test enable-steady-rise {cell_rise of the enable arc agrees with runs from the disabled steady state within 5 % or 2 ps} -body {
+    lmap label {corner centre readme} {
+        lassign [dict get $steady $label rise] delay table
+        close_enough $table $delay 0.05 2e-12
+    }
+} -result {1 1 1}
+
+test enable-steady-fall {cell_fall of the enable arc agrees with runs from the disabled steady state within 5 % or 2 ps} -body {
+    lmap label {corner centre readme} {
+        lassign [dict get $steady $label fall] delay table
+        close_enough $table $delay 0.05 2e-12
+    }
+} -result {1 1 1}
 
 test crossing-after-none {a level never crossed after the given time fails} -body {
     crossing_after {{0 0 0} {1e-12 1 0} {2e-12 0 0}} 1 0.5 1.6e-12

@@ -1,4 +1,4 @@
-* melt_ebufn_1 enabled by a falling TE_B, Z rising from 0 V
+* melt_ebufn_1 enabled by a falling TE_B, Z held at @RAIL@ V until the switch opens
 .include @MODELS@
 .include @NETLIST@
 .option temp=25
@@ -9,7 +9,8 @@ VTE te_b 0 PWL(@ENABLE@)
 X1 a te_b 0 0 vdd vdd z melt_ebufn_1
 CLOAD z 0 @LOAD@
 VHOLD hold 0 PWL(@HOLD@)
-SHOLD z 0 hold 0 hold_switch
+VRAIL rail 0 @RAIL@
+SHOLD z rail hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 .control
