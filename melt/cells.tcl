@@ -392,16 +392,20 @@ proc melt::cells::sides {arc vdd} {
     return [join $lines \n]
 }
 
-# data that drive the output high until the change, then low
-proc melt::cells::data_sides {arc vdd} {
-    set lines {}
+# the data pins as sources, and the alter lines that set them to the levels
+# that drive the output high and low, for a deck that runs each edge in its
+# own transient
+proc melt::cells::data_levels {arc vdd} {
+    set sources {}
+    set high {}
+    set low {}
     dict for {pin level} [dict get $arc high_side] {
-        set first [expr {$level ? $vdd : 0}]
-        set second [expr {[dict get $arc low_side $pin] ? $vdd : 0}]
-        lappend lines "V[string toupper $pin] [string tolower side_$pin] 0\
-            PWL(0 $second {change_first} $second {change_first+10e-12} $first {change} $first {change+10e-12} $second)"
+        set source V[string toupper $pin]
+        lappend sources "$source [string tolower side_$pin] 0 0"
+        lappend high "  alter [string tolower $source] dc = [expr {$level ? $vdd : 0}]"
+        lappend low "  alter [string tolower $source] dc = [expr {[dict get $arc low_side $pin] ? $vdd : 0}]"
     }
-    return [join $lines \n]
+    return [dict create SIDES [join $sources \n] HIGH_DATA [join $high \n] LOW_DATA [join $low \n]]
 }
 
 # the time step follows the expected output edge, which is no faster than
@@ -497,15 +501,16 @@ proc melt::cells::release_edges {arc} {
     return {rise fall}
 }
 
-# enabled output high from the low rail, released, then enabled low from
-# the high rail; the data change while the output is released, and the
-# first edge follows the same sequence from the output driven low
+# each enabling edge in its own transient from the disabled steady state:
+# the operating point with the enable pin released, the data at the level that
+# the output goes to and the output held at the rail that it leaves, let go a
+# tenth of the hold time before the edge; the first transient, to the high
+# rail, goes on through the releasing edge for the pin's charge
 proc melt::cells::enable_deck {cell arc levels points fast slow} {
     set vdd [dict get $levels vdd]
-    set released_first 50e-12
+    set let_go 50e-12
     lassign [release_edges $arc] enabling releasing
-    set names {enable_ramps release_ramps starts held_firsts change_firsts let_go_firsts
-        seconds thirds changes hold_froms let_gos loads steps stops}
+    set names {enable_ramps release_ramps starts seconds let_gos loads steps stops}
     foreach name $names { set $name {} }
     foreach point $points {
         lassign $point slew load
@@ -513,34 +518,25 @@ proc melt::cells::enable_deck {cell arc levels points fast slow} {
         set enable_ramp [dict get $times $enabling]
         set release_ramp [dict get $times $releasing]
         set hold [dict get $times hold]
-        set start [expr {$released_first + $release_ramp + $hold}]
-        lappend starts $start
-        lappend held_firsts [expr {$released_first + $release_ramp + 10e-12}]
-        lappend change_firsts [expr {$released_first + $release_ramp + 0.2 * $hold}]
-        lappend let_go_firsts [expr {$start - 0.1 * $hold}]
+        set start [expr {$let_go + 0.1 * $hold}]
         set second [expr {$start + $enable_ramp + $hold}]
-        set change [expr {$second + $release_ramp + 0.2 * $hold}]
-        set third [expr {$second + $release_ramp + $hold}]
         lappend enable_ramps $enable_ramp
         lappend release_ramps $release_ramp
+        lappend starts $start
         lappend seconds $second
-        lappend thirds $third
-        lappend changes $change
-        lappend hold_froms [expr {$change + 20e-12}]
-        lappend let_gos [expr {$third - 0.1 * $hold}]
+        lappend let_gos $let_go
         lappend loads $load
         lappend steps [dict get $times step]
-        lappend stops [expr {$third + $enable_ramp + $hold}]
+        lappend stops [expr {$second + $release_ramp + $hold}]
     }
     set vectors {}
     foreach name $names {
         lappend vectors [melt::deck::vector $name [set $name]]
     }
     set fields [common_fields $cell $arc $levels $points $vectors "three_state_enable from [dict get $arc pin]"]
-    dict set fields RELEASED_FIRST $released_first
+    set fields [dict merge $fields [data_levels $arc $vdd]]
     dict set fields RELEASED [expr {[dict get $arc release] ? $vdd : 0}]
     dict set fields DRIVEN [expr {[dict get $arc release] ? 0 : $vdd}]
-    dict set fields SIDES [data_sides $arc $vdd]
     dict set fields CONNECT [connect $cell $arc]
     dict set fields IN_ENABLE [dict get $levels in_$enabling]
     dict set fields ENABLE_EDGE [string toupper $enabling]
@@ -605,21 +601,11 @@ proc melt::cells::disable_deck {cell arc levels points fast slow} {
     foreach name $names {
         lappend vectors [melt::deck::vector $name [set $name]]
     }
-    set sources {}
-    set data {HIGH_DATA {} LOW_DATA {}}
-    dict for {pin level} [dict get $arc high_side] {
-        set source V[string toupper $pin]
-        lappend sources "$source [string tolower side_$pin] 0 0"
-        dict lappend data HIGH_DATA "  alter [string tolower $source] dc = [expr {$level ? $vdd : 0}]"
-        dict lappend data LOW_DATA "  alter [string tolower $source] dc = [expr {[dict get $arc low_side $pin] ? $vdd : 0}]"
-    }
     set fields [common_fields $cell $arc $levels $points $vectors "three_state_disable from [dict get $arc pin]"]
+    set fields [dict merge $fields [data_levels $arc $vdd]]
     dict set fields START $start
     dict set fields RELEASED [expr {[dict get $arc release] ? $vdd : 0}]
     dict set fields DRIVEN [expr {[dict get $arc release] ? 0 : $vdd}]
-    dict set fields SIDES [join $sources \n]
-    dict set fields HIGH_DATA [join [dict get $data HIGH_DATA] \n]
-    dict set fields LOW_DATA [join [dict get $data LOW_DATA] \n]
     dict set fields CONNECT [connect $cell $arc pin]
     dict set fields PULL $pull_resistance
     dict set fields SHARE $release_share

@@ -75,6 +75,8 @@ proc melt::report::write_cells {path cells missing reference} {
     lappend lines ""
     lappend lines {*}[arc_rows $own]
     lappend lines ""
+    lappend lines "Each edge of three_state_enable starts from the disabled steady state: the operating point with the enable pin released, the data at the level that the output goes to and the output held at the rail that it leaves, let go before the edge."
+    lappend lines ""
     lappend lines "The three_state_disable delay runs from the enable pin's threshold until the drain current of the device that joins the driving stack to its supply falls below 10 % of its driving current, into 1 kohm to the opposite rail. Its transitions are scalar zeros, because a released output moves only as the rest of its net drives it, and its load axis is the least top load of the cell's other arcs."
     lappend lines ""
 

@@ -619,9 +619,10 @@ test disable-shoulder {on the shoulder the characteriser's deck agrees with the 
     set results
 } -result {1 1}
 
-# first enabling edge at a slow slew and the least load, where the output
-# moves before TE_B reaches its threshold, so the charge on the pull-up
-# stack node sets the delay
+# enabling edges at slow slews and the least loads, where the output moves
+# before TE_B reaches its threshold, so the charge on the pull-up stack node
+# sets the delay; a run after a drive leaves that node with the charge of the
+# last drive, a run from DC at its steady level
 proc enable_samples {path} {
     if {![file readable $path]} {
         error "waveform $path cannot be read"
@@ -663,33 +664,30 @@ proc crossing_after {samples column level from} {
     error "column $column never crosses $level after $from"
 }
 
-proc first_enable {name history} {
-    global vdd threshold ramp_share
-    set slew 1.217e-9
-    set load 0.5e-15
-    set ramp [expr {$slew * $ramp_share}]
+# the enabling edges from the disabled steady state: the operating point with
+# TE_B high, A at the level that Z goes to and Z held at the rail that it
+# leaves, let go 0.1 ns before TE_B starts to fall; each edge in its own run
+set enable_levels [melt::cells::levels $header]
+set steady_start 0.2e-9
 
-    # the enable deck's times at slow = 1e4
-    set hold [expr {$ramp + 1e-9 + 8.0 * 1e4 * $load}]
-    set released 50e-12
-    set start [expr {$released + $ramp + $hold}]
-    set let_go [expr {$start - 0.1 * $hold}]
-    if {$history} {
-        set data "0 0 [expr {$released + $ramp + 0.2 * $hold}] 0 [expr {$released + $ramp + 0.2 * $hold + 10e-12}] $vdd"
-        set enable "0 0 $released 0 [expr {$released + $ramp}] $vdd $start $vdd [expr {$start + $ramp}] 0"
-        set hold_wave "0 0 [expr {$released + $ramp + 10e-12}] 0 [expr {$released + $ramp + 11e-12}] 1 $let_go 1 [expr {$let_go + 1e-12}] 0"
-    } else {
-        set data "0 $vdd"
-        set enable "0 $vdd $start $vdd [expr {$start + $ramp}] 0"
-        set hold_wave "0 1 $let_go 1 [expr {$let_go + 1e-12}] 0"
-    }
-    set deck [melt::deck::fill [case_text ebufn_enable.sp] [dict create MODELS [melt::ngspice::models] \
-        NETLIST [melt::cells::netlist_path melt_ebufn_1] VDD $vdd LOAD $load DATA $data ENABLE $enable \
-        HOLD $hold_wave RAIL 0 STEP 0.25e-12 STOP [expr {$start + $ramp + 0.5e-9}]]]
-    melt::ngspice::run [dict create $name $deck]
-    melt::ngspice::read_log $name
+proc steady_enable {slew load edge} {
+    global vdd enable_levels steady_start
+    set ramp [expr {$slew / [dict get $enable_levels share_fall]}]
+    set let_go [expr {$steady_start - 0.1e-9}]
+    set level [expr {$edge eq "rise" ? $vdd : 0}]
+    set rail [expr {$edge eq "rise" ? 0 : $vdd}]
+    return [melt::deck::fill [case_text ebufn_enable.sp] [dict create MODELS [melt::ngspice::models] \
+        NETLIST [melt::cells::netlist_path melt_ebufn_1] VDD $vdd LOAD $load DATA "0 $level" \
+        ENABLE "0 $vdd $steady_start $vdd [expr {$steady_start + $ramp}] 0" RAIL $rail \
+        HOLD "0 1 $let_go 1 [expr {$let_go + 1e-12}] 0" STEP 0.25e-12 STOP [expr {$steady_start + $ramp + 0.5e-9}]]]
+}
+
+# the delay of a run and the pull-up stack node at the start of the edge
+proc enable_figures {name edge start} {
+    global enable_levels
     set samples [enable_samples [file join [melt::ngspice::folder $name] enable.txt]]
-    set delay [expr {[crossing_after $samples 2 $threshold $start] - [crossing_after $samples 1 $threshold $start]}]
+    set delay [expr {[crossing_after $samples 2 [dict get $enable_levels out_$edge] $start]
+        - [crossing_after $samples 1 [dict get $enable_levels in_fall] $start]}]
     set node {}
     foreach row $samples {
         if {[lindex $row 0] <= $start} {
@@ -699,59 +697,9 @@ proc first_enable {name history} {
     return [list $delay $node]
 }
 
-set enable_point {1.217e-9 0.5e-15}
-set enable_description [melt::cells::describe melt_ebufn_1]
-foreach candidate [dict get $enable_description arcs] {
-    if {[dict get $candidate type] eq "three_state_enable"} {
-        set enable_arc $candidate
-    }
-}
-set enable_work [dict create [list melt_ebufn_1 history] [dict create cell $enable_description arc $enable_arc \
-    points [list $enable_point] fast 1e4 slow 1e4]]
-set enable_deck [dict get [melt::cells::simulate $enable_work [melt::cells::levels $header] history] \
-    [list melt_ebufn_1 history] $enable_point cell_rise]
-lassign [first_enable test_ebufn_enable_history 1] enable_history history_node
-lassign [first_enable test_ebufn_enable_dc 0] enable_dc dc_node
-puts "first enable at 1.217 ns, 0.5 fF: deck $enable_deck, after a drive $enable_history (stack node\
-    [format %.3f $history_node] V), from DC $enable_dc (stack node [format %.3f $dc_node] V)"
-
-test enable-history {the first enabling edge of the deck agrees with a run after a drive within 2 % or 1 ps} -body {
-    close_enough $enable_deck $enable_history 0.02 1e-12
-} -result 1
-
-test enable-history-dc {a start from DC is more than 2 ps slower, so a deck that starts there is caught} -body {
-    list [expr {$enable_dc - $enable_deck > 2e-12}] [expr {$history_node - $dc_node > 0.1}]
-} -result {1 1}
-
-# the enabling edges from the disabled steady state: the operating point with
-# TE_B high, A at the level that Z goes to and Z held at the rail that it
-# leaves, let go 0.1 ns before TE_B starts to fall; each edge in its own run
-proc steady_enable {slew load edge} {
-    global vdd enable_levels
-    set ramp [expr {$slew / [dict get $enable_levels share_fall]}]
-    set start 0.2e-9
-    set let_go [expr {$start - 0.1e-9}]
-    set level [expr {$edge eq "rise" ? $vdd : 0}]
-    set rail [expr {$edge eq "rise" ? 0 : $vdd}]
-    set deck [melt::deck::fill [case_text ebufn_enable.sp] [dict create MODELS [melt::ngspice::models] \
-        NETLIST [melt::cells::netlist_path melt_ebufn_1] VDD $vdd LOAD $load DATA "0 $level" \
-        ENABLE "0 $vdd $start $vdd [expr {$start + $ramp}] 0" RAIL $rail \
-        HOLD "0 1 $let_go 1 [expr {$let_go + 1e-12}] 0" STEP 0.25e-12 STOP [expr {$start + $ramp + 0.5e-9}]]]
-    return $deck
-}
-
-proc steady_delay {name edge} {
-    global enable_levels
-    set samples [enable_samples [file join [melt::ngspice::folder $name] enable.txt]]
-    set start 0.2e-9
-    return [expr {[crossing_after $samples 2 [dict get $enable_levels out_$edge] $start]
-        - [crossing_after $samples 1 [dict get $enable_levels in_fall] $start]}]
-}
-
 # the slowest slew at the least load (a corner of the table), the centre of
 # the grid cell next to it (off the grid in both axes, in the last interval of
 # the slews), and the README's example point
-set enable_levels [melt::cells::levels $header]
 set enable_table {}
 foreach candidate [dict get $cell arcs] {
     if {[dict get $candidate type] eq "three_state_enable"} {
@@ -763,11 +711,12 @@ if {$enable_table eq ""} {
 }
 set enable_slews [dict get $enable_table slews]
 set enable_loads [dict get $enable_table loads]
+set enable_point {1.217e-9 0.5e-15}
 set steady_points [list \
     corner [list [lindex $enable_slews end] [lindex $enable_loads 0]] \
     centre [list [expr {sqrt([lindex $enable_slews end-1] * [lindex $enable_slews end])}] \
         [expr {sqrt([lindex $enable_loads 0] * [lindex $enable_loads 1])}]] \
-    readme {1.217e-9 0.5e-15}]
+    readme $enable_point]
 set steady_jobs {}
 dict for {label point} $steady_points {
     foreach edge {rise fall} {
@@ -780,9 +729,9 @@ dict for {label point} $steady_points {
     foreach edge {rise fall} {
         set name test_ebufn_steady_${label}_$edge
         melt::ngspice::read_log $name
-        set delay [steady_delay $name $edge]
+        lassign [enable_figures $name $edge $steady_start] delay node
         set table [melt::table::bilinear $enable_slews $enable_loads [dict get $enable_table cell_$edge] {*}$point]
-        dict set steady $label $edge [list $delay $table]
+        dict set steady $label $edge [list $delay $table $node]
         puts "enable from the disabled steady state, $label ([format %.4g [lindex $point 0]] s,\
             [format %.4g [lindex $point 1]] F), Z $edge: run [format %.4g $delay], table [format %.4g $table]"
     }
@@ -801,6 +750,51 @@ test enable-steady-fall {cell_fall of the enable arc agrees with runs from the d
         close_enough $table $delay 0.05 2e-12
     }
 } -result {1 1 1}
+
+# the README's point after a drive: the cell drives Z low, is released, and A
+# rises while Z is held low, with the hold times of the enable deck at slow = 1e4
+proc after_drive {name} {
+    global vdd enable_levels enable_point
+    lassign $enable_point slew load
+    set ramp [expr {$slew / [dict get $enable_levels share_fall]}]
+    set hold [expr {$ramp + 1e-9 + 8.0 * 1e4 * $load}]
+    set released 50e-12
+    set start [expr {$released + $ramp + $hold}]
+    set let_go [expr {$start - 0.1 * $hold}]
+    set change [expr {$released + $ramp + 0.2 * $hold}]
+    set deck [melt::deck::fill [case_text ebufn_enable.sp] [dict create MODELS [melt::ngspice::models] \
+        NETLIST [melt::cells::netlist_path melt_ebufn_1] VDD $vdd LOAD $load \
+        DATA "0 0 $change 0 [expr {$change + 10e-12}] $vdd" \
+        ENABLE "0 0 $released 0 [expr {$released + $ramp}] $vdd $start $vdd [expr {$start + $ramp}] 0" RAIL 0 \
+        HOLD "0 0 [expr {$released + $ramp + 10e-12}] 0 [expr {$released + $ramp + 11e-12}] 1 $let_go 1 [expr {$let_go + 1e-12}] 0" \
+        STEP 0.25e-12 STOP [expr {$start + $ramp + 0.5e-9}]]]
+    melt::ngspice::run [dict create $name $deck]
+    melt::ngspice::read_log $name
+    return [enable_figures $name rise $start]
+}
+
+set enable_description [melt::cells::describe melt_ebufn_1]
+foreach candidate [dict get $enable_description arcs] {
+    if {[dict get $candidate type] eq "three_state_enable"} {
+        set enable_arc $candidate
+    }
+}
+set enable_work [dict create [list melt_ebufn_1 steady] [dict create cell $enable_description arc $enable_arc \
+    points [list $enable_point] fast 1e4 slow 1e4]]
+set enable_deck [dict get [melt::cells::simulate $enable_work $enable_levels steady] \
+    [list melt_ebufn_1 steady] $enable_point cell_rise]
+lassign [after_drive test_ebufn_enable_history] enable_history history_node
+lassign [dict get $steady readme rise] enable_dc - dc_node
+puts "first enable at 1.217 ns, 0.5 fF: deck $enable_deck, after a drive $enable_history (stack node\
+    [format %.3f $history_node] V), from DC $enable_dc (stack node [format %.3f $dc_node] V)"
+
+test enable-dc {the enabling edge of the deck agrees with a run from DC within 2 % or 1 ps} -body {
+    close_enough $enable_deck $enable_dc 0.02 1e-12
+} -result 1
+
+test enable-dc-history {a run after a drive is more than 2 ps faster, so a deck that starts there is caught} -body {
+    list [expr {$enable_deck - $enable_history > 2e-12}] [expr {$history_node - $dc_node > 0.1}]
+} -result {1 1}
 
 test crossing-after-none {a level never crossed after the given time fails} -body {
     crossing_after {{0 0 0} {1e-12 1 0} {2e-12 0 0}} 1 0.5 1.6e-12
