@@ -1,6 +1,6 @@
 # Cell characterisation
 
-Made by `melt report` at commit 0c37663, after `melt char`, `melt lib`, `melt kit` and the sign-off run of signoff/kit.toml (all run by `make check`).
+Made by `melt report` at commit 2a6012c, after `melt char`, `melt lib`, `melt kit` and the sign-off run of signoff/kit.toml (all run by `make check`).
 Each table starts from 7 x 7 points. Every interval of an axis where bilinear interpolation misses its simulated geometric midpoint by more than 2.5 % or 1 ps gains that midpoint, the worst first, up to 16 points an axis.
 The worst error is the largest share of that bound left after refinement, over the tables of the arc and the midpoints of every interval of either axis at the points of the other.
 The centres of the grid cells, off the grid in both axes, are simulated as well and their worst error is given apart. They do not steer the refinement.
@@ -17,8 +17,10 @@ The centres of the grid cells, off the grid in both axes, are simulated as well 
 | melt_nand2_1 | A to Y | 9 x 12 | 183 | 0.97 | 2.43 % (1.86 ps) in cell_fall at 0.1859 ns, 3.577 fF | 3.25 % (1.36 ps) in cell_fall at 0.1859 ns, 0.8177 fF | 5 | 409 |
 | melt_nand2_1 | B to Y | 10 x 11 | 182 | 0.98 | 2.45 % (25.59 ps) in rise_transition at 1.5 ns, 111.3 fF | 2.82 % (27.95 ps) in rise_transition at 1.217 ns, 111.3 fF | 5 | 417 |
 | melt_ebufn_1 | A to Z | 8 x 7 | 90.4 | 0.94 | 2.35 % (2.47 ps) in cell_rise at 0.4286 ns, 0.5 fF | 2.49 % (2.72 ps) in cell_rise at 0.4286 ns, 0.771 fF | 5 | 213 |
-| melt_ebufn_1 | TE_B to Z (three_state_enable) | 12 x 11 | 90.4 | 0.93 | 2.32 % (15.98 ps) in cell_rise at 1.5 ns, 24.65 fF | 3.99 % (1.36 ps) in cell_rise at 1.351 ns, 0.9575 fF | 6 | 501 |
+| melt_ebufn_1 | TE_B to Z (three_state_enable) | 12 x 11 | 90.4 | 0.92 | 2.31 % (15.95 ps) in cell_rise at 1.5 ns, 24.65 fF | 3.44 % (1.30 ps) in cell_rise at 1.351 ns, 0.9575 fF | 6 | 501 |
 | melt_ebufn_1 | TE_B to Z (three_state_disable) | 10 x 7 | 90.4 | 0.74 | 2.45 % (0.74 ps) in cell_rise at 0.08067 ns, 0.5 fF | 2.45 % (0.74 ps) in cell_rise at 0.08067 ns, 0.771 fF | 2 | 247 |
+
+Each edge of three_state_enable starts from the disabled steady state: the operating point with the enable pin released, the data at the level that the output goes to and the output held at the rail that it leaves, let go before the edge.
 
 The three_state_disable delay runs from the enable pin's threshold until the drain current of the device that joins the driving stack to its supply falls below 10 % of its driving current, into 1 kohm to the opposite rail. Its transitions are scalar zeros, because a released output moves only as the rest of its net drives it, and its load axis is the least top load of the cell's other arcs.
 
@@ -58,12 +60,12 @@ The kit's own sky130_fd_sc_hd netlists of six kinds of cell, characterised by th
 | sky130_fd_sc_hd__nand2_1 | A to Y | 10 x 13 | 142 | 0.98 | 2.44 % (1.13 ps) in rise_transition at 0.08067 ns, 3.287 fF | 3.77 % (1.48 ps) in cell_fall at 1.217 ns, 1.622 fF | 5 | 493 |
 | sky130_fd_sc_hd__nand2_1 | B to Y | 11 x 12 | 141 | 0.90 | 2.26 % (22.64 ps) in rise_transition at 1.5 ns, 88.11 fF | 2.88 % (1.51 ps) in cell_fall at 1.217 ns, 1.62 fF | 6 | 501 |
 | sky130_fd_sc_hd__ebufn_1 | A to Z | 9 x 7 | 71.4 | 0.74 | 1.86 % (1.66 ps) in cell_rise at 0.1859 ns, 0.5 fF | 1.88 % (2.52 ps) in cell_fall at 0.1859 ns, 0.756 fF | 5 | 239 |
-| sky130_fd_sc_hd__ebufn_1 | TE_B to Z (three_state_enable) | 8 x 7 | 71.4 | 0.99 | 2.48 % (3.52 ps) in cell_rise at 0.4286 ns, 0.5 fF | 2.90 % (5.30 ps) in cell_rise at 0.4286 ns, 1.728 fF | 5 | 213 |
+| sky130_fd_sc_hd__ebufn_1 | TE_B to Z (three_state_enable) | 8 x 7 | 71.4 | 0.99 | 2.47 % (3.62 ps) in cell_rise at 0.4286 ns, 0.5 fF | 2.81 % (5.23 ps) in cell_rise at 0.4286 ns, 1.728 fF | 5 | 213 |
 | sky130_fd_sc_hd__ebufn_1 | TE_B to Z (three_state_disable) | 10 x 7 | 71.4 | 0.81 | 2.70 % (0.81 ps) in cell_rise at 0.08067 ns, 0.5 fF | 2.70 % (0.81 ps) in cell_rise at 0.08067 ns, 0.756 fF | 2 | 247 |
 
 | entries | median error | delays | median error | slews | median error |
 | --- | --- | --- | --- | --- | --- |
-| 3704 | 8.01 % | 1852 | 8.63 % | 1852 | 7.27 % |
+| 3704 | 8.01 % | 1852 | 8.63 % | 1852 | 7.26 % |
 
 The largest relative error is 2265.8 %, in cell_fall of sky130_fd_sc_hd__inv_2 (A-Y) at index 9 0, -34.31 ps against the kit's -1.45 ps. The largest difference is 342.2 ps, in rise_transition of sky130_fd_sc_hd__inv_1 (A-Y) at index 0 12, 1495.62 ps against the kit's 1153.46 ps.
 The entries and the kit's values are read from models/reference.tt.csv of the sign-off run, and each error is the difference over the kit's value.
@@ -71,13 +73,13 @@ The entries and the kit's values are read from models/reference.tt.csv of the si
 Errors of every delay and slew entry:
 
 ```
-  0 to 2.5 %       668 ##################################################
-2.5 to   5 %       610 ##############################################
-  5 to 7.5 %       493 #####################################
-7.5 to  10 %       433 ################################
- 10 to 12.5 %      354 ##########################
-12.5 to  15 %      290 ######################
- 15 to 17.5 %      247 ##################
+  0 to 2.5 %       667 ##################################################
+2.5 to   5 %       612 ##############################################
+  5 to 7.5 %       488 #####################################
+7.5 to  10 %       439 #################################
+ 10 to 12.5 %      354 ###########################
+12.5 to  15 %      289 ######################
+ 15 to 17.5 %      246 ##################
 17.5 to  20 %      190 ##############
  20 to 22.5 %       93 #######
 22.5 to  25 %       69 #####
