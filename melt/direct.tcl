@@ -151,10 +151,13 @@ proc melt::direct::point_text {point} {
 }
 
 # each half of the cycle must hold the full input ramp and the settling
-proc melt::direct::timing {levels point} {
+proc melt::direct::timing {levels point {share {}}} {
     variable start
     variable step_share
     variable step_most
+    if {$share eq ""} {
+        set share $step_share
+    }
     set slew [dict get $point slew]
     set period [expr {1.0 / [dict get $point toggle]}]
     set rise [expr {$slew / [dict get $levels share_rise]}]
@@ -164,7 +167,7 @@ proc melt::direct::timing {levels point} {
         error "[point_text $point]: the full input ramp of [format %.4g [expr {$ramp * 1e9}]] ns\
             exceeds a quarter of the period ([format %.4g [expr {$period * 0.25e9}]] ns)"
     }
-    set step [expr {min(min($rise, $fall) / $step_share, $step_most)}]
+    set step [expr {min(min($rise, $fall) / $share, $step_most)}]
     set end [expr {$start + $period}]
     return [dict create rise $rise fall $fall period $period half [expr {$period / 2.0}] \
         step $step middle [expr {$start + $period / 2.0}] end $end stop [expr {$end + 10.0 * $step}]]

@@ -528,9 +528,9 @@ proc melt::fit::agreement_lines {layer analyses} {
 }
 
 # the fit bench: one figure a group of nets of one width, and the passivity
-# margin and playback error of each net's macromodel from the summary of
-# `melt macro`; a net whose macromodel failed prints no figures, so its rows
-# fail
+# margin and the playback errors of each net's macromodel (melt_inv_4 at 100
+# ps, melt_inv_8 and melt_inv_4 at 10 ps) from the summary of `melt macro`;
+# a net whose macromodel failed prints no figures, so its rows fail
 proc melt::fit::fit_bench {} {
     dict for {layer analyses} [layer_analyses] {
         foreach line [agreement_lines $layer $analyses] {
@@ -551,13 +551,17 @@ proc melt::fit::fit_bench {} {
             puts stderr "net $name: [dict get $row status]"
             continue
         }
-        foreach column {margin block_margin playback_ratio} {
+        set playbacks {playback_melt_inv_4_100ps playback_melt_inv_8_10ps playback_melt_inv_4_10ps}
+        foreach column [concat {margin block_margin} $playbacks] {
             if {![melt::finite [dict get $row $column]]} {
                 error "net $name: the $column '[dict get $row $column]' in [melt::macro::summary_path] is not a number"
             }
         }
         puts [format "passivity_margin_%s = %.4g" $name [expr {min([dict get $row margin], [dict get $row block_margin])}]]
-        puts [format "playback_error_%s = %.4f" $name [dict get $row playback_ratio]]
+        puts [format "playback_error_%s = %.4f" $name [dict get $row playback_melt_inv_4_100ps]]
+        foreach column [lrange $playbacks 1 end] {
+            puts [format "%s_%s = %.4f" [string map {playback_ playback_error_} $column] $name [dict get $row $column]]
+        }
     }
 
     # the lossy line from its Touchstone data, as `melt lossy` left it

@@ -463,8 +463,28 @@ namespace eval melt::macro {
     # m is looked for from 1 up to this count
     variable most_sections 16
 
-    variable summary_columns {net series_poles shunt_poles fit_error_pct sections margin margin_hz block_margin
-        playback_ratio playback_edge playback_figure full_s model_s realisation_share status}
+    # the playbacks of every net, {cell slew}: melt_inv_4 at 100 ps and at
+    # the fastest slew of the characterisation grid, and the strongest driver
+    # at every slew of its starting grid
+    variable playbacks [concat {{melt_inv_4 100e-12} {melt_inv_4 10e-12}} \
+        [lmap slew [melt::table::geometric $melt::cells::slew_low $melt::cells::slew_high $melt::cells::start_points] {
+            list melt_inv_8 $slew
+        }]]
+
+    # the playbacks that the search for m asks to pass
+    variable searched [lrange $playbacks 0 0]
+}
+
+# a playback's name in job names, summary columns and bench figures
+proc melt::macro::playback_name {playback} {
+    lassign $playback cell slew
+    return ${cell}_[format %.0f [expr {$slew * 1e12}]]ps
+}
+
+namespace eval melt::macro {
+    variable summary_columns [concat {net series_poles shunt_poles fit_error_pct sections margin margin_hz block_margin
+        playback_ratio playback_case playback_edge playback_figure full_s model_s} \
+        [lmap playback $playbacks { string cat playback_ [playback_name $playback] }] {realisation_share status}]
 }
 
 proc melt::macro::summary_path {} {
@@ -559,14 +579,24 @@ proc melt::macro::run {names} {
         dict set states $name $state
     }
 
-    # the full nets, then the models round by round
+    # the full nets, then the models round by round, each in every playback
+    variable playbacks
+    variable searched
     set playing [lmap name $names { expr {[dict get $states $name status] eq "pending" ? $name : [continue]} }]
     if {[llength $playing] > 0} {
-        set entries [lmap name $playing {
-            list $name [melt::nets::netlist_path $name] $name -job playback_full_$name
-        }]
-        foreach name $playing figures [melt::playback::measure_all $entries] {
-            dict set states $name full $figures
+        set entries {}
+        foreach name $playing {
+            foreach playback $playbacks {
+                lappend entries [list $name [melt::nets::netlist_path $name] $name -cell [lindex $playback 0] \
+                    -slew [lindex $playback 1] -job playback_full_${name}_[playback_name $playback]]
+            }
+        }
+        set found [melt::playback::measure_all $entries]
+        foreach name $playing {
+            foreach playback $playbacks {
+                set found [lassign $found figures]
+                dict set states $name full [playback_name $playback] $figures
+            }
         }
     }
     while {[llength $playing] > 0} {
@@ -575,26 +605,47 @@ proc melt::macro::run {names} {
             set sections [dict get $states $name sections]
             set path [candidate_path $name $sections]
             melt::write_text $path [text $name [dict get $states $name fit] $sections]
-            lappend entries [list $name $path ${name}_macro -job playback_${name}_m$sections]
+            foreach playback $playbacks {
+                lappend entries [list $name $path ${name}_macro -cell [lindex $playback 0] -slew [lindex $playback 1] \
+                    -job playback_${name}_m${sections}_[playback_name $playback]]
+            }
         }
+        set results [melt::playback::measure_each $entries]
         set next {}
-        foreach name $playing result [melt::playback::measure_each $entries] {
+        foreach name $playing {
             set sections [dict get $states $name sections]
 
             # a run that fails, a crawl stopped at its limit included, fails this m alone
-            if {![dict get $result ok]} {
-                dict unset states $name playback
-                set missed [format "the playback at %d sections failed: %s" $sections [dict get $result message]]
+            set worsts {}
+            set failure {}
+            foreach playback $playbacks {
+                set results [lassign $results result]
+                set key [playback_name $playback]
+                if {![dict get $result ok]} {
+                    if {$failure eq ""} {
+                        set failure [format "the playback of %s at %d sections failed: %s" $key $sections [dict get $result message]]
+                    }
+                } else {
+                    dict set worsts $key [melt::playback::compare [dict get $states $name full $key] [dict get $result figures]]
+                }
+            }
+            dict unset states $name playback
+            dict set states $name playbacks $worsts
+            if {$failure ne ""} {
+                set missed $failure
                 puts "macro $name: $missed"
             } else {
-                set worst [melt::playback::compare [dict get $states $name full] [dict get $result figures]]
-                dict set states $name playback $worst
+                set asked [dict filter $worsts script {key value} {
+                    expr {$key in [lmap playback $searched { playback_name $playback }]}
+                }]
+                set worst [melt::playback::worst_case $asked]
+                dict set states $name playback [melt::playback::worst_case $worsts]
                 if {[dict get $worst ratio] <= 1.0} {
                     dict set states $name status ok
                     continue
                 }
-                set missed [format "%.3g of the allowance in the %s %s at %d sections" \
-                    [dict get $worst ratio] [dict get $worst edge] [dict get $worst figure] $sections]
+                set missed [format "%.3g of the allowance in the %s %s of %s at %d sections" \
+                    [dict get $worst ratio] [dict get $worst edge] [dict get $worst figure] [dict get $worst case] $sections]
             }
             if {$sections < $melt::macro::most_sections} {
                 set passive [passive_sections [dict get $states $name fit] [dict get $states $name frequencies] \
@@ -655,10 +706,16 @@ proc melt::macro::run {names} {
         if {[dict exists $state playback]} {
             set worst [dict get $state playback]
             dict set row playback_ratio [format %.4f [dict get $worst ratio]]
+            dict set row playback_case [dict get $worst case]
             dict set row playback_edge [dict get $worst edge]
             dict set row playback_figure [dict get $worst figure]
             dict set row full_s [format %.6g [dict get $worst full]]
             dict set row model_s [format %.6g [dict get $worst model]]
+        }
+        if {[dict exists $state playbacks]} {
+            dict for {key worst} [dict get $state playbacks] {
+                dict set row playback_$key [format %.4f [dict get $worst ratio]]
+            }
         }
         if {[dict exists $state realisation]} {
             dict set row realisation_share [format %.3g [dict get $state realisation]]
@@ -666,9 +723,10 @@ proc melt::macro::run {names} {
         dict set row status [string map {, ; \n { }} [dict get $state status]]
         lappend rows $row
         puts [format "macro %s: %s" $name [expr {[dict get $state status] eq "ok" ? [format \
-            "poles %s, %d sections, margin %.3g, playback %.3f of the allowance (%s %s)" \
+            "poles %s, %d sections, margin %.3g, playback %.3f of the allowance (%s %s of %s)" \
             [dict get $state fit orders] [dict get $state sections] [dict get $state check margin] \
-            [dict get $state playback ratio] [dict get $state playback edge] [dict get $state playback figure]] \
+            [dict get $state playback ratio] [dict get $state playback edge] [dict get $state playback figure] \
+            [dict get $state playback case]] \
             : [dict get $state status]}]]
     }
     melt::write_csv [summary_path] $summary_columns $rows

@@ -6,6 +6,11 @@ namespace eval melt::playback {
     # longest extracted net (met1_3200) needs to settle
     variable half 20e-9
 
+    # the time step is the shorter input ramp over this share, and at most
+    # the direct reference's largest step (README, Vector fit, passivity and the
+    # macromodel)
+    variable step_share 16.0
+
     # a session of more time steps than this is refused
     variable most_steps 100000
 
@@ -182,7 +187,7 @@ proc melt::playback::session {net path subckt options levels} {
     set toggle [expr {0.5 / [dict get $options half]}]
     set point [dict create cell $cell_name net $net slew $slew toggle $toggle \
         slew_ns [format %.6g [expr {$slew * 1e9}]] toggle_mhz [format %.6g [expr {$toggle * 1e-6}]]]
-    set timing [melt::direct::timing $levels $point]
+    set timing [melt::direct::timing $levels $point $melt::playback::step_share]
     set steps [expr {[dict get $timing stop] / [dict get $timing step]}]
     if {$steps > $most_steps} {
         error "net $net: $subckt would take [format %.0f $steps] time steps, more than $most_steps"
@@ -339,6 +344,24 @@ proc melt::playback::figure {figures edge name which} {
         error "the $which $edge $name is '$value', which is not a number"
     }
     return $value
+}
+
+# the worst of the worst errors of several playbacks, {CASE WORST ...}, with
+# the name of its case; the first of equals
+proc melt::playback::worst_case {worsts} {
+    if {[llength $worsts] == 0 || [llength $worsts] % 2 != 0} {
+        error "worst errors come as pairs of a case and its worst, not '$worsts'"
+    }
+    set found {}
+    foreach {case worst} $worsts {
+        if {[catch {dict get $worst ratio} ratio] || ![melt::finite $ratio] || $ratio < 0} {
+            error "the worst error of case $case has no ratio that is a number"
+        }
+        if {$found eq "" || $ratio > [dict get $found ratio]} {
+            set found [dict replace $worst case $case]
+        }
+    }
+    return $found
 }
 
 # the worst error of the model over the allowance, the first of equals

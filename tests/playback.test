@@ -50,6 +50,34 @@ test error-garbled {a full-net figure that is no number fails} -body {
     melt::playback::compare $broken $full
 } -returnCodes error -result {the full rise slew is 'nan', which is not a number}
 
+# the worst of several playbacks
+test worst-case-later {a larger error after a smaller one is the worst, with its case} -body {
+    set worst [melt::playback::worst_case [list fast {ratio 0.4 edge rise} slow {ratio 1.2 edge fall}]]
+    list [dict get $worst case] [dict get $worst ratio] [dict get $worst edge]
+} -result {slow 1.2 fall}
+
+test worst-case-earlier {a larger error before a smaller one is the worst, with its case} -body {
+    set worst [melt::playback::worst_case [list slow {ratio 1.2 edge fall} fast {ratio 0.4 edge rise}]]
+    list [dict get $worst case] [dict get $worst ratio]
+} -result {slow 1.2}
+
+test worst-case-equal {of equal errors the first is taken} -body {
+    dict get [melt::playback::worst_case [list first {ratio 0.7} second {ratio 0.7}]] case
+} -result first
+
+test worst-case-none {no playback fails} -body {
+    melt::playback::worst_case {}
+} -returnCodes error -result {worst errors come as pairs of a case and its worst, not ''}
+
+test worst-case-uneven {a case without its worst fails} -body {
+    melt::playback::worst_case [list fast {ratio 0.4} slow]
+} -returnCodes error -result {worst errors come as pairs of a case and its worst, not 'fast {ratio 0.4} slow'}
+
+test worst-case-garbled {a ratio that is no number fails, as does a missing one} -body {
+    list [catch {melt::playback::worst_case [list fast {ratio nan}]} message] $message \
+        [catch {melt::playback::worst_case [list fast {edge rise}]} message] $message
+} -result {1 {the worst error of case fast has no ratio that is a number} 1 {the worst error of case fast has no ratio that is a number}}
+
 # ports
 test ports-continued {ports on a continuation line are read} -body {
     melt::playback::check_circuit demo [melt::read_text [file join $cases playback_circuits.spice]] continued
