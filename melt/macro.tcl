@@ -470,9 +470,6 @@ namespace eval melt::macro {
         [lmap slew [melt::table::geometric $melt::cells::slew_low $melt::cells::slew_high $melt::cells::start_points] {
             list melt_inv_8 $slew
         }]]
-
-    # the playbacks that the search for m asks to pass
-    variable searched [lrange $playbacks 0 0]
 }
 
 # a playback's name in job names, summary columns and bench figures
@@ -544,9 +541,10 @@ proc melt::macro::text {name fit sections} {
     return [subcircuit ${name}_macro $fit $sections [ports $name] [comment $name $fit $sections]]
 }
 
-# fit, the least passive m, playback against the full net from that m up
-# until it is within the bound, and an AC check of the written subcircuit;
-# a net that fails any step is written to the summary with its reason
+# fit, the least passive m, every playback against the full net from that m
+# up until all are within the bound, and an AC check of the written
+# subcircuit; a net that fails any step is written to the summary with its
+# reason
 proc melt::macro::run {names} {
     variable summary_columns
     melt::fit::core
@@ -581,7 +579,6 @@ proc melt::macro::run {names} {
 
     # the full nets, then the models round by round, each in every playback
     variable playbacks
-    variable searched
     set playing [lmap name $names { expr {[dict get $states $name status] eq "pending" ? $name : [continue]} }]
     if {[llength $playing] > 0} {
         set entries {}
@@ -635,11 +632,8 @@ proc melt::macro::run {names} {
                 set missed $failure
                 puts "macro $name: $missed"
             } else {
-                set asked [dict filter $worsts script {key value} {
-                    expr {$key in [lmap playback $searched { playback_name $playback }]}
-                }]
-                set worst [melt::playback::worst_case $asked]
-                dict set states $name playback [melt::playback::worst_case $worsts]
+                set worst [melt::playback::worst_case $worsts]
+                dict set states $name playback $worst
                 if {[dict get $worst ratio] <= 1.0} {
                     dict set states $name status ok
                     continue

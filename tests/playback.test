@@ -287,4 +287,22 @@ test macro-copy {a copy of the full net under the macro's name has no error} -bo
     expr {[dict get $worst ratio] < 1e-6 ? "none" : $worst}
 } -result none
 
+# the playback's step: the hardest playback at half the step
+test step-half {melt_inv_8 at 10 ps on met1_w028_1600 at half the step moves no figure by 0.05 of its allowance} -body {
+    set path [melt::nets::netlist_path met1_w028_1600]
+    set coarse [melt::playback::measure met1_w028_1600 $path met1_w028_1600 -cell melt_inv_8 -slew 10e-12 \
+        -job test_playback_step_coarse]
+    set kept $melt::playback::step_share
+    set melt::playback::step_share [expr {2.0 * $kept}]
+    set failed [catch {melt::playback::measure met1_w028_1600 $path met1_w028_1600 -cell melt_inv_8 -slew 10e-12 \
+        -job test_playback_step_fine} fine]
+    set melt::playback::step_share $kept
+    if {$failed} {
+        error $fine
+    }
+    set worst [melt::playback::compare $fine $coarse]
+    puts "step: worst move [format %.4f [dict get $worst ratio]] of the allowance ([dict get $worst edge] [dict get $worst figure])"
+    expr {[dict get $worst ratio] < 0.05}
+} -result 1
+
 finish
