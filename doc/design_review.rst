@@ -1,9 +1,9 @@
 Design review
 =============
 
-The table lists the faults found in the design of MELT before it was built, each with the case that shows it and the way it is closed. Rows R1 to R9 come from "Design review of the architecture", and rows S1 to S4 from a second review whose cases were worked out from the design and the specification. S1 and S2 were then checked by one ngspice transient each of melt_inv_8 at tt, 25 C and 1.8 V, with a 100 MHz input of 100 ps slew, and the figures measured there are given in their rows. Their decks are tests/cases/review_s1.sp and tests/cases/review_s2.sp, whose @MODELS@ and @NETLIST@ fields take the model include of the kit's tt section (melt::ngspice::models) and cells/melt_inv_8.spice. S3 and S4 are arithmetic on the limit rules and need the nets and the surrogate before they can be simulated. Rows T1 to T5 come from a third review, of the plan's later parts (the include of the continuous device models, nets of several widths, modal delays, Touchstone input and driver models with internal nodes), each checked against the plan and the figures measured before it. Rows U1 to U5 come from a fourth review, of positive-real blocks of either sign, the section count by the band, the surrogate's step and runs that lose nothing when they fail, made by reading alone. Rows E1 and E2 record faults found after the parts were built, in the EM tables and in the enable arc.
+The table lists the faults found in the design of MELT before it was built, each with the case that shows it and the way it is closed. Rows R1 to R9 come from "Design review of the architecture", and rows S1 to S4 from a second review whose cases were worked out from the design and the specification. S1 and S2 were then checked by one ngspice transient each of melt_inv_8 at tt, 25 C and 1.8 V, with a 100 MHz input of 100 ps slew, and the figures measured there are given in their rows. Their decks are tests/cases/review_s1.sp and tests/cases/review_s2.sp, whose @MODELS@ and @NETLIST@ fields take the model include of the kit's tt section (melt::ngspice::models) and cells/melt_inv_8.spice. S3 and S4 are arithmetic on the limit rules and need the nets and the surrogate before they can be simulated. Rows T1 to T5 come from a third review, of the plan's later parts (the include of the continuous device models, nets of several widths, modal delays, Touchstone input and driver models with internal nodes), each checked against the plan and the figures measured before it. Rows U1 to U5 come from a fourth review, of positive-real blocks of either sign, the section count by the band, the surrogate's step and runs that lose nothing when they fail, made by reading alone. Rows E1 to E3 record faults found after the parts were built, in the EM tables, the enable arc and the macromodels.
 
-At this release the package skeleton, the ngspice runner, NLDM characterisation of the six cells with grid refinement, the three-state arcs, the list of ways of switching each output, the validation library of kit cells, the Liberty and Verilog writers, the sign-off of both libraries, the met1 and met2 nets drawn and extracted in Magic with their resistance check, the direct reference of segment currents, the AC sweeps of the nets, the chain form, branch-tracked logarithm and delay of the C++ extension meltcore, the vector fit of each net with its passivity check, its macromodel for ngspice and the playback against the full extracted net, the reduced RC net of each net as SPEF, the driver models of the cells, the surrogate of the segment currents with its EM tables and the em bench against direct transistor runs are built. The line fits of the surrogate are kept on disk under the digest of their inputs. R1, R2, R3, R7, R9, T2, T3, T4, T5, U2, E1 and E2 are closed and name their tests, and T1 is built in part. Every other row names the key under which it stands in signoff/pending.
+At this release the package skeleton, the ngspice runner, NLDM characterisation of the six cells with grid refinement, the three-state arcs, the list of ways of switching each output, the validation library of kit cells, the Liberty and Verilog writers, the sign-off of both libraries, the met1 and met2 nets drawn and extracted in Magic with their resistance check, the direct reference of segment currents, the AC sweeps of the nets, the chain form, branch-tracked logarithm and delay of the C++ extension meltcore, the vector fit of each net with its passivity check, its macromodel for ngspice and the playback against the full extracted net, the reduced RC net of each net as SPEF, the driver models of the cells, the surrogate of the segment currents with its EM tables and the em bench against direct transistor runs are built. The line fits of the surrogate are kept on disk under the digest of their inputs. R1, R2, R3, R7, R9, T2, T3, T4, T5, U2, E1, E2 and E3 are closed and name their tests, and T1 is built in part. Every other row names the key under which it stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +139,8 @@ At this release the package skeleton, the ngspice runner, NLDM characterisation 
      - serious
      - Each enabling edge starts from the DC operating point.
      - Built. ``enable-steady-rise`` and ``enable-steady-fall`` (tests/three_state.test).
+   * - E3
+     - met1_w028_1600 at m = 1: slew 3.45 allowances off under melt_inv_8 at 122 ps; m came from melt_inv_4 at 100 ps.
+     - serious
+     - m passes melt_inv_4 at 100 and 10 ps, melt_inv_8 at every starting slew.
+     - Built. 10 ps fit bench rows.

@@ -33,7 +33,7 @@ The command line is `bin/melt`:
 | `melt em` | compares the surrogate with those points (build/em/compare.csv, summary.csv) and writes the EM table build/em/CELL.csv of every cell that meets its allowance |
 | `melt em compare` | the comparison alone, which is all that `melt bench em` reads |
 | `melt bench nets` | prints the worst resistance deviation of each net, as the sign-off's nets bench reads it |
-| `melt bench fit` | prints the worst disagreement of U(s) / d between the lengths of each layer and width, the passivity margin and playback error of each net's macromodel, and the figures of `melt bench lossy` |
+| `melt bench fit` | prints the worst disagreement of U(s) / d between the lengths of each layer and width, the passivity margin and playback errors of each net's macromodel, and the figures of `melt bench lossy` |
 | `melt bench em` | prints the surrogate's worst peak, RMS and average error over every cell kept in the tables |
 | `melt bench lossless` | prints the time of flight that the tabulated data of the lossless peer give, and the time of flight, peer difference and passivity margin of its macromodel |
 | `melt macro --touchstone FILE.yNp` | reads any 2n-port Touchstone file of Y data (`# HZ Y RI R 1`, near ends first), and prints its modal delays, fit, least passive m and AC check, and writes build/macro/touchstone/NAME_macro.spice with ports a1 b1 a2 b2 and so on |
@@ -183,7 +183,11 @@ Each block is then made positive real as -U (section 4 of the same paper). Resid
 
 `melt macro [NET...]` writes each kept net's macromodel as build/nets/NET/NET_macro.spice, a subcircuit with the ports of NET.spice (v0, vN, n0, nN) for ngspice only. Each section realises the nodal admittance of the Pade approximant: the series block between the ends of each wire (resistors, CCVS for mutual terms, and auxiliary state nodes for proportional terms and poles), and the shunt block as Y/2 to ground at each end with -Y/4 across the section, so each wire carries a negative capacitance across its series resistance. A delay part e^(s U_D / 2m) is realised by the modes of the lossless section (`meltcore::modes`), one T element a mode between controlled sources, each with its own delay. A model with a delay part carries the proportional terms of its fit in U_D, so that the T elements realise them and no section holds a lumped capacitance or inductance (see Lossy line). s E and s U_D are terms of one kind, so U is unchanged, and a net without delay keeps them in its sections. Every written subcircuit is swept in ngspice AC from 1 MHz to 10 GHz and its Y must equal the model's within 1e-6 of the largest entry.
 
-m is the least count from 1 up to 16 whose cascade passes the passivity check and whose playback is within the bound. The playback (melt/playback.tcl, decks/playback.sp) drives the macromodel and the full extracted net in turn with melt_inv_4 at an input slew of 100 ps, both edges in one transient with 20 ns to settle after each, the neighbour's near end held low by melt_inv_1 and both far ends loaded by melt_inv_1's input. Far-end delay and slew must agree within 5 % or 2 ps, whichever is larger. A playback that fails fails its m alone, and the search goes on to the next passive m. build/nets/macro.csv holds each net's orders, error, m, margins and playback error, and the fit bench prints the margin and the playback error of every net, each bound by a `[[spec]]` row.
+m is the least count from 1 up to 16 whose cascade passes the passivity check and whose playbacks are all within the bound. A playback (melt/playback.tcl, decks/playback.sp) drives the macromodel and the full extracted net in turn with one cell at one input slew, both edges in one transient with 20 ns to settle after each, the neighbour's near end held low by melt_inv_1 and both far ends loaded by melt_inv_1's input. The playbacks of every net are melt_inv_4 at 100 ps and at 10 ps, and melt_inv_8, the strongest driver, at each of the seven slews of the characterisation's starting grid (10 ps to 1.5 ns). Far-end delay and slew must agree within 5 % or 2 ps, whichever is larger. A playback that fails fails its m alone, and the search goes on to the next passive m. build/nets/macro.csv holds each net's orders, error, m, margins, its worst playback with the case, and the error of each playback. The fit bench prints the margin and the playback errors of melt_inv_4 at 100 ps and of melt_inv_8 and melt_inv_4 at 10 ps of every net, each bound by a `[[spec]]` row.
+
+The playback's time step is the shorter input ramp / 16, at most 5 ps. In the run outside CI below, halving it moved the worst error of melt_inv_8 at 10 ps and at 122 ps on no net by more than 0.0012 of the allowance, and tests/playback.test (`step-half`) holds the hardest playback, melt_inv_8 at 10 ps on met1_w028_1600, to 0.05 of the allowance at half the step.
+
+One or two sections of an RC line of 1200 um or longer are too coarse for the far-end edge of a strong driver at a fast slew: melt_inv_8 at 122 ps missed on met1_w028_1600 at m = 1 by 3.45 times the allowance, and at 10 ps on met2_2400 at m = 2 by 1.52 times. The nets of 1200 um and longer now take m = 2 or 3, and the shorter ones m = 1 (reports/fit.md). A run outside CI played every kept net back at these m with every cell of the library at every slew of the starting grid, 1176 pairs of transients with the step above, on the macromodels that `melt macro` wrote at dd9e331 (a Tcl script over melt::playback::measure_each, not kept). No figure missed. The worst is melt_inv_8 at 10 ps on met2_1200, 0.990 of the allowance (fall slew, 132.4 ps against 139.2 ps), and every other cell's worst lies at 10 ps as well: melt_inv_4 0.639, melt_inv_2 0.402, melt_inv_1 0.265, melt_buf_1 0.213, melt_nand2_1 0.156 and melt_ebufn_1 0.144. melt_ebufn_1 on the 3200 um nets, and on the 2400 um nets at 1.5 ns, does not settle within 1 % of the rail in 20 ns; those 16 pairs were run with 40 ns to settle.
 
 On the lossless peer the same fit gives order 0 and a delay part alone. `melt macro` with no net named also writes build/lossless/modal_peer_macro.spice and plays it back against the mended peer deck (melt/lossless.tcl, decks/peer.sp), with the peer's source and terminations and the same fixed time step. Its node voltages must agree within 5e-4 of the source step (review row R4), and its T elements must give the time of flight within 0.1 % of 15.58 ns. For the comparison of Tables 1 and 2 of the paper, the peer's Y is also fitted directly, without delay extraction, at 10, 20, 40, 60, 80, 100 and 120 poles until one order is within 0.5 %. The orders above the last of these that missed are then fitted one pole at a time, because the error does not fall steadily with the order, and the first within the bound is realised with VCCS and state nodes and played back the same way. Both transients run on the KLU solver, because Sparse 1.3 factors the rational model almost dense and would make the comparison one of solvers. They are written on the output grid by `linearize` after the run.
 
