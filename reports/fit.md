@@ -1,6 +1,6 @@
 # Tabulated data and the delay
 
-Made by `melt report` at commit 8430b24, from the Touchstone files of `melt sweep` (run by `make check`). Each net is swept from 1 MHz to 200 GHz at 40 points a decade, the modal-decomposition peer from 4 MHz to 1 GHz in steps of 4 MHz.
+Made by `melt report` at commit 5ad1236, from the Touchstone files of `melt sweep` (run by `make check`). Each net is swept from 1 MHz to 200 GHz at 40 points a decade, the modal-decomposition peer from 4 MHz to 1 GHz in steps of 4 MHz.
 
 ## Time of flight
 
@@ -57,34 +57,34 @@ Only nets of equal width, spacing and neighbour width are compared. A width with
 
 U_F(s) = U(s) - s U_D is fitted in the form of equation 20 of "Delay extraction-based passive macromodeling techniques for transmission line type interconnects characterized by tabulated multiport data": the series block and the shunt block apart, each with its own common poles, a constant and a proportional term, and the diagonal blocks zero. Each block takes the lowest order of 0 to 12 poles whose worst error is under 0.5 % of that block's largest entry of U (U in the units of its own line impedance), and is then made positive real (section 4 of the same paper). The fit runs up to the frequency where |gamma| times the extraction's section length reaches 0.2, where the lumped sections depart from the line by about 0.4 %. Above it the shunt block of the extracted ladder turns to a real part of the sign that no passive line has; the column 'trusted band' gives the error of the same fit over the whole trusted band.
 
-Each macromodel is m cascaded [1/1] Pade sections (equation 21 of that paper), written by `melt macro` as build/nets/NET/NET_macro.spice. m is the least count whose cascade passes the passivity check (the least eigenvalue of the Hermitian part of Y over the largest singular value of Y not below -1e-9, from a tenth of the lowest to ten times the highest trusted frequency at ten times the data's density) and whose playback is within the bound: melt_inv_4 at 100 ps input slew drives the macromodel and the full extracted net in turn, the neighbour held low by melt_inv_1 and both far ends loaded by melt_inv_1, and the far-end delay and slew of both edges must agree within max(5 %, 2 ps). The playback column gives the worst of the four as a share of that allowance. Every written subcircuit's Y, from an ngspice AC sweep, is compared with the model's at 1 MHz to 10 GHz.
+Each macromodel is m cascaded [1/1] Pade sections (equation 21 of that paper), written by `melt macro` as build/nets/NET/NET_macro.spice. m is the least count whose cascade passes the passivity check (the least eigenvalue of the Hermitian part of Y over the largest singular value of Y not below -1e-9, from a tenth of the lowest to ten times the highest trusted frequency at ten times the data's density) and whose playbacks are all within the bound. In each playback one cell at one input slew drives the macromodel and the full extracted net in turn, the neighbour held low by melt_inv_1 and both far ends loaded by melt_inv_1, and the far-end delay and slew of both edges must agree within max(5 %, 2 ps). The playbacks are melt_inv_4 at 100 ps and at 10 ps, and melt_inv_8, the strongest driver, at each slew of the characterisation's starting grid (10 ps to 1.5 ns). The playback column gives the worst figure of all of them as a share of that allowance, and the next column its edge, figure and playback. Every written subcircuit's Y, from an ngspice AC sweep, is compared with the model's at 1 MHz to 10 GHz.
 
 | net | fitted to (GHz) | poles (series, shunt) | worst error (% of U) | trusted band (%) | m | passivity margin | playback | worst figure | full net (ps) | macromodel (ps) | AC check | SPEF sections |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| met1_25 | 200 | 0, 0 | 0.0746 | 0.0746 | 1 | -2e-16 | 0.002 | fall delay | 30.02 | 30.03 | 1.1e-12 | 4 |
-| met1_70 | 200 | 0, 0 | 0.0751 | 0.0752 | 1 | -4.6e-16 | 0.020 | fall delay | 40.63 | 40.67 | 6.9e-13 | 5 |
-| met1_100 | 200 | 0, 0 | 0.0755 | 0.0755 | 1 | -6e-16 | 0.038 | fall delay | 45.94 | 46.02 | 5.2e-13 | 5 |
-| met1_300 | 200 | 0, 0 | 0.109 | 0.109 | 1 | -6.8e-15 | 0.216 | fall delay | 70.63 | 71.39 | 6.2e-13 | 5 |
-| met1_400 | 200 | 0, 0 | 0.192 | 0.192 | 1 | -9e-15 | 0.333 | fall delay | 80.36 | 81.69 | 1.5e-12 | 5 |
-| met1_1200 | 44.8 | 0, 0 | 0.384 | 1.02 | 2 | 2.2e-11 | 0.462 | fall slew | 221.69 | 216.58 | 1e-12 | 5 |
-| met1_1600 | 25.2 | 0, 0 | 0.383 | 1.02 | 2 | 6.8e-11 | 0.618 | fall slew | 348.80 | 338.02 | 8.4e-13 | 5 |
-| met1_2400 | 11.2 | 0, 0 | 0.385 | 1.02 | 2 | 3.5e-10 | 0.805 | fall delay | 343.08 | 356.88 | 1.4e-12 | 5 |
-| met1_3200 | 6.32 | 0, 0 | 0.385 | 1.02 | 3 | 1.3e-09 | 0.528 | fall delay | 511.72 | 525.23 | 1.9e-12 | 5 |
-| met1_w028_1600 | 50.2 | 0, 0 | 0.391 | 0.982 | 1 | -4.1e-14 | 0.940 | fall slew | 254.46 | 242.50 | 8.1e-13 | 5 |
-| met1_w056_1600 | 94.6 | 0, 0 | 0.385 | 0.813 | 1 | -1.9e-14 | 0.528 | fall delay | 198.78 | 204.03 | 2.1e-12 | 5 |
-| met1_w042_300 | 200 | 0, 0 | 0.0384 | 0.0384 | 1 | -1.3e-15 | 0.072 | fall delay | 72.18 | 72.44 | 3e-13 | 5 |
-| met1_w042_1200 | 126 | 0, 0 | 0.377 | 0.597 | 1 | -2e-14 | 0.487 | fall delay | 155.51 | 159.31 | 1.2e-12 | 5 |
-| met2_25 | 200 | 0, 0 | 0.0728 | 0.0728 | 1 | -5.5e-16 | 0.002 | fall delay | 29.78 | 29.78 | 3.9e-13 | 4 |
-| met2_70 | 200 | 0, 0 | 0.0733 | 0.0733 | 1 | -5e-16 | 0.020 | fall delay | 40.05 | 40.09 | 5.2e-13 | 5 |
-| met2_100 | 200 | 0, 0 | 0.0737 | 0.0737 | 1 | -4.4e-16 | 0.038 | fall delay | 45.16 | 45.25 | 4.5e-13 | 5 |
-| met2_300 | 200 | 0, 0 | 0.106 | 0.106 | 1 | -5.7e-15 | 0.214 | fall delay | 68.75 | 69.48 | 1e-12 | 5 |
-| met2_400 | 200 | 0, 0 | 0.187 | 0.187 | 1 | -1.1e-14 | 0.329 | fall delay | 77.99 | 79.27 | 7e-13 | 5 |
-| met2_1200 | 44.8 | 0, 0 | 0.374 | 0.996 | 2 | 1.7e-11 | 0.428 | fall slew | 215.84 | 211.22 | 8.5e-13 | 5 |
-| met2_1600 | 25.2 | 0, 0 | 0.374 | 0.995 | 2 | 5.5e-11 | 0.559 | fall slew | 343.05 | 333.45 | 1.5e-12 | 5 |
-| met2_2400 | 11.2 | 0, 0 | 0.376 | 0.999 | 2 | 2.8e-10 | 0.906 | fall delay | 320.20 | 334.70 | 2e-12 | 5 |
-| met2_3200 | 6.32 | 0, 0 | 0.376 | 0.999 | 3 | 1e-09 | 0.594 | fall delay | 475.57 | 489.70 | 1.8e-12 | 5 |
-| met2_w028_1600 | 50.2 | 0, 0 | 0.379 | 1.01 | 1 | -4.7e-14 | 0.934 | fall delay | 183.63 | 192.21 | 2.5e-13 | 5 |
-| met2_w056_1600 | 100 | 0, 0 | 0.39 | 0.778 | 1 | -2.2e-14 | 0.527 | fall delay | 182.41 | 187.22 | 1.1e-12 | 5 |
+| met1_25 | 200 | 0, 0 | 0.0746 | 0.0746 | 1 | -2e-16 | 0.002 | rise delay, melt_inv_4_10ps | 17.71 | 17.72 | 1.1e-12 | 4 |
+| met1_70 | 200 | 0, 0 | 0.0751 | 0.0752 | 1 | -4.6e-16 | 0.020 | fall delay, melt_inv_4_100ps | 40.59 | 40.63 | 6.9e-13 | 5 |
+| met1_100 | 200 | 0, 0 | 0.0755 | 0.0755 | 1 | -6e-16 | 0.038 | fall delay, melt_inv_4_10ps | 19.30 | 19.38 | 5.2e-13 | 5 |
+| met1_300 | 200 | 0, 0 | 0.109 | 0.109 | 1 | -6.8e-15 | 0.344 | fall slew, melt_inv_8_23ps | 22.25 | 21.56 | 6.2e-13 | 5 |
+| met1_400 | 200 | 0, 0 | 0.192 | 0.192 | 1 | -9e-15 | 0.755 | fall slew, melt_inv_8_53ps | 33.79 | 32.28 | 1.5e-12 | 5 |
+| met1_1200 | 44.8 | 0, 0 | 0.384 | 1.02 | 3 | 2.6e-11 | 0.406 | fall slew, melt_inv_8_10ps | 144.22 | 141.29 | 3.7e-13 | 5 |
+| met1_1600 | 25.2 | 0, 0 | 0.383 | 1.02 | 3 | 8.1e-11 | 0.497 | fall delay, melt_inv_8_10ps | 119.26 | 122.22 | 1.4e-12 | 5 |
+| met1_2400 | 11.2 | 0, 0 | 0.385 | 1.02 | 3 | 4.1e-10 | 0.666 | fall delay, melt_inv_8_10ps | 226.12 | 233.65 | 7.5e-13 | 5 |
+| met1_3200 | 6.32 | 0, 0 | 0.385 | 1.02 | 3 | 1.3e-09 | 0.777 | fall delay, melt_inv_8_10ps | 375.40 | 389.98 | 1.9e-12 | 5 |
+| met1_w028_1600 | 50.2 | 0, 0 | 0.391 | 0.982 | 2 | 2e-11 | 0.860 | fall slew, melt_inv_8_10ps | 145.17 | 138.93 | 8.1e-13 | 5 |
+| met1_w056_1600 | 94.6 | 0, 0 | 0.385 | 0.813 | 2 | 6.5e-12 | 0.344 | fall slew, melt_inv_8_53ps | 117.44 | 115.42 | 2.5e-12 | 5 |
+| met1_w042_300 | 200 | 0, 0 | 0.0384 | 0.0384 | 1 | -1.3e-15 | 0.121 | fall delay, melt_inv_4_10ps | 37.49 | 37.73 | 3e-13 | 5 |
+| met1_w042_1200 | 126 | 0, 0 | 0.377 | 0.597 | 2 | 3.2e-12 | 0.336 | fall slew, melt_inv_8_53ps | 86.01 | 84.56 | 2.4e-12 | 5 |
+| met2_25 | 200 | 0, 0 | 0.0728 | 0.0728 | 1 | -5.5e-16 | 0.002 | rise delay, melt_inv_4_10ps | 17.52 | 17.52 | 3.9e-13 | 4 |
+| met2_70 | 200 | 0, 0 | 0.0733 | 0.0733 | 1 | -5e-16 | 0.020 | fall delay, melt_inv_4_100ps | 40.02 | 40.06 | 5.2e-13 | 5 |
+| met2_100 | 200 | 0, 0 | 0.0737 | 0.0737 | 1 | -4.4e-16 | 0.037 | fall delay, melt_inv_4_100ps | 45.13 | 45.22 | 4.5e-13 | 5 |
+| met2_300 | 200 | 0, 0 | 0.106 | 0.106 | 1 | -5.7e-15 | 0.311 | fall delay, melt_inv_4_10ps | 34.45 | 35.07 | 1e-12 | 5 |
+| met2_400 | 200 | 0, 0 | 0.187 | 0.187 | 1 | -1.1e-14 | 0.696 | fall slew, melt_inv_8_53ps | 32.89 | 31.50 | 7e-13 | 5 |
+| met2_1200 | 44.8 | 0, 0 | 0.374 | 0.996 | 2 | 1.7e-11 | 0.990 | fall slew, melt_inv_8_10ps | 139.25 | 132.35 | 8.5e-13 | 5 |
+| met2_1600 | 25.2 | 0, 0 | 0.374 | 0.995 | 3 | 6.5e-11 | 0.547 | fall delay, melt_inv_8_10ps | 110.07 | 113.08 | 1.2e-12 | 5 |
+| met2_2400 | 11.2 | 0, 0 | 0.376 | 0.999 | 3 | 3.3e-10 | 0.747 | fall delay, melt_inv_8_10ps | 207.55 | 215.31 | 8.4e-13 | 5 |
+| met2_3200 | 6.32 | 0, 0 | 0.376 | 0.999 | 3 | 1e-09 | 0.882 | fall delay, melt_inv_8_10ps | 344.10 | 359.27 | 1.8e-12 | 5 |
+| met2_w028_1600 | 50.2 | 0, 0 | 0.379 | 1.01 | 2 | 1.5e-11 | 0.827 | fall slew, melt_inv_8_10ps | 136.72 | 131.06 | 1.1e-12 | 5 |
+| met2_w056_1600 | 100 | 0, 0 | 0.39 | 0.778 | 2 | 4.8e-12 | 0.343 | fall slew, melt_inv_8_53ps | 106.91 | 105.08 | 1.1e-12 | 5 |
 
 ## Lossless macromodel
 
@@ -94,9 +94,9 @@ For the comparison of Tables 1 and 2 of "Delay extraction-based passive macromod
 
 | model | poles | worst fit error (%) | converged | CPU time (s) | worst node difference (share of source) |
 | --- | --- | --- | --- | --- | --- |
-| modal-decomposition peer deck | | | | 0.0828435 | 0 |
-| delay-extracted macromodel, m = 1 | 0 | 5.255e-10 | yes (order 0) | 0.142154 | 7.553e-05 |
-| conventional fit of Y | 67 | 0.1854 | no, after 20 relocations | 0.913011 | 0.000946 |
+| modal-decomposition peer deck | | | | 0.0336164 | 0 |
+| delay-extracted macromodel, m = 1 | 0 | 5.255e-10 | yes (order 0) | 0.0863477 | 7.553e-05 |
+| conventional fit of Y | 67 | 0.1854 | no, after 20 relocations | 0.552258 | 0.000946 |
 
 The 12 fits of the conventional search, in the order run, reached: 10 poles 122 %, 20 poles 121 %, 40 poles 128 %, 60 poles 100 %, 80 poles 7.51e-08 %, 61 poles 99.9 %, 62 poles 120 %, 63 poles 42.8 %, 64 poles 40.8 %, 65 poles 3.64 %, 66 poles 3.59 %, 67 poles 0.185 %. The line has 31 resonances below 1 GHz, so fewer than about 63 poles cannot follow it. The conventional fit is not made passive, and it is played back only over the 200 ns of the peer deck.
 
@@ -115,7 +115,7 @@ The lossy line of tests/cases/lossy_line.txt, two conductors with modes 8 % apar
 | playback | 0.0350 of the allowance (rise delay) |
 | worst node difference | 0.0509 of the source step at v(a1), 36.16 ns |
 | AC check of the written subcircuit | 2.04e-10 of the largest entry |
-| CPU of the transient (s) | 0.301611 for the macromodel against 117.078 for the ladder |
+| CPU of the transient (s) | 0.104853 for the macromodel against 33.7281 for the ladder |
 | m tried | 1: within 0.035 |
 
 ## Branch integers
