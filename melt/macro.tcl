@@ -376,6 +376,10 @@ proc melt::macro::subcircuit {name model sections ports {comment {}}} {
             lappend lines "* $line"
         }
     }
+    if {$delayed} {
+        lappend lines "* a deck that runs this model must set .options minbreak to a tenth of its largest time step," \
+            "* because ngspice can otherwise stall at the breakpoints of its T elements"
+    }
     lappend lines ".subckt $name [join $ports]"
     set left $near
     for {set k 1} {$k <= $sections} {incr k} {

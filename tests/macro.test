@@ -76,6 +76,12 @@ test macro-delay {the lossless line realises the model's Y with one T element a 
         [format %.6g [expr {4.67 / 299792458.0 / 4}]] [expr {[dict get $check share] < 1e-9}]
 } -result {8 1 3.89436e-09 3.89436e-09 1}
 
+test macro-minbreak {a model with a delay part tells a deck to set minbreak, and one without does not} -body {
+    list [regexp -line {^\* a deck that runs this model must set \.options minbreak} \
+            [melt::macro::subcircuit lossless [lossless_model] 2 {a1 b1 a2 b2}]] \
+        [regexp {minbreak} [melt::macro::subcircuit rc [rc_model] 3 {a1 b1 a2 b2}]]
+} -result {1 0}
+
 test macro-wrong-element {a subcircuit with one element 1 % off fails the AC check} -body {
     set text [melt::macro::subcircuit rc [rc_model] 1 {a1 b1 a2 b2}]
     regsub -line {^(Rs1zc0t1 \S+ \S+) 1000$} $text {\1 1010} text

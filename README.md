@@ -82,7 +82,7 @@ The input is a straight ramp whose time between the slew thresholds is the slew.
 | arcs | one per input, at the side state that lets it switch the output; a cell in which an input does so at more than one side state is refused |
 | three-state arcs | `three_state_enable` from the enable pin, each edge from the disabled steady state with the output held at the other rail (see Enable delay), and `three_state_disable` until the drain current of the device that joins the driving stack to its supply falls below 10 % of its driving current, into 1 kohm to the opposite rail (see Disable delay) |
 | pin capacitance | charge over swing at the middle grid point, rise and fall apart |
-| three-state output | charge over swing with the driver off, at the middle slew of the starting grid |
+| three-state output | charge over swing with the driver off and the data at the level that drives the output low (A low for melt_ebufn_1), at the middle slew of the starting grid; with A high the released output's capacitance is larger, because the pull-up stack node then hangs on it through the data device |
 | ways of switching | every change of the inputs, one or several at once, that drives the output to the other level, enables included; written with each cell for the current figures |
 | max_capacitance | the top of the load axis, until the current-density limits are built |
 | area | gate area, the sum of W x L over the devices, because the cells have no layout yet |
@@ -191,7 +191,7 @@ One or two sections of an RC line of 1200 um or longer are too coarse for the fa
 
 On the lossless peer the same fit gives order 0 and a delay part alone. `melt macro` with no net named also writes build/lossless/modal_peer_macro.spice and plays it back against the mended peer deck (melt/lossless.tcl, decks/peer.sp), with the peer's source and terminations and the same fixed time step. Its node voltages must agree within 5e-4 of the source step (review row R4), and its T elements must give the time of flight within 0.1 % of 15.58 ns. For the comparison of Tables 1 and 2 of the paper, the peer's Y is also fitted directly, without delay extraction, at 10, 20, 40, 60, 80, 100 and 120 poles until one order is within 0.5 %. The orders above the last of these that missed are then fitted one pole at a time, because the error does not fall steadily with the order, and the first within the bound is realised with VCCS and state nodes and played back the same way. Both transients run on the KLU solver, because Sparse 1.3 factors the rational model almost dense and would make the comparison one of solvers. They are written on the output grid by `linearize` after the run.
 
-Every playback transient (decks/playback.sp, decks/peer.sp) stops at ten accepted time points for each step of its output grid (`stop after`), and a run stopped there fails with its job named, so that a crawl ends (review row T5). ngspice 45 takes no delmin option. It sets the least step to 1e-11 of the largest at every transient, 5e-22 s on the peer's grid, which a crawl at steps of some 0.1 ps never meets. The benches with T elements count breakpoints closer than a tenth of the step as one (`.options minbreak`, see Lossy line).
+Every playback transient (decks/playback.sp, decks/peer.sp) stops at ten accepted time points for each step of its output grid (`stop after`), and a run stopped there fails with its job named, so that a crawl ends (review row T5). ngspice 45 takes no delmin option. It sets the least step to 1e-11 of the largest at every transient, 5e-22 s on the peer's grid, which a crawl at steps of some 0.1 ps never meets. The benches with T elements count breakpoints closer than a tenth of the step as one (`.options minbreak`, see Lossy line). A deck of one's own that runs a macromodel with a delay part must set `.options minbreak` to a tenth of its largest step as well, because ngspice can otherwise stall at the breakpoints of the T elements; the header comment of each such macromodel says so.
 
 ### Lossy line
 
@@ -280,7 +280,7 @@ NAME must be one list element, because a dictionary always has an even count and
 
 The file holds the inputs and the fit between a first and a last line that name the digest. A file cut short, or one that holds other inputs than its name, stops the step with its path, and must be deleted to fit that line again.
 
-`melt em` writes build/em/CELL.csv over the seven slews of the characterisation grid whose full ramp fits in a quarter of the 100 MHz period, each fit width of each layer (0.14, 0.28 and 0.56 um), the fit lengths of the layer at every width, and the lumped case: the 25 um line with the rest of a total load at its far end, for seven loads from 10 fF to the cell's top load. Each figure is the worst over every way of switching and both neighbour stimuli, with the case that gave it. A point that does not settle has no figures, and build/em/settling.csv gives, for each cell, layer and width, the longest length and the largest lumped load at which every slew settles, and every shorter length and smaller load too.
+`melt em` writes build/em/CELL.csv over the seven slews of the characterisation grid whose full ramp fits in a quarter of the 100 MHz period, each fit width of each layer (0.14, 0.28 and 0.56 um), the fit lengths of the layer at every width, and the lumped case: the 25 um line with the rest of a total load at its far end, for seven loads from 10 fF to the cell's top load. The far end carries melt_inv_1's pin and the rest of the total load, and the total counts the wire's own ground and coupling capacitance but not that pin. Each figure is the worst over every way of switching and both neighbour stimuli, with the case that gave it. A point that does not settle has no figures, and build/em/settling.csv gives, for each cell, layer and width, the longest length and the largest lumped load at which every slew settles, and every shorter length and smaller load too.
 
 The em bench compares the surrogate with the direct transistor runs of config/em_points.csv (`melt em direct`), at the verification lengths 70, 300 and 1200 um and the slews 0.07 and 0.35 ns, which lie between the grid's, with the neighbour quiet and opposite, and on the lumped case at 20, 50 and 150 fF. melt_inv_1 and melt_inv_8 also have points on met1 at 0.42 um, between the fit widths, on 300 um at 100 MHz and on 1200 um at 50 MHz. Drive-1 cells on 1200 um and longer do not settle at 100 MHz and have no points there at that rate. On met1_w042_1200 at 100 MHz the far end of melt_inv_1 and the opposite neighbour of melt_inv_8, which melt_inv_1 drives, came only to 1.782 and 1.755 V of 1.8 V by the end of their half cycles. Beside these points the list holds entries of the tables themselves where the driver's first picoseconds set the peak: every cell on met1_25 at 10 ps and with 10 fF lumped there at 10 ps, with the neighbour quiet and opposite, and melt_inv_8 on met1_25 at 23 ps. The line models never read met1_25, whose own extraction carries these runs. The fits never see these points, but the design did: the driver table's range past the rails and the BDF2 rule came from misses on them, and the capacitance tables, the stage model of melt_buf_1 and the time points at the ramp corners from misses at the table entries. The error of each figure is |surrogate - direct| over max(5 % of direct, 2 uA), and the bench's three `[[spec]]` rows bound the worst over every cell that the tables keep at 1. A cell that misses is left out of the tables and stands in signoff/pending as em:melt:CELL with its measured error; the bench fails for a cell that misses, or has no direct points, without such a row. The fault tests/faults/rms_as_mean.patch computes RMS as the mean of |i| and must fail the RMS row; its copy runs `melt em compare`, because the tables are not what the bench reads.
 
