@@ -2,7 +2,7 @@
 .include @MODELS@
 @NETLIST@
 .option temp=@TEMP@
-.param start=1e-9 enable_ramp=1e-10 release_ramp=1e-10 second=2e-9 let_go=0.9e-9
+.param start=1e-9 enable_ramp=1e-10 release_ramp=1e-10 second=2e-9
 
 VDD vdd 0 @VDD@
 VSS vss 0 0
@@ -14,7 +14,7 @@ VIN in 0 PWL(0 @RELEASED@ {start} @RELEASED@ {start+enable_ramp} @DRIVEN@ {secon
 @SIDES@
 
 VRAIL rail 0 0
-VHOLD hold 0 PWL(0 1 {let_go} 1 {let_go+1e-12} 0)
+VHOLD hold 0 PWL(0 1 @LET_GO@ 1 {@LET_GO@+1e-12} 0)
 SHOLD out rail hold 0 melt_hold
 .model melt_hold sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
@@ -31,7 +31,6 @@ while k < @POINTS@
   let release_now = release_ramps[k]
   let start_now = starts[k]
   let second_now = seconds[k]
-  let let_go_now = let_gos[k]
   let load_now = loads[k]
   let step_now = steps[k]
   let stop_now = stops[k]
@@ -39,7 +38,6 @@ while k < @POINTS@
   alterparam release_ramp = $&release_now
   alterparam start = $&start_now
   alterparam second = $&second_now
-  alterparam let_go = $&let_go_now
   reset
   alter cload = $&load_now
 
@@ -49,7 +47,7 @@ while k < @POINTS@
   tran $&step_now $&stop_now
   meas tran delay_first TRIG v(in) VAL=@IN_ENABLE@ @ENABLE_EDGE@=1 TARG v(out) VAL=@OUT_RISE@ TD=$&start_now RISE=1
   meas tran slew_first TRIG v(out) VAL=@LOW_RISE@ TD=$&start_now RISE=1 TARG v(out) VAL=@HIGH_RISE@ TD=$&start_now RISE=1
-  meas tran charge_first INTEG i(vin) FROM=$&let_go_now TO=$&second_now
+  meas tran charge_first INTEG i(vin) FROM=@LET_GO@ TO=$&second_now
   meas tran charge_second INTEG i(vin) FROM=$&second_now TO=$&stop_now
   echo "MELTPOINT $&k delay_first $&delay_first slew_first $&slew_first charge_first $&charge_first charge_second $&charge_second"
   alter vrail dc = @VDD@

@@ -510,7 +510,7 @@ proc melt::cells::enable_deck {cell arc levels points fast slow} {
     set vdd [dict get $levels vdd]
     set let_go 50e-12
     lassign [release_edges $arc] enabling releasing
-    set names {enable_ramps release_ramps starts seconds let_gos loads steps stops}
+    set names {enable_ramps release_ramps starts seconds loads steps stops}
     foreach name $names { set $name {} }
     foreach point $points {
         lassign $point slew load
@@ -524,7 +524,6 @@ proc melt::cells::enable_deck {cell arc levels points fast slow} {
         lappend release_ramps $release_ramp
         lappend starts $start
         lappend seconds $second
-        lappend let_gos $let_go
         lappend loads $load
         lappend steps [dict get $times step]
         lappend stops [expr {$second + $release_ramp + $hold}]
@@ -535,6 +534,7 @@ proc melt::cells::enable_deck {cell arc levels points fast slow} {
     }
     set fields [common_fields $cell $arc $levels $points $vectors "three_state_enable from [dict get $arc pin]"]
     set fields [dict merge $fields [data_levels $arc $vdd]]
+    dict set fields LET_GO $let_go
     dict set fields RELEASED [expr {[dict get $arc release] ? $vdd : 0}]
     dict set fields DRIVEN [expr {[dict get $arc release] ? 0 : $vdd}]
     dict set fields CONNECT [connect $cell $arc]

@@ -483,9 +483,24 @@ proc melt::macro::playback_name {playback} {
 }
 
 namespace eval melt::macro {
+    # two playbacks of one name would share their figures
+    if {[llength [lsort -unique [lmap playback $playbacks { playback_name $playback }]]] != [llength $playbacks]} {
+        error "the playbacks of the macromodels '$playbacks' do not have a name each"
+    }
+
     variable summary_columns [concat {net series_poles shunt_poles fit_error_pct sections margin margin_hz block_margin
         playback_ratio playback_case playback_edge playback_figure full_s model_s} \
         [lmap playback $playbacks { string cat playback_ [playback_name $playback] }] {realisation_share status}]
+}
+
+# the entries of every playback of a net on one circuit, for
+# melt::playback::measure_each, each job named from the given stem
+proc melt::macro::playback_entries {name path subckt stem} {
+    variable playbacks
+    return [lmap playback $playbacks {
+        list $name $path $subckt -cell [lindex $playback 0] -slew [lindex $playback 1] \
+            -job ${stem}_[playback_name $playback]
+    }]
 }
 
 proc melt::macro::summary_path {} {
@@ -587,10 +602,7 @@ proc melt::macro::run {names} {
     if {[llength $playing] > 0} {
         set entries {}
         foreach name $playing {
-            foreach playback $playbacks {
-                lappend entries [list $name [melt::nets::netlist_path $name] $name -cell [lindex $playback 0] \
-                    -slew [lindex $playback 1] -job playback_full_${name}_[playback_name $playback]]
-            }
+            lappend entries {*}[playback_entries $name [melt::nets::netlist_path $name] $name playback_full_$name]
         }
         set found [melt::playback::measure_all $entries]
         foreach name $playing {
@@ -606,10 +618,7 @@ proc melt::macro::run {names} {
             set sections [dict get $states $name sections]
             set path [candidate_path $name $sections]
             melt::write_text $path [text $name [dict get $states $name fit] $sections]
-            foreach playback $playbacks {
-                lappend entries [list $name $path ${name}_macro -cell [lindex $playback 0] -slew [lindex $playback 1] \
-                    -job playback_${name}_m${sections}_[playback_name $playback]]
-            }
+            lappend entries {*}[playback_entries $name $path ${name}_macro playback_${name}_m$sections]
         }
         set results [melt::playback::measure_each $entries]
         set next {}
